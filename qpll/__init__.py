@@ -1,0 +1,1 @@
+"""Quadrature clock PLL: measurements and benches."""

@@ -1,0 +1,64 @@
+"""ngspice runs in their own folders"""
+
+import os
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed or left no result."""
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, deck):
+    """Run one deck in folder/name and return that folder.
+
+    The run folder gets its own .spiceinit, so each run loads the kit's OSDI models and one thread.
+    Files already in the folder (a compiled logic image) stay.
+    """
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+
+    # run ngspice
+    print(f"running {name}", flush=True)
+    wall = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"  {name}: exit {result.returncode}, {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall",
+          flush=True)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0 or "Simulation interrupted" in text or "doAnalyses:" in text:
+        tail = "\n".join(text.splitlines()[-30:])
+        raise SimulationError(f"{name} failed (exit {result.returncode}):\n{tail}")
+    return folder
+
+
+def measures(folder):
+    """name = value lines that a deck's .meas or echo printed."""
+    values = {}
+    for line in (Path(folder) / "ngspice.log").read_text(errors="replace").splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=":
+            try:
+                values[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                pass
+    return values

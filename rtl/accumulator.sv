@@ -1,0 +1,61 @@
+// Fractional accumulator
+module accumulator (
+    input  logic        clk_div,
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic [4:0]  nint,
+    input  logic [23:0] frac,
+    input  logic [9:0]  gain,
+    output logic [3:0]  p,
+    output logic [7:0]  code
+);
+
+    logic [23:0] residue;
+    logic        carry;
+    logic [24:0] sum;
+    logic [24:0] remainder;
+    logic [34:0] product;
+    logic [9:0]  delay_steps;
+    logic [7:0]  code_next;
+    logic [4:0]  ratio;
+
+    // Next residue and carry
+    assign sum = {1'b0, residue} + {1'b0, frac};
+
+    // DTC code from the residue, rounded and saturated
+    assign remainder   = 25'h1000000 - {1'b0, residue};
+    assign product     = gain * remainder;
+    assign delay_steps = 10'((product + 35'h2000000) >> 26);
+    assign code_next   = (delay_steps > 10'd255) ? 8'd255 : delay_steps[7:0];
+
+    // Ratio 24, 25 or 26 maps onto p as ratio - 16
+    assign ratio = nint + {4'd0, carry};
+
+    // Run the accumulator two divisions ahead
+    // The update at divider edge k-1 gives a(k+1) and c(k+1). The code for
+    // reference edge k+1 is taken from a(k+1) at divider edge k, after
+    // reference edge k has left the DTC.
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            residue <= 24'd0;
+            carry   <= 1'b0;
+            code    <= 8'd0;
+        end else begin
+            residue <= sum[23:0];
+            carry   <= sum[24];
+            code    <= code_next;
+        end
+    end
+
+    // Launch p on the falling edge of the reference
+    // The divider cells read p within two VCO periods of their output edge,
+    // which lies near the reference rising edge in lock, so p must never
+    // change on a divider edge.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            p <= 4'b1000;
+        else
+            p <= ratio[3:0];
+    end
+
+endmodule

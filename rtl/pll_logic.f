@@ -1,0 +1,3 @@
++timescale+1ps/1ps
+rtl/accumulator.sv
+rtl/pll_logic.sv

@@ -1,0 +1,99 @@
+* Quadrature clock PLL top level
+
+.subckt pll ref rst_n oip oin oqp oqn vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig vss
+
+* bias and references
+Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias vss bias
+
+* oscillator and output buffers
+Xvco ip in qp qn vtune band0 band1 band2 band3 en_vco ib0 vdd_vco vss qvco
+Xbuf_i ip in oip oin en_buf ib1 vdd_buf vss cml_buffer
+Xbuf_q qp qn oqp oqn en_buf ib2 vdd_buf vss cml_buffer
+
+* divider tap on I and its dummy on Q
+Xbuf_tap ip in tapp tapn en_buf ib3 vdd_div vss cml_buffer
+Xbuf_dummy qp qn dummyp dummyn en_buf ib4 vdd_div vss cml_buffer
+
+* divider chain, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0
+Xdiv0 tapp tapn p0 mod1 div clk1 en_div ib5 vdd_div vss div23_cml
+Xdiv1 clk1 clk2 p1 mod2 mod1 en_div vdd_div vss div23_tspc
+Xdiv2 clk2 clk3 p2 mod3 mod2 en_div vdd_div vss div23_tspc
+Xdiv3 clk3 clk4 p3 vdd_div mod3 en_div vdd_div vss div23_tspc
+
+* Load the dummy buffer with a disabled copy of the first divider cell, so I and Q see equal loads.
+Xdiv_dummy dummyp dummyn vss vss dummy_modout dummy_clk vss ib8 vdd_div vss div23_cml
+
+* converter, detector, pump, filter and sampler
+Xdtc ref dtc_out code0 code1 code2 code3 code4 code5 code6 code7 en_dtc vdd_loop vss dtc
+Xpfd dtc_out div up upb dn dnb en_cp vdd_loop vss pfd
+Xcp up upb dn dnb cp icp0 icp1 en_cp ib6 vdd_loop vss chargepump
+Xfilter cp vtune vlow vhigh preset_low preset_high vss loopfilter
+Xsampler dtc_out div trim0 trim1 trim2 trim3 trim4 trim5 q vdd_loop vss sampler
+
+* wire loads of the top-level routes
+XCw_ip ip vss cparasitic c=15f
+XCw_in in vss cparasitic c=15f
+XCw_qp qp vss cparasitic c=15f
+XCw_qn qn vss cparasitic c=15f
+XCw_div div vss cparasitic c=10f
+XCw_dtc dtc_out vss cparasitic c=10f
+XCw_vtune vtune vss cparasitic c=10f
+
+* logic interface
+Aref_in [ref div q rst_n] [ref_d div_d q_d rst_n_d] logic_in
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Alogic [ref_d div_d q_d rst_n_d] [
++ p0_d p1_d p2_d p3_d
++ code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d
++ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
++ band0_d band1_d band2_d band3_d icp0_d icp1_d
++ en_bias_d en_vco_d en_buf_d en_div_d en_dtc_d en_cp_d preset_low_d preset_high_d ] null pll_logic
+.model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=1p
+Alogic_out [
++ p0_d p1_d p2_d p3_d
++ code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d
++ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
++ band0_d band1_d band2_d band3_d icp0_d icp1_d
++ en_bias_d en_vco_d en_buf_d en_div_d en_dtc_d en_cp_d preset_low_d preset_high_d ] [
++ p0_l p1_l p2_l p3_l
++ code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l
++ trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
++ band0_l band1_l band2_l band3_l icp0_l icp1_l
++ en_bias_l en_vco_l en_buf_l en_div_l en_dtc_l en_cp_l preset_low_l preset_high_l ] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
+
+* The kit buffers stand for the logic's own output cells.
+Xo_p0 p0 p0_l vdd_dig vss sg13g2_buf_2
+Xo_p1 p1 p1_l vdd_dig vss sg13g2_buf_2
+Xo_p2 p2 p2_l vdd_dig vss sg13g2_buf_2
+Xo_p3 p3 p3_l vdd_dig vss sg13g2_buf_2
+Xo_code0 code0 code0_l vdd_dig vss sg13g2_buf_2
+Xo_code1 code1 code1_l vdd_dig vss sg13g2_buf_2
+Xo_code2 code2 code2_l vdd_dig vss sg13g2_buf_2
+Xo_code3 code3 code3_l vdd_dig vss sg13g2_buf_2
+Xo_code4 code4 code4_l vdd_dig vss sg13g2_buf_2
+Xo_code5 code5 code5_l vdd_dig vss sg13g2_buf_2
+Xo_code6 code6 code6_l vdd_dig vss sg13g2_buf_2
+Xo_code7 code7 code7_l vdd_dig vss sg13g2_buf_2
+Xo_trim0 trim0 trim0_l vdd_dig vss sg13g2_buf_2
+Xo_trim1 trim1 trim1_l vdd_dig vss sg13g2_buf_2
+Xo_trim2 trim2 trim2_l vdd_dig vss sg13g2_buf_2
+Xo_trim3 trim3 trim3_l vdd_dig vss sg13g2_buf_2
+Xo_trim4 trim4 trim4_l vdd_dig vss sg13g2_buf_2
+Xo_trim5 trim5 trim5_l vdd_dig vss sg13g2_buf_2
+Xo_band0 band0 band0_l vdd_dig vss sg13g2_buf_2
+Xo_band1 band1 band1_l vdd_dig vss sg13g2_buf_2
+Xo_band2 band2 band2_l vdd_dig vss sg13g2_buf_2
+Xo_band3 band3 band3_l vdd_dig vss sg13g2_buf_2
+Xo_icp0 icp0 icp0_l vdd_dig vss sg13g2_buf_2
+Xo_icp1 icp1 icp1_l vdd_dig vss sg13g2_buf_2
+Xo_en_bias en_bias en_bias_l vdd_dig vss sg13g2_buf_2
+Xo_en_vco en_vco en_vco_l vdd_dig vss sg13g2_buf_2
+Xo_en_buf en_buf en_buf_l vdd_dig vss sg13g2_buf_2
+Xo_en_div en_div en_div_l vdd_dig vss sg13g2_buf_2
+Xo_en_dtc en_dtc en_dtc_l vdd_dig vss sg13g2_buf_2
+Xo_en_cp en_cp en_cp_l vdd_dig vss sg13g2_buf_2
+Xo_preset_low preset_low preset_low_l vdd_dig vss sg13g2_buf_2
+Xo_preset_high preset_high preset_high_l vdd_dig vss sg13g2_buf_2
+
+.ends pll

@@ -1,0 +1,174 @@
+* Quadrature VCO
+
+.subckt qvco ip in qp qn vtune b0 b1 b2 b3 en ib vdd vss
+
+* Tail bias and enable
+XMdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; takes the 50 uA, 1/95 of a tail
+XMpass ib en gtail vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; passes the mirror gate when enabled
+XMoff gtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls the tail gates low when disabled
+XMeninvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static, minimum drive
+XMeninvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
+XCtail gtail vss cap_cmim w=20u l=20u  ; 0.6 pF filters the tail gates
+
+* Core I
+XMswIp ip in sip vss sg13_lv_nmos w=80u l=0.13u ng=40
++ as=15.8p ad=15.2p ps=99.8u pd=95.2u  ; 22 mS at balance for start-up at band 0
+XMswIn in ip sin vss sg13_lv_nmos w=80u l=0.13u ng=40
++ as=15.8p ad=15.2p ps=99.8u pd=95.2u  ; 22 mS at balance for start-up at band 0
+XMcpI sip cip ti vss sg13_lv_nmos w=40u l=0.13u ng=20
++ as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; sets m near 0.7, narrower couples harder and cuts swing
+XMcnI sin cin ti vss sg13_lv_nmos w=40u l=0.13u ng=20
++ as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; sets m near 0.7, narrower couples harder and cuts swing
+XMtailI ti gtail vss vss sg13_lv_nmos w=190u l=0.5u ng=38
++ as=37.6p ad=36.1p ps=215u pd=204.4u  ; about 5 mA, 95 times the diode
+XRcIp qp cip vss rppd w=0.5u l=0.5u  ; 390 Ohm lag makes the Q-leading mode decay
+XRcIn qn cin vss rppd w=0.5u l=0.5u  ; 390 Ohm lag makes the Q-leading mode decay
+
+* Core Q
+XMswQp qp qn sqp vss sg13_lv_nmos w=80u l=0.13u ng=40
++ as=15.8p ad=15.2p ps=99.8u pd=95.2u  ; 22 mS at balance for start-up at band 0
+XMswQn qn qp sqn vss sg13_lv_nmos w=80u l=0.13u ng=40
++ as=15.8p ad=15.2p ps=99.8u pd=95.2u  ; 22 mS at balance for start-up at band 0
+XMcpQ sqp cqp tq vss sg13_lv_nmos w=40u l=0.13u ng=20
++ as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; sets m near 0.7, narrower couples harder and cuts swing
+XMcnQ sqn cqn tq vss sg13_lv_nmos w=40u l=0.13u ng=20
++ as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; sets m near 0.7, narrower couples harder and cuts swing
+XMtailQ tq gtail vss vss sg13_lv_nmos w=190u l=0.5u ng=38
++ as=37.6p ad=36.1p ps=215u pd=204.4u  ; about 5 mA, 95 times the diode
+XRcQp in cqp vss rppd w=0.5u l=0.5u  ; 390 Ohm lag makes the Q-leading mode decay
+XRcQn ip cqn vss rppd w=0.5u l=0.5u  ; 390 Ohm lag makes the Q-leading mode decay
+
+* Tank I
+XcoilI ip in vdd vss coil
+XCfixI ip in cap_cmim w=23.2u l=23.2u  ; puts band 7 near 3.05 GHz at mid tune
+XCwIp ip vss cparasitic c=20f  ; about 200 um of tank route
+XCwIn in vss cparasitic c=20f  ; about 200 um of tank route
+XMvarIp0 vtune ip vtune vss sg13_lv_nmos w=40u l=0.3u ng=40 rfmode=1
++ as=7.9p ad=7.6p ps=57.8u pd=55.2u  ; main group, gate at the tank bias
+XMvarIn0 vtune in vtune vss sg13_lv_nmos w=40u l=0.3u ng=40 rfmode=1
++ as=7.9p ad=7.6p ps=57.8u pd=55.2u  ; main group, gate at the tank bias
+XCvIp1 ip vip1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarIp1 vtune vip1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
++ as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
+XRvIp1 vip1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCvIn1 in vin1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarIn1 vtune vin1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
++ as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
+XRvIn1 vin1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCvIp2 ip vip2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarIp2 vtune vip2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
++ as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
+XRvIp2 vip2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCvIn2 in vin2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarIn2 vtune vin2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
++ as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
+XRvIn2 vin2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCbIp0 ip bip0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
+XCbIn0 in bin0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
+XMswI0 bip0 bb0 bin0 vss sg13_lv_nmos w=23u l=0.13u ng=11
++ as=4.684p ad=4.684p ps=29.57u pd=29.57u  ; Q about 37 when on, 10% residue when off
+XRbIp0 bip0 b0 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbIn0 bin0 b0 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XCbIp1 ip bip1 cap_cmim w=11.17u l=11.17u  ; 94 fF per LSB
+XCbIn1 in bin1 cap_cmim w=11.17u l=11.17u  ; 94 fF per LSB
+XMswI1 bip1 bb1 bin1 vss sg13_lv_nmos w=46u l=0.13u ng=23
++ as=9.04p ad=9.04p ps=57.04u pd=57.04u  ; Q about 37 when on, 10% residue when off
+XRbIp1 bip1 b1 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbIn1 bin1 b1 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XCbIp2 ip bip2 cap_cmim w=15.8u l=15.8u  ; 94 fF per LSB
+XCbIn2 in bin2 cap_cmim w=15.8u l=15.8u  ; 94 fF per LSB
+XMswI2 bip2 bb2 bin2 vss sg13_lv_nmos w=92u l=0.13u ng=46
++ as=18.08p ad=17.48p ps=114.1u pd=109.5u  ; Q about 37 when on, 10% residue when off
+XRbIp2 bip2 b2 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbIn2 bin2 b2 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XCbIp3 ip bip3 cap_cmim w=22.34u l=22.34u  ; 94 fF per LSB
+XCbIn3 in bin3 cap_cmim w=22.34u l=22.34u  ; 94 fF per LSB
+XMswI3 bip3 bb3 bin3 vss sg13_lv_nmos w=184u l=0.13u ng=92
++ as=35.56p ad=34.96p ps=223.6u pd=219u  ; Q about 37 when on, 10% residue when off
+XRbIp3 bip3 b3 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbIn3 bin3 b3 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+
+* Tank Q
+XcoilQ qp qn vdd vss coil
+XCfixQ qp qn cap_cmim w=23.2u l=23.2u  ; puts band 7 near 3.05 GHz at mid tune
+XCwQp qp vss cparasitic c=20f  ; about 200 um of tank route
+XCwQn qn vss cparasitic c=20f  ; about 200 um of tank route
+XMvarQp0 vtune qp vtune vss sg13_lv_nmos w=40u l=0.3u ng=40 rfmode=1
++ as=7.9p ad=7.6p ps=57.8u pd=55.2u  ; main group, gate at the tank bias
+XMvarQn0 vtune qn vtune vss sg13_lv_nmos w=40u l=0.3u ng=40 rfmode=1
++ as=7.9p ad=7.6p ps=57.8u pd=55.2u  ; main group, gate at the tank bias
+XCvQp1 qp vqp1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarQp1 vtune vqp1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
++ as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
+XRvQp1 vqp1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCvQn1 qn vqn1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarQn1 vtune vqn1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
++ as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
+XRvQn1 vqn1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCvQp2 qp vqp2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarQp2 vtune vqp2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
++ as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
+XRvQp2 vqp2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCvQn2 qn vqn2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
+XMvarQn2 vtune vqn2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
++ as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
+XRvQn2 vqn2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XCbQp0 qp bqp0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
+XCbQn0 qn bqn0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
+XMswQ0 bqp0 bb0 bqn0 vss sg13_lv_nmos w=23u l=0.13u ng=11
++ as=4.684p ad=4.684p ps=29.57u pd=29.57u  ; Q about 37 when on, 10% residue when off
+XRbQp0 bqp0 b0 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbQn0 bqn0 b0 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XCbQp1 qp bqp1 cap_cmim w=11.17u l=11.17u  ; 94 fF per LSB
+XCbQn1 qn bqn1 cap_cmim w=11.17u l=11.17u  ; 94 fF per LSB
+XMswQ1 bqp1 bb1 bqn1 vss sg13_lv_nmos w=46u l=0.13u ng=23
++ as=9.04p ad=9.04p ps=57.04u pd=57.04u  ; Q about 37 when on, 10% residue when off
+XRbQp1 bqp1 b1 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbQn1 bqn1 b1 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XCbQp2 qp bqp2 cap_cmim w=15.8u l=15.8u  ; 94 fF per LSB
+XCbQn2 qn bqn2 cap_cmim w=15.8u l=15.8u  ; 94 fF per LSB
+XMswQ2 bqp2 bb2 bqn2 vss sg13_lv_nmos w=92u l=0.13u ng=46
++ as=18.08p ad=17.48p ps=114.1u pd=109.5u  ; Q about 37 when on, 10% residue when off
+XRbQp2 bqp2 b2 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbQn2 bqn2 b2 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XCbQp3 qp bqp3 cap_cmim w=22.34u l=22.34u  ; 94 fF per LSB
+XCbQn3 qn bqn3 cap_cmim w=22.34u l=22.34u  ; 94 fF per LSB
+XMswQ3 bqp3 bb3 bqn3 vss sg13_lv_nmos w=184u l=0.13u ng=92
++ as=35.56p ad=34.96p ps=223.6u pd=219u  ; Q about 37 when on, 10% residue when off
+XRbQp3 bqp3 b3 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+XRbQn3 bqn3 b3 vss rppd w=0.5u l=20u  ; 10 kOhm plate bias
+
+* Bank switch drivers
+XMbinvp0 bb0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static, minimum drive
+XMbinvn0 bb0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
+XMbinvp1 bb1 b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static, minimum drive
+XMbinvn1 bb1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
+XMbinvp2 bb2 b2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static, minimum drive
+XMbinvn2 bb2 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
+XMbinvp3 bb3 b3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static, minimum drive
+XMbinvn3 bb3 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
+
+* Varactor bias ladder
+XRl1 vdd vb1 vss rppd w=0.5u l=80u  ; vb1 near 1.0 V
+XRl2 vb1 vb2 vss rppd w=0.5u l=100u  ; vb2 near 0.75 V
+XRl3 vb2 foot vss rppd w=0.5u l=300u  ; 5 uA ladder
+XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cuts ladder current when disabled
+XCvb1 vb1 vss cap_cmim w=10u l=10u  ; ladder decoupling
+XCvb2 vb2 vss cap_cmim w=10u l=10u  ; ladder decoupling
+XCwt vtune vss cparasitic c=10f  ; vtune route
+
+.ends qvco
