@@ -31,9 +31,9 @@ LOOP_BUILD := build/loop
 MODELS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: loop-behavioural
+.PHONY: loop-setup loop-behavioural
 
-loop-behavioural: logic
+loop-setup: logic
 	mkdir -p $(LOOP_BUILD)
 	cp $(LOGIC_BUILD)/pll_logic.vvp $(LOOP_BUILD)/
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' \
@@ -43,5 +43,23 @@ loop-behavioural: logic
 		'.lib $(MODELS)/cornerMOSlv.lib mos_tt' '.lib $(MODELS)/cornerRES.lib res_typ' \
 		'.lib $(MODELS)/cornerCAP.lib cap_typ' '.option seed=1' '.temp 25' \
 		'.param vdd=1.2' > $(LOOP_BUILD)/corner.spice
+
+loop-behavioural: loop-setup
 	cd $(LOOP_BUILD) && ngspice -b $(CURDIR)/bench/behavioural/loop.sp | tee loop.log
 	python3 bench/behavioural/phase_error.py $(LOOP_BUILD)/loop_edges.txt
+
+# Build, tests and the typical lock run
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
+
+.PHONY: build test lock
+
+build: logic
+
+test: test-logic
+	$(PYTHON) -m pytest -q tests
+
+lock: logic
+	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
+	$(PYTHON) -m qpll.plot_lock $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png

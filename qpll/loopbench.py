@@ -1,11 +1,11 @@
 """Whole transistor loop at one corner
 
-The bench first finds the presets at its corner with the pump held off: the band and vtune that
-put the oscillator on the target, and the converter's gain from its delays at the codes that the
-accumulator applies. The same open-loop run gives the divider's phase against the converted
-reference. The closed-loop run then moves the reference, a little each cycle, so that the first
-compared edges differ by the phase step, enables the pump, and judges lock over the last 20
-reference cycles.
+The bench finds its presets at the corner with the pump held off: the band and vtune that put
+the oscillator on the target, and the converter's gain from its delays at the codes that the
+accumulator applies. The last open-loop run also gives the divider's phase against the converted
+reference. The closed-loop run then moves the reference, at most RAMP_LIMIT a cycle, so that the
+first compared edges differ by the phase step, enables the pump and judges lock over the last
+20 reference cycles.
 """
 
 import csv
@@ -13,6 +13,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,19 +31,24 @@ PHASE_STEP = 50e-12
 WINDOW_CYCLES = 20
 POWER_CYCLES = 10
 
-# Timeline in reference cycles. Edge k of the reference pin rises at FIRST_EDGE + k T_REF.
+# Timeline. Edge k of the reference pin rises at FIRST_EDGE + k T_REF. The logic enables the
+# blocks at edge 0, and the bias needs BIAS_WAKE before the oscillator has its tail current.
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 4e-9
-RAMP_START = 3
-PUMP_CYCLE = 14
-OPEN_LOOP_TIME = FIRST_EDGE + (PUMP_CYCLE + 1.5) * T_REF
-LOOP_TIME = 1.5e-6
+BIAS_WAKE = 12e-9
+KICK_TIME = FIRST_EDGE + BIAS_WAKE
+SETTLE_CYCLES = 2
+MEASURE_TIME = 20e-9
+LOOP_TIME = 0.7e-6
 RAMP_LIMIT = 0.4e-9
+RAMP_CYCLES = 3
 
 SUPPLIES = ["vco", "buf", "div", "loop", "bias", "dig"]
-WINDOW = (0.35, 0.80)
-VTUNE_START = 0.575
 BANDS = 16
+VTUNE_POINTS = (0.40, 0.575, 0.75)
+VTUNE_STEP = 5e-3
+GAIN_START = 592
+WORKERS = 3
 
 
 class Corner:
@@ -62,6 +68,12 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "typ")
 
 
+def first_valid_cycle():
+    """First reference cycle whose divider edge comes from a running, settled oscillator."""
+    ready = KICK_TIME + 30 * T_VCO + SETTLE_CYCLES * T_REF
+    return math.ceil((ready - FIRST_EDGE) / T_REF)
+
+
 def reference_source(vdd, shifts, stop):
     """PWL source whose falling edges (the inverter's rising ones) follow the shifted grid."""
     half_edge = 50e-12
@@ -69,7 +81,7 @@ def reference_source(vdd, shifts, stop):
     cycle = 0
     while True:
         rise = FIRST_EDGE + cycle * T_REF + shifts(cycle)
-        if rise + T_REF / 2 > stop:
+        if rise - half_edge > stop:
             break
         fall = rise + T_REF / 2
         points += [(rise - half_edge, vdd), (rise + half_edge, 0.0),
@@ -78,10 +90,13 @@ def reference_source(vdd, shifts, stop):
     return "Vref_source ref_source 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(corner, band, gain_code, vtune, pump_cycle, shifts, stop, save):
+def no_shift(cycle):
+    return 0.0
+
+
+def loop_deck(corner, vtune, shifts, stop, save):
     """The whole transistor deck with its presets."""
     vdd = corner.vdd
-    kick_start = FIRST_EDGE + 0.3e-9
     lines = [
         "* Quadrature clock PLL loop",
         f".include {corner.header}",
@@ -111,15 +126,16 @@ def loop_deck(corner, band, gain_code, vtune, pump_cycle, shifts, stop, save):
             f"Xload_{out} 0 {out} 0 0 sg13_lv_nmos w=10u l=0.13u ng=4",
             f"XCwire_{out} {out} 0 cparasitic c=40f",
         ]
-    # Kick the tanks as the oscillator is enabled, since a noiseless run has nothing to start it.
+    # Kick both tanks once the bias is up, since a noiseless run has nothing to start them.
     lines += [
         "",
-        "* start-up kick",
-        f"Ikick_i xpll.in xpll.ip pulse(0 1m {kick_start:.4e} 20p 20p 100p 1)",
-        f"Ikick_q xpll.qn xpll.qp pulse(0 1m {kick_start + T_VCO / 4:.4e} 20p 20p 100p 1)",
+        "* start-up kick, I leading Q",
+        f"Ikick_i xpll.in xpll.ip pulse(0 1m {KICK_TIME:.4e} 20p 20p 100p 1)",
+        f"Ikick_q xpll.qn xpll.qp pulse(0 1m {KICK_TIME + T_VCO / 4:.4e} 20p 20p 100p 1)",
         "",
-        "* presets of the filter",
-        ".ic " + " ".join(f"v({node})={vtune:.5f}" for node in filter_nodes()),
+        "* filter preset",
+        ".ic " + " ".join(f"v({node})={vtune:.5f}"
+                          for node in ("xpll.cp", "xpll.vtune", "xpll.xfilter.c1")),
         "",
         ".control",
         "set filetype=binary",
@@ -130,10 +146,6 @@ def loop_deck(corner, band, gain_code, vtune, pump_cycle, shifts, stop, save):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def filter_nodes():
-    return ["xpll.cp", "xpll.vtune", "xpll.xfilter.c1"]
 
 
 def compile_logic(folder, **parameters):
@@ -151,15 +163,26 @@ def fraction_word():
     return round((N_TARGET - math.floor(N_TARGET)) * 2**24)
 
 
-def simulate(corner, name, band, gain_code, vtune, pump_cycle, shifts, stop, save):
-    """One run of the whole deck in its own folder, returning its vectors."""
-    folder = corner.folder / name
-    deck = loop_deck(corner, band, gain_code, vtune, pump_cycle, shifts, stop, save)
-    parameters = dict(NINT=math.floor(N_TARGET), FRAC=fraction_word(), GAIN=gain_code, TRIM=32,
-                      BAND=band, PUMP_DELAY=pump_cycle)
-    compile_logic(folder, **parameters)
-    run(corner.folder, name, deck)
-    return read_raw(folder / "result.raw")
+class Job:
+    """One run of the whole deck with its presets."""
+
+    def __init__(self, name, band, gain, vtune, pump_cycle, shifts, stop, save):
+        self.name, self.band, self.gain, self.vtune = name, band, gain, vtune
+        self.pump_cycle, self.shifts, self.stop, self.save = pump_cycle, shifts, stop, save
+
+    def __call__(self, corner):
+        folder = corner.folder / self.name
+        compile_logic(folder, NINT=math.floor(N_TARGET), FRAC=fraction_word(), GAIN=self.gain,
+                      TRIM=32, BAND=self.band, ICP=2, PUMP_DELAY=self.pump_cycle)
+        deck = loop_deck(corner, self.vtune, self.shifts, self.stop, self.save)
+        run(corner.folder, self.name, deck)
+        return read_raw(folder / "result.raw")
+
+
+def simulate(corner, jobs):
+    """Run jobs side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: job(corner), jobs))
 
 
 OPEN_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.div)"] + \
@@ -172,11 +195,10 @@ class OpenLoop:
     def __init__(self, vectors, vdd):
         time = vectors["time"]
         self.time = time
-        vco = vectors["v(xpll.ip)"] - vectors["v(xpll.in)"]
-        edges = crossings(time, vco, 0.0)
-        late = edges[edges > time[-1] - 4 * T_REF]
-        if late.size < 50:
-            raise MeasureError("the oscillator did not run in the open-loop run")
+        edges = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
+        late = edges[edges > time[-1] - MEASURE_TIME]
+        if late.size < 20:
+            raise MeasureError("the oscillator did not run in an open-loop run")
         self.frequency = (late.size - 1) / (late[-1] - late[0])
         self.reference = crossings(time, vectors["v(ref)"], vdd / 2)
         self.converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
@@ -185,31 +207,35 @@ class OpenLoop:
         self.code = (bits * (1 << np.arange(8))[:, None]).sum(axis=0)
 
     def code_at(self, moment):
-        return int(self.code[np.searchsorted(self.time, moment)])
+        return int(self.code[min(np.searchsorted(self.time, moment), self.time.size - 1)])
 
     def converter_points(self):
-        """(code, delay) for each reference edge whose code held through its passage."""
+        """(code, delay) for each reference edge whose code held through its passage.
+
+        The converter's first two edges after it is enabled are slow, so they are left out.
+        """
         points = []
-        for edge in self.reference:
+        for edge in self.reference[2:]:
             after = self.converted[(self.converted > edge) & (self.converted < edge + T_REF / 2)]
             if after.size == 0:
                 continue
             code = self.code_at(edge - 20e-12)
             if code == self.code_at(after[0] + 20e-12):
                 points.append((code, after[0] - edge))
-        return np.array(points)
+        return np.array(points).reshape(-1, 2)
 
-    def errors(self):
-        """Divider against converted reference, one value for each reference cycle k."""
-        result = {}
-        for cycle in range(PUMP_CYCLE + 2):
-            nominal = FIRST_EDGE + cycle * T_REF
-            near = self.converted[np.abs(self.converted - nominal) < T_REF / 2]
-            if near.size:
-                error = phase_errors(near[:1], self.divider, T_REF)[0]
-                if np.isfinite(error):
-                    result[cycle] = error
-        return result
+    def error(self, cycle, frequency):
+        """Divider against converted reference at reference cycle cycle, as it would be with the
+        oscillator at frequency from its kick on."""
+        nominal = FIRST_EDGE + cycle * T_REF
+        near = self.converted[np.abs(self.converted - nominal - T_REF / 4) < T_REF / 2]
+        if near.size == 0:
+            raise MeasureError(f"no converted reference edge in cycle {cycle}")
+        error = phase_errors(near[:1], self.divider, T_REF)[0]
+        if not np.isfinite(error):
+            raise MeasureError(f"no divider edge near reference edge {cycle}")
+        divider = near[0] + error
+        return float(error - (divider - KICK_TIME) * (frequency / self.frequency - 1))
 
 
 def converter_gain(points):
@@ -222,119 +248,87 @@ def converter_gain(points):
     return min(1023, round(4 * T_VCO / step)), step, offset
 
 
+def open_stop(length):
+    return FIRST_EDGE + length * T_REF
+
+
 def find_presets(corner):
-    """Band, vtune and converter gain that the closed-loop run starts from."""
-    gain = 4 * 130
-    cache = {}
+    """Band, vtune, converter gain and the open-loop run that the closed loop starts from."""
+    valid = first_valid_cycle()
+    short = (KICK_TIME + 30 * T_VCO + MEASURE_TIME - FIRST_EDGE) / T_REF
+    long = valid + RAMP_CYCLES + 1.5
 
-    def measure(band, vtune, gain_code):
-        key = (band, round(vtune, 4), gain_code)
-        if key not in cache:
-            name = f"open_b{band}_v{vtune:.4f}_g{gain_code}"
-            vectors = simulate(corner, name, band, gain_code, vtune, 10**6, lambda cycle: 0.0,
-                               OPEN_LOOP_TIME, OPEN_SAVE)
-            cache[key] = OpenLoop(vectors, corner.vdd)
-            print(f"  band {band}, vtune {vtune:.4f} V: {cache[key].frequency / 1e9:.5f} GHz",
-                  flush=True)
-        return cache[key]
-
-    # band: nearest to the target at mid-window, from the slope over the bank
-    low = measure(0, VTUNE_START, gain).frequency
-    high = measure(BANDS - 1, VTUNE_START, gain).frequency
-    guess = round((F_TARGET - low) / (high - low) * (BANDS - 1))
-    band = int(np.clip(guess, 0, BANDS - 1))
+    # band: three vtune points a band, moving by the measured band step
+    band = BANDS // 2
+    tried = {}
     for _ in range(4):
-        here = measure(band, VTUNE_START, gain).frequency
-        step = (high - low) / (BANDS - 1)
-        move = int(np.clip(round((F_TARGET - here) / step), -1, 1))
-        if move == 0 or not 0 <= band + move < BANDS:
+        jobs = [Job(f"band{band}_v{vtune:.3f}", band, GAIN_START, vtune, 10**6, no_shift,
+                    open_stop(short), OPEN_SAVE) for vtune in VTUNE_POINTS]
+        tried[band] = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
+        curve = [run.frequency for run in tried[band]]
+        print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
+        low, high = curve[0], curve[-1]
+        centre = curve[1]
+        step = (high - low) * 0.35 / 0.45 if band not in (0, BANDS - 1) else 40e6
+        move = int(round((F_TARGET - centre) / max(step, 20e6)))
+        if low <= F_TARGET <= high or move == 0:
             break
-        band += move
-
-    # vtune: secant steps inside the window
-    points = [(VTUNE_START, measure(band, VTUNE_START, gain).frequency)]
-    probe = WINDOW[0] + 0.1 if F_TARGET < points[0][1] else WINDOW[1] - 0.1
-    points.append((probe, measure(band, probe, gain).frequency))
-    for _ in range(3):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        vtune = float(np.clip(v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0), 0.2, 1.0))
-        points.append((vtune, measure(band, vtune, gain).frequency))
-        if abs(points[-1][1] / F_TARGET - 1) < 20e-6:
+        band = int(np.clip(band + move, 0, BANDS - 1))
+        if band in tried:
             break
-    kvco = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    runs = tried[band]
+    fit = np.polyfit(VTUNE_POINTS, [run.frequency for run in runs], 2)
+    roots = [v.real for v in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(v.imag) < 1e-9]
+    if not roots:
+        raise MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.4f} GHz")
+    vtune = float(min(roots, key=lambda v: abs(v - VTUNE_POINTS[1])))
+    kvco = float(np.polyval(np.polyder(fit), vtune))
 
-    # converter gain from every open-loop run at that band
-    converter = np.vstack([run.converter_points() for key, run in cache.items()
-                           if key[0] == band])
-    gain, step, offset = converter_gain(converter)
+    # converter gain from every open-loop run so far
+    points = np.vstack([run.converter_points() for band_runs in tried.values() for run in band_runs])
+    gain, step, offset = converter_gain(points)
     print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
           f"gain {gain} quarter steps", flush=True)
 
-    # phase of the divider at the chosen presets
-    final = measure(band, vtune, gain)
-    return band, vtune, kvco, gain, step, final
+    # vtune: two long open-loop runs, then the secant between them
+    jobs = [Job(f"open_v{v:.4f}", band, gain, v, 10**6, no_shift, open_stop(long), OPEN_SAVE)
+            for v in (vtune, vtune + VTUNE_STEP)]
+    pair = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
+    slope = (pair[1].frequency - pair[0].frequency) / VTUNE_STEP
+    if slope <= 0:
+        raise MeasureError("the oscillator does not tune up with vtune")
+    corrected = vtune + (F_TARGET - pair[0].frequency) / slope
+    print(f"  band {band}: {pair[0].frequency / 1e9:.6f} GHz at {vtune:.4f} V, "
+          f"{pair[1].frequency / 1e9:.6f} GHz at {vtune + VTUNE_STEP:.4f} V, "
+          f"KVCO {slope / 1e6:.0f} MHz/V, vtune {corrected:.4f} V", flush=True)
+    return band, corrected, slope, gain, step, pair[0]
 
 
-def shift_plan(total):
-    """Reference shift for each cycle: a ramp of at most RAMP_LIMIT a cycle, done before the pump."""
+def shift_plan(total, start):
+    """Reference shift for each cycle: a ramp of at most RAMP_LIMIT a cycle from cycle start."""
     cycles = max(1, math.ceil(abs(total) / RAMP_LIMIT))
-    if RAMP_START + cycles > PUMP_CYCLE - 1:
-        raise MeasureError(f"a shift of {total * 1e9:.2f} ns does not fit before the pump")
+    if cycles > RAMP_CYCLES:
+        raise MeasureError(f"a shift of {total * 1e9:.2f} ns needs more than {RAMP_CYCLES} cycles")
 
     def shifts(cycle):
-        done = min(max(cycle - RAMP_START + 1, 0), cycles)
+        done = min(max(cycle - start + 1, 0), cycles)
         return total * done / cycles
-    return shifts
+    return shifts, start + cycles
 
 
 LOOP_SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
              "v(xpll.vtune)"] + [f"i(vvdd_{name})" for name in SUPPLIES]
 
 
-def main():
-    corner = Corner()
-    print(f"loop bench at {corner.name}, N = {N_TARGET}", flush=True)
-    try:
-        band, vtune, kvco, gain, step, open_loop = find_presets(corner)
-        errors = open_loop.errors()
-        if PUMP_CYCLE not in errors:
-            raise MeasureError("no divider edge near the first compared reference edge")
-        total = errors[PUMP_CYCLE] - PHASE_STEP
-        print(f"presets: band {band}, vtune {vtune:.4f} V, KVCO {kvco / 1e6:.0f} MHz/V, "
-              f"gain {gain}; open-loop error {errors[PUMP_CYCLE] * 1e12:.1f} ps, "
-              f"reference moved {total * 1e12:.1f} ps", flush=True)
-
-        vectors = simulate(corner, "closed", band, gain, vtune, PUMP_CYCLE, shift_plan(total),
-                           LOOP_TIME, LOOP_SAVE)
-        result, initial, power = judge(vectors, corner.vdd, corner.folder)
-    except (SimulationError, RawError, MeasureError) as error:
-        print(f"loop bench failed: {error}", flush=True)
-        return 1
-
-    print(f"initial_error_ps = {initial * 1e12:.2f}")
-    print(f"final_phase_ps = {result.final_phase_ps:.2f}")
-    print(f"frequency_error_ppm = {result.frequency_error_ppm:.3f}")
-    print(f"lock_error_ps = {min(result.lock_error_ps, T_REF * 1e12 / 2):.2f}")
-    for name, value in power.items():
-        print(f"power_{name}_mw = {value:.3f}")
-    print(f"power_mw = {sum(power.values()):.3f}")
-    print(f"band = {band}")
-    print(f"vtune_preset_v = {vtune:.4f}")
-    print(f"dtc_step_ps = {step * 1e12:.3f}")
-    print(f"dtc_gain = {gain}")
-    print(f"locked = {int(result.locked)}")
-    return 0
-
-
-def judge(vectors, vdd, folder):
+def judge(vectors, vdd, pump_cycle, folder):
     """Lock decision, the first compared error and the supply power at the end."""
     time = vectors["time"]
     converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
     divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
     oscillator = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
 
-    first = FIRST_EDGE + PUMP_CYCLE * T_REF
-    compared = converted[converted > first - T_REF / 2]
+    first = FIRST_EDGE + pump_cycle * T_REF
+    compared = converted[converted > first]
     errors = phase_errors(compared, divider, T_REF)
     if not np.isfinite(errors[0]):
         raise MeasureError("no divider edge near the first compared reference edge")
@@ -355,7 +349,45 @@ def judge(vectors, vdd, folder):
     for name in SUPPLIES:
         current = -vectors[f"i(vvdd_{name})"][inside]
         power[name] = vdd * np.trapezoid(current, time[inside]) / (time[-1] - start) * 1e3
-    return result, errors[0], power
+    return result, float(errors[0]), power
+
+
+def main():
+    corner = Corner()
+    print(f"loop bench at {corner.name}, N = {N_TARGET}", flush=True)
+    try:
+        band, vtune, kvco, gain, step, open_loop = find_presets(corner)
+
+        # reference shift that leaves the phase step at the first compared edge
+        start = first_valid_cycle()
+        error = open_loop.error(start + RAMP_CYCLES, F_TARGET)
+        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start)
+        error = open_loop.error(pump_cycle, F_TARGET)
+        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start)
+        print(f"presets: band {band}, vtune {vtune:.4f} V, gain {gain}; open-loop error "
+              f"{error * 1e12:.1f} ps at cycle {pump_cycle}", flush=True)
+
+        job = Job("closed", band, gain, vtune, pump_cycle, shifts, LOOP_TIME, LOOP_SAVE)
+        vectors = simulate(corner, [job])[0]
+        result, initial, power = judge(vectors, corner.vdd, pump_cycle, corner.folder)
+    except (SimulationError, RawError, MeasureError) as failure:
+        print(f"loop bench failed: {failure}", flush=True)
+        return 1
+
+    print(f"initial_error_ps = {initial * 1e12:.2f}")
+    print(f"final_phase_ps = {result.final_phase_ps:.2f}")
+    print(f"frequency_error_ppm = {result.frequency_error_ppm:.3f}")
+    print(f"lock_error_ps = {min(result.lock_error_ps, T_REF * 1e12 / 2):.2f}")
+    for name, value in power.items():
+        print(f"power_{name}_mw = {value:.3f}")
+    print(f"power_mw = {sum(power.values()):.3f}")
+    print(f"band = {band}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"dtc_step_ps = {step * 1e12:.3f}")
+    print(f"dtc_gain = {gain}")
+    print(f"locked = {int(result.locked)}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """ngspice runs in their own folders"""
 
 import os
-import resource
 import subprocess
 import time
 from pathlib import Path
@@ -37,17 +36,18 @@ def run(folder, name, deck):
     # run ngspice
     print(f"running {name}", flush=True)
     wall = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"  {name}: exit {result.returncode}, {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall",
-          flush=True)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    process.returncode = returncode
+    print(f"  {name}: exit {returncode}, {usage.ru_utime:.0f} s CPU, "
+          f"{time.time() - wall:.0f} s wall", flush=True)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or "Simulation interrupted" in text or "doAnalyses:" in text:
+    if returncode != 0 or "Simulation interrupted" in text or "doAnalyses:" in text:
         tail = "\n".join(text.splitlines()[-30:])
-        raise SimulationError(f"{name} failed (exit {result.returncode}):\n{tail}")
+        raise SimulationError(f"{name} failed (exit {returncode}):\n{tail}")
     return folder
 
 

@@ -19,16 +19,16 @@ module accumulator (
     logic [7:0]  code_next;
     logic [4:0]  ratio;
 
-    // Next residue and carry
+    // Add the fraction
     assign sum = {1'b0, residue} + {1'b0, frac};
 
-    // DTC code from the residue, rounded and saturated
+    // Round and saturate the DTC code
     assign remainder   = 25'h1000000 - {1'b0, residue};
     assign product     = gain * remainder;
     assign delay_steps = 10'((product + 35'h2000000) >> 26);
     assign code_next   = (delay_steps > 10'd255) ? 8'd255 : delay_steps[7:0];
 
-    // Ratio 24, 25 or 26 maps onto p as ratio - 16
+    // Map the ratio onto p as ratio - 16
     assign ratio = nint + {4'd0, carry};
 
     // Run the accumulator two divisions ahead

@@ -4,8 +4,8 @@ module pll_logic #(
     parameter int FRAC       = 9395241,
     parameter int GAIN       = 521,
     parameter int TRIM       = 32,
-    parameter int BAND       = 6,
-    parameter int ICP        = 1,
+    parameter int BAND       = 8,
+    parameter int ICP        = 2,
     parameter int PUMP_DELAY = 4
 ) (
     input  logic [3:0]  din,
@@ -23,6 +23,7 @@ module pll_logic #(
     logic [7:0]            code;
     logic                  en_core;
     logic                  en_pump;
+    logic                  en_pump_fall;
     logic [COUNT_BITS-1:0] cycles;
 
     // Split the input vector
@@ -57,11 +58,21 @@ module pll_logic #(
         end
     end
 
+    // Launch the pump enable on the falling edge of ref
+    // The detector then starts between two reference edges, so its first comparison pairs
+    // a reference edge with its own divider edge.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            en_pump_fall <= 1'b0;
+        else
+            en_pump_fall <= en_pump;
+    end
+
     // Pack the output vector
     assign dout = {
         1'b0,              // preset_high
         1'b0,              // preset_low
-        en_pump,           // en_cp
+        en_pump_fall,      // en_cp
         en_core,           // en_dtc
         en_core,           // en_div
         en_core,           // en_buf

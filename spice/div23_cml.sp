@@ -11,65 +11,68 @@ XMenable_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XCbias bias vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail kickback
 
 * mid-swing reference for the single-ended gate inputs
-XMreftail vref bias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; 4 units, half a latch current
-XRref vdd vref vss rppd w=1u l=4.4u  ; same as the latch loads
-XCref vref vss cap_cmim w=10u l=10u  ; 150 fF absorbs kickback from four reference gates
+XMreftail vref bias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, half a latch current
+XRref vdd vref vss rppd w=1u l=6u  ; same as the latch loads
+XCref vref vss cap_cmim w=10u l=10u  ; 150 fF absorbs clock kickback
 
 * modin inverter
 XMmodin_n modin_n modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives one data gate
 XMmodin_p modin_n modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives one data gate
 
 * toggle master, next = not state or (eoc and p)
-XMtmtail tm_tail bias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; 8 units, 400 uA
-XMtmclock tm_data cin tm_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
-XMtmhold tm_hold cip tm_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
+XMtmtail tm_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMtmclock tm_data cin tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
+XMtmhold tm_hold cip tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtmstate_n next_n state_n tm_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; single-ended against vref
 XMtmeoc next_n eoc tm_swallow vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; single-ended against vref
 XMtmp tm_swallow p tm_data vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; CMOS gate, low drop in triode
 XMtmref next vref tm_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; matches one data device
 XMtmkeep next_n next tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMtmkeep_n next next_n tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XRtmload next vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
-XRtmload_n next_n vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
+XRtmload next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * toggle slave
-XMtstail ts_tail bias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; 8 units, 400 uA
-XMtsclock ts_data cip ts_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
-XMtshold ts_hold cin ts_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
+XMtstail ts_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMtsclock ts_data cip ts_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
+XMtshold ts_hold cin ts_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtsdata state_n next ts_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
 XMtsdata_n state next_n ts_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
 XMtskeep state_n state ts_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMtskeep_n state state_n ts_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XRtsload state vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
-XRtsload_n state_n vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
+XRtsload state vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XRtsload_n state_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * end-of-cycle master, next = not state and modin
-XMemtail em_tail bias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; 8 units, 400 uA
-XMemclock em_data cin em_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
-XMemhold em_hold cip em_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
-XMemstate eoc_next state em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; single-ended against vref
-XMemmodin eoc_next modin_n em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; CMOS gate, overrides state
-XMemref eoc_next_n vref em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; matches one data device
+XMemtail em_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMemclock em_data cin em_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
+XMemhold em_hold cip em_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
+XMemstate eoc_next state em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; differential with state_n
+XMemstate_n eoc_next_n state_n em_gate vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; differential with state
+XMemgate em_gate modin em_data vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; CMOS gate, low drop in triode
+XMemmodin eoc_next modin_n em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; CMOS gate, takes the tail while modin is low
 XMemkeep eoc_next_n eoc_next em_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMemkeep_n eoc_next eoc_next_n em_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XRemload eoc_next vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
-XRemload_n eoc_next_n vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
+XRemload eoc_next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XRemload_n eoc_next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * end-of-cycle slave
-XMestail es_tail bias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; 8 units, 400 uA
-XMesclock es_data cip es_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
-XMeshold es_hold cin es_tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; steers the tail with 0.2 V clock
+XMestail es_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMesclock es_data cip es_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
+XMeshold es_hold cin es_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMesdata eoc_n eoc_next es_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
 XMesdata_n eoc eoc_next_n es_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
 XMeskeep eoc_n eoc es_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMeskeep_n eoc eoc_n es_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XResload eoc vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
-XResload_n eoc_n vdd vss rppd w=1u l=4.4u  ; 1200 ohm, 0.48 V swing
+XResload eoc vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XResload_n eoc_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * clock out to CMOS
+* Take co from the master latch, half an input period ahead of state, so that modin from the next cell
+* returns well inside the two-period window before its sampling edge.
 XMcotail co_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 6 units, 300 uA
-XMcopair co_up state_n co_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
-XMcopair_n co_down state co_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
+XMcopair co_up next_n co_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
+XMcopair_n co_down next co_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
 XMcoup_diode co_up co_up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; low impedance pair load
 XMcoup_out co_out co_up vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 1:2 pull-up
 XMcodown_diode co_down co_down vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; low impedance pair load
@@ -77,10 +80,11 @@ XMcodown_copy co_turn co_down vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad
 XMcoturn co_turn co_turn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; nmos side of the pull-down mirror
 XMcodown_out co_out co_turn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 1:2 pull-down
 XMcoforce co_out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
-XMcoinv_n co co_out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives the next cell clock and 20 fF
-XMcoinv_p co co_out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; drives the next cell clock and 20 fF
+XMcoinv_n co co_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; drives the next cell clock and 20 fF
+XMcoinv_p co co_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; drives the next cell clock and 20 fF
 
 * modout to CMOS
+* The pull-down mirror is doubled because the pulse is only one input period wide and would shrink otherwise.
 XMmotail mo_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 6 units, 300 uA
 XMmopair mo_up eoc_n mo_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
 XMmopair_n mo_down eoc mo_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
@@ -89,10 +93,10 @@ XMmoup_out mo_out mo_up vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04
 XMmodown_diode mo_down mo_down vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; low impedance pair load
 XMmodown_copy mo_turn mo_down vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 1:1 copy
 XMmoturn mo_turn mo_turn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; nmos side of the pull-down mirror
-XMmodown_out mo_out mo_turn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 1:2 pull-down
+XMmodown_out mo_out mo_turn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 1:4 pull-down, stronger to keep the pulse width
 XMmoforce mo_out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
-XMmoinv_n modout mo_out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives the divider output line
-XMmoinv_p modout mo_out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; drives the divider output line
+XMmoinv_n modout mo_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; drives the divider output line
+XMmoinv_p modout mo_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; drives the divider output line
 
 * wire loads
 XCwstate state vss cparasitic c=8f

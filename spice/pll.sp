@@ -3,6 +3,7 @@
 .subckt pll ref rst_n oip oin oqp oqn vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig vss
 
 * bias and references
+* ib7 and ib8 are spare outputs and stay unloaded.
 Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias vss bias
 
 * oscillator and output buffers
@@ -20,8 +21,9 @@ Xdiv1 clk1 clk2 p1 mod2 mod1 en_div vdd_div vss div23_tspc
 Xdiv2 clk2 clk3 p2 mod3 mod2 en_div vdd_div vss div23_tspc
 Xdiv3 clk3 clk4 p3 vdd_div mod3 en_div vdd_div vss div23_tspc
 
-* Load the dummy buffer with a disabled copy of the first divider cell, so I and Q see equal loads.
-Xdiv_dummy dummyp dummyn vss vss dummy_modout dummy_clk vss ib8 vdd_div vss div23_cml
+* Load the dummy buffer with the clock gates of the first divider cell, so I and Q see equal loads.
+XMload_dummyp vss dummyp vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.5p ad=6.5p ps=36.5u pd=36.5u  ; four 8u clock gates
+XMload_dummyn vss dummyn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.5p ad=6.5p ps=36.5u pd=36.5u  ; four 8u clock gates
 
 * converter, detector, pump, filter and sampler
 Xdtc ref dtc_out code0 code1 code2 code3 code4 code5 code6 code7 en_dtc vdd_loop vss dtc
@@ -40,26 +42,24 @@ XCw_dtc dtc_out vss cparasitic c=10f
 XCw_vtune vtune vss cparasitic c=10f
 
 * logic interface
-Aref_in [ref div q rst_n] [ref_d div_d q_d rst_n_d] logic_in
+Alogic_in [rst_n q div ref] [rst_n_d q_d div_d ref_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Alogic [ref_d div_d q_d rst_n_d] [
-+ p0_d p1_d p2_d p3_d
-+ code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d
-+ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
-+ band0_d band1_d band2_d band3_d icp0_d icp1_d
-+ en_bias_d en_vco_d en_buf_d en_div_d en_dtc_d en_cp_d preset_low_d preset_high_d ] null pll_logic
-.model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=1p
+* The shim maps the first node of a vector onto its most significant bit.
+Alogic [rst_n_d q_d div_d ref_d] [
++ preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d en_vco_d en_bias_d
++ icp1_d icp0_d band3_d band2_d band1_d band0_d trim5_d trim4_d
++ trim3_d trim2_d trim1_d trim0_d code7_d code6_d code5_d code4_d
++ code3_d code2_d code1_d code0_d p3_d p2_d p1_d p0_d ] null pll_logic
+.model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=20p
 Alogic_out [
-+ p0_d p1_d p2_d p3_d
-+ code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d
-+ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
-+ band0_d band1_d band2_d band3_d icp0_d icp1_d
-+ en_bias_d en_vco_d en_buf_d en_div_d en_dtc_d en_cp_d preset_low_d preset_high_d ] [
-+ p0_l p1_l p2_l p3_l
-+ code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l
-+ trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
-+ band0_l band1_l band2_l band3_l icp0_l icp1_l
-+ en_bias_l en_vco_l en_buf_l en_div_l en_dtc_l en_cp_l preset_low_l preset_high_l ] logic_out
++ preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d en_vco_d en_bias_d
++ icp1_d icp0_d band3_d band2_d band1_d band0_d trim5_d trim4_d
++ trim3_d trim2_d trim1_d trim0_d code7_d code6_d code5_d code4_d
++ code3_d code2_d code1_d code0_d p3_d p2_d p1_d p0_d ] [
++ preset_high_l preset_low_l en_cp_l en_dtc_l en_div_l en_buf_l en_vco_l en_bias_l
++ icp1_l icp0_l band3_l band2_l band1_l band0_l trim5_l trim4_l
++ trim3_l trim2_l trim1_l trim0_l code7_l code6_l code5_l code4_l
++ code3_l code2_l code1_l code0_l p3_l p2_l p1_l p0_l ] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 
 * The kit buffers stand for the logic's own output cells.

@@ -1,16 +1,16 @@
 * Bias, behavioural
 .subckt bias en vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
 
-* Enable
+* Decode the enable
 Bon on vss V = 0.5*(1 + tanh((v(en,vss) - v(vdd,vss)/2)/0.02))
 
-* Buffered references
+* Buffer the references
 Blow low vss V = 0.40*v(on,vss)
 Bhigh high vss V = 0.80*v(on,vss)
 Rlow low vlow 50
 Rhigh high vhigh 50
 
-* Sourced currents of 50 uA
+* Source 50 uA from each output
 * Each output runs out of headroom near vdd like a PMOS mirror, so a spare
 * output can be left open.
 Bib0 vdd ib0 I = 50u*v(on,vss)*tanh(max(v(vdd,ib0), 0)/0.1)

@@ -1,10 +1,10 @@
 * Charge pump, behavioural
 .subckt chargepump up upb dn dnb out icp0 icp1 en ib vdd vss
 
-* Bias termination
+* Terminate the bias current
 Rib ib vss 10k
 
-* Switch gates and trim
+* Set the switch gates and the trim
 * Icp moves 12.5% a step with icp1:icp0 = 01 nominal.
 Bgates gates vss V = 0.5*(1 + tanh((v(en,vss) - v(vdd,vss)/2)/0.02))
 Btrim trim vss V = 200u*(1 + 0.125*(u(v(icp0,vss) - v(vdd,vss)/2)

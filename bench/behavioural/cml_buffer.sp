@@ -1,7 +1,7 @@
 * CML buffer, behavioural
 .subckt cml_buffer inp inn outp outn en ib vdd vss
 
-* Bias termination
+* Terminate the bias current
 Rib ib vss 10k
 
 * Steer the tail into the loads

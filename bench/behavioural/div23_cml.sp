@@ -1,7 +1,7 @@
 * Divide-by-2/3 cell, CML, behavioural
 .subckt div23_cml cip cin p modin modout co en ib vdd vss
 
-* Bias termination
+* Terminate the bias current
 Rib ib vss 10k
 
 * Convert the inputs
@@ -10,7 +10,7 @@ Ainputs [p modin en] [dp dmodin den] cmos_in
 .model clock_in adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 .model cmos_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Next state
+* Compute the next state
 * A mod pulse is remembered for one output cycle, and p is read at the end
 * of that cycle, so every cell reads p about two VCO periods after the
 * output edge and the extra period falls into the next division.

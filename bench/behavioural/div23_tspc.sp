@@ -6,7 +6,7 @@ Aclock [ci] [dclock] cmos_in
 Ainputs [p modin en] [dp dmodin den] cmos_in
 .model cmos_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Next state
+* Compute the next state
 * A mod pulse is remembered for one output cycle, and p is read at the end
 * of that cycle, so every cell reads p about two VCO periods after the
 * output edge and the extra period falls into the next division.

@@ -1,10 +1,10 @@
 * PLL loop on behavioural blocks
 
-* Corner and kit cells
+* Load the corner and kit cells
 .include corner.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Behavioural blocks
+* Load the behavioural blocks
 .include coil.sp
 .include qvco.sp
 .include cml_buffer.sp
@@ -20,26 +20,26 @@
 .option method=trap
 .param vtune_start=0.635714
 
-* Supply, reset and reference
+* Drive supply, reset and reference
 Vdd vdd 0 {vdd}
 Vreset rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 Vsource source 0 pulse({vdd} 0 2n 100p 100p 3.9n 8n)
 Xreference ref source vdd 0 sg13g2_inv_4
 
-* Bias and oscillator
+* Bias the oscillator
 Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
 Rspare ib8 0 10k
 Xqvco ip in qp qn vtune b0 b1 b2 b3 en_vco ib0 vdd 0 qvco
 Xcoil_i ip in vdd 0 coil
 Xcoil_q qp qn vdd 0 coil
 
-* Buffers
+* Buffer I, Q, tap and dummy
 Xbuffer_i ip in out_ip out_in en_buf ib1 vdd 0 cml_buffer
 Xbuffer_q qp qn out_qp out_qn en_buf ib2 vdd 0 cml_buffer
 Xbuffer_tap ip in tap_p tap_n en_buf ib3 vdd 0 cml_buffer
 Xbuffer_dummy qp qn dummy_p dummy_n en_buf ib4 vdd 0 cml_buffer
 
-* Serializer loads
+* Load the outputs like the serializer
 XMload_ip 0 out_ip 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMload_in 0 out_in 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMload_qp 0 out_qp 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -49,25 +49,25 @@ Cwire_in out_in 0 40f
 Cwire_qp out_qp 0 40f
 Cwire_qn out_qn 0 40f
 
-* Divider chain and the dummy load
+* Chain the dividers, with the dummy load
 Xdiv0 tap_p tap_n p0 mod1 div co0 en_div ib5 vdd 0 div23_cml
 Xdiv1 co0 co1 p1 mod2 mod1 en_div vdd 0 div23_tspc
 Xdiv2 co1 co2 p2 mod3 mod2 en_div vdd 0 div23_tspc
 Xdiv3 co2 co3 p3 vdd mod3 en_div vdd 0 div23_tspc
 Xdiv_dummy dummy_p dummy_n 0 vdd dummy_mod dummy_co 0 ib7 vdd 0 div23_cml
 
-* Detector, pump and filter
+* Close the loop
 Xdtc ref dtc_out d0 d1 d2 d3 d4 d5 d6 d7 en_dtc vdd 0 dtc
 Xpfd dtc_out div up upb dn dnb en_cp vdd 0 pfd
 Xpump up upb dn dnb cp icp0 icp1 en_cp ib6 vdd 0 chargepump
 Xfilter cp vtune vlow vhigh preset_low preset_high 0 loopfilter
 Xsampler dtc_out div trim0 trim1 trim2 trim3 trim4 trim5 q vdd 0 sampler
 
-* Logic inputs
+* Bridge the logic inputs
 Alogic_in [rst_n q div ref] [logic_rst_n logic_q logic_div logic_ref] logic_adc
 .model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Logic
+* Run the logic in Icarus
 * The shim maps the first node of each vector onto the most significant bit.
 Alogic [logic_rst_n logic_q logic_div logic_ref]
 + [l_preset_high l_preset_low l_en_cp l_en_dtc l_en_div l_en_buf l_en_vco l_en_bias
@@ -75,7 +75,7 @@ Alogic [logic_rst_n logic_q logic_div logic_ref]
 +  l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_p3 l_p2 l_p1 l_p0] pll_logic
 .model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=20p
 
-* Logic outputs
+* Buffer the logic outputs
 Alogic_out
 + [l_preset_high l_preset_low l_en_cp l_en_dtc l_en_div l_en_buf l_en_vco l_en_bias
 +  l_icp1 l_icp0 l_b3 l_b2 l_b1 l_b0 l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0

@@ -5,7 +5,7 @@
 Ainputs [ref div en] [dref ddiv den] cmos_in
 .model cmos_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Tri-state detector
+* Build the tri-state detector
 * The reset gate delay sets a reset pulse of about 100 ps against the dead zone.
 Aup den dref NULL dreset dup dupb dff
 Adn den ddiv NULL dreset ddn ddnb dff

@@ -1,7 +1,7 @@
 * Early/late sampler, behavioural
 .subckt sampler clk div trim0 trim1 trim2 trim3 trim4 trim5 q vdd vss
 
-* Trim delay of the sampling clock
+* Delay the sampling clock by the trim
 * Code 32 delays the clock by the same 16 ps as the divider path, so the
 * threshold moves by 0.5 ps a step and by 16 ps either way.
 Btrim trim vss V = u(v(trim0,vss)-v(vdd,vss)/2) + 2*u(v(trim1,vss)-v(vdd,vss)/2)
@@ -10,6 +10,7 @@ Btrim trim vss V = u(v(trim0,vss)-v(vdd,vss)/2) + 2*u(v(trim1,vss)-v(vdd,vss)/2)
 Bramp vss ramp I = 1m*0.5*(1 + tanh((v(clk,vss) - v(vdd,vss)/2)/0.02))
 + - 10m*v(ramp,vss)*0.5*(1 - tanh((v(clk,vss) - v(vdd,vss)/2)/0.02))
 Cramp ramp vss 1p
+Rramp ramp vss 1g
 Bsample sample vss V = 0.5*(1 + tanh((v(ramp,vss) - 0.010 - 0.0005*v(trim,vss))/0.004))
 
 * Convert the inputs

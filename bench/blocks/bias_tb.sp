@@ -3,7 +3,9 @@
 .include corner.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../spice/bias.sp
-.option method=trap
+* Damp trap slightly because it rings on the diode branch currents after the fast enable edge,
+* and the ringing alone would hold the wake reading above 2% for a microsecond.
+.option method=trap xmu=0.45
 
 * supply ramp and enable
 Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -37,6 +39,18 @@ Vs8 ib8 0 dc 0.55
 XCwLow vlow vss cparasitic c=50f
 XCwHigh vhigh vss cparasitic c=50f
 
+* preset loads, 40 pF through 1.5 kOhm from the far level at 2.52 us
+* The loads are connected by ideal switches so that both buffers start from a full swing.
+Vpreset preset 0 dc 0 pwl(0 0 2.02u 0 2.0201u 1)
+SLow vlow plow preset 0 presetswitch
+RLow plow clow 1.5k
+CLow clow 0 40p
+SHigh vhigh phigh preset 0 presetswitch
+RHigh phigh chigh 1.5k
+CHigh chigh 0 40p
+.model presetswitch sw vt=0.5 vh=0 ron=1 roff=1e12
+.ic v(clow)=0.8 v(chigh)=0.4
+
 * kit R1 at this corner
 Vr1 rr1 0 1
 XRR1 rr1 0 0 rppd w=2u l=63.2u
@@ -57,22 +71,26 @@ echo "ib_compliance_v = $&ib_compliance_v"
 echo "bias_tb: vdd ramp, en low at 3 us, en high at 5 us"
 tran 0.5n 7u
 let isum = i(vs0)+i(vs1)+i(vs2)+i(vs3)+i(vs4)+i(vs5)+i(vs6)+i(vs7)+i(vs8)
-meas tran ib0_on avg i(vs0) from=2.4u to=2.5u
-meas tran ib1_on avg i(vs1) from=2.4u to=2.5u
-meas tran ib7_on avg i(vs7) from=2.4u to=2.5u
-meas tran ib8_on avg i(vs8) from=2.4u to=2.5u
-meas tran ib_all avg isum from=2.4u to=2.5u
-meas tran vlow_v avg v(vlow) from=2.4u to=2.5u
-meas tran vhigh_v avg v(vhigh) from=2.4u to=2.5u
-meas tran idd avg i(vdd) from=2.4u to=2.5u
+meas tran ib0_on avg i(vs0) from=1.9u to=2.0u
+meas tran ib1_on avg i(vs1) from=1.9u to=2.0u
+meas tran ib7_on avg i(vs7) from=1.9u to=2.0u
+meas tran ib8_on avg i(vs8) from=1.9u to=2.0u
+meas tran ib_all avg isum from=1.9u to=2.0u
+meas tran vlow_v avg v(vlow) from=1.9u to=2.0u
+meas tran vhigh_v avg v(vhigh) from=1.9u to=2.0u
+meas tran idd avg i(vdd) from=1.9u to=2.0u
 meas tran idd_sleep avg i(vdd) from=4.8u to=5u
 meas tran ib_sleep avg isum from=4.8u to=5u
 meas tran ib0_wake avg i(vs0) from=6.9u to=7u
 let err0 = abs(i(vs0)/ib0_on-1)
-meas tran t_ramp when err0=0.02 cross=last from=0 to=2.9u
+meas tran t_ramp when err0=0.02 cross=last from=0 to=2.0u
 meas tran t_wake when err0=0.02 cross=last from=5u to=6.9u
-meas tran t_low when v(vlow)=0.98*vlow_v cross=last from=0 to=2.9u
-meas tran t_high when v(vhigh)=0.98*vhigh_v cross=last from=0 to=2.9u
+meas tran t_low when v(vlow)=0.98*vlow_v cross=last from=0 to=2.0u
+meas tran t_high when v(vhigh)=0.98*vhigh_v cross=last from=0 to=2.0u
+let errlow = abs(v(clow)-vlow_v)
+let errhigh = abs(v(chigh)-vhigh_v)
+meas tran t_load_low when errlow=0.01 cross=last from=2.02u to=2.99u
+meas tran t_load_high when errhigh=0.01 cross=last from=2.02u to=2.99u
 
 let ib_ua = ib_all/9*1e6
 let ib0_ua = ib0_on*1e6
@@ -89,6 +107,8 @@ let ib_sleep_na = ib_sleep*1e9
 let startup_ns = t_ramp*1e9
 let wake_ns = (t_wake-5.0001u)*1e9
 let vref_ns = max(t_low, t_high)*1e9
+let preset_low_ns = (t_load_low-2.0201u)*1e9
+let preset_high_ns = (t_load_high-2.0201u)*1e9
 let startup_ok = (startup_ns lt 500)*(wake_ns lt 500)*(abs(ib0_wake/ib0_on-1) lt 0.01)*(abs(ib_vs_ideal_pct) lt 5)*(ib_sleep_na lt 200)
 echo "ib_ua = $&ib_ua"
 echo "ib0_ua = $&ib0_ua"
@@ -107,6 +127,8 @@ echo "ib_sleep_na = $&ib_sleep_na"
 echo "startup_ns = $&startup_ns"
 echo "wake_ns = $&wake_ns"
 echo "vref_settle_ns = $&vref_ns"
+echo "preset_low_ns = $&preset_low_ns"
+echo "preset_high_ns = $&preset_high_ns"
 echo "startup_ok = $&startup_ok"
 .endc
 .end

@@ -46,7 +46,7 @@ Xdut cip cin p0 modin div co en ib_div vdd_div vss div23_cml
 * The force input holds the first eoc flop, and so modin, high for the divide-by-2 and 3 check.
 Xstate1 state1 state1_n co next1 reset_n vdd vss sg13g2_dfrbp_1
 Xnext1 next1 eoc1 p1 state1_n vdd vss sg13g2_a21o_1
-Xeoc1 modin eoc1_n co eoc_forced1 reset_n vdd vss sg13g2_dfrbp_1
+Xeoc1 modin eoc1_n co eoc_forced1 reset_n vdd vss sg13g2_dfrbp_2
 Xeoc_next1 eoc_next1 state1_n modout2 vdd vss sg13g2_and2_1
 Xeoc_force1 eoc_forced1 eoc_next1 force vdd vss sg13g2_or2_1
 Xeoc1_copy eoc1 modin vdd vss sg13g2_buf_1
@@ -82,9 +82,9 @@ let clock = v(cip) - v(cin)
 meas tran co_a when v(co)=half rise=1 td=1.5n
 meas tran co_b when v(co)=half rise=5 td=1.5n
 meas tran co_c when v(co)=half rise=1 td=4.8n
-meas tran co_d when v(co)=half rise=4 td=4.8n
+meas tran co_d when v(co)=half rise=3 td=4.8n
 let ratio_p0 = (co_b - co_a) / 4 / period
-let ratio_p1 = (co_d - co_c) / 3 / period
+let ratio_p1 = (co_d - co_c) / 2 / period
 meas tran div_rise when v(div)=half rise=1 td=5n
 let start = div_rise
 meas tran div_fall when v(div)=half fall=1 td=$&start

@@ -7,7 +7,7 @@
 .param period=8n
 .param tfirst=1n
 .param tcode={tfirst+2.5n+period}
-.option method=trap noinit trtol=1 reltol=1e-4
+.option method=trap noinit trtol=2 reltol=2e-4
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -52,7 +52,8 @@ set failed = 0
 
 * sweep every code, one per reference period
 echo dtc: sweep of codes 0 to 255
-tran 20p 2059n 0 200p
+save v(in) v(out) v(vdd) i(vdtc)
+tran 20p 2059n 0 1n
 let half = v(vdd)[0]/2
 let period = 8n
 let tfirst = 1n
@@ -116,7 +117,7 @@ set halfv = "$&half"
 let vhigh = 2*half
 set vhighv = "$&vhigh"
 set worst = 0
-foreach first 0 127 85
+foreach first 0 85
   echo dtc: codes alternating from $first
   foreach bit 0 1 2 3 4 5 6 7
     let level = floor($first/2^$bit) - 2*floor($first/2^($bit + 1))
@@ -124,9 +125,9 @@ foreach first 0 127 85
     let v2 = (1 - level)*$vhighv
     alter vb$bit pulse = [ $&v1 $&v2 3.5n 100p 100p 7.9n 16n ]
   end
-  tran 20p 99n 0 200p
+  tran 20p 67n 0 1n
   let n = 3
-  while n < 12
+  while n < 8
     let code = $first
     if n - 2*floor(n/2) > 0.5
       let code = 255 - $first

@@ -95,18 +95,18 @@ module tb_accumulator;
         // Check the enable sequence
         enables_ok = 1'b1;
         pump_ok    = 1'b1;
-        for (int edge_count = 1; edge_count <= PUMP_DELAY + 1; edge_count++) begin
+        for (int edge_count = 1; edge_count <= PUMP_DELAY + 2; edge_count++) begin
             @(posedge clk_ref);
             #100;
             for (int i = 0; i < CASES; i++) begin
                 if (dout[i][28:24] !== 5'b11111)
                     enables_ok = 1'b0;
-                if (dout[i][29] !== (edge_count >= PUMP_DELAY))
+                if (dout[i][29] !== (edge_count > PUMP_DELAY))
                     pump_ok = 1'b0;
             end
         end
         check("block enables one reference cycle after reset", enables_ok);
-        check($sformatf("en_cp after %0d reference cycles", PUMP_DELAY), pump_ok);
+        check($sformatf("en_cp from the falling edge after reference edge %0d", PUMP_DELAY), pump_ok);
 
         for (int i = 0; i < CASES; i++) begin
             residue[i]      = 0;

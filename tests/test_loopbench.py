@@ -1,0 +1,87 @@
+"""Known answers for the loop bench's own measurements"""
+
+import numpy as np
+import pytest
+
+from qpll.edges import MeasureError
+from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, RAMP_LIMIT, T_REF, T_VCO, OpenLoop,
+                             converter_gain, reference_source, shift_plan)
+
+
+def test_converter_gain_from_a_known_line():
+    codes = np.arange(0, 160, 10)
+    gain, step, offset = converter_gain(np.column_stack([codes, 300e-12 + codes * 2.2e-12]))
+    assert step == pytest.approx(2.2e-12, rel=1e-6)
+    assert offset == pytest.approx(300e-12, rel=1e-6)
+    assert gain == round(4 * T_VCO / 2.2e-12)
+
+
+def test_converter_gain_halves_when_the_step_doubles():
+    codes = np.arange(0, 160, 10)
+    single = converter_gain(np.column_stack([codes, codes * 2.2e-12]))[0]
+    double = converter_gain(np.column_stack([codes, codes * 4.4e-12]))[0]
+    assert double == pytest.approx(single / 2, abs=1)
+
+
+def test_converter_gain_refuses_bad_points():
+    codes = np.arange(0, 160, 10)
+    with pytest.raises(MeasureError):
+        converter_gain(np.column_stack([codes, 1e-9 - codes * 2.2e-12]))
+    with pytest.raises(MeasureError):
+        converter_gain(np.array([[0, 3e-10], [1, 3.02e-10], [2, 3.04e-10]]))
+    with pytest.raises(MeasureError):
+        converter_gain(np.empty((0, 2)))
+
+
+def test_shift_ramp_reaches_the_total_in_small_steps():
+    for total in (0.7e-9, -0.7e-9):
+        shifts, pump_cycle = shift_plan(total, 5)
+        values = [shifts(cycle) for cycle in range(12)]
+        assert values[4] == 0.0
+        assert values[pump_cycle] == pytest.approx(total)
+        assert max(abs(b - a) for a, b in zip(values, values[1:])) <= RAMP_LIMIT + 1e-15
+        assert pump_cycle == 5 + 2
+
+
+def test_shift_too_large_fails():
+    with pytest.raises(MeasureError):
+        shift_plan(3e-9, 5)
+
+
+def test_reference_source_edges_follow_the_shifts():
+    line = reference_source(1.2, lambda cycle: 0.1e-9 if cycle >= 2 else 0.0, 40e-9)
+    values = [float(token) for token in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    falling = times[1:][(levels[:-1] > 0.6) & (levels[1:] < 0.6)]
+    assert np.allclose(falling[:4] - np.array([4e-9, 12e-9, 20e-9, 28e-9]),
+                       [0, 0, 0.1e-9, 0.1e-9], atol=60e-12)
+
+
+def open_loop_with(divider_delay, frequency):
+    run = OpenLoop.__new__(OpenLoop)
+    run.converted = FIRST_EDGE + np.arange(12) * T_REF + 0.5e-9
+    run.divider = run.converted + divider_delay
+    run.frequency = frequency
+    return run
+
+
+def test_open_loop_error_sign_and_frequency_correction():
+    late = open_loop_with(100e-12, F_TARGET)
+    assert late.error(6, F_TARGET) == pytest.approx(100e-12)
+    early = open_loop_with(-100e-12, F_TARGET)
+    assert early.error(6, F_TARGET) == pytest.approx(-100e-12)
+
+    # a faster oscillator from the kick on brings the divider edge earlier
+    slow = open_loop_with(100e-12, F_TARGET * (1 - 100e-6))
+    moved = slow.error(6, F_TARGET)
+    elapsed = FIRST_EDGE + 6 * T_REF + 0.6e-9 - KICK_TIME
+    assert moved == pytest.approx(100e-12 - elapsed * 100e-6, rel=1e-3)
+    fast = open_loop_with(100e-12, F_TARGET * (1 + 100e-6))
+    assert fast.error(6, F_TARGET) > 100e-12
+
+
+def test_open_loop_error_without_divider_edge_fails():
+    run = open_loop_with(0.0, F_TARGET)
+    run.divider = np.array([1e-6])
+    with pytest.raises(MeasureError):
+        run.error(6, F_TARGET)

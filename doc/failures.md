@@ -1,0 +1,100 @@
+# Design failures
+
+Each entry is a failure met while the blocks and the loop were designed, with its cause and the fix.
+The figures come from the block testbenches under bench/blocks/ (schematic) unless said otherwise.
+
+## QVCO
+
+- The core did not start in its testbench. The kit buffer's pins are `X A VDD VSS`, and en was wired
+  to the wrong pin. The pin order was corrected.
+- A core with 40 um switches over 40 um coupling devices would not start. The coupling device sits in
+  triode and degenerates the pair to about 8 mS. The switch pair was widened to 80 um.
+- The swing reached 0.54 V at 5.5 mA a core, which stresses the 1.2 V oxides. The tail was trimmed to
+  about 5 mA, for 0.38 V at typ.
+- KVCO varies about 19% over the tuning window at band 7 (133 to 173 MHz/V), against 15% in the tuning
+  budget. The curve sags at both ends, and no varactor bias can go above vdd to lift the top end. This
+  is still open.
+
+## CML buffer and CML divider cell
+
+- The first PMOS pseudo-differential CML-to-CMOS converter never switched, because it had only about
+  0.45 V of Vsg. It was replaced by a three-mirror converter.
+- The end-of-cycle latch came out as OR instead of NOR. Its output nodes were swapped.
+- The latch swing collapsed at the slow corner (tail node at 0.18 V). The current density was lowered
+  to 300 uA with 1.6 kOhm loads and 8 um clock devices.
+- The single-ended end-of-cycle latch compressed to about 60 mV at slow. It was made differential.
+- The modout pulse shrank at slow because the converter's pull-down path has two mirrors. The modout
+  pull-down mirror is now 1:4.
+- modin missed its setup window in the chain, because the co converter and the next cell took about
+  475 ps of a 571 ps window. co is now taken from the master latch, half a period earlier.
+
+## TSPC divider cell
+
+- The first cut reached only 1.98 GHz at typ, because modin went through an inverter into a latch and
+  the enable device sat in every stage-2 stack. modin now drives the stage-2 stack directly and the
+  enable moved into stage 1, for 4.2 GHz at typ and 3.1 GHz at slow.
+- The cell stopped after one toggle. The series enable PMOS was gated by en instead of its complement.
+- The chain divided by the wrong ratios when p changed 1.5 ns after the output edge, because the last
+  cell reads p up to about 4.5 input periods after that edge. The testbench now changes p 3.6 ns after
+  the edge, as the logic does.
+
+## Phase detector and sampler
+
+- The first reset path (two NANDs and two inverters) gave a 293 ps reset pulse at typ. One OAI21 taken
+  directly from the edge nodes replaced it.
+- With one series PMOS stack in the OAI, the reset delay depended on which input came last, which put
+  a kink of gain 2 at zero phase. Two parallel stacks with the input order swapped removed it.
+- Reset pulses near 110 ps cut the later side's output pulse short (local gain 1.4 to 1.8). A stronger
+  edge node and a 168 ps reset at typ brought the gain to 1.1.
+- The first sampler hung a 70 fF bank on the toggle's slave node through a transmission gate, and the
+  toggle never flipped. A buffer now isolates the slave node.
+- Two transmission-gate NMOS devices had gate and source swapped, which broke the toggle in one
+  direction. The netlist was corrected.
+- The first trim (switched capacitors on one side of the split) gave 1.5 ps a step and 300 ps of
+  path delay. The trimmed bank moved into the clock path, with a copy at code 32 in the toggle path.
+- The sense amplifier's aperture made a clock path that copied the toggle path sample about 70 ps late.
+  Two stages were dropped from the clock path.
+
+## Charge pump
+
+- The ib port stood 0.4 V above the mirror gate at slow, because the 2 um enable switch had body effect.
+  It was widened to 10 um.
+- Up and down currents differed by 6 to 10%, because a plain diode as the cascode bias did not track
+  over corners. The cascode gates now come from a replica on rppd.
+- The sink current varied 1.5 to 7% over the window, because the source devices sat near triode. L = 2 um
+  units, L = 0.4 um cascodes and a wider NMOS switch fixed it (1.69% worst, at slow).
+
+## Bias and loop filter
+
+- The first reference amplifier had a 13 mV offset, because its PMOS input pair ran out of headroom at
+  0.4 V. The reference now forces 2/3 vdd with an NMOS-input amplifier (1.3 mV).
+- The vlow and vhigh buffers were 22 to 25 mV off, because mirrors mixed finger widths. Every mirror now
+  keeps one finger width.
+- A 12 mV and an 8 mV residual offset came from drain-voltage differences in weak inversion. A cascode
+  on each mirror brought them to 1 to 4 mV.
+- Charging C1 through R1 from cp took 1.44 us to settle within 5 mV. The preset switches now act on
+  the C1 plate.
+- A single PMOS preset switch leaked 1.9 to 3.9 nA at 125 C. A clamped series pair cut it to 0.38 nA at
+  mid-window. Near and above vhigh at the slow corner the pair still leaks 2.7 to 11 nA, which is open.
+
+## Converter
+
+- The first edge after the operating point came out about 300 ps late, because the off capacitors
+  start charged to vdd. The testbench holds code 0 for two warm-up periods, and the loop bench leaves
+  out the converter's first two edges.
+- The delay curve bowed by 9.2 LSB with a 1u/0.5u restoring inverter. A 4u/0.5u inverter brought the
+  bow to 5.7 LSB at typ, which is still open against the jitter budget.
+
+## Logic and loop
+
+- The d_cosim shim advances Icarus in steps of its time unit, which defaults to 1 s. The source list
+  rtl/pll_logic.f sets 1 ps.
+- The shim maps the first node of each vector onto its most significant bit. The first top-level
+  netlist listed the bits the other way round, so the oscillator was never enabled. The vectors now
+  run from bit 31 down.
+- The pump enable first rose on a reference rising edge, which could let the detector see a divider
+  edge without its reference edge. It now rises on the falling edge of ref.
+- One transistor time point of the whole loop costs about 41 ms on this machine, because every PSP103
+  instance costs about 13 us a Newton iteration whether it switches or not. A 1.5 us run would take
+  about 100 minutes. The blocks were rebuilt with fewer instances and the closed-loop run was cut to
+  0.75 us.
