@@ -32,11 +32,13 @@ WINDOW_CYCLES = 20
 POWER_CYCLES = 10
 
 # Timeline. Edge k of the reference pin rises at FIRST_EDGE + k T_REF. The logic enables the
-# blocks at edge 0, and the bias needs BIAS_WAKE before the oscillator has its tail current.
+# blocks at edge 0, and the oscillator has its tail current TAIL_WAKE later (bias wake and the
+# tail gate's filter). It then needs about START_CYCLES of its own cycles to reach full swing.
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 4e-9
-BIAS_WAKE = 12e-9
-KICK_TIME = FIRST_EDGE + BIAS_WAKE
+TAIL_WAKE = 20e-9
+KICK_TIME = FIRST_EDGE + TAIL_WAKE
+START_CYCLES = 40
 SETTLE_CYCLES = 2
 MEASURE_TIME = 20e-9
 LOOP_TIME = 0.7e-6
@@ -70,7 +72,7 @@ class Corner:
 
 def first_valid_cycle():
     """First reference cycle whose divider edge comes from a running, settled oscillator."""
-    ready = KICK_TIME + 30 * T_VCO + SETTLE_CYCLES * T_REF
+    ready = KICK_TIME + START_CYCLES * T_VCO + SETTLE_CYCLES * T_REF
     return math.ceil((ready - FIRST_EDGE) / T_REF)
 
 
@@ -130,8 +132,8 @@ def loop_deck(corner, vtune, shifts, stop, save):
     lines += [
         "",
         "* start-up kick, I leading Q",
-        f"Ikick_i xpll.in xpll.ip pulse(0 1m {KICK_TIME:.4e} 20p 20p 100p 1)",
-        f"Ikick_q xpll.qn xpll.qp pulse(0 1m {KICK_TIME + T_VCO / 4:.4e} 20p 20p 100p 1)",
+        f"Ikick_i xpll.in xpll.ip pulse(0 3m {KICK_TIME:.4e} 20p 20p 130p 1)",
+        f"Ikick_q xpll.qn xpll.qp pulse(0 3m {KICK_TIME + T_VCO / 4:.4e} 20p 20p 130p 1)",
         "",
         "* filter preset",
         ".ic " + " ".join(f"v({node})={vtune:.5f}"
@@ -255,7 +257,7 @@ def open_stop(length):
 def find_presets(corner):
     """Band, vtune, converter gain and the open-loop run that the closed loop starts from."""
     valid = first_valid_cycle()
-    short = (KICK_TIME + 30 * T_VCO + MEASURE_TIME - FIRST_EDGE) / T_REF
+    short = (KICK_TIME + START_CYCLES * T_VCO + MEASURE_TIME - FIRST_EDGE) / T_REF
     long = valid + RAMP_CYCLES + 1.5
 
     # band: three vtune points a band, moving by the measured band step
@@ -277,6 +279,7 @@ def find_presets(corner):
         if band in tried:
             break
     runs = tried[band]
+    restart = restart_shift([run for band_runs in tried.values() for run in band_runs])
     fit = np.polyfit(VTUNE_POINTS, [run.frequency for run in runs], 2)
     roots = [v.real for v in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(v.imag) < 1e-9]
     if not roots:
@@ -291,7 +294,7 @@ def find_presets(corner):
           f"gain {gain} quarter steps", flush=True)
 
     # vtune: two long open-loop runs, then the secant between them
-    jobs = [Job(f"open_v{v:.4f}", band, gain, v, 10**6, no_shift, open_stop(long), OPEN_SAVE)
+    jobs = [Job(f"open_v{v:.4f}", band, gain, v, 10**6, restart, open_stop(long), OPEN_SAVE)
             for v in (vtune, vtune + VTUNE_STEP)]
     pair = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
     slope = (pair[1].frequency - pair[0].frequency) / VTUNE_STEP
@@ -301,18 +304,46 @@ def find_presets(corner):
     print(f"  band {band}: {pair[0].frequency / 1e9:.6f} GHz at {vtune:.4f} V, "
           f"{pair[1].frequency / 1e9:.6f} GHz at {vtune + VTUNE_STEP:.4f} V, "
           f"KVCO {slope / 1e6:.0f} MHz/V, vtune {corrected:.4f} V", flush=True)
-    return band, corrected, slope, gain, step, pair[0]
+    return band, corrected, slope, gain, step, pair[0], restart
 
 
-def shift_plan(total, start):
-    """Reference shift for each cycle: a ramp of at most RAMP_LIMIT a cycle from cycle start."""
+def restart_shift(runs):
+    """Reference shift, applied before the oscillator starts, that brings the divider near the
+    phase step.
+
+    The divider restarts from the logic's enable at reference edge 0, so its phase against the
+    converted reference is set by the restart. The shift moves reference edges 1 and on, half at
+    edge 1 and the rest at edge 2, both before the first divider edge, so that no later falling
+    edge of the reference (which loads p) crosses a divider read.
+    """
+    estimates = []
+    for run in runs:
+        cycle = math.floor((run.time[-1] - FIRST_EDGE - T_REF / 2 - 1e-9) / T_REF)
+        try:
+            estimates.append(run.error(cycle, F_TARGET))
+        except MeasureError:
+            continue
+    if not estimates:
+        raise MeasureError("no divider edge near the last reference edge of the short runs")
+    total = float(np.median(estimates)) - PHASE_STEP
+    print(f"  restart offset {total * 1e12:.0f} ps, taken out before the oscillator starts",
+          flush=True)
+
+    def shifts(index):
+        return 0.0 if index < 1 else total / 2 if index == 1 else total
+    return shifts
+
+
+def shift_plan(total, start, before=no_shift):
+    """Reference shift for each cycle: before, plus a ramp of at most RAMP_LIMIT a cycle from
+    cycle start."""
     cycles = max(1, math.ceil(abs(total) / RAMP_LIMIT))
     if cycles > RAMP_CYCLES:
         raise MeasureError(f"a shift of {total * 1e9:.2f} ns needs more than {RAMP_CYCLES} cycles")
 
     def shifts(cycle):
         done = min(max(cycle - start + 1, 0), cycles)
-        return total * done / cycles
+        return before(cycle) + total * done / cycles
     return shifts, start + cycles
 
 
@@ -356,14 +387,14 @@ def main():
     corner = Corner()
     print(f"loop bench at {corner.name}, N = {N_TARGET}", flush=True)
     try:
-        band, vtune, kvco, gain, step, open_loop = find_presets(corner)
+        band, vtune, kvco, gain, step, open_loop, restart = find_presets(corner)
 
         # reference shift that leaves the phase step at the first compared edge
         start = first_valid_cycle()
         error = open_loop.error(start + RAMP_CYCLES, F_TARGET)
-        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start)
+        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start, restart)
         error = open_loop.error(pump_cycle, F_TARGET)
-        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start)
+        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start, restart)
         print(f"presets: band {band}, vtune {vtune:.4f} V, gain {gain}; open-loop error "
               f"{error * 1e12:.1f} ps at cycle {pump_cycle}", flush=True)
 

@@ -3,132 +3,186 @@
 .include corner.spice
 .include ../../spice/cml_buffer.sp
 .include ../../spice/div23_cml.sp
+.include ../../spice/div23_tspc.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param fin=3.5g amp=0.3
+* top input frequency, 3.14 GHz at the slow corner
+.param fin={vdd < 1.17 ? 3.14g : 3.5g} amp=0.3
 
 * supplies and bias
 Vsupply vdd 0 {vdd}
 Vmeter_div vdd vdd_div 0
 Vmeter_tap vdd vdd_tap 0
+Vmeter_tspc vdd vdd_tspc 0
 Vground vss 0 0
-Ibias_tap vdd ib_tap 50u
-Ibias_div vdd ib_div 50u
+* The bias currents start at 400 uA for 1.5 ns to charge the mirror gates quickly after uic.
+Ibias_tap vdd ib_tap pwl(0 400u 1.5n 400u 1.6n 50u)
+Ibias_div vdd ib_div pwl(0 400u 1.5n 400u 1.6n 50u)
 
 * tank drive at vdd
 Vinp inp 0 sin({vdd} {amp} {fin} 0 0 0)
 Vinn inn 0 sin({vdd} {amp} {fin} 0 0 180)
 
-* control inputs through logic output cells
+* enable through a logic output cell
 Venable enable_logic 0 dc {vdd}
-Vreset reset_logic 0 pwl(0 0 0.5n 0 0.55n {vdd})
-Vforce force_logic 0 dc {vdd}
-Vtoggle toggle_logic 0 dc 0
-Vp0 p0_logic 0 pwl(0 0 4n 0 4.05n {vdd})
-Vp1 p1 0 dc 0
-Vp2 p2 0 dc 0
-Vp3 p3 0 dc {vdd}
 Xbuffer_en en enable_logic vdd vss sg13g2_buf_2
-Xbuffer_reset reset_n reset_logic vdd vss sg13g2_buf_2
-Xbuffer_force force force_logic vdd vss sg13g2_buf_2
-Xbuffer_toggle toggle_reset_n toggle_logic vdd vss sg13g2_buf_2
-Xbuffer_p0 p0 p0_select vdd vss sg13g2_buf_2
 
-* p0 from the source, or alternated by a flop on the falling edge of div
-Xp0_select p0_select p0_logic p0_toggle vdd vss sg13g2_or2_1
-Xp0_toggle p0_toggle p0_toggle_n div_n p0_toggle_n toggle_reset_n vdd vss sg13g2_dfrbp_1
+* program bits
+* p3 p2 = 1 0 are static. p1 p0 step through 00, 01, 10 with a mod-3 counter clocked by div, which moves
+* them 4 ns after each div edge. The reset input holds the counter for the fixed-ratio run.
+Vp3 p3 0 dc {vdd}
+Vp2 p2 0 dc 0
+Vstatic p0_static_src 0 dc {vdd}
+Vhold hold_src 0 dc {vdd}
+Aadc [div p0_static_src hold_src] [div_d p0_static hold] adc
+Aff0 d0 div_d null hold q0 q0b ff
+Aff1 q0 div_d null hold q1 q1b ff
+Anext [q0 q1] d0 nor
+Ap0 [q0 p0_static] p0_d or
+Adac [p0_d q1] [p0_src p1_src] dac
+Xbuffer_p0 p0 p0_src vdd vss sg13g2_buf_2
+Xbuffer_p1 p1 p1_src vdd vss sg13g2_buf_2
+.model adc adc_bridge(in_low=0.5 in_high=0.6 rise_delay=1p fall_delay=1p)
+.model nor d_nor(rise_delay=1p fall_delay=1p)
+.model or d_or(rise_delay=1p fall_delay=1p)
+.model ff d_dff(clk_delay=4n set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * tap buffer and cell under test
 Xtap inp inn cip cin en ib_tap vdd_tap vss cml_buffer
 Xdut cip cin p0 modin div co en ib_div vdd_div vss div23_cml
 
-* stand-in for the three TSPC cells, next = not state or (eoc and p), eoc next = not state and modin
-* The force input holds the first eoc flop, and so modin, high for the divide-by-2 and 3 check.
-Xstate1 state1 state1_n co next1 reset_n vdd vss sg13g2_dfrbp_1
-Xnext1 next1 eoc1 p1 state1_n vdd vss sg13g2_a21o_1
-Xeoc1 modin eoc1_n co eoc_forced1 reset_n vdd vss sg13g2_dfrbp_2
-Xeoc_next1 eoc_next1 state1_n modout2 vdd vss sg13g2_and2_1
-Xeoc_force1 eoc_forced1 eoc_next1 force vdd vss sg13g2_or2_1
-Xeoc1_copy eoc1 modin vdd vss sg13g2_buf_1
-
-Xstate2 state2 state2_n state1 next2 reset_n vdd vss sg13g2_dfrbp_1
-Xnext2 next2 eoc2 p2 state2_n vdd vss sg13g2_a21o_1
-Xeoc2 modout2 eoc2_n state1 eoc_next2 reset_n vdd vss sg13g2_dfrbp_1
-Xeoc_next2 eoc_next2 state2_n modout3 vdd vss sg13g2_and2_1
-Xeoc2_copy eoc2 modout2 vdd vss sg13g2_buf_1
-
-Xstate3 state3 state3_n state2 next3 reset_n vdd vss sg13g2_dfrbp_1
-Xnext3 next3 eoc3 p3 state3_n vdd vss sg13g2_a21o_1
-Xeoc3 modout3 eoc3_n state2 eoc_next3 reset_n vdd vss sg13g2_dfrbp_1
-Xeoc_next3 eoc_next3 state3_n vdd vdd vss sg13g2_and2_1
-Xeoc3_copy eoc3 modout3 vdd vss sg13g2_buf_1
+* the three TSPC cells of the divider, last modin tied high
+Xtspc1 co co1 p1 modin12 modin en vdd_tspc vss div23_tspc
+Xtspc2 co1 co2 p2 modin23 modin12 en vdd_tspc vss div23_tspc
+Xtspc3 co2 co3 p3 vdd_tspc modin23 en vdd_tspc vss div23_tspc
 
 * divider output loads, detector and sampler inputs
 Xload_pfd div_n div vdd vss sg13g2_inv_1
 Xload_sampler sampler_in div vdd vss sg13g2_inv_1
 XCwire_div div vss cparasitic c=30f
 XCwire_co co vss cparasitic c=20f
+XCwire_modin modin vss cparasitic c=5f
 
 .option method=trap
+
+* start from a defined toggle state
+* The operating point can fail to converge with the TSPC cells in the loop, so both runs start with uic
+* and every figure is taken after the first div edge.
+.ic v(xdut.state)=1.2 v(xdut.state_n)=0.72
 .control
 set num_threads=1
-let period = 1 / 3.5g
 let half = 0.6
 
-echo "div23_cml_tb: modin forced high, p0 low then high"
-tran 1p 8n 0 6p
-let supply = v(vdd)[0]
+* run the whole divider at the top input frequency with N = 25
+echo "div23_cml_tb: 3.5 GHz (3.14 GHz at slow), N = 25 held"
+tran 1p 30n 0 6p uic
+let supply = v(vdd)[length(time) - 1]
 let clock = v(cip) - v(cin)
-meas tran co_a when v(co)=half rise=1 td=1.5n
-meas tran co_b when v(co)=half rise=5 td=1.5n
-meas tran co_c when v(co)=half rise=1 td=4.8n
-meas tran co_d when v(co)=half rise=3 td=4.8n
-let ratio_p0 = (co_b - co_a) / 4 / period
-let ratio_p1 = (co_d - co_c) / 2 / period
-meas tran div_rise when v(div)=half rise=1 td=5n
-let start = div_rise
-meas tran div_fall when v(div)=half fall=1 td=$&start
-let modout_width_ps = (div_fall - div_rise) * 1e12
-meas tran div_high max v(div) from=5n to=8n
-meas tran div_low min v(div) from=5n to=8n
-let back = div_rise - period
+meas tran clock_1 when clock=0 rise=10
+meas tran clock_2 when clock=0 rise=30
+let period = (clock_2 - clock_1) / 20
+meas tran div_1 when v(div)=half rise=2
+meas tran div_2 when v(div)=half rise=3
+let ratio_fixed = (div_2 - div_1) / period
+let start = div_1 - 4 * period
+let period_min = 1
+let period_max = 0
+meas tran co_prev when v(co)=half rise=1 td=$&start
+let count = 0
+while count < 16
+  let count = count + 1
+  let from = co_prev + period/2
+  meas tran co_next when v(co)=half rise=1 td=$&from
+  let co_period = co_next - co_prev
+  if (co_next < div_2) and (co_period < period_min)
+    let period_min = co_period
+  end
+  if (co_next < div_2) and (co_period > period_max)
+    let period_max = co_period
+  end
+  let co_prev = co_next
+end
+let ratio_p0 = period_min / period
+let ratio_p1 = period_max / period
+meas tran div_fall when v(div)=half fall=1 td=$&div_2
+let modout_width_ps = (div_fall - div_2) * 1e12
+meas tran div_high max v(div) from=$&div_1 to=$&div_2
+meas tran div_low min v(div) from=$&div_1 to=$&div_2
+let back = div_2 - period
 meas tran clock_before when clock=0 rise=1 td=$&back
-let modout_delay_ps = (div_rise - clock_before) * 1e12
+let modout_delay_ps = (div_2 - clock_before) * 1e12
+meas tran co_c when v(co)=half rise=1 td=$&div_2
 let early = co_c - period
 meas tran clock_co when clock=0 rise=1 td=$&early
 let co_delay_ps = (co_c - clock_co) * 1e12
 meas tran co_high_time when v(co)=half fall=1 td=$&co_c
 let co_high_ps = (co_high_time - co_c) * 1e12
-meas tran idd_div avg i(vmeter_div) from=2n to=8n
-meas tran idd_tap avg i(vmeter_tap) from=2n to=8n
-meas tran cip_max max v(cip) from=2n to=8n
-meas tran cip_min min v(cip) from=2n to=8n
+meas tran idd_div avg i(vmeter_div) from=$&div_1 to=$&div_2
+meas tran idd_tap avg i(vmeter_tap) from=$&div_1 to=$&div_2
+meas tran idd_tspc avg i(vmeter_tspc) from=$&div_1 to=$&div_2
+meas tran cip_max max v(cip) from=$&div_1 to=$&div_2
+meas tran cip_min min v(cip) from=$&div_1 to=$&div_2
 let tap_swing_v = (cip_max - cip_min) / 2
 let idd_div_ma = idd_div * 1000
 let idd_tap_ma = idd_tap * 1000
+let idd_tspc_ma = idd_tspc * 1000
+echo "ratio_fixed = $&ratio_fixed"
 echo "ratio_p0 = $&ratio_p0"
 echo "ratio_p1 = $&ratio_p1"
 echo "modout_width_ps = $&modout_width_ps"
 echo "modout_delay_ps = $&modout_delay_ps"
 echo "co_delay_ps = $&co_delay_ps"
-echo "co_high_p1_ps = $&co_high_ps"
+echo "co_high_ps = $&co_high_ps"
 echo "div_high_v = $&div_high"
 echo "div_low_v = $&div_low"
 echo "tap_swing_v = $&tap_swing_v"
 echo "idd_div_ma = $&idd_div_ma"
 echo "idd_tap_ma = $&idd_tap_ma"
+echo "idd_tspc_ma = $&idd_tspc_ma"
 
-echo "div23_cml_tb: whole chain, p3 high, p0 alternated on each division"
-alter @vforce[dc] = 0
-alter @vtoggle[dc] = $&supply
-alter @vp0[pwl] = [ 0 0 1n 0 ]
-tran 1p 20n 0 6p
-meas tran div_1 when v(div)=half rise=1
-meas tran div_2 when v(div)=half rise=2
-meas tran div_3 when v(div)=half rise=3
-let ratio_a = (div_2 - div_1) / period
-let ratio_b = (div_3 - div_2) / period
-echo "ratio_a = $&ratio_a"
-echo "ratio_b = $&ratio_b"
+* step N through 24, 25, 26 at the top VCO frequency of the corner
+* The slow corner is recognised by its 1.14 V supply and runs at 3.14 GHz, every other corner at 3.07 GHz.
+let fchain = 3.07e9
+if supply < 1.17
+  let fchain = 3.14e9
+end
+let tchain = 1 / fchain
+let fchain_ghz = fchain / 1e9
+set tchain = "$&tchain"
+set fchain = "$&fchain"
+set supply = "$&supply"
+echo "div23_cml_tb: chain of real cells at $&fchain_ghz GHz, N stepped 24, 25, 26"
+alter @vinp[sin] = [ $supply 0.3 $fchain 0 0 0 ]
+alter @vinn[sin] = [ $supply 0.3 $fchain 0 0 180 ]
+alter @vstatic[dc] = 0
+alter @vhold[dc] = 0
+tran 1p 58n 0 6p uic
+
+* check each division against the counter state from one division earlier
+* The cells read p shortly after the div edge, before the counter moves, so a new p acts one division later.
+set passed = 0
+let tprev = -1
+meas tran tprev when v(div)=0.6 rise=2
+foreach k 3 4 5
+  let tnext = -1
+  meas tran tnext when v(div)=0.6 rise=$k
+  let ratio = (tnext - tprev) / $tchain
+  let nround = floor(ratio + 0.5)
+  let nwant = 25 * ($k eq 3) + 26 * ($k eq 4) + 24 * ($k eq 5)
+  let good = (tprev gt 0) and (tnext gt tprev) and (abs(ratio - nround) lt 0.05) and (nround eq nwant)
+  echo "  division $k ratio $&ratio, expected $&nwant"
+  if good
+    let sum = $passed + 1
+    set passed = "$&sum"
+  end
+  let tprev = tnext
+end
+if $passed eq 3
+  set chain_ok = 1
+else
+  set chain_ok = 0
+end
+echo "chain_ok = $chain_ok"
 .endc
 .end

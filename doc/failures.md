@@ -38,6 +38,15 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   cell reads p up to about 4.5 input periods after that edge. The testbench now changes p 3.6 ns after
   the edge, as the logic does.
 
+- After the TSPC cell was rebuilt with 26 instances, the chain divided by 8, 7 and 4. With modout at
+  the top of the ratioed stack, its rising edge shared charge onto the floating internal node. p now
+  sits at the top of the stack.
+- A 50-instance CML cell with a shared tail for its two slaves lost swing in the toggle slave (0.35 V),
+  and an AC-coupled co converter moved the co edge by about 130 ps after each divide by 3 at slow,
+  which stalled the next cell. Neither version passed at slow, so the 64-instance cell stays.
+- The chain of the CML cell and three TSPC cells miscounts at the slow corner (3.14 GHz input): it
+  gave ratios of 26.7 and 26.0 and then no edge. The cause is not found yet, so this is open.
+
 ## Phase detector and sampler
 
 - The first reset path (two NANDs and two inverters) gave a 293 ps reset pulse at typ. One OAI21 taken
@@ -54,6 +63,15 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   path delay. The trimmed bank moved into the clock path, with a copy at code 32 in the toggle path.
 - The sense amplifier's aperture made a clock path that copied the toggle path sample about 70 ps late.
   Two stages were dropped from the clock path.
+
+- A sampler with a shared write tail coupled the held toggle node from 1.2 V to 0.68 V. Each side now
+  has its own write stack with the clock device on top.
+- The rebuilt sampler's threshold sat about 120 ps off centre, because its differential toggle was
+  much faster than the clock path. div now reaches the toggle through two inverters, the first of
+  long channel.
+- A PMOS-write toggle looked centred at typ but stopped toggling at slow after its first edge. The
+  testbench only tested the first edge from ideal initial values. The write is NMOS again, and the
+  testbench now checks four running periods.
 
 ## Charge pump
 
@@ -76,6 +94,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   the C1 plate.
 - A single PMOS preset switch leaked 1.9 to 3.9 nA at 125 C. A clamped series pair cut it to 0.38 nA at
   mid-window. Near and above vhigh at the slow corner the pair still leaks 2.7 to 11 nA, which is open.
+
+- The bias wake from en took 41 ns at typ and 225 ns at fast. Trap ringing in the diode currents
+  made part of that reading, and the rest was the slow start-up node and a divider that starts at vdd.
+  A capacitor kick on the mirror gate line and capacitors across the divider legs brought the wake to
+  9.2 ns at typ and 9.5 ns at slow.
 
 ## Converter
 
