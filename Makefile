@@ -26,23 +26,15 @@ test-logic: $(LOGIC_FILES) tests/logic/tb_accumulator.sv
 FORCE:
 
 # Behavioural loop
-PDK_ROOT   ?= /opt/pdk
 LOOP_BUILD := build/loop
-MODELS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-OSDI       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
 .PHONY: loop-setup loop-behavioural
 
 loop-setup: logic
 	mkdir -p $(LOOP_BUILD)
 	cp $(LOGIC_BUILD)/pll_logic.vvp $(LOOP_BUILD)/
-	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' \
-		'osdi $(OSDI)/mosvar.osdi' 'osdi $(OSDI)/psp103.osdi' \
-		'osdi $(OSDI)/psp103_nqs.osdi' 'osdi $(OSDI)/r3_cmc.osdi' > $(LOOP_BUILD)/.spiceinit
-	printf '%s\n' '* typ' \
-		'.lib $(MODELS)/cornerMOSlv.lib mos_tt' '.lib $(MODELS)/cornerRES.lib res_typ' \
-		'.lib $(MODELS)/cornerCAP.lib cap_typ' '.option seed=1' '.temp 25' \
-		'.param vdd=1.2' > $(LOOP_BUILD)/corner.spice
+	python3 -c "from qpll.ngspice import spiceinit; print(spiceinit(), end='')" > $(LOOP_BUILD)/.spiceinit
+	python3 -c "from qpll.blockbench import corner_header; print(corner_header('typ'))" > $(LOOP_BUILD)/corner.spice
 
 loop-behavioural: loop-setup
 	cd $(LOOP_BUILD) && ngspice -b $(CURDIR)/bench/behavioural/loop.sp | tee loop.log
@@ -63,3 +55,11 @@ test: test-logic
 lock: logic
 	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
 	$(PYTHON) -m qpll.plot_lock $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
+
+# Block testbench at one corner: make block BENCH=pfd_tb CORNER=slow
+BENCH  ?= pfd_tb
+CORNER ?= typ
+
+.PHONY: block
+block:
+	$(PYTHON) -m qpll.blockbench $(BENCH) $(CORNER)

@@ -75,9 +75,11 @@ Findings on the plan
      - A 4.5 us transistor loop at every corner would take 19 to 58 minutes a corner, and CI would
        need 158 to 395 CPU-minutes.
      - medium
-     - The whole transistor loop runs 1.5 us at the typical corner only. Settling runs and ten
-       transistor cycles stand in at each corner.
-     - The loop bench runs at typ only. Its CPU time is recorded with each landing.
+     - The whole transistor loop runs at the typical corner only. Settling runs and ten transistor
+       cycles stand in at each corner.
+     - The loop bench runs at typ only. Its CPU time is recorded with each landing. A time point of
+       the whole deck costs about 25 ms, several times the plan's estimate, so the closed-loop run
+       was cut to 0.7 us and the bench may take 90 minutes (see the design failures).
    * - DR8
      - A detector of kit flip-flops has a reset pulse of 0.5 to 0.75 ns, which multiplies the pump's
        mismatch offset and its noise.
@@ -146,7 +148,8 @@ Second reading of the plan
      - high
      - Inside the sampler, the sample is compared with the toggle's value at the falling edge of the
        clock, so q = 1 means the divider was early whatever the start state.
-     - Fixed in the sampler. Its testbench runs both start states of the toggle.
+     - Fixed in the sampler. Row sampler_sign of the project's configuration (bench/sampler_sign.sp)
+       runs both start states and four running periods at every corner.
    * - R3
      - A band kept just below the target at vlow can lock near 0.40 V, and a cooling of 165 K moves
        the needed vtune by about 115 mV, out of the pump's matched range. The band is never searched
