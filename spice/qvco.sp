@@ -162,11 +162,13 @@ XMbinvn3 bb3 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
 
 * Varactor bias ladder
-XRl1 vdd vb1 vss rppd w=0.5u l=80u  ; vb1 near 1.0 V
-XRl2 vb1 vb2 vss rppd w=0.5u l=100u  ; vb2 near 0.75 V
-XRl3 vb2 foot vss rppd w=0.5u l=300u  ; 5 uA ladder
-XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cuts ladder current when disabled
+* Run the ladder at 50 uA, because the offset groups' coupling capacitors hang on vb1 and vb2 and a
+* 5 uA ladder left the frequency drifting for several hundred ns after enable.
+XRl1 vdd vb1 vss rppd w=0.5u l=8u  ; vb1 near 1.0 V
+XRl2 vb1 vb2 vss rppd w=0.5u l=10u  ; vb2 near 0.75 V
+XRl3 vb2 foot vss rppd w=0.5u l=30u  ; 50 uA ladder, settles in tens of ns
+XMfoot foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
++ as=1.7p ad=1.52p ps=12.1u pd=10.3u  ; cuts ladder current when disabled, 10 mV on
 XCvb1 vb1 vss cap_cmim w=10u l=10u  ; ladder decoupling
 XCvb2 vb2 vss cap_cmim w=10u l=10u  ; ladder decoupling
 XCwt vtune vss cparasitic c=10f  ; vtune route
