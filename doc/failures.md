@@ -11,6 +11,10 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   triode and degenerates the pair to about 8 mS. The switch pair was widened to 80 um.
 - The swing reached 0.54 V at 5.5 mA a core, which stresses the 1.2 V oxides. The tail was trimmed to
   about 5 mA, for 0.38 V at typ.
+- In the whole loop the oscillator's frequency kept rising for several hundred ns after enable
+  (3.0761 GHz at 52 ns, 3.0790 GHz at 94 ns), so the vtune preset found from the open-loop runs was
+  several MHz off. The 5 uA varactor bias ladder, loaded by the offset groups' coupling capacitors,
+  settled with time constants of about 0.2 to 0.3 us. The ladder now runs at 50 uA.
 - KVCO varies about 19% over the tuning window at band 7 (133 to 173 MHz/V), against 15% in the tuning
   budget. The curve sags at both ends, and no varactor bias can go above vdd to lift the top end. This
   is still open.
@@ -110,6 +114,10 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 
 ## Logic and loop
 
+- The transistor blocks were not swapped into the behavioural loop one at a time, because each
+  transistor loop run takes about an hour of CPU. The whole transistor loop was assembled at once,
+  and the failures below are those of that assembly.
+
 - The d_cosim shim advances Icarus in steps of its time unit, which defaults to 1 s. The source list
   rtl/pll_logic.f sets 1 ps.
 - The shim maps the first node of each vector onto its most significant bit. The first top-level
@@ -117,6 +125,13 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   run from bit 31 down.
 - The pump enable first rose on a reference rising edge, which could let the detector see a divider
   edge without its reference edge. It now rises on the falling edge of ref.
+- The oscillator did not start when kicked 0.3 ns after its enable, because the bias wakes in about
+  9 ns and the tail gate filter charges after that. The loop bench kicks the tanks 20 ns after the
+  enable, with 3 mA for 130 ps, and the tank reaches full swing within about 15 ns.
+- The divider restarted about 3.2 ns away from the converted reference, and a reference shift of that
+  size moved the falling edge that loads p across a divider read. The loop bench now takes out the
+  restart offset with a shift of the reference at edges 1 and 2, before the oscillator starts, and
+  only a small ramp remains before the pump is enabled.
 - One transistor time point of the whole loop costs about 41 ms on this machine, because every PSP103
   instance costs about 13 us a Newton iteration whether it switches or not. A 1.5 us run would take
   about 100 minutes. The blocks were rebuilt with fewer instances and the closed-loop run was cut to
