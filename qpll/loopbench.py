@@ -1,12 +1,4 @@
-"""Whole transistor loop at one corner
-
-The bench finds its presets at the corner with the pump held off: the band and vtune that put
-the oscillator on the target, and the converter's gain from its delays at the codes that the
-accumulator applies. The last open-loop run also gives the divider's phase against the converted
-reference. The closed-loop run then moves the reference, at most RAMP_LIMIT a cycle, so that the
-first compared edges differ by the phase step, enables the pump and judges lock over the last
-20 reference cycles.
-"""
+"""Whole transistor loop at one corner"""
 
 import csv
 import math

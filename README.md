@@ -22,7 +22,79 @@ Every figure below names the run that made it. "Schematic" means ngspice on the 
 transistor netlists in spice/ with estimated wire loads; no block is drawn or extracted yet. Rows
 not yet built are listed in signoff/pending with their reasons, and are printed by CI.
 
-RESULTS_TABLE
+| Row | Limit | Value | Source | Run |
+|---|---|---|---|---|
+| lock_typical | locked = 1 | LOCKED | schematic | loop bench at typ (`make lock`, qpll/loopbench.py) |
+| power | at most 90 mW | POWER mW | schematic | loop bench at typ, last 10 reference cycles in lock |
+| sampler_sign (own row) | 1 | 1 at typ, slow and fast | schematic | bench/sampler_sign.sp through `signoff sim` at each corner |
+| range_low, range_high, band_overlap | 3.00 and 3.14 GHz inside, overlap 5 MHz | pending | | the vco bench is not built |
+| iq_error, iq_sequence, iq_formula | 3 deg, I leads Q, ratio 0.5 to 2 | pending | | the vco_iq and iq_theory benches are not built |
+| dtc_range | at least 333.4 ps | pending | | the dtc bench is not built |
+| divider_count | 0 miscounts | pending | | the divider bench is not built |
+| model rows, lock_corners, lock_cycles | | pending | | the model, settle and cycles benches are not built |
+| bandwidth, phase_margin, cold_lock, relock, jitter | 2 to 4 MHz, 50 deg, 20 us, 2 us, 1.5 ps | pending | | the model is not built |
+| frac_spur, ref_spur (stretch) | -40 dBc, -45 dBc | pending | | the model and the spur bench are not built |
+| logic rows | | pending | | the whole logic, its bench and its flow are not built |
+
+The loop bench first measures its presets at the corner with the pump held off: PRESETS.
+It then closes the loop with a 50 ps phase step at N = 24.56 and runs to 0.7 us. Over the last 20
+reference cycles the phase error stays within LOCKERR ps of its mean and the oscillator's mean frequency
+is FREQPPM ppm from N x 125 MHz.
+
+These block figures come from the block testbenches in bench/blocks/ (`make block BENCH=NAME_tb
+CORNER=typ`), on the schematic. They are design figures, not sign-off rows.
+
+| Block | Figure | typ | slow | fast |
+|---|---|---|---|---|
+| qvco | band 7 at vtune 0.575 V (GHz), with a buffer-input stand-in | 3.047 | 2.932 | 3.150 |
+| qvco | KVCO at band 7, 0.35 to 0.80 V (MHz/V) | 150 | 129 | 173 |
+| qvco | supply current (mA) | 9.9 | 9.05 | 10.5 |
+| dtc | range, code 0 to 255 (ps) | 560 | 725 | 423 |
+| dtc | step (ps) | 2.20 | 2.85 | 1.66 |
+| dtc | endpoint INL (LSB) | 5.7 | 6.2 | 5.3 |
+| pfd | reset pulse (ps) | 170 | 240 | 122 |
+| chargepump | worst up/down mismatch, 0.35 to 0.80 V (%) | 0.75 | 0.78 | 1.02 |
+| bias | wake from en (ns) | 9.2 | 9.5 | 7.5 |
+| div23_tspc | highest input frequency of the three-cell chain (GHz) | 3.63 | 2.55 | |
+| div23_cml with the TSPC chain | ratios 24, 25, 26 | correct | miscounts (open) | not run |
+| cml_buffer | swing into the serializer load at 3.14 GHz (V peak) | 0.256 | 0.238 | 0.244 |
+
+The DTC figures come from its testbench with a kit inverter driving it and a 30 fF load; inside the
+loop the loop bench measured STEPLOOP ps a step at typ with the detector and sampler as its load.
+
+
+## The lock run
+
+The loop bench (qpll/loopbench.py, bench `loop` of signoff/pll.toml) runs the whole transistor
+deck, every block of spice/ with the logic in d_cosim, at the typical corner only, because one time
+point of the deck costs about 25 ms on this machine. It first finds the presets at its corner with
+the pump held off. Three short open-loop runs at vtune 0.40, 0.575 and 0.75 V pick the band and a
+first vtune, and give the converter's delay at the codes that the accumulator applies, from which
+the gain follows by a straight-line fit. Two longer open-loop runs 5 mV apart then set vtune by the
+secant and give the divider's phase against the converted reference.
+
+The closed-loop run starts from those presets at N = 24.56, where the residue moves every cycle. The
+reference is moved, before the oscillator starts and by a small ramp before the pump is enabled, so
+that the first compared divider edge lies 50 ps late. The run lasts 0.7 us, with trap and 50 time
+steps a VCO cycle. The bench prints `locked = 1` when the last 20 reference cycles all lie within
+20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
+through its zero crossings, is within 10 ppm of N x 125 MHz. It also prints the supply power of
+every domain over the last 10 reference cycles, and exits non-zero when a simulation fails.
+
+The oscillator is started by a 3 mA, 130 ps current kick into each tank 20 ns after its enable,
+because a noiseless run has nothing else to start it. The kick is the bench's, outside the IP.
+
+## Open design issues
+
+These were found in the block testbenches and are not yet fixed:
+
+- KVCO varies about 19% over the tuning window, against 15% in the tuning budget.
+- The converter's delay bows by about 6 LSB (endpoint INL) at every corner.
+- The CML divider cell with the TSPC chain miscounts at the slow corner.
+- The loop filter's preset switch leaks 2.7 to 11 nA near and above vhigh at the slow corner.
+- The divider tap and its dummy buffer take 6.8 mW against 5 mW in the power budget.
+- The transistor loop bench runs far longer than the 30 minutes a run that the architecture allows
+  (see doc/failures.md).
 
 ## Set-up and use
 
