@@ -55,19 +55,19 @@ XMvarIn0 vtune in vtune vss sg13_lv_nmos w=40u l=0.3u ng=40 rfmode=1
 XCvIp1 ip vip1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarIp1 vtune vip1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
 + as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
-XRvIp1 vip1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvIp1 vip1 vb1 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCvIn1 in vin1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarIn1 vtune vin1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
 + as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
-XRvIn1 vin1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvIn1 vin1 vb1 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCvIp2 ip vip2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarIp2 vtune vip2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
 + as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
-XRvIp2 vip2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvIp2 vip2 vb2 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCvIn2 in vin2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarIn2 vtune vin2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
 + as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
-XRvIn2 vin2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvIn2 vin2 vb2 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCbIp0 ip bip0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
 XCbIn0 in bin0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
 XMswI0 bip0 bb0 bin0 vss sg13_lv_nmos w=23u l=0.13u ng=11
@@ -105,19 +105,19 @@ XMvarQn0 vtune qn vtune vss sg13_lv_nmos w=40u l=0.3u ng=40 rfmode=1
 XCvQp1 qp vqp1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarQp1 vtune vqp1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
 + as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
-XRvQp1 vqp1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvQp1 vqp1 vb1 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCvQn1 qn vqn1 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarQn1 vtune vqn1 vtune vss sg13_lv_nmos w=8u l=0.3u ng=8 rfmode=1
 + as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; offset group, gate bias from the ladder
-XRvQn1 vqn1 vb1 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvQn1 vqn1 vb1 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCvQp2 qp vqp2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarQp2 vtune vqp2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
 + as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
-XRvQp2 vqp2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvQp2 vqp2 vb2 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCvQn2 qn vqn2 cap_cmim w=30u l=30u  ; dc block, over ten times the varactor
 XMvarQn2 vtune vqn2 vtune vss sg13_lv_nmos w=22u l=0.3u ng=22 rfmode=1
 + as=4.48p ad=4.18p ps=32.96u pd=30.36u  ; offset group, gate bias from the ladder
-XRvQn2 vqn2 vb2 vss rppd w=0.5u l=40u  ; 20 kOhm bias feed, light on the tank
+XRvQn2 vqn2 vb2 vss rppd w=0.5u l=8u  ; 4.2 kOhm bias feed, settles the group in about 6 ns
 XCbQp0 qp bqp0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
 XCbQn0 qn bqn0 cap_cmim w=7.9u l=7.9u  ; 94 fF per LSB
 XMswQ0 bqp0 bb0 bqn0 vss sg13_lv_nmos w=23u l=0.13u ng=11

@@ -11,6 +11,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   triode and degenerates the pair to about 8 mS. The switch pair was widened to 80 um.
 - The swing reached 0.54 V at 5.5 mA a core, which stresses the 1.2 V oxides. The tail was trimmed to
   about 5 mA, for 0.38 V at typ.
+- After the ladder fix the frequency still rose by about 1 MHz every 6 ns at 90 ns, because each
+  offset varactor group's gate was fed through 20 kOhm behind a 1.35 pF coupling capacitor (27 ns).
+  A loop started from such a preset sees a step of about 1.6 MHz, whose tail through the filter zero
+  (R1 C1 = 0.33 us) left about 40 ppm of drift over the last 20 cycles at 0.7 us in a linear model.
+  The feeds are now 4.2 kOhm (6 ns), at a cost of about 7% of the tank swing.
 - In the whole loop the oscillator's frequency kept rising for several hundred ns after enable
   (3.0761 GHz at 52 ns, 3.0790 GHz at 94 ns), so the vtune preset found from the open-loop runs was
   several MHz off. The 5 uA varactor bias ladder, loaded by the offset groups' coupling capacitors,
@@ -135,4 +140,4 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - One transistor time point of the whole loop costs about 41 ms on this machine, because every PSP103
   instance costs about 13 us a Newton iteration whether it switches or not. A 1.5 us run would take
   about 100 minutes. The blocks were rebuilt with fewer instances and the closed-loop run was cut to
-  0.75 us.
+  0.8 us.
