@@ -79,7 +79,7 @@ Findings on the plan
        cycles stand in at each corner.
      - The loop bench runs at typ only. Its CPU time is recorded with each landing. A time point of
        the whole deck costs about 25 ms, several times the plan's estimate, so the closed-loop run
-       was cut to 0.8 us and the bench may take 90 minutes (see the design failures).
+       was cut to 0.7 us and the bench may take 90 minutes (see the design failures).
    * - DR8
      - A detector of kit flip-flops has a reset pulse of 0.5 to 0.75 ns, which multiplies the pump's
        mismatch offset and its noise.

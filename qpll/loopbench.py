@@ -23,17 +23,16 @@ PHASE_STEP = 50e-12
 WINDOW_CYCLES = 20
 POWER_CYCLES = 10
 
-# Timeline. Edge k of the reference pin rises at FIRST_EDGE + k T_REF. The logic enables the
-# blocks at edge 0, and the oscillator has its tail current TAIL_WAKE later (bias wake and the
-# tail gate's filter). It then needs about START_CYCLES of its own cycles to reach full swing.
+# Timeline. Edge k of the reference pin rises at FIRST_EDGE + k T_REF. The bias and the oscillator
+# are on in the operating point, and the logic enables the other blocks at edge 0. The tanks are
+# kicked TAIL_WAKE after that and need about START_CYCLES of their own cycles to reach full swing.
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 4e-9
-TAIL_WAKE = 20e-9
+TAIL_WAKE = 2e-9
 KICK_TIME = FIRST_EDGE + TAIL_WAKE
 START_CYCLES = 40
 SETTLE_CYCLES = 2
-MEASURE_TIME = 20e-9
-LOOP_TIME = 0.8e-6
+LOOP_TIME = 0.7e-6
 RAMP_LIMIT = 0.4e-9
 RAMP_CYCLES = 3
 
@@ -190,10 +189,7 @@ class OpenLoop:
         time = vectors["time"]
         self.time = time
         edges = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
-        late = edges[edges > time[-1] - MEASURE_TIME]
-        if late.size < 20:
-            raise MeasureError("the oscillator did not run in an open-loop run")
-        self.frequency = (late.size - 1) / (late[-1] - late[0])
+        self.frequency = settled_frequency(edges[edges > KICK_TIME + START_CYCLES * T_VCO])
         self.reference = crossings(time, vectors["v(ref)"], vdd / 2)
         self.converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
         self.divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
@@ -232,6 +228,37 @@ class OpenLoop:
         return float(error - (divider - KICK_TIME) * (frequency / self.frequency - 1))
 
 
+def settled_frequency(edges, segment=4e-9):
+    """Frequency that the oscillator settles to, from an exponential through its segment frequencies.
+
+    The tank swing and with it the frequency keep creeping up for about 100 ns after the start, so
+    the frequency of the last nanoseconds of a short run is not the one that the loop will meet.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 40:
+        raise MeasureError("the oscillator did not run in an open-loop run")
+    bounds = np.arange(edges[0], edges[-1], segment)
+    middle, frequency = [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size >= 4:
+            middle.append((inside[0] + inside[-1]) / 2)
+            frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+    middle, frequency = np.array(middle), np.array(frequency)
+    if middle.size < 4:
+        raise MeasureError("too few oscillator segments to fit")
+
+    # fit f_inf - a exp(-t / tau) by a scan of tau
+    best = None
+    for tau in np.geomspace(3e-9, 300e-9, 120):
+        basis = np.column_stack([np.ones_like(middle), -np.exp(-(middle - middle[0]) / tau)])
+        solution, residual, _, _ = np.linalg.lstsq(basis, frequency, rcond=None)
+        error = float(np.sum((basis @ solution - frequency) ** 2))
+        if best is None or error < best[0]:
+            best = (error, solution[0])
+    return float(best[1])
+
+
 def converter_gain(points):
     """Quarter steps a VCO period, from a line through the converter's delays."""
     if points.shape[0] < 4 or np.ptp(points[:, 0]) < 16:
@@ -249,7 +276,6 @@ def open_stop(length):
 def find_presets(corner):
     """Band, vtune, converter gain and the open-loop run that the closed loop starts from."""
     valid = first_valid_cycle()
-    short = (KICK_TIME + START_CYCLES * T_VCO + MEASURE_TIME - FIRST_EDGE) / T_REF
     long = valid + RAMP_CYCLES + 1.5
 
     # band: three vtune points a band, moving by the measured band step
@@ -257,7 +283,7 @@ def find_presets(corner):
     tried = {}
     for _ in range(4):
         jobs = [Job(f"band{band}_v{vtune:.3f}", band, GAIN_START, vtune, 10**6, no_shift,
-                    open_stop(short), OPEN_SAVE) for vtune in VTUNE_POINTS]
+                    open_stop(long), OPEN_SAVE) for vtune in VTUNE_POINTS]
         tried[band] = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
         curve = [run.frequency for run in tried[band]]
         print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
@@ -316,7 +342,7 @@ def restart_shift(runs):
         except MeasureError:
             continue
     if not estimates:
-        raise MeasureError("no divider edge near the last reference edge of the short runs")
+        raise MeasureError("no divider edge near the last reference edge of the first open-loop runs")
     total = float(np.median(estimates)) - PHASE_STEP
     print(f"  restart offset {total * 1e12:.0f} ps, taken out before the oscillator starts",
           flush=True)

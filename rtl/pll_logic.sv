@@ -69,6 +69,9 @@ module pll_logic #(
     end
 
     // Pack the output vector
+    // Keep the bias and the oscillator running from power-up. Their enables are active low at the
+    // output cells, so both are on in the operating point and the oscillator's tail current has
+    // settled before the loop needs it.
     assign dout = {
         1'b0,              // preset_high
         1'b0,              // preset_low
@@ -76,8 +79,8 @@ module pll_logic #(
         en_core,           // en_dtc
         en_core,           // en_div
         en_core,           // en_buf
-        en_core,           // en_vco
-        en_core,           // en_bias
+        1'b0,              // vco_sleep
+        1'b0,              // bias_sleep
         2'(ICP),
         4'(BAND),
         6'(TRIM),

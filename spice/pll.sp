@@ -46,17 +46,17 @@ Alogic_in [rst_n q div ref] [rst_n_d q_d div_d ref_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * The shim maps the first node of a vector onto its most significant bit.
 Alogic [rst_n_d q_d div_d ref_d] [
-+ preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d en_vco_d en_bias_d
++ preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d vco_sleep_d bias_sleep_d
 + icp1_d icp0_d band3_d band2_d band1_d band0_d trim5_d trim4_d
 + trim3_d trim2_d trim1_d trim0_d code7_d code6_d code5_d code4_d
 + code3_d code2_d code1_d code0_d p3_d p2_d p1_d p0_d ] null pll_logic
 .model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=20p
 Alogic_out [
-+ preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d en_vco_d en_bias_d
++ preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d vco_sleep_d bias_sleep_d
 + icp1_d icp0_d band3_d band2_d band1_d band0_d trim5_d trim4_d
 + trim3_d trim2_d trim1_d trim0_d code7_d code6_d code5_d code4_d
 + code3_d code2_d code1_d code0_d p3_d p2_d p1_d p0_d ] [
-+ preset_high_l preset_low_l en_cp_l en_dtc_l en_div_l en_buf_l en_vco_l en_bias_l
++ preset_high_l preset_low_l en_cp_l en_dtc_l en_div_l en_buf_l vco_sleep_l bias_sleep_l
 + icp1_l icp0_l band3_l band2_l band1_l band0_l trim5_l trim4_l
 + trim3_l trim2_l trim1_l trim0_l code7_l code6_l code5_l code4_l
 + code3_l code2_l code1_l code0_l p3_l p2_l p1_l p0_l ] logic_out
@@ -87,8 +87,10 @@ Xo_band2 band2 band2_l vdd_dig vss sg13g2_buf_2
 Xo_band3 band3 band3_l vdd_dig vss sg13g2_buf_2
 Xo_icp0 icp0 icp0_l vdd_dig vss sg13g2_buf_2
 Xo_icp1 icp1 icp1_l vdd_dig vss sg13g2_buf_2
-Xo_en_bias en_bias en_bias_l vdd_dig vss sg13g2_buf_2
-Xo_en_vco en_vco en_vco_l vdd_dig vss sg13g2_buf_2
+* The sleep outputs go through inverting output cells, so the bias and the oscillator are on
+* in the operating point.
+Xo_bias_sleep en_bias bias_sleep_l vdd_dig vss sg13g2_inv_2
+Xo_vco_sleep en_vco vco_sleep_l vdd_dig vss sg13g2_inv_2
 Xo_en_buf en_buf en_buf_l vdd_dig vss sg13g2_buf_2
 Xo_en_div en_div en_div_l vdd_dig vss sg13g2_buf_2
 Xo_en_dtc en_dtc en_dtc_l vdd_dig vss sg13g2_buf_2

@@ -5,15 +5,15 @@
 * Tail bias and enable
 XMdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; takes the 50 uA, 1/95 of a tail
-XMpass ib en gtail vss sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; passes the mirror gate when enabled
+XMpass ib en gtail vss sg13_lv_nmos w=8u l=0.13u ng=4
++ as=1.7p ad=1.52p ps=12.1u pd=10.3u  ; passes the mirror gate when enabled, 4 times the first cut for a faster tail wake
+XCtail gtail vss cap_cmim w=20u l=20u  ; 0.6 pF filters the tail gates
 XMoff gtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls the tail gates low when disabled
 XMeninvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static, minimum drive
 XMeninvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum drive
-XCtail gtail vss cap_cmim w=20u l=20u  ; 0.6 pF filters the tail gates
 
 * Core I
 XMswIp ip in sip vss sg13_lv_nmos w=80u l=0.13u ng=40

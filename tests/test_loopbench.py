@@ -5,7 +5,7 @@ import pytest
 
 from qpll.edges import MeasureError
 from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, RAMP_LIMIT, T_REF, T_VCO, OpenLoop,
-                             converter_gain, reference_source, shift_plan)
+                             converter_gain, reference_source, settled_frequency, shift_plan)
 
 
 def test_converter_gain_from_a_known_line():
@@ -85,3 +85,19 @@ def test_open_loop_error_without_divider_edge_fails():
     run.divider = np.array([1e-6])
     with pytest.raises(MeasureError):
         run.error(6, F_TARGET)
+
+
+def test_settled_frequency_of_a_creeping_oscillator():
+    final, creep, tau = 3.085e9, 12e6, 25e-9
+    time = np.linspace(0, 80e-9, 200001)
+    phase = final * time - creep * tau * (1 - np.exp(-time / tau))
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    assert settled_frequency(edges) == pytest.approx(final, rel=20e-6)
+    assert settled_frequency(edges[edges < 40e-9]) == pytest.approx(final, rel=100e-6)
+
+
+def test_settled_frequency_of_a_steady_oscillator_and_too_few_edges():
+    edges = np.arange(300) / F_TARGET
+    assert settled_frequency(edges) == pytest.approx(F_TARGET, rel=1e-6)
+    with pytest.raises(MeasureError):
+        settled_frequency(edges[:20])

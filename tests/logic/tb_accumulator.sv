@@ -99,7 +99,7 @@ module tb_accumulator;
             @(posedge clk_ref);
             #100;
             for (int i = 0; i < CASES; i++) begin
-                if (dout[i][28:24] !== 5'b11111)
+                if (dout[i][28:26] !== 3'b111 || dout[i][25:24] !== 2'b00)
                     enables_ok = 1'b0;
                 if (dout[i][29] !== (edge_count > PUMP_DELAY))
                     pump_ok = 1'b0;

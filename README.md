@@ -37,7 +37,7 @@ not yet built are listed in signoff/pending with their reasons, and are printed 
 | logic rows | | pending | | the whole logic, its bench and its flow are not built |
 
 The loop bench first measures its presets at the corner with the pump held off: PRESETS.
-It then closes the loop with a 50 ps phase step at N = 24.56 and runs to 0.8 us. Over the last 20
+It then closes the loop with a 50 ps phase step at N = 24.56 and runs to 0.7 us. Over the last 20
 reference cycles the phase error stays within LOCKERR ps of its mean and the oscillator's mean frequency
 is FREQPPM ppm from N x 125 MHz.
 
@@ -75,7 +75,7 @@ secant and give the divider's phase against the converted reference.
 
 The closed-loop run starts from those presets at N = 24.56, where the residue moves every cycle. The
 reference is moved, before the oscillator starts and by a small ramp before the pump is enabled, so
-that the first compared divider edge lies 50 ps late. The run lasts 0.8 us, with trap and 50 time
+that the first compared divider edge lies 50 ps late. The run lasts 0.7 us, with trap and 50 time
 steps a VCO cycle. The bench prints `locked = 1` when the last 20 reference cycles all lie within
 20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
 through its zero crossings, is within 10 ppm of N x 125 MHz. It also prints the supply power of

@@ -44,7 +44,8 @@ rst_n is asynchronous and active low. Every output is known while reset is asser
 
 | Output | After reset release |
 |---|---|
-| en_bias, en_vco, en_buf, en_div, en_dtc | high from the first rising edge of ref |
+| bias_sleep, vco_sleep | held low, so the bias and the QVCO run from power-up and are on in the operating point |
+| en_buf, en_div, en_dtc | high from the first rising edge of ref |
 | en_cp (pump and detector) | high from the falling edge of ref that follows rising edge PUMP_DELAY, so the detector's first comparison pairs reference edge PUMP_DELAY + 1 with its own divider edge |
 | preset_low, preset_high | held low |
 
@@ -79,8 +80,8 @@ The d_cosim shim maps vector ports MSB first and reorders separate ports, so the
 | 28 | en_dtc |
 | 27 | en_div |
 | 26 | en_buf |
-| 25 | en_vco |
-| 24 | en_bias |
+| 25 | vco_sleep (high turns the QVCO off, through an inverting output cell) |
+| 24 | bias_sleep (high turns the bias off, through an inverting output cell) |
 | 23:22 | icp[1:0] |
 | 21:18 | band[3:0] |
 | 17:12 | trim[5:0] |
