@@ -81,8 +81,9 @@ steps a VCO cycle. The bench prints `locked = 1` when the last 20 reference cycl
 through its zero crossings, is within 10 ppm of N x 125 MHz. It also prints the supply power of
 every domain over the last 10 reference cycles, and exits non-zero when a simulation fails.
 
-The oscillator is started by a 3 mA, 130 ps current kick into each tank 20 ns after its enable,
-because a noiseless run has nothing else to start it. The kick is the bench's, outside the IP.
+The bias and the QVCO are on in the operating point, because their enables come from active-low
+sleep outputs of the logic. The oscillator is started by a 3 mA, 130 ps current kick into each tank
+at 6 ns, because a noiseless run has nothing else to start it. The kick is the bench's, outside the IP.
 
 ## Open design issues
 

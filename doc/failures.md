@@ -16,6 +16,14 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   A loop started from such a preset sees a step of about 1.6 MHz, whose tail through the filter zero
   (R1 C1 = 0.33 us) left about 40 ppm of drift over the last 20 cycles at 0.7 us in a linear model.
   The feeds are now 4.2 kOhm (6 ns), at a cost of about 7% of the tank swing.
+- Even with both feeds fixed, the oscillator's frequency crept up by about 6 MHz between 50 and 140 ns
+  after its enable, while the tail gate had settled within 2 mV. The bias output and the tail gate
+  line settle their last 1 to 2% over about 100 ns, and the tank converts that small change of swing
+  into frequency strongly (about 0.4 GHz/V of swing). A linear model of the loop showed that such a
+  creep after the pump starts leaves about 30 ppm of drift over the last 20 cycles at 0.7 us, even
+  with a perfect preset. The bias and the QVCO are now enabled by active-low sleep outputs of the
+  logic through inverting output cells, so both are on in the operating point, and the frequency
+  settles within about 10 ns of the kick. The strong AM-to-FM conversion of the tank is still open.
 - In the whole loop the oscillator's frequency kept rising for several hundred ns after enable
   (3.0761 GHz at 52 ns, 3.0790 GHz at 94 ns), so the vtune preset found from the open-loop runs was
   several MHz off. The 5 uA varactor bias ladder, loaded by the offset groups' coupling capacitors,
@@ -131,8 +139,8 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - The pump enable first rose on a reference rising edge, which could let the detector see a divider
   edge without its reference edge. It now rises on the falling edge of ref.
 - The oscillator did not start when kicked 0.3 ns after its enable, because the bias wakes in about
-  9 ns and the tail gate filter charges after that. The loop bench kicks the tanks 20 ns after the
-  enable, with 3 mA for 130 ps, and the tank reaches full swing within about 15 ns.
+  9 ns and the tail gate filter charges after that. The bias and the QVCO now run from the operating
+  point, and the loop bench kicks the tanks at 6 ns with 3 mA for 130 ps.
 - The divider restarted about 3.2 ns away from the converted reference, and a reference shift of that
   size moved the falling edge that loads p across a divider read. The loop bench now takes out the
   restart offset with a shift of the reference at edges 1 and 2, before the oscillator starts, and
