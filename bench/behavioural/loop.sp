@@ -70,17 +70,17 @@ Alogic_in [rst_n q div ref] [logic_rst_n logic_q logic_div logic_ref] logic_adc
 * Run the logic in Icarus
 * The shim maps the first node of each vector onto the most significant bit.
 Alogic [logic_rst_n logic_q logic_div logic_ref]
-+ [l_preset_high l_preset_low l_en_cp l_en_dtc l_en_div l_en_buf l_en_vco l_en_bias
++ [l_preset_high l_preset_low l_en_cp l_en_dtc l_en_div l_en_buf l_vco_sleep l_bias_sleep
 +  l_icp1 l_icp0 l_b3 l_b2 l_b1 l_b0 l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0
 +  l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_p3 l_p2 l_p1 l_p0] pll_logic
 .model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=20p
 
 * Buffer the logic outputs
 Alogic_out
-+ [l_preset_high l_preset_low l_en_cp l_en_dtc l_en_div l_en_buf l_en_vco l_en_bias
++ [l_preset_high l_preset_low l_en_cp l_en_dtc l_en_div l_en_buf l_vco_sleep l_bias_sleep
 +  l_icp1 l_icp0 l_b3 l_b2 l_b1 l_b0 l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0
 +  l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_p3 l_p2 l_p1 l_p0]
-+ [a_preset_high a_preset_low a_en_cp a_en_dtc a_en_div a_en_buf a_en_vco a_en_bias
++ [a_preset_high a_preset_low a_en_cp a_en_dtc a_en_div a_en_buf a_vco_sleep a_bias_sleep
 +  a_icp1 a_icp0 a_b3 a_b2 a_b1 a_b0 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
 +  a_d7 a_d6 a_d5 a_d4 a_d3 a_d2 a_d1 a_d0 a_p3 a_p2 a_p1 a_p0] logic_dac
 .model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
@@ -90,8 +90,9 @@ Xo_en_cp en_cp a_en_cp vdd 0 sg13g2_buf_2
 Xo_en_dtc en_dtc a_en_dtc vdd 0 sg13g2_buf_2
 Xo_en_div en_div a_en_div vdd 0 sg13g2_buf_2
 Xo_en_buf en_buf a_en_buf vdd 0 sg13g2_buf_2
-Xo_en_vco en_vco a_en_vco vdd 0 sg13g2_buf_2
-Xo_en_bias en_bias a_en_bias vdd 0 sg13g2_buf_2
+* The sleep outputs are active high, so inverting output cells give the enables.
+Xo_vco_sleep en_vco a_vco_sleep vdd 0 sg13g2_inv_2
+Xo_bias_sleep en_bias a_bias_sleep vdd 0 sg13g2_inv_2
 Xo_icp1 icp1 a_icp1 vdd 0 sg13g2_buf_2
 Xo_icp0 icp0 a_icp0 vdd 0 sg13g2_buf_2
 Xo_b3 b3 a_b3 vdd 0 sg13g2_buf_2
