@@ -128,7 +128,7 @@ bench/behavioural holds a behavioural twin of every analog block with the same p
 
 bench/behavioural/loop.sp closes the loop at N = 24.56 with vtune started at 0.6357 V (3.07 GHz in band 6). bench/behavioural/phase_error.py reads the edges that the deck writes and prints, for every reference cycle, the divider rising edge time minus the DTC output rising edge time.
 
-The loop runs 2 us with a maximum step of 6.5 ps. The divider starts about 1.7 ns away from the DTC edge, and before the pump is enabled that offset stays constant from cycle to cycle although the residue moves every cycle. Once the pump is enabled the loop pulls in within about 300 ns and the error then decays with the time constant of R1 and C1. The results at the typical corner are:
+The loop runs 2 us with a maximum step of 6.5 ps. The figures below come from a run made before the bias and QVCO enables became active-low sleep outputs, and the deck has not been rerun since that change. The divider starts about 1.7 ns away from the DTC edge, and before the pump is enabled that offset stays constant from cycle to cycle although the residue moves every cycle. Once the pump is enabled the loop pulls in within about 300 ns and the error then decays with the time constant of R1 and C1. The results at the typical corner are:
 
 | Figure | Value |
 |---|---|
