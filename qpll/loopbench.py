@@ -200,17 +200,20 @@ class OpenLoop:
         return int(self.code[min(np.searchsorted(self.time, moment), self.time.size - 1)])
 
     def converter_points(self):
-        """(code, delay) for each reference edge whose code held through its passage.
+        """(code, delay) for each reference edge whose code held from the falling edge before it
+        until its own passage was over.
 
-        The converter's first two edges after it is enabled are slow, so they are left out.
+        A code that changes after the falling edge of the input leaves its new capacitors only
+        partly precharged, and the converter's first two edges after it is enabled are slow, so
+        those edges are left out.
         """
         points = []
         for edge in self.reference[2:]:
             after = self.converted[(self.converted > edge) & (self.converted < edge + T_REF / 2)]
             if after.size == 0:
                 continue
-            code = self.code_at(edge - 20e-12)
-            if code == self.code_at(after[0] + 20e-12):
+            code = self.code_at(edge - T_REF / 2 + 0.2e-9)
+            if code == self.code_at(edge - 20e-12) == self.code_at(after[0] + 20e-12):
                 points.append((code, after[0] - edge))
         return np.array(points).reshape(-1, 2)
 
