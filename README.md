@@ -42,13 +42,16 @@ reference cycles the phase error stays within LOCKERR ps of its mean and the osc
 is FREQPPM ppm from N x 125 MHz.
 
 These block figures come from the block testbenches in bench/blocks/ (`make block BENCH=NAME_tb
-CORNER=typ`), on the schematic. They are design figures, not sign-off rows.
+CORNER=typ`), on the schematic. They are design figures, not sign-off rows. The figures marked *
+were taken before the varactor feeds and the bias ladder of the QVCO were changed, and were not
+rerun since.
 
 | Block | Figure | typ | slow | fast |
 |---|---|---|---|---|
-| qvco | band 7 at vtune 0.575 V (GHz), with a buffer-input stand-in | 3.047 | 2.932 | 3.150 |
-| qvco | KVCO at band 7, 0.35 to 0.80 V (MHz/V) | 150 | 129 | 173 |
-| qvco | supply current (mA) | 9.9 | 9.05 | 10.5 |
+| qvco | band 7 at vtune 0.575 V (GHz), with a buffer-input stand-in | 3.053 | 2.932 * | 3.150 * |
+| qvco | KVCO at band 7, 0.35 to 0.80 V (MHz/V) | 154 | 129 * | 173 * |
+| qvco | single-ended swing (V peak) | 0.354 | 0.24 * | 0.43 * |
+| qvco | supply current (mA) | 10.0 | 9.05 * | 10.5 * |
 | dtc | range, code 0 to 255 (ps) | 560 | 725 | 423 |
 | dtc | step (ps) | 2.20 | 2.85 | 1.66 |
 | dtc | endpoint INL (LSB) | 5.7 | 6.2 | 5.3 |

@@ -1,0 +1,14 @@
+# Whole transistor loop at the typical corner
+
+Each run below is a run of the loop bench (qpll/loopbench.py) at the typical corner on the
+schematic netlists, made by hand with the netlists of that moment. The figures are those that the
+bench printed.
+
+| Run | Netlists and bench | Outcome | Cause |
+|---|---|---|---|
+| 1 | first-cut blocks (about 690 MOS instances), oscillator kicked 44 ns after enable, restart offset taken out by a ramp of 0.4 ns a cycle | stopped before the closed loop: the open-loop runs found band 8 and 0.6487 V for 3.069999 GHz, and a converter gain of 570, but the divider restarted 3.19 ns from the converted reference, more than the ramp could take out | the divider restart offset is set by the enable path, and the ramp was limited so that the falling edge of the reference could not cross a divider read |
+| 2 | slimmed blocks (about 540 instances), restart offset taken out before the oscillator starts | stopped by hand: the long open-loop runs gave 3.0785 GHz where the short ones predicted 3.07 GHz, so the vtune preset was several MHz off | the oscillator's frequency crept up for hundreds of ns after enable (varactor ladder of 5 uA) |
+| 3 | ladder at 50 uA | stopped by hand: the creep was still about 12 MHz between the short and the long runs | the offset varactor feeds (20 kOhm behind 1.35 pF) and the last percent of the bias and tail settling |
+| 4 | feeds of 4.2 kOhm, 0.8 us | stopped by hand: the open-loop runs still showed the creep, and a linear model of the loop showed that it leaves about 30 ppm of drift at the end | the tail current's slow final settling after enable, converted to frequency by the tank's AM-to-FM |
+| 5 | bias and QVCO on in the operating point through sleep outputs, 0.7 us | stopped by hand: the converter gain came out 685 instead of about 590 | open-loop edges whose code changed shortly before the reference edge, with their new capacitors only partly precharged, were taken into the fit |
+| 6 | converter points only where the code held from the falling edge before | see the README and the sign-off report of the landing | |
