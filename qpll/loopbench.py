@@ -288,7 +288,7 @@ def find_presets(corner):
         jobs = [Job(f"band{band}_v{vtune:.3f}", band, GAIN_START, vtune, 10**6, no_shift,
                     open_stop(long), OPEN_SAVE) for vtune in VTUNE_POINTS]
         tried[band] = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
-        curve = [run.frequency for run in tried[band]]
+        curve = [result.frequency for result in tried[band]]
         print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
         low, high = curve[0], curve[-1]
         centre = curve[1]
@@ -300,16 +300,16 @@ def find_presets(corner):
         if band in tried:
             break
     runs = tried[band]
-    restart = restart_shift([run for band_runs in tried.values() for run in band_runs])
-    fit = np.polyfit(VTUNE_POINTS, [run.frequency for run in runs], 2)
+    restart = restart_shift([result for band_runs in tried.values() for result in band_runs])
+    fit = np.polyfit(VTUNE_POINTS, [result.frequency for result in runs], 2)
     roots = [v.real for v in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(v.imag) < 1e-9]
     if not roots:
         raise MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.4f} GHz")
     vtune = float(min(roots, key=lambda v: abs(v - VTUNE_POINTS[1])))
-    kvco = float(np.polyval(np.polyder(fit), vtune))
 
     # converter gain from every open-loop run so far
-    points = np.vstack([run.converter_points() for band_runs in tried.values() for run in band_runs])
+    points = np.vstack([result.converter_points() for band_runs in tried.values()
+                        for result in band_runs])
     gain, step, offset = converter_gain(points)
     print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
           f"gain {gain} quarter steps", flush=True)
@@ -334,14 +334,14 @@ def restart_shift(runs):
 
     The divider restarts from the logic's enable at reference edge 0, so its phase against the
     converted reference is set by the restart. The shift moves reference edges 1 and on, half at
-    edge 1 and the rest at edge 2, both before the first divider edge, so that no later falling
-    edge of the reference (which loads p) crosses a divider read.
+    edge 1 and the rest at edge 2, long before the cycles that the closed loop compares. The long
+    open-loop runs carry the same shift, so their history matches the closed run's up to the ramp.
     """
     estimates = []
-    for run in runs:
-        cycle = math.floor((run.time[-1] - FIRST_EDGE - T_REF / 2 - 1e-9) / T_REF)
+    for result in runs:
+        cycle = math.floor((result.time[-1] - FIRST_EDGE - T_REF / 2 - 1e-9) / T_REF)
         try:
-            estimates.append(run.error(cycle, F_TARGET))
+            estimates.append(result.error(cycle, F_TARGET))
         except MeasureError:
             continue
     if not estimates:
