@@ -24,8 +24,8 @@ not yet built are listed in signoff/pending with their reasons, and are printed 
 
 | Row | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | LOCKED | schematic | loop bench at typ (`make lock`, qpll/loopbench.py) |
-| power | at most 90 mW | POWER mW | schematic | loop bench at typ, last 10 reference cycles in lock |
+| lock_typical | locked = 1 | judged by the sign-off run of CI | schematic | loop bench at typ (`make lock`, qpll/loopbench.py) |
+| power | at most 90 mW | judged by the sign-off run of CI | schematic | loop bench at typ, last 10 reference cycles |
 | sampler_sign (own row) | 1 | 1 at typ, slow and fast | schematic | bench/sampler_sign.sp through `signoff sim` at each corner |
 | range_low, range_high, band_overlap | 3.00 and 3.14 GHz inside, overlap 5 MHz | pending | | the vco bench is not built |
 | iq_error, iq_sequence, iq_formula | 3 deg, I leads Q, ratio 0.5 to 2 | pending | | the vco_iq and iq_theory benches are not built |
@@ -36,10 +36,11 @@ not yet built are listed in signoff/pending with their reasons, and are printed 
 | frac_spur, ref_spur (stretch) | -40 dBc, -45 dBc | pending | | the model and the spur bench are not built |
 | logic rows | | pending | | the whole logic, its bench and its flow are not built |
 
-The loop bench first measures its presets at the corner with the pump held off: PRESETS.
-It then closes the loop with a 50 ps phase step at N = 24.56 and runs to 0.7 us. Over the last 20
-reference cycles the phase error stays within LOCKERR ps of its mean and the oscillator's mean frequency
-is FREQPPM ppm from N x 125 MHz.
+The last run of the loop bench made by hand at typ found its presets with the pump held off:
+band 8, vtune 0.4879 V (local KVCO 169 MHz/V) and a converter gain of 589 quarter steps (2.211 ps a
+step, with the detector and the sampler as the converter's load). It closes the loop with a 50 ps
+phase step at N = 24.56 and runs to 0.7 us. That closed-loop run had not finished when this
+README was written, so its lock figures come from the sign-off run of CI and are not quoted here.
 
 These block figures come from the block testbenches in bench/blocks/ (`make block BENCH=NAME_tb
 CORNER=typ`), on the schematic. They are design figures, not sign-off rows. The figures marked *
@@ -62,8 +63,7 @@ rerun since.
 | div23_cml with the TSPC chain | ratios 24, 25, 26 | correct | miscounts (open) | not run |
 | cml_buffer | swing into the serializer load at 3.14 GHz (V peak) | 0.256 | 0.238 | 0.244 |
 
-The DTC figures come from its testbench with a kit inverter driving it and a 30 fF load; inside the
-loop the loop bench measured STEPLOOP ps a step at typ with the detector and sampler as its load.
+The DTC figures come from its testbench with a kit inverter driving it and a 30 fF load.
 
 
 ## The lock run

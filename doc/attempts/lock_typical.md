@@ -11,4 +11,4 @@ bench printed.
 | 3 | ladder at 50 uA | stopped by hand: the creep was still about 12 MHz between the short and the long runs | the offset varactor feeds (20 kOhm behind 1.35 pF) and the last percent of the bias and tail settling |
 | 4 | feeds of 4.2 kOhm, 0.8 us | stopped by hand: the open-loop runs still showed the creep, and a linear model of the loop showed that it leaves about 30 ppm of drift at the end | the tail current's slow final settling after enable, converted to frequency by the tank's AM-to-FM |
 | 5 | bias and QVCO on in the operating point through sleep outputs, 0.7 us | stopped by hand: the converter gain came out 685 instead of about 590 | open-loop edges whose code changed shortly before the reference edge, with their new capacitors only partly precharged, were taken into the fit |
-| 6 | converter points only where the code held from the falling edge before | see the README and the sign-off report of the landing | |
+| 6 | converter points only where the code held from the falling edge before | presets band 8, vtune 0.4879 V, gain 589; the closed-loop run had not finished when this record was written | |
