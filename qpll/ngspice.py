@@ -50,15 +50,3 @@ def run(folder, name, deck):
         raise SimulationError(f"{name} failed (exit {returncode}):\n{tail}")
     return folder
 
-
-def measures(folder):
-    """name = value lines that a deck's .meas or echo printed."""
-    values = {}
-    for line in (Path(folder) / "ngspice.log").read_text(errors="replace").splitlines():
-        parts = line.split()
-        if len(parts) >= 3 and parts[1] == "=":
-            try:
-                values[parts[0].lower()] = float(parts[2])
-            except ValueError:
-                pass
-    return values
