@@ -32,7 +32,11 @@ TAIL_WAKE = 2e-9
 KICK_TIME = FIRST_EDGE + TAIL_WAKE
 START_CYCLES = 40
 SETTLE_CYCLES = 2
-LOOP_TIME = 0.7e-6
+# A linear model of the loop (Icp 200 uA, R1 8.2 kOhm, C1 40 pF, C2 0.5 pF, R3 1 kOhm, C3 1.3 pF,
+# KVCO 169 MHz/V, N 24.56) puts the mean frequency of a 20-cycle window within 10 ppm for good
+# only 0.82 us after a 50 ps phase step, and at 6 ppm 0.93 us after it; the pump starts about
+# 70 ns into the run.
+LOOP_TIME = 1.0e-6
 RAMP_LIMIT = 0.4e-9
 RAMP_CYCLES = 3
 
