@@ -34,18 +34,22 @@ START_CYCLES = 40
 SETTLE_CYCLES = 2
 # A linear model of the loop (Icp 200 uA, R1 8.2 kOhm, C1 40 pF, C2 0.5 pF, R3 1 kOhm, C3 1.3 pF,
 # KVCO 169 MHz/V, N 24.56) puts the mean frequency of a 20-cycle window within 10 ppm for good
-# only 0.82 us after a 50 ps phase step, and at 6 ppm 0.93 us after it; the pump starts about
-# 70 ns into the run.
-LOOP_TIME = 1.0e-6
+# only 0.82 us after a 50 ps phase step (python3 -m qpll.settle), and at 7 ppm 0.9 us after it;
+# the pump starts about 45 ns into the run.
+LOOP_TIME = 0.95e-6
 RAMP_LIMIT = 0.4e-9
 RAMP_CYCLES = 3
 
 SUPPLIES = ["vco", "buf", "div", "loop", "bias", "dig"]
 BANDS = 16
-VTUNE_POINTS = (0.40, 0.575, 0.75)
+VTUNE_POINTS = (0.40, 0.75)
 VTUNE_STEP = 5e-3
+# The restart shift lands the divider this much later than the phase step, so that the code that
+# each divider edge loads changes after the converter's passage, as the converter points need,
+# whatever the error of the restart estimate; the ramp before the pump takes the rest out.
+RESTART_MARGIN = 200e-12
 GAIN_START = 592
-WORKERS = 3
+WORKERS = 2
 
 
 class Corner:
@@ -189,7 +193,8 @@ OPEN_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.di
 class OpenLoop:
     """Figures of one run with the pump held off."""
 
-    def __init__(self, vectors, vdd):
+    def __init__(self, vectors, vdd, gain):
+        self.gain = gain
         time = vectors["time"]
         self.time = time
         edges = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
@@ -221,9 +226,10 @@ class OpenLoop:
                 points.append((code, after[0] - edge))
         return np.array(points).reshape(-1, 2)
 
-    def error(self, cycle, frequency):
+    def error(self, cycle, frequency, gain=None, step=0.0):
         """Divider against converted reference at reference cycle cycle, as it would be with the
-        oscillator at frequency from its kick on."""
+        oscillator at frequency from its kick on, and with the converter at gain (quarter steps of
+        step seconds) in place of the run's own gain."""
         nominal = FIRST_EDGE + cycle * T_REF
         near = self.converted[np.abs(self.converted - nominal - T_REF / 4) < T_REF / 2]
         if near.size == 0:
@@ -232,7 +238,12 @@ class OpenLoop:
         if not np.isfinite(error):
             raise MeasureError(f"no divider edge near reference edge {cycle}")
         divider = near[0] + error
-        return float(error - (divider - KICK_TIME) * (frequency / self.frequency - 1))
+        error -= (divider - KICK_TIME) * (frequency / self.frequency - 1)
+        if gain is not None and gain != self.gain:
+            # the code is gain (1 - r) / 4 rounded, so it scales with the gain to within a step
+            code = self.code_at(near[0] - 20e-12)
+            error -= (round(code * gain / self.gain) - code) * step
+        return float(error)
 
 
 def settled_frequency(edges, segment=4e-9):
@@ -283,19 +294,21 @@ def open_stop(length):
 def find_presets(corner):
     """Band, vtune, converter gain and the open-loop run that the closed loop starts from."""
     valid = first_valid_cycle()
+    short = valid + 1.5
     long = valid + RAMP_CYCLES + 1.5
 
-    # band: three vtune points a band, moving by the measured band step
+    # band: both ends of the vtune window, moving by the measured band step
     band = BANDS // 2
     tried = {}
     for _ in range(4):
         jobs = [Job(f"band{band}_v{vtune:.3f}", band, GAIN_START, vtune, 10**6, no_shift,
-                    open_stop(long), OPEN_SAVE) for vtune in VTUNE_POINTS]
-        tried[band] = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
+                    open_stop(short), OPEN_SAVE) for vtune in VTUNE_POINTS]
+        tried[band] = [OpenLoop(vectors, corner.vdd, GAIN_START)
+                       for vectors in simulate(corner, jobs)]
         curve = [result.frequency for result in tried[band]]
         print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
-        low, high = curve[0], curve[-1]
-        centre = curve[1]
+        low, high = curve
+        centre = (low + high) / 2
         step = (high - low) * 0.35 / 0.45 if band not in (0, BANDS - 1) else 40e6
         move = int(round((F_TARGET - centre) / max(step, 20e6)))
         if low <= F_TARGET <= high or move == 0:
@@ -303,25 +316,32 @@ def find_presets(corner):
         band = int(np.clip(band + move, 0, BANDS - 1))
         if band in tried:
             break
-    runs = tried[band]
+    low, high = (result.frequency for result in tried[band])
     restart = restart_shift([result for band_runs in tried.values() for result in band_runs])
-    fit = np.polyfit(VTUNE_POINTS, [result.frequency for result in runs], 2)
-    roots = [v.real for v in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(v.imag) < 1e-9]
-    if not roots:
+    if not low <= F_TARGET <= high:
         raise MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.4f} GHz")
-    vtune = float(min(roots, key=lambda v: abs(v - VTUNE_POINTS[1])))
+    # first vtune on the chord; the secant below takes out the bow of the curve
+    vtune = VTUNE_POINTS[0] + (F_TARGET - low) / (high - low) * (VTUNE_POINTS[1] - VTUNE_POINTS[0])
 
-    # converter gain from every open-loop run so far
-    points = np.vstack([result.converter_points() for band_runs in tried.values()
-                        for result in band_runs])
-    gain, step, offset = converter_gain(points)
-    print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
-          f"gain {gain} quarter steps", flush=True)
+    # The converter's delay counts only where the divider edge, which loads the next code, came
+    # after the converted edge. The window runs depend on where the divider restarted, so the gain
+    # of the runs so far may not be measurable yet; the vtune runs then carry the first guess.
+    points = [result.converter_points() for band_runs in tried.values() for result in band_runs]
+    try:
+        guess = converter_gain(np.vstack(points))[0]
+    except MeasureError:
+        guess = GAIN_START
 
     # vtune: two long open-loop runs, then the secant between them
-    jobs = [Job(f"open_v{v:.4f}", band, gain, v, 10**6, restart, open_stop(long), OPEN_SAVE)
+    jobs = [Job(f"open_v{v:.4f}", band, guess, v, 10**6, restart, open_stop(long), OPEN_SAVE)
             for v in (vtune, vtune + VTUNE_STEP)]
-    pair = [OpenLoop(vectors, corner.vdd) for vectors in simulate(corner, jobs)]
+    pair = [OpenLoop(vectors, corner.vdd, guess) for vectors in simulate(corner, jobs)]
+
+    # converter gain from every open-loop run
+    points += [result.converter_points() for result in pair]
+    gain, step, offset = converter_gain(np.vstack(points))
+    print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
+          f"gain {gain} quarter steps (the vtune runs used {guess})", flush=True)
     slope = (pair[1].frequency - pair[0].frequency) / VTUNE_STEP
     if slope <= 0:
         raise MeasureError("the oscillator does not tune up with vtune")
@@ -333,8 +353,8 @@ def find_presets(corner):
 
 
 def restart_shift(runs):
-    """Reference shift, applied before the oscillator starts, that brings the divider near the
-    phase step.
+    """Reference shift, applied while the oscillator is still building up, that brings the divider
+    near the phase step.
 
     The divider restarts from the logic's enable at reference edge 0, so its phase against the
     converted reference is set by the restart. The shift moves reference edges 1 and on, half at
@@ -350,8 +370,8 @@ def restart_shift(runs):
             continue
     if not estimates:
         raise MeasureError("no divider edge near the last reference edge of the first open-loop runs")
-    total = float(np.median(estimates)) - PHASE_STEP
-    print(f"  restart offset {total * 1e12:.0f} ps, taken out before the oscillator starts",
+    total = float(np.median(estimates)) - PHASE_STEP - RESTART_MARGIN
+    print(f"  restart offset {total * 1e12:.0f} ps, taken out at reference edges 1 and 2",
           flush=True)
 
     def shifts(index):
@@ -416,9 +436,9 @@ def main():
 
         # reference shift that leaves the phase step at the first compared edge
         start = first_valid_cycle()
-        error = open_loop.error(start + RAMP_CYCLES, F_TARGET)
+        error = open_loop.error(start + RAMP_CYCLES, F_TARGET, gain, step)
         shifts, pump_cycle = shift_plan(error - PHASE_STEP, start, restart)
-        error = open_loop.error(pump_cycle, F_TARGET)
+        error = open_loop.error(pump_cycle, F_TARGET, gain, step)
         shifts, pump_cycle = shift_plan(error - PHASE_STEP, start, restart)
         print(f"presets: band {band}, vtune {vtune:.4f} V, gain {gain}; open-loop error "
               f"{error * 1e12:.1f} ps at cycle {pump_cycle}", flush=True)
