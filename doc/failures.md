@@ -149,3 +149,17 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   instance costs about 13 us a Newton iteration whether it switches or not. A 1.5 us run would take
   about 100 minutes. The blocks were rebuilt with fewer instances and the closed-loop run was cut to
   0.8 us.
+- The 0.7 us closed-loop run did not finish within the 90 minutes that the sign-off run gave the loop
+  bench. ngspice cuts trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device
+  (here the logic's d_cosim and its bridges), so the truncation-error control held the step near
+  3.7 ps against the cap of 6.5 ps (T_VCO / 50). On a 36 ns open-loop deck of the loop bench, run by
+  hand at typ, `set xtrtol=7` (ngspice's documented override) cut the time points from 10108 to 6284
+  and the run from 300 s to 187 s. Every run of the loop bench now sets it.
+- Even if it had finished, 0.7 us was too short for the lock rule. A linear model of the loop
+  (qpll/settle.py, plan values and the measured KVCO of 169 MHz/V) puts the mean frequency of the
+  last 20 reference cycles within 10 ppm only 0.82 us after the 50 ps step; 0.66 us after it, where
+  the 0.7 us run ended, the loop still drifts at about -16 ppm. The closed-loop run now lasts 0.95 us.
+- With the new time step the divider restarted about 660 ps before the converted reference, so each
+  divider edge loaded the next code while the converter was still passing its edge, and the window
+  runs gave no converter point to fit. The vtune runs now give converter points as well, and the
+  restart shift lands the divider 200 ps after the phase step, which the ramp before the pump takes out.

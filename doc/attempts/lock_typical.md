@@ -11,4 +11,5 @@ bench printed.
 | 3 | ladder at 50 uA | stopped by hand: the creep was still about 12 MHz between the short and the long runs | the offset varactor feeds (20 kOhm behind 1.35 pF) and the last percent of the bias and tail settling |
 | 4 | feeds of 4.2 kOhm, 0.8 us | stopped by hand: the open-loop runs still showed the creep, and a linear model of the loop showed that it leaves about 30 ppm of drift at the end | the tail current's slow final settling after enable, converted to frequency by the tank's AM-to-FM |
 | 5 | bias and QVCO on in the operating point through sleep outputs, 0.7 us | stopped by hand: the converter gain came out 685 instead of about 590 | open-loop edges whose code changed shortly before the reference edge, with their new capacitors only partly precharged, were taken into the fit |
-| 6 | converter points only where the code held from the falling edge before | presets band 8, vtune 0.4879 V, gain 589; the closed-loop run had not finished when this record was written | |
+| 6 | converter points only where the code held from the falling edge before | presets band 8, vtune 0.4879 V, gain 589; in the sign-off run of CI the bench was stopped by its 90-minute time-out inside the 0.7 us closed-loop run, so no lock figure came out | ngspice had cut trtol to 1 for the whole deck because it holds XSPICE devices, so the steps averaged 3.7 ps against the 6.5 ps cap; and the linear settling estimate (qpll/settle.py) shows that 0.7 us would have left about -16 ppm in the last 20 cycles anyway |
+| 7 | `set xtrtol=7` (steps of 6.1 ps on average, half the run time), closed loop to 1.0 us | stopped by the bench after its window runs: no converter points to fit | with the new time step the divider restarted 660 ps before the converted reference, so every divider edge loaded the next code while the converter was still passing its edge, and such edges are left out |
