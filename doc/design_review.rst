@@ -20,7 +20,7 @@ Findings on the plan
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - DR1
      - The first filter (100 uA, 36 kOhm, 6 pF) gave a closed-loop bandwidth of 6.4 MHz and 37 degrees
        of margin at N = 24.56, because the 2.8 MHz of the plan was a crossover and the varactors'
@@ -131,7 +131,7 @@ Second reading of the plan
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - The p registers were clocked by the 320 ps divider pulse itself, so at the fast corner p
        could change inside the cells' read window (a change from 25 to 26 flips two bits, giving 24

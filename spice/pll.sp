@@ -28,7 +28,11 @@ XMload_dummyn vss dummyn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.5p ad=6.5p
 * converter, detector, pump, filter and sampler
 Xdtc ref dtc_out code0 code1 code2 code3 code4 code5 code6 code7 en_dtc vdd_loop vss dtc
 Xpfd dtc_out div up upb dn dnb en_cp vdd_loop vss pfd
-Xcp up upb dn dnb cp icp0 icp1 en_cp ib6 vdd_loop vss chargepump
+* The pump is biased with the bias block and steers into its held dummy node while the detector
+* is held in reset, so its bias lines and the dummy node have settled when en_cp starts the
+* detector. Enabled with en_cp, the pump took about 60 ns to settle, and in that time every
+* detector pulse took charge off the filter.
+Xcp up upb dn dnb cp icp0 icp1 en_bias ib6 vdd_loop vss chargepump
 Xfilter cp vtune vlow vhigh preset_low preset_high vss loopfilter
 Xsampler dtc_out div trim0 trim1 trim2 trim3 trim4 trim5 q vdd_loop vss sampler
 

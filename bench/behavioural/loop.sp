@@ -59,7 +59,8 @@ Xdiv_dummy dummy_p dummy_n 0 vdd dummy_mod dummy_co 0 ib7 vdd 0 div23_cml
 * Close the loop
 Xdtc ref dtc_out d0 d1 d2 d3 d4 d5 d6 d7 en_dtc vdd 0 dtc
 Xpfd dtc_out div up upb dn dnb en_cp vdd 0 pfd
-Xpump up upb dn dnb cp icp0 icp1 en_cp ib6 vdd 0 chargepump
+* The pump is biased with the bias block, as in spice/pll.sp.
+Xpump up upb dn dnb cp icp0 icp1 en_bias ib6 vdd 0 chargepump
 Xfilter cp vtune vlow vhigh preset_low preset_high 0 loopfilter
 Xsampler dtc_out div trim0 trim1 trim2 trim3 trim4 trim5 q vdd 0 sampler
 

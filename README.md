@@ -33,7 +33,7 @@ not yet built are listed in signoff/pending with their reasons, and are printed 
 | divider_count | 0 miscounts | pending | | the divider bench is not built |
 | model rows, lock_corners, lock_cycles | | pending | | the model, settle and cycles benches are not built |
 | bandwidth, phase_margin, cold_lock, relock, jitter | 2 to 4 MHz, 50 deg, 20 us, 2 us, 1.5 ps | pending | | the model is not built |
-| frac_spur, ref_spur (stretch) | -40 dBc, -45 dBc | pending | | the model and the spur bench are not built |
+| frac_spur, ref_spur (stretch) | -40 dBc, -45 dBc | not measured | | stretch rows, which signoff notes as not measured and keeps off the pending list; the model and the spur bench are not built |
 | logic rows | | pending | | the whole logic, its bench and its flow are not built |
 
 The last run of the loop bench made by hand at typ found its presets with the pump held off:
@@ -70,19 +70,24 @@ The DTC figures come from its testbench with a kit inverter driving it and a 30 
 
 The loop bench (qpll/loopbench.py, bench `loop` of signoff/pll.toml) runs the whole transistor
 deck, every block of spice/ with the logic in d_cosim, at the typical corner only, because one time
-point of the deck costs about 25 ms on this machine. It first finds the presets at its corner with
-the pump held off. Three short open-loop runs at vtune 0.40, 0.575 and 0.75 V pick the band and a
-first vtune, and give the converter's delay at the codes that the accumulator applies, from which
-the gain follows by a straight-line fit. Two longer open-loop runs 5 mV apart then set vtune by the
-secant and give the divider's phase against the converted reference.
+point of the deck costs about 30 ms on this machine (about 540 PSP103 instances, 3.5 Newton
+iterations a point). It first finds the presets at its corner with the pump held off. Two open-loop
+runs of 48 ns at vtune 0.40 and 0.75 V check that the band holds the target and give a first vtune
+on the chord. Two open-loop runs of 72 ns, 5 mV apart around it, then set vtune by the secant, give
+the divider's phase against the converted reference, and give the converter's delay at the codes
+that the accumulator applies, from which the gain follows by a straight-line fit.
 
 The closed-loop run starts from those presets at N = 24.56, where the residue moves every cycle. The
-reference is moved, before the oscillator starts and by a small ramp before the pump is enabled, so
-that the first compared divider edge lies 50 ps late. The run lasts 0.7 us, with trap and 50 time
-steps a VCO cycle. The bench prints `locked = 1` when the last 20 reference cycles all lie within
-20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
-through its zero crossings, is within 10 ppm of N x 125 MHz. It also prints the supply power of
-every domain over the last 10 reference cycles, and exits non-zero when a simulation fails.
+reference is moved at edges 1 and 2, while the oscillator is still building up, and by a small ramp
+before the pump is enabled, so that the first compared divider edge lies 50 ps late. The run lasts
+1.0 us, with trap and at most T_VCO / 50 a time step. ngspice would cut trtol to 1 for the whole
+deck because of the logic's XSPICE devices; every run sets `xtrtol=7` to keep the default. The length
+comes from a linear model of the loop (`python3 -m qpll.settle`), which puts the mean frequency of
+the last 20 cycles within 10 ppm only 0.82 us after the step, and at about 6 ppm 0.95 us after it.
+The bench prints `locked = 1` when the last 20 reference cycles all lie within 20 ps of their mean
+phase error and the oscillator's mean frequency over them, from a straight line through its zero
+crossings, is within 10 ppm of N x 125 MHz. It also prints the supply power of every domain over the
+last 10 reference cycles, and exits non-zero when a simulation fails.
 
 The bias and the QVCO are on in the operating point, because their enables come from active-low
 sleep outputs of the logic. The oscillator is started by a 3 mA, 130 ps current kick into each tank

@@ -163,3 +163,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   divider edge loaded the next code while the converter was still passing its edge, and the window
   runs gave no converter point to fit. The vtune runs now give converter points as well, and the
   restart shift lands the divider 200 ps after the phase step, which the ramp before the pump takes out.
+- In the first closed-loop run that ended (the sign-off run of CI, 0.95 us), the loop locked in phase
+  (7.9 ps of spread) but its mean frequency over the last 20 cycles was -10.25 ppm. The pump had been
+  enabled together with the detector. Its bias lines (about 3 pF of gates and decoupling fed by 50 uA)
+  and its held dummy node took about 60 ns to settle, and meanwhile each detector pulse took charge off
+  the filter even though the divider was late: a run of the same deck to 110 ns with the pump's nodes
+  saved showed cp falling by about 150 mV at each detector event and vtune falling from 0.50 to 0.35 V,
+  and the phase error then grew to 450 ps. The pump is now enabled with the bias block and steers into
+  its dummy node while the detector is held in reset, so it has settled when en_cp starts the detector.

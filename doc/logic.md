@@ -46,7 +46,7 @@ rst_n is asynchronous and active low. Every output is known while reset is asser
 |---|---|
 | bias_sleep, vco_sleep | held low, so the bias and the QVCO run from power-up and are on in the operating point |
 | en_buf, en_div, en_dtc | high from the first rising edge of ref |
-| en_cp (pump and detector) | high from the falling edge of ref that follows rising edge PUMP_DELAY, so the detector's first comparison pairs reference edge PUMP_DELAY + 1 with its own divider edge |
+| en_cp (detector; the pump is biased with the bias block) | high from the falling edge of ref that follows rising edge PUMP_DELAY, so the detector's first comparison pairs reference edge PUMP_DELAY + 1 with its own divider edge |
 | preset_low, preset_high | held low |
 
 ## Parameters
