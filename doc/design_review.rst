@@ -77,9 +77,11 @@ Findings on the plan
      - medium
      - The whole transistor loop runs at the typical corner only. Settling runs and ten transistor
        cycles stand in at each corner.
-     - The loop bench runs at typ only. Its CPU time is recorded with each landing. A time point of
-       the whole deck costs about 25 ms, several times the plan's estimate, so the closed-loop run
-       was cut to 0.7 us and the bench may take 90 minutes (see the design failures).
+     - The loop bench runs at typ only. A time point of the whole deck costs about 30 ms (about 540
+       PSP103 instances, 3.5 Newton iterations a point), several times the plan's estimate. The lock
+       rule needs the closed-loop run to last about 1 us (a linear model, qpll/settle.py), so the
+       bench takes about 95 minutes against the plan's 30 and is allowed 115 (see the design
+       failures). This is open.
    * - DR8
      - A detector of kit flip-flops has a reset pulse of 0.5 to 0.75 ns, which multiplies the pump's
        mismatch offset and its noise.

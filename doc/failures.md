@@ -158,7 +158,7 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - Even if it had finished, 0.7 us was too short for the lock rule. A linear model of the loop
   (qpll/settle.py, plan values and the measured KVCO of 169 MHz/V) puts the mean frequency of the
   last 20 reference cycles within 10 ppm only 0.82 us after the 50 ps step; 0.66 us after it, where
-  the 0.7 us run ended, the loop still drifts at about -16 ppm. The closed-loop run now lasts 0.95 us.
+  the 0.7 us run ended, the loop still drifts at about -16 ppm. The closed-loop run now lasts 1.0 us.
 - With the new time step the divider restarted about 660 ps before the converted reference, so each
   divider edge loaded the next code while the converter was still passing its edge, and the window
   runs gave no converter point to fit. The vtune runs now give converter points as well, and the

@@ -14,3 +14,4 @@ bench printed.
 | 6 | converter points only where the code held from the falling edge before | presets band 8, vtune 0.4879 V, gain 589; in the sign-off run of CI the bench was stopped by its 90-minute time-out inside the 0.7 us closed-loop run, so no lock figure came out | ngspice had cut trtol to 1 for the whole deck because it holds XSPICE devices, so the steps averaged 3.7 ps against the 6.5 ps cap; and the linear settling estimate (qpll/settle.py) shows that 0.7 us would have left about -16 ppm in the last 20 cycles anyway |
 | 7 | `set xtrtol=7` (steps of 6.1 ps on average, half the run time), closed loop to 1.0 us | stopped by the bench after its window runs: no converter points to fit | with the new time step the divider restarted 660 ps before the converted reference, so every divider edge loaded the next code while the converter was still passing its edge, and such edges are left out |
 | 8 | window ends for the band, converter points from the vtune runs, divider landed 200 ps late before the ramp, closed loop to 0.95 us (the sign-off run of CI on a clean clone) | locked = 0: presets band 8, vtune 0.5012 V, gain 587; lock_error_ps 7.89, final phase 83.1 ps, frequency_error_ppm -10.254, power 30.0 mW; 4796 s CPU for the closed-loop run, 91 minutes for the bench | the pump was enabled with the detector and took about 60 ns to settle its bias lines and its held dummy node; in that time each detector pulse took about 25 fC off the filter although the divider was late, vtune fell from 0.50 to 0.35 V and the phase error grew to 450 ps, so the loop settled from a large excursion instead of the 50 ps step |
+| 9 | pump biased with the bias block, closed loop to 1.0 us (the sign-off run of .ci/run on a clean clone of commit 4bd0a93) | locked = 1: presets band 8, vtune 0.5010 V, gain 585; initial error 49.5 ps, final phase 85.0 ps, lock_error_ps 6.76, frequency_error_ppm +6.39, power 30.05 mW; 5330 s CPU for the closed-loop run, 100 minutes for the bench | |
