@@ -32,9 +32,9 @@ TAIL_WAKE = 2e-9
 KICK_TIME = FIRST_EDGE + TAIL_WAKE
 START_CYCLES = 40
 SETTLE_CYCLES = 2
-# A linear model of the loop (Icp 200 uA, R1 8.2 kOhm, C1 40 pF, C2 0.5 pF, R3 1 kOhm, C3 1.3 pF,
-# KVCO 169 MHz/V, N 24.56) puts the mean frequency of a 20-cycle window within 10 ppm for good
-# only 0.82 us after a 50 ps phase step (python3 -m qpll.settle), and at 6 ppm 0.95 us after it;
+# The linear model of the loop in qpll/settle.py (plan values, KVCO 169 MHz/V) puts the mean
+# frequency of a 20-cycle window within 10 ppm for good only 0.82 us after a 50 ps phase step,
+# and at 6 ppm 0.95 us after it;
 # the pump starts about 45 ns into the run. The converter's residual error adds a pattern of about
 # 25 reference cycles to the oscillator's phase, worth a few ppm in a 20-cycle window.
 LOOP_TIME = 1.0e-6
@@ -192,7 +192,7 @@ OPEN_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.di
 
 
 class OpenLoop:
-    """Figures of one run with the pump held off."""
+    """Figures of one run with the detector held in reset, so the pump steers into its dummy."""
 
     def __init__(self, vectors, vdd, gain):
         self.gain = gain

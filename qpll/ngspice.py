@@ -18,8 +18,9 @@ class SimulationError(Exception):
 
 def spiceinit():
     # ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as it holds an
-    # XSPICE device (the logic's d_cosim and bridges), which halves the time step of the deck and
-    # doubles its run time; xtrtol keeps the default. The step stays capped at T_VCO / 50.
+    # XSPICE device (the logic's d_cosim and bridges), which held the deck's steps near 3.7 ps and
+    # made a 36 ns run take 300 s instead of 187 s; xtrtol keeps the default. The step stays capped
+    # at T_VCO / 50.
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set xtrtol=7"]
     lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
