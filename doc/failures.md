@@ -152,7 +152,7 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - The 0.7 us closed-loop run did not finish within the 90 minutes that the sign-off run gave the loop
   bench. ngspice cuts trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device
   (here the logic's d_cosim and its bridges), so the truncation-error control held the step near
-  3.7 ps against the cap of 6.5 ps (T_VCO / 50). On a 36 ns open-loop deck of the loop bench, run by
+  3.7 ps against the cap of 6.5 ps (T_VCO / 50). On a 36 ns open-loop deck of the loop bench (schematic), run by
   hand at typ, `set xtrtol=7` (ngspice's documented override) cut the time points from 10108 to 6284
   and the run from 300 s to 187 s. Every run of the loop bench now sets it.
 - Even if it had finished, 0.7 us was too short for the lock rule. A linear model of the loop
@@ -167,7 +167,7 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   (7.9 ps of spread) but its mean frequency over the last 20 cycles was -10.25 ppm. The pump had been
   enabled together with the detector. Its bias lines (about 3 pF of gates and decoupling fed by 50 uA)
   and its held dummy node took about 60 ns to settle, and meanwhile each detector pulse took charge off
-  the filter even though the divider was late: a run of the same deck to 110 ns with the pump's nodes
+  the filter even though the divider was late: a run of the same schematic deck to 110 ns with the pump's nodes
   saved showed cp falling by about 150 mV at each detector event and vtune falling from 0.50 to 0.35 V,
   and the phase error then grew to 450 ps. The pump is now enabled with the bias block and steers into
   its dummy node while the detector is held in reset, so it has settled when en_cp starts the detector.
