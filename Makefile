@@ -45,14 +45,18 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
 
-.PHONY: build test lock
+.PHONY: build test lock python-packages
 
 build: logic
 
-test: test-logic
+# Install the Python packages that the tests and benches import
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+test: python-packages test-logic
 	$(PYTHON) -m pytest -q tests
 
-lock: logic
+lock: python-packages logic
 	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
 	$(PYTHON) -m qpll.plot_lock $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
 
