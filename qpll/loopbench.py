@@ -13,6 +13,7 @@ import numpy as np
 from qpll.edges import MeasureError, crossings, judge_lock, phase_errors
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
+from qpll.stepfit import fit_step
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -38,6 +39,10 @@ SETTLE_CYCLES = 2
 # the pump starts about 45 ns into the run. The converter's residual error adds a pattern of about
 # 25 reference cycles to the oscillator's phase, worth a few ppm in a 20-cycle window.
 LOOP_TIME = 1.0e-6
+# The frequency step runs side by side with the phase step and only as long as the fit of
+# bandwidth and damping needs. 1.5 MHz (about 490 ppm) peaks near 30 ps of phase error.
+FREQUENCY_STEP = 1.5e6
+FREQUENCY_TIME = 0.5e-6
 RAMP_LIMIT = 0.4e-9
 RAMP_CYCLES = 3
 
@@ -397,36 +402,59 @@ LOOP_SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.i
              "v(xpll.vtune)"] + [f"i(vvdd_{name})" for name in SUPPLIES]
 
 
-def judge(vectors, vdd, pump_cycle, folder):
-    """Lock decision, the first compared error and the supply power at the end."""
+def phase_record(vectors, vdd, pump_cycle):
+    """Converted reference edges from the first compared one, their phase errors and vtune."""
     time = vectors["time"]
     converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
     divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
-    oscillator = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
-
-    first = FIRST_EDGE + pump_cycle * T_REF
-    compared = converted[converted > first]
+    compared = converted[converted > FIRST_EDGE + pump_cycle * T_REF]
     errors = phase_errors(compared, divider, T_REF)
     if not np.isfinite(errors[0]):
         raise MeasureError("no divider edge near the first compared reference edge")
-    result = judge_lock(compared, errors, oscillator, F_TARGET, cycles=WINDOW_CYCLES)
-
-    # record phase error and vtune per cycle for the plot
     vtune = np.interp(compared, time, vectors["v(xpll.vtune)"])
-    with open(folder / "lock.csv", "w", newline="") as handle:
+    return compared, errors, vtune
+
+
+def write_record(path, compared, errors, vtune):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_s", "phase_error_ps", "vtune_v"])
         for moment, error, volts in zip(compared, errors, vtune):
             writer.writerow([f"{moment:.6e}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
 
-    # average supply power over the last cycles
+
+def supply_power(vectors, vdd):
+    """Mean power of each supply domain over the last cycles, in mW."""
+    time = vectors["time"]
     start = time[-1] - POWER_CYCLES * T_REF
     inside = time >= start
     power = {}
     for name in SUPPLIES:
         current = -vectors[f"i(vvdd_{name})"][inside]
         power[name] = vdd * np.trapezoid(current, time[inside]) / (time[-1] - start) * 1e3
-    return result, float(errors[0]), power
+    return power
+
+
+def step_fit(compared, errors):
+    """Second-order fit of a closed-loop run, or None with the reason printed."""
+    try:
+        if np.any(np.isnan(errors)):
+            raise MeasureError("a cycle has no divider edge near its reference edge")
+        return fit_step(compared, errors, compared[0])
+    except MeasureError as failure:
+        print(f"step fit failed: {failure}", flush=True)
+        return None
+
+
+def plan_run(open_loop, restart, gain, step, frequency, phase):
+    """Reference shifts that leave the divider phase late by phase at the first compared edge,
+    with the oscillator at frequency."""
+    start = first_valid_cycle()
+    error = open_loop.error(start + RAMP_CYCLES, frequency, gain, step)
+    shifts, pump_cycle = shift_plan(error - phase, start, restart)
+    error = open_loop.error(pump_cycle, frequency, gain, step)
+    shifts, pump_cycle = shift_plan(error - phase, start, restart)
+    return shifts, pump_cycle, error
 
 
 def main():
@@ -435,23 +463,35 @@ def main():
     try:
         band, vtune, kvco, gain, step, open_loop, restart = find_presets(corner)
 
-        # reference shift that leaves the phase step at the first compared edge
-        start = first_valid_cycle()
-        error = open_loop.error(start + RAMP_CYCLES, F_TARGET, gain, step)
-        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start, restart)
-        error = open_loop.error(pump_cycle, F_TARGET, gain, step)
-        shifts, pump_cycle = shift_plan(error - PHASE_STEP, start, restart)
+        # phase step: reference shifts that leave the step at the first compared edge
+        shifts, pump_cycle, error = plan_run(open_loop, restart, gain, step, F_TARGET, PHASE_STEP)
         print(f"presets: band {band}, vtune {vtune:.4f} V, gain {gain}; open-loop error "
               f"{error * 1e12:.1f} ps at cycle {pump_cycle}", flush=True)
+        phase_job = Job("closed", band, gain, vtune, pump_cycle, shifts, LOOP_TIME, LOOP_SAVE)
 
-        job = Job("closed", band, gain, vtune, pump_cycle, shifts, LOOP_TIME, LOOP_SAVE)
-        vectors = simulate(corner, [job])[0]
-        result, initial, power = judge(vectors, corner.vdd, pump_cycle, corner.folder)
+        # frequency step: the filter preset off by FREQUENCY_STEP, in phase at the first edge
+        offset = FREQUENCY_STEP / kvco
+        shifts, step_cycle, error = plan_run(open_loop, restart, gain, step,
+                                             F_TARGET + FREQUENCY_STEP, 0.0)
+        print(f"frequency step: vtune {vtune + offset:.4f} V; open-loop error "
+              f"{error * 1e12:.1f} ps at cycle {step_cycle}", flush=True)
+        frequency_job = Job("frequency_step", band, gain, vtune + offset, step_cycle, shifts,
+                            FREQUENCY_TIME, LOOP_SAVE)
+
+        phase_vectors, frequency_vectors = simulate(corner, [phase_job, frequency_job])
+        compared, errors, vtune_record = phase_record(phase_vectors, corner.vdd, pump_cycle)
+        oscillator = crossings(phase_vectors["time"],
+                               phase_vectors["v(xpll.ip)"] - phase_vectors["v(xpll.in)"], 0.0)
+        result = judge_lock(compared, errors, oscillator, F_TARGET, cycles=WINDOW_CYCLES)
+        write_record(corner.folder / "lock.csv", compared, errors, vtune_record)
+        power = supply_power(phase_vectors, corner.vdd)
+        step_record = phase_record(frequency_vectors, corner.vdd, step_cycle)
+        write_record(corner.folder / "frequency_step.csv", *step_record)
     except (SimulationError, RawError, MeasureError) as failure:
         print(f"loop bench failed: {failure}", flush=True)
         return 1
 
-    print(f"initial_error_ps = {initial * 1e12:.2f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"final_phase_ps = {result.final_phase_ps:.2f}")
     print(f"frequency_error_ppm = {result.frequency_error_ppm:.3f}")
     print(f"lock_error_ps = {min(result.lock_error_ps, T_REF * 1e12 / 2):.2f}")
@@ -463,6 +503,14 @@ def main():
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"dtc_step_ps = {step * 1e12:.3f}")
     print(f"dtc_gain = {gain}")
+
+    # bandwidth and damping of both steps, for the comparison with the model
+    for name, record in (("phase_step", (compared, errors)), ("freq_step", step_record[:2])):
+        fit = step_fit(*record)
+        if fit is not None:
+            print(f"{name}_bw_mhz = {fit.bandwidth / 1e6:.3f}")
+            print(f"{name}_damping = {fit.damping:.3f}")
+            print(f"{name}_fit_rms_ps = {fit.residual * 1e12:.2f}")
     print(f"locked = {int(result.locked)}")
     return 0
 
