@@ -2,11 +2,13 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 
 # Logic
-LOGIC_BUILD  := build/logic
-LOGIC_FILES  := rtl/pll_logic.f $(shell sed -n 's/^\([^+].*\)/\1/p' rtl/pll_logic.f)
-LOGIC_PARAMS ?=
+LOGIC_BUILD   := build/logic
+LOGIC_FILES   := rtl/pll_logic.f $(shell sed -n 's/^\([^+].*\)/\1/p' rtl/pll_logic.f)
+LOGIC_PARAMS  ?=
+CORE_FILES    := rtl/pll_core.f $(shell sed -n 's/^\([^+].*\)/\1/p' rtl/pll_core.f)
+CORE_BENCHES  := regs div_clock offset_servo lock_detect band_search dtc_lms pll_core
 
-.PHONY: logic test-logic
+.PHONY: logic test-logic test-accumulator test-core $(CORE_BENCHES:%=test-%)
 
 logic: $(LOGIC_BUILD)/pll_logic.vvp
 
@@ -15,12 +17,25 @@ $(LOGIC_BUILD)/pll_logic.vvp: $(LOGIC_FILES) FORCE
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s pll_logic $(LOGIC_PARAMS) -o $@ -c rtl/pll_logic.f
 
-test-logic: $(LOGIC_FILES) tests/logic/tb_accumulator.sv
+test-logic: test-accumulator test-core
+
+test-accumulator: $(LOGIC_FILES) tests/logic/tb_accumulator.sv
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s tb_accumulator -o $(LOGIC_BUILD)/tb_accumulator.vvp \
 		-c rtl/pll_logic.f tests/logic/tb_accumulator.sv
 	$(VVP) -n $(LOGIC_BUILD)/tb_accumulator.vvp | tee $(LOGIC_BUILD)/tb_accumulator.log
 	grep -q ' 0 failed' $(LOGIC_BUILD)/tb_accumulator.log
+
+# Testbenches of pll_core and its modules
+# A bench passes only if its last count line reports no failure, so a crash or a missing
+# line fails too.
+test-core: $(CORE_BENCHES:%=test-%)
+
+$(CORE_BENCHES:%=test-%): test-%: $(CORE_FILES) tests/logic/tb_%.sv
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_$* -o $(LOGIC_BUILD)/tb_$*.vvp -c rtl/pll_core.f tests/logic/tb_$*.sv
+	$(VVP) -n $(LOGIC_BUILD)/tb_$*.vvp | tee $(LOGIC_BUILD)/tb_$*.log
+	grep -E '^[0-9]+ passed, [0-9]+ failed$$' $(LOGIC_BUILD)/tb_$*.log | tail -n 1 | grep -Eq ' 0 failed$$'
 
 .PHONY: FORCE
 FORCE:

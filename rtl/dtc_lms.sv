@@ -1,0 +1,246 @@
+// DTC gain LMS
+module dtc_lms #(
+    parameter int STUCK_UPDATES = 32
+) (
+    input  logic        clk_div,
+    input  logic        rst_n,
+    input  logic        load,
+    input  logic        train,
+    input  logic        track,
+    input  logic [4:0]  nint,
+    input  logic [23:0] frac,
+    input  logic [9:0]  gain_init,
+    input  logic [7:0]  step_coarse,
+    input  logic [7:0]  step_fine,
+    input  logic [15:0] train_cycles,
+    input  logic        q,
+    output logic [4:0]  nint_used,
+    output logic [23:0] frac_used,
+    output logic [9:0]  gain,
+    output logic        done,
+    output logic        fail
+);
+
+    localparam logic [13:0] GAIN_MAX   = 14'h3fff;
+    localparam logic [23:0] SIXTEENTH  = 24'h100000;
+    localparam logic [23:0] NEAR       = 24'h040000;
+    localparam int          STUCK_BITS = $clog2(STUCK_UPDATES + 1);
+
+    typedef enum logic [1:0] {
+        WAIT,
+        TRAIN,
+        SCALE,
+        TRACK
+    } state_t;
+
+    state_t                state;
+    logic [1:0]            load_meta;
+    logic [1:0]            train_meta;
+    logic [1:0]            track_meta;
+    logic                  load_sync;
+    logic                  train_sync;
+    logic                  track_sync;
+    logic [13:0]           gain_fine;
+    logic [23:0]           residue;
+    logic                  carry;
+    logic                  half_code;
+    logic                  carry_code;
+    logic                  half_pair;
+    logic                  carry_pair;
+    logic                  half_before;
+    logic [15:0]           cycles;
+    logic [STUCK_BITS-1:0] stuck;
+    logic [2:0]            divide_step;
+    logic [28:0]           remainder;
+    logic [5:0]            quotient;
+    logic                  quotient_bit;
+    logic [28:0]           n_target;
+    logic [29:0]           trial;
+    logic [24:0]           sum;
+    logic [23:0]           frac_train;
+    logic                  near_integer;
+    logic                  wrapped;
+    logic                  crossed;
+    logic                  update;
+    logic                  lower;
+    logic [15:0]           gear_cycles;
+    logic [2:0]            gear;
+    logic [11:0]           geared;
+    logic [11:0]           step;
+    logic [14:0]           raised;
+    logic [14:0]           lowered;
+
+    // Synchronise the controls from the reference domain
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            load_meta  <= '0;
+            train_meta <= '0;
+            track_meta <= '0;
+        end else begin
+            load_meta  <= {load_meta[0], load};
+            train_meta <= {train_meta[0], train};
+            track_meta <= {track_meta[0], track};
+        end
+    end
+
+    assign load_sync  = load_meta[1];
+    assign train_sync = train_meta[1];
+    assign track_sync = track_meta[1];
+
+    // Train a sixteenth away, towards one half
+    assign frac_train = frac[23] ? frac - SIXTEENTH : frac + SIXTEENTH;
+
+    // Mirror the accumulator
+    // The residue runs two divisions ahead of the sampler's sign, so its top bit and carry are
+    // delayed twice to pair r(k) with q(k), which arrives before divider edge k + 1. The mirror
+    // shares the accumulator's clock, reset and frac_used, so the two never part.
+    assign sum = {1'b0, residue} + {1'b0, frac_used};
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            residue      <= '0;
+            carry        <= 1'b0;
+            half_code    <= 1'b0;
+            carry_code   <= 1'b0;
+            half_pair    <= 1'b0;
+            carry_pair   <= 1'b0;
+            half_before  <= 1'b0;
+        end else begin
+            residue      <= sum[23:0];
+            carry        <= sum[24];
+            half_code    <= residue[23];
+            carry_code   <= carry;
+            half_pair    <= half_code;
+            carry_pair   <= carry_code;
+            half_before  <= half_pair;
+        end
+    end
+
+    // Pick the update cycles
+    // Near an integer the residue creeps, and the loop follows the error pattern except where
+    // r wraps, so only the cycle after a wrap carries the gain error.
+    assign near_integer = (frac_used < NEAR) || (frac_used > (24'hffffff - NEAR + 1'b1));
+    assign wrapped      = frac_used[23] ? !carry_pair : carry_pair;
+    assign crossed      = (half_pair != half_before);
+    assign update       = (frac_used != 24'd0) && (near_integer ? wrapped : crossed);
+
+    // Lower the gain when q reads early below one half, or late above it
+    assign lower = (half_pair == !q);
+
+    // Halve the step every eighth of the training, down to the fine step
+    assign geared  = {step_coarse, 4'd0} >> gear;
+    assign step    = (state == TRAIN && geared > {4'd0, step_fine}) ? geared : {4'd0, step_fine};
+    assign raised  = {1'b0, gain_fine} + {3'd0, step};
+    assign lowered = {1'b0, gain_fine} - {3'd0, step};
+
+    // Scale the gain by the ratio of the two N
+    // The two N differ by exactly a sixteenth, so the correction is gain x 2^20 / (N x 2^24).
+    // It is below 2^7, so restoring division starts from the numerator shifted right by seven
+    // and takes seven steps.
+    assign n_target     = {nint, frac};
+    assign trial        = {remainder, 1'b0};
+    assign quotient_bit = (trial >= {1'b0, n_target});
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= WAIT;
+            gain_fine   <= {10'd521, 4'd0};
+            nint_used   <= 5'd24;
+            frac_used   <= '0;
+            cycles      <= '0;
+            gear_cycles <= '0;
+            gear        <= '0;
+            stuck       <= '0;
+            divide_step <= '0;
+            remainder   <= '0;
+            quotient    <= '0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+        end else begin
+            case (state)
+                WAIT: begin
+                    nint_used <= nint;
+                    frac_used <= frac;
+                    done      <= 1'b0;
+                    if (load_sync) begin
+                        gain_fine <= {gain_init, 4'd0};
+                        fail      <= 1'b0;
+                        stuck     <= '0;
+                    end
+                    if (train_sync && frac != 24'd0) begin
+                        state       <= TRAIN;
+                        frac_used   <= frac_train;
+                        cycles      <= '0;
+                        gear_cycles <= '0;
+                        gear        <= '0;
+                    end else if (track_sync) begin
+                        state <= TRACK;
+                    end
+                end
+
+                // Stop at a failure with the gain left at full scale
+                TRAIN: begin
+                    cycles <= cycles + 1'b1;
+                    if (gear_cycles >= {3'd0, train_cycles[15:3]}) begin
+                        gear_cycles <= '0;
+                        if (gear != 3'd7)
+                            gear <= gear + 1'b1;
+                    end else begin
+                        gear_cycles <= gear_cycles + 1'b1;
+                    end
+                    if (cycles == train_cycles && !fail) begin
+                        state       <= SCALE;
+                        divide_step <= '0;
+                        remainder   <= {2'd0, gain_fine, 13'd0};
+                        quotient    <= '0;
+                    end
+                end
+
+                SCALE: begin
+                    if (quotient_bit)
+                        remainder <= 29'(trial - {1'b0, n_target});
+                    else
+                        remainder <= trial[28:0];
+                    quotient    <= {quotient[4:0], quotient_bit};
+                    divide_step <= divide_step + 1'b1;
+                    if (divide_step == 3'd6) begin
+                        state     <= TRACK;
+                        frac_used <= frac;
+                        done      <= 1'b1;
+                        if (frac[23])
+                            gain_fine <= gain_fine - {7'd0, quotient, quotient_bit};
+                        else
+                            gain_fine <= gain_fine + {7'd0, quotient, quotient_bit};
+                    end
+                end
+
+                TRACK: begin
+                    if (!track_sync && !train_sync)
+                        state <= WAIT;
+                end
+
+                default: state <= WAIT;
+            endcase
+
+            // Update the gain
+            if ((state == TRAIN || (state == TRACK && track_sync)) && update && !fail) begin
+                if (lower) begin
+                    gain_fine <= lowered[14] ? 14'd0 : lowered[13:0];
+                    stuck     <= '0;
+                end else if (raised[14]) begin
+                    gain_fine <= GAIN_MAX;
+                    if (stuck == STUCK_BITS'(STUCK_UPDATES - 1))
+                        fail <= 1'b1;
+                    else
+                        stuck <= stuck + 1'b1;
+                end else begin
+                    gain_fine <= raised[13:0];
+                    stuck     <= '0;
+                end
+            end
+        end
+    end
+
+    assign gain = gain_fine[13:4];
+
+endmodule : dtc_lms

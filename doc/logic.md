@@ -1,6 +1,6 @@
 # PLL logic
 
-The logic sets the division ratio of every divider cycle, the DTC code of every reference edge, and the static settings of the analog blocks. The top module is `pll_logic` (rtl/pll_logic.sv). It contains the fractional accumulator (rtl/accumulator.sv), the enable sequence and the preset register values. In ngspice it runs inside a d_cosim instance compiled by Icarus Verilog.
+The logic sets the division ratio of every divider cycle, the DTC code of every reference edge, and the static settings of the analog blocks. It exists as two tops. `pll_logic` (rtl/pll_logic.sv) is the top that the loop bench runs today. It contains the fractional accumulator (rtl/accumulator.sv), the enable sequence and the preset register values, and in ngspice it runs inside a d_cosim instance compiled by Icarus Verilog. `pll_core` (rtl/pll_core.sv, file list rtl/pll_core.f) is the whole logic: the same accumulator with the register block, the start-up and standby sequencer, band search, the offset servo, the LMS of the DTC gain and lock detection. It is tested in Icarus on its own and is not yet wired into the loop bench.
 
 ## Fractional division
 
@@ -26,19 +26,143 @@ After reset the accumulator holds zero. Division 1 (up to the first divider edge
 
 ## Pipeline
 
-The divider output (clk_div) is a pulse one VCO period wide, and every ÷2/3 cell reads its p bit about two VCO periods (0.64 ns) after the divider edge. A value that changes on a divider edge can therefore land in either division, depending on the corner. The accumulator runs two divisions ahead to avoid this:
+The divider output (div) is a pulse one VCO period wide, and every ÷2/3 cell reads its p bit about two VCO periods (0.64 ns) after the divider edge. A value that changes on a divider edge can therefore land in either division, depending on the corner. The accumulator runs two divisions ahead to avoid this:
 
 | Signal | Launched on | Value | Stable |
 |---|---|---|---|
 | a, c | rising edge of div k-1 | a(k+1), c(k+1) | until div k |
 | p | falling edge of ref after div k-1 | NINT + c(k+1) - 16, for division k+1 | from about 4 ns before div k until about 4 ns after it |
 | code | rising edge of div k | code(k+1), for reference edge k+1 | from after edge k has left the DTC until edge k+1 has passed |
+| q | falling edge of the DTC output after edge k (in the sampler) | early or late of divider edge k | until the same edge one period later |
 
 In lock the divider edge sits just after the reference rising edge (by the DTC delay), so the reference falling edge is about 4 ns away from every divider read. The code changes after the DTC output edge that the detector compares with div k, and before the reference falling edge enters the DTC.
 
 Note that p, code and the residue must be paired exactly. A pairing off by one division still locks, but leaves a sawtooth of up to one VCO period at the detector.
 
-## Reset and enables
+In `pll_core` the one-period pulse clocks nothing but a 2-bit Gray counter in `div_clock`. The module stretches the pulse into the logic's clk_div, which rises with the divider edge and falls on the next falling edge of ref, the same edge that launches p. The stretched clock is about 3 to 3.8 ns wide in lock. It is the XOR of two flip-flops that never change together, so it can't glitch, but a divider edge that arrives just before a falling edge of ref gives a short pulse (which happens only out of lock). The Gray count is also brought into the reference domain through two flip-flops, so band search and lock detection count divider edges without using clk_div. `pll_logic` keeps the raw pulse as its clk_div.
+
+```
+              ref edge k                      ref edge k+1
+ref        ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾‾
+DTC out    _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾
+div        ______/\______________________________/\____
+clk_div    ______/‾‾‾‾‾‾‾‾‾‾‾‾\__________________/‾‾‾‾‾
+code       =======X== code(k+1) ==================X====
+p          ===================X== division k+2 ========
+q          ======================X== q(k) =============
+LMS                                              ^ q(k) with r(k)
+```
+
+The LMS runs on clk_div. At divider edge k+1 it takes q(k) together with r(k), which it gets from its own copy of the residue delayed twice. That copy shares the accumulator's clock, reset and fraction, so the two can't part. The reference domain reads q at the rising edge of ref, half a period after the sampler launched it.
+
+## Logic core
+
+### Modules
+
+| Module | Clock | Function |
+|---|---|---|
+| regs | clk_ref | register port, settings and status |
+| sequencer | clk_ref | start-up, standby and wake, calibration flags |
+| div_clock | div, clk_ref | stretched clk_div, divider edges counted in the reference domain |
+| band_search | clk_ref | successive approximation over the 4 band bits |
+| offset_servo | clk_ref | sampler trim until early and late balance |
+| dtc_lms | clk_div | sign-sign LMS of the DTC gain, training fraction, fraction and N used by the accumulator |
+| accumulator | clk_div, clk_ref | ratio and DTC code (shared with `pll_logic`) |
+| lock_detect | clk_ref | lock and loss of lock |
+
+Every flip-flop has the asynchronous active-low reset rst_n. The controls that cross from clk_ref to clk_div (load, train and track of the LMS) and the flags that cross back (done, fail) each pass two flip-flops. The gain read back in register 15 is taken straight from the divider domain, so a read can be torn while the gain moves.
+
+### Start-up sequence
+
+After reset the control register has run set, so the logic starts the cold lock with the reset values of the registers. Clear run to hold the logic in OFF, write the settings, and set run again to start.
+
+| State | Code | What happens | Leaves after (reset values) |
+|---|---|---|---|
+| OFF | 0 | bias and QVCO asleep, every enable low, trim and gain loaded from their registers | run set |
+| BIAS | 1 | bias, QVCO, buffers and DTC on, divider held | bias_wait cycles (63, 0.5 us) |
+| SEARCH | 2 | band search | 4 or 5 steps of 85 cycles (2.7 to 3.4 us) |
+| CLOSE | 3 | vtune preset to mid-window with the divider held for 16 cycles, divider restarted, pump on one cycle later | settle_wait cycles after that (250, 2 us) |
+| SERVO | 4 | offset servo in its fast mode | servo_wait cycles (125, 1 us) |
+| LMS | 5 | LMS training at the training fraction, then the target loaded and the gain scaled, servo slow | lms_train divider cycles and the scaling (4.1 us) |
+| TRACK | 6 | LMS and servo keep running, lock detection on | standby set |
+| STANDBY | 7 | pump off, then divider, DTC, buffers and QVCO off one cycle later | standby cleared |
+| WAKE | 8 | QVCO, buffers and DTC on, divider restarted after wake_wait cycles, pump on one cycle later | wake_wait + 2 cycles (21, 0.17 us), then TRACK |
+| FAIL | 9 | pump off, divider held, cal_fail_band or cal_fail_lms set | run cleared |
+
+SEARCH is skipped when skip_search is set, and the band register is then used as written. LMS is skipped at fraction 0 or when skip_lms is set, and the gain register is then used as written. With the other reset values the lock flag was set 13.2 us after run at N = 24.56 and 8.5 us at N = 24.0 in the testbench.
+
+The restart request is en_div, launched with en_cp on the falling edge of ref. The restart cell takes a rising en_div on the next DTC output edge, and the first divider edge comes one division later, loaded from p. en_cp follows one cycle later, so the detector's first comparison pairs a reference edge with its own divider edge.
+
+The restart cell must also give one pulse on div as it releases the divider, timed like a divider edge in lock. That pulse steps the accumulator between the restart edge and the next converted reference edge, so the code of that edge pairs with the first count. Without it both edges carry the same code, and the first divider edge is off by the first count minus N, in VCO periods. The testbench measured -182 ps for a count of 24 at N = 24.56 without the pulse, and -1 ps with it. Band search and lock detection count the pulse as a divider edge, and band search leaves it outside its window.
+
+### Band search
+
+The search keeps the highest band whose frequency at mid-window is below the target. It runs a successive approximation from band 8 over the 4 band bits, so it takes 4 steps. Each step holds the divider with vtune preset to mid-window (both presets on) for 16 cycles, restarts the divider, and counts divider edges over the next 64 reference cycles. More than 64 edges means the QVCO is fast, fewer means slow, and on exactly 64 the sampler's sign at edge 64 decides (q = 1, early, means fast). A fifth step checks an end band when the result is band 0 or 15. Band 0 is measured with vtune at vlow (preset_low alone), and cal_fail_band is set if it is still fast. Band 15 is measured at vhigh (preset_high alone), and cal_fail_band is set if it is still slow.
+
+Note that the filter must hold vtune at mid-window while both preset switches are on. Note also that the target can lie up to one band step above the kept band's frequency at mid-window. The search does not pick the nearer of the two bands, because the counts give only a sign.
+
+### Offset servo
+
+The servo counts early (q = 1) and late sampler signs over a window and steps the 6-bit trim by one code at the end of each window. Too many early signs step the trim down, because a higher code loads the sampling clock and reads more divider edges as early. An exact balance holds the trim. The window is 4 reference cycles in the fast mode (SERVO state) and 256 in the slow mode (LMS and TRACK). The servo counts as settled after three reversals or balanced windows, and a run of six steps in one direction clears that. at_end is set when the trim sits at 0 or 63 and the votes still push outward.
+
+### DTC gain LMS
+
+The LMS trains at the target fraction moved 1/16 towards one half (subtracted from a fraction of one half or more, added otherwise), where the residue moves fast. The step starts at step_coarse LSB and halves every eighth of the training, down to step_fine sixteenths of an LSB, and the gain keeps 4 fraction bits. After lms_train divider cycles the target fraction is loaded in the same divider cycle as the scaled gain, gain x N_train / N_target. The two N differ by exactly 1/16, so the correction is gain / (16 N), found by a 7-step restoring division.
+
+An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycle just after r crosses one half. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so updates are taken only in the cycle just after r wraps (a carry for a fraction below one half, no carry above). The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale, cal_fail_lms is set and training stops with the gain at full scale.
+
+### Lock detection
+
+Lock detection counts divider edges over windows of 64 reference cycles. Lock is set at the end of a window when that window and the one before it both held exactly 64 edges and the offset servo has settled. Lock is lost on a window with any other count or on at_end of the servo, and each loss sets the held loss-of-lock bit of the status register.
+
+### Registers
+
+Write with we high for one rising edge of clk_ref. rdata is combinational from addr. Bits not listed read 0.
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | control | 0 run, 1 standby, 2 skip_search, 3 skip_lms | 0x0001 | run starts the cold lock, standby enters standby from TRACK |
+| 1 | nint | 4:0 | 24 | integer part of N |
+| 2 | frac_low | 15:0 | 0x5c29 | fraction bits 15:0 |
+| 3 | frac_high | 7:0 | 0x8f | fraction bits 23:16 (N = 24.56 with the reset values) |
+| 4 | band | 3:0 | 8 | band used with skip_search |
+| 5 | gain | 9:0 | 521 | DTC gain before training, in quarter DTC steps per VCO period |
+| 6 | lms_step | 7:0 step_coarse, 15:8 step_fine | 0x0420 | first LMS step in LSB (32), last step in sixteenths of an LSB (4) |
+| 7 | trims | 1:0 icp, 13:8 trim_init | 0x2002 | pump current trim, sampler trim before the servo |
+| 8 | bias_wait | 15:0 | 63 | reference cycles of BIAS |
+| 9 | settle_wait | 15:0 | 250 | reference cycles of loop settling in CLOSE |
+| 10 | servo_wait | 15:0 | 125 | reference cycles of the fast servo |
+| 11 | lms_train | 15:0 | 500 | divider cycles of LMS training |
+| 12 | wake_wait | 15:0 | 19 | reference cycles from QVCO on to the divider restart |
+| 13 | status | 0 lock, 1 loss_of_lock, 2 cal_fail_band, 3 cal_fail_lms, 4 vtune_low, 5 vtune_high, 11:8 state | | read only. Write 1 to bit 1 to clear loss_of_lock |
+| 14 | live_trim | 5:0 trim, 11:8 band | | band and trim in use, read only |
+| 15 | live_gain | 9:0 | | gain in use, read only |
+
+vtune_low and vtune_high come from comparators on vtune at the inner edges of the window, through two flip-flops. They only flag lost margin. To search again, clear and set run.
+
+### Ports of pll_core
+
+| Port | Direction | Bits | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | reference |
+| div | in | 1 | divider output pulse |
+| q | in | 1 | sampler sign, 1 when the divider edge is early |
+| rst_n | in | 1 | asynchronous reset, active low |
+| vtune_low, vtune_high | in | 1 each | window comparators |
+| addr, wdata, we | in | 4, 16, 1 | register write port |
+| rdata | out | 16 | register read data |
+| preset_high, preset_low | out | 1 each | filter presets, both for mid-window |
+| en_cp | out | 1 | detector and pump enable, on the falling edge of ref |
+| en_div | out | 1 | restart request, on the falling edge of ref |
+| en_dtc, en_buf | out | 1 each | DTC and buffer enables |
+| vco_sleep, bias_sleep | out | 1 each | high turns the QVCO or the bias off |
+| icp | out | 2 | pump current trim |
+| band | out | 4 | QVCO band |
+| trim | out | 6 | sampler trim |
+| code | out | 8 | DTC code |
+| p | out | 4 | ratio - 16 |
+
+## Reset and enables of pll_logic
 
 rst_n is asynchronous and active low. Every output is known while reset is asserted.
 
@@ -49,7 +173,7 @@ rst_n is asynchronous and active low. Every output is known while reset is asser
 | en_cp (detector; the pump is biased with the bias block) | high from the falling edge of ref that follows rising edge PUMP_DELAY, so the detector's first comparison pairs reference edge PUMP_DELAY + 1 with its own divider edge |
 | preset_low, preset_high | held low |
 
-## Parameters
+## Parameters of pll_logic
 
 | Parameter | Bits | Default | Function |
 |---|---|---|---|
@@ -100,18 +224,37 @@ Alogic [logic_rst_n logic_q logic_div logic_ref] [l_preset_high ... l_p0] pll_lo
 
 The path in sim_args is relative to the directory in which ngspice runs.
 
+To run `pll_core` in the same place, a wrapper must pack its ports into one input and one output vector. The input vector grows from 4 to 27 bits (vtune_low, vtune_high, we, addr and wdata beside rst_n, q, div and ref), or to 6 bits if the register port is tied off inside the wrapper and the reset values are used. The output vector keeps its 32 bits in the same order, with en_div now the restart request, and grows by 16 bits if rdata is brought out. en_div must then drive the restart cell, not the divider's enable directly, because the band search and the wake count on the first divider edge coming one division after a converted reference edge. The reset values start the cold lock by themselves, so a bench that starts near lock, as the loop bench does, needs a wrapper that writes skip_search, skip_lms, the band and the gain before it sets run.
+
 ## Building and testing
 
 | Command | Result |
 |---|---|
 | `make logic` | build/logic/pll_logic.vvp for d_cosim |
 | `make logic LOGIC_PARAMS="-Ppll_logic.FRAC=0 -Ppll_logic.NINT=25"` | the same with other parameter values |
-| `make test-logic` | Icarus testbench tests/logic/tb_accumulator.sv |
+| `make test-logic` | every logic testbench below, failing if any check fails |
+| `make test-core` | the testbenches of `pll_core` and its modules alone |
+| `make test-NAME` | one of them, for example `make test-band_search` |
 | `make loop-behavioural` | the loop on behavioural blocks in build/loop, with its phase error |
 
-The sources are listed in rtl/pll_logic.f, which also sets the time scale to 1 ps. The shim advances Icarus in units of the time scale, and the default of 1 s would never let it advance.
+The sources are listed in rtl/pll_logic.f and rtl/pll_core.f, which also set the time scale to 1 ps. The shim advances Icarus in units of the time scale, and the default of 1 s would never let it advance.
 
-The testbench runs five cases (N = 24.56, 24.002, 25.12, 25.995 and 24.0) side by side, with the divider edge 200 ps and 900 ps after the reference edge. For each case it checks the ratio read 0.64 ns after every divider edge, that p does not change from just before the divider edge until that read, and the code at every reference edge, all against its own model of the accumulator. It also checks that every output is known in reset and after the run, and the enable sequence. It ends with the line `N passed, N failed`, and `make test-logic` fails unless no check failed.
+Every testbench prints each check as it runs and ends with the line `N passed, N failed`. The make target reads the last such line of the log, so a crash or a missing line fails as well. The analog side is stood in for by behavioural models inside each testbench: a divider whose edges follow a QVCO frequency per band and vtune, a sampler that compares the parity of the divider edges with that of the reference edges at a trimmed threshold, and a loop that removes the mean phase error. The testbench of `pll_core` closes that loop through a proportional and integral update of vtune at every pair of edges, with the QVCO of the behavioural bench (f = 2.75 GHz + 45 MHz x band + 175 MHz/V x (vtune - 0.35 V)) and a DTC of 150 ps + code x step.
+
+| Testbench | What it checks | Checks passed |
+|---|---|---|
+| tb_accumulator | five fractions with the divider edge 200 and 900 ps after ref: every ratio, p held through the read, every code, known outputs, the enables of `pll_logic` | 39 of 39 |
+| tb_regs | reset values, write and read back of every register, unused bits, read-only status, held loss of lock and its clear, comparator synchronisers | 58 of 58 |
+| tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held | 6 of 6 |
+| tb_offset_servo | balance at +10, -10, 0 ps and +3 ps with 2 ps rms noise, settled flag, slow and fast rates, hold when disabled, at_end at both ends, load | 23 of 23 |
+| tb_lock_detect | no lock before the servo settles, lock within three windows, loss on one missing edge and on at_end, no lock with one extra edge in 40 cycles, relock | 12 of 12 |
+| tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, restart offsets of ±330 ps at 5 MHz, both end bands inside and outside the bank, a bank with 60 MHz steps. Band, cal_fail_band, at most 5 steps, presets | 76 of 76 |
+| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step | 87 of 87 |
+| tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), a wake without the restart pulse, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank, cal_fail_lms with a 1 ps converter step | 101 of 101 |
+
+The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 247 reference cycles (1.98 us) after the write that cleared standby, most of it the two windows that lock detection needs. The restart in the testbench has no latency of its own, so the first phase after the restart (-1 ps) lies near zero rather than at the static offset of 10 ps.
+
+Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits are all known, so the testbenches reduce the concatenation with XOR instead.
 
 ## Loop on behavioural blocks
 
