@@ -5,7 +5,8 @@ import pytest
 
 from qpll.edges import MeasureError
 from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, RAMP_LIMIT, T_REF, T_VCO, OpenLoop,
-                             converter_gain, reference_source, settled_frequency, shift_plan)
+                             converter_gain, no_shift, plan_run, reference_source,
+                             settled_frequency, shift_plan)
 
 
 def test_converter_gain_from_a_known_line():
@@ -101,3 +102,17 @@ def test_settled_frequency_of_a_steady_oscillator_and_too_few_edges():
     assert settled_frequency(edges) == pytest.approx(F_TARGET, rel=1e-6)
     with pytest.raises(MeasureError):
         settled_frequency(edges[:20])
+
+
+def test_run_plan_leaves_the_asked_phase():
+    run = open_loop_with(300e-12, F_TARGET)
+    run.gain = 590
+    for phase in (50e-12, 0.0, -50e-12):
+        shifts, pump_cycle, error = plan_run(run, no_shift, 590, 2.2e-12, F_TARGET, phase)
+        assert error == pytest.approx(300e-12, rel=1e-6)
+        assert shifts(pump_cycle) == pytest.approx(error - phase)
+
+    # an oscillator started 1.5 MHz fast brings the divider earlier, by the drift since the kick
+    _, pump_cycle, faster = plan_run(run, no_shift, 590, 2.2e-12, F_TARGET + 1.5e6, 0.0)
+    elapsed = FIRST_EDGE + pump_cycle * T_REF + 0.8e-9 - KICK_TIME
+    assert 300e-12 - faster == pytest.approx(elapsed * 1.5e6 / F_TARGET, rel=0.01)
