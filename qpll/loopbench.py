@@ -54,7 +54,7 @@ VTUNE_STEP = 5e-3
 # each divider edge loads changes after the converter's passage, as the converter points need,
 # whatever the error of the restart estimate; the ramp before the pump takes the rest out.
 RESTART_MARGIN = 200e-12
-GAIN_START = 592
+GAIN_START = 563
 WORKERS = 2
 
 

@@ -6,8 +6,8 @@
 
 .param period=8n
 .param tfirst=1n
-.param tcode={tfirst+2.5n+period}
-.option method=trap noinit trtol=2 reltol=2e-4
+.param tcode={tfirst+3n+period}
+.option method=trap noinit trtol=1 reltol=2e-4
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ Xdrive in src vdd 0 sg13g2_inv_4
 XCwin in 0 cparasitic c=5f
 
 * code bits through kit buffers
-* Each bit is a square wave of 2^k periods, so period n + 2 carries code n. The bits move 2.5 ns
+* Each bit is a square wave of 2^k periods, so period n + 2 carries code n. The bits move 3 ns
 * after the rising edge at in, between the two edges as the logic moves them. The first two periods
 * hold code 0, because the off capacitors start with their lower plates at vss instead of their
 * steady-state level.
@@ -41,9 +41,9 @@ Xbuf5 d5 c5 vdd 0 sg13g2_buf_2
 Xbuf6 d6 c6 vdd 0 sg13g2_buf_2
 Xbuf7 d7 c7 vdd 0 sg13g2_buf_2
 
-* converter with the PFD ref and sampler clk gates plus wire
+* converter with the PFD ref and sampler clk gates (their measured input charge) plus wire
 Xdtc in out d0 d1 d2 d3 d4 d5 d6 d7 en vdtc 0 dtc
-Cgates out 0 20f
+XCgates out 0 cparasitic c=25f
 XCwout out 0 cparasitic c=10f
 
 .control
@@ -53,7 +53,7 @@ set failed = 0
 * sweep every code, one per reference period
 echo dtc: sweep of codes 0 to 255
 save v(in) v(out) v(vdd) i(vdtc)
-tran 20p 2059n 0 1n
+tran 20p 2062n 0 50p
 let half = v(vdd)[0]/2
 let period = 8n
 let tfirst = 1n
@@ -79,7 +79,7 @@ if extra > 0
   set failed = 1
 end
 let extra = -1
-meas tran extra when v(out)=$&half fall=258
+meas tran extra when v(out)=$&half fall=259
 if extra > 0
   echo dtc: extra falling edge on out
   set failed = 1
@@ -123,9 +123,9 @@ foreach first 0 85
     let level = floor($first/2^$bit) - 2*floor($first/2^($bit + 1))
     let v1 = level*$vhighv
     let v2 = (1 - level)*$vhighv
-    alter vb$bit pulse = [ $&v1 $&v2 3.5n 100p 100p 7.9n 16n ]
+    alter vb$bit pulse = [ $&v1 $&v2 4n 100p 100p 7.9n 16n ]
   end
-  tran 20p 67n 0 1n
+  tran 20p 67n 0 50p
   let n = 3
   while n < 8
     let code = $first
