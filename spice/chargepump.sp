@@ -48,11 +48,21 @@ XDNSW out dn ncas vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12
 XDNDUM hold dnb ncas vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; copy of the dn switch
 
 * hold the dummy node at out
+* Symmetrical OTA. Both pair drains sit on PMOS diodes, so the pair sees equal drain voltages over the
+* whole tuning window. The gain is taken at the hold node alone, where the hold capacitor sets the
+* dominant pole. The NMOS mirror is cascoded from ib because its long devices still lose about 4 uA
+* to drain voltage at slow, which would leave the node 25 mV below out at 0.80 V.
 XBUFTAIL btail vbn vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 1 unit, 25 uA
-XBUFINP bmir out btail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; wide, works down to out = 0.35 V
-XBUFINN hold hold btail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; matches BUFINP
-XBUFMIR bmir bmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; long for gain
-XBUFOUT hold bmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; matches BUFMIR
+XBUFINP bp out btail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; wide, works down to out = 0.35 V
+XBUFINN bq hold btail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; matches BUFINP
+XBUFLDP bp bp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; wide for a low diode voltage, keeps the pair in saturation at out = 0.80 V, slow
+XBUFLDN bq bq vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; matches BUFLDP
+XBUFOUTP hold bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; twice BUFLDP, sources 25 uA
+XBUFMP bm bq vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; copies the hold side into the NMOS mirror
+XBUFND bmx bm vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; NMOS mirror input, 12.5 uA at the density of the pump units
+XBUFNDC bm ib bmx vss sg13_lv_nmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode at the density of NCAS
+XBUFOUTN houtx bm vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; twice BUFND, sinks 25 uA
+XBUFOUTNC hold ib houtx vss sg13_lv_nmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; twice BUFNDC, works down to out = 0.35 V
 XCHOLD hold vss cap_cmim w=36u l=36u ; 1.9 pF carries the dummy node through long pulses
 
 * decouple the bias lines

@@ -14,11 +14,18 @@ XMN3u stack_up arm_up vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps
 XMP4u edge_up up vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak keeper, holds edge node high while ref is low
 
 * Drive up and upb
-* upb follows the edge node through an always-on TG sized to the delay of the up inverter. The keeper holds both while ref is low.
-XMP5u up edge_up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 20 fF pump switch load in about 25 ps
-XMN5u up edge_up vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; 20 fF pump switch load in about 25 ps
-XMP6u upb vss edge_up vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; TG, sized for equal up and upb edges
-XMN6u upb vdd edge_up vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; TG, sized for equal up and upb edges
+* Both outputs pass two stages from the edge node. The always-on TG stands in for the first inverter
+* of the upb path, so up and upb switch together at the pump.
+* The output drivers pull down hard and up weakly, so up and upb cross low and both PMOS switches
+* conduct through the crossing. Their common node then never floats and the cascode keeps its current.
+XMP6u upx edge_up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; first stage, one driver gate of load
+XMN6u upx edge_up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; first stage, one driver gate of load
+XMP7u edge_upd vss edge_up vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; TG, narrower than MP7d, sets the balance of up against dn charge
+XMN7u edge_upd vdd edge_up vss sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u  ; TG, half the PMOS
+XMP5u up edge_upd vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; weak rise into the 24 um switch gate and wire, about 55 fF
+XMN5u up edge_upd vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  ; fast fall, about 20 ps into 55 fF
+XMP8u upb upx vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; same load as up
+XMN8u upb upx vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  ; same load as up
 
 * Arm node, down side
 XMP1d armp_dn rst vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror of MP1u
@@ -32,18 +39,24 @@ XMN3d stack_dn arm_dn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps
 XMP4d edge_dn dn vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; mirror of MP4u
 
 * Drive dn and dnb
-XMP5d dn edge_dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; mirror of MP5u
-XMN5d dn edge_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; mirror of MN5u
-XMP6d dnb vss edge_dn vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u  ; TG, wider than MP6u for the NMOS switch load
-XMN6d dnb vdd edge_dn vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; TG, wider than MN6u for the NMOS switch load
+* The drivers pull up hard and down weakly, so dn and dnb cross high and both NMOS switches conduct
+* through the crossing.
+XMP6d dnx edge_dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror of MP6u
+XMN6d dnx edge_dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mirror of MN6u
+XMP7d edge_dnd vss edge_dn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG, delay of the first stage
+XMN7d edge_dnd vdd edge_dn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG, half the PMOS
+XMP5d dn edge_dnd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u  ; fast rise into the 16 um switch gate and wire
+XMN5d dn edge_dnd vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; weak fall
+XMP8d dnb dnx vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u  ; same load as dn
+XMN8d dnb dnx vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; same load as dn
 
 * Reset when both edge nodes are low or en is low
-XMP7 rst_mid edge_up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; series pair, sets the reset rise time
-XMP8 rst edge_dn rst_mid vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; series pair, sets the reset rise time
-XMP9 rst en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds reset with en low, speed not needed
-XMN7 rst edge_up en_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; releases reset as either edge node rises
-XMN8 rst edge_dn en_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; releases reset as either edge node rises
-XMN9 en_mid en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; in series with both, twice their width
+XMR1 rst_mid edge_up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; series pair, sets the reset rise time
+XMR2 rst edge_dn rst_mid vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; series pair, sets the reset rise time
+XMR3 rst en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds reset with en low, speed not needed
+XMR4 rst edge_up en_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; releases reset as either edge node rises
+XMR5 rst edge_dn en_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; releases reset as either edge node rises
+XMR6 en_mid en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; in series with both, twice their width
 
 * Wire loads
 XCw1 rst vss cparasitic c=3f
@@ -52,5 +65,9 @@ XCw3 edge_dn vss cparasitic c=2f
 XCw4 ref vss cparasitic c=2f
 XCw5 div vss cparasitic c=2f
 XCw6 en vss cparasitic c=2f
+XCw7 upx vss cparasitic c=1f
+XCw8 dnx vss cparasitic c=1f
+XCw9 edge_upd vss cparasitic c=1f
+XCw10 edge_dnd vss cparasitic c=1f
 
 .ends pfd

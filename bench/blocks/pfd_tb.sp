@@ -29,14 +29,15 @@ Xbufen en ensrc vddio vss sg13g2_buf_2
 Xpfd ref div up upb dn dnb en vdd vss pfd
 
 * Pump switch gates and wires
-XMLup vdd up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; pump switch gate, about 10 fF
-XMLupb vdd upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; pump switch gate, about 10 fF
-XMLdn vss dn vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; pump switch gate, about 10 fF
-XMLdnb vss dnb vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; pump switch gate, about 10 fF
-XCwup up vss cparasitic c=10f
-XCwupb upb vss cparasitic c=10f
-XCwdn dn vss cparasitic c=10f
-XCwdnb dnb vss cparasitic c=10f
+* Each output sees the gate of its pump switch or dummy, with the sizes of spice/chargepump.sp.
+XMLup vdd up vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; up dummy switch
+XMLupb vdd upb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; up switch
+XMLdn vss dn vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; dn switch
+XMLdnb vss dnb vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; dn dummy switch
+XCwup up vss cparasitic c=8f
+XCwupb upb vss cparasitic c=8f
+XCwdn dn vss cparasitic c=8f
+XCwdnb dnb vss cparasitic c=8f
 
 .control
 set num_threads=1
