@@ -98,6 +98,20 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   over corners. The cascode gates now come from a replica on rppd.
 - The sink current varied 1.5 to 7% over the window, because the source devices sat near triode. L = 2 um
   units, L = 0.4 um cascodes and a wider NMOS switch fixed it (1.69% worst, at slow).
+- In the first closed loop the divider settled 85 ps late of the converted reference. The
+  detector drove upb and dnb through a 1.6/0.8 um transmission gate straight onto the 24 um switch
+  gate and its wire (about 55 fF), so upb took 120 ps to fall from 0.95 to 0.25 V and stayed below
+  0.25 V for only about 40 ps of a 170 ps pulse, while the up side's dummy switch turned off as soon
+  as up rose. The common node of the up switches then ran from 0.70 to 0.88 V with both switches
+  off, and up delivered 10.6 fC a cycle against 35.4 fC for dn (typ, out at 0.6 V). Each output of
+  the detector now has its own driver two stages from the edge node, skewed so that up and upb
+  cross low and dn and dnb cross high, and both switches of a side conduct through the crossing.
+  The detector and pump bench (bench/detector_pump.sp, schematic) gives +3.8, -7.5 and +7.5 ps at
+  typ, slow and fast, against +88, +127 and +79 ps before.
+- The five-transistor buffer that holds the dummy node sat 22 mV above out at 0.35 V and 26 mV
+  below it at 0.80 V at slow, which skewed the current split while both switches of a side
+  conducted. It is now a symmetrical OTA with an NMOS output mirror cascoded from ib, within
+  +3.5 and -7.2 mV at slow.
 
 ## Bias and loop filter
 
@@ -124,6 +138,17 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   out the converter's first two edges.
 - The delay curve bowed by 9.2 LSB with a 1u/0.5u restoring inverter. A 4u/0.5u inverter brought the
   bow to 5.7 LSB at typ, which is still open against the jitter budget.
+- The delay bowed by 5.2 to 6.3 LSB over the codes, because the restoring inverter lags the ramp by
+  a time that grows more slowly than the ramp, and the ramp's time constant spanned 9:1 over the
+  codes. A fixed 0.73 pF cmim on the ramp keeps the span under 2.4:1, the ramp resistor and reset
+  device were resized to keep range and reset time, and bits 4 to 7 were trimmed by 0.1 to 0.26%.
+  The dtc bench (schematic) gives 0.56, 0.54 and 0.54 LSB at typ, slow and fast.
+- A sweep at a 6 ns reference period moved codes 0 and 128 by +1.9 and +0.9 ps at slow against
+  8 ns, because the level of the off capacitors' lower plates at the trip depends on the timing.
+  The dtc bench sweeps at the reference period.
+- A 35 ps cap on the time step with the default tolerances left a false INL ripple of 0.8 LSB every
+  8 codes. The dtc bench runs with a 50 ps cap, reltol 2e-4 and trtol 1, which leaves about
+  0.15 ps of step noise.
 
 ## Logic and loop
 
