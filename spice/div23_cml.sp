@@ -3,15 +3,16 @@
 .subckt div23_cml cip cin p modin modout co en ib vdd vss
 
 * bias diode and enable
+* The tails hang on the diode itself, with no pass device between. A pass switch on the mirror gate would
+* have only 0.5 V of drive at slow and would leave the tails short of current for about 30 ns after en rises.
 XMdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror unit, 50 uA at 0.56 V
-XMpass ib en bias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; carries no dc current
-XMclamp bias enable_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; holds tails off when disabled
+XMclamp ib enable_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; sinks the reference and holds tails off when disabled
 XMenable_n enable_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
 XMenable_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
-XCbias bias vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail kickback
+XCbias ib vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail kickback
 
 * mid-swing reference for the single-ended gate inputs
-XMreftail vref bias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, half a latch current
+XMreftail vref ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, half a latch current
 XRref vdd vref vss rppd w=1u l=6u  ; same as the latch loads
 XCref vref vss cap_cmim w=10u l=10u  ; 150 fF absorbs clock kickback
 
@@ -20,7 +21,7 @@ XMmodin_n modin_n modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 XMmodin_p modin_n modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives one data gate
 
 * toggle master, next = not state or (eoc and p)
-XMtmtail tm_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMtmtail tm_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
 XMtmclock tm_data cin tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtmhold tm_hold cip tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtmstate_n next_n state_n tm_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; single-ended against vref
@@ -33,7 +34,7 @@ XRtmload next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * toggle slave
-XMtstail ts_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMtstail ts_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
 XMtsclock ts_data cip ts_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtshold ts_hold cin ts_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtsdata state_n next ts_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
@@ -44,7 +45,7 @@ XRtsload state vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 XRtsload_n state_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * end-of-cycle master, next = not state and modin
-XMemtail em_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMemtail em_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
 XMemclock em_data cin em_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMemhold em_hold cip em_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMemstate eoc_next state em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; differential with state_n
@@ -57,7 +58,7 @@ XRemload eoc_next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 XRemload_n eoc_next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 
 * end-of-cycle slave
-XMestail es_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
+XMestail es_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
 XMesclock es_data cip es_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMeshold es_hold cin es_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMesdata eoc_n eoc_next es_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
@@ -70,7 +71,7 @@ XResload_n eoc_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 * clock out to CMOS
 * Take co from the master latch, half an input period ahead of state, so that modin from the next cell
 * returns well inside the two-period window before its sampling edge.
-XMcotail co_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 6 units, 300 uA
+XMcotail co_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 6 units, 300 uA
 XMcopair co_up next_n co_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
 XMcopair_n co_down next co_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
 XMcoup_diode co_up co_up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; low impedance pair load
@@ -85,7 +86,7 @@ XMcoinv_p co co_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=
 
 * modout to CMOS
 * The pull-down mirror is doubled because the pulse is only one input period wide and would shrink otherwise.
-XMmotail mo_tail bias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 6 units, 300 uA
+XMmotail mo_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; 6 units, 300 uA
 XMmopair mo_up eoc_n mo_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
 XMmopair_n mo_down eoc mo_tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switches the tail with 0.48 V
 XMmoup_diode mo_up mo_up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; low impedance pair load
@@ -108,7 +109,7 @@ XCweoc_n eoc_n vss cparasitic c=4f
 XCweoc_next eoc_next vss cparasitic c=3f
 XCweoc_next_n eoc_next_n vss cparasitic c=3f
 XCwvref vref vss cparasitic c=6f
-XCwbias bias vss cparasitic c=8f
+XCwbias ib vss cparasitic c=8f
 XCwmodin_n modin_n vss cparasitic c=3f
 XCwco_out co_out vss cparasitic c=2f
 XCwmo_out mo_out vss cparasitic c=2f

@@ -6,6 +6,16 @@
 XMenable_n enable_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static control, minimum drive
 XMenable_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static control, minimum drive
 
+* enable latch, transparent while ci is low
+* The footer takes en through this latch, so evaluation starts or stops only at a whole high phase. An en edge
+* inside the high phase would leave bx half discharged and co floating at mid-rail into the next cell's clock.
+XMlatch_in_p latch_in_stack en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static input, minimum stack
+XMlatch_in_clock enable_hold ci latch_in_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum clock load
+XMlatch_in_n enable_hold en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static input, minimum
+XMlatch_out_clock latch_out_stack ci vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; charges the footer gate within a low phase
+XMlatch_out_p enable_latched enable_hold latch_out_stack vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; charges the footer gate within a low phase
+XMlatch_out_n enable_latched enable_hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharges the footer gate within a low phase
+
 * count flop, co = not (co or modout and p)
 * The first stage has a single clocked pull-up and is ratioed against its NMOS network, which saves the
 * four-high PMOS stack. It fights only during the low phase, where the footer keeps it from reaching bx.
@@ -26,7 +36,7 @@ XMco_reset co enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * Both evaluation stacks share one clocked footer. A path from bx to bm through it needs ax and am high
 * together, and then both nodes discharge anyway. With en low neither node can fall, so both stay precharged.
 XMfoot_clock foot ci foot_enable vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; carries both evaluation currents
-XMfoot_enable foot_enable en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; static, low drop under both stacks
+XMfoot_enable foot_enable enable_latched vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; static, low drop under both stacks
 
 * modulus flop, modout = co and modin
 * modin drives the evaluation stack instead of the latch, so a late modin delays modout rather than being missed.
@@ -51,5 +61,6 @@ XCw2 modout vss cparasitic c=3f  ; 30 um to the previous cell
 XCw3 co_n vss cparasitic c=1f  ; 10 um inside the cell
 XCw4 foot vss cparasitic c=1f  ; 10 um between the two stacks
 XCw5 bx vss cparasitic c=0.5f  ; 5 um inside the cell
+XCw6 enable_latched vss cparasitic c=1f  ; 10 um to the footer
 
 .ends div23_tspc

@@ -15,16 +15,18 @@ Vmeter_div vdd vdd_div 0
 Vmeter_tap vdd vdd_tap 0
 Vmeter_tspc vdd vdd_tspc 0
 Vground vss 0 0
-* The bias currents start at 400 uA for 1.5 ns to charge the mirror gates quickly after uic.
-Ibias_tap vdd ib_tap pwl(0 400u 1.5n 400u 1.6n 50u)
-Ibias_div vdd ib_div pwl(0 400u 1.5n 400u 1.6n 50u)
+Ibias_tap vdd ib_tap dc 50u
+Ibias_div vdd ib_div dc 50u
 
 * tank drive at vdd
 Vinp inp 0 sin({vdd} {amp} {fin} 0 0 0)
 Vinn inn 0 sin({vdd} {amp} {fin} 0 0 180)
 
-* enable through a logic output cell
-Venable enable_logic 0 dc {vdd}
+* enables through logic output cells
+* The tap runs from the operating point on. The divider is held in reset through it and released at 1 ns.
+Venable_tap enable_tap_logic 0 dc {vdd}
+Venable enable_logic 0 pwl(0 0 1n 0 1.1n {vdd})
+Xbuffer_en_tap en_tap enable_tap_logic vdd vss sg13g2_buf_2
 Xbuffer_en en enable_logic vdd vss sg13g2_buf_2
 
 * program bits
@@ -49,7 +51,7 @@ Xbuffer_p1 p1 p1_src vdd vss sg13g2_buf_2
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * tap buffer and cell under test
-Xtap inp inn cip cin en ib_tap vdd_tap vss cml_buffer
+Xtap inp inn cip cin en_tap ib_tap vdd_tap vss cml_buffer
 Xdut cip cin p0 modin div co en ib_div vdd_div vss div23_cml
 
 * the three TSPC cells of the divider, last modin tied high
@@ -66,17 +68,13 @@ XCwire_modin modin vss cparasitic c=5f
 
 .option method=trap
 
-* start from a defined toggle state
-* The operating point can fail to converge with the TSPC cells in the loop, so both runs start with uic
-* and every figure is taken after the first div edge.
-.ic v(xdut.state)=1.2 v(xdut.state_n)=0.72
 .control
 set num_threads=1
 let half = 0.6
 
 * run the whole divider at the top input frequency with N = 25
 echo "div23_cml_tb: 3.5 GHz (3.14 GHz at slow), N = 25 held"
-tran 1p 30n 0 6p uic
+tran 1p 34n 0 6p
 let supply = v(vdd)[length(time) - 1]
 let clock = v(cip) - v(cin)
 meas tran clock_1 when clock=0 rise=10
@@ -157,7 +155,7 @@ alter @vinp[sin] = [ $supply 0.3 $fchain 0 0 0 ]
 alter @vinn[sin] = [ $supply 0.3 $fchain 0 0 180 ]
 alter @vstatic[dc] = 0
 alter @vhold[dc] = 0
-tran 1p 58n 0 6p uic
+tran 1p 58n 0 6p
 
 * check each division against the counter state from one division earlier
 * The cells read p shortly after the div edge, before the counter moves, so a new p acts one division later.
