@@ -3,8 +3,17 @@
 .subckt sampler clk div trim0 trim1 trim2 trim3 trim4 trim5 q vdd vss
 
 * Delay the divider clock
-XMP60 divb div vdd vdd sg13_lv_pmos w=0.3u l=0.37u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, its delay centres the threshold at code 32
-XMN60 divb div vss vss sg13_lv_nmos w=0.15u l=0.37u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, its delay centres the threshold at code 32
+XMP60 divb div vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; sets the divb edge with the loads below
+XMN60 divb div vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; sets the divb edge with the loads below
+
+* Load divb with MIM and gate capacitance
+* The split sets how the delay moves over corners. MIM grows by 10% at slow and shrinks by 10% at fast,
+* as the trim bank does, and the gate loads follow the clock path's inverters. This pair of values puts
+* the threshold at code 32 between +1 and +7 ps at typ, slow and fast, near the middle of the trim.
+XCd divb vss cap_cmim w=1.3u l=1.3u  ; about 2.8 fF
+XMD1 vdd divb vdd vdd sg13_lv_pmos w=0.33u l=0.3u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u  ; gate load, with XMD2
+XMD2 vss divb vss vss sg13_lv_nmos w=0.33u l=0.3u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u  ; gate load, with XMD1
+
 XMP61 divd divb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the toggle clock gates
 XMN61 divd divb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives the toggle clock gates
 
@@ -22,22 +31,24 @@ XMP5 tog togb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMP6 togb tog vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as MP5
 
 * Clock phases and trimmed delay
-XMP9 clkb clk vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; drives the delay stage, clk load as before
-XMN9 clkb clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; drives the delay stage, clk load as before
-XMP10 clksa clkb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6 as=4.08p ad=3.42p ps=26.72u pd=20.28u  ; about 120 ohm, 0.5 ps a trim step at typ
-XMN10 clksa clkb vss vss sg13_lv_nmos w=9u l=0.13u ng=6 as=2.04p ad=1.71p ps=14.72u pd=11.28u  ; about 120 ohm, 0.5 ps a trim step at typ
-XC0 clksa trimc0 cap_cmim w=1.14u l=1.14u  ; unit, about 2 fF, smallest cmim
-XC1 clksa trimc1 cap_cmim w=1.62u l=1.62u  ; two units
-XC2 clksa trimc2 cap_cmim w=2.28u l=2.28u  ; four units
-XC3 clksa trimc3 cap_cmim w=3.22u l=3.22u  ; eight units
-XC4 clksa trimc4 cap_cmim w=4.56u l=4.56u  ; sixteen units
-XC5 clksa trimc5 cap_cmim w=6.45u l=6.45u  ; thirty-two units
-XMS0 trimc0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; unit switch, scaled with its cap
-XMS1 trimc1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; scaled with its cap
-XMS2 trimc2 trim2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; scaled with its cap
-XMS3 trimc3 trim3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; scaled with its cap
-XMS4 trimc4 trim4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.52p ps=14.04u pd=9.52u  ; scaled with its cap
-XMS5 trimc5 trim5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=3.04p ps=23.4u pd=19.04u  ; scaled with its cap
+XMP9 clkb clk vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; drives the delay stage
+XMN9 clkb clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; drives the delay stage
+XMP10 clksa clkb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u  ; half-size bank driver loads clkb lightly, so the step stays even over the codes
+XMN10 clksa clkb vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u  ; half-size bank driver loads clkb lightly, so the step stays even over the codes
+XC0 clksa trimc0 cap_cmim w=1.24u l=1.24u  ; unit, about 2.5 fF, about 1 ps at typ
+XC1 clksa trimc1 cap_cmim w=1.78u l=1.78u  ; two units
+XC2 clksa trimc2 cap_cmim w=2.54u l=2.54u  ; four units
+XC3 clksa trimc3 cap_cmim w=3.61u l=3.61u  ; eight units
+XC4 clksa trimc4 cap_cmim w=5.13u l=5.13u  ; sixteen units
+XC5 clksa trimc5 cap_cmim w=7.27u l=7.27u  ; thirty-two units
+XMS0 trimc0 trim0 vss vss sg13_lv_nmos w=0.59u l=0.13u ng=2 as=0.2006p ad=0.1121p ps=2.54u pd=1.35u  ; unit switch, two fingers sharing one drain
+* Every bit repeats the unit's fingers, so its off-state drain capacitance scales with the bit and the
+* carries step like the other codes.
+XMS1 trimc1 trim1 vss vss sg13_lv_nmos w=1.18u l=0.13u ng=4 as=0.3009p ad=0.2242p ps=3.81u pd=2.7u  ; scaled with its cap
+XMS2 trimc2 trim2 vss vss sg13_lv_nmos w=2.36u l=0.13u ng=8 as=0.5015p ad=0.4484p ps=6.35u pd=5.4u  ; scaled with its cap
+XMS3 trimc3 trim3 vss vss sg13_lv_nmos w=4.72u l=0.13u ng=16 as=0.9027p ad=0.8968p ps=11.43u pd=10.8u  ; scaled with its cap
+XMS4 trimc4 trim4 vss vss sg13_lv_nmos w=9.44u l=0.13u ng=32 as=1.705p ad=1.794p ps=21.59u pd=21.6u  ; scaled with its cap
+XMS5 trimc5 trim5 vss vss sg13_lv_nmos w=18.88u l=0.13u ng=64 as=3.31p ad=3.587p ps=41.91u pd=43.2u  ; scaled with its cap
 
 * Sense amplifier
 XMNT satail clksa vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; tail, fast evaluation
