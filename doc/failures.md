@@ -61,8 +61,23 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - A 50-instance CML cell with a shared tail for its two slaves lost swing in the toggle slave (0.35 V),
   and an AC-coupled co converter moved the co edge by about 130 ps after each divide by 3 at slow,
   which stalled the next cell. Neither version passed at slow, so the 64-instance cell stays.
-- The chain of the CML cell and three TSPC cells miscounts at the slow corner (3.14 GHz input): it
-  gave ratios of 26.7 and 26.0 and then no edge. The cause is not found yet, so this is open.
+- The chain of the CML cell and three TSPC cells miscounted at the slow corner. The tails hung on a
+  mirror gate charged through an enable pass switch with only about 0.5 V of drive at slow, so the
+  gate took about 30 ns to settle, and the cell toggles at 3.14 GHz only near full current. The
+  tails now hang on the diode itself, with the disable clamp on ib, and the block bench starts from
+  an operating point with the tap running. div23_cml_tb gives chain_ok = 1 at typ, slow and fast.
+- The divider bench (bench/divider.sp, schematic) then found a second fault at slow: a rising p0
+  at 4.09 or 4.23 ns after the divider edge (0.84 and 0.27 of a VCO period) turns a 24 into a 26,
+  39 miscounts in 64 at slow and 1 at fast. In the toggle master the node between the eoc device
+  and the p device floats up to about 1.0 V while p is low, and when p rises that charge lands on
+  the master mid-evaluation, so one toggle is lost and co gives a 0.7 V runt that the first TSPC
+  cell misses. Swapping the p and eoc devices moved the fault to another ratio.
+- Restarted twice from reset at the same clock phase at fast, the cell gave first edges 556 ps
+  apart. en rose 70 ps before the end of a high phase and opened the evaluation footer for that
+  short time, so bx half discharged and co floated at 0.6 V into the next cell's clock. The footer
+  now takes en through a latch that is transparent while ci is low. An en sweep over one clock
+  period gives first edges at exactly two times, one period apart, at typ, slow and fast
+  (div23_tspc_tb, schematic).
 
 ## Phase detector and sampler
 
@@ -89,6 +104,14 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - A PMOS-write toggle looked centred at typ but stopped toggling at slow after its first edge. The
   testbench only tested the first edge from ideal initial values. The write is NMOS again, and the
   testbench now checks four running periods.
+- The sampler's threshold at trim code 32 sat 10 to 14 ps early at slow, and at fast the trim
+  reached only 9 to 12 ps either side of zero. The divider path slowed 1.50 times from typ to slow
+  against 1.40 times for the clock path, because its first stage, a minimum inverter into MIM,
+  slows 1.58 times (MIM is 10% larger at slow). The trim bank, a MOS driver into MIM, was sized at
+  typ, and its range at fast is only 0.62 of that. The bank is now sized for fast (a 2.5 fF unit
+  behind a half-size driver, every switch built from the unit's two fingers), and divb carries a
+  mix of MIM and gate capacitance. The sampler_trim bench (schematic) gives a reach of 29.1, 48.2
+  and 19.3 ps at typ, slow and fast, with code 32 at +5.8, +6.3 and +1.3 ps.
 
 ## Charge pump
 
