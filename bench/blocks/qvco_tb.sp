@@ -5,7 +5,7 @@
 .include ../../spice/coil.sp
 .include ../../spice/qvco.sp
 
-.param band=7 vt=0.575 lead=1 fkick=3.1e9 ikick=1m tkick=3n
+.param band=8 vt=0.575 lead=1 fkick=3.1e9 ikick=1m tkick=3n
 .option method=trap
 
 * Supplies
@@ -57,7 +57,7 @@ set num_threads=1
 echo qvco bench: start
 
 * List the points (lead 1 starts with I leading, 0 forces Q leading for 6 ns)
-compose pband values 7 7 7 7
+compose pband values 8 8 8 8
 compose pvt values 0.575 0.575 0.35 0.8
 compose plead values 1 0 1 1
 let npoint = length(pband)

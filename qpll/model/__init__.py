@@ -1,0 +1,3 @@
+"""Loop model of the quadrature clock PLL"""
+
+from qpll.model.parameters import Parameters, ParameterError, Tuning

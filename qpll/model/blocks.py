@@ -1,0 +1,283 @@
+"""Block measurements for the loop model at one corner"""
+
+import math
+import re
+
+import numpy as np
+
+from qpll.edges import MeasureError
+from qpll.ngspice import STDCELLS
+
+PUMP_POINTS = (0.35, 0.575, 0.80)
+PUMP_STATES = ("up", "down", "off", "filter")
+HOLD_TIME = 4e-9
+MEASURE_FROM = 2e-9
+FILTER_BIAS = 0.6
+FILTER_FREQUENCY = 1e6
+CHARGE_STEP = 20e-3
+
+
+def _header(corner, title):
+    return [title, f".include {corner.header}", f".include {corner.netlist}",
+            f".include {STDCELLS}", ".option method=trap", ""]
+
+
+def pump_deck(corner):
+    """Nine pumps on the nine outputs of one bias block, up, down and off at three held voltages,
+    and three filters with their presets open on the same voltages.
+
+    Each output is held by a pre-charged kit capacitor of about 40 pF through a zero-volt sense
+    source, so the output moves by less than 20 mV over the run.
+    """
+    vdd = corner.vdd
+    lines = _header(corner, "* Charge pump currents through the bias block")
+    lines += [
+        "* supply, enable and trim 10 (200 uA) through kit buffers",
+        f"Vdd vdd 0 {vdd}",
+        f"Vhigh high 0 {vdd}",
+        "Vlow low 0 0",
+        "Xen en high vdd 0 sg13g2_buf_2",
+        "Xicp1 icp1 high vdd 0 sg13g2_buf_2",
+        "Xicp0 icp0 low vdd 0 sg13g2_buf_2",
+        "Xpreset preset_off low vdd 0 sg13g2_buf_2",
+        "Xbias en vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias",
+        "XCw_vlow vlow 0 cparasitic c=50f",
+        "XCw_vhigh vhigh 0 cparasitic c=50f",
+        "",
+        "* detector outputs held by kit inverters",
+    ]
+    levels = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
+    for state, bits in levels.items():
+        for name, bit in zip(("up", "upb", "dn", "dnb"), bits):
+            source = "low" if bit else "high"
+            lines.append(f"X{name}_{state} {name}_{state} {source} vdd 0 sg13g2_inv_2")
+    lines += ["", "* pumps and open filters into held outputs"]
+    index = 0
+    precharge = []
+    for state in PUMP_STATES:
+        for vtune in PUMP_POINTS:
+            node = f"out{index}"
+            if state == "filter":
+                lines.append(f"Xfilter{index} {node} vtune{index} vlow vhigh preset_off preset_off "
+                             "0 loopfilter")
+            else:
+                lines.append(f"Xcp{index} up_{state} upb_{state} dn_{state} dnb_{state} {node} "
+                             f"icp0 icp1 en ib{index} vdd 0 chargepump")
+            lines += [
+                f"Vsense{index} {node} hold{index} 0",
+                f"XChold{index} hold{index} 0 cap_cmim w=163u l=163u",
+            ]
+            precharge.append(f"v(hold{index})={vtune}")
+            index += 1
+    lines += [
+        "",
+        ".ic " + " ".join(precharge),
+        ".control",
+        "set filetype=binary",
+        f"tran 10p {HOLD_TIME:.3e} 0 10p",
+        "write pump.raw " + " ".join(f"i(vsense{i}) v(hold{i})" for i in range(index)),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(vectors):
+    """Mean current out of each pump into its held output, and the output voltage, by state."""
+    time = vectors["time"]
+    inside = time >= MEASURE_FROM
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("the pump run is too short to measure")
+    result = {}
+    index = 0
+    for state in PUMP_STATES:
+        volts, amps = [], []
+        for _ in PUMP_POINTS:
+            current = vectors[f"i(vsense{index})"][inside]
+            span = time[inside][-1] - time[inside][0]
+            amps.append(float(np.trapezoid(current, time[inside]) / span))
+            volts.append(float(np.mean(vectors[f"v(hold{index})"][inside])))
+            index += 1
+        result[state] = (np.array(volts), np.array(amps))
+    return result
+
+
+def pump_figures(currents, vtune):
+    """Up and down current magnitudes, and the current into the filter at vtune from the pump
+    with both switches off and from the filter's open preset switches."""
+    up = float(np.interp(vtune, *currents["up"]))
+    down = -float(np.interp(vtune, *currents["down"]))
+    leakage = float(np.interp(vtune, *currents["off"]) + np.interp(vtune, *currents["filter"]))
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"the pump does not source and sink (up {up:.3g} A, down {down:.3g} A)")
+    return up, down, leakage
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+def subcircuit(netlist_text, name):
+    """Ports and element lines (continuations joined) of the first .subckt name."""
+    lines, inside, ports = [], False, None
+    for raw in netlist_text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        match = SUBCKT.match(line.strip())
+        if match and match.group(1).lower() == name:
+            inside, ports = True, match.group(2).split()
+            continue
+        if inside and line.strip().lower().startswith(".ends"):
+            return ports, lines
+        if inside and line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    raise MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def filter_devices(netlist_text):
+    """The filter's resistors and capacitors by role: r1, r3, c1, c2 and vtune, each a list of
+    (instance, kit device, parameters)."""
+    ports, lines = subcircuit(netlist_text, "loopfilter")
+    if len(ports) < 2:
+        raise MeasureError("the loopfilter subcircuit lacks its cp and vtune ports")
+    cp, vtune = ports[0], ports[1]
+    devices = []
+    for line in lines:
+        words = line.split()
+        if words[0][0].upper() != "X":
+            continue
+        model = next((word for word in words[1:] if word in ("rppd", "cap_cmim", "cparasitic")), None)
+        if model is None:
+            continue
+        place = words.index(model)
+        devices.append((words[0], model, words[1:3], " ".join(words[place + 1:])))
+
+    # R1 runs from cp to the C1 plate, R3 from cp to vtune
+    roles = {"r1": [], "r3": [], "c1": [], "c2": [], "vtune": []}
+    plate = None
+    for name, model, nodes, values in devices:
+        if model == "rppd":
+            if set(nodes) == {cp, vtune}:
+                roles["r3"].append((name, model, values))
+            elif cp in nodes:
+                plate = nodes[1] if nodes[0] == cp else nodes[0]
+                roles["r1"].append((name, model, values))
+    if plate is None or len(roles["r1"]) != 1 or len(roles["r3"]) != 1:
+        raise MeasureError("the filter netlist does not hold one R1 and one R3")
+    for name, model, nodes, values in devices:
+        if model == "rppd":
+            continue
+        other = set(nodes) - {ports[-1]}
+        role = {plate: "c1", cp: "c2", vtune: "vtune"}.get(next(iter(other), None))
+        if role is None or len(other) != 1:
+            raise MeasureError(f"filter capacitor {name} is not from a filter node to ground")
+        roles[role].append((name, model, values))
+    if not roles["c1"] or not roles["c2"]:
+        raise MeasureError("the filter netlist lacks C1 or C2")
+    return roles
+
+
+def filter_deck(corner, roles):
+    """Each filter device alone at the corner: resistors at FILTER_BIAS with 10 mV across, and
+    capacitors at FILTER_BIAS with a 1 V ac drive at FILTER_FREQUENCY."""
+    lines = _header(corner, "* Loop filter devices at the corner")
+    resistors, capacitors = [], []
+    for role, devices in roles.items():
+        for name, model, values in devices:
+            tag = f"{role}_{name}".lower()
+            if model == "rppd":
+                lines += [f"V{tag} a_{tag} 0 {FILTER_BIAS + 0.01}",
+                          f"Vb{tag} b_{tag} 0 {FILTER_BIAS}",
+                          f"X{tag} a_{tag} b_{tag} 0 rppd {values}"]
+                resistors.append(tag)
+            else:
+                lines += [f"V{tag} a_{tag} 0 dc {FILTER_BIAS} ac 1",
+                          f"X{tag} a_{tag} 0 {model} {values}"]
+                capacitors.append(tag)
+    lines += [".control", "op"]
+    lines += [f"let r_{tag} = 0.01/(-i(v{tag}))" for tag in resistors]
+    lines += [f"echo resistor {tag} $&r_{tag}" for tag in resistors]
+    lines += [f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}"]
+    lines += [f"let c_{tag} = mag(i(v{tag}))/(2*pi*{FILTER_FREQUENCY:g})" for tag in capacitors]
+    lines += [f"echo capacitor {tag} $&c_{tag}" for tag in capacitors]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", resistors, capacitors
+
+
+def filter_values(log_text, resistors, capacitors):
+    """R1, R3 (ohm), C1, C2 and the wire capacitance on vtune (F) from the filter run's log."""
+    found = {}
+    for kind, tag, value in re.findall(r"^(resistor|capacitor) (\S+) (\S+)$", log_text, re.MULTILINE):
+        try:
+            found[tag] = float(value)
+        except ValueError:
+            raise MeasureError(f"the filter run printed {value!r} for {tag}") from None
+    missing = [tag for tag in resistors + capacitors if tag not in found]
+    if missing:
+        raise MeasureError(f"the filter run gave no value for {', '.join(missing)}")
+    for tag in resistors + capacitors:
+        if not math.isfinite(found[tag]) or found[tag] <= 0:
+            raise MeasureError(f"the filter run gave {found[tag]} for {tag}")
+    total = {role: sum(value for tag, value in found.items() if tag.startswith(role + "_"))
+             for role in ("r1", "r3", "c1", "c2", "vtune")}
+    return total
+
+
+# Varactor load on vtune. The oscillator runs at its band and vtune in two runs alike but for a
+# step of CHARGE_STEP in the tuning source of one. The start-up of the tank still draws a few uA
+# through vtune when the step comes, so the charge is taken from the difference of the two runs,
+# and the load is that charge over the difference of the mean vtune over the last nanosecond.
+CHARGE_SETTLE = 5e-9
+CHARGE_RAMP = 0.5e-9
+CHARGE_STOP = 12e-9
+CHARGE_GRID = 1e-12
+
+
+def charge_deck(vco_deck_text, vtune, step):
+    """The vco bench's one-point deck with its tuning source stepped by step, saving vtune's charge."""
+    old_source = "Vtune vtune_source 0 {vt}"
+    ramp = (f"Vtune vtune_source 0 pwl(0 {vtune:.5f} {CHARGE_SETTLE:.4e} {vtune:.5f} "
+            f"{CHARGE_SETTLE + CHARGE_RAMP:.4e} {vtune + step:.5f})")
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", vco_deck_text, re.MULTILINE)
+    write = re.search(r"^write point0\.raw .*$", vco_deck_text, re.MULTILINE)
+    if old_source not in vco_deck_text or tran is None or write is None:
+        raise MeasureError("the vco bench deck has no tuning source, tran or write line to step")
+    text = vco_deck_text.replace(old_source, ramp)
+    text = text.replace(tran.group(0), f"tran {tran.group(1)} {CHARGE_STOP:.4e} 0 {tran.group(3)}")
+    return text.replace(write.group(0), "write point0.raw v(ip) v(in) v(vtune) i(vtune)")
+
+
+def varactor_load(stepped, held):
+    """Capacitance on vtune (F) from the stepped and the held charge run."""
+    grid = np.arange(CHARGE_SETTLE - 1e-9, CHARGE_STOP, CHARGE_GRID)
+    for vectors in (stepped, held):
+        if vectors["time"][-1] < CHARGE_STOP * 0.99:
+            raise MeasureError("a charge run is too short")
+
+    def on_grid(vectors, name):
+        return np.interp(grid, vectors["time"], vectors[name])
+
+    current = on_grid(held, "i(vtune)") - on_grid(stepped, "i(vtune)")
+    charge = np.trapezoid(current, grid)
+    last = grid >= CHARGE_STOP - 1e-9
+    moved = float(np.mean(on_grid(stepped, "v(vtune)")[last] - on_grid(held, "v(vtune)")[last]))
+    if abs(moved) < 1e-4:
+        raise MeasureError("vtune did not move in the stepped charge run")
+    load = charge / moved
+    if not math.isfinite(load) or load <= 0:
+        raise MeasureError(f"the charge runs give a load of {load:.3g} F on vtune")
+    return float(load)
+
+
+def band_guess(anchors, target):
+    """Band whose mid-window frequency lies nearest target, from two anchor bands measured at
+    mid-window, taking 1 / f^2 as linear in the band code as for a binary capacitor bank."""
+    (band_a, frequency_a), (band_b, frequency_b) = sorted(anchors.items())
+    if band_a == band_b or frequency_a <= 0 or frequency_b <= 0:
+        raise MeasureError("two anchor bands with frequencies are needed")
+    slope = (frequency_b**-2 - frequency_a**-2) / (band_b - band_a)
+    if slope == 0:
+        raise MeasureError("the anchor bands run at one frequency")
+    exact = band_a + (target**-2 - frequency_a**-2) / slope
+    return exact
