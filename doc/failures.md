@@ -31,6 +31,19 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - KVCO varies about 19% over the tuning window at band 7 (133 to 173 MHz/V), against 15% in the tuning
   budget. The curve sags at both ends, and no varactor bias can go above vdd to lift the top end. This
   is still open.
+- A held band moved -23 MHz from -40 to 125 C and -12 to -16 MHz from 1.14 to 1.26 V, more than
+  the 20 MHz overlap of adjacent bands, so the kept band could lose the target after lock (drift
+  margin -11.5 MHz at typ). The offset varactor groups barely move the frequency at mid-window
+  (-26 and -23 MHz/V), so their bias can take up only part of the threshold drift. Their bias now
+  comes from a multiplier that falls about 1.3 and 1.0 mV/K, and the bank's LSB is 61 fF instead
+  of 94 fF for more overlap. The vco bench (schematic) gives +4.6, -6.5 and +0.8 MHz of margin at
+  typ, slow and fast. The slow corner is still open: cooling moves the band up by up to 22 MHz
+  there.
+- Gated by en, the offset groups' new bias had not settled 40 ns after enable. It stays on in
+  standby (about 60 uA), and vb moves 2.5 mV or less after enable.
+- The vco bench's 10 ns points read 4.0 to 4.5 MHz low at slow, because the start-up settles with a
+  time constant near 5 ns there instead of 1.2 ns (a 40 ns run by hand). The slow figures are
+  uncertain by a few MHz until the points are lengthened.
 
 ## CML buffer and CML divider cell
 
