@@ -3,8 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it and who had only the specification and the
 plan. Each finding below was shown with a concrete case and numbers, and the plan was fixed before
-design work began. The second table holds the cases of a later reading of the same plan. Nothing
-in either table was settled by easing a limit.
+design work began. The later tables hold a second reading of the same plan, the review of the
+first closed loop and a reading of the plan as changed after it. Nothing in any table was settled
+by easing a limit.
 
 Severity is high where the finding would break a binding row, medium where it eats margin or makes
 a row unable to fail.
@@ -129,50 +130,166 @@ Second reading of the plan
    :header-rows: 1
    :widths: 6 34 8 30 22
 
-   * - Case
+   * - Finding
      - Failing case
      - Severity
      - Fix
      - Test or run
-   * - R1
-     - The p registers were clocked by the 320 ps divider pulse itself, so at the fast corner p
-       could change inside the cells' read window (a change from 25 to 26 flips two bits, giving 24
-       or 27), and so narrow a pulse is a poor logic clock after a clock tree.
+   * - DR14
+     - p was clocked by the one-period divider pulse that the cells read it after. With clock-tree
+       and flip-flop delay it changes 0.3 ns (fast) to 1 ns (slow) later, inside the read at fast,
+       and a change from 25 to 26 flips two bits, giving 24 or 27. A 320 ps pulse may not survive a
+       clock tree at slow.
      - high
-     - p is launched on the falling edge of the reference clock, which in lock lies about 4 ns away
-       from any divider edge. The accumulator stays on the divider edge.
-     - Fixed in the logic and checked by its Icarus testbench. The flow's pulse-width and p delay
-       checks are pending with the flow.
-   * - R2
-     - The sampled toggle gives 0101 or 1010 for a steadily early or late divider, depending only on
-       the toggle's unknown start state, so the servo would see balance or a sign that flips with
-       each power-up.
+     - The logic's clock is the divider pulse stretched to about half a reference period, and p is
+       launched on its falling edge. The flow checks the pulse width and the delay to p.
+     - The divider bench (bench/divider.sp) changes p through kit buffers 4.0 to 5.0 ns after each divider
+       edge, at every eighth of a VCO period (row divider_count). pll_core stretches the divider
+       pulse into its clock and launches p on the falling edge of ref. The transistor decks still
+       run pll_logic, which launches p on the falling edge of ref too. The flow's checks are pending
+       with the flow.
+   * - DR15
+     - The sampled toggle reads 0101 for a steadily early divider and 1010 for a late one, so the
+       sign depends on the toggle's unknown start state.
      - high
-     - Inside the sampler, the sample is compared with the toggle's value at the falling edge of the
-       clock, so q = 1 means the divider was early whatever the start state.
-     - Fixed in the sampler. Row sampler_sign of the project's configuration (bench/sampler_sign.sp)
-       runs both start states and four running periods at every corner.
-   * - R3
-     - A band kept just below the target at vlow can lock near 0.40 V, and a cooling of 165 K moves
-       the needed vtune by about 115 mV, out of the pump's matched range. The band is never searched
-       again.
+     - Inside the sampler the sample is compared with the toggle's state at the falling edge of the
+       clock, so q = 1 means early from either start state.
+     - Row sampler_sign (bench/sampler_sign.sp): both start states and four running periods at
+       every corner. Met.
+   * - DR16
+     - A band kept just below the target can lock 50 mV from the window's end, and a cooling of
+       165 K moves the needed vtune by about 115 mV, out of the pump's matched range. Standby keeps
+       the band.
      - high
-     - Decide at vlow as DR4 requires, then keep the band that puts the target nearest mid-window,
-       and size the band steps so that a held band covers drift over -40 to 125 C and 1.14 to
-       1.26 V, measured in the vco bench.
-     - Not built yet (band search and vco bench). Listed as pending.
-   * - R4
-     - Near-integer channels freeze the converter gain, and a later 1.6% drift of its delay is enough
-       to use the whole jitter limit.
+     - Measure the drift of a held band and vtune over temperature and supply in the vco bench, and
+       leave that drift to spare at both window ends (see DR23).
+     - Own row drift_margin of the vco bench at every corner.
+   * - DR17
+     - A gain frozen after training at N = 24.01 leaves a 17 ps sawtooth at 1.25 MHz after a 5%
+       drift of the converter's delay, worth 4 to 5 ps rms.
      - medium
-     - Keep LMS running near an integer, updating only in the cycles just after r wraps, and freeze
-       only at fraction 0.
-     - Not built yet (LMS). Listed as pending.
-   * - R5
+     - LMS keeps running near an integer, updating only just after r wraps, and freezes only at
+       fraction 0.
+     - dtc_lms in pll_core. Its Icarus testbench moves the converter's delay by 5% after training at N =
+       24.002 and 24.995 and checks that the gain follows. The model's case is pending with the
+       cocotb bench.
+   * - DR18
      - The divider restart must land within 160 ps of the converted reference edge, but its enable
-       comes through routed logic whose delay varies by hundreds of ps, which biases band search by
+       comes through routed logic whose delay moves by hundreds of ps, which biases band search by
        up to 6 MHz and lengthens relock.
      - high
-     - Release the divider from a flip-flop clocked by the converter output and retimed by the VCO,
-       with a fixed count to the first edge, and measure the offset on transistors at each corner.
-     - Not built yet (restart retiming). Listed as pending.
+     - Release the divider's enable from a flip-flop clocked by the converter output and retimed in
+       CML at the VCO tap, with the first count loaded from the pipeline (DR25, DR26), and measure
+       the offset on transistors at each corner.
+     - Restart bench and its own row, not built yet. Listed as pending.
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR19
+     - The first loop settled with the divider 85 ps late of the converted reference. The detector
+       driving the pump alone gave -25 fC a cycle at zero offset (typ), so the charge came from the
+       interface between the detector's outputs and the pump's switches.
+     - high
+     - Each detector output has its own driver two stages from the edge node, skewed so that both switches
+       of a side conduct through the crossing, and the pump's dummy node is held by a symmetrical
+       OTA.
+     - Own row pump_offset (bench/detector_pump.sp) at every corner. The cycles bench and its static_offset
+       row are pending. The loop bench prints its final phase.
+   * - DR20
+     - The CML divider cell with the TSPC chain miscounted at the slow corner (ratios 26.7 and 26.0,
+       then no edge).
+     - high
+     - The CML cell's tails hang on its bias diode, without the enable pass switch that left them short of
+       current for about 30 ns at slow.
+     - div23_cml_tb (chain_ok) at every corner, and row divider_count (bench/divider.sp) at every corner.
+   * - DR21
+     - The loop bench took 100 minutes and CI 104 of its 120, with 11 minutes of whole-deck preset
+       runs.
+     - high
+     - The loop bench runs its frequency step beside the phase step and fits bandwidth and damping to both.
+       Its presets still come from whole-deck open-loop runs until the restart cell exists, and CI
+       is budgeted at 105 minutes.
+     - The CI log, which prints the wall time of the whole run. Presets from block runs are listed as
+       pending.
+   * - DR22
+     - make test needed pytest, scipy and matplotlib, which only .ci/run installed.
+     - medium
+     - make test and make lock install the packages of requirements.txt, and .ci/run calls them.
+     - .ci/run on a clean clone.
+   * - DR28
+     - The sampler's threshold at trim code 32 lay at -13.9 ps at slow, where the trim reached only
+       -43.9 to +7.1 ps, and at fast the trim spanned only -10.0 to +11.0 ps.
+     - high
+     - The trim bank is sized for the fast corner, and the divider delay is loaded by a mix of MIM and gate
+       capacitance, so code 32 sits within +1 to +7 ps at every corner.
+     - Own row sampler_reach (bench/sampler_trim.sp) at every corner.
+   * - DR29
+     - The TSPC cell restarted twice from reset at the same clock phase gave first edges 556 ps
+       apart at fast.
+     - high
+     - The TSPC cell's footer takes en through a latch that is transparent while ci is low.
+     - div23_tspc_tb (restart_ok) at every corner. The restart bench over 8 VCO phases is pending with the
+       restart cell.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR23
+     - A held band drifts by 36 MHz between the worst pair of temperature and supply (band 8,
+       vtune 0.6 V, tt), more than the 17 to 43 MHz overlap, so no search point can hold it.
+     - high
+     - The offset varactor groups are biased from a CTAT multiplier, and the bank's LSB is 61 fF for more
+       overlap. Band search runs at mid-window, and pll_core has status bits for vtune comparators
+       at the window's inner edges. The comparators are not built yet.
+     - Own row drift_margin (vco bench) at every corner, still missed at slow and listed as pending.
+   * - DR24
+     - The converter's INL of 5.3 to 6.2 LSB passes to the output near an integer (N = 24 + 1/512
+       sweeps the codes at 244 kHz), about 6 ps rms, and the quantization staircase at
+       N = 24.00005 about 1 ps.
+     - high
+     - The bow is cut in the circuit by a fixed load on the converter's ramp. Noise shaping of the
+       truncated code bits and the 1/512 and 0.00005 fractions of the jitter sweep are pending with
+       the model's noise.
+     - Own row dtc_error (dtc bench, endpoint INL at most 1 LSB) at every corner. Rows jitter and frac_spur
+       are pending.
+   * - DR25
+     - A CMOS flip-flop can't retime the restart at 3 GHz, and even in CML the first-edge error
+       spans one VCO period with the VCO's phase against the reference.
+     - high
+     - Retime in CML at the tap, sweep at least 8 VCO phases in the restart bench, and count over
+       64 reference cycles in band search.
+     - Restart bench, not built yet. Listed as pending.
+   * - DR26
+     - A fixed first count is one VCO period off whenever the pending carry differs, on half of all
+       wakes at N = 24.5.
+     - high
+     - Load the first count from the pipeline's ratio for that division.
+     - Restart bench with both carry values and the model's relock, not built yet. Listed as
+       pending.
+   * - DR27
+     - The cycles bench would measure the static offset through the oscillator's start-up creep,
+       about 5 ps a reference cycle.
+     - medium
+     - Run bias and oscillator first with the divider held until the drift is under 20 ppm, release
+       through the restart path, apply offsets larger than the static offset in both signs, and fit
+       the pump charge against the offset with the drift removed.
+     - Cycles bench, not built yet. Listed as pending.
