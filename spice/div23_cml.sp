@@ -20,13 +20,19 @@ XCref vref vss cap_cmim w=10u l=10u  ; 150 fF absorbs clock kickback
 XMmodin_n modin_n modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives one data gate
 XMmodin_p modin_n modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives one data gate
 
+* p edge spread over the swallow gate
+* While p is low, tm_swallow floats up to about 1.0 V through eoc. A sharp p edge during an evaluation dumps
+* that charge into tm_data and costs one toggle at slow, so the gate is fed through 20 kOhm to spread the
+* dump over several clock periods.
+XRp p p_slow vss rppd w=1u l=77u  ; 20 kOhm, p_slow within 0.12 V of its end value about 2 ns after p at slow
+
 * toggle master, next = not state or (eoc and p)
 XMtmtail tm_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
 XMtmclock tm_data cin tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtmhold tm_hold cip tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtmstate_n next_n state_n tm_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; single-ended against vref
 XMtmeoc next_n eoc tm_swallow vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; single-ended against vref
-XMtmp tm_swallow p tm_data vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; CMOS gate, low drop in triode
+XMtmp tm_swallow p_slow tm_data vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; CMOS gate, low drop in triode
 XMtmref next vref tm_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; matches one data device
 XMtmkeep next_n next tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMtmkeep_n next next_n tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
@@ -111,6 +117,7 @@ XCweoc_next_n eoc_next_n vss cparasitic c=3f
 XCwvref vref vss cparasitic c=6f
 XCwbias ib vss cparasitic c=8f
 XCwmodin_n modin_n vss cparasitic c=3f
+XCwp_slow p_slow vss cparasitic c=1f
 XCwco_out co_out vss cparasitic c=2f
 XCwmo_out mo_out vss cparasitic c=2f
 XCwco_turn co_turn vss cparasitic c=1f

@@ -84,7 +84,12 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   39 miscounts in 64 at slow and 1 at fast. In the toggle master the node between the eoc device
   and the p device floats up to about 1.0 V while p is low, and when p rises that charge lands on
   the master mid-evaluation, so one toggle is lost and co gives a 0.7 V runt that the first TSPC
-  cell misses. Swapping the p and eoc devices moved the fault to another ratio.
+  cell misses. Swapping the p and eoc devices moved the fault to another ratio, a sink on the node
+  made the end-of-cycle period give a runt, and retiming p on either edge of co did not help,
+  because almost every phase of the dump is harmful. The master has little margin at slow (eoc
+  low only 0.2 V below vref), so the p device's gate is now fed through 20 kOhm of rppd, which
+  spreads the dump over several clock periods. The divider bench gives 0 miscounts in 64 at typ,
+  slow and fast.
 - Restarted twice from reset at the same clock phase at fast, the cell gave first edges 556 ps
   apart. en rose 70 ps before the end of a high phase and opened the evaluation footer for that
   short time, so bx half discharged and co floated at 0.6 V into the next cell's clock. The footer

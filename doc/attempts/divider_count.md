@@ -27,9 +27,9 @@ All figures come from schematic runs of `signoff sim` on the netlists described 
 
 | Corner | miscounts | divisions | Edge 0 | CPU |
 |---|---|---|---|---|
-| typ | 0 | 64 | 20.31 ns | 446 s |
-| slow | 39 | 64 | 15.89 ns | 420 s |
-| fast | 1 | 64 | 19.65 ns | 445 s |
+| typ | 0 | 64 | 20.31 ns | 452 s |
+| slow | 0 | 64 | 15.89 ns | 416 s |
+| fast | 0 | 64 | 19.65 ns | 421 s |
 
 Run the bench at one corner with `signoff sim signoff/pll.toml divider --corner slow`. A run costs
 about 0.9 s of CPU for each ns simulated, set by the device evaluation of about 200 PSP103 instances,
@@ -52,9 +52,13 @@ dumped onto tm_data in the middle of an evaluation, next and next_n end up withi
 the toggle is lost for one cycle, and co drops only to 0.7 V before rising again. The first TSPC cell
 then misses a co cycle, which adds two VCO periods. The first version of this bench changed p at
 exactly 4.0 and 5.0 ns, which put every p edge at the same two fractions of a period, and it missed
-this. A fix must keep tm_swallow from storing charge while p is low, or change p at the swallow device
-only while the master is not evaluating (for example p retimed inside the cell), and be checked with
-this bench at every corner.
+this. The master has little margin at slow, because the low level of eoc is only 0.2 V under vref, and with
+p high the co low level rises from 0.00 V to about 0.10 V. A dump of that size within one evaluation is
+therefore enough, and so is extra load on eoc (see Attempts).
+
+The cell feeds the swallow gate from p through 20 kOhm of rppd, so the dump is spread over several clock
+periods. The gate comes within 0.12 V of its final level about 2 ns after p at slow, which still meets
+the cell's read of p for the latest change of the bench (5.0 ns after the divider edge).
 
 The bench checks its own count with three short runs at typ: a program vector that differs from the
 p sources in one division gives miscounts = 1, a chain with no tail reference gives miscounts equal to
@@ -73,3 +77,11 @@ divisions, and the right program gives 0.
 | 7 | bench/divider.sp with every p change at exactly 4.0 or 5.0 ns | miscounts = 0 of 64 at typ, slow and fast (490, 456 and 465 s CPU) | every p edge fell at the same two fractions of a VCO period, so the bench could not see the fault of row 8 |
 | 8 | short runs at slow with one change delay, then the bench with the change times stepped over eighths of a VCO period | miscounts = 39 of 64 at slow (mostly two periods more than programmed, then divisions out of step with the program), 1 at fast (24 for 25), 0 at typ | a rising p0 at some fractions of a VCO period dumps the charge of the floating tm_swallow node into the toggle master of div23_cml, which loses one toggle; see Phase of a p edge |
 | 9 | p device above the eoc device in the toggle master, short run at slow with changes at 4.23 ns | the division of 24 counted right, but the next one gave 27 for 25 | the floating node moves next to next_n instead, so the charge now lands on the master's output; not a fix |
+| 10 | a 12 uA sink from tm_swallow, switched by p_n, that holds the node near the tm_data level while p is low; short runs at slow with changes at 4.226 and 4.089 ns | 3 of 4 divisions wrong at both delays (26 for 24, 27 for 25, 28 for 26) | the node now starts low when eoc rises with p low, and the eoc device pulls about 6 fC from next_n to lift it, which weakens the toggle of the end-of-cycle period; clk1 only reaches 0.16 V there |
+| 11 | row 10 with the swallow gate fed through 20 kOhm | 3 of 4 wrong at 4.226 and 4.089 ns | the sink of row 10 still weakens the end-of-cycle period |
+| 12 | no p device in the stack; the eoc device gate taken from eoc through a transmission gate on p, grounded while p is low (1 um and 2 um, then 2 um and 8 um) | the division in which p0 rose counted right at 4.226 and 4.089 ns, but the swallow division gave 27 for 25 | the transmission gate loads eoc and lags its fall by about 30 mV, and with p high the master's low swing drops from -0.14 V to -0.11 V in the period after the swallow, which is enough for a co runt at slow |
+| 13 | row 12 with the p device kept in series | 27 for 25 at 4.226 ns | as row 12 |
+| 14 | p retimed by a TSPC flop clocked by co (rising edge), then by co inverted (falling edge) | 26 for 24 at 4.226 ns with either edge | the retimed edge lands on a bad phase at both co edges; with p high the co low level at slow rises from 0.00 V to 0.10 V, so almost any dump into tm_data loses a toggle |
+| 15 | the swallow gate fed from p through an rppd, 20 kOhm and 60 kOhm, sink and transmission gate removed | 4 of 4 right at 4.226 and 4.089 ns with both values; with 60 kOhm p_slow takes more than 5 ns to settle, so 20 kOhm is kept (about 2 ns to within 0.12 V of the final level at slow) | the dump of tm_swallow spreads over several clock periods instead of one evaluation |
+| 16 | row 15 with 20 kOhm, bench/divider.sp at typ, slow and fast | miscounts = 0 of 64 at typ, slow and fast (452, 416 and 421 s CPU); div23_cml_tb chain_ok = 1 at every corner, idd_div 2.55 mA at typ, 2.33 mA at slow and 2.69 mA at fast | |
+| 17 | short runs at slow with every change at 5.5 and 6.0 ns, row 16 | 4 of 4 right at both delays | the miscounts at 5.5 and 6.0 ns of row 8 were the same fault as at 4.09 and 4.23 ns, not the end of the read window |
