@@ -1,0 +1,206 @@
+"""Known answers for the settle bench and its phase-domain block"""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from qpll.edges import MeasureError, crossings
+from qpll.loopbench import FIRST_EDGE, T_REF
+from qpll.ngspice import KIT, ROOT, STDCELLS, run
+from qpll.raw import read_raw
+from qpll.settlebench import (COUNT_BITS, F_TARGET, MAX_STEP, REPLACED, Oscillator, plan_phase,
+                              oscillator_edges, settle_netlist, vtune_load, FIT_STEP, FIT_VOLTS)
+
+CASES = ROOT / "tests/cases"
+
+
+def cubic(vtune):
+    x = vtune - 0.575
+    return 3.07e9 + 170e6 * x - 60e6 * x**2 + 40e6 * x**3
+
+
+def test_oscillator_fit_reproduces_a_known_cubic():
+    print("fitting a known cubic through four points")
+    volts = [0.40, 0.50, 0.65, 0.75]
+    oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.3e-12)
+    for vtune in (0.42, 0.575, 0.7):
+        assert oscillator.frequency(vtune) == pytest.approx(cubic(vtune), rel=1e-12)
+    assert oscillator.gain(0.575) == pytest.approx(170e6, rel=1e-6)
+    vtune = oscillator.tune(3.08e9)
+    assert cubic(vtune) == pytest.approx(3.08e9, rel=1e-12)
+
+
+def test_oscillator_that_tunes_down_or_misses_the_target_fails():
+    print("refusing a falling curve and an unreachable target")
+    volts = [0.40, 0.50, 0.65, 0.75]
+    falling = Oscillator(8, volts, [cubic(1.15 - v) for v in volts], 1.3e-12)
+    with pytest.raises(MeasureError):
+        falling.tune(3.07e9)
+    rising = Oscillator(8, volts, [cubic(v) for v in volts], 1.3e-12)
+    with pytest.raises(MeasureError):
+        rising.tune(3.2e9)
+
+
+def test_oscillator_with_missing_or_garbled_points_fails():
+    print("refusing missing and garbled points")
+    with pytest.raises(MeasureError):
+        Oscillator(8, [0.4], [3.0e9], 1.3e-12)
+    with pytest.raises(MeasureError):
+        Oscillator(8, [0.4, 0.75], [3.0e9, float("nan")], 1.3e-12)
+    with pytest.raises(MeasureError):
+        Oscillator(8, [0.4, 0.75], [3.0e9], 1.3e-12)
+
+
+def step_record(load, sign=1.0):
+    """vtune and source current of a step through 1 kOhm into load, with a ripple current."""
+    time = np.linspace(FIT_STEP - 2e-9, FIT_STEP + 4e-9, 60001)
+    tau = 1e3 * load
+    vtune = 0.55 + FIT_VOLTS * np.where(time > FIT_STEP, 1 - np.exp(-(time - FIT_STEP) / tau), 0)
+    current = -load * np.gradient(vtune, time) + 1e-6 * np.sin(2 * np.pi * 6e9 * time)
+    return time, vtune, sign * current
+
+
+def test_vtune_load_of_a_known_capacitor():
+    print("measuring 1.3 pF and 2.6 pF on vtune")
+    for load in (1.3e-12, 2.6e-12):
+        assert vtune_load(*step_record(load)) == pytest.approx(load, rel=0.01)
+
+
+def test_vtune_load_with_a_swapped_current_or_no_samples_fails():
+    print("refusing a swapped source current and a record that ends before the step")
+    with pytest.raises(MeasureError):
+        vtune_load(*step_record(1.3e-12, sign=-1.0))
+    time, vtune, current = step_record(1.3e-12)
+    early = time < FIT_STEP - 1.5e-9
+    with pytest.raises(MeasureError):
+        vtune_load(time[early], vtune[early], current[early])
+
+
+def test_oscillator_edges_of_a_known_phase():
+    print("whole cycles of a phase ramp at 3.07 GHz")
+    time = np.linspace(0, 10e-9, 1001)
+    edges = oscillator_edges(time, 0.25 + F_TARGET * time)
+    assert edges[0] == pytest.approx(0.75 / F_TARGET, rel=1e-9)
+    assert np.allclose(np.diff(edges), 1 / F_TARGET, rtol=1e-9)
+
+
+def test_oscillator_edges_of_a_stalled_or_garbled_phase_fail():
+    print("refusing a phase that stands still and one that holds NaN")
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        oscillator_edges(time, np.ones_like(time))
+    phase = F_TARGET * time
+    phase[5] = np.nan
+    with pytest.raises(MeasureError):
+        oscillator_edges(time, phase)
+
+
+def test_settle_netlist_replaces_the_oscillator_and_divider():
+    print("building the settling netlist from spice/pll.sp")
+    oscillator = Oscillator(8, [0.4, 0.75], [3.02e9, 3.11e9], 1.3e-12)
+    text = settle_netlist((ROOT / "spice/pll.sp").read_text(), oscillator, 1.2, -5.0)
+    names = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
+    assert not set(REPLACED) & set(names)
+    assert "xphase" in names and "xo_div" in names
+    logic = next(line for line in text.splitlines() if line.lower().startswith("alogic "))
+    outputs = logic.split("] [")[1].split()
+    assert outputs[:2] == [f"k{COUNT_BITS - 1}_d", f"k{COUNT_BITS - 2}_d"]
+    assert outputs[COUNT_BITS] == "preset_high_d"
+    assert "settle_logic.vvp" in text
+
+
+def test_settle_netlist_without_the_divider_fails():
+    print("refusing a top level that has lost a replaced block")
+    oscillator = Oscillator(8, [0.4, 0.75], [3.02e9, 3.11e9], 1.3e-12)
+    text = "\n".join(line for line in (ROOT / "spice/pll.sp").read_text().splitlines()
+                     if not line.startswith("Xdiv3"))
+    with pytest.raises(MeasureError):
+        settle_netlist(text, oscillator, 1.2, -5.0)
+
+
+class FakeOpen:
+    """Open-loop result with converted edges 0.6 ns after each reference edge."""
+
+    def __init__(self, lateness):
+        self.converted = FIRST_EDGE + np.arange(12) * T_REF + 0.6e-9
+        self.divider = self.converted + lateness
+
+    def error(self, cycle, frequency, gain=None, step=0.0):
+        nominal = FIRST_EDGE + cycle * T_REF
+        index = np.argmin(np.abs(self.converted - nominal - T_REF / 4))
+        return float(self.divider[index] - self.converted[index])
+
+
+def test_plan_phase_moves_the_divider_edge_to_the_step():
+    print("planning a 50 ps late and a 0 ps edge from open loops 1 ns late and 0.2 ns early")
+    time = np.linspace(0, 100e-9, 100001)
+    for lateness in (1e-9, -0.2e-9):
+        fake = FakeOpen(lateness)
+        vectors = {"time": time, "phase": -5.0 + F_TARGET * time}
+        for target, frequency in ((50e-12, F_TARGET), (0.0, F_TARGET + 1.5e6)):
+            phase, error = plan_phase(vectors, fake, 600, 2e-12, frequency, target)
+            assert error == pytest.approx(lateness)
+            divider = fake.divider[6]
+            crossing = -5.0 + F_TARGET * divider
+            # the new run's phase reaches the old edge's phase at converted + target
+            moved = (crossing - phase) / frequency
+            assert moved - fake.converted[6] == pytest.approx(target, abs=1e-15)
+
+
+def test_phase_block_edges_follow_ratio_over_frequency(tmp_path):
+    """With vtune held, edge k+1 comes (16 + p_k) / f after edge k, for a set ratio sequence."""
+    print("running the phase-domain block alone with vtune held")
+    files = ["+timescale+1ps/1ps", str(CASES / "phase_divider_check.sv"),
+             str(ROOT / "bench/behavioural/phase_divider.sv")]
+    (tmp_path / "check.f").write_text("\n".join(files) + "\n")
+    folder = tmp_path / "check"
+    folder.mkdir()
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "check.vvp"), "-s",
+                    "phase_divider_check", "-Pphase_divider_check.FIRST=10", "-c",
+                    str(tmp_path / "check.f")], check=True)
+    vtune, first = 0.55, 10
+    frequency = cubic(vtune)
+    count = " ".join(f"k{bit}_d" for bit in reversed(range(COUNT_BITS)))
+    analog = " ".join(f"k{bit}" for bit in reversed(range(COUNT_BITS)))
+    deck = f"""* Phase-domain block with vtune held
+.lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include {STDCELLS}
+.include {ROOT / 'bench/behavioural/phase_vco.sp'}
+.param vdd=1.2
+Vvdd vdd 0 1.2
+Vtune vtune 0 {vtune}
+Xphase vtune pulse {' '.join(f'k{bit}' for bit in range(COUNT_BITS))} vdd 0 phase_vco
++ fnom=3.0e9 phase=-2.5 vcentre=0.575 f0=3.07e9 f1=170e6 f2=-60e6 f3=40e6 cload=1.3p
+Xout div pulse vdd 0 sg13g2_buf_2
+Cwire div 0 10f
+Vrst rst_n 0 pwl(0 0 1n 0 1.1n 1.2)
+Ain [rst_n 0 div 0] [rst_n_d d2 div_d d0] to_logic
+.model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+Acheck [rst_n_d d2 div_d d0] [{count}] check
+.model check d_cosim simulation="ivlng" sim_args=["check.vvp"] delay=20p
+Aout [{count}] [{analog}] from_logic
+.model from_logic dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
+.control
+set filetype=binary
+tran 1p 120n 0 {MAX_STEP:.3e}
+write result.raw v(div)
+.endc
+.end
+"""
+    run(tmp_path, "check", deck)
+    vectors = read_raw(folder / "result.raw")
+    edges = crossings(vectors["time"], vectors["v(div)"], 0.6)
+
+    # the first edge fires at the first count, one cell delay past it
+    assert 0.0 < edges[0] * frequency - (first + 2.5) < 0.5
+    ratios = [24, 25, 26, 26, 24, 25, 24, 26]
+    expected = np.array([ratios[index % 8] for index in range(edges.size - 1)]) / frequency
+    error = np.diff(edges) - expected
+    print(f"  {edges.size} edges, worst interval error {np.max(np.abs(error)) * 1e12:.3f} ps")
+    assert edges.size == 15
+    assert np.max(np.abs(error)) < 0.6e-12
+
+    # a count one short anywhere would move every later edge by a whole VCO period
+    total = edges[-1] - edges[0]
+    assert total * frequency == pytest.approx(sum(expected) * frequency, abs=0.01)

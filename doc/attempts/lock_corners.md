@@ -1,0 +1,89 @@
+# Settling run at every corner
+
+The whole transistor loop runs only at the typical corner, because 1 us of closed loop takes about
+90 minutes. At every corner the settle bench (qpll/settlebench.py, bench `settle`) closes the same
+loop with the oscillator, its output and tap buffers and the divider chain replaced by one
+phase-domain block, fitted at the corner. The bias, converter, detector, pump, filter and sampler
+stay on transistors, and the logic runs in d_cosim with its presets as in the loop bench.
+
+## Phase-domain block
+
+The block is bench/behavioural/phase_vco.sp with its count in bench/behavioural/phase_divider.sv.
+
+| Part | Function |
+|---|---|
+| `Bexcess`, `Aphase` | the excess frequency f(vtune) - fnom, integrated by an XSPICE `int` into the excess phase in VCO cycles |
+| `Bcount` | the count of the next divider edge, 13 bits from the cosimulation |
+| `Blead` | the phase past that count, fnom x time + excess phase + preset phase - count |
+| `Bout` | the divider pulse, high while the lead lies between 0 and 1 cycle, with tanh edges 0.1 cycle wide |
+| `Cload` | the varactors' load on vtune, measured with the fit |
+| `phase_divider` | adds N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 to the count on the falling edge of the divider output, with p taken from the logic |
+
+The pulse drives a kit buffer (sg13g2_buf_2), whose output is the divider node `div` of the
+detector, the sampler and the logic. The count is held in the logic's cosimulation, so that no
+analog state is reset and the phase keeps full accuracy. The top module `settle_logic`
+(bench/behavioural/settle_logic.sv) wraps `pll_logic` and the counter. It gives the count as an
+output port of its own, because a d_cosim instance of Icarus stalls at time zero when one output
+vector of `pll_logic` is wider than 32 bits.
+
+Between edges the time step is set by the step cap, since nothing in the block forces a point.
+ngspice's truncation-error control does not cut the step through the pulse edge, so the edge time
+depends on how the time points fall on it. With vtune held, tests/test_settlebench.py checks that
+each edge comes (16 + p) / f after the one before for a set ratio sequence.
+
+| Step cap | Pulse edge | Worst interval error |
+|---|---|---|
+| 25 ps | 0.03 cycle | 0.56 ps |
+| 10 ps | 0.03 cycle | 0.30 ps |
+| 5 ps | 0.03 cycle | 0.04 ps |
+| 10 ps | 0.1 cycle | 0.12 to 0.32 ps |
+| 20 ps | 0.1 cycle | 0.50 ps |
+
+The bench runs with a cap of 20 ps (MAX_STEP) and a pulse edge of 0.1 cycle, to keep a corner
+near 20 minutes. In its open-loop run the lead of the block's phase past the count at each divider
+edge, which would be constant for exact edges, spreads by 0.45 ps at typ.
+## Bench
+
+1. Four short runs of the QVCO with its four buffers, the divider chain as the tap load and the
+   bias block give f(vtune) at 0.40, 0.50, 0.65 and 0.75 V of the band that holds
+   N x 125 MHz (N = 24.56), and the load on vtune from a 20 mV step of vtune through 1 kOhm.
+   A cubic through the four points is the block's f(vtune).
+2. An open-loop run of the settling deck gives the converter gain and the divider's phase against
+   the converted reference.
+3. The phase-step run (50 ps late at the first compared edge, 1.0 us) and the frequency-step run
+   (vtune preset offset by 1.5 MHz / KVCO, in phase at the first compared edge, 0.5 us) run side by
+   side. The preset phase of the block places the divider edges, so no reference shift is needed.
+
+The lock rule is that of the loop bench (qpll.edges.judge_lock). The oscillator's mean frequency
+comes from the whole cycles of the block's phase. The per-cycle phase errors are written to
+lock.csv and frequency_step.csv in the run folder.
+
+## Runs
+
+Every figure below is from the schematic with the behavioural oscillator and divider, made by
+`signoff sim signoff/pll.toml settle --corner CORNER`.
+
+| Corner | Outcome | Cause |
+|---|---|---|
+| typ, first run | stopped before the closed loop: no converter points | the converter's delay at code 0 had grown to 1.35 ns with a new spice/dtc.sp, and the open-loop divider edges, placed 1.2 ns after the reference, came before the converted edges. The open-loop divider now lands 2.4 ns after the reference |
+| typ | locked = 1: band 8, vtune 0.5866 V, KVCO 182.1 MHz/V, 1.019 pF on vtune, gain 548 (2.38 ps a step); initial error 51.32 ps, final phase -4.91 ps, lock_error_ps 2.08, frequency_error_ppm -5.413; phase step 3.202 MHz and damping 0.83 (fit rms 1.14 ps), frequency step 3.257 MHz and damping 0.831 (fit rms 0.92 ps); about 1800 s of CPU (fit 421 s, open loop 74 s, frequency step 428 s, phase step about 870 s) | |
+| slow | locked = 1: band 12 (band 8 gave 2.9252 to 2.9753 GHz and band 11 3.0123 to 3.0658 GHz), vtune 0.5865 V, KVCO 171.7 MHz/V, 0.949 pF on vtune, gain 430 (3.029 ps a step, 1746 ps at code 0); initial error 51.96 ps, final phase -15.06 ps, lock_error_ps 1.81, frequency_error_ppm -5.8; phase step 2.987 MHz and damping 0.83 (fit rms 1.23 ps), frequency step 2.872 MHz and damping 0.761 (fit rms 0.99 ps); 1784 s of CPU (eight fit runs 724 s, open loop 61 s, frequency step 340 s, phase step 659 s) | |
+| fast | not run yet | |
+
+## Notes
+
+- A d_cosim instance of Icarus stalled at time zero when the output vector of a wrapper around
+  `pll_logic` was wider than 32 bits, and also when a file of the wrapper was compiled without the
+  logic's timescale. The count is now a port of its own and the wrapper's files are added to the
+  logic's own file list.
+- The operating point of the oscillator fit deck failed at vtune 0.650 V (band 8, typ) with one
+  version of spice/qvco.sp, so a failed fit point is run again 3 mV higher, up to three times.
+- The converter's delay at code 0 is 1.35 ns at typ and 1.75 ns at slow, so the open-loop divider
+  edges must land well after the reference edge (2.4 ns) for the converter points to count.
+- A corner costs about 30 minutes of CPU, three times the plan. The phase-step run (1.0 us at a
+  step cap of 20 ps, 13 ms a time point) takes about half of it and the four fit runs about a
+  quarter, of which the kit's model parsing and the operating point take about 40 s a run.
+- The lead of the phase past the count at the divider edges spreads by 3.78 ps over the closed
+  typ run against 0.45 ps in its open-loop run. The cause has not been traced yet. The kit
+  buffer's delay may move with the load of the detector and sampler, which are idle in the open
+  loop, or the coarse time step may sample the edges differently while vtune moves.
