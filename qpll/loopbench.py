@@ -6,10 +6,10 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
+from qpll.corner import Corner
 from qpll.edges import MeasureError, crossings, judge_lock, phase_errors
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
@@ -56,23 +56,6 @@ VTUNE_STEP = 5e-3
 RESTART_MARGIN = 200e-12
 GAIN_START = 563
 WORKERS = 2
-
-
-class Corner:
-    """What signoff hands a command bench."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"loop bench: {missing} is not set; run it through signoff") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"loop bench: {path} is missing")
-        self.name = os.environ.get("SIGNOFF_CORNER", "typ")
 
 
 def first_valid_cycle():
@@ -458,7 +441,7 @@ def plan_run(open_loop, restart, gain, step, frequency, phase):
 
 
 def main():
-    corner = Corner()
+    corner = Corner("loop bench")
     print(f"loop bench at {corner.name}, N = {N_TARGET}", flush=True)
 
     # Run ahead of the other benches, because this one sets the length of a sign-off run.

@@ -1,15 +1,14 @@
 """Settling run with the phase-domain oscillator and divider at one corner"""
 
 import math
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
+from qpll.corner import Corner
 from qpll.edges import MeasureError, crossings, judge_lock
 from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP, FREQUENCY_TIME,
                             GAIN_START, LOOP_TIME, N_TARGET, PHASE_STEP, RESET_RELEASE, T_REF,
@@ -58,25 +57,6 @@ REPLACED = ["xvco", "xbuf_i", "xbuf_q", "xbuf_tap", "xbuf_dummy", "xdiv0", "xdiv
             "xdiv3", "xmload_dummyp", "xmload_dummyn", "xcw_ip", "xcw_in", "xcw_qp", "xcw_qn"]
 # bias outputs of the replaced blocks, each ending in a diode like the blocks' own
 FREED_BIAS = ["ib0", "ib1", "ib2", "ib3", "ib4", "ib5"]
-
-
-class Corner:
-    """What signoff hands a command bench."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"settle bench: {missing} is not set; run it through signoff") from None
-        except ValueError as garbled:
-            raise SystemExit(f"settle bench: {garbled}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"settle bench: {path} is missing")
-        self.name = os.environ.get("SIGNOFF_CORNER", "typ")
 
 
 class Oscillator:
@@ -477,7 +457,7 @@ def plan_phase(vectors, open_result, gain, step, frequency, lateness):
 
 
 def main():
-    corner = Corner()
+    corner = Corner("settle bench")
     print(f"settle bench at {corner.name}, N = {N_TARGET}", flush=True)
     try:
         oscillator = fit_oscillator(corner)

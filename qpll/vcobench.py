@@ -1,14 +1,13 @@
 """Oscillator bank, gain and drift at one corner"""
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from qpll import corner
 from qpll.edges import MeasureError, crossings
 from qpll.ngspice import STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
@@ -41,24 +40,11 @@ class Point:
     supply: float
 
 
-class Corner:
-    """What signoff hands a command bench."""
+class Corner(corner.Corner):
+    """A corner whose operating points the bench can name."""
 
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise SystemExit(f"vco bench: {missing} is not set; run it through signoff") from None
-        except ValueError as garbled:
-            raise SystemExit(f"vco bench: {garbled}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"vco bench: {path} is missing")
-        self.name = os.environ.get("SIGNOFF_CORNER", "typ")
+    def __init__(self, bench="vco bench"):
+        super().__init__(bench)
 
     def point(self, band, vtune):
         return Point(band, vtune, self.temp, self.vdd)

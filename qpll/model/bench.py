@@ -1,11 +1,9 @@
 """Loop figures of the model from block runs at one corner"""
 
 import dataclasses
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from qpll import vcobench
 from qpll.edges import MeasureError
@@ -19,29 +17,6 @@ RANGE_ENDS = (24.00, 25.12)
 ANCHOR_BANDS = (3, 12)
 CHARGE_BAND = 8
 WORKERS = 2
-
-
-class Corner:
-    """What signoff hands a command bench."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise SystemExit(f"model bench: {missing} is not set; run it through signoff") from None
-        except ValueError as garbled:
-            raise SystemExit(f"model bench: {garbled}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"model bench: {path} is missing")
-        self.name = os.environ.get("SIGNOFF_CORNER", "typ")
-
-    def point(self, band, vtune):
-        return vcobench.Point(band, vtune, self.temp, self.vdd)
 
 
 def side_by_side(jobs):
@@ -126,7 +101,7 @@ def measure(corner):
 
 
 def main():
-    corner = Corner()
+    corner = vcobench.Corner("model bench")
     print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
     start = time.time()
     try:
