@@ -51,10 +51,11 @@ BANDS = 16
 VTUNE_POINTS = (0.40, 0.75)
 VTUNE_STEP = 5e-3
 # The restart shift lands the divider this much later than the phase step, so that the code that
-# each divider edge loads changes after the converter's passage, as the converter points need,
-# whatever the error of the restart estimate; the ramp before the pump takes the rest out.
-RESTART_MARGIN = 200e-12
-GAIN_START = 563
+# each divider edge loads changes after the converter's passage, as the converter points need. The
+# estimate from the window runs can be off by a VCO period, because the divider's first count
+# after its restart moves with the oscillator's start-up; the ramp before the pump takes the rest out.
+RESTART_MARGIN = 400e-12
+GAIN_START = 592
 WORKERS = 2
 
 

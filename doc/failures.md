@@ -179,11 +179,17 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   out the converter's first two edges.
 - The delay curve bowed by 9.2 LSB with a 1u/0.5u restoring inverter. A 4u/0.5u inverter brought the
   bow to 5.7 LSB at typ, which is still open against the jitter budget.
-- The delay bowed by 5.2 to 6.3 LSB over the codes, because the restoring inverter lags the ramp by
-  a time that grows more slowly than the ramp, and the ramp's time constant spanned 9:1 over the
-  codes. A fixed 0.73 pF cmim on the ramp keeps the span under 2.4:1, the ramp resistor and reset
-  device were resized to keep range and reset time, and bits 4 to 7 were trimmed by 0.1 to 0.26%.
-  The dtc bench (schematic) gives 0.56, 0.54 and 0.54 LSB at typ, slow and fast.
+- The delay bows by 5.2 to 6.3 LSB over the codes, because the restoring inverter lags the ramp by
+  a time that grows more slowly than the ramp, and the ramp's time constant spans 9:1 over the
+  codes. A fixed 0.73 pF cmim on the ramp, with the ramp resistor and reset device resized and bits
+  4 to 7 trimmed, cut it to 0.56, 0.54 and 0.54 LSB at typ, slow and fast (dtc bench, schematic),
+  but it lengthened the delay at code 0 from 0.33 to 1.35 ns at typ. In the whole loop that put
+  the divider edge about 1 ns nearer the change of p, which the logic of the transistor decks
+  launches on the falling edge of the reference, and the loop bench's open-loop runs in the
+  sign-off run of .ci/run on commit fb843dd found no converter point that it could use (the
+  divider came 0.32 ns before the converted edge). The converter without the fixed load stays in
+  spice/dtc.sp until the logic launches p from the stretched divider clock (pll_core), and the
+  attempt is recorded with its figures in doc/attempts/dtc_error.md.
 - A sweep at a 6 ns reference period moved codes 0 and 128 by +1.9 and +0.9 ps at slow against
   8 ns, because the level of the off capacitors' lower plates at the trip depends on the timing.
   The dtc bench sweeps at the reference period.

@@ -96,3 +96,15 @@ The largest history error at slow is code 0 after code 127 in both designs (3.2 
 at vss. The design's delay at code 0 is 1.35, 1.75 and 1.03 ns at typ, slow and fast, and the
 longest delay (code 255 at slow) is 2.53 ns, so every converted edge has left before the bench
 changes the code at 3 ns.
+
+## In the loop
+
+The design with the fixed ramp load (attempts above) was run in the whole transistor loop in the
+sign-off run of .ci/run on commit fb843dd (schematic, typ). Its delay at code 0 is 1.35 ns at typ
+against 0.33 ns without the load, so the divider edge sits about 1 ns later after the reference
+edge, nearer the change of p that pll_logic launches on the falling edge of the reference. The loop
+bench's open-loop runs landed the divider 0.32 ns before the converted edge and found no converter
+point that it could use, so the bench stopped before its closed loop. spice/dtc.sp holds the
+converter without the fixed load until the logic of the transistor decks launches p from the
+stretched divider clock, as pll_core does, so the row dtc_error is unmet at 5.55, 6.27 and 5.19 LSB
+(typ, slow, fast, the dtc bench on the converter without the load, run by hand).
