@@ -87,3 +87,14 @@ Every figure below is from the schematic with the behavioural oscillator and div
   typ run against 0.45 ps in its open-loop run. The cause has not been traced yet. The kit
   buffer's delay may move with the load of the detector and sampler, which are idle in the open
   loop, or the coarse time step may sample the edges differently while vtune moves.
+
+## Sign-off run of .ci/run on commit 6ec0219
+
+| Corner | Outcome |
+|---|---|
+| typ | locked = 1: initial error 50.4 ps, final phase -5.8 ps, spread 4.3 ps, -7.0 ppm |
+| slow | locked = 1: initial error 51.4 ps, final phase -15.7 ps, spread 9.0 ps, -4.0 ppm |
+| fast | no figure: the operating point of the tuning-fit deck at band 8 and vtune 0.750 V did not converge (time step too small at the first kit output buffer), nor 3 and 6 mV higher, so the bench stopped before its closed loop |
+
+The converter of this run is the one without the fixed ramp load (delay 0.33 ns at code 0 at typ).
+The note above on the 1.35 ns delay holds for the converter with the load.
