@@ -266,11 +266,13 @@ Review of the changed plan
        sweeps the codes at 244 kHz), about 6 ps rms, and the quantization staircase at
        N = 24.00005 about 1 ps.
      - high
-     - The bow is cut in the circuit by a fixed load on the converter's ramp. Noise shaping of the
-       truncated code bits and the 1/512 and 0.00005 fractions of the jitter sweep are pending with
-       the model's noise.
-     - Own row dtc_error (dtc bench, endpoint INL at most 1 LSB) at every corner. Rows jitter and frac_spur
-       are pending.
+     - A fixed load on the converter's ramp cuts the bow below 0.6 LSB, but it adds 1 ns of delay, which
+       the pipeline of the transistor decks' logic can't take until p is launched from the stretched
+       divider clock. Until then the converter keeps its bow, and the correction table in the logic,
+       the noise shaping of the truncated code bits and the 1/512 and 0.00005 fractions of the
+       jitter sweep are not built.
+     - Own row dtc_error (dtc bench, endpoint INL at most 1 LSB) at every corner, unmet and listed as
+       pending. Rows jitter and frac_spur are pending.
    * - DR25
      - A CMOS flip-flop can't retime the restart at 3 GHz, and even in CML the first-edge error
        spans one VCO period with the VCO's phase against the reference.
