@@ -13,59 +13,120 @@ The circuits use the kit's 1.2 V devices only, on one supply of 1.14 to 1.26 V o
                   ▲   │    ▲                                          │ band[3:0]        │ I tap, Q dummy
         code[7:0] │   └─► sampler (early/late, trimmed)               ▼                  ▼
                   │        │ q           div ◄── ÷2/3 CML ◄─ ÷2/3 TSPC ×3 ◄── p[3:0] ── divider buffer
-                logic: accumulator and pipeline (sequencer, band search, LMS, servo, lock detect to come)
+                logic: registers, sequencer, band search, accumulator, offset servo, LMS, lock detection
 ```
 
 ## Results
 
 Every figure below names the run that made it. "Schematic" means ngspice on the hand-written
-transistor netlists in spice/ with estimated wire loads; no block is drawn or extracted yet. Rows
-not yet built are listed in signoff/pending with their reasons, and are printed by CI.
+transistor netlists in spice/ with junction areas and estimated wire loads; no block is drawn or
+extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
+measured on the schematic blocks at the same corner. Unless a row says otherwise, the run is the
+sign-off run of .ci/run on a clean clone of commit 6ec0219 (about 115 minutes on 8 cores), and the
+figures are given for typ / slow / fast. Rows that are not met or not built are listed in
+signoff/pending with their reasons, and CI prints that list.
 
-| Row | Limit | Value | Source | Run |
+| Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (spread 6.76 ps about a final phase of 85.0 ps, mean frequency +6.39 ppm over the last 20 cycles) | schematic | loop bench at typ in the sign-off run of .ci/run on a clean clone of commit 4bd0a93 (qpll/loopbench.py, `make lock`) |
-| power | at most 90 mW | 30.05 mW (QVCO 12.08, output buffers 6.73, divider with tap and dummy 10.00, loop 0.49, bias 0.74, logic outputs 0.01) | schematic | the same run, last 10 reference cycles |
-| sampler_sign (own row) | 1 | 1 at typ, slow and fast | schematic | bench/sampler_sign.sp through `signoff sim` at each corner |
-| range_low, range_high, band_overlap | 3.00 and 3.14 GHz inside, overlap 5 MHz | pending | | the vco bench is not built |
-| iq_error, iq_sequence, iq_formula | 3 deg, I leads Q, ratio 0.5 to 2 | pending | | the vco_iq and iq_theory benches are not built |
-| dtc_range | at least 333.4 ps | pending | | the dtc bench is not built |
-| divider_count | 0 miscounts | pending | | the divider bench is not built |
-| model rows, lock_corners, lock_cycles | | pending | | the model, settle and cycles benches are not built |
-| bandwidth, phase_margin, cold_lock, relock, jitter | 2 to 4 MHz, 50 deg, 20 us, 2 us, 1.5 ps | pending | | the model is not built |
-| frac_spur, ref_spur (stretch) | -40 dBc, -45 dBc | not measured | | stretch rows, which signoff notes as not measured and keeps off the pending list; the model and the spur bench are not built |
-| logic rows | | pending | | the whole logic, its bench and its flow are not built |
+| lock_typical | locked = 1 | 1 (spread 7.38 ps about a final phase of 7.7 ps, mean frequency -0.42 ppm over the last 20 cycles, after a 44.8 ps step) | schematic | loop (typ only) |
+| power | at most 90 mW | 30.08 mW (QVCO 12.03, output buffers 6.73, divider with tap and dummy 10.01, loop 0.56, bias 0.74, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
+| model_phase_step_typical, model_freq_step_typical | at most 20% | not compared yet (pending); the fits of the transistor runs give 3.41 MHz and a damping of 0.94 for the phase step, 3.43 MHz and 0.82 for the frequency step | schematic | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / no figure: typ locked (spread 4.3 ps about -5.8 ps, -7.0 ppm), slow locked (9.0 ps about -15.7 ps, -4.0 ppm); at fast the operating point of the bench's tuning fit does not converge (pending) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step, model_freq_step | at most 20% | not compared yet (pending); the fits give phase step 3.21 / 3.00 MHz with a damping of 0.81 / 0.83, frequency step 3.33 / 2.87 MHz with 0.75 / 0.77 (typ / slow) | schematic, with the phase-domain oscillator and divider | settle |
+| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
+| range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
+| band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
+| drift_margin (own row) | at least 0 MHz | +4.6 / -6.5 / +0.8 MHz, unmet at slow (pending) | schematic | vco |
+| bandwidth | 2 to 4 MHz at both range ends | 2.48 / 2.44 / 2.94 MHz at N = 24.00, 2.76 / 2.45 / 3.08 MHz at N = 25.12 | model | model |
+| phase_margin | at least 50 deg at both range ends | 63.5 / 65.8 / 61.2 deg at N = 24.00, 63.8 / 65.8 / 61.4 deg at N = 25.12 | model | model |
+| dtc_range | at least 333.4 ps | 560.2 / 725.6 / 423.3 ps | schematic | dtc |
+| dtc_error (own row) | endpoint INL at most 1 LSB | 5.55 / 6.27 / 5.19 LSB, unmet (pending) | schematic | dtc |
+| divider_count | 0 miscounts | 0 / 0 / 0 in 64 random ratios | schematic | divider |
+| pump_offset (own row) | -10 to 10 ps | +3.8 / -7.5 / +7.5 ps (reset pulse 90 / 122 / 61 ps) | schematic | detector_pump |
+| sampler_sign (own row) | 1 | 1 / 1 / 1 | schematic | sampler |
+| sampler_reach (own row) | at least 16 ps | 29.1 / 48.2 / 19.3 ps (code 32 at +5.8 / +6.3 / +1.3 ps) | schematic | sampler_trim |
+| logic_reset | 0 unknown outputs | 0 | Icarus | logic |
+| iq_error, iq_sequence, iq_formula | 3 deg, I leads Q, ratio 0.5 to 2 | pending: the vco_iq and iq_theory benches are not built | | |
+| lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is not built | | |
+| cold_lock, relock, jitter | 20 us, 2 us, 1.5 ps | pending: the model has no noise sources, and the cocotb bench around the logic is not built | | |
+| logic_bench, cal_fail_band, cal_fail_lms | 0 failures, 1, 1 | pending: the cocotb bench is not built; the Icarus testbench of pll_core passes its own cases against behavioural stand-ins | | |
+| logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
-The sign-off run of .ci/run on a clean clone of commit 4bd0a93 (schematic) found the presets at typ with the
-detector held in reset: band 8 (3.0543 to 3.1147 GHz over the window), vtune 0.5010 V (local KVCO 171 MHz/V)
-and a converter gain of 585 quarter steps (2.227 ps a step). It closed the loop with a 49.5 ps step
-at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's
-lock.csv) shows the phase error per reference cycle and vtune. The bench took 100 minutes of wall
-time: 4.5 and 6.7 minutes for the two pairs of open-loop runs and 5330 s of CPU (91 minutes) for the
-1.0 us closed-loop run; the whole .ci/run took about 104 minutes on 8 cores.
+The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
+spur run and the spur bench is not built. Both are listed under their own keys in signoff/pending.
+
+The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5840 V (local KVCO 208 MHz/V) and a converter gain of 587 quarter steps (2.221 ps a step). It closed the loop with a 44.8 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The static phase offset of the first loop (85 ps) is gone: the final phase is 7.7 ps.
+
+## Ports
+
+The IP's top level is the subcircuit `pll` in spice/pll.sp. The logic runs inside it in d_cosim
+with its settings as parameters (pll_logic), until pll_core with its register port takes its place.
+
+| Pin | Direction | Domain | Level |
+|---|---|---|---|
+| ref | in | vdd_dig | CMOS, 125 MHz |
+| rst_n | in | vdd_dig | CMOS, active low, asynchronous |
+| oip, oin | out | vdd_buf | CML, I+ and I- to the serializer's clock input |
+| oqp, oqn | out | vdd_buf | CML, Q+ and Q- to the serializer's clock input |
+| vdd_vco | supply | | 1.14 to 1.26 V, QVCO |
+| vdd_buf | supply | | 1.14 to 1.26 V, output buffers |
+| vdd_div | supply | | 1.14 to 1.26 V, divider tap, dummy and divider chain |
+| vdd_loop | supply | | 1.14 to 1.26 V, converter, detector, pump and sampler |
+| vdd_bias | supply | | 1.14 to 1.26 V, bias |
+| vdd_dig | supply | | 1.14 to 1.26 V, logic and its output cells |
+| vss | ground | | |
+
+pll_core (rtl/pll_core.sv) adds the register port (addr[3:0], wdata[15:0], we, rdata[15:0] on
+clk_ref) and the vtune comparator inputs. doc/logic.md has its register table and pipeline.
+
+## Benches
+
+Each bench runs through `signoff sim signoff/pll.toml BENCH --corner CORNER`, and `signoff run
+signoff/pll.toml` runs them all at every corner of their rows.
+
+| Bench | Block | Figures | Corners |
+|---|---|---|---|
+| loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step | typ |
+| settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps | every corner |
+| model | pump, filter, varactor load and tuning curves, then the model | bw_mhz and pm_deg at N = 24.00 and 25.12 | every corner |
+| vco | QVCO with its four buffers and loads | fmin_ghz, fmax_ghz, overlap_mhz, drift_margin_mhz, kvco_spread_pct | every corner |
+| dtc | converter with its driver and load | range_ps, step_max_ps, inl_lsb, history_ps | every corner |
+| divider | divider chain from the tap buffer | miscounts in 64 random ratios | every corner |
+| detector_pump | detector driving the pump into the filter | offset_ps, charge_fc_at_zero, reset_pulse_ps | every corner |
+| sampler | sampler | sign_ok from both toggle start states | every corner |
+| sampler_trim | sampler | threshold_mid_ps, reach_ps | every corner |
+| logic | pll_core in Icarus | x_outputs after reset | none |
+
+The block testbenches in bench/blocks/ are for design work: `make block BENCH=pfd_tb CORNER=slow`.
 
 ## The lock run
 
-The loop bench (qpll/loopbench.py, bench `loop` of signoff/pll.toml) runs the whole transistor
-deck, every block of spice/ with the logic in d_cosim, at the typical corner only, because one time
-point of the deck costs about 30 ms on this machine (about 540 PSP103 instances, 3.5 Newton
-iterations a point). It first finds the presets at its corner with the detector held in reset. Two open-loop
-runs of 48 ns at vtune 0.40 and 0.75 V check that the band holds the target and give a first vtune
-on the chord. Two open-loop runs of 72 ns, 5 mV apart around it, then set vtune by the secant, give
-the divider's phase against the converted reference, and give the converter's delay at the codes
-that the accumulator applies, from which the gain follows by a straight-line fit.
+The loop bench (qpll/loopbench.py) runs the whole transistor deck, every block of spice/ with the
+logic in d_cosim, at the typical corner only, because one time point of the deck costs about 30 ms
+on this machine (about 540 PSP103 instances). It first finds the presets at its corner with the
+detector held in reset. Two open-loop runs of 48 ns at vtune 0.40 and 0.75 V check that the band
+holds the target and give a first vtune on the chord. Two open-loop runs of 72 ns, 5 mV apart
+around it, then set vtune by the secant, give the divider's phase against the converted reference,
+and give the converter's delay at the codes that the accumulator applies, from which the gain
+follows by a straight-line fit.
 
-The closed-loop run starts from those presets at N = 24.56, where the residue moves every cycle. The
-reference is moved at edges 1 and 2, while the oscillator is still building up, and by a small ramp
-before the pump is enabled, so that the first compared divider edge lies 50 ps late. The run lasts
-1.0 us, with trap and at most T_VCO / 50 a time step. ngspice would cut trtol to 1 for the whole
-deck because of the logic's XSPICE devices; every run sets `xtrtol=7` to keep the default. The length
-comes from a linear model of the loop (`python3 -m qpll.settle`), which puts the mean frequency of
-the last 20 cycles within 10 ppm only 0.82 us after the step, and at about 6 ppm 0.95 us after it.
-The bench prints `locked = 1` when the last 20 reference cycles all lie within 20 ps of their mean
-phase error and the oscillator's mean frequency over them, from a straight line through its zero
-crossings, is within 10 ppm of N x 125 MHz. It also prints the supply power of every domain over the
-last 10 reference cycles, and exits non-zero when a simulation fails.
+Two closed-loop runs then start from those presets at N = 24.56, side by side. In the phase step
+the reference is moved at edges 1 and 2, while the oscillator is still building up, and by a small
+ramp before the pump is enabled, so that the first compared divider edge lies 50 ps late. It lasts
+1.0 us, which a linear model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at
+which the mean frequency of the last 20 cycles stays within 10 ppm. In the frequency step the
+filter is preset 1.5 MHz / KVCO above the found vtune and the divider is in phase at the first
+compared edge; it lasts 0.5 us. Both runs use trap with at most T_VCO / 50 a time step, and every
+run sets `xtrtol=7`, because ngspice would otherwise cut trtol to 1 for the whole deck once it holds
+XSPICE devices.
+
+The bench prints `locked = 1` when the last 20 reference cycles of the phase step all lie within
+20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
+through its zero crossings, is within 10 ppm of N x 125 MHz. It fits the bandwidth and damping of a
+second-order loop to the phase error of each step (qpll/stepfit.py), for the comparison with the
+model, and prints the supply power of every domain over the last 10 reference cycles. It exits
+non-zero when a simulation fails. The bench raises its own priority, because it sets the length of
+a sign-off run.
 
 The bias and the QVCO are on in the operating point, because their enables come from active-low
 sleep outputs of the logic. The oscillator is started by a 3 mA, 130 ps current kick into each tank
@@ -73,31 +134,48 @@ at 6 ns, because a noiseless run has nothing else to start it. The kick is the b
 
 ## Open design issues
 
-These were found in the block testbenches and are not yet fixed:
+These were found in the benches and are not yet fixed:
 
-- KVCO varies about 19% over the tuning window, against 15% in the tuning budget.
-- The converter's delay bows by about 6 LSB (endpoint INL) at every corner.
-- The CML divider cell with the TSPC chain miscounts at the slow corner.
-- The loop filter's preset switch leaks 2.7 to 11 nA near and above vhigh at the slow corner.
-- The divider tap and its dummy buffer take 6.8 mW against 5 mW in the power budget.
-- The transistor loop bench runs about 100 minutes, against the 30 minutes a run that the
-  architecture allows (see doc/failures.md), and CI takes about 104 minutes against its 30-minute aim.
-- In lock the divider sits about 85 ps late of the converted reference (the run above): the pump
-  takes charge off the filter at each detector event, which the loop balances with a wider up pulse.
-  This adds to the spurs and the noise and is not yet traced.
+- A held band loses the target at the slow corner after the worst drift (row drift_margin, -6.5 MHz
+  in the vco bench): cooling from 125 to -40 C moves the band up by up to 22 MHz there.
+- KVCO spreads by 64 to 68% over the bands and window that cover 3.00 to 3.14 GHz (vco bench,
+  (max - min) / mean of the local gain), against 15% in the tuning budget. The bandwidth and phase
+  margin rows are met at both range ends all the same.
+- The converter bows by 5.2 to 6.3 LSB (row dtc_error). A fixed load on its ramp cuts that below
+  0.6 LSB but adds 1 ns of delay, which the transistor decks' logic can't take until p is launched
+  from the stretched divider clock, as pll_core does.
+- pll_core, with every logic module, is not yet the logic of the transistor decks. Its restart
+  needs the restart cell, and that cell must also put one pulse on div when it releases the
+  divider, or the first divider edge lands (first count - N) VCO periods off.
+- The loop bench's estimate of the divider's phase after its restart moves by VCO periods with
+  vtune, because the first count after the restart follows the oscillator's start-up. The bench
+  lands the divider 400 ps late before its ramp to cover that; the restart cell will remove it.
+- The sampler's retime stages are clocked inverters without feedback, so q can stay between the
+  rails when the divider edge sits exactly at the threshold, as the offset servo makes it do.
+- The divider tap and its dummy take 6.7 mW against 5 mW in the power budget, and the enable pass
+  switch of cml_buffer settles in about 40 ns at slow.
+- The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
+  the bias block.
+- The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
+  closed-loop divider edges spread by 3.8 to 4.8 ps for a reason not yet found, and it costs about
+  30 CPU-minutes a corner against the 10 of the architecture. The vco bench costs 21 to 27
+  CPU-minutes a corner against 8, and its 10 ns points read 4 to 4.5 MHz low at slow.
+- The loop bench takes about 100 minutes, and a whole .ci/run about 110 against the 105 of the
+  architecture.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine, after the tools below are installed:
+Two commands do all the set-up on a fresh machine, after the tools below are installed, and each
+installs the Python packages of requirements.txt:
 
 | Command | What it does |
 |---|---|
 | `make lock` | runs the typical whole-transistor loop through signoff and draws doc/plots/lock_typ.png (phase error per reference cycle and vtune) |
-| `make test` | runs the logic testbench in Icarus and the Python tests of the measurements |
+| `make test` | runs the logic testbenches in Icarus and the Python tests of the measurements and the model |
 
 `make build` compiles the logic for ngspice's d_cosim. `bash .ci/run` is what CI runs: it installs the
 Python packages, builds, runs `make test`, runs `signoff run signoff/pll.toml` whole and prints
-signoff/pending.
+signoff/pending and its own wall time.
 
 You need these tools, which the project does not install itself: ngspice 45 with d_cosim and the
 Icarus shim, Icarus Verilog 13, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off
@@ -109,10 +187,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and pll.sp, the top level with the logic interface |
-| rtl/ | the logic in SystemVerilog (accumulator and the top for the lock run) |
-| qpll/ | the loop bench and its measurements (Python) |
-| bench/blocks/ | block testbenches, plain ngspice decks |
-| bench/behavioural/ | behavioural twins of every block and the behavioural loop, never part of the product |
+| rtl/ | the logic in SystemVerilog: pll_core and its modules, and pll_logic, the preset logic of the transistor decks |
+| qpll/ | the benches written in Python, their measurements, and the loop model (qpll/model) |
+| bench/ | the sign-off decks; bench/blocks/ holds the block testbenches, bench/behavioural/ the behavioural blocks of the settle bench and of the first behavioural loop, never part of the product |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, logic and plots |
-| tests/ | Python tests, the logic testbench and test cases |
+| doc/ | logic, model, design review, design failures, attempts at missed rows, and plots |
+| tests/ | Python tests, the logic testbenches, test cases and the planted faults |
