@@ -22,7 +22,7 @@ Every figure below names the run that made it. "Schematic" means ngspice on the 
 transistor netlists in spice/ with junction areas and estimated wire loads; no block is drawn or
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
 measured on the schematic blocks at the same corner. Unless a row says otherwise, the run is the
-sign-off run of .ci/run on a clean clone of commit 6ec0219 (about 115 minutes on 8 cores), and the
+sign-off run of .ci/run on a clean clone of commit 6ec0219 (113 minutes on 8 cores), and the
 figures are given for typ / slow / fast. Rows that are not met or not built are listed in
 signoff/pending with their reasons, and CI prints that list.
 
