@@ -12,6 +12,11 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
+# The whole transistor loop sets the length of a sign-off run, so every other run of the project
+# gives way to it on a loaded machine; lowering one's own priority needs no privilege.
+BACKGROUND = 10
+
+
 class SimulationError(Exception):
     """An ngspice run that failed or left no result."""
 
@@ -27,7 +32,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, deck):
+def run(folder, name, deck, niceness=BACKGROUND):
     """Run one deck in folder/name and return that folder.
 
     The run folder gets its own .spiceinit, so each run loads the kit's OSDI models and one thread.
@@ -43,7 +48,8 @@ def run(folder, name, deck):
     wall = time.time()
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT,
+                                   preexec_fn=lambda: os.nice(niceness) if niceness else None)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     process.returncode = returncode

@@ -39,33 +39,51 @@ def tuning_curve(corner, band):
     return curve
 
 
-def measure(corner):
-    """Pump currents, filter values, varactor load and the tuning curves at the corner."""
-    netlist = corner.netlist.read_text(errors="replace")
-    roles = blocks.filter_devices(netlist)
-    filter_text, resistors, capacitors = blocks.filter_deck(corner, roles)
-
+def pump_job(corner):
     def pump():
         folder = run(corner.folder, "pump", blocks.pump_deck(corner))
         return blocks.pump_currents(read_raw(folder / "pump.raw"))
+    return pump
+
+
+def filter_job(corner):
+    netlist = corner.netlist.read_text(errors="replace")
+    roles = blocks.filter_devices(netlist)
+    filter_text, resistors, capacitors = blocks.filter_deck(corner, roles)
 
     def filter_run():
         folder = run(corner.folder, "filter", filter_text)
         return blocks.filter_values((folder / "ngspice.log").read_text(errors="replace"),
                                     resistors, capacitors)
+    return filter_run
 
-    def anchors():
-        points = [corner.point(band, vcobench.MIDDLE) for band in ANCHOR_BANDS]
-        return dict(zip(ANCHOR_BANDS, oscillator_points(corner, "anchors", points)))
 
-    def charge(step):
+def charge_job(corner, step):
+    def charge():
         one = vcobench.deck(corner, [corner.point(CHARGE_BAND, vcobench.MIDDLE)])
         name = "charge_step" if step else "charge_held"
         folder = run(corner.folder, name, blocks.charge_deck(one, vcobench.MIDDLE, step))
         return read_raw(folder / "point0.raw")
+    return charge
+
+
+def loop_blocks(corner):
+    """Pump currents, filter values and the varactor load on vtune at the corner."""
+    stepped, held, currents, values = side_by_side(
+        [charge_job(corner, blocks.CHARGE_STEP), charge_job(corner, 0.0), pump_job(corner),
+         filter_job(corner)])
+    return currents, values, blocks.varactor_load(stepped, held)
+
+
+def measure(corner):
+    """Pump currents, filter values, varactor load and the tuning curves at the corner."""
+    def anchors():
+        points = [corner.point(band, vcobench.MIDDLE) for band in ANCHOR_BANDS]
+        return dict(zip(ANCHOR_BANDS, oscillator_points(corner, "anchors", points)))
 
     found_anchors, stepped, held, currents, values = side_by_side(
-        [anchors, lambda: charge(blocks.CHARGE_STEP), lambda: charge(0.0), pump, filter_run])
+        [anchors, charge_job(corner, blocks.CHARGE_STEP), charge_job(corner, 0.0),
+         pump_job(corner), filter_job(corner)])
     load = blocks.varactor_load(stepped, held)
     print("  anchors: " + ", ".join(f"band {band} {f / 1e9:.4f} GHz"
                                     for band, f in found_anchors.items()), flush=True)
