@@ -92,3 +92,14 @@ def test_bad_runs_fail():
         simulate(Parameters(), 10, n=26.0)
     with pytest.raises(ParameterError):
         simulate(Parameters(r1=-1.0), 10)
+
+
+def test_sampler_reads_early_and_a_higher_trim_moves_the_threshold_later():
+    parameters = Parameters(n=24.0, sampler_offset=0.0, trim_step=0.5e-12)
+    late = simulate(parameters, 3, initial_error=30e-12)
+    early = simulate(parameters, 3, initial_error=-30e-12)
+    assert late.early[0] == 0 and early.early[0] == 1
+    # 10 ps late reads late at code 32 and early at code 63, whose threshold is 15.5 ps later
+    assert simulate(parameters, 3, initial_error=10e-12, trim=32).early[0] == 0
+    assert simulate(parameters, 3, initial_error=10e-12, trim=63).early[0] == 1
+    assert simulate(parameters, 3, initial_error=-10e-12, trim=0).early[0] == 0

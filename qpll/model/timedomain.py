@@ -254,7 +254,8 @@ def simulate(parameters, cycles, band=None, vtune=None, initial_error=0.0, frequ
         raise ParameterError("a reference edge had no divider edge")
 
     frequency = np.diff(cycle_phase) / period
+    # a higher trim code moves the threshold later, so more divider edges read as early
     threshold = parameters.sampler_offset + (trim - 32) * parameters.trim_step
     return Record(time=times[1:], error=errors[1:], frequency=frequency, vtune=vtunes[1:],
-                  early=(errors[1:] + threshold < 0).astype(int), code=codes[1:],
+                  early=(errors[1:] < threshold).astype(int), code=codes[1:],
                   residue=residue[1:])
