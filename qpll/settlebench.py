@@ -15,6 +15,9 @@ from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP, FREQUENCY_TIME
                             WINDOW_CYCLES, OpenLoop, converter_gain, fraction_word, no_shift,
                             phase_record, reference_source, settled_frequency, step_fit,
                             write_record)
+from qpll.model import blocks
+from qpll.model.parameters import ParameterError, Parameters, Tuning, plan_converter
+from qpll.model.steps import compare_runs
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
 
@@ -34,10 +37,10 @@ FIT_STEP = 18e-9
 FIT_STOP = 21e-9
 FIT_VOLTS = 20e-3
 FIT_TIME_STEP = 1 / (50 * 3.3e9)
-# The operating point of the oscillator deck fails now and then at one vtune, so a failed point is
-# run again a few mV away.
-FIT_TRIES = 3
-FIT_NUDGE = 3e-3
+# Enable the divider only after the operating point, as the wake sequence does. With the chain
+# enabled and its clocks static, Newton drives the regenerative latches of div23_cml out of range
+# and the operating point ends in NaN (always at fast, at one vtune now and then at typ).
+DIVIDER_ENABLE = 0.2e-9
 
 # Settling runs. The first divider edge of the open-loop run lands DIVIDER_LATE after reference
 # edge FIRST_CYCLE, later than any converted edge, so that every converter point counts. The phase
@@ -77,6 +80,7 @@ class Oscillator:
         self.coefficients[:degree + 1] = coefficients
         self.load = load
         self.window = (float(volts.min()), float(volts.max()))
+        self.points = (volts, frequencies)
 
     def frequency(self, vtune):
         x = np.asarray(vtune, dtype=float) - self.centre
@@ -126,10 +130,12 @@ def fit_deck(corner, band, vtune):
         "* logic outputs through kit buffers",
     ]
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels.update({"p0": 0, "p1": 0, "p2": 0, "p3": 1, "en_bias": 1, "en_vco": 1, "en_buf": 1,
-                   "en_div": 1})
-    for name, level in levels.items():
-        lines += [f"V{name} {name}_source 0 {vdd * level}",
+    levels.update({"p0": 0, "p1": 0, "p2": 0, "p3": 1, "en_bias": 1, "en_vco": 1, "en_buf": 1})
+    sources = {name: f"{vdd * level}" for name, level in levels.items()}
+    sources["en_div"] = (f"pwl(0 0 {DIVIDER_ENABLE:.4e} 0 {DIVIDER_ENABLE + 100e-12:.4e} "
+                         f"{vdd})")
+    for name, source in sources.items():
+        lines += [f"V{name} {name}_source 0 {source}",
                   f"Xo_{name} {name} {name}_source vdd_dig 0 sg13g2_buf_2"]
     lines += [
         "",
@@ -212,21 +218,33 @@ def simulate(jobs):
 
 
 def fit_job(corner, band, vtune):
-    """Fit point at vtune, retried a few mV higher if its operating point fails."""
     def job():
-        for attempt in range(FIT_TRIES):
-            volts = vtune + attempt * FIT_NUDGE
-            name = f"fit_band{band}_v{volts:.3f}"
-            try:
-                run(corner.folder, name, fit_deck(corner, band, volts))
-            except SimulationError as failure:
-                if attempt == FIT_TRIES - 1:
-                    raise
-                print(f"  {name} failed, retried {FIT_NUDGE * 1e3:.0f} mV higher: "
-                      f"{str(failure).splitlines()[-1]}", flush=True)
-                continue
-            return (volts,) + fit_point(read_raw(corner.folder / name / "result.raw"))
+        name = f"fit_band{band}_v{vtune:.3f}"
+        run(corner.folder, name, fit_deck(corner, band, vtune))
+        return (vtune,) + fit_point(read_raw(corner.folder / name / "result.raw"))
     return job
+
+
+def next_band(windows):
+    """Band to try after the windows (band: (low, high) in the order tried) that missed.
+
+    The first move takes a band step as 0.78 of the window. Later moves take the step between the
+    middles of the last two bands tried, because at fast the bands lie closer than the window
+    suggests and a move of one band at a time ran out of tries.
+    """
+    bands = list(windows)
+    band = bands[-1]
+    low, high = windows[band]
+    middle = (low + high) / 2
+    step = (high - low) * 0.35 / 0.45 if band not in (0, BANDS - 1) else 40e6
+    if len(bands) > 1:
+        previous = bands[-2]
+        measured = (middle - sum(windows[previous]) / 2) / (band - previous)
+        if measured > 5e6:
+            step = measured
+    move = int(round((F_TARGET - middle) / max(step, 5e6)))
+    move = move or (1 if F_TARGET > high else -1)
+    return int(np.clip(band + move, 0, BANDS - 1))
 
 
 def fit_oscillator(corner):
@@ -240,10 +258,7 @@ def fit_oscillator(corner):
               f"{FIT_POINTS[1]} V", flush=True)
         if low <= F_TARGET <= high:
             break
-        step = (high - low) * 0.35 / 0.45 if band not in (0, BANDS - 1) else 40e6
-        move = int(round((F_TARGET - (low + high) / 2) / max(step, 20e6)))
-        move = move or (1 if F_TARGET > high else -1)
-        band = int(np.clip(band + move, 0, BANDS - 1))
+        band = next_band({number: (points[0][1], points[1][1]) for number, points in tried.items()})
         if band in tried:
             break
     points = tried[band]
@@ -456,6 +471,56 @@ def plan_phase(vectors, open_result, gain, step, frequency, lateness):
     return phase_at_divider - frequency * (converted + lateness), error
 
 
+def pump_job(corner):
+    def job():
+        folder = run(corner.folder, "pump", blocks.pump_deck(corner))
+        return blocks.pump_currents(read_raw(folder / "pump.raw"))
+    return job
+
+
+def filter_job(corner):
+    roles = blocks.filter_devices(corner.netlist.read_text(errors="replace"))
+    deck, resistors, capacitors = blocks.filter_deck(corner, roles)
+
+    def job():
+        folder = run(corner.folder, "filter", deck)
+        return blocks.filter_values((folder / "ngspice.log").read_text(errors="replace"),
+                                    resistors, capacitors)
+    return job
+
+
+def model_parameters(oscillator, currents, values, vtune, step):
+    """The model at the bench's presets: the fitted band, the converter step, and the pump and
+    filter of the block runs at the corner, with the fitted load on vtune in C3."""
+    up, down, leakage = blocks.pump_figures(currents, vtune)
+    icp = (up + down) / 2
+    volts, frequencies = oscillator.points
+    tuning = Tuning(oscillator.band, [float(v) for v in volts], [float(f) for f in frequencies])
+    return Parameters(icp=icp, mismatch=(up - down) / icp, leakage=leakage, r1=values["r1"],
+                      c1=values["c1"], c2=values["c2"], r3=values["r3"],
+                      c3=oscillator.load + values["vtune"], n=N_TARGET, tuning=[tuning],
+                      converter=plan_converter(step)).check()
+
+
+def compare_model(parameters, phase, frequency, gain, step):
+    """Model steps against both runs, with the converter gain that the runs used."""
+    gain_error = gain / 4 * step * F_TARGET - 1
+    comparison = compare_runs(parameters, phase, frequency, N_TARGET, gain_error=gain_error,
+                              phase_time=len(phase[0]) * T_REF,
+                              frequency_time=len(frequency[0]) * T_REF)
+    print(f"  model: Icp {parameters.icp * 1e6:.1f} uA, mismatch {parameters.mismatch * 100:.2f} %, "
+          f"R1 {parameters.r1 / 1e3:.3f} kOhm, C1 {parameters.c1 * 1e12:.2f} pF, "
+          f"C2 {parameters.c2 * 1e12:.3f} pF, R3 {parameters.r3 / 1e3:.3f} kOhm, "
+          f"C3 {parameters.c3 * 1e12:.3f} pF, gain error {gain_error * 100:.3f} %", flush=True)
+    for name, model, measured in (("phase step", comparison.model.phase_fit, comparison.phase_fit),
+                                  ("frequency step", comparison.model.frequency_fit,
+                                   comparison.frequency_fit)):
+        print(f"  {name}: model {model.bandwidth / 1e6:.3f} MHz, damping {model.damping:.3f}; "
+              f"run {measured.bandwidth / 1e6:.3f} MHz, damping {measured.damping:.3f}",
+              flush=True)
+    return comparison.errors
+
+
 def main():
     corner = Corner("settle bench")
     print(f"settle bench at {corner.name}, N = {N_TARGET}", flush=True)
@@ -470,7 +535,8 @@ def main():
         phase = FIRST_COUNT - F_TARGET * (FIRST_EDGE + FIRST_CYCLE * T_REF + DIVIDER_LATE)
         opening = Settle("open", oscillator, GAIN_START, vtune, phase, 10**6,
                          FIRST_EDGE + OPEN_CYCLES * T_REF, OPEN_SAVE)
-        open_vectors = opening(corner)
+        open_vectors, currents, values = simulate([lambda: opening(corner), pump_job(corner),
+                                                   filter_job(corner)])
         open_result = open_loop(open_vectors, corner.vdd, GAIN_START)
         gain, step, offset = converter_gain(open_result.converter_points())
         print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
@@ -503,7 +569,12 @@ def main():
         write_record(corner.folder / "frequency_step.csv", *step_record)
         _, leads = divider_edges(phase_vectors, corner.vdd)
         spread = float(np.ptp(leads[2:]) / F_TARGET)
-    except (SimulationError, RawError, MeasureError) as failure:
+
+        # model at the same presets, against both runs
+        parameters = model_parameters(oscillator, currents, values, vtune, step)
+        compared_model = compare_model(parameters, (compared, errors), step_record[:2], gain,
+                                       step)
+    except (SimulationError, RawError, MeasureError, ParameterError) as failure:
         print(f"settle bench failed: {failure}", flush=True)
         return 1
 
@@ -524,6 +595,8 @@ def main():
             print(f"{name}_bw_mhz = {fit.bandwidth / 1e6:.3f}")
             print(f"{name}_damping = {fit.damping:.3f}")
             print(f"{name}_fit_rms_ps = {fit.residual * 1e12:.2f}")
+    for name, value in compared_model.items():
+        print(f"{name}_error_pct = {value:.2f}")
     print(f"locked = {int(result.locked)}")
     return 0
 

@@ -5,7 +5,7 @@ import pytest
 
 from qpll.edges import MeasureError
 from qpll.model.parameters import Parameters
-from qpll.model.steps import compare_steps, model_steps, read_record
+from qpll.model.steps import compare_runs, compare_steps, model_steps, read_record
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -51,3 +51,49 @@ def test_garbled_record_fails():
         read_record(CASES / "no_such_record.csv")
     with pytest.raises(MeasureError):
         compare_steps(Parameters(), (np.arange(5.0), np.zeros(5)), (np.arange(5.0), np.zeros(5)))
+
+
+def scaled(record, factor):
+    """The record with its loop factor times wider: time from the first sample divided by it."""
+    return (record.time[0] + (record.time - record.time[0]) / factor, record.error)
+
+
+def test_record_of_a_wider_or_narrower_loop_gives_its_known_difference():
+    print("comparing the model with its own steps sped up and slowed down by 30%")
+    same = model_steps(Parameters())
+    wider = compare_steps(Parameters(), scaled(same.phase, 1.3), scaled(same.frequency, 1.3))
+    print(f"record 30% wider: {wider}")
+    for value in wider.values():
+        assert value == pytest.approx(100 * (1 - 1 / 1.3), abs=1.5)
+    narrower = compare_steps(Parameters(), scaled(same.phase, 1 / 1.3),
+                             scaled(same.frequency, 1 / 1.3))
+    print(f"model 30% wider than the record: {narrower}")
+    for value in narrower.values():
+        assert value == pytest.approx(30, abs=1.5)
+
+
+def test_comparison_takes_the_converter_gain_and_the_record_length():
+    print("passing a gain error and shorter runs to the model")
+    same = model_steps(Parameters())
+    records = ((same.phase.time[:100], same.phase.error[:100]),
+               (same.frequency.time[:50], same.frequency.error[:50]))
+    comparison = compare_runs(Parameters(), *records, phase_time=100 / 125e6,
+                              frequency_time=50 / 125e6)
+    assert comparison.model.phase.time.size == 100 and comparison.model.frequency.time.size == 50
+    assert max(comparison.errors.values()) < 0.5
+    # the frequency-step fit moves with the length of the record, so the lengths must match
+    assert compare_steps(Parameters(), *records)["freq_step"] > 5
+
+    gained = compare_runs(Parameters(), *records, gain_error=0.002, phase_time=100 / 125e6,
+                          frequency_time=50 / 125e6)
+    assert np.any(gained.model.phase.code != comparison.model.phase.code)
+
+
+def test_record_with_a_missing_cycle_fails():
+    print("refusing a record with a cycle that has no phase error")
+    same = model_steps(Parameters())
+    error = same.phase.error.copy()
+    error[10] = np.nan
+    with pytest.raises(MeasureError):
+        compare_steps(Parameters(), (same.phase.time, error),
+                      (same.frequency.time, same.frequency.error))

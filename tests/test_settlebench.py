@@ -9,7 +9,8 @@ from qpll.edges import MeasureError, crossings
 from qpll.loopbench import FIRST_EDGE, T_REF
 from qpll.ngspice import KIT, ROOT, STDCELLS, run
 from qpll.raw import read_raw
-from qpll.settlebench import (COUNT_BITS, F_TARGET, MAX_STEP, REPLACED, Oscillator, plan_phase,
+from qpll.settlebench import (COUNT_BITS, DIVIDER_ENABLE, F_TARGET, FIT_KICK, MAX_STEP, REPLACED,
+                              Oscillator, compare_model, fit_deck, model_parameters, next_band, plan_phase,
                               oscillator_edges, settle_netlist, vtune_load, FIT_STEP, FIT_VOLTS)
 
 CASES = ROOT / "tests/cases"
@@ -204,3 +205,86 @@ write result.raw v(div)
     # a count one short anywhere would move every later edge by a whole VCO period
     total = edges[-1] - edges[0]
     assert total * frequency == pytest.approx(sum(expected) * frequency, abs=0.01)
+
+
+class FakeCorner:
+    header = ROOT / "build/header.spice"
+    netlist = ROOT / "build/cells.spice"
+    vdd = 1.26
+
+
+def test_fit_deck_enables_the_divider_after_the_operating_point():
+    print("checking that only the divider enable starts low and rises before the kick")
+    lines = fit_deck(FakeCorner(), 8, 0.75).splitlines()
+    enables = {line.split()[0]: line for line in lines if line.startswith("Ven_")}
+    assert set(enables) == {"Ven_bias", "Ven_vco", "Ven_buf", "Ven_div"}
+    for name in ("Ven_bias", "Ven_vco", "Ven_buf"):
+        assert enables[name].split()[-1] == "1.26"
+    ramp = enables["Ven_div"].split("pwl(")[1].rstrip(")").split()
+    times, levels = [float(t) for t in ramp[0::2]], [float(v) for v in ramp[1::2]]
+    assert levels[0] == 0 and levels[-1] == pytest.approx(1.26)
+    assert 0 < times[1] == pytest.approx(DIVIDER_ENABLE) and times[-1] < FIT_KICK
+
+
+PUMP = {"up": (np.array([0.35, 0.575, 0.8]), np.array([210e-6, 200e-6, 190e-6])),
+        "down": (np.array([0.35, 0.575, 0.8]), np.array([-180e-6, -190e-6, -200e-6])),
+        "off": (np.array([0.35, 0.575, 0.8]), np.array([1e-9, 2e-9, 3e-9])),
+        "filter": (np.array([0.35, 0.575, 0.8]), np.array([0.0, 0.0, 0.0]))}
+FILTER = {"r1": 8.2e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1e3, "vtune": 0.1e-12}
+
+
+def test_model_parameters_take_the_bench_presets():
+    print("building the model at a known pump, filter and oscillator fit")
+    volts = [0.40, 0.50, 0.65, 0.75]
+    oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
+    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
+    assert parameters.icp == pytest.approx(195e-6)
+    assert parameters.mismatch == pytest.approx(10e-6 / 195e-6)
+    assert parameters.leakage == pytest.approx(2e-9)
+    assert parameters.c3 == pytest.approx(1.3e-12)
+    assert parameters.tuning[0].band == 8 and parameters.tuning[0].vtune == volts
+    assert parameters.tuning[0].gain_at(0.575) == pytest.approx(170e6, rel=1e-6)
+    assert parameters.converter_step() == pytest.approx(1.5e-12)
+
+
+def test_model_comparison_of_the_model_itself_and_of_a_wider_loop():
+    print("comparing the model at the bench presets with its own steps, then with a wider loop")
+    from qpll.model.steps import model_steps
+    volts = [0.40, 0.50, 0.65, 0.75]
+    oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
+    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
+    gain = round(4 / (F_TARGET * 1.5e-12))
+    steps = model_steps(parameters, gain_error=gain / 4 * 1.5e-12 * F_TARGET - 1)
+    records = [(record.time, record.error) for record in (steps.phase, steps.frequency)]
+    same = compare_model(parameters, *records, gain, 1.5e-12)
+    assert max(same.values()) < 0.5
+
+    wider = [(time[0] + (time - time[0]) / 1.3, error) for time, error in records]
+    faster = compare_model(parameters, *wider, gain, 1.5e-12)
+    for value in faster.values():
+        assert value == pytest.approx(100 * (1 - 1 / 1.3), abs=2)
+
+
+def test_model_comparison_with_a_garbled_record_fails():
+    print("refusing a record with a missing cycle and one too short to fit")
+    volts = [0.40, 0.50, 0.65, 0.75]
+    oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
+    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
+    time = 50e-9 + np.arange(100) * T_REF
+    error = 50e-12 * np.exp(-time / 200e-9)
+    broken = error.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        compare_model(parameters, (time, broken), (time, error), 592, 1.5e-12)
+    with pytest.raises(MeasureError):
+        compare_model(parameters, (time, error), (time[:5], error[:5]), 592, 1.5e-12)
+
+
+def test_band_search_moves_by_the_measured_band_step():
+    print("choosing bands from windows measured at fast and at slow")
+    assert next_band({8: (3.1469e9, 3.2107e9)}) == 6
+    assert next_band({8: (3.1469e9, 3.2107e9), 6: (3.0980e9, 3.1598e9)}) == 4
+    assert next_band({8: (2.9252e9, 2.9753e9)}) == 11
+    assert next_band({8: (2.9252e9, 2.9753e9), 11: (3.0123e9, 3.0658e9)}) == 12
+    assert next_band({11: (3.0123e9, 3.0658e9), 8: (2.9252e9, 2.9753e9)}) == 12
+    assert next_band({0: (3.3e9, 3.4e9)}) == 0

@@ -47,12 +47,21 @@ edge, which would be constant for exact edges, spreads by 0.45 ps at typ.
 1. Four short runs of the QVCO with its four buffers, the divider chain as the tap load and the
    bias block give f(vtune) at 0.40, 0.50, 0.65 and 0.75 V of the band that holds
    N x 125 MHz (N = 24.56), and the load on vtune from a 20 mV step of vtune through 1 kOhm.
-   A cubic through the four points is the block's f(vtune).
+   A cubic through the four points is the block's f(vtune). The divider is enabled 0.2 ns into
+   each of these runs.
 2. An open-loop run of the settling deck gives the converter gain and the divider's phase against
    the converted reference.
 3. The phase-step run (50 ps late at the first compared edge, 1.0 us) and the frequency-step run
    (vtune preset offset by 1.5 MHz / KVCO, in phase at the first compared edge, 0.5 us) run side by
    side. The preset phase of the block places the divider edges, so no reference shift is needed.
+4. Short runs of the pump, driven by kit inverters through the bias block, and of the filter run
+   beside the open-loop run and give the pump currents and the filter values at the corner. The
+   model (qpll.model) then runs both steps from the same presets: the fitted band with its four
+   points, the lock voltage, the converter step and gain, and C3 as the fitted load plus the
+   filter's wire on vtune. phase_step_error_pct and freq_step_error_pct are the larger relative
+   difference of fitted bandwidth and damping, with the fit of the run as the reference. The
+   model's runs are cut to the length of each record, because the frequency-step fit of one model
+   run moves by about 15% when its record is cut from 62 to 50 cycles.
 
 The lock rule is that of the loop bench (qpll.edges.judge_lock). The oscillator's mean frequency
 comes from the whole cycles of the block's phase. The per-cycle phase errors are written to
@@ -68,7 +77,8 @@ Every figure below is from the schematic with the behavioural oscillator and div
 | typ, first run | stopped before the closed loop: no converter points | the converter's delay at code 0 had grown to 1.35 ns with a new spice/dtc.sp, and the open-loop divider edges, placed 1.2 ns after the reference, came before the converted edges. The open-loop divider now lands 2.4 ns after the reference |
 | typ | locked = 1: band 8, vtune 0.5866 V, KVCO 182.1 MHz/V, 1.019 pF on vtune, gain 548 (2.38 ps a step); initial error 51.32 ps, final phase -4.91 ps, lock_error_ps 2.08, frequency_error_ppm -5.413; phase step 3.202 MHz and damping 0.83 (fit rms 1.14 ps), frequency step 3.257 MHz and damping 0.831 (fit rms 0.92 ps); about 1800 s of CPU (fit 421 s, open loop 74 s, frequency step 428 s, phase step about 870 s) | |
 | slow | locked = 1: band 12 (band 8 gave 2.9252 to 2.9753 GHz and band 11 3.0123 to 3.0658 GHz), vtune 0.5865 V, KVCO 171.7 MHz/V, 0.949 pF on vtune, gain 430 (3.029 ps a step, 1746 ps at code 0); initial error 51.96 ps, final phase -15.06 ps, lock_error_ps 1.81, frequency_error_ppm -5.8; phase step 2.987 MHz and damping 0.83 (fit rms 1.23 ps), frequency step 2.872 MHz and damping 0.761 (fit rms 0.99 ps); 1784 s of CPU (eight fit runs 724 s, open loop 61 s, frequency step 340 s, phase step 659 s) | |
-| fast | not run yet | |
+| typ, with the model comparison | locked = 1: band 8, vtune 0.5868 V, KVCO 182.0 MHz/V, 1.016 pF on vtune, gain 577 (2.259 ps a step); initial error 50.35 ps, final phase -5.82 ps, lock_error_ps 4.31, frequency_error_ppm -7.031; phase step 3.211 MHz and damping 0.807, frequency step 3.324 MHz and damping 0.749; model 2.708 MHz and 0.865, 2.640 MHz and 1.018, so phase_step_error_pct 15.67 and freq_step_error_pct 36.00 (missed, see model_freq_step.md); 1234 s of CPU, 14 minutes wall | |
+| fast | locked = 1: band 4 (band 8 gave 3.1469 to 3.2107 GHz, band 6 3.0980 to 3.1598 GHz and band 5 3.0733 to 3.1339 GHz), vtune 0.5395 V, KVCO 182.5 MHz/V, 1.227 pF on vtune, gain 766 (1.700 ps a step, 250.8 ps at code 0); initial error 51.72 ps, final phase 1.97 ps, lock_error_ps 5.39, frequency_error_ppm -9.578; phase step 3.427 MHz and damping 0.764 (fit rms 2.78 ps), frequency step 3.408 MHz and damping 0.928 (fit rms 2.71 ps); 2163 s of CPU (ten fit runs 1112 s, open loop 64 s, frequency step 368 s, phase step 619 s), 28 minutes wall | |
 
 ## Notes
 
@@ -76,8 +86,18 @@ Every figure below is from the schematic with the behavioural oscillator and div
   `pll_logic` was wider than 32 bits, and also when a file of the wrapper was compiled without the
   logic's timescale. The count is now a port of its own and the wrapper's files are added to the
   logic's own file list.
-- The operating point of the oscillator fit deck failed at vtune 0.650 V (band 8, typ) with one
-  version of spice/qvco.sp, so a failed fit point is run again 3 mV higher, up to three times.
+- The operating point of the oscillator fit deck ended in NaN when the divider chain was enabled
+  at DC: at fast at vtune 0.750, 0.753 and 0.756 V (band 8), and at typ at 0.650 V. The first
+  warnings of the failing runs are the rppd loads of xdiv0 past their vmax, so Newton drives the
+  regenerative latches of div23_cml out of range while their clocks are static. The same deck
+  converges at once without the divider chain (by hand, fast, 0.75 V), and in 5 s of CPU with
+  en_div low, while the divider with both tap inputs held at fixed levels still fails. The fit
+  deck therefore holds en_div low through the operating point and raises it 0.2 ns into the run,
+  before the kick at 1 ns, as the wake sequence releases the divider after the oscillator. The
+  retry at 3 mV higher is no longer needed and was removed. spice/ is not at fault.
+- At fast the bands lie about 25 MHz apart against a 62 MHz window, so the search, which took a
+  band step as 0.78 of the window, moved one band at a time (8, 6, 5, 4) and used its last try.
+  After the second band it now moves by the step measured between the last two bands (8, 6, 4).
 - The converter's delay at code 0 is 1.35 ns at typ and 1.75 ns at slow, so the open-loop divider
   edges must land well after the reference edge (2.4 ns) for the converter points to count.
 - A corner costs about 30 minutes of CPU, three times the plan. The phase-step run (1.0 us at a
