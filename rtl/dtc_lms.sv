@@ -179,7 +179,11 @@ module dtc_lms #(
                 end
 
                 // Stop at a failure with the gain left at full scale
+                // Leave when the sequencer drops train, so that a failed training waits for
+                // the next load instead of holding the fail flag until reset.
                 TRAIN: begin
+                    if (!train_sync)
+                        state <= WAIT;
                     cycles <= cycles + 1'b1;
                     if (gear_cycles >= {3'd0, train_cycles[15:3]}) begin
                         gear_cycles <= '0;

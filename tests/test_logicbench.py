@@ -1,8 +1,12 @@
-"""Known answers for the logic bench's reset count"""
+"""Known answers for the logic bench's reset count and case results"""
+
+from pathlib import Path
 
 import pytest
 
-from qpll.logicbench import LogicError, unknown_after_reset
+from qpll.logicbench import LogicError, case_results, unknown_after_reset
+
+CASES = Path(__file__).parent / "cases"
 
 
 def log(in_reset, after):
@@ -23,3 +27,30 @@ def test_reset_count_missing_or_garbled_fails():
         unknown_after_reset("")
     with pytest.raises(LogicError):
         unknown_after_reset(log(0, 0).replace(" 0 output", " x output"))
+
+
+
+def test_case_results_from_a_known_log():
+    failures, band, lms = case_results((CASES / "logic_cosim.log").read_text())
+    assert (failures, band, lms) == (2, 1, 0)
+
+
+def test_case_results_count_each_failed_line():
+    text = (CASES / "logic_cosim.log").read_text()
+    text = text.replace("  PASS  cold lock at N 24:", "  FAIL  cold lock at N 24:")
+    text = text.replace("11 run, 2 failed", "11 run, 3 failed")
+    assert case_results(text)[0] == 3
+
+
+def test_case_results_missing_or_garbled_fail():
+    text = (CASES / "logic_cosim.log").read_text()
+    with pytest.raises(LogicError):
+        case_results("")
+    with pytest.raises(LogicError):
+        case_results(text.replace("logic cases: 11 run, 2 failed, 80 s wall\n", ""))
+    with pytest.raises(LogicError):
+        case_results(text.replace("calibration flags: band 1, lms 0", "calibration flags: band x"))
+    with pytest.raises(LogicError):
+        case_results(text.replace("11 run, 2 failed", "11 run, 1 failed"))
+    with pytest.raises(LogicError):
+        case_results(text.replace("  PASS  count slip in lock:", "  count slip in lock"))

@@ -1,0 +1,1 @@
+"""Co-simulation of pll_core with the loop model"""
