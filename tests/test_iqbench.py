@@ -1,0 +1,190 @@
+"""Known answers for the I/Q measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from qpll.edges import MeasureError
+from qpll.iqbench import (coupling_devices, coupling_factor, formula_error, formula_ratio,
+                          i_leads, iq_error, keeps_i_leading, modes, oscillator_variants,
+                          phase_lines,
+                          quadrature_offset, ring_down_q, scaled, spacings, worst_ratio)
+from qpll.model.blocks import subcircuit
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 3.07e9
+STEP = 1e-12
+STOP = 6e-9
+
+
+def four_phases(shifts, frequency=FREQUENCY, swing=0.25):
+    """Nodes ip, in, qp, qn of sines whose differential edges sit at the given phases in
+    degrees: I+ at shifts[0], Q+ at shifts[1], I- at shifts[2] and Q- at shifts[3]."""
+    time = np.arange(0, STOP, STEP)
+    angle = 2 * np.pi * frequency * time
+
+    def pair(rising, falling):
+        # positive for the width between its rising and its falling zero crossing
+        width = math.radians((falling - rising) % 360)
+        centre = math.radians(rising) + width / 2
+        return (np.cos(angle - centre) - math.cos(width / 2)) * swing
+
+    i_line, q_line = pair(shifts[0], shifts[2]), pair(shifts[1], shifts[3])
+    return {"time": time, "v(ip)": 0.6 + i_line / 2, "v(in)": 0.6 - i_line / 2,
+            "v(qp)": 0.6 + q_line / 2, "v(qn)": 0.6 - q_line / 2}
+
+
+def measured(shifts):
+    vectors = four_phases(shifts)
+    return spacings(vectors["time"], phase_lines(vectors, ("ip", "in", "qp", "qn")), 1e-9, STOP)
+
+
+def test_ideal_quadrature_reads_ninety():
+    print("ideal four phases")
+    rows = measured((0, 90, 180, 270))
+    assert rows.shape[1] == 4 and rows.shape[0] >= 10
+    assert np.allclose(rows, 90, atol=0.02)
+    assert iq_error(rows) < 0.02 and i_leads(rows)
+
+
+def test_known_answer_of_the_formula():
+    print("m = 0.3, Q = 10, 0.1% detuning")
+    error = formula_error(10, 0.3, 0.001)
+    assert error == pytest.approx(1.91, abs=0.01)
+    rows = measured((0, 90 + error, 180, 270 + error))
+    assert iq_error(rows) == pytest.approx(error, abs=0.02)
+    assert quadrature_offset(rows) == pytest.approx(error, abs=0.02)
+    rows = measured((0, 90 - error, 180, 270 - error))
+    assert quadrature_offset(rows) == pytest.approx(-error, abs=0.02)
+
+
+def test_worst_spacing_in_both_orders():
+    print("unequal spacings")
+    # duty error of I alone: 92, 88, 92, 88
+    rows = measured((0, 92, 180, 272))
+    assert np.mean(rows, axis=0) == pytest.approx([92, 88, 92, 88], abs=0.03)
+    assert iq_error(rows) == pytest.approx(2.0, abs=0.03)
+    # larger error in the last spacing, then in the first
+    rows = measured((0, 90, 181, 275))
+    assert iq_error(rows) == pytest.approx(5.0, abs=0.03)
+    rows = measured((0, 95, 184, 270))
+    assert iq_error(rows) == pytest.approx(5.0, abs=0.03)
+
+
+def test_swapped_sequence_is_caught():
+    print("Q leading I")
+    rows = measured((0, 270, 180, 90))
+    assert not i_leads(rows)
+    assert np.allclose(np.mean(rows, axis=0), 270, atol=0.03)
+    assert iq_error(rows) == pytest.approx(180, abs=0.05)
+    assert i_leads(measured((0, 90, 180, 270)))
+
+
+def test_missing_or_flat_lines_fail():
+    print("missing and flat lines")
+    vectors = four_phases((0, 90, 180, 270))
+    lines = phase_lines(vectors, ("ip", "in", "qp", "qn"))
+    with pytest.raises(MeasureError):
+        spacings(vectors["time"], lines[:3], 1e-9, STOP)
+    flat = [line if index else 1e-4 * line for index, line in enumerate(lines)]
+    with pytest.raises(MeasureError):
+        spacings(vectors["time"], flat, 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        spacings(vectors["time"], lines, 7e-9, 8e-9)
+    garbled = [line.copy() for line in lines]
+    garbled[1][2000] = np.nan
+    with pytest.raises(MeasureError):
+        spacings(vectors["time"], garbled, 1e-9, STOP)
+    with pytest.raises(KeyError):
+        phase_lines({"time": vectors["time"], "v(ip)": vectors["v(ip)"]}, ("ip", "in", "qp", "qn"))
+    with pytest.raises(MeasureError):
+        iq_error(np.zeros((0, 4)))
+
+
+def test_ratio_and_coupling():
+    print("ratio of measured to predicted error")
+    # m = 2 Q (f_osc - f_tank) / f_tank = 0.6 with Q = 10
+    f_tank = 3.0e9
+    f_oscillator = f_tank * (1 + 0.6 / 20)
+    assert coupling_factor(10, f_oscillator, f_tank) == pytest.approx(0.6)
+    predicted = formula_error(10, 0.6, 0.002)
+    assert formula_ratio(predicted, f_oscillator, f_tank, 0.002) == pytest.approx(1.0)
+    assert formula_ratio(2 * predicted, f_oscillator, f_tank, 0.002) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        formula_ratio(1.0, f_tank, f_tank, 0.002)
+    with pytest.raises(MeasureError):
+        formula_ratio(1.0, f_oscillator, f_tank, 0.0)
+
+
+def test_worst_ratio_on_a_log_scale():
+    print("worst ratio")
+    assert worst_ratio([0.6, 1.5]) == pytest.approx(0.6)
+    assert worst_ratio([1.5, 0.6]) == pytest.approx(0.6)
+    assert worst_ratio([0.8, 1.9]) == pytest.approx(1.9)
+    assert worst_ratio([1.9, 0.8]) == pytest.approx(1.9)
+    for bad in ([], [1.0, 0.0], [1.0, float("nan")], [-1.2]):
+        with pytest.raises(MeasureError):
+            worst_ratio(bad)
+
+
+def test_ring_down_gives_the_quality_factor():
+    print("ring-down")
+    time = np.arange(0, 5e-9, STEP)
+    for quality in (6.0, 12.0):
+        value = 0.5 * np.exp(-math.pi * FREQUENCY * time / quality) * np.sin(
+            2 * np.pi * FREQUENCY * time)
+        assert ring_down_q(time, value, 0.5e-9, 4.5e-9) == pytest.approx(quality, rel=0.02)
+    growing = 0.01 * np.exp(time / 2e-9) * np.sin(2 * np.pi * FREQUENCY * time)
+    with pytest.raises(MeasureError):
+        ring_down_q(time, growing, 0.5e-9, 4.5e-9)
+
+
+def test_coupling_devices_are_found_and_scaled():
+    print("oscillator variants")
+    text = (CASES / "iq_qvco_coupling.sp").read_text()
+    ports, lines = subcircuit(text, "qvco")
+    found = coupling_devices(ports, lines)
+    assert sorted(lines[index].split()[0] for index in found) == ["XMcnI", "XMcnQ", "XMcpI",
+                                                                  "XMcpQ"]
+    line = scaled("XMcpI sip cip ti vss sg13_lv_nmos w=40u l=0.13u ng=20 as=8.2p", 0.75)
+    assert line == "XMcpI sip cip ti vss sg13_lv_nmos w=3e-05 l=0.13u ng=15 as=6.15e-12"
+    with pytest.raises(MeasureError):
+        scaled("XMcpI sip cip ti vss sg13_lv_nmos w=40u l=0.13u ng=20", 0.33)
+
+    variants = oscillator_variants(text, 1.0)
+    held = "\n".join(variants["held"])
+    assert variants["held"][0].endswith(" hold")
+    assert "XMcpI sip hold ti vss sg13_lv_nmos" in held
+    assert "XMcpI_replica ti cip ti vss sg13_lv_nmos" in held
+    assert "XMcpI sip cip ti vss" in "\n".join(variants["coupled"])
+
+
+def test_oscillator_without_coupling_fails():
+    print("garbled oscillator")
+    text = (CASES / "iq_qvco_coupling.sp").read_text()
+    with pytest.raises(MeasureError):
+        oscillator_variants(text.replace("rppd", "rsil"), 1.0)
+    with pytest.raises(MeasureError):
+        oscillator_variants(text.replace(".subckt qvco", ".subckt other"), 1.0)
+
+
+def test_modes_split_the_sequences():
+    print("I-leading and Q-leading modes")
+    time = np.arange(0, STOP, STEP)
+    angle = 2 * np.pi * FREQUENCY * time
+    for lead, lag in ((0.3, 0.02), (0.02, 0.3)):
+        # I = cos with Q = sin is the I-leading mode, and Q = -sin the Q-leading one
+        i_line = (lead + lag) * np.cos(angle)
+        q_line = lead * np.sin(angle) - lag * np.sin(angle)
+        found = modes(time, i_line, q_line, 1e-9, STOP)
+        assert found == pytest.approx((lead, lag), abs=0.003)
+    assert keeps_i_leading(0.3, 0.02) and not keeps_i_leading(0.02, 0.3)
+    assert not keeps_i_leading(0.005, 0.0001)
+    vectors = four_phases((0, 90, 180, 270))
+    lead, lag = modes(time, vectors["v(ip)"] - vectors["v(in)"],
+                      vectors["v(qp)"] - vectors["v(qn)"], 1e-9, STOP)
+    assert lead > 0.2 and lag < 0.002
+    with pytest.raises(MeasureError):
+        modes(time, 0 * time, np.sin(angle), 1e-9, STOP)
