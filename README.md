@@ -116,17 +116,21 @@ ramp before the pump is enabled, so that the first compared divider edge lies 50
 1.0 us, which a linear model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at
 which the mean frequency of the last 20 cycles stays within 10 ppm. In the frequency step the
 filter is preset 1.5 MHz / KVCO above the found vtune and the divider is in phase at the first
-compared edge; it lasts 0.5 us. Both runs use trap with at most T_VCO / 50 a time step, and every
-run sets `xtrtol=7`, because ngspice would otherwise cut trtol to 1 for the whole deck once it holds
-XSPICE devices.
+compared edge; it lasts 0.5 us. Both runs use trap with at most T_VCO / 50 a time step and the KLU
+solver, and every run sets `xtrtol=7`, because ngspice would otherwise cut trtol to 1 for the whole
+deck once it holds XSPICE devices. The time step is set by the local truncation error of the fast
+edges (about 190 time points a ns, 3.7 Newton iterations each), not by its cap, and device
+evaluation takes 85% of the time.
 
 The bench prints `locked = 1` when the last 20 reference cycles of the phase step all lie within
 20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
 through its zero crossings, is within 10 ppm of N x 125 MHz. It fits the bandwidth and damping of a
-second-order loop to the phase error of each step (qpll/stepfit.py), for the comparison with the
-model, and prints the supply power of every domain over the last 10 reference cycles. It exits
-non-zero when a simulation fails. The bench raises its own priority, because it sets the length of
-a sign-off run.
+second-order loop to the phase error of each step (qpll/stepfit.py), runs both steps on the model
+from the same presets (doc/model.md), and prints the larger relative difference of bandwidth and
+damping for each step. It also prints the supply power of every domain over the last 10 reference
+cycles. It exits non-zero when a simulation fails. Because the bench sets the length of a sign-off
+run, every other ngspice run of the project's Python benches starts at niceness 10, and the bench
+raises its own priority where the user may.
 
 The bias and the QVCO are on in the operating point, because their enables come from active-low
 sleep outputs of the logic. The oscillator is started by a 3 mA, 130 ps current kick into each tank

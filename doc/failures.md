@@ -45,6 +45,24 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   time constant near 5 ns there instead of 1.2 ns (a 40 ns run by hand). The slow figures are
   uncertain by a few MHz until the points are lengthened.
 
+## Oscillator I/Q benches
+
+- An exponential fit of the frequency over a 6 ns probe read a band's KVCO as 97 MHz/V, against
+  150 to 170 MHz/V from 10 ns runs, and put the vco_iq bench's range ends 30 to 70 MHz off. The
+  probes now run 7 ns and take the mean frequency of their last 2 ns.
+- A noiseless wake from standby never starts: the tail gate takes about 25 ns at typ, and mismatch
+  alone gave no start within 25 ns. Q-leading seed pulses of 0.2 mA for 60 ps every 4 ns stand in
+  for noise in the wake run, and stop before the judged window.
+- At slow the oscillator grows slowly (0.39 V of swing 8 ns after a 3 mA kick, 10 mV only about
+  60 ns after a wake), so judging the sequence on swing read 0 there. The sequence is judged on the
+  amplitudes of the I-leading and Q-leading modes of the tank signals.
+- Crossing each output line at its own mid-swing read 2.45 deg where differential crossings read
+  2.27 deg (typ, one mismatch sample). The bench uses differential crossings, as a CML latch's clock
+  pair sees them.
+- At typ mismatch sample 2 the buffer outputs read 3.20 deg of I/Q error while the tanks are within
+  0.1 deg: the buffers' offset gives the Q pair about 2.7 deg of duty error, against the 0.5 deg of
+  the budget. Not fixed yet (row iq_error).
+
 ## CML buffer and CML divider cell
 
 - The first PMOS pseudo-differential CML-to-CMOS converter never switched, because it had only about
@@ -96,6 +114,38 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   now takes en through a latch that is transparent while ci is low. An en sweep over one clock
   period gives first edges at exactly two times, one period apart, at typ, slow and fast
   (div23_tspc_tb, schematic).
+
+## Settle bench
+
+- The operating point of the settle bench's tuning-fit deck ended in NaN at fast (vtune 0.75 V) and
+  at typ (0.65 V), hidden there by a retry 3 mV higher. The divider chain was enabled at DC with
+  static clocks, and the solver drove the latches of div23_cml out of range (the first warnings are
+  its load resistors past their voltage limit). The same deck converges without the divider chain
+  or with en_div low. The fit deck now enables the divider 0.2 ns into the run, as the wake does.
+
+## Cycles bench
+
+- The cycles bench's logic could not line the released divider up with the converted reference at
+  typ (schematic, by-hand runs in its own folder): the divider was measured 3019 ps late and then
+  4153 ps early, both shifts hit the bench's six-period limit, and the late and early runs came out
+  alike. Divisions 1, 3 and 5 after the release counted 25, 27 and 28 against 24, 24 or 19, and 31
+  programmed, which suggests that the chain reads p over the whole division rather than at its output
+  edge (not yet confirmed on the divider alone). Every pumped division held its ratio. Not fixed yet:
+  the bench must spread a shift over divisions within one period of the nominal ratio, or take the
+  coarse part out with a reference shift as the loop bench does. Its two runs took about 1360 CPU-s
+  each, and the 14-cycle hold left 0.8 ppm of drift, so the hold can be shortened.
+
+## Divider restart
+
+- The restart cell releases en_div of all four divider cells at a tap edge after the converted
+  reference edge. In the restart bench (schematic, typ, slow and fast) the first divider edge then
+  came 10.4 to 12.8 VCO periods after the converted edge whatever p held, ratios 24 and 25 within
+  26 ps of each other, so the offset from the programmed count was 284, 276 and 272 ps. The cells
+  reset into a fixed point of their count cycle and read p only in the window at its end, so p sets
+  only the later divisions, and div23_cml's mirror charges for 6 to 8 ns after en_div rises (first
+  divisions 11.71, 25.15 and 24.00 periods at typ). With div23_cml biased from the start the second
+  divisions were exactly 24 and 25. Not fixed yet: the chain must reset into the state that follows
+  an output edge and keep its CML tails biased while held.
 
 ## Phase detector and sampler
 
@@ -198,6 +248,16 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   0.15 ps of step noise.
 
 ## Logic and loop
+
+- dtc_lms stayed in its training state after raising cal_fail_lms, because that state left only
+  while the failure flag was low. The flag then held until reset, and the next cold start went
+  straight to a calibration failure. The logic bench found it when its converter-drift case ran
+  after its short-converter case. The training state now returns to waiting when the sequencer
+  drops train.
+- The loop model read the sampler's trim the wrong way round: a higher code moved its threshold
+  earlier, while the sampler circuit (sampler_trim bench) and offset_servo move it later. Driven by
+  the model, the servo would have run to an end of its range. The model now reads a divider edge as
+  early when it comes before the threshold, and a test holds the direction.
 
 - The transistor blocks were not swapped into the behavioural loop one at a time, because each
   transistor loop run takes about an hour of CPU. The whole transistor loop was assembled at once,

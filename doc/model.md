@@ -18,7 +18,7 @@ A first-order 24-bit accumulator sets the counts. With N = I + F / 2^24, divider
 
 so it comes early by the residue r_k of a VCO period. The converter delays reference edge k by its table entry at code round(g (1 - r_k)), where g is the gain in codes per VCO period. With the correct gain the detector sees a constant offset of one VCO period instead of the sawtooth.
 
-The tri-state detector sets up on the converted reference edge and dn on the divider edge. Both are cleared one reset pulse after the later of the two, so both pump currents flow during the reset pulse. The sampler's output is 1 when the divider edge comes early, against a threshold of the sampler offset plus (trim - 32) trim steps.
+The tri-state detector sets up on the converted reference edge and dn on the divider edge. Both are cleared one reset pulse after the later of the two, so both pump currents flow during the reset pulse. The sampler's output is 1 when the divider edge comes earlier than its threshold, the sampler offset plus (trim - 32) trim steps, so a higher trim code reads more edges as early, as the sampler circuit does.
 
 ## Linear figures
 
@@ -70,10 +70,10 @@ for end in range_ends(parameters):
 
 `simulate` returns, for each compared reference edge, its time, the phase error (divider edge less converted reference edge, positive when the divider is late), the mean oscillator frequency of the reference period before it, vtune, the sampler output, the converter code and the residue. `frequency_offset` presets the filter at the voltage that puts the oscillator that far above its target, and `vtune` and `band` set the preset directly.
 
-`qpll.model.steps.model_steps` runs the loop bench's two runs on the model: a 50 ps phase step for 1.0 us, and a 1.5 MHz frequency step through a vtune preset offset (1.5 MHz over the local KVCO), in phase at the first compared edge, for 0.5 us. `compare_steps(parameters, "lock.csv", "frequency_step.csv")` fits bandwidth and damping to both the model and the loop bench records and returns the larger relative difference for each step, with the transistor fit as the reference.
+`qpll.model.steps.model_steps` runs the loop bench's two runs on the model: a 50 ps phase step for 1.0 us, and a 1.5 MHz frequency step through a vtune preset offset (1.5 MHz over the local KVCO), in phase at the first compared edge, for 0.5 us. `compare_steps(parameters, "lock.csv", "frequency_step.csv")` fits bandwidth and damping to both the model and the loop bench records and returns the larger relative difference for each step, with the transistor fit as the reference. The loop bench runs it at the end of every run: the model then takes the loop's own band, its four open-loop tuning points (both window ends and the vtune pair) and its converter step, and the pump currents at the preset vtune, the filter values and the varactor load from the model's block runs at the corner, made beside the presets. It prints the two differences as `phase_step_error_pct` and `freq_step_error_pct`.
 
 The `model` bench runs at every corner with `signoff sim signoff/pll.toml model --corner typ`. It measures the pump, filter, varactor load and tuning curves in short ngspice runs, writes the parameters, and prints `bw_mhz` and `pm_deg` twice each, for N = 24.00 and for N = 25.12. Sign-off judges both values of each name.
 
 ## Limits of the model
 
-The model has no noise sources yet, so it gives no jitter. It doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the cocotb bench around pll_logic. The converter table, reset pulse, sampler offset and trim step are the plan's values until their benches feed them in. The detector ignores an edge that arrives while its reset is pending. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
+The model has no noise sources yet, so it gives no jitter. It doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The converter table, reset pulse, sampler offset and trim step are the plan's values until their benches feed them in. The detector ignores an edge that arrives while its reset is pending. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
