@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from qpll import vcobench
-from qpll.edges import MeasureError, crossings
+from qpll.edges import MeasureError, crossings, segment_frequencies
 from qpll.loopbench import (FIRST_EDGE, N_TARGET, F_TARGET, KICK_TIME, T_REF, T_VCO,
                             START_CYCLES, fraction_word, loop_deck, no_shift, simulate)
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
@@ -249,14 +249,7 @@ def settling(edges, release):
     edges = edges[edges < release]
     if edges.size < 40:
         raise MeasureError("the oscillator did not run before the release")
-    bounds = np.arange(edges[0], edges[-1], SEGMENT)
-    middle, frequency = [], []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        inside = edges[(edges >= start) & (edges < stop)]
-        if inside.size >= 4:
-            middle.append((inside[0] + inside[-1]) / 2)
-            frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
-    middle, frequency = np.array(middle), np.array(frequency)
+    middle, frequency = segment_frequencies(edges, SEGMENT)
     if middle.size < 6:
         raise MeasureError("too few oscillator segments before the release")
     best = None

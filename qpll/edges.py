@@ -96,3 +96,17 @@ def judge_lock(reference_edges, errors, oscillator_edges, target_hz, cycles=20,
 
     locked = spread <= phase_bound and abs(ppm) <= frequency_bound_ppm
     return LockResult(locked, spread * 1e12, final * 1e12, ppm)
+
+
+def segment_frequencies(edges, segment):
+    """Middle time and mean frequency of each segment of the edges that holds four or more."""
+    edges = np.asarray(edges, dtype=float)
+    bounds = np.arange(edges[0], edges[-1], segment)
+    middle, frequency = [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size >= 4:
+            middle.append((inside[0] + inside[-1]) / 2)
+            frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(middle), np.array(frequency)
+

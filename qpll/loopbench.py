@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from qpll.corner import Corner
-from qpll.edges import MeasureError, crossings, judge_lock, phase_errors
+from qpll.edges import MeasureError, crossings, judge_lock, phase_errors, segment_frequencies
 from qpll.model.parameters import ParameterError
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
@@ -248,14 +248,7 @@ def settled_frequency(edges, segment=4e-9):
     edges = np.asarray(edges, dtype=float)
     if edges.size < 40:
         raise MeasureError("the oscillator did not run in an open-loop run")
-    bounds = np.arange(edges[0], edges[-1], segment)
-    middle, frequency = [], []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        inside = edges[(edges >= start) & (edges < stop)]
-        if inside.size >= 4:
-            middle.append((inside[0] + inside[-1]) / 2)
-            frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
-    middle, frequency = np.array(middle), np.array(frequency)
+    middle, frequency = segment_frequencies(edges, segment)
     if middle.size < 4:
         raise MeasureError("too few oscillator segments to fit")
 

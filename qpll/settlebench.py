@@ -16,6 +16,7 @@ from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP, FREQUENCY_TIME
                             phase_record, reference_source, settled_frequency, step_fit,
                             write_record)
 from qpll.model import blocks
+from qpll.model.bench import filter_job, pump_job
 from qpll.model.parameters import ParameterError, Parameters, Tuning, plan_converter
 from qpll.model.steps import compare_runs
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
@@ -469,24 +470,6 @@ def plan_phase(vectors, open_result, gain, step, frequency, lateness):
     converted = divider - error
     phase_at_divider = float(np.interp(divider, vectors["time"], vectors["phase"]))
     return phase_at_divider - frequency * (converted + lateness), error
-
-
-def pump_job(corner):
-    def job():
-        folder = run(corner.folder, "pump", blocks.pump_deck(corner))
-        return blocks.pump_currents(read_raw(folder / "pump.raw"))
-    return job
-
-
-def filter_job(corner):
-    roles = blocks.filter_devices(corner.netlist.read_text(errors="replace"))
-    deck, resistors, capacitors = blocks.filter_deck(corner, roles)
-
-    def job():
-        folder = run(corner.folder, "filter", deck)
-        return blocks.filter_values((folder / "ngspice.log").read_text(errors="replace"),
-                                    resistors, capacitors)
-    return job
 
 
 def model_parameters(oscillator, currents, values, vtune, step):

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from qpll.edges import MeasureError, crossings, judge_lock, mean_frequency, phase_errors
+from qpll.edges import (MeasureError, crossings, judge_lock, mean_frequency, phase_errors,
+                        segment_frequencies)
 from qpll.raw import RawError, read_raw
 
 F_VCO = 3.07e9
@@ -120,3 +121,11 @@ def test_raw_missing_cut_and_ascii_fail(tmp_path):
     (tmp_path / "ascii.raw").write_text("Title: x\nFlags: real\nNo. Variables: 2\nValues:\n0 0 0\n")
     with pytest.raises(RawError):
         read_raw(tmp_path / "ascii.raw")
+
+
+def test_segment_frequencies_of_a_known_clock():
+    edges = np.arange(0, 20e-9, 1 / 3e9)
+    middle, frequency = segment_frequencies(edges, 4e-9)
+    assert middle.size == 4
+    assert np.allclose(frequency, 3e9, rtol=1e-9)
+    assert np.all(np.diff(middle) == pytest.approx(4e-9, rel=0.05))
