@@ -171,8 +171,9 @@ Second reading of the plan
      - LMS keeps running near an integer, updating only just after r wraps, and freezes only at
        fraction 0.
      - dtc_lms in pll_core. Its Icarus testbench moves the converter's delay by 5% after training at N =
-       24.002 and 24.995 and checks that the gain follows. The model's case is pending with the
-       cocotb bench.
+       24.002 and 24.995 and checks that the gain follows. The logic bench (cocotb around the model)
+       moves it by 5% at N = 24.995 and checks that LMS follows without a loss of lock (row
+       logic_bench).
    * - DR18
      - The divider restart must land within 160 ps of the converted reference edge, but its enable
        comes through routed logic whose delay moves by hundreds of ps, which biases band search by
@@ -181,7 +182,9 @@ Second reading of the plan
      - Release the divider's enable from a flip-flop clocked by the converter output and retimed in
        CML at the VCO tap, with the first count loaded from the pipeline (DR25, DR26), and measure
        the offset on transistors at each corner.
-     - Restart bench and its own row, not built yet. Listed as pending.
+     - Restart bench (qpll/restartbench.py) and its own row restart_offset at every corner, missed
+       at 272 to 284 ps and listed as pending, because the divider cells' first count after the
+       release ignores p. The cell is not yet wired into the PLL.
 
 Review of the first closed loop
 -------------------------------
@@ -216,9 +219,11 @@ Review of the first closed loop
      - The loop bench took 100 minutes and CI 104 of its 120, with 11 minutes of whole-deck preset
        runs.
      - high
-     - The loop bench runs its frequency step beside the phase step and fits bandwidth and damping to both.
-       Its presets still come from whole-deck open-loop runs until the restart cell exists, and CI
-       is budgeted at 105 minutes.
+     - The loop bench runs its frequency step beside the phase step, fits bandwidth and damping to
+       both and compares them with the model. Its deck is solved with KLU, and every other
+       simulation of the project runs at niceness 10, so that the loop keeps its cores on a loaded
+       machine. Its presets still come from whole-deck open-loop runs until the restart cell is in
+       the PLL.
      - The CI log, which prints the wall time of the whole run. Presets from block runs are listed as
        pending.
    * - DR22
@@ -238,8 +243,8 @@ Review of the first closed loop
        apart at fast.
      - high
      - The TSPC cell's footer takes en through a latch that is transparent while ci is low.
-     - div23_tspc_tb (restart_ok) at every corner. The restart bench over 8 VCO phases is pending with the
-       restart cell.
+     - div23_tspc_tb (restart_ok) at every corner (restart_diff_ps 0.1 at fast). The restart bench
+       sweeps 8 tap phases through the restart cell (row restart_offset).
 
 Review of the changed plan
 --------------------------
@@ -279,14 +284,15 @@ Review of the changed plan
      - high
      - Retime in CML at the tap, sweep at least 8 VCO phases in the restart bench, and count over
        64 reference cycles in band search.
-     - Restart bench, not built yet. Listed as pending.
+     - Restart bench over 8 tap phases at every corner (row restart_offset, pending). Band search
+       in pll_core counts over 64 reference cycles.
    * - DR26
      - A fixed first count is one VCO period off whenever the pending carry differs, on half of all
        wakes at N = 24.5.
      - high
      - Load the first count from the pipeline's ratio for that division.
-     - Restart bench with both carry values and the model's relock, not built yet. Listed as
-       pending.
+     - Restart bench with first ratios 24 and 25 (row restart_offset, pending), and the logic bench's
+       standby and wake at N = 24.5 with both carry values. The model's relock is pending.
    * - DR27
      - The cycles bench would measure the static offset through the oscillator's start-up creep,
        about 5 ps a reference cycle.
@@ -294,4 +300,6 @@ Review of the changed plan
      - Run bias and oscillator first with the divider held until the drift is under 20 ppm, release
        through the restart path, apply offsets larger than the static offset in both signs, and fit
        the pump charge against the offset with the drift removed.
-     - Cycles bench, not built yet. Listed as pending.
+     - Cycles bench (qpll/cyclesbench.py), written with the hold and the drift check but not yet in
+       sign-off, because it can't yet line the released divider up with the converted reference.
+       Listed as pending.
