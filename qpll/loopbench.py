@@ -58,6 +58,11 @@ VTUNE_STEP = 5e-3
 RESTART_MARGIN = 400e-12
 GAIN_START = 592
 WORKERS = 2
+# With trtol 10 the time step of the whole deck is held by its cap of T_VCO / 50 rather than by the
+# truncation error of the fast edges: an 80 ns run of the closed deck at typ took 12600 time points
+# and 48600 iterations against 15100 and 56600 (1365 steps rejected against 16), 15% less time.
+# The oscillator ran 95 ppm slower by the end of that run, which the presets and the loop take up.
+TRTOL = 10
 
 
 def first_valid_cycle():
@@ -169,7 +174,7 @@ class Job:
         compile_logic(folder, NINT=math.floor(N_TARGET), FRAC=fraction_word(), GAIN=self.gain,
                       TRIM=32, BAND=self.band, ICP=2, PUMP_DELAY=self.pump_cycle)
         deck = loop_deck(corner, self.vtune, self.shifts, self.stop, self.save)
-        run(corner.folder, self.name, deck, niceness=0)
+        run(corner.folder, self.name, deck, niceness=0, trtol=TRTOL)
         return read_raw(folder / "result.raw")
 
 

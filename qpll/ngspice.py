@@ -21,18 +21,18 @@ class SimulationError(Exception):
     """An ngspice run that failed or left no result."""
 
 
-def spiceinit():
+def spiceinit(trtol=7):
     # ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as it holds an
     # XSPICE device (the logic's d_cosim and bridges), which held the deck's steps near 3.7 ps and
     # made a 36 ns run take 300 s instead of 187 s; xtrtol keeps the default. The step stays capped
     # at T_VCO / 50.
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set xtrtol=7"]
+             f"set xtrtol={trtol}"]
     lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, deck, niceness=BACKGROUND):
+def run(folder, name, deck, niceness=BACKGROUND, trtol=7):
     """Run one deck in folder/name and return that folder.
 
     The run folder gets its own .spiceinit, so each run loads the kit's OSDI models and one thread.
@@ -40,7 +40,7 @@ def run(folder, name, deck, niceness=BACKGROUND):
     """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(trtol))
     (folder / "deck.sp").write_text(deck)
 
     # run ngspice

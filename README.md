@@ -117,10 +117,13 @@ ramp before the pump is enabled, so that the first compared divider edge lies 50
 which the mean frequency of the last 20 cycles stays within 10 ppm. In the frequency step the
 filter is preset 1.5 MHz / KVCO above the found vtune and the divider is in phase at the first
 compared edge; it lasts 0.5 us. Both runs use trap with at most T_VCO / 50 a time step and the KLU
-solver, and every run sets `xtrtol=7`, because ngspice would otherwise cut trtol to 1 for the whole
-deck once it holds XSPICE devices. The time step is set by the local truncation error of the fast
-edges (about 190 time points a ns, 3.7 Newton iterations each), not by its cap, and device
-evaluation takes 85% of the time.
+solver. Every run of the project sets `xtrtol`, because ngspice would otherwise cut trtol to 1 for
+the whole deck once it holds XSPICE devices: 7, the default, in every bench but this one, and 10
+here. With 7 the time step of the closed deck is set by the truncation error of the fast edges
+(about 190 time points a ns, 3.7 Newton iterations each, 9% of the steps rejected), and with 10 by
+its cap (about 157 a ns, almost none rejected), which saves 15% of the time. In an 80 ns run of
+the closed deck the oscillator then ran 95 ppm slower, which the presets and the loop take up.
+Device evaluation takes 85% of the time.
 
 The bench prints `locked = 1` when the last 20 reference cycles of the phase step all lie within
 20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
