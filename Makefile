@@ -60,7 +60,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
 
-.PHONY: build test lock python-packages
+.PHONY: build test lock python-packages iq
 
 build: logic
 
@@ -74,6 +74,13 @@ test: python-packages test-logic
 lock: python-packages logic
 	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
 	$(PYTHON) -m qpll.plot_lock $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
+
+# I/Q of the oscillator over 8 mismatch samples at every corner, outside CI (doc/sweeps.md)
+iq: python-packages
+	for corner in typ slow fast; do \
+		$(SIGNOFF) sim signoff/sweeps.toml vco_iq --corner $$corner --samples 8 \
+			--out build/signoff/sweeps.vco_iq.$$corner || exit 1; \
+	done
 
 # Block testbench at one corner: make block BENCH=pfd_tb CORNER=slow
 BENCH  ?= pfd_tb
