@@ -54,3 +54,32 @@ def test_case_results_missing_or_garbled_fail():
         case_results(text.replace("11 run, 2 failed", "11 run, 1 failed"))
     with pytest.raises(LogicError):
         case_results(text.replace("  PASS  count slip in lock:", "  count slip in lock"))
+
+
+class Bit:
+    def __init__(self, value):
+        self.value = value
+
+    def __int__(self):
+        if self.value is None:
+            raise ValueError("Cannot convert Logic('X') to int")
+        return self.value
+
+
+class Outputs:
+    def __init__(self, **values):
+        for name, value in values.items():
+            setattr(self, name, type("Signal", (), {"value": Bit(value)})())
+
+
+def test_unknown_output_is_counted_and_keeps_its_last_value():
+    from qpll.cosim.side import Side
+    known = dict(en_dtc=1, en_div=1, en_cp=1, vco_sleep=0, preset_low=0, preset_high=0, band=8,
+                 trim=32, code=100, p=9)
+    side = Side.__new__(Side)
+    side.controls, side.unknown = {}, 0
+    side.dut = Outputs(**known)
+    assert side.read() == known and side.unknown == 0
+    side.dut = Outputs(**dict(known, en_cp=None, code=None))
+    assert side.read() == known
+    assert side.unknown == 2

@@ -32,6 +32,7 @@ class Bench:
         self.cases = 0
         self.checks = []
         self.flags = {"band": 0, "lms": 0}
+        self.unknown = 0
 
     # Register port
     async def write(self, address, value):
@@ -61,6 +62,8 @@ class Bench:
         print(f"    {'pass' if ok else 'FAIL'}  {what}", flush=True)
 
     def case(self, name, figure):
+        self.check("no unknown output read since the last case", self.side.unknown == self.unknown)
+        self.unknown = self.side.unknown
         self.cases += 1
         ok = all(self.checks)
         if not ok:

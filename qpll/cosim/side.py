@@ -36,6 +36,7 @@ class Side:
         self.hdl_ps = 0
         self.events = {"ref_rise": PERIOD}
         self.controls = {}
+        self.unknown = 0
         self.cycle = 0
         self.running = False
         self.count = None
@@ -61,7 +62,16 @@ class Side:
         dut = self.dut
         names = ("en_dtc", "en_div", "en_cp", "vco_sleep", "preset_low", "preset_high", "band",
                  "trim", "code", "p")
-        self.controls = {name: int(getattr(dut, name).value) for name in names}
+        # An unknown output bit keeps its last known value and is counted, so that a case fails
+        # on it instead of the whole bench stopping
+        controls = {}
+        for name in names:
+            try:
+                controls[name] = int(getattr(dut, name).value)
+            except ValueError:
+                self.unknown += 1
+                controls[name] = self.controls.get(name, 0)
+        self.controls = controls
         return self.controls
 
     def apply(self):
