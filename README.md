@@ -22,17 +22,24 @@ Every figure below names the run that made it. "Schematic" means ngspice on the 
 transistor netlists in spice/ with junction areas and estimated wire loads; no block is drawn or
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
 measured on the schematic blocks at the same corner. Unless a row says otherwise, the run is the
-sign-off run of .ci/run on a clean clone of commit 6ec0219 (113 minutes on 8 cores), and the
+sign-off run of .ci/run on a clean clone of commit ac3596a (92 minutes on 8 cores), and the
 figures are given for typ / slow / fast. Rows that are not met or not built are listed in
-signoff/pending with their reasons, and CI prints that list.
+signoff/pending with their reasons, and CI prints that list. That run ended in SIGNOFF FAIL on one
+check only: under the planted fault pump_enable_without_reset the logic bench stopped on an unknown
+output of pll_core instead of counting it, so row logic_reset gave no value rather than a fail. The
+bench now counts such an output as a failed check. By hand, `signoff sim signoff/pll.toml logic`
+gave x_outputs = 1 and failures = 2 with the fault applied to a copy, and x_outputs = 0 and
+failures = 1 without it; .ci/run has not been rerun since.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (spread 7.38 ps about a final phase of 7.7 ps, mean frequency -0.42 ppm over the last 20 cycles, after a 44.8 ps step) | schematic | loop (typ only) |
+| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 7.08 ps of a final phase of 7.45 ps, mean frequency -0.99 ppm over them, after a 50.6 ps step) | schematic | loop (typ only) |
 | power | at most 90 mW | 30.08 mW (QVCO 12.03, output buffers 6.73, divider with tap and dummy 10.01, loop 0.56, bias 0.74, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
-| model_phase_step_typical, model_freq_step_typical | at most 20% | not compared yet (pending); the fits of the transistor runs give 3.41 MHz and a damping of 0.94 for the phase step, 3.43 MHz and 0.82 for the frequency step | schematic | loop (typ only) |
-| lock_corners | locked = 1 | 1 / 1 / no figure: typ locked (spread 4.3 ps about -5.8 ps, -7.0 ppm), slow locked (9.0 ps about -15.7 ps, -4.0 ppm); at fast the operating point of the bench's tuning fit does not converge (pending) | schematic, with the phase-domain oscillator and divider | settle |
-| model_phase_step, model_freq_step | at most 20% | not compared yet (pending); the fits give phase step 3.21 / 3.00 MHz with a damping of 0.81 / 0.83, frequency step 3.33 / 2.87 MHz with 0.75 / 0.77 (typ / slow) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step_typical | at most 20% | 17.08% (run 3.29 MHz with a damping of 0.97; model from the loop's own presets) | schematic and model | loop (typ only) |
+| model_freq_step_typical | at most 20% | 21.99%, unmet (pending); run 3.54 MHz with a damping of 1.12 | schematic and model | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / 1 (spread 4.3 / 9.0 / 5.4 ps about a final phase of -5.8 / -15.8 / +2.0 ps, mean frequency -7.0 / -4.0 / -9.6 ppm) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step | at most 20% | 15.67 / 16.13 / 16.82% (run 3.21 / 3.00 / 3.43 MHz with a damping of 0.81 / 0.83 / 0.76; model 2.71 MHz and 0.87 at typ) | schematic and model | settle |
+| model_freq_step | at most 20% | 36.00 / 28.76 / 16.48%, unmet at typ and slow (pending); at typ the run fits 3.32 MHz with a damping of 0.75, the model 2.64 MHz with 1.02 | schematic and model | settle |
 | range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
@@ -46,16 +53,20 @@ signoff/pending with their reasons, and CI prints that list.
 | sampler_sign (own row) | 1 | 1 / 1 / 1 | schematic | sampler |
 | sampler_reach (own row) | at least 16 ps | 29.1 / 48.2 / 19.3 ps (code 32 at +5.8 / +6.3 / +1.3 ps) | schematic | sampler_trim |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic |
-| iq_error, iq_sequence, iq_formula | 3 deg, I leads Q, ratio 0.5 to 2 | pending: the vco_iq and iq_theory benches are not built | | |
-| lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is not built | | |
-| cold_lock, relock, jitter | 20 us, 2 us, 1.5 ps | pending: the model has no noise sources, and the cocotb bench around the logic is not built | | |
-| logic_bench, cal_fail_band, cal_fail_lms | 0 failures, 1, 1 | pending: the cocotb bench is not built; the Icarus testbench of pll_core passes its own cases against behavioural stand-ins | | |
+| iq_error | at most 3 deg, 8 mismatch samples | worst 3.20 / 5.24 / 2.86 deg, unmet at typ and slow (pending); the CML output buffers' offset gives the Q pair about 2.7 deg of duty error while the tanks are within 0.1 deg | schematic | vco_iq, through `make iq` outside CI (doc/sweeps.md) |
+| iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 runs, pending only because sign-off doesn't run the bench | schematic | vco_iq, through `make iq` outside CI |
+| iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
+| restart_offset (own row) | at most 160 ps | 283.55 / 276.04 / 271.91 ps, unmet (pending): the first divider edge comes 10.4 to 12.8 VCO periods after the converted edge whatever p holds | schematic | restart |
+| lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is written but not yet in sign-off, because it can't yet line the released divider up with the converted reference | | |
+| cold_lock, relock, jitter | 20 us, 2 us, 1.5 ps | pending: the model has no noise sources, and the model bench doesn't yet run the logic bench's cold lock and wake at its corner | | |
+| logic_bench | 0 failed cases | 1 of 11, unmet (pending): at N = 25.12 the lock flag comes while the phase is still up to 284 ps from its final value | Icarus with cocotb, model at typ parameters | logic |
+| cal_fail_band, cal_fail_lms | 1 | 1, 1 | Icarus with cocotb, model at typ parameters | logic |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
 spur run and the spur bench is not built. Both are listed under their own keys in signoff/pending.
 
-The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5840 V (local KVCO 208 MHz/V) and a converter gain of 587 quarter steps (2.221 ps a step). It closed the loop with a 44.8 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The static phase offset of the first loop (85 ps) is gone: the final phase is 7.7 ps.
+The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5867 V (local KVCO 186 MHz/V) and a converter gain of 586 quarter steps (2.224 ps a step). It closed the loop with a 50.6 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The static phase offset of the first loop (85 ps) is gone: the final phase is 7.45 ps.
 
 ## Ports
 
@@ -86,8 +97,8 @@ signoff/pll.toml` runs them all at every corner of their rows.
 
 | Bench | Block | Figures | Corners |
 |---|---|---|---|
-| loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step | typ |
-| settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps | every corner |
+| loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
+| settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps, and their difference from the model | every corner |
 | model | pump, filter, varactor load and tuning curves, then the model | bw_mhz and pm_deg at N = 24.00 and 25.12 | every corner |
 | vco | QVCO with its four buffers and loads | fmin_ghz, fmax_ghz, overlap_mhz, drift_margin_mhz, kvco_spread_pct | every corner |
 | dtc | converter with its driver and load | range_ps, step_max_ps, inl_lsb, history_ps | every corner |
@@ -95,7 +106,14 @@ signoff/pll.toml` runs them all at every corner of their rows.
 | detector_pump | detector driving the pump into the filter | offset_ps, charge_fc_at_zero, reset_pulse_ps | every corner |
 | sampler | sampler | sign_ok from both toggle start states | every corner |
 | sampler_trim | sampler | threshold_mid_ps, reach_ps | every corner |
-| logic | pll_core in Icarus | x_outputs after reset | none |
+| restart | divider chain from the tap buffer released through the restart cell, converter for dtc_out | offset_ps and latency_ps over 8 tap phases and first ratios 24 and 25 | every corner |
+| iq_theory | QVCO with its buffers, one tank detuned, two coupling widths | formula_ratio | typ |
+| logic | pll_core in Icarus: the reset count, then cocotb around the model (doc/logic.md) | x_outputs, failures, band_fail_flagged, lms_fail_flagged | none |
+
+`make iq` runs the vco_iq bench (I/Q error and start sequence at both range ends, 8 mismatch
+samples at every corner) through signoff/sweeps.toml, outside the sign-off run, and doc/sweeps.md
+records its results. The cycles bench (qpll/cyclesbench.py, ten transistor cycles started in lock)
+is written but not yet in sign-off.
 
 The block testbenches in bench/blocks/ are for design work: `make block BENCH=pfd_tb CORNER=slow`.
 
@@ -151,9 +169,20 @@ These were found in the benches and are not yet fixed:
 - The converter bows by 5.2 to 6.3 LSB (row dtc_error). A fixed load on its ramp cuts that below
   0.6 LSB but adds 1 ns of delay, which the transistor decks' logic can't take until p is launched
   from the stretched divider clock, as pll_core does.
-- pll_core, with every logic module, is not yet the logic of the transistor decks. Its restart
-  needs the restart cell, and that cell must also put one pulse on div when it releases the
-  divider, or the first divider edge lands (first count - N) VCO periods off.
+- pll_core, with every logic module, is not yet the logic of the transistor decks, and the restart
+  cell is not yet wired into the PLL. In the restart bench the first divider edge after a release
+  comes 10.4 to 12.8 VCO periods after the converted edge whatever p holds (row restart_offset),
+  because the divider cells reset into a fixed point of their cycle and read p only at its end,
+  and div23_cml's mirror charges for 6 to 8 ns after the release. The chain must reset into the
+  state that follows an output edge and keep its CML tails biased while held.
+- The CML output buffers' offset turns into up to 2.7 deg of duty error on a phase pair in a
+  mismatch sample (row iq_error, 3.20 deg at typ and 5.24 deg at slow), against 0.5 deg in the
+  budget.
+- The model's frequency step is narrower and better damped than the transistor loop's (row
+  model_freq_step, 36% at typ), because the model takes the pump's gain and offset from its DC
+  currents, while the detector driving the pump gives about 20% more charge a ps.
+- In the logic bench the cold lock at N = 25.12 declares lock while the phase still moves by up to
+  284 ps (row logic_bench).
 - The loop bench's estimate of the divider's phase after its restart moves by VCO periods with
   vtune, because the first count after the restart follows the oscillator's start-up. The bench
   lands the divider 400 ps late before its ramp to cover that; the restart cell will remove it.
@@ -167,8 +196,10 @@ These were found in the benches and are not yet fixed:
   closed-loop divider edges spread by 3.8 to 4.8 ps for a reason not yet found, and it costs about
   30 CPU-minutes a corner against the 10 of the architecture. The vco bench costs 21 to 27
   CPU-minutes a corner against 8, and its 10 ns points read 4 to 4.5 MHz low at slow.
-- The loop bench takes about 100 minutes, and a whole .ci/run about 110 against the 105 of the
-  architecture.
+- The loop bench takes about 89 minutes (11 of presets, 77 of its closed runs side by side), and a
+  whole .ci/run 92, against the 105 of the architecture. Sign-off starts its benches in the order of the specification's rows, so a
+  bench whose row comes before lock_typical and that runs many times (vco_iq, 24 mismatch runs)
+  would hold the loop back, and runs outside CI.
 
 ## Set-up and use
 

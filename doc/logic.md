@@ -256,6 +256,28 @@ The reset test of tb_pll_core counts the output bits that are x or z (rdata incl
 
 Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits are all known, so the testbenches reduce the concatenation with XOR instead.
 
+## Logic bench around the model
+
+The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pll_core and then a cocotb test (qpll/cosim) in which Icarus runs `pll_core` and Python stands in for the analog side with the model's equations: the tuning table of all 16 bands, the filter driven by the pump, the converter table, the sampler (q = 1 when the divider edge comes before its trimmed threshold) and the divider restart, stepped at every reference and divider edge. Its parameters are qpll/cosim/typ_parameters.json, written by `python3 -m qpll.cosim.parameters` from the model and vco benches of a typical sign-off run, as the file says. Bands without their own five-point tuning table take the shape of the nearest tabled band, stretched between their own window ends, and the converter table, reset pulse, sampler offset, trim step and restart offset are plan values. The bench writes the converter's nominal gain at 3.07 GHz before each cold start, because the gain register's reset value (521) assumes a 2.5 ps converter step.
+
+The bench prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. In the sign-off run of .ci/run on a clean clone of commit ac3596a it gave:
+
+| Case | Result |
+|---|---|
+| Cold lock at N = 24.00 | pass, lock at 7.45 us, band 5, gain 869 |
+| Cold lock at N = 24.002 | pass, 11.59 us, band 5 |
+| Cold lock at N = 24.56 | pass, 11.59 us, band 7 |
+| Cold lock at N = 24.995 | pass, 16.69 us, band 9 |
+| Cold lock at N = 25.0025 | pass, 12.60 us, band 9 |
+| Cold lock at N = 25.12 | fail, lock flag at 11.59 us, band 10, but the phase spreads by 284 ps after it |
+| Standby and wake at N = 24.5, both carry values | pass |
+| Count slip in lock | pass, loss of lock 28 cycles after the slip, lock again after 126 |
+| Band target outside the bank (N = 28.4) | pass, cal_fail_band, no lock, pump off |
+| Converter range too short (255 ps) | pass, cal_fail_lms at gain 1023, no lock |
+| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 853 to 815 against 812.9 in 248 us |
+
+The case at N = 25.12 is a listed miss (row logic_bench). A by-hand run of the same bench showed the lock flag about 1 us after the target fraction is loaded, while the loop still settles from that switch, and then single-cycle steps of about -284 ps over the next 300 cycles. They are about the size of the code jump at a residue wrap, which points at a code paired with the wrong division, not yet confirmed (doc/attempts/logic_bench.md).
+
 ## Loop on behavioural blocks
 
 bench/behavioural holds a behavioural twin of every analog block with the same ports, levels and loads as the transistor block, so that the blocks can be replaced one at a time. The twins use B-sources, XSPICE digital models and ideal R and C, and they are never part of the product. Their main values are given below.
