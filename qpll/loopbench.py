@@ -452,18 +452,12 @@ def model_blocks():
 
 
 def model_parameters(blocks, band, points, vtune, step):
-    """The model at the loop's presets: its band's tuning points, its converter step, and the
-    pump, filter and varactor load of the block runs at the corner."""
-    from qpll.model import blocks as model_blocks
-    from qpll.model.parameters import Parameters, Tuning, plan_converter
+    """The model at the loop's presets, with the band's four open-loop tuning points."""
+    from qpll.model.bench import preset_parameters
+    from qpll.model.parameters import Tuning
     currents, values, load = blocks
-    up, down, leakage = model_blocks.pump_figures(currents, vtune)
-    icp = (up + down) / 2
     tuning = Tuning(band, [v for v, _ in points], [f for _, f in points])
-    return Parameters(icp=icp, mismatch=(up - down) / icp, leakage=leakage, r1=values["r1"],
-                      c1=values["c1"], c2=values["c2"], r3=values["r3"],
-                      c3=load + values["vtune"], n=N_TARGET, tuning=[tuning],
-                      converter=plan_converter(step))
+    return preset_parameters(currents, values, load, tuning, vtune, step, N_TARGET)
 
 
 def compare_model(parameters, phase, frequency):

@@ -16,8 +16,8 @@ from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP, FREQUENCY_TIME
                             phase_record, reference_source, settled_frequency, step_fit,
                             write_record)
 from qpll.model import blocks
-from qpll.model.bench import filter_job, pump_job
-from qpll.model.parameters import ParameterError, Parameters, Tuning, plan_converter
+from qpll.model.bench import filter_job, preset_parameters, pump_job
+from qpll.model.parameters import ParameterError, Tuning
 from qpll.model.steps import compare_runs
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
@@ -473,16 +473,11 @@ def plan_phase(vectors, open_result, gain, step, frequency, lateness):
 
 
 def model_parameters(oscillator, currents, values, vtune, step):
-    """The model at the bench's presets: the fitted band, the converter step, and the pump and
-    filter of the block runs at the corner, with the fitted load on vtune in C3."""
-    up, down, leakage = blocks.pump_figures(currents, vtune)
-    icp = (up + down) / 2
+    """The model at the bench's presets, with the fitted band and the fitted load on vtune in C3."""
     volts, frequencies = oscillator.points
     tuning = Tuning(oscillator.band, [float(v) for v in volts], [float(f) for f in frequencies])
-    return Parameters(icp=icp, mismatch=(up - down) / icp, leakage=leakage, r1=values["r1"],
-                      c1=values["c1"], c2=values["c2"], r3=values["r3"],
-                      c3=oscillator.load + values["vtune"], n=N_TARGET, tuning=[tuning],
-                      converter=plan_converter(step)).check()
+    return preset_parameters(currents, values, oscillator.load, tuning, vtune, step,
+                             N_TARGET).check()
 
 
 def compare_model(parameters, phase, frequency, gain, step):

@@ -9,7 +9,7 @@ from qpll import vcobench
 from qpll.edges import MeasureError
 from qpll.model import blocks
 from qpll.model.linear import figures
-from qpll.model.parameters import F_REF, ParameterError, Parameters, Tuning
+from qpll.model.parameters import F_REF, ParameterError, Parameters, Tuning, plan_converter
 from qpll.ngspice import SimulationError, run
 from qpll.raw import RawError, read_raw
 
@@ -73,6 +73,16 @@ def loop_blocks(corner):
         [charge_job(corner, blocks.CHARGE_STEP), charge_job(corner, 0.0), pump_job(corner),
          filter_job(corner)])
     return currents, values, blocks.varactor_load(stepped, held)
+
+
+def preset_parameters(currents, values, load, tuning, vtune, step, n):
+    """The model at a bench's presets: its band's tuning table, its converter step, and the pump
+    at the preset vtune, the filter and the varactor load of the block runs at the corner."""
+    up, down, leakage = blocks.pump_figures(currents, vtune)
+    icp = (up + down) / 2
+    return Parameters(icp=icp, mismatch=(up - down) / icp, leakage=leakage, r1=values["r1"],
+                      c1=values["c1"], c2=values["c2"], r3=values["r3"], c3=load + values["vtune"],
+                      n=n, tuning=[tuning], converter=plan_converter(step))
 
 
 def measure(corner):
