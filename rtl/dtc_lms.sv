@@ -47,7 +47,6 @@ module dtc_lms #(
     logic                  carry_code;
     logic                  half_pair;
     logic                  carry_pair;
-    logic                  half_before;
     logic [15:0]           cycles;
     logic [STUCK_BITS-1:0] stuck;
     logic [2:0]            divide_step;
@@ -60,7 +59,7 @@ module dtc_lms #(
     logic [23:0]           frac_train;
     logic                  near_integer;
     logic                  wrapped;
-    logic                  crossed;
+    logic                  wrapping;
     logic                  update;
     logic                  lower;
     logic [15:0]           gear_cycles;
@@ -104,7 +103,6 @@ module dtc_lms #(
             carry_code   <= 1'b0;
             half_pair    <= 1'b0;
             carry_pair   <= 1'b0;
-            half_before  <= 1'b0;
         end else begin
             residue      <= sum[23:0];
             carry        <= sum[24];
@@ -112,17 +110,20 @@ module dtc_lms #(
             carry_code   <= carry;
             half_pair    <= half_code;
             carry_pair   <= carry_code;
-            half_before  <= half_pair;
         end
     end
 
     // Pick the update cycles
-    // Near an integer the residue creeps, and the loop follows the error pattern except where
-    // r wraps, so only the cycle after a wrap carries the gain error.
+    // A gain error shows most at the two ends of r, just before and just after a wrap, with
+    // opposite signs there. An offset that reads the same in both, such as the servo's residue
+    // or the loop's swing after N moves to the training fraction, turns the two updates in
+    // opposite directions and cancels. Near r = 1/2 a gain error hardly shows. Near an integer
+    // the residue creeps, and the loop follows the error pattern except where r wraps, so only
+    // the cycle after a wrap is taken there.
     assign near_integer = (frac_used < NEAR) || (frac_used > (24'hffffff - NEAR + 1'b1));
     assign wrapped      = frac_used[23] ? !carry_pair : carry_pair;
-    assign crossed      = (half_pair != half_before);
-    assign update       = (frac_used != 24'd0) && (near_integer ? wrapped : crossed);
+    assign wrapping     = frac_used[23] ? !carry_code : carry_code;
+    assign update       = (frac_used != 24'd0) && (near_integer ? wrapped : (wrapped || wrapping));
 
     // Lower the gain when q reads early below one half, or late above it
     assign lower = (half_pair == !q);

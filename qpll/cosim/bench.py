@@ -1,5 +1,6 @@
 """Logic bench cases: pll_core closed around the loop model"""
 
+import dataclasses
 import os
 import time
 from pathlib import Path
@@ -9,6 +10,7 @@ import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly
 
 from qpll.cosim.analog import VMID
+from qpll.cosim.corner import converter_delay
 from qpll.cosim.parameters import load
 from qpll.cosim.side import PERIOD, Side
 
@@ -328,6 +330,12 @@ async def logic_bench(dut):
     start = time.time()
     parameters, source = load(folder=os.environ.get("LOGIC_BENCH_DIR", "."))
     print(f"model parameters: {source}", flush=True)
+
+    # Start the converter table at the typical delay at code 0, as on transistors
+    delay, delay_source = converter_delay("typ")
+    parameters = dataclasses.replace(
+        parameters, converter=[step + delay for step in parameters.converter]).check()
+    print(f"converter delay at code 0: {delay * 1e12:.1f} ps ({delay_source})", flush=True)
     dut.rst_n.value = 0
     dut.clk_ref.value = 0
     dut.div.value = 0

@@ -10,6 +10,7 @@ PERIOD = 8e-9
 PICOSECOND = 1e-12
 READ_PERIODS = 2
 MARGIN = 50
+CLOCK_TO_OUTPUT = 100e-12
 
 
 class Pair:
@@ -164,8 +165,13 @@ class Side:
         else:
             self.dtc_rise = None
 
+    # Read the outputs launched on the falling edge once they have left their flip-flops, so that
+    # a divider edge ahead of the next rising edge already sees the pump enabled
     def on_ref_fall(self):
         self.dut.clk_ref.value = 0
+        self.events["controls"] = self.now + CLOCK_TO_OUTPUT
+
+    def on_controls(self):
         self.read()
         self.apply()
 

@@ -5,6 +5,7 @@ module tb_dtc_lms;
     localparam int  DIV_LAG  = 500;
     localparam real ALPHA    = 0.15;
     localparam real TWO_24   = 16777216.0;
+    localparam real DECAY    = 0.98;
 
     logic        clk_ref = 1'b0;
     logic        clk_div = 1'b0;
@@ -55,13 +56,17 @@ module tb_dtc_lms;
     // Loop stand-in
     // Divider edge k comes r(k) VCO periods early, and the DTC delays reference edge k by code
     // steps. A first-order loop removes the mean of the difference, and the sampler reads the
-    // rest as early or late on the falling edge.
-    real step_ps = 2.5;
-    real offset  = 0.0;
-    real r_now   = 0.0;
-    real r_last  = 0.0;
-    real r_history [0:3];
-    int  cycle   = 0;
+    // rest as early or late on the falling edge. A change of frac_used can add a swing that
+    // decays by DECAY a cycle, as the real loop's phase does after a step of N.
+    real         step_ps = 2.5;
+    real         offset  = 0.0;
+    real         r_now   = 0.0;
+    real         r_last  = 0.0;
+    real         r_history [0:3];
+    int          cycle   = 0;
+    real         swing_ps = 0.0;
+    real         swing    = 0.0;
+    logic [23:0] frac_seen = 24'd0;
 
     always @(posedge clk_ref) begin
         real period_ps;
@@ -71,7 +76,11 @@ module tb_dtc_lms;
         r_last = real'(fraction.residue) / TWO_24;
         phase  = -r_now * period_ps - real'(code) * step_ps + offset;
         offset = offset - ALPHA * phase;
-        q <= #(PERIOD / 2) (phase < 0.0);
+        if (frac_used != frac_seen)
+            swing = swing_ps;
+        frac_seen = frac_used;
+        q <= #(PERIOD / 2) (phase + swing < 0.0);
+        swing = swing * DECAY;
         r_history[3] = r_history[2];
         r_history[2] = r_history[1];
         r_history[1] = r_history[0];
@@ -80,30 +89,28 @@ module tb_dtc_lms;
     end
 
     // Watch each gain update
-    // The update at divider edge m pairs q(m - 1) with r(m - 1), so a crossing lies between
-    // r(m - 2) and r(m - 1), the second and third entries of the history at that edge.
+    // The update at divider edge m pairs q(m - 1) with r(m - 1), the second entry of the
+    // history at that edge. A wrap just before it lies between the third entry and the second,
+    // and a wrap just after it between the second and the first.
     int  updates    = 0;
     int  misplaced  = 0;
 
     always @(posedge clk_div) begin
         logic [13:0] previous;
         logic [1:0]  state_before;
-        real         newer;
-        real         older;
+        bit          wrap_before;
+        bit          wrap_after;
         bit          expected;
         bit          near;
         near         = (dut.frac_used < 24'h040000) || (dut.frac_used > 24'hfc0000);
         previous     = dut.gain_fine;
         state_before = dut.state;
-        newer        = r_history[1];
-        older        = r_history[2];
+        wrap_before  = frac_used[23] ? r_history[1] > r_history[2] : r_history[1] < r_history[2];
+        wrap_after   = frac_used[23] ? r_history[0] > r_history[1] : r_history[0] < r_history[1];
         #1;
         if (dut.gain_fine != previous && (state_before == 2'd1 || state_before == 2'd3) && !fail) begin
             updates++;
-            if (near)
-                expected = (frac_used[23] ? newer > older : newer < older);
-            else
-                expected = ((newer >= 0.5) != (older >= 0.5));
+            expected = near ? wrap_before : (wrap_before || wrap_after);
             if (!expected) misplaced++;
         end
     end
@@ -231,6 +238,13 @@ module tb_dtc_lms;
         train_case("N = 25.0025", 25, 41943, 521, 2.5, 3000);
         train_case("N = 25.12", 25, 2013266, 600, 2.5, 2000);
         train_case("N = 24.5, slow converter", 24, 8388608, 400, 3.7, 2000);
+
+        // Train through the loop's swing after each step of N
+        swing_ps = 250.0;
+        train_case("N = 25.0025, 250 ps swing", 25, 41943, 600, 2.5, 3000);
+        train_case("N = 24.002, 250 ps swing", 24, 33554, 450, 2.5, 3000);
+        train_case("N = 24.56, 250 ps swing", 24, 9395241, 600, 2.5, 2000);
+        swing_ps = 0.0;
 
         // Follow a 5% change of the converter after training near an integer
         train_case("N = 24.002, converter 5% slower after training", 24, 33554, 521, 2.5, 100);

@@ -1,0 +1,256 @@
+"""Cold lock and relock at one corner's parameters"""
+
+import dataclasses
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from qpll import vcobench
+from qpll.cosim import standby
+from qpll.cosim.parameters import save
+from qpll.cosim.settling import HOLD_PAIRS, PAIR_PERIOD, RecordError, case_figures
+from qpll.edges import MeasureError
+from qpll.model.parameters import ParameterError, Tuning
+from qpll.ngspice import ROOT, SimulationError, run
+from qpll.raw import RawError
+
+BANDS = 16
+COLD_RATIOS = (24.00, 24.002, 24.56, 24.995, 25.0025, 25.12)
+RELOCK_RATIO = 24.5
+# Each record runs past the row's limit by the time that the loop must hold after settling
+COLD_CYCLES = 4000
+RELOCK_CYCLES = 600
+OFFSETS = Path(__file__).with_name("restart_offsets.json")
+DELAYS = Path(__file__).with_name("converter_delays.json")
+
+
+class CosimError(Exception):
+    """A co-simulation that failed, crashed or left its cases incomplete."""
+
+
+def bank_middles(corner, tuning):
+    """Every band's frequency at mid-window: the bands without a tuning curve from two vco decks
+    side by side, the others from their curves."""
+    curves = {curve.band: curve for curve in tuning}
+    points = [corner.point(band, vcobench.MIDDLE) for band in range(BANDS) if band not in curves]
+    found = vcobench.simulate(corner, "bank", points)
+    middles = {point.band: frequency for point, frequency in found.items()}
+    middles.update({band: curve.frequency_at(vcobench.MIDDLE) for band, curve in curves.items()})
+    return middles
+
+
+def full_bank(tuning, middles):
+    """A tuning curve for each of the 16 bands.
+
+    A band without its own curve takes the curve of the nearest measured band, moved to its own
+    mid-window frequency. The varactor's swing is scaled by the cube of the frequency ratio,
+    because the same varactor tunes a band with less fixed capacitance by that much more.
+    """
+    curves = {curve.band: curve for curve in tuning}
+    if not curves:
+        raise ParameterError("no measured tuning curve to shape the bank")
+    if sorted(middles) != list(range(BANDS)):
+        raise ParameterError(f"mid-window frequencies for bands {sorted(middles)}, not 0 to 15")
+    bank = []
+    for band in range(BANDS):
+        if band in curves:
+            bank.append(curves[band])
+            continue
+        nearest = curves[min(curves, key=lambda tabled: (abs(tabled - band), tabled))]
+        centre = nearest.frequency_at(vcobench.MIDDLE)
+        scale = (middles[band] / centre) ** 3
+        bank.append(Tuning(band, list(nearest.vtune),
+                           [middles[band] + (frequency - centre) * scale
+                            for frequency in nearest.frequency]))
+    return bank
+
+
+def corner_parameters(parameters, middles, restart_offset, converter_delay):
+    """The model's parameters with the whole bank, the divider's restart offset and the
+    converter's delay at code 0 added to every code.
+
+    The delay at code 0 puts each converted edge, and so its divider edge, after the reference
+    edge by as much as on transistors. Without it a divider edge a few ps early launches the next
+    code before the converter has taken its own.
+    """
+    converter = [delay + converter_delay for delay in parameters.converter]
+    return dataclasses.replace(parameters, tuning=full_bank(parameters.tuning, middles),
+                               restart_offset=restart_offset, converter=converter).check()
+
+
+def restart_offsets(corner_name, path=OFFSETS):
+    """Latest and earliest restart offset (s) at the corner, and their source."""
+    try:
+        table = json.loads(Path(path).read_text())
+        offsets = table["corners"][corner_name]
+        late, early = float(offsets["late_s"]), float(offsets["early_s"])
+        source = table["source"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ParameterError(f"no restart offsets for corner {corner_name} in {path}: "
+                             f"{error}") from error
+    if not late > 0 > early:
+        raise ParameterError(f"restart offsets {late} and {early} s are not late and early")
+    return (late, early), source
+
+
+def converter_delay(corner_name, path=DELAYS):
+    """The converter's delay at code 0 (s) at the corner, and its source."""
+    try:
+        table = json.loads(Path(path).read_text())
+        delay = float(table["corners"][corner_name])
+        source = table["source"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ParameterError(f"no converter delay for corner {corner_name} in {path}: "
+                             f"{error}") from error
+    if not 0 < delay < 2e-9:
+        raise ParameterError(f"converter delay {delay} s at code 0 is not a delay")
+    return delay, source
+
+
+def cosim_failures(results_text):
+    """Count of failed or errored tests in cocotb's results file."""
+    try:
+        root = ElementTree.fromstring(results_text)
+    except ElementTree.ParseError as error:
+        raise CosimError(f"garbled cocotb results: {error}") from error
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise CosimError("the cocotb results hold no test")
+    return sum(len(case.findall("failure")) + len(case.findall("error")) for case in cases)
+
+
+def run_cosim(folder, parameters, setup):
+    """Run the cases in cocotb around pll_core, echoing their progress."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    save(parameters, folder / "corner_parameters.json", setup.pop("source"))
+    (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
+    for stale in ("cases.csv", "record.csv", "results.xml"):
+        (folder / stale).unlink(missing_ok=True)
+    environment = dict(os.environ, COSIM_SETUP=str(folder / "setup.json"),
+                       COSIM_PARAMETERS=str(folder / "corner_parameters.json"))
+    command = [sys.executable, "-m", "qpll.cosim.run", str(folder), "qpll.cosim.rows"]
+    print("running pll_core around the model in cocotb", flush=True)
+    lines = []
+    with subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith(("  cold lock", "  wake", "lock rows:")):
+                print(line.rstrip(), flush=True)
+    (folder / "cosim.log").write_text("".join(lines))
+    if process.returncode != 0:
+        raise CosimError(f"the cocotb run failed (exit {process.returncode}), see "
+                         f"{folder / 'cosim.log'}")
+    try:
+        if cosim_failures((folder / "results.xml").read_text()):
+            raise CosimError(f"the cocotb test failed, see {folder / 'cosim.log'}")
+        return (folder / "cases.csv").read_text(), (folder / "record.csv").read_text()
+    except OSError as error:
+        raise CosimError(f"the cocotb run left no results: {error}") from error
+
+
+def check_cases(results, offsets):
+    """Every cold ratio at both offsets, and at least one wake."""
+    cold = {(case["n"], case["offset_s"]) for case, _, _ in results if case["kind"] == "cold"}
+    wanted = {(n, offset) for n in COLD_RATIOS for offset in offsets}
+    if not wanted <= {(round(n, 6), offset) for n, offset in cold}:
+        raise CosimError("the cocotb run did not cold-lock at every ratio and offset")
+    if not any(case["kind"] == "relock" for case, _, _ in results):
+        raise CosimError("the cocotb run woke the loop from standby at no offset")
+
+
+def missing_wakes(results, offsets):
+    """(carry, offset) pairs at which no wake came: the accumulator never stood at that carry."""
+    woken = {(case["carry"], case["offset_s"]) for case, _, _ in results
+             if case["kind"] == "relock"}
+    return sorted({(carry, offset) for carry in (0.0, 1.0) for offset in offsets} - woken)
+
+
+def worst(results, kind, n=None, carry=None):
+    """Longest settling time of the cases of a kind, at one ratio or one carry."""
+    figures = [figure for case, figure, _ in results if case["kind"] == kind
+               and (n is None or round(case["n"], 6) == n)
+               and (carry is None or case["carry"] == carry)]
+    if not figures:
+        raise CosimError(f"no {kind} case at ratio {n}, carry {carry}")
+    return max(figures)
+
+
+def lock_rows(corner, parameters):
+    """Cold lock and relock at the corner from the model's parameters; 0 when all ran."""
+    wall = time.time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cold lock and relock in cocotb at the corner's parameters", flush=True)
+    try:
+        # bank at mid-window
+        middles = bank_middles(corner, parameters.tuning)
+        print("  bank at mid-window: " + " ".join(f"{middles[band] / 1e9:.4f}"
+                                                  for band in range(BANDS)) + " GHz", flush=True)
+
+        # standby leakage and the longest standby
+        temps = standby.temperatures(corner.temp)
+        folder = run(corner.folder, "standby", standby.deck(corner, temps))
+        points = standby.leakage_points((folder / "ngspice.log").read_text(errors="replace"),
+                                        temps)
+        for (temp, vtune), current in points.items():
+            print(f"  standby leakage at {temp:g} C, vtune {vtune:.3f} V: {current * 1e9:+.3f} nA",
+                  flush=True)
+        temp, vtune, leakage = standby.worst_leakage(points)
+        held = parameters.c1 + parameters.c2 + parameters.c3
+        longest = standby.longest_standby(leakage, held)
+        print(f"  longest standby {longest * 1e6:.2f} us: {standby.DROOP * 1e3:g} mV on "
+              f"{held * 1e12:.2f} pF at {leakage * 1e9:+.3f} nA ({temp:g} C, {vtune:.3f} V)",
+              flush=True)
+
+        # the cases
+        offsets, offset_source = restart_offsets(corner.name)
+        delay, delay_source = converter_delay(corner.name)
+        model = corner_parameters(parameters, middles, offsets[0], delay)
+        setup = {"source": f"model bench at {corner.name}, schematic, with every band at "
+                           f"mid-window, the restart offsets of the {offset_source}, and the "
+                           f"converter's delay of the {delay_source}. The converter's step, "
+                           "reset pulse, sampler offset and trim step are plan values.",
+                 "cold": [[n, offset] for n in COLD_RATIOS for offset in offsets],
+                 "relock_n": RELOCK_RATIO, "offsets": list(offsets), "standby_s": longest,
+                 "standby_leakage": leakage, "cold_cycles": COLD_CYCLES,
+                 "relock_cycles": RELOCK_CYCLES}
+        cases_text, record_text = run_cosim(corner.folder / "cosim", model, setup)
+        results = case_figures(cases_text, record_text)
+        check_cases(results, offsets)
+    except (SimulationError, RawError, MeasureError, ParameterError, RecordError,
+            CosimError) as failure:
+        print(f"lock rows failed: {failure}", flush=True)
+        return 1
+
+    for case, figure, settled in results:
+        state = "settled after" if settled else "did not settle, so at least"
+        print(f"  {case['case']}: {state} {figure * 1e6:.2f} us", flush=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"  lock rows: {time.time() - wall:.0f} s wall, "
+          f"{used.ru_utime - children.ru_utime:.0f} s CPU in runs", flush=True)
+
+    # worst over the offsets for each cold ratio, then for each carry of relock
+    for n in COLD_RATIOS:
+        print(f"cold_lock_us = {worst(results, 'cold', n=n) * 1e6:.2f}")
+    # a carry that never came at some offset counts as a wake that did not settle
+    missing = missing_wakes(results, offsets)
+    for carry, offset in missing:
+        print(f"  no wake with carry {carry:g} at restart offset {offset * 1e12:+.1f} ps, "
+              "counted as not settled", flush=True)
+    unsettled = RELOCK_CYCLES * PAIR_PERIOD - HOLD_PAIRS * PAIR_PERIOD
+    for carry in (0, 1):
+        figure = unsettled if any(item[0] == carry for item in missing) else 0.0
+        figure = max([figure] + [value for case, value, _ in results
+                                 if case["kind"] == "relock" and case["carry"] == carry])
+        print(f"relock_us = {figure * 1e6:.2f}")
+    relocks = [case for case, _, _ in results if case["kind"] == "relock"]
+    print(f"standby_us = {min(case['standby_s'] for case in relocks) * 1e6:.2f}")
+    print(f"droop_mv = {max(abs(case['droop_v']) for case in relocks) * 1e3:.3f}")
+    print(f"standby_leakage_na = {abs(leakage) * 1e9:.2f}")
+    return 0

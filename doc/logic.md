@@ -39,6 +39,10 @@ In lock the divider edge sits just after the reference rising edge (by the DTC d
 
 Note that p, code and the residue must be paired exactly. A pairing off by one division still locks, but leaves a sawtooth of up to one VCO period at the detector.
 
+The code is the one signal whose margin depends on the loop's phase. Divider edge k launches code(k+1), which must reach the converter after reference edge k has passed through it. In lock divider edge k comes after the converter's output edge, so on the chip the margin is the logic's delay from div to the code pins plus the phase error. A divider edge earlier than that hands code(k+1) to reference edge k, which moves that edge by up to one VCO period for one cycle. Out of lock this only lengthens acquisition, because the next edge is paired correctly again.
+
+A loop model in which the logic has no delay and the converter takes its code at its input edge has a margin of only the converter's delay at that edge's code plus the phase error. It must therefore give the converter its delay at code 0 (1029, 1350 and 1755 ps at fast, typ and slow in the dtc bench on the converter with its fixed ramp load), not only its delay per code. With zero delay at code 0, the divider edge of a residue near 1 coincides with the reference edge, and a phase error of a few ps puts the wrong code on it.
+
 In `pll_core` the one-period pulse clocks nothing but a 2-bit Gray counter in `div_clock`. The module stretches the pulse into the logic's clk_div, which rises with the divider edge and falls on the next falling edge of ref, the same edge that launches p. The stretched clock is about 3 to 3.8 ns wide in lock. It is the XOR of two flip-flops that never change together, so it can't glitch, but a divider edge that arrives just before a falling edge of ref gives a short pulse (which happens only out of lock). The Gray count is also brought into the reference domain through two flip-flops, so band search and lock detection count divider edges without using clk_div. `pll_logic` keeps the raw pulse as its clk_div.
 
 ```
@@ -109,7 +113,7 @@ The servo counts early (q = 1) and late sampler signs over a window and steps th
 
 The LMS trains at the target fraction moved 1/16 towards one half (subtracted from a fraction of one half or more, added otherwise), where the residue moves fast. The step starts at step_coarse LSB and halves every eighth of the training, down to step_fine sixteenths of an LSB, and the gain keeps 4 fraction bits. After lms_train divider cycles the target fraction is loaded in the same divider cycle as the scaled gain, gain x N_train / N_target. The two N differ by exactly 1/16, so the correction is gain / (16 N), found by a 7-step restoring division.
 
-An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycle just after r crosses one half. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so updates are taken only in the cycle just after r wraps (a carry for a fraction below one half, no carry above). The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale, cal_fail_lms is set and training stops with the gain at full scale.
+An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale, cal_fail_lms is set and training stops with the gain at full scale.
 
 ### Lock detection
 
@@ -249,7 +253,7 @@ Every testbench prints each check as it runs and ends with the line `N passed, N
 | tb_offset_servo | balance at +10, -10, 0 ps and +3 ps with 2 ps rms noise, settled flag, slow and fast rates, hold when disabled, at_end at both ends, load | 23 of 23 |
 | tb_lock_detect | no lock before the servo settles, lock within three windows, loss on one missing edge and on at_end, no lock with one extra edge in 40 cycles, relock | 12 of 12 |
 | tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, restart offsets of ±330 ps at 5 MHz, both end bands inside and outside the bank, a bank with 60 MHz steps. Band, cal_fail_band, at most 5 steps, presets | 76 of 76 |
-| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step | 87 of 87 |
+| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, training through a 250 ps phase swing after each step of N at 24.002, 24.56 and 25.0025, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step | 111 of 111 |
 | tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), a wake without the restart pulse, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank, cal_fail_lms with a 1 ps converter step | 101 of 101 |
 
 The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 247 reference cycles (1.98 us) after the write that cleared standby, most of it the two windows that lock detection needs. The restart in the testbench has no latency of its own, so the first phase after the restart (-1 ps) lies near zero rather than at the static offset of 10 ps.
@@ -260,23 +264,23 @@ Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits
 
 The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pll_core and then a cocotb test (qpll/cosim) in which Icarus runs `pll_core` and Python stands in for the analog side with the model's equations: the tuning table of all 16 bands, the filter driven by the pump, the converter table, the sampler (q = 1 when the divider edge comes before its trimmed threshold) and the divider restart, stepped at every reference and divider edge. Its parameters are qpll/cosim/typ_parameters.json, written by `python3 -m qpll.cosim.parameters` from the model and vco benches of a typical sign-off run, as the file says. Bands without their own five-point tuning table take the shape of the nearest tabled band, stretched between their own window ends, and the converter table, reset pulse, sampler offset, trim step and restart offset are plan values. The bench writes the converter's nominal gain at 3.07 GHz before each cold start, because the gain register's reset value (521) assumes a 2.5 ps converter step.
 
-The bench prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. In the sign-off run of .ci/run on a clean clone of commit ac3596a it gave:
+The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, qpll/cosim/converter_delays.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A by-hand run of `signoff sim signoff/pll.toml logic` (run build/logic_s11b) gave:
 
 | Case | Result |
 |---|---|
 | Cold lock at N = 24.00 | pass, lock at 7.45 us, band 5, gain 869 |
-| Cold lock at N = 24.002 | pass, 11.59 us, band 5 |
+| Cold lock at N = 24.002 | pass, 11.59 us, band 5, spread 3.54 ps after the flag |
 | Cold lock at N = 24.56 | pass, 11.59 us, band 7 |
-| Cold lock at N = 24.995 | pass, 16.69 us, band 9 |
-| Cold lock at N = 25.0025 | pass, 12.60 us, band 9 |
-| Cold lock at N = 25.12 | fail, lock flag at 11.59 us, band 10, but the phase spreads by 284 ps after it |
+| Cold lock at N = 24.995 | pass, 11.59 us, band 9 |
+| Cold lock at N = 25.0025 | pass, 11.59 us, band 9 |
+| Cold lock at N = 25.12 | pass, 11.59 us, band 10, spread 3.78 ps after the flag |
 | Standby and wake at N = 24.5, both carry values | pass |
-| Count slip in lock | pass, loss of lock 28 cycles after the slip, lock again after 126 |
+| Count slip in lock | pass |
 | Band target outside the bank (N = 28.4) | pass, cal_fail_band, no lock, pump off |
 | Converter range too short (255 ps) | pass, cal_fail_lms at gain 1023, no lock |
-| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 853 to 815 against 812.9 in 248 us |
+| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 855 to 815 against 812.9 in 264 us |
 
-The case at N = 25.12 is a listed miss (row logic_bench). A by-hand run of the same bench showed the lock flag about 1 us after the target fraction is loaded, while the loop still settles from that switch, and then single-cycle steps of about -284 ps over the next 300 cycles. They are about the size of the code jump at a residue wrap, which points at a code paired with the wrong division, not yet confirmed (doc/attempts/logic_bench.md).
+In the sign-off run of .ci/run on commit ac3596a the case at N = 25.12 failed, with single-cycle steps of -284 ps after the lock flag. The bench's converter table then started at 0 ps, so at the residue nearest 1 (code 0 or 1) the divider edge arrived 2 ps before the reference edge and the converter took code(k+1) = 188 for that edge. With the delay at code 0 in the table and the LMS updates at the ends of r every case passes. With updates after r crosses one half the gain at N = 25.0025 ended 3.8 LSB from the ideal 853.2. Each run is listed in doc/attempts/logic_bench.md.
 
 ## Loop on behavioural blocks
 

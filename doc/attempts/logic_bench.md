@@ -9,8 +9,63 @@ the next 300 reference cycles the phase moves up to 284 ps from its final value 
 drifts +119 ppm, and 2 code changes fall inside the converter's read window. The phase record
 (logic_phase.csv of that run) shows the 370 ps transient of the load from the training fraction
 to the target, and then single-cycle steps of about -284 ps, close to the code step of a residue
-wrap at 25.12 (0.88 of a VCO period). That points to a code paired with the wrong division in
-single cycles after the load.
+wrap at 25.12 (0.88 of a VCO period).
 
-Nothing has been changed for this row yet. Every other cold lock (N = 24.00, 24.002, 24.56,
-24.995, 25.0025) passes the same checks.
+## Cause
+
+The steps are not a code paired with the wrong division. Each one falls on the reference edge
+whose residue is nearest 1 (code 0 or 1), once every 25 cycles (0.12 x 25 = 3), and every 8 or
+9 cycles while the phase was still -100 ps after the load. The model's converter table starts at
+0 ps, and the cosim's logic has no delay, so divider edge k of that residue lies within a few ps
+of reference edge k. A phase error of -3 ps puts it ahead. The accumulator then launches
+code(k+1) = 188 on divider edge k before the converter takes the code for reference edge k,
+which is delayed by 188 steps instead of 1. A by-hand copy of the cosim that prints every code
+change within 400 ps ahead of a reference rising edge found the two misses of the watch window
+2 ps ahead of the edge, and 40 such races in the whole case (84 at N = 25.0025, 63 at 24.995,
+40 at 24.56), most of them before the lock flag. The logic follows its pipeline table. On the
+chip the margin is the delay from div to the converter's code pins plus the phase error, and the
+transistor converter takes 245 ps (fast) to 450 ps (slow) at code 0 (dtc bench, sign-off run of
+ac3596a, schematic).
+
+The lock detector set the flag because the steps are shorter than one VCO period and return
+the next cycle. No divider edge is lost, so both windows count exactly 64, and the few extra
+early signs do not undo the servo's settled flag. The architecture asks lock_detect for the
+counts and the settled servo only, so its rule is unchanged. Without the race the phase after
+the flag stays within 4 ps of its final value in every case.
+
+## Attempts
+
+Every run below is a by-hand run of the cocotb bench in build/logic_h/run_NAME with a copy of
+the cosim taken from commit af114d3, schematic typ parameters.
+
+| Run | Cosim converter | LMS updates | Failed cases | Figure |
+|---|---|---|---|---|
+| h_base | as committed | after r crosses one half | 1 of 11 | N = 25.12: spread 284.06 ps, 2 code misses |
+| h_old_ins | 245 ps added at every code | after r crosses one half | 1 of 11 | N = 25.12 passes (spread 3.39 ps). N = 25.0025: gain 857 against 853.2 |
+| h_w | 245 ps added | only after a wrap, at every fraction | 7 of 11 | q reads late through the settling swing, so every update raises the gain, to 931 at 24.002 and 955 at 25.0025 |
+| h_h | 245 ps added | after r crosses one half, none in the first 256 cycles of training | 0 of 11 | tb_pll_core then fails 2 of 101: gain 530 against 533.3 at 24.002, 516 against 512.1 at 24.995. Lock 2 us later |
+| f_new_ins | 245 ps added | just before and just after a wrap | 0 of 11 | gains 889, 869, 851, 853, 850 against 888.8, 868.6, 853.5, 853.2, 849.3 |
+| f_new | as committed | just before and just after a wrap | 1 of 11 | N = 25.12: spread 284.06 ps, 2 code misses, the race unchanged |
+
+The gain at N = 25.0025 missed in h_old_ins for two reasons. Training started on the divider edge
+that moved N by a sixteenth, and the loop's swing of up to +250 ps lasted about 250 cycles, so q
+read late in every update through the three coarsest steps and the gain only toggled between two
+values. After that, the updates in the cycle after r crosses one half carried the servo's
+residual offset instead of the gain error, which is nearly zero at r = 1/2, and the gain settled
+where the offset balanced the updates after the wrap. Updates just before and just after the
+wrap see the gain error with opposite signs and any common offset or swing with the same sign,
+so the swing and the offset cancel between them (rtl/dtc_lms.sv). Holding the updates through
+the swing (h_h) was not needed with that pair and costs 2 us of lock time.
+
+tb_dtc_lms trains through a 250 ps swing that decays by 2% a cycle after each change of N. The
+committed logic fails that case at N = 24.002 (gain 505 against 533.3), and the new logic passes
+it (534). Every Icarus testbench passes (tb_dtc_lms 111 of 111, tb_pll_core 101 of 101), and the
+lock times of tb_pll_core and of the bench are unchanged.
+
+The race itself was in the cosim, whose converter table started at 0 ps. The logic bench now
+starts that table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, with the
+converter's fixed ramp load; qpll/cosim/converter_delays.json), and the model bench does the same
+with each corner's own delay. `signoff sim signoff/pll.toml logic` (run build/logic_s11b) then passed
+all 11 cases: every cold lock settles with a spread of 0 to 3.8 ps after the lock flag, the lock at
+N = 25.12 comes after 11.59 us in band 10 with gain 848, and the 5% converter drift at N = 24.995
+is followed from gain 855 to 815 against 812.9. Row logic_bench is met.
