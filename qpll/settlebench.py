@@ -10,7 +10,7 @@ import numpy as np
 
 from qpll.corner import Corner
 from qpll.edges import MeasureError, crossings, judge_lock
-from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP, FREQUENCY_TIME,
+from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP,
                             GAIN_START, LOOP_TIME, N_TARGET, PHASE_STEP, RESET_RELEASE, T_REF,
                             WINDOW_CYCLES, OpenLoop, converter_gain, fraction_word, no_shift,
                             phase_record, reference_source, settled_frequency, step_fit,
@@ -51,10 +51,13 @@ PUMP_CYCLE = 6
 OPEN_CYCLES = 9
 FIRST_CYCLE = 2
 FIRST_COUNT = 60
-DIVIDER_LATE = 2.4e-9
+DIVIDER_LATE = 3.0e-9
 # The phase block's edges are set by the time points, because ngspice's truncation-error control
 # does not cut the step through its pulse. The cap trades edge accuracy against run time.
 MAX_STEP = 20e-12
+# The frequency step runs as long as the phase step. Over 56 cycles the fit of a second-order
+# response can't tell the damping from the static offset building up, and reads it low.
+STEP_TIME = LOOP_TIME
 
 # Blocks of spice/pll.sp that the phase-domain block stands for
 REPLACED = ["xvco", "xbuf_i", "xbuf_q", "xbuf_tap", "xbuf_dummy", "xdiv0", "xdiv1", "xdiv2",
@@ -536,7 +539,7 @@ def main():
         jobs = [Settle("closed", oscillator, gain, vtune, phase_offset, PUMP_CYCLE, LOOP_TIME,
                        SAVE),
                 Settle("frequency_step", oscillator, gain, step_vtune,
-                       step_offset, PUMP_CYCLE, FREQUENCY_TIME, SAVE)]
+                       step_offset, PUMP_CYCLE, STEP_TIME, SAVE)]
         phase_vectors, frequency_vectors = simulate([lambda job=job: job(corner) for job in jobs])
 
         compared, errors, vtune_record = phase_record(phase_vectors, corner.vdd, PUMP_CYCLE)

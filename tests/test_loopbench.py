@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from qpll import loopbench
+from qpll.model import blocks
 from qpll.edges import MeasureError
 from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, RAMP_LIMIT, T_REF, T_VCO, OpenLoop,
                              converter_gain, no_shift, plan_run, reference_source,
@@ -119,19 +120,20 @@ def test_run_plan_leaves_the_asked_phase():
     assert 300e-12 - faster == pytest.approx(elapsed * 1.5e6 / F_TARGET, rel=0.01)
 
 
-def pump_table(up, down):
+def pump_table(gain, zero):
     volts = np.array([0.3, 0.6, 0.9])
-    return {"up": (volts, np.full(3, up)), "down": (volts, np.full(3, -down)),
-            "off": (volts, np.zeros(3)), "filter": (volts, np.full(3, 1e-9))}
+    currents = {"up": (volts, np.full(3, 200e-6)), "down": (volts, np.full(3, -200e-6)),
+                "off": (volts, np.full(3, 2e-9)), "filter": (volts, np.full(3, 1e-9))}
+    return blocks.Pump(currents, np.full(3, gain), np.full(3, zero))
 
 
 def test_model_parameters_take_the_loop_presets():
     values = {"r1": 8e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1e3, "vtune": 0.2e-12}
     points = [(0.40, 3.00e9), (0.58, 3.06e9), (0.585, 3.061e9), (0.75, 3.10e9)]
-    parameters = loopbench.model_parameters((pump_table(210e-6, 190e-6), values, 1.1e-12), 8,
+    parameters = loopbench.model_parameters((pump_table(240e-6, -6e-12), values, 1.1e-12), 8,
                                             points, 0.584, 2.2e-12)
-    assert parameters.icp == pytest.approx(200e-6)
-    assert parameters.mismatch == pytest.approx(0.1)
+    assert parameters.icp == pytest.approx(240e-6)
+    assert parameters.mismatch == pytest.approx(6e-12 / (parameters.reset_pulse + 3e-12))
     assert parameters.leakage == pytest.approx(1e-9)
     assert parameters.c3 == pytest.approx(1.3e-12)
     assert parameters.converter_step() == pytest.approx(2.2e-12)
@@ -142,5 +144,5 @@ def test_model_parameters_with_a_dead_pump_fail():
     values = {"r1": 8e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1e3, "vtune": 0.2e-12}
     points = [(0.40, 3.00e9), (0.75, 3.10e9)]
     with pytest.raises(MeasureError):
-        loopbench.model_parameters((pump_table(0.0, 190e-6), values, 1.1e-12), 8, points, 0.58,
+        loopbench.model_parameters((pump_table(0.0, 0.0), values, 1.1e-12), 8, points, 0.58,
                                    2.2e-12)

@@ -60,12 +60,95 @@ def test_pump_currents_at_the_lock_voltage():
                      ((190e-6, 200e-6, 206e-6), (-210e-6, -205e-6, -195e-6))):
         currents = blocks.pump_currents(pump_vectors(up, down, (1e-9, -2e-9, -1e-9),
                                                      (0.1e-9, 0.5e-9, 0.9e-9)))
-        got_up, got_down, leakage = blocks.pump_figures(currents, 0.575)
+        got_up, got_down, leakage = blocks.dc_figures(currents, 0.575)
         assert got_up == pytest.approx(up[1], rel=2e-3)
         assert got_down == pytest.approx(-down[1], rel=2e-3)
         assert leakage == pytest.approx(-1.5e-9, rel=1e-3)
     with pytest.raises(MeasureError):
-        blocks.pump_figures(blocks.pump_currents(pump_vectors((-1e-6,) * 3, (-2e-4,) * 3, (0,) * 3)), 0.5)
+        blocks.dc_figures(blocks.pump_currents(pump_vectors((-1e-6,) * 3, (-2e-4,) * 3, (0,) * 3)), 0.5)
+
+
+def detector_vectors(offset, gain, zero, vdd=1.2):
+    """One detector run: edges offset apart in the last cycle, and a charge gain (e - zero) in one
+    triangle on the sense current at each point."""
+    time = np.arange(0, 25e-9, 5e-12)
+    vectors = {"time": time}
+    edge = blocks.DETECTOR_FIRST + (blocks.DETECTOR_CYCLES - 1) * blocks.DETECTOR_PERIOD
+    for index in range(len(blocks.PUMP_POINTS)):
+        for name, moment in (("ref", edge), ("div", edge + offset)):
+            # a 3 ns pulse with a rising edge of 40 ps in each cycle
+            period = blocks.DETECTOR_PERIOD
+            since = (time - moment + period / 2) % period - period / 2
+            vectors[f"v({name}{index})"] = vdd * np.clip(since / 40e-12 + 0.5, 0, 1) * (since < 3e-9)
+        charge = gain[index] * (offset - zero[index])
+        pulse = np.clip(1 - np.abs(time - edge - 0.2e-9) / 0.1e-9, 0, None)
+        vectors[f"i(vsense{index})"] = charge / 0.1e-9 * pulse
+        vectors[f"v(cp{index})"] = np.full_like(time, blocks.PUMP_POINTS[index])
+    return vectors
+
+
+def test_detector_charges_give_the_gain_and_zero():
+    gain, zero = (250e-6, 230e-6, 245e-6), (3e-12, -2e-12, 0.5e-12)
+    offsets = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
+    runs = [detector_vectors(offset, gain, zero) for offset in offsets]
+    errors, charges = blocks.detector_charges(runs, 1.2)
+    assert errors[1] == pytest.approx(offsets, abs=0.05e-12)
+    assert charges[0, 0] == pytest.approx(250e-6 * -43e-12, rel=1e-3)
+    found = blocks.pump_lines(errors, charges)
+    assert found[0] == pytest.approx(gain, rel=1e-3)
+    assert found[1] == pytest.approx(zero, abs=0.05e-12)
+
+    # a run cut short or without its divider edge fails
+    short = {name: vector[:3000] for name, vector in runs[0].items()}
+    with pytest.raises(MeasureError):
+        blocks.detector_charges([short] + runs[1:], 1.2)
+    flat = dict(runs[1], **{"v(div2)": np.zeros_like(runs[1]["time"])})
+    with pytest.raises(MeasureError):
+        blocks.detector_charges([flat], 1.2)
+    with pytest.raises(MeasureError):
+        blocks.detector_charges([], 1.2)
+
+
+def test_charge_line_slope_and_zero_in_either_order():
+    errors = np.array([-40, -20, -10, 0, 10, 20, 40]) * 1e-12
+    for gain, zero in ((250e-6, 3e-12), (200e-6, -6e-12)):
+        charges = gain * (errors - zero)
+        assert blocks.charge_line(errors, charges) == pytest.approx((gain, zero), rel=1e-9)
+        assert blocks.charge_line(errors[::-1], charges[::-1]) == pytest.approx((gain, zero), rel=1e-9)
+
+
+def test_charge_line_refuses_bad_points():
+    errors = np.array([-20, 0, 20]) * 1e-12
+    with pytest.raises(MeasureError):
+        blocks.charge_line(errors, -250e-6 * errors)
+    with pytest.raises(MeasureError):
+        blocks.charge_line(errors + 30e-12, 250e-6 * errors)
+    with pytest.raises(MeasureError):
+        blocks.charge_line(errors[:2], 250e-6 * errors[:2])
+    with pytest.raises(MeasureError):
+        blocks.charge_line(errors, np.array([1e-15, np.nan, 2e-15]))
+    with pytest.raises(MeasureError):
+        blocks.charge_line(errors, 250e-6 * errors[:2])
+
+
+def test_pump_figures_put_the_model_zero_on_the_measured_one():
+    currents = blocks.pump_currents(pump_vectors((200e-6,) * 3, (-200e-6,) * 3, (1e-9,) * 3,
+                                                 (0.1e-9, 0.5e-9, 0.9e-9)))
+    for gain, zero in (((260e-6, 240e-6, 220e-6), (4e-12, 2e-12, -6e-12)),
+                       ((220e-6, 240e-6, 260e-6), (-6e-12, 2e-12, 4e-12))):
+        pump = blocks.Pump(currents, np.array(gain), np.array(zero))
+        up, down, leakage = blocks.pump_figures(pump, 0.4625, reset_pulse=100e-12)
+        mean, error = (gain[0] + gain[1]) / 2, (zero[0] + zero[1]) / 2
+        assert (up + down) / 2 == pytest.approx(mean, rel=1e-9)
+        # the model's charge at error e past the later edge: up (e + reset) - down reset
+        later = max(error, 0.0)
+        charge = up * (later + 100e-12) - down * (later - error + 100e-12)
+        assert charge == pytest.approx(0.0, abs=1e-22)
+        assert leakage == pytest.approx(0.3e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        blocks.pump_figures(blocks.Pump(currents, np.array(gain), np.full(3, 400e-12)), 0.5)
+    with pytest.raises(MeasureError):
+        blocks.pump_figures(blocks.Pump(currents, -np.array(gain), np.array(zero)), 0.5)
 
 
 def charge_vectors(load, step, drift):

@@ -7,6 +7,7 @@ import pytest
 
 from qpll.edges import MeasureError, crossings
 from qpll.loopbench import FIRST_EDGE, T_REF
+from qpll.model import blocks
 from qpll.ngspice import KIT, ROOT, STDCELLS, run
 from qpll.raw import read_raw
 from qpll.settlebench import (COUNT_BITS, DIVIDER_ENABLE, F_TARGET, FIT_KICK, MAX_STEP, REPLACED,
@@ -226,10 +227,11 @@ def test_fit_deck_enables_the_divider_after_the_operating_point():
     assert 0 < times[1] == pytest.approx(DIVIDER_ENABLE) and times[-1] < FIT_KICK
 
 
-PUMP = {"up": (np.array([0.35, 0.575, 0.8]), np.array([210e-6, 200e-6, 190e-6])),
-        "down": (np.array([0.35, 0.575, 0.8]), np.array([-180e-6, -190e-6, -200e-6])),
-        "off": (np.array([0.35, 0.575, 0.8]), np.array([1e-9, 2e-9, 3e-9])),
-        "filter": (np.array([0.35, 0.575, 0.8]), np.array([0.0, 0.0, 0.0]))}
+PUMP = blocks.Pump({"up": (np.array([0.35, 0.575, 0.8]), np.array([210e-6, 200e-6, 190e-6])),
+                    "down": (np.array([0.35, 0.575, 0.8]), np.array([-180e-6, -190e-6, -200e-6])),
+                    "off": (np.array([0.35, 0.575, 0.8]), np.array([1e-9, 2e-9, 3e-9])),
+                    "filter": (np.array([0.35, 0.575, 0.8]), np.array([0.5e-9, 1e-9, 1.5e-9]))},
+                   np.array([250e-6, 240e-6, 230e-6]), np.array([4e-12, 2e-12, 0.0]))
 FILTER = {"r1": 8.2e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1e3, "vtune": 0.1e-12}
 
 
@@ -238,9 +240,9 @@ def test_model_parameters_take_the_bench_presets():
     volts = [0.40, 0.50, 0.65, 0.75]
     oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
     parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
-    assert parameters.icp == pytest.approx(195e-6)
-    assert parameters.mismatch == pytest.approx(10e-6 / 195e-6)
-    assert parameters.leakage == pytest.approx(2e-9)
+    assert parameters.icp == pytest.approx(240e-6)
+    assert parameters.mismatch == pytest.approx(-2e-12 / (parameters.reset_pulse + 1e-12))
+    assert parameters.leakage == pytest.approx(1e-9)
     assert parameters.c3 == pytest.approx(1.3e-12)
     assert parameters.tuning[0].band == 8 and parameters.tuning[0].vtune == volts
     assert parameters.tuning[0].gain_at(0.575) == pytest.approx(170e6, rel=1e-6)

@@ -1,16 +1,20 @@
 """Loop figures of the model from block runs at one corner"""
 
 import dataclasses
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from qpll import vcobench
+from qpll.cosim.corner import lock_rows
 from qpll.edges import MeasureError
-from qpll.model import blocks
+from qpll.model import blocks, isf, noise
 from qpll.model.linear import figures
-from qpll.model.parameters import F_REF, ParameterError, Parameters, Tuning, plan_converter
-from qpll.ngspice import SimulationError, run
+from qpll.model.parameters import CODES, F_REF, ParameterError, Parameters, Tuning, plan_converter
+from qpll.ngspice import ROOT, SimulationError, run
 from qpll.raw import RawError, read_raw
 
 RANGE_ENDS = (24.00, 25.12)
@@ -42,7 +46,19 @@ def tuning_curve(corner, band):
 def pump_job(corner):
     def pump():
         folder = run(corner.folder, "pump", blocks.pump_deck(corner))
-        return blocks.pump_currents(read_raw(folder / "pump.raw"))
+        currents = blocks.pump_currents(read_raw(folder / "pump.raw"))
+
+        # charge a cycle of the detector driving the pump
+        offsets = blocks.DETECTOR_OFFSETS
+        folder = run(corner.folder, "detector", blocks.detector_deck(corner, offsets))
+        runs = [read_raw(folder / f"detector{index}.raw") for index in range(len(offsets))]
+        found = blocks.Pump(currents, *blocks.pump_lines(*blocks.detector_charges(runs, corner.vdd)))
+        for index, vtune in enumerate(blocks.PUMP_POINTS):
+            up, down, _ = blocks.dc_figures(currents, vtune)
+            print(f"  pump at {vtune:.3f} V: {found.gain[index] * 1e6:.1f} uA of charge gain, zero "
+                  f"at {found.zero[index] * 1e12:.2f} ps; DC up {up * 1e6:.1f} uA, down "
+                  f"{down * 1e6:.1f} uA", flush=True)
+        return found
     return pump
 
 
@@ -68,17 +84,20 @@ def charge_job(corner, step):
 
 
 def loop_blocks(corner):
-    """Pump currents, filter values and the varactor load on vtune at the corner."""
-    stepped, held, currents, values = side_by_side(
-        [charge_job(corner, blocks.CHARGE_STEP), charge_job(corner, 0.0), pump_job(corner),
+    """Pump figures, filter values and the varactor load on vtune at the corner."""
+    pump, stepped, held, values = side_by_side(
+        [pump_job(corner), charge_job(corner, blocks.CHARGE_STEP), charge_job(corner, 0.0),
          filter_job(corner)])
-    return currents, values, blocks.varactor_load(stepped, held)
+    return pump, values, blocks.varactor_load(stepped, held)
 
 
-def preset_parameters(currents, values, load, tuning, vtune, step, n):
+def preset_parameters(pump, values, load, tuning, vtune, step, n):
     """The model at a bench's presets: its band's tuning table, its converter step, and the pump
-    at the preset vtune, the filter and the varactor load of the block runs at the corner."""
-    up, down, leakage = blocks.pump_figures(currents, vtune)
+    at the preset vtune, the filter and the varactor load of the block runs at the corner.
+
+    The pump's gain and zero are those of the detector driving it, and its leakage is the filter's.
+    """
+    up, down, leakage = blocks.pump_figures(pump, vtune)
     icp = (up + down) / 2
     return Parameters(icp=icp, mismatch=(up - down) / icp, leakage=leakage, r1=values["r1"],
                       c1=values["c1"], c2=values["c2"], r3=values["r3"], c3=load + values["vtune"],
@@ -128,6 +147,172 @@ def measure(corner):
     return currents, values, load, {n: curves[band] for n, band in chosen.items()}
 
 
+# Jitter at the slow corner. The ISF and noise runs cost about ten minutes there, so the other
+# corners skip them.
+JITTER_CORNER = "slow"
+CONVERTER_DECK = ROOT / "bench" / "dtc.sp"
+CONVERTER_SWEEP_END = "* run the codes changing every cycle"
+ISF_LINEARITY = 0.1
+# the pump noise flattens from 1 to 10 MHz and is taken as white from there
+PUMP_WHITE_AT = 1e7
+
+
+def converter_table_job(corner):
+    """The dtc bench's sweep of every code at the corner, and the delay table it writes (s)."""
+    text = CONVERTER_DECK.read_text()
+    cut = text.find(CONVERTER_SWEEP_END)
+    if cut < 0 or "\n.control\n" not in text[:cut]:
+        raise MeasureError(f"{CONVERTER_DECK} has no code sweep to run")
+    body = text[:cut].split("\n", 1)[1]
+    deck = (f"* Converter sweep of every code\n.include {corner.header}\n"
+            f".include {corner.netlist}\n{body}.endc\n.end\n")
+
+    def table():
+        folder = run(corner.folder, "converter", deck)
+        log = (folder / "ngspice.log").read_text(errors="replace")
+        if "no output edge" in log:
+            raise MeasureError("the converter sweep lost an output edge")
+        return converter_table((folder / "dtc_table.txt").read_text() if
+                               (folder / "dtc_table.txt").is_file() else "")
+    return table
+
+
+def converter_table(text):
+    """Delays (s) of the 256 codes from the sweep's table of code and delay in ps."""
+    rows = [line.split() for line in text.splitlines()[1:] if line.strip()]
+    try:
+        delays = np.array([float(row[1]) * 1e-12 for row in rows])
+        codes = [round(float(row[0])) for row in rows]
+    except (IndexError, ValueError):
+        raise MeasureError("the converter table is garbled") from None
+    if codes != list(range(CODES)) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise MeasureError(f"the converter table does not hold {CODES} positive delays")
+    return delays
+
+
+def isf_job(corner, one, charge):
+    def kicks():
+        folder = run(corner.folder, f"isf_{charge * 1e15:.0f}fc", isf.kick_deck(one, charge))
+        return read_raw(folder / "point0.raw")
+    return kicks
+
+
+def jitter_at_slow(corner, parameters):
+    """ISF, device noise and the fraction sweep of the model at the slow corner, printed as the
+    jitter and its share from each source at the worst ratio of the sweep."""
+    if corner.name != JITTER_CORNER:
+        return
+    start = time.time()
+    netlist = corner.netlist.read_text(errors="replace")
+    point = corner.point(isf.ISF_BAND, isf.ISF_VTUNE)
+    one = vcobench.deck(corner, [point])
+    pump_vtune = parameters.band_for(RANGE_ENDS[0] * F_REF).vtune_for(RANGE_ENDS[0] * F_REF)
+
+    def pump_noise():
+        folder = run(corner.folder, "pump_noise",
+                     isf.pump_noise_deck(corner, pump_vtune, isf.ramp_resistor(netlist)))
+        return isf.pump_densities((folder / "ngspice.log").read_text(errors="replace"))
+
+    reference, small, large, delays, (pump, ramp_ohm) = side_by_side(
+        [isf_job(corner, one, 0.0)] + [isf_job(corner, one, charge) for charge in isf.CHARGES]
+        + [converter_table_job(corner), pump_noise])
+
+    # sensitivity from each charge, the smaller one a check of linearity
+    found = []
+    for vectors, charge in zip((small, large), isf.CHARGES):
+        phases, steps, period = isf.phase_steps(reference, vectors)
+        found.append(isf.sensitivity(phases, steps, charge))
+    rms = [isf.isf_figures(*pair)[0] for pair in found]
+    print(f"  ISF: h_rms {rms[0] * 1e-15:.6f} and {rms[1] * 1e-15:.6f} rad/fC from kicks of "
+          f"{isf.CHARGES[0] * 1e15:.0f} and {isf.CHARGES[1] * 1e15:.0f} fC", flush=True)
+    if abs(rms[0] / rms[1] - 1) > ISF_LINEARITY:
+        raise MeasureError("the ISF moves by more than "
+                           f"{ISF_LINEARITY:.0%} between the two kick charges")
+    phases, gains = found[1]
+    h_rms, h_mean = isf.isf_figures(phases, gains)
+    frequency = 1 / period
+    swing = float(np.max(np.abs(reference["v(ip)"] - reference["v(in)"])[
+        reference["time"] > reference["time"][-1] - 2 * period]))
+    charge_max = isf.tank_capacitance(netlist, frequency) * swing
+    print(f"  ISF at {frequency / 1e9:.4f} GHz: Gamma_rms {h_rms * charge_max:.3f}, Gamma_dc "
+          f"{h_mean * charge_max:+.3f} with q_max {charge_max * 1e15:.0f} fC "
+          f"({swing:.3f} V across the tank)", flush=True)
+
+    # device noise at the cycle's bias points
+    bias_phases, voltages = isf.bias_points(reference, period)
+    folder = run(corner.folder, "tank_noise", isf.tank_noise_deck(one, point, voltages, frequency))
+    densities = isf.tank_densities((folder / "ngspice.log").read_text(errors="replace"),
+                                   len(voltages))
+    weighted = isf.weighted_rms(phases, gains, bias_phases, densities)
+    free = noise.single_sideband(noise.oscillator_phase_density(1e6, weighted))
+    print("  tank noise: " + " ".join(f"{math.sqrt(d) * 1e12:.1f}" for d in densities)
+          + f" pA/sqrt(Hz) over the cycle; free-running L(1 MHz) {free:.1f} dBc/Hz (estimate)",
+          flush=True)
+
+    # edge jitter of the converter ramp at its full code
+    ramp_time = (delays[-1] - delays[0]) / math.log(2)
+    dtc_sigma = noise.kt_over_c_jitter(ramp_time / ramp_ohm, ramp_ohm, corner.vdd / 2, corner.temp)
+    pump_white = float(np.interp(PUMP_WHITE_AT, isf.PUMP_FREQUENCIES, pump))
+    print(f"  converter edge noise {dtc_sigma * 1e15:.0f} fs rms (ramp {ramp_ohm:.0f} Ohm, "
+          f"{ramp_time * 1e9:.2f} ns at full code); pump noise with both switches on "
+          + " ".join(f"{math.sqrt(density) * 1e12:.1f}" for density in pump)
+          + " pA/sqrt(Hz) from 10 kHz to 100 MHz", flush=True)
+
+    grid = noise.band_grid()
+    fractions = []
+    for n in noise.RATIOS:
+        at_n = dataclasses.replace(parameters, n=n, converter=list(delays - delays[0]))
+        tuning = at_n.band_for(n * F_REF)
+        kvco = tuning.gain_at(tuning.vtune_for(n * F_REF))
+        loop = noise.Loop(at_n, kvco, n)
+        # noiseless runs: a linear converter with the fitted gain, the same one step of the
+        # 10-bit gain (quarter codes a VCO period) off, and the measured table that step off
+        ideal = dataclasses.replace(at_n, converter=plan_converter(at_n.converter_step()))
+        lsb = at_n.converter_step() * n * F_REF / 4
+        quantization, _ = noise.deterministic_jitter(ideal, n)
+        stepped = max(noise.deterministic_jitter(ideal, n, sign * lsb)[0] for sign in (-1, 1))
+        runs = [noise.deterministic_jitter(at_n, n, sign * lsb) for sign in (-1, 1)]
+        trained, offset = max(runs)
+        duty = min(1.0, (at_n.reset_pulse + offset) * F_REF)
+        pump_density = np.interp(np.log(grid), np.log(isf.PUMP_FREQUENCIES), pump)
+        densities_at = {
+            "reference": loop.reference_density(grid),
+            "pump": loop.pump_density(grid, pump_density, pump_white, duty),
+            "filter": (loop.resistor_density(grid, "r1", at_n.r1, corner.temp)
+                       + loop.resistor_density(grid, "r3", at_n.r3, corner.temp)),
+            "dtc_thermal": loop.edge_density(grid, dtc_sigma),
+            "vco": loop.oscillator_density(grid, noise.oscillator_phase_density(grid, weighted)),
+        }
+        shares = {name: noise.integrated_rms(grid, density)
+                  for name, density in densities_at.items()}
+        # the measured table's run is the whole deterministic part, and its INL share is what the
+        # linear converter's runs leave of it
+        gain_share = math.sqrt(max(stepped**2 - quantization**2, 0.0))
+        shares["dtc_quantization"] = quantization
+        shares["lms"] = gain_share
+        shares["dtc_inl"] = math.sqrt(max(trained**2 - stepped**2, 0.0))
+        total = noise.power_sum(shares.values())
+        print(f"  N {n:.5f}: {total * 1e12:.3f} ps (" + ", ".join(
+            f"{name} {value * 1e12:.3f}" for name, value in shares.items()) + ")", flush=True)
+        fractions.append((total, n, shares, densities_at, loop))
+
+    total, n, shares, densities_at, loop = noise.worst(fractions)
+    with open(corner.folder / "phase_noise.csv", "w") as handle:
+        names = list(densities_at)
+        handle.write("frequency_hz," + ",".join(f"{name}_dbc_hz" for name in names) + "\n")
+        for index, f in enumerate(grid):
+            values = [noise.single_sideband(densities_at[name][index]
+                                            * (2 * math.pi * loop.f_vco) ** 2)
+                      for name in names]
+            handle.write(f"{f:.6e}," + ",".join(f"{value:.3f}" for value in values) + "\n")
+    print(f"  jitter runs and sweep {time.time() - start:.0f} s wall, phase noise at N {n:.5f} "
+          f"in {corner.folder / 'phase_noise.csv'}", flush=True)
+    print(f"jitter_ps = {total * 1e12:.3f}")
+    for name, value in shares.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print(f"jitter_worst_fraction = {n - math.floor(n):.6f}")
+
+
 def main():
     corner = vcobench.Corner("model bench")
     print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
@@ -159,6 +344,7 @@ def main():
             mismatch=sum(end[0].mismatch for end in ends) / 2,
             leakage=sum(end[0].leakage for end in ends) / 2)
         middle.save(corner.folder / "model_parameters.json")
+        jitter_at_slow(corner, middle)
     except (SimulationError, RawError, MeasureError, ParameterError) as failure:
         print(f"model bench failed: {failure}", flush=True)
         return 1
@@ -180,7 +366,7 @@ def main():
         print(f"bw_mhz = {result.bandwidth / 1e6:.3f}")
     for at_end, kvco, result, up, down in ends:
         print(f"pm_deg = {result.phase_margin:.2f}")
-    return 0
+    return lock_rows(corner, middle)
 
 
 if __name__ == "__main__":

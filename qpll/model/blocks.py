@@ -2,10 +2,12 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
-from qpll.edges import MeasureError
+from qpll.edges import MeasureError, crossings
+from qpll.model.parameters import Parameters
 from qpll.ngspice import STDCELLS
 
 PUMP_POINTS = (0.35, 0.575, 0.80)
@@ -102,7 +104,7 @@ def pump_currents(vectors):
     return result
 
 
-def pump_figures(currents, vtune):
+def dc_figures(currents, vtune):
     """Up and down current magnitudes, and the current into the filter at vtune from the pump
     with both switches off and from the filter's open preset switches."""
     up = float(np.interp(vtune, *currents["up"]))
@@ -111,6 +113,170 @@ def pump_figures(currents, vtune):
     if up <= 0 or down <= 0:
         raise MeasureError(f"the pump does not source and sink (up {up:.3g} A, down {down:.3g} A)")
     return up, down, leakage
+
+
+# Detector driving the pump into the loop filter. Copies at the three PUMP_POINTS share the
+# reference and divider sources, each through its own kit inverters, and each filter starts at its
+# point with the presets open. Every run takes one divider offset, and the charge of the third
+# compared cycle is kept, after the pump has settled from the detector's enable.
+DETECTOR_OFFSETS = (-40e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 40e-12)
+DETECTOR_FIRST = 2e-9
+DETECTOR_CYCLES = 3
+DETECTOR_PERIOD = 8e-9
+DETECTOR_ENABLE = 0.5e-9
+DETECTOR_PULSE = 220e-12
+# Cap the step as the detector_pump bench does. A cap of 20 ps raised the charge gain by 2 %.
+DETECTOR_STEP = 10e-12
+
+
+def detector_deck(corner, offsets):
+    """The detector and pump at each of PUMP_POINTS, one run for each divider offset (s)."""
+    vdd = corner.vdd
+    period = DETECTOR_PERIOD
+    lines = _header(corner, "* Charge a cycle of the detector driving the pump")
+    lines += [
+        ".param offset=0",
+        "",
+        "* supplies",
+        "* The drivers and the bias block have their own supplies, so vdd carries the detector "
+        "and pump alone.",
+        f"Vdd vdd 0 {vdd}",
+        f"Vddio vddio 0 {vdd}",
+        f"Vddbias vdd_bias 0 {vdd}",
+        f"Vhigh high 0 {vdd}",
+        "Vlow low 0 0",
+        "",
+        "* reference and a divider pulse through kit inverters",
+        f"Vrefsrc refsrc 0 pulse({vdd} 0 {DETECTOR_FIRST - 50e-12:.4e} 100p 100p "
+        f"{period / 2 - 100e-12:.4e} {period:.4e})",
+        f"Vdivsrc divsrc 0 pulse({vdd} 0 {{{DETECTOR_FIRST - 50e-12:.4e}+offset}} 100p 100p "
+        f"{DETECTOR_PULSE:.4e} {period:.4e})",
+        "",
+        "* enables and trim 10 (200 uA) through kit buffers",
+        f"Vencp encpsrc 0 pwl(0 0 {DETECTOR_ENABLE:.4e} 0 {DETECTOR_ENABLE + 100e-12:.4e} {vdd})",
+        "Xbufencp en_cp encpsrc vddio 0 sg13g2_buf_2",
+        "Xbufen en_bias high vddio 0 sg13g2_buf_2",
+        "Xicp1 icp1 high vddio 0 sg13g2_buf_2",
+        "Xicp0 icp0 low vddio 0 sg13g2_buf_2",
+        "Xpreset preset_off low vddio 0 sg13g2_buf_2",
+        "Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias 0 bias",
+        "XCw_vlow vlow 0 cparasitic c=50f",
+        "XCw_vhigh vhigh 0 cparasitic c=50f",
+        "",
+        "* detector, pump and filter at each point",
+    ]
+    precharge = []
+    for index, vtune in enumerate(PUMP_POINTS):
+        lines += [
+            f"Xinvref{index} ref{index} refsrc vddio 0 sg13g2_inv_2",
+            f"Xinvdiv{index} div{index} divsrc vddio 0 sg13g2_inv_2",
+            f"XCw_ref{index} ref{index} 0 cparasitic c=10f",
+            f"XCw_div{index} div{index} 0 cparasitic c=10f",
+            f"Xpfd{index} ref{index} div{index} up{index} upb{index} dn{index} dnb{index} en_cp "
+            "vdd 0 pfd",
+            f"Xcp{index} up{index} upb{index} dn{index} dnb{index} out{index} icp0 icp1 en_bias "
+            f"ib{6 + index} vdd 0 chargepump",
+            f"Vsense{index} out{index} cp{index} 0",
+            f"Xfilter{index} cp{index} vtune{index} vlow vhigh preset_off preset_off 0 loopfilter",
+            f"XCw_vtune{index} vtune{index} 0 cparasitic c=10f",
+        ]
+        precharge += [f"v({node})={vtune}"
+                      for node in (f"cp{index}", f"xfilter{index}.c1", f"vtune{index}")]
+    saved = " ".join(f"v(ref{i}) v(div{i}) i(vsense{i}) v(cp{i})" for i in range(len(PUMP_POINTS)))
+    stop = DETECTOR_FIRST + DETECTOR_CYCLES * period - 1e-9
+    lines += ["", ".ic " + " ".join(precharge), ".control", "set filetype=binary"]
+    for run, offset in enumerate(offsets):
+        lines += [
+            f"alterparam offset={offset:.4e}",
+            "reset",
+            f"tran 1p {stop:.4e} 0 {DETECTOR_STEP:.0e}",
+            f"write detector{run}.raw {saved}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_charges(runs, vdd):
+    """Phase error (s) at the detector's inputs and the net charge (C) into cp over the last
+    cycle of each run, for each of PUMP_POINTS: two arrays of (point, run)."""
+    if not runs:
+        raise MeasureError("no detector run")
+    start = DETECTOR_FIRST + (DETECTOR_CYCLES - 1) * DETECTOR_PERIOD - 1e-9
+    stop = start + DETECTOR_PERIOD
+    errors = np.full((len(PUMP_POINTS), len(runs)), np.nan)
+    charges = np.full_like(errors, np.nan)
+    for run, vectors in enumerate(runs):
+        time = vectors["time"]
+        if time[-1] < stop * 0.999:
+            raise MeasureError(f"detector run {run} ends at {time[-1] * 1e9:.2f} ns")
+        inside = (time >= start) & (time <= stop)
+        for index in range(len(PUMP_POINTS)):
+            edges = []
+            for name in ("ref", "div"):
+                rising = crossings(time, vectors[f"v({name}{index})"], vdd / 2, rising=True)
+                rising = rising[(rising > start) & (rising < stop)]
+                if rising.size != 1:
+                    raise MeasureError(f"detector run {run}: {rising.size} {name} edges in the "
+                                       "last cycle")
+                edges.append(rising[0])
+            errors[index, run] = edges[1] - edges[0]
+            charges[index, run] = np.trapezoid(vectors[f"i(vsense{index})"][inside], time[inside])
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a detector run gave no number")
+    return errors, charges
+
+
+def charge_line(errors, charges):
+    """Charge a second of phase error (A) and the phase error of zero net charge (s), from a
+    least-squares line through the points."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size < 3:
+        raise MeasureError("the charge line needs three or more errors with a charge each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a charge or error is not a number")
+    if errors.min() >= 0 or errors.max() <= 0:
+        raise MeasureError("the charge line needs phase errors of both signs")
+    gain, intercept = np.polyfit(errors, charges, 1)
+    if gain <= 0:
+        raise MeasureError(f"the charge falls with the phase error ({gain:.3g} A)")
+    return float(gain), float(-intercept / gain)
+
+
+@dataclass
+class Pump:
+    """DC currents by state, and the detector-driven pump's charge gain (A) and zero (s) at each
+    of PUMP_POINTS."""
+
+    currents: dict
+    gain: np.ndarray
+    zero: np.ndarray
+
+
+def pump_lines(errors, charges):
+    lines = [charge_line(errors[index], charges[index]) for index in range(len(PUMP_POINTS))]
+    gain, zero = (np.array(column) for column in zip(*lines))
+    return gain, zero
+
+
+def pump_figures(pump, vtune, reset_pulse=Parameters.reset_pulse):
+    """Up and down currents of the model's pump and the leakage into the filter at vtune.
+
+    Their mean is the charge gain of the detector driving the pump, and their difference puts the
+    model's zero of net charge, which the reset pulse carries, on the measured one. The leakage is
+    the filter's alone, because the pump's own off current is inside the measured charge.
+    """
+    gain = float(np.interp(vtune, PUMP_POINTS, pump.gain))
+    zero = float(np.interp(vtune, PUMP_POINTS, pump.zero))
+    if gain <= 0:
+        raise MeasureError(f"the detector and pump give {gain:.3g} A of charge gain")
+    # Both switches run for the reset pulse past the later edge, so a zero at e takes a mismatch
+    # of -e / (reset + |e| / 2) with the gain split about the mean.
+    mismatch = -zero / (reset_pulse + abs(zero) / 2)
+    if abs(mismatch) >= 1:
+        raise MeasureError(f"a zero at {zero * 1e12:.1f} ps is beyond the reset pulse")
+    leakage = float(np.interp(vtune, *pump.currents["filter"]))
+    return gain * (1 + mismatch / 2), gain * (1 - mismatch / 2), leakage
 
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)

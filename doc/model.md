@@ -39,9 +39,9 @@ A run reads its parameters from a JSON file (`Parameters.load`). The defaults ar
 
 | Key | Unit | Plan value | Source at the corner |
 |---|---|---|---|
-| icp | A | 200e-6 | pump through the bias block, mean of up and down at the lock voltages |
-| mismatch | | 0 | (up - down) / icp, same runs |
-| leakage | A | 0 | pump with both switches off and filter with its presets open, into cp, at the lock voltages |
+| icp | A | 200e-6 | charge a second of phase error of the detector driving the pump, at the lock voltages |
+| mismatch | | 0 | set so that the model's net charge is zero at the phase error where the same runs give zero |
+| leakage | A | 0 | filter with its presets open, into cp, at the lock voltages |
 | r1, c1, c2, r3 | ohm, F | 8.2e3, 40e-12, 0.5e-12, 1e3 | filter devices of the netlist, each simulated alone with the kit's models |
 | c3 | F | 1.3e-12 | charge run of the running QVCO plus the filter's vtune wire |
 | n | | 24.56 | |
@@ -51,6 +51,22 @@ A run reads its parameters from a JSON file (`Parameters.load`). The defaults ar
 | reset_pulse | s | 150e-12 | plan value |
 | sampler_offset, trim_step | s | 0, 0.5e-12 | plan value |
 | restart_offset | s | 0 | plan value |
+
+## Pump gain and offset
+
+The pump's gain and offset are taken from the detector driving it, because the charge it delivers for a phase error is not its DC current times the error. The detector and pump run into the loop filter from kit inverters with a divider pulse, at vtune 0.35, 0.575 and 0.80 V, for divider offsets of -40 to +40 ps. The net charge into cp over the third compared cycle is fitted with a straight line against the phase error measured at the detector's inputs. Its slope is icp, and its zero is the detector's static offset. The model's pump carries that offset as a mismatch, because both currents flow for the reset pulse
+
+    mismatch = -e0 / (reset_pulse + |e0| / 2)
+
+which puts the model's zero of net charge at e0. The pump's own off current is part of the measured charge, so the leakage is the filter's alone.
+
+| Corner | Charge gain at 0.35 / 0.575 / 0.80 V | Zero at 0.35 / 0.575 / 0.80 V | DC current (up, down) at 0.575 V |
+|---|---|---|---|
+| typ | 223.0 / 244.2 / 234.8 uA | +3.04 / +1.46 / -2.62 ps | 203.4, 203.2 uA |
+| slow | 166.0 / 191.6 / 168.9 uA | -6.30 / -5.46 / -3.83 ps | 173.1, 173.0 uA |
+| fast | 268.8 / 290.0 / 287.0 uA | +5.00 / +3.82 / -2.26 ps | 241.1, 240.1 uA |
+
+These figures are from the schematic, made by `qpll.model.bench.pump_job` with the corner headers and netlist of the sign-off run on commit ac3596a. The charge gain is 11 to 21 % above the DC current at mid-window.
 
 ## Running the model
 
@@ -70,10 +86,86 @@ for end in range_ends(parameters):
 
 `simulate` returns, for each compared reference edge, its time, the phase error (divider edge less converted reference edge, positive when the divider is late), the mean oscillator frequency of the reference period before it, vtune, the sampler output, the converter code and the residue. `frequency_offset` presets the filter at the voltage that puts the oscillator that far above its target, and `vtune` and `band` set the preset directly.
 
-`qpll.model.steps.model_steps` runs the loop bench's two runs on the model: a 50 ps phase step for 1.0 us, and a 1.5 MHz frequency step through a vtune preset offset (1.5 MHz over the local KVCO), in phase at the first compared edge, for 0.5 us. `compare_steps(parameters, "lock.csv", "frequency_step.csv")` fits bandwidth and damping to both the model and the loop bench records and returns the larger relative difference for each step, with the transistor fit as the reference. The loop bench runs it at the end of every run: the model then takes the loop's own band, its four open-loop tuning points (both window ends and the vtune pair) and its converter step, and the pump currents at the preset vtune, the filter values and the varactor load from the model's block runs at the corner, made beside the presets. It prints the two differences as `phase_step_error_pct` and `freq_step_error_pct`.
+`qpll.model.steps.model_steps` runs the loop bench's two runs on the model: a 50 ps phase step for 1.0 us, and a 1.5 MHz frequency step through a vtune preset offset (1.5 MHz over the local KVCO), in phase at the first compared edge, for 0.5 us. `compare_steps(parameters, "lock.csv", "frequency_step.csv")` fits bandwidth and damping to both the model and the loop bench records and returns the larger relative difference for each step, with the transistor fit as the reference. The loop bench runs it at the end of every run: the model then takes the loop's own band, its four open-loop tuning points (both window ends and the vtune pair) and its converter step, and the pump's charge gain and zero at the preset vtune, the filter values and the varactor load from the model's block runs at the corner, made beside the presets. It prints the two differences as `phase_step_error_pct` and `freq_step_error_pct`.
 
-The `model` bench runs at every corner with `signoff sim signoff/pll.toml model --corner typ`. It measures the pump, filter, varactor load and tuning curves in short ngspice runs, writes the parameters, and prints `bw_mhz` and `pm_deg` twice each, for N = 24.00 and for N = 25.12. Sign-off judges both values of each name.
+The `model` bench runs at every corner with `signoff sim signoff/pll.toml model --corner typ`. It measures the pump, filter, varactor load and tuning curves in short ngspice runs, writes the parameters, and prints `icp_up` and `icp_down` (the model's pump currents from the charge gain and zero) at both range ends, and `bw_mhz` and `pm_deg` twice each, for N = 24.00 and for N = 25.12. Sign-off judges both values of each name.
+
+## Noise and jitter
+
+At the slow corner the `model` bench also estimates the integrated jitter of the output from 10 kHz to 100 MHz, in lock and after LMS, and prints it as `jitter_ps`. ngspice devices are silent in transient, so every random share is an estimate built from simulated sensitivities and `.noise` densities, carried to the output by the linear loop of the section above. The converter's quantization, its INL and the residual gain error are deterministic. They come from noiseless runs of the event-driven model and are not random jitter. The bench adds every share in power at each ratio of a sweep, and prints the worst ratio's total, each share at that ratio, and the ratio's fraction as `jitter_worst_fraction`. At the other corners the bench skips these runs, so you get the jitter figures from the slow corner only.
+
+| Share | Figure | How it is found | Transfer to the output |
+|---|---|---|---|
+| QVCO | `jitter_vco_ps` | ISF from charge kicks, and device noise from `.noise` at eight points of the cycle | 1 / (1 + G) |
+| Reference | `jitter_reference_ps` | a flat floor of -150 dBc/Hz at the 125 MHz input | G / (1 + G) |
+| Pump | `jitter_pump_ps` | `.noise` of one pump with both switches on, fed by the bias block, gated by its on-time in lock | G / (1 + G), through Icp f_ref |
+| R1 and R3 | `jitter_filter_ps` | 4kT/R across each resistor, to vtune through the filter with the pump open | KVCO / (s f_vco) / (1 + G) |
+| Converter thermal | `jitter_dtc_thermal_ps` | kT/C on the ramp over its slope at the trip point, white on every reference edge | G / (1 + G) |
+| Converter quantization | `jitter_dtc_quantization_ps` | noiseless run with a linear table of the measured step and the fitted gain | in the run |
+| Gain after LMS | `jitter_lms_ps` | the same run with the gain one step of the 10-bit register off, less the quantization in power | in the run |
+| Converter INL | `jitter_dtc_inl_ps` | noiseless run with the measured table and the gain one step off, less the two above in power | in the run |
+
+### Oscillator
+
+The bench runs the vco bench's deck (QVCO with its buffers, divider tap and serializer loads) at band 12 and vtune 0.575 V, which is near 3.07 GHz at slow, for 52 ns at 200 time steps a cycle. From 6 ns on, 24 differential charge kicks of 10 ps go into the I tank (into ip, out of in). They are spaced 5.618 cycles apart, so their phases spread over the cycle whatever the exact frequency. The phase that each kick leaves is read against an unkicked run on the rising zero crossings of ip - in, over the two cycles before the next kick. This gives the sensitivity h(φ) in rad/C, with φ counted from the rising crossing. One run kicks with 5 fC and one with 10 fC, and the bench fails when their h_rms differ by more than 10%. The printed Γ is h times q_max, the differential capacitance that resonates the coil's 2 nH at the oscillation frequency times the differential swing.
+
+The noise current comes from the same deck with the four tank nodes held, through 1 Ohm noiseless sense resistors, at their voltages at eight evenly spread phases of the unkicked run's last cycle. `.noise` at the oscillation frequency gives the density of (i_ip - i_in) / 2, the white current across the I tank at that point of the cycle, with every device and the coil's loss in it. The free-running phase noise is then
+
+    S_phi(f) = 2 mean_phi[h(phi)^2 S_i(phi)] / (2 pi f)^2
+
+where the factor 2 counts the Q tank, taken as the I tank a quarter cycle later.
+
+### Pump, filter and converter
+
+The pump run holds the output at the lock voltage of N = 24.00 and runs `.noise` at 10 kHz, 100 kHz, 1, 10 and 100 MHz. The level at 10 MHz is taken as white, and it passes in proportion to the on-time fraction, (reset pulse + mean |phase error|) / T_ref. The excess below it (flicker of the mirrors) passes in proportion to the square of that fraction. The reset pulse is the plan's 150 ps, and the phase error is that of the noiseless run at the same ratio.
+
+The converter's edge noise is sqrt(kT C) R / (VDD / 2), where R is its ramp resistor run alone at the corner and RC is the measured table's full-scale range over ln 2. The bench runs the code sweep of bench/dtc.sp at the corner for that table, because benches share no results.
+
+### Deterministic shares
+
+Each ratio runs the event-driven model for 4000 cycles to settle and 32768 recorded cycles, with the measured converter table. The output time deviation is the oscillator's phase (summed from its mean frequency in each reference period) less a straight line, over its frequency. Its Hann-windowed periodogram is summed from 10 kHz to 62.5 MHz, the reference's Nyquist frequency, and the loop removes what lies above. The gain is the least-squares slope of the table. LMS is taken as converged on it with a limit cycle of one gain step, and the worse of the two signs is kept.
+
+The sweep holds ratios near 24 and near 25, inside the two bands that the bench tables. They are N = 24 + 0.00005, 24 + 1/512, 24 + 1/128, 24 + 1/64, 24 + 1/16, 24.25 and 24 - 1/512, then 25 - 1/64, 25 - 1/512, 25 - 0.00005, 25 + 0.00005, 25 + 1/512, 25 + 1/64 and 25.12.
+
+The sampler's trim loads its own clock path inside the block, so the offset servo's one-step limit cycle doesn't move the edge that the detector sees. It reaches the output only through the LMS updates, and its share is the gain step of `jitter_lms_ps`.
+
+### Figures at slow
+
+The figures below come from `signoff sim signoff/pll.toml model --corner slow` on the schematic, with the converter's fixed ramp load, and every one of them is a model estimate. The oscillator ran at 3.077 GHz with 0.565 V of differential swing.
+
+| Figure | Value |
+|---|---|
+| h_rms from 5 fC and from 10 fC kicks | 0.000480 and 0.000479 rad/fC |
+| Γ_rms and Γ_dc (q_max 756 fC) | 0.362 and -0.001 |
+| Noise current across the I tank over the cycle | 15.9 to 21.0 pA/sqrt(Hz) |
+| Free-running L(1 MHz) | -116.5 dBc/Hz |
+| Converter edge noise at full code (ramp 2063 Ohm, 1.11 ns) | 197 fs rms |
+| Pump noise with both switches on, 10 kHz, 100 kHz, 1, 10 and 100 MHz | 83.1, 33.1, 22.7, 21.9 and 9.5 pA/sqrt(Hz) |
+
+The worst ratio of the sweep is N = 25 - 0.00005 (`jitter_worst_fraction` 0.99995), with these shares in ps rms:
+
+| Share | ps rms |
+|---|---|
+| QVCO | 0.114 |
+| Reference | 0.110 |
+| Pump | 0.251 |
+| R1 and R3 | 0.123 |
+| Converter thermal | 0.048 |
+| Converter quantization | 0.897 |
+| Gain after LMS, with the sampler's dither | 0.181 |
+| Converter INL | 0.530 |
+| Total (`jitter_ps`) | 1.107 |
+
+The random shares add to about 0.33 ps at every ratio. The total is 0.31 ps at N = 24.25 and 0.35 ps at 25.12, and 0.7 to 1.1 ps within 1/64 of an integer, where the code pattern sweeps the converter's INL (0.54 LSB at slow) and its quantization staircase more slowly than the loop bandwidth. The row jitter (1.5 ps at most) is met. doc/attempts/jitter.md gives the sweep and the figures with the converter's earlier bow.
+
+![Phase noise by source at slow](plots/phase_noise.png)
+
+The picture shows the random shares at the worst ratio as L(f) at the output. Redraw it with `python3 scripts/plot_phase_noise.py build/signoff/pll.sim.model/spec/model/slow/phase_noise.csv doc/plots/phase_noise.png`.
+
+### What is not modelled
+
+Flicker noise upconverted in the QVCO is left out. The bench measures Γ_dc, but it takes the noise of the cycle at the oscillation frequency only. The tail's noise at twice the frequency through the common mode, the detector's own edge noise, the buffers, the divider and the supply are not included either. The converter's thermal share is taken at full code for every edge, and its code-history error is left out. The pump's noise is found at one lock voltage, and the reference floor is a stated input, not a measured one.
 
 ## Limits of the model
 
-The model has no noise sources yet, so it gives no jitter. It doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The converter table, reset pulse, sampler offset and trim step are the plan's values until their benches feed them in. The detector ignores an edge that arrives while its reset is pending. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
+The noise sources are estimates, described under Noise and jitter. The model doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The converter table, reset pulse, sampler offset and trim step are the plan's values until their benches feed them in. The detector ignores an edge that arrives while its reset is pending. The detector's offset is measured with edges from kit inverters, and the converter's and divider's own edges can move it by a few ps. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
