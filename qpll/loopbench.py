@@ -51,11 +51,15 @@ SUPPLIES = ["vco", "buf", "div", "loop", "bias", "dig"]
 BANDS = 16
 VTUNE_POINTS = (0.40, 0.75)
 VTUNE_STEP = 5e-3
-# The restart shift lands the divider this much later than the phase step, so that the code that
-# each divider edge loads changes after the converter's passage, as the converter points need. The
-# estimate from the window runs can be off by a VCO period, because the divider's first count
-# after its restart moves with the oscillator's start-up; the ramp before the pump takes the rest out.
-RESTART_MARGIN = 400e-12
+# The restart shift lands the divider this much later than the phase step at code 0, so that the
+# code that each divider edge loads changes after the converter's passage, as the converter points
+# need. The window runs hold the code at 0 (WINDOW_GAIN), because a divider edge that comes before
+# its converted edge hands the converter the next code and moves the edge that the estimate reads
+# by up to the converter's range. The estimate can still be off by a VCO period, because the
+# divider's first count after its restart moves with the oscillator's start-up, and codes above
+# about 120 still pass after the divider then; the ramp before the pump takes the rest out.
+RESTART_MARGIN = 600e-12
+WINDOW_GAIN = 0
 GAIN_START = 592
 WORKERS = 2
 # With trtol 10 the time step of the whole deck is held by its cap of T_VCO / 50 rather than by the
@@ -292,9 +296,9 @@ def find_presets(corner):
     band = BANDS // 2
     tried = {}
     for _ in range(4):
-        jobs = [Job(f"band{band}_v{vtune:.3f}", band, GAIN_START, vtune, 10**6, no_shift,
+        jobs = [Job(f"band{band}_v{vtune:.3f}", band, WINDOW_GAIN, vtune, 10**6, no_shift,
                     open_stop(short), OPEN_SAVE) for vtune in VTUNE_POINTS]
-        tried[band] = [OpenLoop(vectors, corner.vdd, GAIN_START)
+        tried[band] = [OpenLoop(vectors, corner.vdd, WINDOW_GAIN)
                        for vectors in simulate(corner, jobs)]
         curve = [result.frequency for result in tried[band]]
         print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
@@ -315,13 +319,10 @@ def find_presets(corner):
     vtune = VTUNE_POINTS[0] + (F_TARGET - low) / (high - low) * (VTUNE_POINTS[1] - VTUNE_POINTS[0])
 
     # The converter's delay counts only where the divider edge, which loads the next code, came
-    # after the converted edge. The window runs depend on where the divider restarted, so the gain
-    # of the runs so far may not be measurable yet; the vtune runs then carry the first guess.
+    # after the converted edge. The window runs give the delay at code 0 alone, so the vtune runs
+    # carry the first guess of the gain.
     points = [result.converter_points() for band_runs in tried.values() for result in band_runs]
-    try:
-        guess = converter_gain(np.vstack(points))[0]
-    except MeasureError:
-        guess = GAIN_START
+    guess = GAIN_START
 
     # vtune: two long open-loop runs, then the secant between them
     jobs = [Job(f"open_v{v:.4f}", band, guess, v, 10**6, restart, open_stop(long), OPEN_SAVE)

@@ -7,30 +7,37 @@ XMP1 ina in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMP2 ina en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XMP1
 XMN1 ina in stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stacked pair, fall near rise
 XMN2 stack en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stacked pair
-XMP3 drive ina vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; 8 fF of weak-stage gates
+XMP3 drive ina vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; drives about 25 fF of weak-stage gates
 XMN3 drive ina vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; sharp rise starts the ramp
 XCw1 drive vss cparasitic c=2f  ; 20 um to the weak stage
 
 * weak driver
 * The ramp is set by the poly resistor rather than by a starved device, because rppd moves only
 * 10% over the corners while a saturated lv device moves about 2.5 times.
-XMP4 ramp drive vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; resets 0.65 pF within 1 ns
-XMN4 foot drive vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; on resistance 10% of XR1
-XR1 ramp foot vss rppd w=2u l=11.2u  ; 1.49 kOhm sets the step with 2.1 fF units
+XMP4 ramp drive vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; resets 1.4 pF within 3 ns at slow
+XMN4 foot drive vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; on resistance under 10% of XR1
+XR1 ramp foot vss rppd w=2u l=14u  ; 1.86 kOhm sets the step with 2.1 fF units
 XCw2 ramp vss cparasitic c=4f  ; 40 um across the capacitor array
 
+* fixed load
+* The restoring inverter lags the ramp by a time that grows more slowly than the ramp, so the delay
+* bows by 6 LSB when the ramp's time constant spans 9:1 over the codes. The fixed 0.73 pF keeps the
+* span under 2.4:1, which leaves less than 1 LSB.
+XCfix ramp vss cap_cmim w=22u l=22u
+
 * switched capacitors
-* Each bit is one cmim sized for an exact binary ratio including its perimeter (bit 0 is the kit's
-* 1.14 um minimum). Every switch is made of 0.15 um fingers, so its junction and on resistance scale
-* with the bit and the off-state residue stays binary too.
-XC0 ramp bot0 cap_cmim w=1.14u l=1.14u  ; kit minimum, 2.13 fF
+* Each bit is one cmim sized for a binary ratio of delay steps in the all-code sweep of bench/dtc.sp,
+* which puts bits 4 to 7 up to 0.5% below a binary ratio of area (bit 0 is near the kit's 1.14 um
+* minimum). Every switch is made of 0.15 um fingers, so its junction and on resistance scale with
+* the bit and the off-state residue stays binary too.
+XC0 ramp bot0 cap_cmim w=1.145u l=1.145u  ; unit, 2.15 fF
 XC1 ramp bot1 cap_cmim w=1.635u l=1.63u  ; 2 units
 XC2 ramp bot2 cap_cmim w=2.33u l=2.335u  ; 4 units
 XC3 ramp bot3 cap_cmim w=3.32u l=3.32u  ; 8 units
-XC4 ramp bot4 cap_cmim w=4.715u l=4.715u  ; 16 units
-XC5 ramp bot5 cap_cmim w=6.69u l=6.69u  ; 32 units
-XC6 ramp bot6 cap_cmim w=9.485u l=9.485u  ; 64 units
-XC7 ramp bot7 cap_cmim w=13.435u l=13.435u  ; 128 units
+XC4 ramp bot4 cap_cmim w=4.71u l=4.71u  ; 16 units
+XC5 ramp bot5 cap_cmim w=6.68u l=6.68u  ; 32 units
+XC6 ramp bot6 cap_cmim w=9.465u l=9.465u  ; 64 units
+XC7 ramp bot7 cap_cmim w=13.4u l=13.4u  ; 128 units
 XMS0 bot0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u  ; unit switch, 2 fingers
 XMS1 bot1 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u  ; 2 units
 XMS2 bot2 d2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u  ; 4 units

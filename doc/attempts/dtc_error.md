@@ -99,12 +99,20 @@ changes the code at 3 ns.
 
 ## In the loop
 
-The design with the fixed ramp load (attempts above) was run in the whole transistor loop in the
-sign-off run of .ci/run on commit fb843dd (schematic, typ). Its delay at code 0 is 1.35 ns at typ
-against 0.33 ns without the load, so the divider edge sits about 1 ns later after the reference
-edge, nearer the change of p that pll_logic launches on the falling edge of the reference. The loop
-bench's open-loop runs landed the divider 0.32 ns before the converted edge and found no converter
-point that it could use, so the bench stopped before its closed loop. spice/dtc.sp holds the
-converter without the fixed load until the logic of the transistor decks launches p from the
-stretched divider clock, as pll_core does, so the row dtc_error is unmet at 5.55, 6.27 and 5.19 LSB
-(typ, slow, fast, the dtc bench on the converter without the load, run by hand).
+The design with the fixed ramp load was first run in the whole transistor loop in the sign-off run
+of .ci/run on commit fb843dd (schematic, typ). Its delay at code 0 is 1.35 ns at typ against
+0.33 ns without the load. The loop bench's open-loop runs landed the divider 0.32 ns before the
+converted edge and found no converter point that it could use, so the bench stopped before its
+closed loop, and the converter went back to the design without the load.
+
+The cause was in the loop bench. Its window runs estimate where the divider restarted against the
+converted reference, and with the divider edge before the converted edge each code had already been
+replaced by the next one when the converter passed its edge, so the estimate was off by up to the
+converter's range. The window runs now hold the code at 0, and the restart margin is 600 ps. With
+the fixed load back in spice/dtc.sp, a by-hand run of the loop bench at typ (`signoff sim
+signoff/pll.toml loop --corner typ`, schematic) found its presets (2.388 ps a step, 1344.6 ps at
+code 0, gain 546), and by-hand runs of the settle bench locked at typ, slow and fast.
+
+The dtc bench on the design (`signoff sim signoff/pll.toml dtc` at each corner, schematic) gives
+inl_lsb 0.562, 0.543 and 0.537 at typ, slow and fast, range 604.0, 767.8 and 463.1 ps, and the delay
+at code 0 1350.0, 1754.9 and 1029.3 ps. Row dtc_error is met.
