@@ -43,10 +43,14 @@ Findings on the plan
      - Near an integer (N = 24.995 or 25.0025) the residue moves so slowly that sign-sign LMS runs
        away or converges once per wrap, and the start gain can be 40 to 70% off.
      - high
-     - Train at the target fraction offset by 1/16, scale the gain by the ratio of the two N, update
-       only just after r crosses 1/2, and freeze near an integer after training.
-     - Pending with the LMS logic: logic bench and model cold lock at N = 24.002, 24.995, 25.0025
-       and 25.12.
+     - Train at the target fraction offset by 1/16 and scale the gain by the ratio of the two N.
+       Updates are taken just before and just after r wraps, where a gain error shows with opposite
+       signs, rather than just after r crosses 1/2, where it barely shows and the updates followed
+       the servo's leftover offset (3.8 LSB off at N = 25.0025 in the logic bench). Within 1/64 of
+       an integer only the update after the wrap is taken, and the gain is frozen only at fraction 0.
+     - dtc_lms Icarus testbench (with a 250 ps phase swing during training), the logic bench's cold
+       locks at N = 24.002, 24.995, 25.0025 and 25.12 (row logic_bench), and the model bench's cold
+       lock at each corner (row cold_lock).
    * - DR4
      - Deciding the band at mid-window can keep a band that cannot reach the target, and sampling the
        one-period divider pulse gives the wrong tie-break sign from 0.25 to 3.1% of error.
@@ -271,13 +275,12 @@ Review of the changed plan
        sweeps the codes at 244 kHz), about 6 ps rms, and the quantization staircase at
        N = 24.00005 about 1 ps.
      - high
-     - A fixed load on the converter's ramp cuts the bow below 0.6 LSB, but it adds 1 ns of delay, which
-       the pipeline of the transistor decks' logic can't take until p is launched from the stretched
-       divider clock. Until then the converter keeps its bow, and the correction table in the logic,
-       the noise shaping of the truncated code bits and the 1/512 and 0.00005 fractions of the
-       jitter sweep are not built.
-     - Own row dtc_error (dtc bench, endpoint INL at most 1 LSB) at every corner, unmet and listed as
-       pending. Rows jitter and frac_spur are pending.
+     - A fixed load on the converter's ramp cuts the bow to 0.56, 0.54 and 0.54 LSB at typ, slow and
+       fast. The jitter sweep of the model bench includes 1/512 and 0.00005 from an integer. The
+       noise shaping of the truncated code bits is not built, and the quantization staircase at
+       0.00005 is the largest share of the jitter at slow (0.90 of 1.11 ps).
+     - Own row dtc_error (dtc bench, endpoint INL at most 1 LSB) at every corner, and row jitter
+       (model bench at slow). Row frac_spur is pending.
    * - DR25
      - A CMOS flip-flop can't retime the restart at 3 GHz, and even in CML the first-edge error
        spans one VCO period with the VCO's phase against the reference.

@@ -123,6 +123,24 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   its load resistors past their voltage limit). The same deck converges without the divider chain
   or with en_div low. The fit deck now enables the divider 0.2 ns into the run, as the wake does.
 
+- The frequency step of the settle bench fitted damping 0.749 at typ against the model's 1.018
+  (36.00 % apart). Over its 56 cycles the second-order fit could not tell the damping from the
+  static offset building up. The step now runs as long as the phase step (1.0 us), beside it. With
+  the model's pump taken from the detector driving the pump, by-hand runs of the bench (schematic)
+  gave 4.12, 3.02 and 0.66 % at typ, slow and fast.
+
+## Model
+
+- The transistor loop was 17 to 20 % wider than the model, whose pump gain came from the pump's DC
+  currents. The detector driving the pump delivers 244, 192 and 290 uA of charge gain at mid-window
+  (typ, slow, fast) against 203, 173 and 241 uA of DC current, and its zero lies at +1.5, -5.5 and
+  +3.8 ps. The model bench now measures the charge a cycle against phase error of the detector
+  driving the pump into a real filter, and takes the gain and zero from it.
+- The first jitter estimate at slow was 6.23 ps, almost all of it (6.22 ps) the converter's INL of
+  6.27 LSB, worst at N = 25 - 1/512, where the code pattern sweeps the codes more slowly than the
+  loop bandwidth. With the converter's fixed ramp load (0.54 LSB at slow) the model bench gave
+  1.107 ps at N = 25 - 0.00005, with the quantization staircase (0.90 ps) the largest share.
+
 ## Cycles bench
 
 - The cycles bench's logic could not line the released divider up with the converted reference at
@@ -237,9 +255,13 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   the divider edge about 1 ns nearer the change of p, which the logic of the transistor decks
   launches on the falling edge of the reference, and the loop bench's open-loop runs in the
   sign-off run of .ci/run on commit fb843dd found no converter point that it could use (the
-  divider came 0.32 ns before the converted edge). The converter without the fixed load stays in
-  spice/dtc.sp until the logic launches p from the stretched divider clock (pll_core), and the
-  attempt is recorded with its figures in doc/attempts/dtc_error.md.
+  divider came 0.32 ns before the converted edge). The cause lay in the loop bench, not in the
+  timing of p. Its window runs estimated the divider's restart against converted edges whose code
+  had already been replaced by the next one, because the divider edge that loads the code came
+  before them, so the estimate was off by up to the converter's range. The window runs now hold the
+  code at 0, the restart margin is 600 ps, and the fixed load is back in spice/dtc.sp. A run of the
+  loop bench by hand at typ (schematic) found its presets with a 2.388 ps step and 1344.6 ps at
+  code 0.
 - A sweep at a 6 ns reference period moved codes 0 and 128 by +1.9 and +0.9 ps at slow against
   8 ns, because the level of the off capacitors' lower plates at the trip depends on the timing.
   The dtc bench sweeps at the reference period.
@@ -248,6 +270,23 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   0.15 ps of step noise.
 
 ## Logic and loop
+
+- The logic bench's cold lock at N = 25.12 raised lock while the phase still jumped by about
+  -284 ps in single cycles. The analog side of the cosimulation started its converter table at 0 ps
+  and its logic had no delay, so on the reference edge whose residue was nearest 1 the divider edge
+  could come a few ps before the converted edge and hand the converter the next code. The table now
+  starts at the converter's delay at code 0 from the dtc bench (1350 ps at typ for the logic bench,
+  each corner's own in the model bench). On transistors the converter's delay at code 0 and the
+  logic's own delay keep that order.
+- With that race gone, LMS ended 3.8 LSB off at N = 25.0025. It updated just after r crossed 1/2,
+  where a gain error barely shows, and followed the servo's leftover offset and the loop's swing
+  after the step to the training fraction. Updates are now taken just before and just after r wraps,
+  where a gain error shows with opposite signs and a shared offset cancels.
+- The analog side of the cosimulation read the pump enable only at the next rising edge, so a
+  divider edge ahead of its reference edge gave an 8 ns up pulse; a preset cleared the detector's
+  state; and the cubic tuning curve turned over above about 0.9 V, so vtune ran away to 165 V. The
+  outputs are read 100 ps after the falling edge, a preset leaves the detector alone, and the filter
+  and the curve are held within the tuning table's range widened by 10%.
 
 - The whole sign-off run exceeded its 120 minutes: the loop bench had not finished after 115. Three
   causes were found. Where the bench can't raise its own priority it shared the cores with every
