@@ -21,52 +21,53 @@ The circuits use the kit's 1.2 V devices only, on one supply of 1.14 to 1.26 V o
 Every figure below names the run that made it. "Schematic" means ngspice on the hand-written
 transistor netlists in spice/ with junction areas and estimated wire loads; no block is drawn or
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
-measured on the schematic blocks at the same corner. Unless a row says otherwise, the run is the
-sign-off run of .ci/run on a clean clone of commit ac3596a (92 minutes on 8 cores), and the
-figures are given for typ / slow / fast. Rows that are not met or not built are listed in
-signoff/pending with their reasons, and CI prints that list. That run ended in SIGNOFF FAIL on one
-check only: under the planted fault pump_enable_without_reset the logic bench stopped on an unknown
-output of pll_core instead of counting it, so row logic_reset gave no value rather than a fail. The
-bench now counts such an output as a failed check. By hand, `signoff sim signoff/pll.toml logic`
-gave x_outputs = 1 and failures = 2 with the fault applied to a copy, and x_outputs = 0 and
-failures = 1 without it; .ci/run has not been rerun since.
+measured on the schematic blocks at the same corner, and "estimate" marks a noise figure built from
+simulated sensitivities and device noise. Unless a row says otherwise, the run is the sign-off run
+of .ci/run on a clean clone of commit 85cc331 (72 minutes on 8 cores), and the figures are given
+for typ / slow / fast. Rows that are not met or not built are listed in signoff/pending with their
+reasons, and CI prints that list. That run ended in SIGNOFF FAIL on one check only: under the
+planted fault filter_r1_half_length the model bench at typ stopped, because a note of ngspice's gmin
+stepping landed inside an echoed line of the standby deck's log, so row phase_margin gave no value
+rather than a fail. The standby deck now writes its points to a file of their own.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 7.08 ps of a final phase of 7.45 ps, mean frequency -0.99 ppm over them, after a 50.6 ps step) | schematic | loop (typ only) |
-| power | at most 90 mW | 30.08 mW (QVCO 12.03, output buffers 6.73, divider with tap and dummy 10.01, loop 0.56, bias 0.74, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
-| model_phase_step_typical | at most 20% | 17.08% (run 3.29 MHz with a damping of 0.97; model from the loop's own presets) | schematic and model | loop (typ only) |
-| model_freq_step_typical | at most 20% | 21.99%, unmet (pending); run 3.54 MHz with a damping of 1.12 | schematic and model | loop (typ only) |
-| lock_corners | locked = 1 | 1 / 1 / 1 (spread 4.3 / 9.0 / 5.4 ps about a final phase of -5.8 / -15.8 / +2.0 ps, mean frequency -7.0 / -4.0 / -9.6 ppm) | schematic, with the phase-domain oscillator and divider | settle |
-| model_phase_step | at most 20% | 15.67 / 16.13 / 16.82% (run 3.21 / 3.00 / 3.43 MHz with a damping of 0.81 / 0.83 / 0.76; model 2.71 MHz and 0.87 at typ) | schematic and model | settle |
-| model_freq_step | at most 20% | 36.00 / 28.76 / 16.48%, unmet at typ and slow (pending); at typ the run fits 3.32 MHz with a damping of 0.75, the model 2.64 MHz with 1.02 | schematic and model | settle |
+| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 1.87 ps of a final phase of 8.14 ps, mean frequency -4.60 ppm over them, after a 44.6 ps step) | schematic | loop (typ only) |
+| power | at most 90 mW | 30.20 mW (QVCO 12.03, output buffers 6.73, divider with tap and dummy 10.01, loop 0.67, bias 0.74, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
+| model_phase_step_typical | at most 20% | 5.71% (run 3.29 MHz with a damping of 0.96; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
+| model_freq_step_typical | at most 20% | 38.53%, unmet (pending); the 0.5 us run fits 4.20 MHz with a damping of 0.72 | schematic and model | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / 1 (spread 2.0 / 1.8 / 1.4 ps about a final phase of -4.8 / -15.0 / +3.1 ps, mean frequency -4.4 / -5.7 / -3.2 ppm) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step | at most 20% | 11.24 / 8.59 / 10.10% (run 3.20 / 2.99 / 3.46 MHz with a damping of 0.82 / 0.83 / 0.78) | schematic and model | settle |
+| model_freq_step | at most 20% | 4.12 / 3.02 / 0.66% (run 3.09 / 2.53 / 3.48 MHz with a damping of 1.10 / 1.06 / 1.05, 1.0 us step) | schematic and model | settle |
 | range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
 | drift_margin (own row) | at least 0 MHz | +4.6 / -6.5 / +0.8 MHz, unmet at slow (pending) | schematic | vco |
-| bandwidth | 2 to 4 MHz at both range ends | 2.48 / 2.44 / 2.94 MHz at N = 24.00, 2.76 / 2.45 / 3.08 MHz at N = 25.12 | model | model |
-| phase_margin | at least 50 deg at both range ends | 63.5 / 65.8 / 61.2 deg at N = 24.00, 63.8 / 65.8 / 61.4 deg at N = 25.12 | model | model |
-| dtc_range | at least 333.4 ps | 560.2 / 725.6 / 423.3 ps | schematic | dtc |
-| dtc_error (own row) | endpoint INL at most 1 LSB | 5.55 / 6.27 / 5.19 LSB, unmet (pending) | schematic | dtc |
+| bandwidth | 2 to 4 MHz at both range ends | 2.89 / 2.62 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
+| phase_margin | at least 50 deg at both range ends | 63.9 / 65.8 / 61.7 deg at N = 24.00, 64.0 / 65.9 / 61.7 deg at N = 25.12 | model | model |
+| cold_lock | at most 20 us | 11.45 / 29.96 (at least, N = 25.12 never settles) / 11.81 us, unmet at slow (pending); worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 with both restart offsets | model around pll_core in cocotb | model |
+| relock | at most 2 us | 0.88 / 1.05 / 0.72 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values | model around pll_core in cocotb | model |
+| jitter | at most 1.5 ps at slow | 1.107 ps at N = 25 - 0.00005 (quantization 0.897, INL 0.530, pump 0.251, LMS 0.181, R1 and R3 0.123, QVCO 0.114, reference 0.110, converter thermal 0.048 ps) | model, estimate | model (slow only) |
+| dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps | schematic | dtc |
+| dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB | schematic | dtc |
 | divider_count | 0 miscounts | 0 / 0 / 0 in 64 random ratios | schematic | divider |
 | pump_offset (own row) | -10 to 10 ps | +3.8 / -7.5 / +7.5 ps (reset pulse 90 / 122 / 61 ps) | schematic | detector_pump |
 | sampler_sign (own row) | 1 | 1 / 1 / 1 | schematic | sampler |
 | sampler_reach (own row) | at least 16 ps | 29.1 / 48.2 / 19.3 ps (code 32 at +5.8 / +6.3 / +1.3 ps) | schematic | sampler_trim |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic |
-| iq_error | at most 3 deg, 8 mismatch samples | worst 3.20 / 5.24 / 2.86 deg, unmet at typ and slow (pending); the CML output buffers' offset gives the Q pair about 2.7 deg of duty error while the tanks are within 0.1 deg | schematic | vco_iq, through `make iq` outside CI (doc/sweeps.md) |
+| logic_bench | 0 failed cases | 0 of 11 | Icarus with cocotb, model at typ parameters | logic |
+| cal_fail_band, cal_fail_lms | 1 | 1, 1 | Icarus with cocotb, model at typ parameters | logic |
+| iq_error | at most 3 deg, 8 mismatch samples | worst 3.20 / 5.24 / 2.86 deg, unmet at typ and slow (pending); the CML output buffers' offset gives the Q pair about 2.7 deg of duty error while the tanks are within 0.1 deg | schematic | vco_iq, through `make iq` outside CI (doc/sweeps.md, an earlier commit) |
 | iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 runs, pending only because sign-off doesn't run the bench | schematic | vco_iq, through `make iq` outside CI |
 | iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
-| restart_offset (own row) | at most 160 ps | 283.55 / 276.04 / 271.91 ps, unmet (pending): the first divider edge comes 10.4 to 12.8 VCO periods after the converted edge whatever p holds | schematic | restart |
+| restart_offset (own row) | at most 160 ps | 291.40 / 284.63 / 292.12 ps, unmet (pending): the first divider edge comes 10 to 13 VCO periods after the converted edge whatever p holds | schematic | restart |
 | lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is written but not yet in sign-off, because it can't yet line the released divider up with the converted reference | | |
-| cold_lock, relock, jitter | 20 us, 2 us, 1.5 ps | pending: the model has no noise sources, and the model bench doesn't yet run the logic bench's cold lock and wake at its corner | | |
-| logic_bench | 0 failed cases | 1 of 11, unmet (pending): at N = 25.12 the lock flag comes while the phase is still up to 284 ps from its final value | Icarus with cocotb, model at typ parameters | logic |
-| cal_fail_band, cal_fail_lms | 1 | 1, 1 | Icarus with cocotb, model at typ parameters | logic |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
 spur run and the spur bench is not built. Both are listed under their own keys in signoff/pending.
 
-The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5867 V (local KVCO 186 MHz/V) and a converter gain of 586 quarter steps (2.224 ps a step). It closed the loop with a 50.6 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The static phase offset of the first loop (85 ps) is gone: the final phase is 7.45 ps.
+The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5867 V (local KVCO 182 MHz/V) and a converter gain of 546 quarter steps (2.388 ps a step, 1344.6 ps at code 0). It closed the loop with a 44.6 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is 8.14 ps.
 
 ## Ports
 
@@ -99,7 +100,7 @@ signoff/pll.toml` runs them all at every corner of their rows.
 |---|---|---|---|
 | loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
 | settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps, and their difference from the model | every corner |
-| model | pump, filter, varactor load and tuning curves, then the model | bw_mhz and pm_deg at N = 24.00 and 25.12 | every corner |
+| model | detector driving the pump, filter, varactor load, tuning curves and every band at mid-window, then the model; cold lock and relock with cocotb around pll_core at the corner's parameters; at slow also the ISF, `.noise` and converter runs of the jitter estimate | bw_mhz and pm_deg at N = 24.00 and 25.12, cold_lock_us, relock_us, standby_us, droop_mv, jitter_ps and its share from each source (slow) | every corner |
 | vco | QVCO with its four buffers and loads | fmin_ghz, fmax_ghz, overlap_mhz, drift_margin_mhz, kvco_spread_pct | every corner |
 | dtc | converter with its driver and load | range_ps, step_max_ps, inl_lsb, history_ps | every corner |
 | divider | divider chain from the tap buffer | miscounts in 64 random ratios | every corner |
@@ -122,11 +123,12 @@ The block testbenches in bench/blocks/ are for design work: `make block BENCH=pf
 The loop bench (qpll/loopbench.py) runs the whole transistor deck, every block of spice/ with the
 logic in d_cosim, at the typical corner only, because one time point of the deck costs about 30 ms
 on this machine (about 540 PSP103 instances). It first finds the presets at its corner with the
-detector held in reset. Two open-loop runs of 48 ns at vtune 0.40 and 0.75 V check that the band
-holds the target and give a first vtune on the chord. Two open-loop runs of 72 ns, 5 mV apart
-around it, then set vtune by the secant, give the divider's phase against the converted reference,
-and give the converter's delay at the codes that the accumulator applies, from which the gain
-follows by a straight-line fit.
+detector held in reset. Two open-loop runs of 48 ns at vtune 0.40 and 0.75 V, with the converter's
+code held at 0, check that the band holds the target, give a first vtune on the chord and give the
+divider's phase after its restart against the converted reference. Two open-loop runs of 72 ns, 5 mV apart
+around it, with the reference shifted so that the divider lands 600 ps after the converted edge at
+code 0, then set vtune by the secant and give the converter's delay at the codes that the
+accumulator applies, from which the gain follows by a straight-line fit.
 
 Two closed-loop runs then start from those presets at N = 24.56, side by side. In the phase step
 the reference is moved at edges 1 and 2, while the oscillator is still building up, and by a small
@@ -166,9 +168,6 @@ These were found in the benches and are not yet fixed:
 - KVCO spreads by 64 to 68% over the bands and window that cover 3.00 to 3.14 GHz (vco bench,
   (max - min) / mean of the local gain), against 15% in the tuning budget. The bandwidth and phase
   margin rows are met at both range ends all the same.
-- The converter bows by 5.2 to 6.3 LSB (row dtc_error). A fixed load on its ramp cuts that below
-  0.6 LSB but adds 1 ns of delay, which the transistor decks' logic can't take until p is launched
-  from the stretched divider clock, as pll_core does.
 - pll_core, with every logic module, is not yet the logic of the transistor decks, and the restart
   cell is not yet wired into the PLL. In the restart bench the first divider edge after a release
   comes 10.4 to 12.8 VCO periods after the converted edge whatever p holds (row restart_offset),
@@ -178,14 +177,24 @@ These were found in the benches and are not yet fixed:
 - The CML output buffers' offset turns into up to 2.7 deg of duty error on a phase pair in a
   mismatch sample (row iq_error, 3.20 deg at typ and 5.24 deg at slow), against 0.5 deg in the
   budget.
-- The model's frequency step is narrower and better damped than the transistor loop's (row
-  model_freq_step, 36% at typ), because the model takes the pump's gain and offset from its DC
-  currents, while the detector driving the pump gives about 20% more charge a ps.
-- In the logic bench the cold lock at N = 25.12 declares lock while the phase still moves by up to
-  284 ps (row logic_bench).
+- The loop bench's frequency step lasts 0.5 us, and over its 56 cycles the fit can't tell the
+  damping from the static offset building up, so the model differs from it by 38.5% at typ (row
+  model_freq_step_typical). The settle bench's step of 1.0 us agrees with the model within 4.1%
+  at every corner.
+- At the slow corner band search keeps band 13 for N = 25.12, whose top lies below 3.14 GHz, so
+  that cold lock never settles (row cold_lock). Band search keeps the highest band whose count at
+  mid-window lies below the target, and one count over 64 reference cycles is 48 MHz, more than a
+  band step, so the nearest band needs a finer measure than the count.
+- The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
+  the filter droops by 3 mV in only 3.0 us at fast, 8.8 us at typ and 10.5 us at slow. That sets
+  the longest standby after which relock is judged.
+- The quantization staircase of the converter code is the largest share of the jitter at slow
+  (0.90 of 1.11 ps at N = 25 - 0.00005, model bench), because the truncated code bits are not
+  noise-shaped.
 - The loop bench's estimate of the divider's phase after its restart moves by VCO periods with
   vtune, because the first count after the restart follows the oscillator's start-up. The bench
-  lands the divider 400 ps late before its ramp to cover that; the restart cell will remove it.
+  lands the divider 600 ps late at code 0 before its ramp to cover that; the restart cell will
+  remove it.
 - The sampler's retime stages are clocked inverters without feedback, so q can stay between the
   rails when the divider edge sits exactly at the threshold, as the offset servo makes it do.
 - The divider tap and its dummy take 6.7 mW against 5 mW in the power budget, and the enable pass
