@@ -141,6 +141,13 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   loop bandwidth. With the converter's fixed ramp load (0.54 LSB at slow) the model bench gave
   1.107 ps at N = 25 - 0.00005, with the quantization staircase (0.90 ps) the largest share.
 
+- In the sign-off run of .ci/run on commit 85cc331 the model bench stopped at typ under the planted
+  fault filter_r1_half_length, so row phase_margin gave no value there instead of a fail. The
+  standby deck echoed each leakage point into ngspice's log, and the fault's netlist needed gmin
+  stepping at 25 C and 0.80 V, whose notes ngspice writes unbuffered on stderr: one landed inside
+  the echoed line ("standby leakageNote: Starting dynamic gmin stepping"), and the reader found no
+  point there. The deck now writes its points to leakage.txt in its run folder.
+
 ## Cycles bench
 
 - The cycles bench's logic could not line the released divider up with the converted reference at
