@@ -202,11 +202,12 @@ These were found in the benches and are not yet fixed:
 - The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
   the bias block.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
-  closed-loop divider edges spread by 3.8 to 4.8 ps for a reason not yet found, and it costs about
-  30 CPU-minutes a corner against the 10 of the architecture. The vco bench costs 21 to 27
-  CPU-minutes a corner against 8, and its 10 ns points read 4 to 4.5 MHz low at slow.
-- The loop bench takes about 89 minutes (11 of presets, 77 of its closed runs side by side), and a
-  whole .ci/run 92, against the 105 of the architecture. Sign-off starts its benches in the order of the specification's rows, so a
+  closed-loop divider edges spread by 3.0 to 4.8 ps for a reason not yet found, and it costs 24 to
+  28 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 11 to 14
+  ngspice CPU-minutes a corner against 8, and its 10 ns points read 4 to 4.5 MHz low at slow.
+- In the sign-off run on commit 85cc331 the loop bench took 62 minutes (98 ngspice CPU-minutes,
+  its two closed runs side by side), and the whole .ci/run 73, against the 105 of the
+  architecture. Sign-off starts its benches in the order of the specification's rows, so a
   bench whose row comes before lock_typical and that runs many times (vco_iq, 24 mismatch runs)
   would hold the loop back, and runs outside CI.
 
