@@ -43,19 +43,22 @@ def run(folder, name, deck, niceness=BACKGROUND, trtol=7):
     (folder / ".spiceinit").write_text(spiceinit(trtol))
     (folder / "deck.sp").write_text(deck)
 
-    # run ngspice
+    # Run ngspice with its notes and warnings in a file of their own. They go out unbuffered on
+    # stderr, so in a shared file a note of gmin stepping can land inside a printed line that a
+    # bench reads back from ngspice.log.
     print(f"running {name}", flush=True)
     wall = time.time()
-    with open(folder / "ngspice.log", "w") as log:
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as notes:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT,
+                                   stderr=notes,
                                    preexec_fn=lambda: os.nice(niceness) if niceness else None)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     process.returncode = returncode
     print(f"  {name}: exit {returncode}, {usage.ru_utime:.0f} s CPU, "
           f"{time.time() - wall:.0f} s wall", flush=True)
-    text = (folder / "ngspice.log").read_text(errors="replace")
+    text = "\n".join((folder / log_name).read_text(errors="replace")
+                     for log_name in ("ngspice.log", "ngspice.err"))
     if returncode != 0 or "Simulation interrupted" in text or "doAnalyses:" in text:
         tail = "\n".join(text.splitlines()[-30:])
         raise SimulationError(f"{name} failed (exit {returncode}):\n{tail}")

@@ -63,20 +63,3 @@ def test_deck_holds_every_point_and_the_corner_temperature():
     assert text.count("\nop\n") == 10
     assert "option temp=-40" in text and "option temp=125" in text
     assert "Xfilter cp vtune vlow vhigh preset_off preset_off 0 loopfilter" in text
-
-
-def test_deck_writes_every_point_to_its_own_file():
-    corner = SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), vdd=1.2)
-    text = standby.deck(corner, [125.0])
-    echoes = [line for line in text.splitlines() if line.startswith("echo ")]
-    assert len(echoes) == 5
-    assert echoes[0].endswith(f"> {standby.LEAKAGE_FILE}")
-    assert all(line.endswith(f">> {standby.LEAKAGE_FILE}") for line in echoes[1:])
-
-
-def test_read_leakage_takes_the_file_and_fails_without_it(tmp_path):
-    (tmp_path / standby.LEAKAGE_FILE).write_text(LOG)
-    points = standby.read_leakage(tmp_path, [-40.0, 125.0])
-    assert points == standby.leakage_points(LOG, [-40.0, 125.0])
-    with pytest.raises(MeasureError):
-        standby.read_leakage(tmp_path / "missing", [125.0])

@@ -2,12 +2,11 @@
 
 import math
 
-import numba
 import numpy as np
 
 from qpll.model.parameters import ParameterError
-from qpll.model.timedomain import (NEWTON_STEPS, PHASE_TOLERANCE, SUBSTEP, Network, _advance,
-                                   _vtune)
+from qpll.model.timedomain import (NEWTON_STEPS, PHASE_TOLERANCE, Network, _advance, _frequency,
+                                   _phase, _vtune)
 
 VLOW = 0.40
 VHIGH = 0.80
@@ -16,32 +15,6 @@ VMID = 0.60
 # its span either way, where every band's cubic still rises. The model has no pump or varactor
 # data beyond it, and a cubic taken further turns over and runs the loop away.
 WIDEN = 0.1
-
-
-@numba.njit(cache=True)
-def _frequency(vtune, curve, low, high):
-    vtune = min(max(vtune, low), high)
-    return ((curve[0] * vtune + curve[1]) * vtune + curve[2]) * vtune + curve[3]
-
-
-@numba.njit(cache=True)
-def _phase(modes, rates, drive, row, curve, current, span, scratch, low, high):
-    """Oscillator cycles over span by composite Simpson, vtune exact at each node."""
-    if span <= 0.0:
-        return 0.0
-    steps = 2 * max(1, int(math.ceil(span / (2 * SUBSTEP))))
-    step = span / steps
-    total = _frequency(_vtune(modes, row), curve, low, high)
-    for j in range(1, steps + 1):
-        _advance(modes, rates, drive, current, j * step, scratch)
-        value = _frequency(_vtune(scratch, row), curve, low, high)
-        if j == steps:
-            total += value
-        elif j % 2 == 1:
-            total += 4.0 * value
-        else:
-            total += 2.0 * value
-    return total * step / 3.0
 
 
 class Analog:

@@ -90,7 +90,8 @@ class Bench:
         step = self.side.analog.parameters.converter_step()
         return round(4 / NOMINAL / step)
 
-    async def cold_start(self, n):
+    async def cold_registers(self, n):
+        """Every register of a cold start but the run bit."""
         await self.write(0, 0)
         await self.cycles(4)
         await self.write(5, self.nominal_gain())
@@ -98,6 +99,9 @@ class Bench:
         word = fraction_word(n)
         await self.write(2, word & 0xFFFF)
         await self.write(3, word >> 16)
+
+    async def cold_start(self, n):
+        await self.cold_registers(n)
         await self.write(0, 1)
 
     async def wait_lock(self, limit):

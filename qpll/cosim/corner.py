@@ -196,7 +196,8 @@ def lock_rows(corner, parameters):
         # standby leakage and the longest standby
         temps = standby.temperatures(corner.temp)
         folder = run(corner.folder, "standby", standby.deck(corner, temps))
-        points = standby.read_leakage(folder, temps)
+        points = standby.leakage_points((folder / "ngspice.log").read_text(errors="replace"),
+                                        temps)
         for (temp, vtune), current in points.items():
             print(f"  standby leakage at {temp:g} C, vtune {vtune:.3f} V: {current * 1e9:+.3f} nA",
                   flush=True)

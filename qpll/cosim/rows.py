@@ -10,7 +10,7 @@ import cocotb
 from cocotb.triggers import FallingEdge
 
 from qpll.cosim.analog import Analog
-from qpll.cosim.bench import Bench, fraction_word
+from qpll.cosim.bench import Bench
 from qpll.cosim.parameters import load
 from qpll.cosim.settling import CASE_FIELDS, RECORD_FIELDS
 from qpll.cosim.side import PERIOD, Side
@@ -77,13 +77,7 @@ async def reset(bench):
 
 async def start(bench, n):
     """Registers written as for a cold start, and the time of the run bit's write."""
-    await bench.write(0, 0)
-    await bench.cycles(4)
-    await bench.write(5, bench.nominal_gain())
-    await bench.write(1, int(n))
-    word = fraction_word(n)
-    await bench.write(2, word & 0xFFFF)
-    await bench.write(3, word >> 16)
+    await bench.cold_registers(n)
     return await write_at(bench, 0, 1)
 
 

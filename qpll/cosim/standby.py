@@ -11,9 +11,6 @@ HOT = 125.0
 DROOP = 3e-3
 STANDBY_BAND = 8
 LEAK_LINE = re.compile(r"^standby leakage temp (\S+) vtune (\S+) current (\S+)$", re.MULTILINE)
-# The points go to a file of their own, because ngspice writes its notes on stderr unbuffered and
-# a note of gmin stepping can land inside an echoed line of the log.
-LEAKAGE_FILE = "leakage.txt"
 
 
 def deck(corner, temps):
@@ -67,7 +64,6 @@ def deck(corner, temps):
         "",
         ".control",
     ]
-    redirect = ">"
     for temp in temps:
         for vtune in HOLD_POINTS:
             lines += [
@@ -76,10 +72,8 @@ def deck(corner, temps):
                 f"option temp={temp:g}",
                 "op",
                 "let leak = i(vhold)",
-                f"echo standby leakage temp {temp:g} vtune {vtune:.4f} current $&leak "
-                f"{redirect} {LEAKAGE_FILE}",
+                f"echo standby leakage temp {temp:g} vtune {vtune:.4f} current $&leak",
             ]
-            redirect = ">>"
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -110,15 +104,6 @@ def leakage_points(log_text, temps):
     if missing:
         raise MeasureError(f"the standby run gave no leakage at {missing}")
     return {key: found[key] for key in sorted(wanted)}
-
-
-def read_leakage(folder, temps):
-    """Leakage points of a finished standby run in folder."""
-    try:
-        text = (folder / LEAKAGE_FILE).read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"the standby run wrote no leakage file: {error}") from None
-    return leakage_points(text, temps)
 
 
 def worst_leakage(points):

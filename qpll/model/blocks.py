@@ -24,6 +24,19 @@ def _header(corner, title):
             f".include {STDCELLS}", ".option method=trap", ""]
 
 
+def pump_supplies(vdd):
+    """Supply, logic levels, and the pump's enable and trim 10 (200 uA) through kit buffers."""
+    return [
+        "* supply, enable and trim 10 (200 uA) through kit buffers",
+        f"Vdd vdd 0 {vdd}",
+        f"Vhigh high 0 {vdd}",
+        "Vlow low 0 0",
+        "Xen en high vdd 0 sg13g2_buf_2",
+        "Xicp1 icp1 high vdd 0 sg13g2_buf_2",
+        "Xicp0 icp0 low vdd 0 sg13g2_buf_2",
+    ]
+
+
 def pump_deck(corner):
     """Nine pumps on the nine outputs of one bias block, up, down and off at three held voltages,
     and three filters with their presets open on the same voltages.
@@ -33,14 +46,8 @@ def pump_deck(corner):
     """
     vdd = corner.vdd
     lines = _header(corner, "* Charge pump currents through the bias block")
+    lines += pump_supplies(vdd)
     lines += [
-        "* supply, enable and trim 10 (200 uA) through kit buffers",
-        f"Vdd vdd 0 {vdd}",
-        f"Vhigh high 0 {vdd}",
-        "Vlow low 0 0",
-        "Xen en high vdd 0 sg13g2_buf_2",
-        "Xicp1 icp1 high vdd 0 sg13g2_buf_2",
-        "Xicp0 icp0 low vdd 0 sg13g2_buf_2",
         "Xpreset preset_off low vdd 0 sg13g2_buf_2",
         "Xbias en vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias",
         "XCw_vlow vlow 0 cparasitic c=50f",

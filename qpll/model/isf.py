@@ -7,7 +7,7 @@ import numpy as np
 
 from qpll import vcobench
 from qpll.edges import MeasureError, crossings
-from qpll.model.blocks import _header, subcircuit
+from qpll.model.blocks import _header, pump_supplies, subcircuit
 
 # Kicks. The oscillator runs SETTLE before the first kick. Kicks come every KICK_SPACING, a few
 # cycles plus the golden ratio of one, so that their phases spread evenly over the cycle whatever
@@ -248,14 +248,8 @@ def pump_noise_deck(corner, vtune, ramp_resistor):
     converter's ramp resistor (instance parameters ramp_resistor) is run alone with 10 mV across."""
     lines = _header(corner, "* Charge pump noise with both switches on")
     vdd = corner.vdd
+    lines += pump_supplies(vdd)
     lines += [
-        "* supply, enable and trim 10 (200 uA) through kit buffers",
-        f"Vdd vdd 0 {vdd}",
-        f"Vhigh high 0 {vdd}",
-        "Vlow low 0 0",
-        "Xen en high vdd 0 sg13g2_buf_2",
-        "Xicp1 icp1 high vdd 0 sg13g2_buf_2",
-        "Xicp0 icp0 low vdd 0 sg13g2_buf_2",
         "Xbias en vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias",
         "XCw_vlow vlow 0 cparasitic c=50f",
         "XCw_vhigh vhigh 0 cparasitic c=50f",

@@ -71,21 +71,23 @@ def _vtune(modes, row):
 
 
 @numba.njit(cache=True)
-def _frequency(vtune, curve):
+def _frequency(vtune, curve, low, high):
+    """The band's cubic at vtune, held within low and high."""
+    vtune = min(max(vtune, low), high)
     return ((curve[0] * vtune + curve[1]) * vtune + curve[2]) * vtune + curve[3]
 
 
 @numba.njit(cache=True)
-def _phase(modes, rates, drive, row, curve, current, span, scratch):
+def _phase(modes, rates, drive, row, curve, current, span, scratch, low, high):
     """Oscillator cycles over span by composite Simpson, vtune exact at each node."""
     if span <= 0.0:
         return 0.0
     steps = 2 * max(1, int(math.ceil(span / (2 * SUBSTEP))))
     step = span / steps
-    total = _frequency(_vtune(modes, row), curve)
+    total = _frequency(_vtune(modes, row), curve, low, high)
     for j in range(1, steps + 1):
         _advance(modes, rates, drive, current, j * step, scratch)
-        value = _frequency(_vtune(scratch, row), curve)
+        value = _frequency(_vtune(scratch, row), curve, low, high)
         if j == steps:
             total += value
         elif j % 2 == 1:
@@ -138,18 +140,19 @@ def _run(rates, vectors, drive, modes, curve, phase, up_current, down_current, l
 
         # divider edge first if the oscillator reaches its count before the timed event
         span = target - now
-        gained = _phase(modes, rates, drive, row, curve, current, span, scratch)
+        gained = _phase(modes, rates, drive, row, curve, current, span, scratch, -np.inf, np.inf)
         if next_divider < edges and phase + gained >= counts[next_divider]:
             need = counts[next_divider] - phase
-            guess = need / _frequency(_vtune(modes, row), curve)
+            guess = need / _frequency(_vtune(modes, row), curve, -np.inf, np.inf)
             guess = min(max(guess, 0.0), span)
             for _ in range(NEWTON_STEPS):
-                reached = _phase(modes, rates, drive, row, curve, current, guess, scratch)
+                reached = _phase(modes, rates, drive, row, curve, current, guess, scratch,
+                                 -np.inf, np.inf)
                 _advance(modes, rates, drive, current, guess, after)
                 miss = reached - need
                 if abs(miss) < PHASE_TOLERANCE:
                     break
-                guess -= miss / _frequency(_vtune(after, row), curve)
+                guess -= miss / _frequency(_vtune(after, row), curve, -np.inf, np.inf)
                 guess = min(max(guess, 0.0), span)
             _advance(modes, rates, drive, current, guess, after)
             modes[:] = after

@@ -28,7 +28,8 @@ for typ / slow / fast. Rows that are not met or not built are listed in signoff/
 reasons, and CI prints that list. That run ended in SIGNOFF FAIL on one check only: under the
 planted fault filter_r1_half_length the model bench at typ stopped, because a note of ngspice's gmin
 stepping landed inside an echoed line of the standby deck's log, so row phase_margin gave no value
-rather than a fail. The standby deck now writes its points to a file of their own.
+rather than a fail. Every ngspice run of the Python benches now writes stderr to ngspice.err,
+apart from the printed lines of ngspice.log.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|

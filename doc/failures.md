@@ -146,7 +146,8 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   standby deck echoed each leakage point into ngspice's log, and the fault's netlist needed gmin
   stepping at 25 C and 0.80 V, whose notes ngspice writes unbuffered on stderr: one landed inside
   the echoed line ("standby leakageNote: Starting dynamic gmin stepping"), and the reader found no
-  point there. The deck now writes its points to leakage.txt in its run folder.
+  point there. Every run through qpll.ngspice.run now sends stderr to ngspice.err, so
+  ngspice.log holds only the printed lines that benches read back.
 
 ## Cycles bench
 
