@@ -267,8 +267,9 @@ Review of the changed plan
        vtune 0.6 V, tt), more than the 17 to 43 MHz overlap, so no search point can hold it.
      - high
      - The offset varactor groups are biased from a CTAT multiplier, and the bank's LSB is 61 fF for more
-       overlap. Band search runs at mid-window, and pll_core has status bits for vtune comparators
-       at the window's inner edges. The comparators are not built yet.
+       overlap. Band search runs at mid-window and keeps the nearer of the two bands around the
+       target, and pll_core has status bits for vtune comparators at the window's inner edges.
+       The comparators are not built yet.
      - Own row drift_margin (vco bench) at every corner, still missed at slow and listed as pending.
    * - DR24
      - The converter's INL of 5.3 to 6.2 LSB passes to the output near an integer (N = 24 + 1/512

@@ -62,6 +62,7 @@ module pll_core (
     logic        lms_train_on;
     logic        lms_track;
     logic        lock_enable;
+    logic        loop_held;
     logic        cal_fail_band;
     logic        cal_fail_lms;
     logic [3:0]  state;
@@ -150,6 +151,7 @@ module pll_core (
         .search_fail   (search_fail),
         .lms_done      (lms_done),
         .lms_fail      (lms_fail),
+        .loss          (loss),
         .bias_sleep    (seq_bias_sleep),
         .vco_sleep     (seq_vco_sleep),
         .en_buf        (seq_en_buf),
@@ -165,6 +167,7 @@ module pll_core (
         .lms_train     (lms_train_on),
         .lms_track     (lms_track),
         .lock_enable   (lock_enable),
+        .loop_held     (loop_held),
         .cal_fail_band (cal_fail_band),
         .cal_fail_lms  (cal_fail_lms),
         .state         (state)
@@ -233,7 +236,9 @@ module pll_core (
         .clk_ref      (clk_ref),
         .rst_n        (rst_n),
         .enable       (lock_enable),
+        .held         (loop_held),
         .edges        (edges),
+        .q            (q),
         .settled      (settled),
         .servo_at_end (at_end),
         .lock         (lock),

@@ -19,6 +19,7 @@ module sequencer #(
     input  logic        search_fail,
     input  logic        lms_done,
     input  logic        lms_fail,
+    input  logic        loss,
 
     output logic        bias_sleep,
     output logic        vco_sleep,
@@ -35,6 +36,7 @@ module sequencer #(
     output logic        lms_train,
     output logic        lms_track,
     output logic        lock_enable,
+    output logic        loop_held,
     output logic        cal_fail_band,
     output logic        cal_fail_lms,
     output logic [3:0]  state
@@ -50,6 +52,7 @@ module sequencer #(
     localparam logic [3:0] STANDBY = 4'd7;
     localparam logic [3:0] WAKE    = 4'd8;
     localparam logic [3:0] FAIL    = 4'd9;
+    localparam logic [3:0] RESYNC  = 4'd10;
 
     logic [16:0] cycles;
     logic [1:0]  done_meta;
@@ -137,6 +140,20 @@ module sequencer #(
                     if (standby) begin
                         state  <= STANDBY;
                         cycles <= '0;
+                    end else if (loss) begin
+                        state  <= RESYNC;
+                        cycles <= '0;
+                    end
+                end
+
+                // Restart the divider after a loss of lock
+                // A lost or extra divider edge turns the sampler's parity over, so the sign reads
+                // inverted and the servo runs away until the divider is restarted on a
+                // converted reference edge.
+                RESYNC: begin
+                    if (cycles >= 17'd4) begin
+                        state  <= TRACK;
+                        cycles <= '0;
                     end
                 end
 
@@ -179,6 +196,7 @@ module sequencer #(
         lms_train    = 1'b0;
         lms_track    = 1'b0;
         lock_enable  = 1'b0;
+        loop_held    = 1'b0;
 
         case (state)
             OFF: begin
@@ -237,11 +255,20 @@ module sequencer #(
                 en_buf    = (cycles == '0);
                 en_dtc    = (cycles == '0);
                 lms_track = 1'b1;
+                loop_held = 1'b1;
             end
 
             WAKE: begin
                 div_run   = (cycles >= {1'b0, wake_wait});
                 lms_track = 1'b1;
+                loop_held = 1'b1;
+            end
+
+            // Stop the pump, hold the divider for two cycles, then restart it
+            RESYNC: begin
+                div_run   = (cycles == '0) || (cycles >= 17'd3);
+                lms_track = 1'b1;
+                loop_held = 1'b1;
             end
 
             FAIL: ;

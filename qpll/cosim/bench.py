@@ -18,6 +18,12 @@ FRACTION = 2**24
 LOCK_LIMIT = 2500
 WATCH = 300
 NOMINAL = 3.07e9
+# The search decides between two bands from the sign of their mean error over two windows
+# (1.02 us), which a restart offset of up to 330 ps moves by about 1 MHz
+MIDDLE_MARGIN = 1.5e6
+SERVO_WATCH = 1024
+LOCK_WINDOW = 64
+SLIP_CYCLE = 48
 
 
 def fraction_word(n):
@@ -78,11 +84,19 @@ class Bench:
         step = self.side.analog.parameters.converter_step() * self.side.analog.scale
         return 4 / (n * self.side.analog.parameters.f_ref) / step
 
-    def expected_band(self, n):
+    def expected_bands(self, n):
+        """Bands that the search may keep: the one nearest the target at mid-window, and its
+        neighbour too when the target lies within MIDDLE_MARGIN of the middle between them."""
         target = n * self.side.analog.parameters.f_ref
-        below = [tuning.band for tuning in self.side.analog.parameters.tuning
-                 if tuning.frequency_at(VMID) < target]
-        return max(below) if below else 0
+        errors = {tuning.band: tuning.frequency_at(VMID) - target
+                  for tuning in self.side.analog.parameters.tuning}
+        if len(errors) < 2:
+            raise ValueError(f"a search needs two bands or more, not {len(errors)}")
+        ranked = sorted(errors, key=lambda band: abs(errors[band]))
+        nearest, other = ranked[0], ranked[1]
+        if abs(abs(errors[other]) - abs(errors[nearest])) / 2 <= MIDDLE_MARGIN:
+            return sorted((nearest, other))
+        return [nearest]
 
     # Sequences
     def nominal_gain(self):
@@ -148,13 +162,13 @@ async def cold_lock(bench, n, name=None):
     gain = await bench.read(15)
     live = await bench.read(14)
     band = (live >> 8) & 15
-    expected = bench.expected_band(n)
+    expected = bench.expected_bands(n)
     lock_us = cycles * PERIOD * 1e6 if cycles else float("nan")
     print(f"    lock flag after {cycles} cycles, band {band}, trim {live & 63}, gain {gain}, "
           f"vtune {side.analog.vtune():.4f} V", flush=True)
     bench.check(f"lock flag within 20 us ({lock_us:.2f} us)", cycles is not None)
-    bench.check(f"band {band}, the highest below the target at mid-window ({expected})",
-                band == expected)
+    bench.check(f"band {band}, the nearest to the target at mid-window "
+                f"({' or '.join(map(str, expected))})", band in expected)
     bench.check(f"no calibration failure, state TRACK (status {status:04x})",
                 (status >> 2) & 3 == 0 and (status >> 8) & 15 == 6)
     pairs = await bench.watch(WATCH)
@@ -242,7 +256,16 @@ async def count_slip(bench):
     print(name, flush=True)
     locked = await bench.status() & 1
     bench.check("locked before the slip", locked)
+    trim_before = await bench.read(14) & 63
     await bench.write(13, 2)
+
+    # Swallow the edge late in a lock window
+    # An edge that the loop puts back inside the same window leaves the count at 64. Late in the
+    # window, the lost edge and the one put back fall into two windows.
+    for _ in range(2 * LOCK_WINDOW):
+        if int(bench.dut.lock_detector.cycles.value) == SLIP_CYCLE:
+            break
+        await FallingEdge(bench.dut.clk_ref)
     side.swallow = 1
     raised = None
     start = side.cycle
@@ -257,7 +280,14 @@ async def count_slip(bench):
     bench.check("lock flag dropped", not status & 1 or raised is not None)
     again = await bench.wait_lock(LOCK_LIMIT)
     bench.check(f"lock flag back ({again} cycles)", again is not None)
-    bench.case(name, f"loss of lock after {raised} cycles, lock again after {again} cycles")
+
+    # A sampler that reads inverted after the slip walks the trim away from its lock value
+    await bench.cycles(SERVO_WATCH)
+    trim_after = await bench.read(14) & 63
+    bench.check(f"trim {trim_after} within 2 of {trim_before} from before the slip, "
+                f"{SERVO_WATCH} cycles after the lock flag", abs(trim_after - trim_before) <= 2)
+    bench.case(name, f"loss of lock after {raised} cycles, lock again after {again} cycles, "
+               f"trim {trim_before} to {trim_after}")
 
 
 async def band_outside(bench, n):

@@ -67,6 +67,7 @@ module tb_pll_core;
     real div_time [RING];
     real next_div;
     real last_phase = 0.0;
+    real restart_phase = 0.0;
     int  pairs = 0;
     event dtc_edge;
 
@@ -110,6 +111,8 @@ module tb_pll_core;
         real phase;
         phase      = div_time[index % RING] - dtc_time[index % RING];
         last_phase = phase;
+        if (index == 1)
+            restart_phase = phase;
         pairs++;
         if (en_cp && !preset_low && !preset_high) begin
             v_hold = v_hold + KI * (phase - offset);
@@ -309,7 +312,7 @@ module tb_pll_core;
         int          expected_trim;
         int          expected_band;
         target_hz = 125.0e6 * (n_int + n_frac / 16777216.0);
-        expected_band = $rtoi((target_hz - 2.75e9 - 175.0e6 * (0.60 - 0.35)) / 45.0e6);
+        expected_band = $rtoi((target_hz - 2.75e9 - 175.0e6 * (0.60 - 0.35)) / 45.0e6 + 0.5);
         ideal     = 4.0 * 1.0e12 / target_hz / dtc_step;
         expected_trim = 32 + $rtoi((static_offset - SAMPLER_LAG) / TRIM_STEP);
         $display("%s: N = %0.6f, DTC step %0.2f ps, static offset %0.1f ps", name,
@@ -323,7 +326,7 @@ module tb_pll_core;
         $display("  lock after %0d cycles (%0.1f us), band %0d, vtune %0.4f V, trim %0d, gain %0d",
                  cycles, cycles * 0.008, band, vtune, trim, live_gain);
         check($sformatf("%s locks within 20 us", name), cycles > 0 && cycles <= 2500);
-        check($sformatf("%s keeps band %0d, the highest below the target at 0.60 V", name,
+        check($sformatf("%s keeps band %0d, the nearest to the target at 0.60 V", name,
               expected_band), band == expected_band);
         check($sformatf("%s no calibration failure", name), status[3:2] == 2'b00);
         check($sformatf("%s state TRACK", name), status[11:8] == 4'd6);
@@ -446,11 +449,11 @@ module tb_pll_core;
         write(0, 3);
         repeat (100) @(posedge clk_ref);
         edge_zero = 1'b0;
+        restart_phase = 1.0e9;
         write(0, 1);
         wait (en_cp);
-        first_pair = pairs;
-        wait (pairs > first_pair);
-        first_phase = last_phase;
+        wait (restart_phase < 1.0e9);
+        first_phase = restart_phase;
         expected_phase = (restart_ratio - (24.0 + 9395241.0 / 16777216.0)) * 1.0e12 / vco_hz();
         $display("  first phase %0.2f ps with a first count of %0d, (count - N) x T = %0.2f ps",
                  first_phase, restart_ratio, expected_phase);

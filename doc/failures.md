@@ -295,6 +295,12 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   state; and the cubic tuning curve turned over above about 0.9 V, so vtune ran away to 165 V. The
   outputs are read 100 ps after the falling edge, a preset leaves the detector alone, and the filter
   and the curve are held within the tuning table's range widened by 10%.
+- At the slow corner cold lock at N = 25.12 never settled (at least 29.96 us, model bench around
+  pll_core). Band search kept the highest band whose count at 0.60 V lay below the target, band 13,
+  whose top is 3.136 GHz, so vtune ran to its bound and the phase ran off at 190 ppm. The 64-cycle
+  count can't see that error, so lock was still declared. Band search now ends with a pair step that
+  runs the band found and the next one for a window each without a restart and keeps the nearer,
+  and lock needs two windows of agreeing counts in which the sampler's sign took both values.
 
 - The whole sign-off run exceeded its 120 minutes: the loop bench had not finished after 115. Three
   causes were found. Where the bench can't raise its own priority it shared the cores with every

@@ -84,26 +84,39 @@ After reset the control register has run set, so the logic starts the cold lock 
 |---|---|---|---|
 | OFF | 0 | bias and QVCO asleep, every enable low, trim and gain loaded from their registers | run set |
 | BIAS | 1 | bias, QVCO, buffers and DTC on, divider held | bias_wait cycles (63, 0.5 us) |
-| SEARCH | 2 | band search | 4 or 5 steps of 85 cycles (2.7 to 3.4 us) |
+| SEARCH | 2 | band search | 4 steps of 85 cycles and a pair step of 149, with an end check of 85 beyond an end band (428 to 577 cycles, 3.4 to 4.6 us) |
 | CLOSE | 3 | vtune preset to mid-window with the divider held for 16 cycles, divider restarted, pump on one cycle later | settle_wait cycles after that (250, 2 us) |
 | SERVO | 4 | offset servo in its fast mode | servo_wait cycles (125, 1 us) |
 | LMS | 5 | LMS training at the training fraction, then the target loaded and the gain scaled, servo slow | lms_train divider cycles and the scaling (4.1 us) |
-| TRACK | 6 | LMS and servo keep running, lock detection on | standby set |
+| TRACK | 6 | LMS and servo keep running, lock detection on | standby set, or loss of lock |
 | STANDBY | 7 | pump off, then divider, DTC, buffers and QVCO off one cycle later | standby cleared |
 | WAKE | 8 | QVCO, buffers and DTC on, divider restarted after wake_wait cycles, pump on one cycle later | wake_wait + 2 cycles (21, 0.17 us), then TRACK |
 | FAIL | 9 | pump off, divider held, cal_fail_band or cal_fail_lms set | run cleared |
+| RESYNC | 10 | pump off, divider held for two cycles and restarted, pump on one cycle later | 5 cycles, then TRACK |
 
-SEARCH is skipped when skip_search is set, and the band register is then used as written. LMS is skipped at fraction 0 or when skip_lms is set, and the gain register is then used as written. With the other reset values the lock flag was set 13.2 us after run at N = 24.56 and 8.5 us at N = 24.0 in the testbench.
+SEARCH is skipped when skip_search is set, and the band register is then used as written. LMS is skipped at fraction 0 or when skip_lms is set, and the gain register is then used as written. With the other reset values the lock flag was set 15.2 us after run at N = 24.56 and 13.4 us at N = 24.0 in the testbench.
+
+A loss of lock in TRACK takes the sequencer through RESYNC, which restarts the divider as a wake does. The sampler compares the parity of the divider edges with that of the reference edges, so an edge that the loop loses and does not put back turns its sign over. The servo then walks the trim to its end and the LMS trains the wrong way. In a by-hand run of the cosim at N = 24.5 (build/band_h/dbg, schematic typ parameters) one swallowed edge moved the trim from 33 to 43 in 3000 cycles without RESYNC, and from 33 to 31 with it, with the lock flag back.
 
 The restart request is en_div, launched with en_cp on the falling edge of ref. The restart cell takes a rising en_div on the next DTC output edge, and the first divider edge comes one division later, loaded from p. en_cp follows one cycle later, so the detector's first comparison pairs a reference edge with its own divider edge.
 
-The restart cell must also give one pulse on div as it releases the divider, timed like a divider edge in lock. That pulse steps the accumulator between the restart edge and the next converted reference edge, so the code of that edge pairs with the first count. Without it both edges carry the same code, and the first divider edge is off by the first count minus N, in VCO periods. The testbench measured -182 ps for a count of 24 at N = 24.56 without the pulse, and -1 ps with it. Band search and lock detection count the pulse as a divider edge, and band search leaves it outside its window.
+The restart cell must also give one pulse on div as it releases the divider, timed like a divider edge in lock. That pulse steps the accumulator between the restart edge and the next converted reference edge, so the code of that edge pairs with the first count. Without it both edges carry the same code, and the first divider edge is off by the first count minus N, in VCO periods. The testbench measured 143 ps for a first count of 25 at N = 24.56 without the pulse (143.3 ps expected), and 2 ps with it. Band search and lock detection count the pulse as a divider edge, and band search leaves it outside its window.
 
 ### Band search
 
-The search keeps the highest band whose frequency at mid-window is below the target. It runs a successive approximation from band 8 over the 4 band bits, so it takes 4 steps. Each step holds the divider with vtune preset to mid-window (both presets on) for 16 cycles, restarts the divider, and counts divider edges over the next 64 reference cycles. More than 64 edges means the QVCO is fast, fewer means slow, and on exactly 64 the sampler's sign at edge 64 decides (q = 1, early, means fast). A fifth step checks an end band when the result is band 0 or 15. Band 0 is measured with vtune at vlow (preset_low alone), and cal_fail_band is set if it is still fast. Band 15 is measured at vhigh (preset_high alone), and cal_fail_band is set if it is still slow.
+The search keeps the band whose frequency at mid-window lies nearest the target. It runs a successive approximation from band 8 over the 4 band bits, which finds band b, the highest band below the target, and then measures b against b + 1 in a pair step. Each step holds the divider with vtune preset to mid-window (both presets on) for 16 cycles, restarts the divider, and counts divider edges over the next 64 reference cycles. More than 64 edges means the QVCO is fast, fewer means slow, and on exactly 64 the sampler's sign at edge 64 decides (q = 1, early, means fast).
 
-Note that the filter must hold vtune at mid-window while both preset switches are on. Note also that the target can lie up to one band step above the kept band's frequency at mid-window. The search does not pick the nearer of the two bands, because the counts give only a sign.
+The pair step runs band b for 64 cycles and band b + 1 for the next 64 without a restart, so the divider's phase runs on across the change of band. The count of both windows against 128, with the sampler's sign at edge 128 on a tie, then gives the sign of the two bands' mean error at mid-window. A fast sum keeps b, a slow sum keeps b + 1. Because the phase is carried over both windows, the decision rests on the sign alone and is not limited to one count (about 48 MHz at the QVCO). The band changes on the reference edge whose converted edge is compared with divider edge 64, so both bands run for the same time to within the converter's delay.
+
+The restart offset biases every decision. Over one window an offset of 330 ps moves a decision by 644 ppm (2.0 MHz at 3.07 GHz), and over the pair step by half that, well inside a quarter of the smallest band overlap (17 MHz). In a by-hand sweep of tb_band_search (45 MHz steps, build/band_h/old/tb_res.sv), the pair step kept the nearer band for every target 1.0 MHz or more from the middle between two bands at an offset of ±330 ps, and 0.6 MHz or more at none.
+
+| Result of the successive approximation | Next step | Band kept |
+|---|---|---|
+| b from 0 to 14 | pair step on b and b + 1 | the nearer of the two |
+| 0, with band 0 fast on its own in the pair step | end check of band 0 at vlow (preset_low alone) | 0, with cal_fail_band set if it is still fast |
+| 15 | end check of band 15 at vhigh (preset_high alone) | 15, with cal_fail_band set if it is still slow |
+
+The search takes 492 cycles (3.9 us) in the usual case, 428 with the end check of band 15, and 577 with that of band 0. Note that the filter must hold vtune at mid-window while both preset switches are on.
 
 ### Offset servo
 
@@ -117,7 +130,11 @@ An update lowers the gain when q reads early with r below one half, or late with
 
 ### Lock detection
 
-Lock detection counts divider edges over windows of 64 reference cycles. Lock is set at the end of a window when that window and the one before it both held exactly 64 edges and the offset servo has settled. Lock is lost on a window with any other count or on at_end of the servo, and each loss sets the held loss-of-lock bit of the status register.
+Lock detection counts divider edges over windows of 64 reference cycles and notes whether the sampler's sign took both values in each window. Lock is set at the end of a window when that window and the one before it both held exactly 64 edges, two windows in the run of agreeing windows saw both signs, and the offset servo has settled. Lock is lost on a window with any other count or on at_end of the servo, and each loss sets the held loss-of-lock bit of the status register.
+
+A count of 64 can't see a frequency error below about 1.5%, which the loop can't hold when vtune sits at a rail. The phase then runs away from the sampler's threshold, and the sign changes only when the phase crosses a whole period. Between two such crossings the divider edge also crosses the reference edge that the count is sampled on, which costs or adds a count, so a drift can never give two windows with both signs in one run. In lock the servo keeps the threshold on the phase. At a fraction of 0 or 1/2 the phase is steady, and the sign changes only as the slow servo steps the trim, once in 256 cycles, so the lock flag can come up to 512 cycles later there.
+
+A lock that was declared stays proven through STANDBY, WAKE and RESYNC, which keep the band and vtune, so a wake needs only the two agreeing counts. A cold start or a loss of lock clears it.
 
 ### Registers
 
@@ -251,12 +268,12 @@ Every testbench prints each check as it runs and ends with the line `N passed, N
 | tb_regs | reset values, write and read back of every register, unused bits, read-only status, held loss of lock and its clear, comparator synchronisers | 58 of 58 |
 | tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held | 6 of 6 |
 | tb_offset_servo | balance at +10, -10, 0 ps and +3 ps with 2 ps rms noise, settled flag, slow and fast rates, hold when disabled, at_end at both ends, load | 23 of 23 |
-| tb_lock_detect | no lock before the servo settles, lock within three windows, loss on one missing edge and on at_end, no lock with one extra edge in 40 cycles, relock | 12 of 12 |
-| tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, restart offsets of ±330 ps at 5 MHz, both end bands inside and outside the bank, a bank with 60 MHz steps. Band, cal_fail_band, at most 5 steps, presets | 76 of 76 |
+| tb_lock_detect | no lock before the servo settles, lock within three windows, loss on one missing edge and on at_end, no lock with one extra edge in 40 cycles, relock, no lock while the phase runs off at 190 ppm either way or the sign holds still, lock with the sign turning every 256 cycles, lock after a wake on the counts alone but not after a cold start | 19 of 19 |
+| tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, 2 MHz below band 14, 2 MHz either side of the middle between bands 5 and 6 at restart offsets of 0 and ±330 ps, 5 MHz from band 5 at ±330 ps, both end bands inside and outside the bank, nearer the inner neighbour of each end band, a bank with 60 MHz steps. Band, cal_fail_band, at most 6 restarts and 600 cycles, presets. The QVCO takes the band one edge after the search, as in pll_core, and the divider's phase runs on across a change of band | 126 of 126 |
 | tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, training through a 250 ps phase swing after each step of N at 24.002, 24.56 and 25.0025, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step | 111 of 111 |
-| tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), a wake without the restart pulse, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank, cal_fail_lms with a 1 ps converter step | 101 of 101 |
+| tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), the first pair after a wake without the restart pulse, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank, cal_fail_lms with a 1 ps converter step | 101 of 101 |
 
-The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 247 reference cycles (1.98 us) after the write that cleared standby, most of it the two windows that lock detection needs. The restart in the testbench has no latency of its own, so the first phase after the restart (-1 ps) lies near zero rather than at the static offset of 10 ps.
+The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 247 reference cycles (1.98 us) after the write that cleared standby, most of it the two windows that lock detection needs. The restart in the testbench has no latency of its own, so the first phase after the restart (2 ps) lies near zero rather than at the static offset of 10 ps.
 
 Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits are all known, so the testbenches reduce the concatenation with XOR instead.
 
@@ -264,21 +281,21 @@ Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits
 
 The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pll_core and then a cocotb test (qpll/cosim) in which Icarus runs `pll_core` and Python stands in for the analog side with the model's equations: the tuning table of all 16 bands, the filter driven by the pump, the converter table, the sampler (q = 1 when the divider edge comes before its trimmed threshold) and the divider restart, stepped at every reference and divider edge. Its parameters are qpll/cosim/typ_parameters.json, written by `python3 -m qpll.cosim.parameters` from the model and vco benches of a typical sign-off run, as the file says. Bands without their own five-point tuning table take the shape of the nearest tabled band, stretched between their own window ends, and the converter table, reset pulse, sampler offset, trim step and restart offset are plan values. The bench writes the converter's nominal gain at 3.07 GHz before each cold start, because the gain register's reset value (521) assumes a 2.5 ps converter step.
 
-The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, qpll/cosim/converter_delays.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A by-hand run of `signoff sim signoff/pll.toml logic` (run build/logic_s11b) gave:
+The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, qpll/cosim/converter_delays.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. A by-hand run of `signoff sim signoff/pll.toml logic --corner typ` (run build/band_h/logic, 68 s CPU) gave:
 
 | Case | Result |
 |---|---|
-| Cold lock at N = 24.00 | pass, lock at 7.45 us, band 5, gain 869 |
-| Cold lock at N = 24.002 | pass, 11.59 us, band 5, spread 3.54 ps after the flag |
-| Cold lock at N = 24.56 | pass, 11.59 us, band 7 |
-| Cold lock at N = 24.995 | pass, 11.59 us, band 9 |
-| Cold lock at N = 25.0025 | pass, 11.59 us, band 9 |
-| Cold lock at N = 25.12 | pass, 11.59 us, band 10, spread 3.78 ps after the flag |
-| Standby and wake at N = 24.5, both carry values | pass |
-| Count slip in lock | pass |
+| Cold lock at N = 24.00 | pass, lock at 11.70 us, band 5, gain 869 |
+| Cold lock at N = 24.002 | pass, 13.78 us, band 5, spread 1.19 ps after the flag |
+| Cold lock at N = 24.56 | pass, 13.78 us, band 8 |
+| Cold lock at N = 24.995 | pass, 13.78 us, band 10 |
+| Cold lock at N = 25.0025 | pass, 13.78 us, band 10 |
+| Cold lock at N = 25.12 | pass, 14.28 us, band 10, spread 0.98 ps after the flag |
+| Standby and wake at N = 24.5, both carry values | pass, lock flag 217 cycles after the wake |
+| Count slip in lock | pass, loss of lock after 21 cycles, lock again after 322 cycles, trim 32 to 31 |
 | Band target outside the bank (N = 28.4) | pass, cal_fail_band, no lock, pump off |
 | Converter range too short (255 ps) | pass, cal_fail_lms at gain 1023, no lock |
-| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 855 to 815 against 812.9 in 264 us |
+| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 853 to 815 against 812.9 in 240 us |
 
 In the sign-off run of .ci/run on commit ac3596a the case at N = 25.12 failed, with single-cycle steps of -284 ps after the lock flag. The bench's converter table then started at 0 ps, so at the residue nearest 1 (code 0 or 1) the divider edge arrived 2 ps before the reference edge and the converter took code(k+1) = 188 for that edge. With the delay at code 0 in the table and the LMS updates at the ends of r every case passes. With updates after r crosses one half the gain at N = 25.0025 ended 3.8 LSB from the ideal 853.2. Each run is listed in doc/attempts/logic_bench.md.
 

@@ -69,3 +69,22 @@ with each corner's own delay. `signoff sim signoff/pll.toml logic` (run build/lo
 all 11 cases: every cold lock settles with a spread of 0 to 3.8 ps after the lock flag, the lock at
 N = 25.12 comes after 11.59 us in band 10 with gain 848, and the 5% converter drift at N = 24.995
 is followed from gain 855 to 815 against 812.9. Row logic_bench is met.
+
+## Count slip and the sampler's parity
+
+With lock detection asking for two windows with both sampler signs in a run of agreeing counts,
+the count slip case failed once in a by-hand run (build/band_h/logic, schematic typ parameters):
+the lock flag did not come back after the slip. The sampler compares the parity of the divider
+edges with that of the reference edges. When the loop does not put the swallowed edge back, the
+sign reads inverted, so the servo walked the trim from 32 to 41 in 2500 cycles and the sign never
+turned (build/band_h/dbg/run1). The old lock detector declared lock in that state. The sequencer
+therefore restarts the divider after every loss of lock (state RESYNC), as a wake does. In a by-hand
+run at N = 24.5 with one swallowed edge, the trim went from 33 to 43 in 3000 cycles without the
+restart and from 33 to 31 with it (build/band_h/dbg/noresync and resync).
+
+Where the slip lands early in a lock window, the loop can put the edge back inside the same
+window, the count stays at 64, and no loss is raised (build/band_h/dbg/run3). The case therefore
+swallows the edge 48 cycles into a window and checks that the trim stays within 2 codes of its
+value before the slip. `signoff sim signoff/pll.toml logic --corner typ` (run build/band_h/logic)
+passed all 11 cases, with loss of lock 21 cycles after the slip, lock again after 322 cycles and
+the trim at 31 against 32.
