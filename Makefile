@@ -89,3 +89,12 @@ CORNER ?= typ
 .PHONY: block
 block:
 	$(PYTHON) -m qpll.blockbench $(BENCH) $(CORNER)
+
+# Converter, detector and sampler figures of the cosimulation from a sign-off run's records
+# make block-figures RECORDS=build/signoff/pll/spec RECORDS_RUN="sign-off run of 85cc331"
+RECORDS     ?= build/signoff/pll/spec
+RECORDS_RUN ?=
+
+.PHONY: block-figures
+block-figures: python-packages
+	$(PYTHON) -m qpll.cosim.records $(RECORDS) "$(RECORDS_RUN)"

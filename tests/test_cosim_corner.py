@@ -43,15 +43,63 @@ def test_bank_needs_every_middle_and_a_curve():
         full_bank([], middles())
 
 
-def test_corner_parameters_carry_the_bank_the_offset_and_the_delay():
-    base = Parameters(tuning=[curve(6, 2.99e9), curve(10, 3.15e9)])
-    model = corner_parameters(base, middles(), 283e-12, 327e-12)
+def figures(offset=4e-12):
+    table = [1000e-12 + 2e-12 * code for code in range(256)]
+    return corner.BlockFigures(table, 100e-12, offset, 1.1e-12, "case")
+
+
+def test_corner_parameters_carry_the_bank_the_offset_and_the_block_figures():
+    base = Parameters(tuning=[curve(6, 2.99e9), curve(10, 3.15e9)], mismatch=-0.02)
+    model = corner_parameters(base, middles(), 283e-12, figures())
     assert len(model.tuning) == 16 and model.restart_offset == 283e-12
-    assert model.converter[0] == pytest.approx(327e-12)
-    assert model.converter[255] == pytest.approx(327e-12 + base.converter[255])
-    assert model.converter_step() == pytest.approx(base.converter_step())
+    assert model.converter[0] == pytest.approx(1000e-12)
+    assert model.converter[255] == pytest.approx(1510e-12)
+    assert model.converter_step() == pytest.approx(2e-12)
+    assert model.reset_pulse == 100e-12
+    assert model.sampler_offset == 4e-12 and model.trim_step == 1.1e-12
+    # the pump keeps its zero of net charge, 3.03 ps late, with the shorter reset pulse
+    assert model.pump_zero() == pytest.approx(base.pump_zero())
+    assert base.pump_zero() == pytest.approx(0.02 * 150e-12 / 0.99)
+    assert model.mismatch == pytest.approx(-base.pump_zero() / (100e-12 + base.pump_zero() / 2))
     assert model.icp == base.icp and model.c1 == base.c1
-    assert len(base.tuning) == 2 and base.converter[0] == 0
+    assert len(base.tuning) == 2 and base.converter[0] == 0 and base.reset_pulse == 150e-12
+
+
+def test_block_figures_of_the_kept_run():
+    typ = corner.block_figures("typ")
+    assert typ.converter[0] == pytest.approx(1350.009e-12)
+    assert typ.converter[0] == pytest.approx(corner.converter_delay("typ")[0])
+    assert typ.reset_pulse == pytest.approx(89.82e-12)
+    assert typ.sampler_offset == pytest.approx(5.75412e-12)
+    assert typ.trim_step == pytest.approx((35.2899 + 29.0841) / 63 * 1e-12)
+    assert "85cc331" in typ.source and "schematic" in typ.source
+    slow, fast = corner.block_figures("slow"), corner.block_figures("fast")
+    assert slow.converter[0] > typ.converter[0] > fast.converter[0]
+    assert slow.trim_step > typ.trim_step > fast.trim_step
+
+
+def test_block_figures_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(ParameterError):
+        corner.block_figures("nokit")
+    with pytest.raises(ParameterError):
+        corner.block_figures("typ", tmp_path / "none.json")
+    path = tmp_path / "figures.json"
+    path.write_text("{")
+    with pytest.raises(ParameterError):
+        corner.block_figures("typ", path)
+    good = {"converter_s": [1e-9 + 2e-12 * code for code in range(256)], "reset_pulse_s": 9e-11,
+            "sampler_thresholds_s": {"0": -3e-11, "32": 5e-12, "63": 3.5e-11}}
+    path.write_text(json.dumps({"source": "s", "corners": {"typ": good}}))
+    assert corner.block_figures("typ", path).trim_step == pytest.approx(1e-12)
+    for spoiled in ({"converter_s": good["converter_s"][:255]},
+                    {"converter_s": good["converter_s"][::-1]},
+                    {"converter_s": ["x"] * 256},
+                    {"reset_pulse_s": -9e-11},
+                    {"sampler_thresholds_s": {"0": -3e-11, "63": 3.5e-11}},
+                    {"sampler_thresholds_s": {"0": 3.5e-11, "32": 5e-12, "63": -3e-11}}):
+        path.write_text(json.dumps({"source": "s", "corners": {"typ": dict(good, **spoiled)}}))
+        with pytest.raises(ParameterError):
+            corner.block_figures("typ", path)
 
 
 def test_converter_delays_of_the_kept_run(tmp_path):

@@ -57,3 +57,18 @@ def test_band_for_picks_the_nearest_band_in_either_order():
         assert parameters.band_for(3.14e9).band == 9
     with pytest.raises(ParameterError):
         Parameters(tuning=[low]).band(9)
+
+
+def test_pump_zero_kept_with_another_reset_pulse():
+    print("a pump 2% weak on up with a 150 ps reset pulse, moved to 90 ps")
+    parameters = Parameters(mismatch=-0.02, reset_pulse=150e-12)
+    # up is 2% weaker, so the lock error sits where dn makes up 150 ps of the difference
+    assert parameters.pump_zero() == pytest.approx(3e-12 / 0.99)
+    mismatch = parameters.mismatch_for(90e-12)
+    assert mismatch == pytest.approx(-parameters.pump_zero() / (90e-12 + parameters.pump_zero() / 2))
+    moved = Parameters(mismatch=mismatch, reset_pulse=90e-12)
+    assert moved.pump_zero() == pytest.approx(parameters.pump_zero())
+    late = Parameters(mismatch=0.03, reset_pulse=120e-12)
+    assert late.pump_zero() == pytest.approx(-0.03 * 120e-12 / 0.985)
+    assert Parameters(mismatch=late.mismatch_for(60e-12), reset_pulse=60e-12).pump_zero() == \
+        pytest.approx(late.pump_zero())

@@ -15,7 +15,7 @@ from qpll.cosim import standby
 from qpll.cosim.parameters import save
 from qpll.cosim.settling import HOLD_PAIRS, PAIR_PERIOD, RecordError, case_figures
 from qpll.edges import MeasureError
-from qpll.model.parameters import ParameterError, Tuning
+from qpll.model.parameters import CODES, ParameterError, Tuning
 from qpll.ngspice import ROOT, SimulationError, run
 from qpll.raw import RawError
 
@@ -27,6 +27,8 @@ COLD_CYCLES = 4000
 RELOCK_CYCLES = 600
 OFFSETS = Path(__file__).with_name("restart_offsets.json")
 DELAYS = Path(__file__).with_name("converter_delays.json")
+FIGURES = Path(__file__).with_name("block_figures.json")
+TRIM_CODES = (0, 32, 63)
 
 
 class CosimError(Exception):
@@ -70,17 +72,32 @@ def full_bank(tuning, middles):
     return bank
 
 
-def corner_parameters(parameters, middles, restart_offset, converter_delay):
-    """The model's parameters with the whole bank, the divider's restart offset and the
-    converter's delay at code 0 added to every code.
+@dataclasses.dataclass
+class BlockFigures:
+    """Converter, detector and sampler figures of the block benches at one corner (s)."""
 
-    The delay at code 0 puts each converted edge, and so its divider edge, after the reference
-    edge by as much as on transistors. Without it a divider edge a few ps early launches the next
-    code before the converter has taken its own.
+    converter: list
+    reset_pulse: float
+    sampler_offset: float
+    trim_step: float
+    source: str
+
+
+def corner_parameters(parameters, middles, restart_offset, figures):
+    """The model's parameters with the whole bank, the divider's restart offset, the converter's
+    measured table and the detector's and sampler's figures of the block benches.
+
+    The table holds the converter's whole delay, so each converted edge, and so its divider edge,
+    comes after the reference edge by as much as on transistors. Without the delay at code 0 a
+    divider edge a few ps early launches the next code before the converter has taken its own.
+    The pump's mismatch is set again for the measured reset pulse, so that its zero of net charge
+    stays where the detector and pump runs put it.
     """
-    converter = [delay + converter_delay for delay in parameters.converter]
-    return dataclasses.replace(parameters, tuning=full_bank(parameters.tuning, middles),
-                               restart_offset=restart_offset, converter=converter).check()
+    return dataclasses.replace(
+        parameters, tuning=full_bank(parameters.tuning, middles), restart_offset=restart_offset,
+        converter=list(figures.converter), reset_pulse=figures.reset_pulse,
+        mismatch=parameters.mismatch_for(figures.reset_pulse),
+        sampler_offset=figures.sampler_offset, trim_step=figures.trim_step).check()
 
 
 def restart_offsets(corner_name, path=OFFSETS):
@@ -110,6 +127,41 @@ def converter_delay(corner_name, path=DELAYS):
     if not 0 < delay < 2e-9:
         raise ParameterError(f"converter delay {delay} s at code 0 is not a delay")
     return delay, source
+
+
+def block_figures(corner_name, path=FIGURES):
+    """Converter table, reset pulse, sampler offset and trim step at the corner.
+
+    The offset is the sampler's threshold at trim code 32, and the trim step is the chord from
+    code 0 to code 63.
+    """
+    try:
+        table = json.loads(Path(path).read_text())
+        figures = table["corners"][corner_name]
+        converter = [float(delay) for delay in figures["converter_s"]]
+        reset_pulse = float(figures["reset_pulse_s"])
+        thresholds = {int(code): float(value)
+                      for code, value in figures["sampler_thresholds_s"].items()}
+        source = table["source"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError,
+            AttributeError) as error:
+        raise ParameterError(f"no block figures for corner {corner_name} in {path}: "
+                             f"{error}") from error
+    if len(converter) != CODES or not all(0 < delay < 5e-9 for delay in converter):
+        raise ParameterError(f"the converter table at {corner_name} needs {CODES} delays")
+    if converter[-1] <= converter[0]:
+        raise ParameterError(f"the converter delay at {corner_name} does not grow with the code")
+    if not 0 < reset_pulse < 1e-9:
+        raise ParameterError(f"reset pulse {reset_pulse} s at {corner_name} is not a pulse")
+    if sorted(thresholds) != list(TRIM_CODES):
+        raise ParameterError(f"sampler thresholds at codes {sorted(thresholds)}, not {TRIM_CODES}")
+    if not all(abs(value) < 1e-9 for value in thresholds.values()):
+        raise ParameterError(f"a sampler threshold at {corner_name} lies beyond 1 ns")
+    trim_step = (thresholds[63] - thresholds[0]) / 63
+    if trim_step <= 0:
+        raise ParameterError(f"the sampler threshold at {corner_name} does not move later with "
+                             "the trim code")
+    return BlockFigures(converter, reset_pulse, thresholds[32], trim_step, source)
 
 
 def cosim_failures(results_text):
@@ -210,12 +262,17 @@ def lock_rows(corner, parameters):
 
         # the cases
         offsets, offset_source = restart_offsets(corner.name)
-        delay, delay_source = converter_delay(corner.name)
-        model = corner_parameters(parameters, middles, offsets[0], delay)
+        figures = block_figures(corner.name)
+        model = corner_parameters(parameters, middles, offsets[0], figures)
+        print(f"  converter {model.converter[0] * 1e12:.1f} ps at code 0 and "
+              f"{model.converter_step() * 1e12:.3f} ps a code, reset pulse "
+              f"{model.reset_pulse * 1e12:.1f} ps, sampler offset "
+              f"{model.sampler_offset * 1e12:+.2f} ps and {model.trim_step * 1e12:.3f} ps a "
+              "trim code", flush=True)
         setup = {"source": f"model bench at {corner.name}, schematic, with every band at "
                            f"mid-window, the restart offsets of the {offset_source}, and the "
-                           f"converter's delay of the {delay_source}. The converter's step, "
-                           "reset pulse, sampler offset and trim step are plan values.",
+                           "converter table, reset pulse and sampler threshold of the "
+                           f"{figures.source}",
                  "cold": [[n, offset] for n in COLD_RATIOS for offset in offsets],
                  "relock_n": RELOCK_RATIO, "offsets": list(offsets), "standby_s": longest,
                  "standby_leakage": leakage, "cold_cycles": COLD_CYCLES,

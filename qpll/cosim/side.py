@@ -251,13 +251,14 @@ class Side:
     def on_sample(self):
         """q = 1 when divider edge k came before the sampling instant of converted edge k.
 
-        The instant moves later with the trim, so a higher code reads more edges as early.
+        The instant lies the sampler offset plus (trim - 32) trim steps after the converted edge,
+        so a higher code reads more edges as early.
         """
         index = self.sample_index
         if not self.running or index not in self.dtc_times:
             return
-        threshold = ((self.controls["trim"] - 32) * self.parameters.trim_step
-                     - self.parameters.sampler_offset)
+        threshold = (self.parameters.sampler_offset
+                     + (self.controls["trim"] - 32) * self.parameters.trim_step)
         before = bisect.bisect_left(self.div_times, self.dtc_times[index] + threshold)
         self.dut.q.value = 1 if (before - index) % 2 == 0 else 0
 

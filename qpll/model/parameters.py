@@ -124,6 +124,19 @@ class Parameters:
                   for tuning in self.tuning]
         return self.tuning[int(np.argmin(np.abs(np.array(middle) - frequency)))]
 
+    def pump_zero(self):
+        """Phase error (s) at which the pump's net charge a cycle is zero.
+
+        The stronger current flows alone for the reset pulse past the later edge, so the zero lies
+        where the weaker one makes up that charge.
+        """
+        return -self.mismatch * self.reset_pulse / (1 - abs(self.mismatch) / 2)
+
+    def mismatch_for(self, reset_pulse):
+        """Mismatch that keeps the pump's zero of net charge with another reset pulse."""
+        zero = self.pump_zero()
+        return -zero / (reset_pulse + abs(zero) / 2)
+
     def converter_step(self):
         """Least-squares delay a code step of the converter table."""
         codes = np.arange(len(self.converter))

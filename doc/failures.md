@@ -301,6 +301,10 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   count can't see that error, so lock was still declared. Band search now ends with a pair step that
   runs the band found and the next one for a window each without a restart and keeps the nearer,
   and lock needs two windows of agreeing counts in which the sampler's sign took both values.
+- The cosimulation's sampler took its threshold as the trim's offset less the sampler's own offset,
+  where the event-driven model and the sampler_trim bench add it. With the plan's offset of 0 this
+  did no harm, but the measured +5.75 ps at typ would have acted as -5.75 ps. The threshold now
+  adds the offset, and a test takes it in both directions.
 
 - The whole sign-off run exceeded its 120 minutes: the loop bench had not finished after 115. Three
   causes were found. Where the bench can't raise its own priority it shared the cores with every

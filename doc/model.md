@@ -47,10 +47,12 @@ A run reads its parameters from a JSON file (`Parameters.load`). The defaults ar
 | n | | 24.56 | |
 | f_ref | Hz | 125e6 | |
 | tuning | V, Hz | three bands of 169 MHz/V | QVCO with its buffer loads, five vtune points in the bands that hold 3.00 and 3.14 GHz |
-| converter | s | 256 codes of 1.5 ps | plan value; the dtc bench measures the table |
-| reset_pulse | s | 150e-12 | plan value |
-| sampler_offset, trim_step | s | 0, 0.5e-12 | plan value |
-| restart_offset | s | 0 | plan value |
+| converter | s | 256 codes of 1.5 ps | plan value; the lock rows take the dtc bench's table |
+| reset_pulse | s | 150e-12 | plan value; the lock rows take the detector_pump bench's |
+| sampler_offset, trim_step | s | 0, 0.5e-12 | plan value; the lock rows take the sampler_trim bench's |
+| restart_offset | s | 0 | plan value; the lock rows take the restart bench's |
+
+The loop figures don't depend on the last four keys. The lock rows in cocotb take them from the block benches, as described under Lock rows in cocotb.
 
 ## Pump gain and offset
 
@@ -89,6 +91,42 @@ for end in range_ends(parameters):
 `qpll.model.steps.model_steps` runs the loop bench's two runs on the model: a 50 ps phase step for 1.0 us, and a 1.5 MHz frequency step through a vtune preset offset (1.5 MHz over the local KVCO), in phase at the first compared edge, for 0.5 us. `compare_steps(parameters, "lock.csv", "frequency_step.csv")` fits bandwidth and damping to both the model and the loop bench records and returns the larger relative difference for each step, with the transistor fit as the reference. The loop bench runs it at the end of every run: the model then takes the loop's own band, its four open-loop tuning points (both window ends and the vtune pair) and its converter step, and the pump's charge gain and zero at the preset vtune, the filter values and the varactor load from the model's block runs at the corner, made beside the presets. It prints the two differences as `phase_step_error_pct` and `freq_step_error_pct`.
 
 The `model` bench runs at every corner with `signoff sim signoff/pll.toml model --corner typ`. It measures the pump, filter, varactor load and tuning curves in short ngspice runs, writes the parameters, and prints `icp_up` and `icp_down` (the model's pump currents from the charge gain and zero) at both range ends, and `bw_mhz` and `pm_deg` twice each, for N = 24.00 and for N = 25.12. Sign-off judges both values of each name.
+
+## Lock rows in cocotb
+
+After the loop figures, the `model` bench closes `pll_core` in Icarus around the analog side of qpll/cosim, which steps the model's equations at every reference and divider edge, and runs cold lock and relock at the corner's own parameters. It prints `cold_lock_us` for N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12, each the worse of the latest and the earliest restart offset, and `relock_us` for a wake at N = 24.5 with the accumulator's carry at 0 and at 1, after the longest standby in which the leakage of the bench's standby deck droops the held filter by 3 mV.
+
+The analog side starts from `model_parameters.json` of the corner and replaces the keys below. The converter, detector and sampler figures are read from qpll/cosim/block_figures.json, which is generated from the records of a sign-off run together with converter_delays.json (the delay at code 0, which the logic bench uses):
+
+```
+make block-figures RECORDS=build/signoff/pll/spec RECORDS_RUN="sign-off run of 85cc331"
+```
+
+| Key | Source | typ | slow | fast |
+|---|---|---|---|---|
+| tuning | the bench's two tabled bands, and every other band at its own mid-window frequency (vco decks) in the shape of the nearest tabled band | bands 6 and 10 tabled | 10 and 14 | 1 and 7 |
+| converter | dtc bench, delay of every code with the converter's driver and load (`dtc_table.txt`), so its INL is carried | 1350.0 to 1954.0 ps | 1754.9 to 2522.7 ps | 1029.3 to 1492.4 ps |
+| converter step (least squares) | from the table | 2.372 ps | 3.018 ps | 1.818 ps |
+| reset_pulse | detector_pump bench, `reset_pulse_ps` (both pump switches on, zero offset, 0.6 V) | 89.8 ps | 121.5 ps | 60.5 ps |
+| mismatch | set again for the reset pulse, which keeps the pump's zero of net charge (given here) at the detector runs' zero | +1.14 ps | -5.53 ps | +3.97 ps |
+| sampler_offset | sampler_trim bench, threshold at trim code 32 | +5.75 ps | +6.33 ps | +1.34 ps |
+| trim_step | sampler_trim bench, thresholds at codes 0 and 63 over 63 codes | 1.022 ps | 1.602 ps | 0.630 ps |
+| restart_offset | restart bench, latest and earliest (qpll/cosim/restart_offsets.json) | +283.6, -269.8 ps | +276.1, -260.4 ps | +271.1, -271.9 ps |
+| standby leakage | the bench's own standby deck, largest over five vtune points at the corner's temperature and at 125 C | -14.3 nA | -13.0 nA | +38.4 nA |
+
+The sampler reads a divider edge as early when it comes before the converted edge plus its threshold, which is the sampler offset plus (trim - 32) trim steps. A positive offset therefore lets a slightly late edge read as early, as the sampler_trim bench finds at code 32.
+
+The lock rows were run by hand on the parameters that the model bench kept in the sign-off run of 85cc331 (schematic, runs build/model_h/rows_typ, rows_slow and rows_fast). Times are in us.
+
+| Corner | 24.00 | 24.002 | 24.56 | 24.995 | 25.0025 | 25.12 | Relock, carry 0 and 1 | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typ | 5.51 | 12.54 | 12.52 | 12.52 | 12.50 | 12.53 | 0.85, 0.85 | 74 s |
+| slow | 5.89 | 12.78 | 12.78 | 12.80 | 12.84 | 12.79 | 1.00, 0.99 | 67 s |
+| fast | 5.24 | 12.32 | 12.33 | 12.32 | 12.31 | 12.31 | 0.72, 0.72 | 79 s |
+
+The limits are 20 us and 2 us. With the plan's converter step, reset pulse and sampler figures the worst cold locks were 12.54, 12.85 and 12.33 us and the relocks 0.85, 0.99 and 0.72 us, so the block figures move no lock time by more than 0.01 us. Band search, whose pair step takes 1.2 us, and the lock windows set these times.
+
+A whole run of the bench at typ (`signoff sim signoff/pll.toml model --corner typ`, run build/model_h/model_typ, 630 s CPU and 7.7 minutes wall) printed the same lock times, with 250 s CPU in the lock rows.
 
 ## Noise and jitter
 
@@ -168,4 +206,4 @@ Flicker noise upconverted in the QVCO is left out. The bench measures Γ_dc, but
 
 ## Limits of the model
 
-The noise sources are estimates, described under Noise and jitter. The model doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The converter table, reset pulse, sampler offset and trim step are the plan's values until their benches feed them in. The detector ignores an edge that arrives while its reset is pending. The detector's offset is measured with edges from kit inverters, and the converter's and divider's own edges can move it by a few ps. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
+The noise sources are estimates, described under Noise and jitter. The model doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The lock rows take the converter table, reset pulse and sampler threshold from the records of a sign-off run, not from runs of their own, so you must generate block_figures.json again after a change to those blocks. The converter's code-history error (1.4 ps at typ, `history_ps` of the dtc bench) is left out. The sampler's threshold is taken as a straight line through its codes, which misses the measured threshold at codes 0 and 63 by 1.5 to 3.3 ps. The detector ignores an edge that arrives while its reset is pending. The detector's offset is measured with edges from kit inverters, and the converter's and divider's own edges can move it by a few ps. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
