@@ -105,7 +105,7 @@ Xbuf_p3 p3 p3_src vdd vss sg13g2_buf_2
 
 * tap buffer and chain
 Xtap ip in tapp tapn en_tap ib_tap vdd_tap vss cml_buffer
-Xdiv0 tapp tapn p0 mod1 div clk1 en_chain ib_chain vdd_chain vss div23_cml
+Xdiv0 tapp tapn p0 mod1 div clk1 en_chain en_tap ib_chain vdd_chain vss div23_cml
 Xdiv1 clk1 clk2 p1 mod2 mod1 en_chain vdd_chain vss div23_tspc
 Xdiv2 clk2 clk3 p2 mod3 mod2 en_chain vdd_chain vss div23_tspc
 Xdiv3 clk3 clk4 p3 vdd_chain mod3 en_chain vdd_chain vss div23_tspc

@@ -1,11 +1,12 @@
 """Ten reference cycles in lock at one corner
 
 The whole transistor deck runs with the pump off and the divider held until the oscillator has
-settled, then the divider is released and the pump runs for ten reference cycles. The restart
-cell of the architecture is not in the deck, so the divider is released by the logic's en_div
-after a reference edge, as in the loop deck, and the bench logic (bench/behavioural/cycles_logic.sv)
-then moves the accumulator's phase by the measured divider error, so that the pumped cycles start
-with the divider a set offset from the converted reference. Two runs take the offset in both signs.
+settled, then the divider is released and the pump runs for ten reference cycles. The bench logic
+(bench/behavioural/cycles_logic.sv) raises en_div after a reference edge, and the restart cell of
+spice/pll.sp takes it on that edge's converted reference and releases the chain at the tap, as in
+the loop deck. The logic then moves the accumulator's phase by the measured divider error, so that
+the pumped cycles start with the divider a set offset from the converted reference. Two runs take
+the offset in both signs.
 """
 
 import math

@@ -40,10 +40,11 @@ SETTLE_CYCLES = 2
 # the pump starts about 45 ns into the run. The converter's residual error adds a pattern of about
 # 25 reference cycles to the oscillator's phase, worth a few ppm in a 20-cycle window.
 LOOP_TIME = 1.0e-6
-# The frequency step runs side by side with the phase step and only as long as the fit of
-# bandwidth and damping needs. 1.5 MHz (about 490 ppm) peaks near 30 ps of phase error.
+# The frequency step runs side by side with the phase step and as long. Over 0.5 us the fit of a
+# second-order response can't tell the damping from the static offset building up, and reads it
+# low. 1.5 MHz (about 490 ppm) peaks near 30 ps of phase error.
 FREQUENCY_STEP = 1.5e6
-FREQUENCY_TIME = 0.5e-6
+FREQUENCY_TIME = 1.0e-6
 RAMP_LIMIT = 0.4e-9
 RAMP_CYCLES = 3
 
@@ -55,8 +56,8 @@ VTUNE_STEP = 5e-3
 # code that each divider edge loads changes after the converter's passage, as the converter points
 # need. The window runs hold the code at 0 (WINDOW_GAIN), because a divider edge that comes before
 # its converted edge hands the converter the next code and moves the edge that the estimate reads
-# by up to the converter's range. The estimate can still be off by a VCO period, because the
-# divider's first count after its restart moves with the oscillator's start-up, and codes above
+# by up to the converter's range. The estimate can still be off by a VCO period or two, because
+# the chain's first count after its release moves with the oscillator's start-up, and codes above
 # about 120 still pass after the divider then; the ramp before the pump takes the rest out.
 RESTART_MARGIN = 600e-12
 WINDOW_GAIN = 0
@@ -188,8 +189,8 @@ def simulate(corner, jobs):
         return list(pool.map(lambda job: job(corner), jobs))
 
 
-OPEN_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.div)"] + \
-    [f"v(xpll.code{bit})" for bit in range(8)]
+OPEN_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.div)",
+             "v(xpll.en_div)"] + [f"v(xpll.code{bit})" for bit in range(8)]
 
 
 class OpenLoop:
@@ -206,6 +207,8 @@ class OpenLoop:
         self.divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
         bits = np.array([vectors[f"v(xpll.code{bit})"] > vdd / 2 for bit in range(8)])
         self.code = (bits * (1 << np.arange(8))[:, None]).sum(axis=0)
+        released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
+        self.release = float(released[0]) if released.size else math.nan
 
     def code_at(self, moment):
         return int(self.code[min(np.searchsorted(self.time, moment), self.time.size - 1)])
@@ -312,7 +315,8 @@ def find_presets(corner):
         if band in tried:
             break
     low, high = (result.frequency for result in tried[band])
-    restart = restart_shift([result for band_runs in tried.values() for result in band_runs])
+    windows = [result for band_runs in tried.values() for result in band_runs]
+    restart = restart_shift(windows)
     if not low <= F_TARGET <= high:
         raise MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.4f} GHz")
     # first vtune on the chord; the secant below takes out the bow of the curve
@@ -328,6 +332,8 @@ def find_presets(corner):
     jobs = [Job(f"open_v{v:.4f}", band, guess, v, 10**6, restart, open_stop(long), OPEN_SAVE)
             for v in (vtune, vtune + VTUNE_STEP)]
     pair = [OpenLoop(vectors, corner.vdd, guess) for vectors in simulate(corner, jobs)]
+    if release_cycle(pair) != release_cycle(windows):
+        raise MeasureError("the vtune runs released the divider on another reference edge")
 
     # converter gain from every open-loop run
     points += [result.converter_points() for result in pair]
@@ -346,15 +352,34 @@ def find_presets(corner):
     return band, corrected, slope, gain, step, pair[0], restart, points
 
 
+def release_cycle(runs):
+    """Reference edge whose converted edge released the divider, the same in every run."""
+    cycles = set()
+    for result in runs:
+        if not np.isfinite(result.release):
+            raise MeasureError("the restart cell did not release the divider in an open-loop run")
+        cycles.add(math.floor((result.release - FIRST_EDGE) / T_REF))
+    if len(cycles) != 1:
+        raise MeasureError(f"the divider was released after reference edges {sorted(cycles)}")
+    return cycles.pop()
+
+
 def restart_shift(runs):
     """Reference shift, applied while the oscillator is still building up, that brings the divider
     near the phase step.
 
-    The divider restarts from the logic's enable at reference edge 0, so its phase against the
-    converted reference is set by the restart. The shift moves reference edges 1 and on, half at
-    edge 1 and the rest at edge 2, long before the cycles that the closed loop compares. The long
-    open-loop runs carry the same shift, so their history matches the closed run's up to the ramp.
+    The restart cell takes the logic's request on the converted edge of reference edge 0, before
+    the tanks are kicked, and releases the chain at the tap's first edges, so the divider's phase
+    against the converted reference is set by the oscillator's start-up. The shift moves the
+    reference edges after the release, half at the first and the rest at the second, long before
+    the cycles that the closed loop compares. A shift of the releasing edge would move the divider
+    with it. The long open-loop runs carry the same shift, so their history matches the closed
+    run's up to the ramp.
     """
+    first = release_cycle(runs) + 1
+    if first + 1 >= first_valid_cycle():
+        raise MeasureError(f"the divider was released after reference edge {first - 1}, too late "
+                           "to shift the reference before the compared cycles")
     estimates = []
     for result in runs:
         cycle = math.floor((result.time[-1] - FIRST_EDGE - T_REF / 2 - 1e-9) / T_REF)
@@ -365,11 +390,11 @@ def restart_shift(runs):
     if not estimates:
         raise MeasureError("no divider edge near the last reference edge of the first open-loop runs")
     total = float(np.median(estimates)) - PHASE_STEP - RESTART_MARGIN
-    print(f"  restart offset {total * 1e12:.0f} ps, taken out at reference edges 1 and 2",
-          flush=True)
+    print(f"  restart offset {total * 1e12:.0f} ps, taken out at reference edges {first} and "
+          f"{first + 1}", flush=True)
 
     def shifts(index):
-        return 0.0 if index < 1 else total / 2 if index == 1 else total
+        return 0.0 if index < first else total / 2 if index == first else total
     return shifts
 
 

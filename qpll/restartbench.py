@@ -105,7 +105,7 @@ def deck(corner, ratio):
         "Xdtc ref dtc_out code0 code1 code2 code3 code4 code5 code6 code7 en_dtc vdd_loop 0 dtc",
         "Xbuf_tap ip in tapp tapn en_buf ib_tap vdd_div 0 cml_buffer",
         "Xrestart request dtc_out tapp tapn en_div ib_restart vdd_div 0 restart",
-        "Xdiv0 tapp tapn p0 mod1 div clk1 en_div ib_chain vdd_div 0 div23_cml",
+        "Xdiv0 tapp tapn p0 mod1 div clk1 en_div en_buf ib_chain vdd_div 0 div23_cml",
         "Xdiv1 clk1 clk2 p1 mod2 mod1 en_div vdd_div 0 div23_tspc",
         "Xdiv2 clk2 clk3 p2 mod3 mod2 en_div vdd_div 0 div23_tspc",
         "Xdiv3 clk3 clk4 p3 vdd_div mod3 en_div vdd_div 0 div23_tspc",

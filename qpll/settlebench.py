@@ -60,10 +60,11 @@ MAX_STEP = 20e-12
 STEP_TIME = LOOP_TIME
 
 # Blocks of spice/pll.sp that the phase-domain block stands for
-REPLACED = ["xvco", "xbuf_i", "xbuf_q", "xbuf_tap", "xbuf_dummy", "xdiv0", "xdiv1", "xdiv2",
-            "xdiv3", "xmload_dummyp", "xmload_dummyn", "xcw_ip", "xcw_in", "xcw_qp", "xcw_qn"]
+REPLACED = ["xvco", "xbuf_i", "xbuf_q", "xbuf_tap", "xbuf_dummy", "xrestart", "xdiv0", "xdiv1",
+            "xdiv2", "xdiv3", "xmload_dummyp", "xmload_dummyn", "xcw_ip", "xcw_in", "xcw_qp",
+            "xcw_qn"]
 # bias outputs of the replaced blocks, each ending in a diode like the blocks' own
-FREED_BIAS = ["ib0", "ib1", "ib2", "ib3", "ib4", "ib5"]
+FREED_BIAS = ["ib0", "ib1", "ib2", "ib3", "ib4", "ib5", "ib7"]
 
 
 class Oscillator:
@@ -150,13 +151,14 @@ def fit_deck(corner, band, vtune):
         "Xbuf_q qp qn oqp oqn en_buf ib2 vdd_buf 0 cml_buffer",
         "Xbuf_tap ip in tapp tapn en_buf ib3 vdd_div 0 cml_buffer",
         "Xbuf_dummy qp qn dummyp dummyn en_buf ib4 vdd_div 0 cml_buffer",
-        "Xdiv0 tapp tapn p0 mod1 div clk1 en_div ib5 vdd_div 0 div23_cml",
+        "Xdiv0 tapp tapn p0 mod1 div clk1 en_div en_buf ib5 vdd_div 0 div23_cml",
         "Xdiv1 clk1 clk2 p1 mod2 mod1 en_div vdd_div 0 div23_tspc",
         "Xdiv2 clk2 clk3 p2 mod3 mod2 en_div vdd_div 0 div23_tspc",
         "Xdiv3 clk3 clk4 p3 vdd_div mod3 en_div vdd_div 0 div23_tspc",
         "XMload_dummyp 0 dummyp 0 0 sg13_lv_nmos w=32u l=0.13u ng=8 as=6.5p ad=6.5p ps=36.5u pd=36.5u",
         "XMload_dummyn 0 dummyn 0 0 sg13_lv_nmos w=32u l=0.13u ng=8 as=6.5p ad=6.5p ps=36.5u pd=36.5u",
         "XMload_ib6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
+        "XMload_ib7 ib7 ib7 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
     ]
     lines += [f"XCw_{node} {node} 0 cparasitic c=15f" for node in ("ip", "in", "qp", "qn")]
     lines += [
@@ -335,7 +337,14 @@ def settle_netlist(pll_text, oscillator, vdd, phase):
         + f" vdd_div vss phase_vco fnom={F_TARGET:.9e} phase={phase:.12f} "
         f"vcentre={oscillator.centre:.6f} f0={coefficients[0]:.9e} f1={coefficients[1]:.9e} "
         f"f2={coefficients[2]:.9e} f3={coefficients[3]:.9e} cload={oscillator.load:.4e}",
-        "Xo_div div phase_out vdd_div vss sg13g2_buf_2",
+        "",
+        "* restart at the converted reference edge",
+        "* The phase block's edges pass once a flop clocked by the converted reference has taken",
+        "* the request, as the restart cell releases the chain. Every planned first edge comes",
+        "* after that release, since an edge held back would stall the count.",
+        "Xrestart_flop en_div dtc_out restart_request restart_request vdd_div vss sg13g2_dfrbpq_1",
+        "Xrestart_gate phase_gated phase_out en_div vdd_div vss sg13g2_and2_1",
+        "Xo_div div phase_gated vdd_div vss sg13g2_buf_2",
         "",
         "* diodes in place of the replaced blocks' bias inputs",
     ]

@@ -1,14 +1,20 @@
 * CML divide-by-2/3 cell
 
-.subckt div23_cml cip cin p modin modout co en ib vdd vss
+.subckt div23_cml cip cin p modin modout co en en_tail ib vdd vss
 
-* bias diode and enable
-* The tails hang on the diode itself, with no pass device between. A pass switch on the mirror gate would
-* have only 0.5 V of drive at slow and would leave the tails short of current for about 30 ns after en rises.
+* bias diode and enables
+* en_tail clamps the mirror gate and sinks the reference, so every tail and hold sink is off in standby.
+* The tails then take 6 to 30 ns to settle, so en_tail must rise well before en, as the tap buffer's
+* enable does. While en alone is low the tails stay biased, and the first division after the release
+* runs at full current.
 XMdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror unit, 50 uA at 0.56 V
-XMclamp ib enable_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; sinks the reference and holds tails off when disabled
+XMclamp ib tail_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; sinks the reference and holds tails off in standby
+XMtail_n tail_n en_tail vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
+XMtail_p tail_n en_tail vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
 XMenable_n enable_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
 XMenable_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
+XMenable_nn enable_nn enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
+XMenable_np enable_nn enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
 XCbias ib vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail kickback
 
 * mid-swing reference for the single-ended gate inputs
@@ -38,6 +44,27 @@ XMtmkeep next_n next tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36
 XMtmkeep_n next next_n tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XRtmload next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+
+* reset into the state that follows an output edge
+* While en is low the latches hold state = 0, next = 0, eoc_next = 1 and eoc = 1, with co low and modout
+* high, and the TSPC cells hold co low and modout high. The first clock low phase after the release then
+* raises co and reads modin and p like the one after every output edge, so the first division lasts the
+* programmed ratio plus one period.
+* The toggle master is the only latch whose data disagrees while held. Its tail current is taken from vdd
+* through tm_tail while held, so the data pair can't pull next_n down and the hold doesn't depend on eoc
+* and p. A release late in the clock's high phase would otherwise resolve next from a weak and
+* p-dependent difference. The starve device lets go just after the force, from a second inverter.
+XMtmstarve tm_tail enable_nn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; lifts tm_tail above the clock high level at 300 uA
+* Each hold switch sinks into a mirror device sized for about twice what its load passes, so it pulls
+* as hard as a switch to ground while the tails run and draws nothing once en_tail clamps the mirror.
+XMtmforce next enable_n tm_force vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds next low while both loads pull up
+XMtmforce_tail tm_force ib vss vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.2p ad=9.6p ps=56u pd=52.8u  ; 24 units, 1.2 mA
+XMtsforce state enable_n ts_force vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, data agrees while held
+XMtsforce_tail ts_force ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=27.5u pd=20.4u  ; 10 units, 500 uA
+XMemforce eoc_next_n enable_n em_force vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, data agrees while held
+XMemforce_tail em_force ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=27.5u pd=20.4u  ; 10 units, 500 uA
+XMesforce eoc_n enable_n es_force vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, data agrees while held
+XMesforce_tail es_force ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=27.5u pd=20.4u  ; 10 units, 500 uA
 
 * toggle slave
 XMtstail ts_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
@@ -101,7 +128,7 @@ XMmodown_diode mo_down mo_down vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p a
 XMmodown_copy mo_turn mo_down vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 1:1 copy
 XMmoturn mo_turn mo_turn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; nmos side of the pull-down mirror
 XMmodown_out mo_out mo_turn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 1:4 pull-down, stronger to keep the pulse width
-XMmoforce mo_out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
+XMmoforce mo_out enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static, modout high while held
 XMmoinv_n modout mo_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; drives the divider output line
 XMmoinv_p modout mo_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; drives the divider output line
 
@@ -116,6 +143,7 @@ XCweoc_next eoc_next vss cparasitic c=3f
 XCweoc_next_n eoc_next_n vss cparasitic c=3f
 XCwvref vref vss cparasitic c=6f
 XCwbias ib vss cparasitic c=8f
+XCwenable_n enable_n vss cparasitic c=2f
 XCwmodin_n modin_n vss cparasitic c=3f
 XCwp_slow p_slow vss cparasitic c=1f
 XCwco_out co_out vss cparasitic c=2f

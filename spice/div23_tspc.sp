@@ -19,7 +19,10 @@ XMlatch_out_n enable_latched enable_hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 
 * count flop, co = not (co or modout and p)
 * The first stage has a single clocked pull-up and is ratioed against its NMOS network, which saves the
 * four-high PMOS stack. It fights only during the low phase, where the footer keeps it from reaching bx.
-XMax_up ax ci vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; weak ratioed pull-up, ax stays below 0.2 V against one NMOS
+* The pull-up is cut while en is low, because modout held high would otherwise let it fight the stack
+* in every cell whose p is high.
+XMax_up ax ci ax_pull vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; two in series, as weak as one 0.6 um, ax stays below 0.2 V against one NMOS
+XMax_enable ax_pull enable_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; two in series, as weak as one 0.6 um
 XMax_co ax co vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; overrides the pull-up, unclocked as in every TSPC first stage
 * Keep p above modout in this stack. With modout on top, its rising edge shared charge from ax_stack onto the
 * floating ax and let bx droop within the high phase.
@@ -49,7 +52,9 @@ XMbm_modin bm_stack modin foot vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.
 XMmod_up modout bm vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; rising edge of modout into the previous cell
 XMmod_clock modout ci mod_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; falling edge of modout
 XMmod_down mod_stack bm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; falling edge of modout
-XMmod_reset modout enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds modout low in reset, static
+* modout is held high in reset, the value after an output edge of the chain, so the first division
+* after the release reads p. ci must stay low while en is low, as the CML cell's co does.
+XMmod_reset modout en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds modout high in reset, static
 
 * co inverter for the modulus latch
 XMco_n_down co_n co vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; light load on co

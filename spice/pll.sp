@@ -3,7 +3,7 @@
 .subckt pll ref rst_n oip oin oqp oqn vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig vss
 
 * bias and references
-* ib7 and ib8 are spare outputs and stay unloaded.
+* ib8 is a spare output and stays unloaded.
 Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias vss bias
 
 * oscillator and output buffers
@@ -16,7 +16,10 @@ Xbuf_tap ip in tapp tapn en_buf ib3 vdd_div vss cml_buffer
 Xbuf_dummy qp qn dummyp dummyn en_buf ib4 vdd_div vss cml_buffer
 
 * divider chain, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0
-Xdiv0 tapp tapn p0 mod1 div clk1 en_div ib5 vdd_div vss div23_cml
+* The tap buffer's enable biases the first cell's tails, and en_div from the restart cell only holds the
+* chain, so the first division after the release runs at full current.
+Xrestart restart_request dtc_out tapp tapn en_div ib7 vdd_div vss restart
+Xdiv0 tapp tapn p0 mod1 div clk1 en_div en_buf ib5 vdd_div vss div23_cml
 Xdiv1 clk1 clk2 p1 mod2 mod1 en_div vdd_div vss div23_tspc
 Xdiv2 clk2 clk3 p2 mod3 mod2 en_div vdd_div vss div23_tspc
 Xdiv3 clk3 clk4 p3 vdd_div mod3 en_div vdd_div vss div23_tspc
@@ -96,7 +99,7 @@ Xo_icp1 icp1 icp1_l vdd_dig vss sg13g2_buf_2
 Xo_bias_sleep en_bias bias_sleep_l vdd_dig vss sg13g2_inv_2
 Xo_vco_sleep en_vco vco_sleep_l vdd_dig vss sg13g2_inv_2
 Xo_en_buf en_buf en_buf_l vdd_dig vss sg13g2_buf_2
-Xo_en_div en_div en_div_l vdd_dig vss sg13g2_buf_2
+Xo_en_div restart_request en_div_l vdd_dig vss sg13g2_buf_2
 Xo_en_dtc en_dtc en_dtc_l vdd_dig vss sg13g2_buf_2
 Xo_en_cp en_cp en_cp_l vdd_dig vss sg13g2_buf_2
 Xo_preset_low preset_low preset_low_l vdd_dig vss sg13g2_buf_2

@@ -118,11 +118,11 @@ def test_converter_delays_of_the_kept_run(tmp_path):
 
 def test_restart_offsets_of_the_kept_run():
     (late, early), source = restart_offsets("typ")
-    assert late == pytest.approx(283.58e-12) and early == pytest.approx(-269.75e-12)
+    assert late == pytest.approx(142.85e-12) and early == pytest.approx(-142.84e-12)
     assert "schematic" in source
     for name in ("slow", "fast"):
         late, early = restart_offsets(name)[0]
-        assert 200e-12 < late < 300e-12 and -300e-12 < early < -200e-12
+        assert 100e-12 < late < 160e-12 and -160e-12 < early < -100e-12
 
 
 def test_restart_offsets_missing_or_garbled_fail(tmp_path):

@@ -6,8 +6,9 @@ import pytest
 from qpll import loopbench
 from qpll.model import blocks
 from qpll.edges import MeasureError
-from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, RAMP_LIMIT, T_REF, T_VCO, OpenLoop,
-                             converter_gain, no_shift, plan_run, reference_source,
+from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, PHASE_STEP, RAMP_LIMIT,
+                             RESTART_MARGIN, T_REF, T_VCO, OpenLoop, converter_gain, no_shift,
+                             plan_run, reference_source, release_cycle, restart_shift,
                              settled_frequency, shift_plan)
 
 
@@ -104,6 +105,35 @@ def test_settled_frequency_of_a_steady_oscillator_and_too_few_edges():
     assert settled_frequency(edges) == pytest.approx(F_TARGET, rel=1e-6)
     with pytest.raises(MeasureError):
         settled_frequency(edges[:20])
+
+
+def window_run(divider_delay, release):
+    run = open_loop_with(divider_delay, F_TARGET)
+    run.time = np.linspace(0, FIRST_EDGE + 5.5 * T_REF, 1001)
+    run.release = release
+    return run
+
+
+def test_restart_shift_starts_after_the_releasing_edge():
+    print("shifting the reference after a release on converted edge 0 and on edge 1")
+    for release, first in ((6.3e-9, 1), (13.4e-9, 2)):
+        runs = [window_run(3.0e-9, release), window_run(2.6e-9, release),
+                window_run(2.8e-9, release)]
+        assert release_cycle(runs) == first - 1
+        shifts = restart_shift(runs)
+        total = 2.8e-9 - PHASE_STEP - RESTART_MARGIN
+        assert [shifts(index) for index in range(first + 3)] == pytest.approx(
+            [0.0] * first + [total / 2, total, total])
+
+
+def test_restart_shift_without_a_common_early_release_fails():
+    print("refusing runs released on different edges, without a release, or too late")
+    with pytest.raises(MeasureError):
+        release_cycle([window_run(3e-9, 6.3e-9), window_run(3e-9, 13.4e-9)])
+    with pytest.raises(MeasureError):
+        restart_shift([window_run(3e-9, 6.3e-9), window_run(3e-9, np.nan)])
+    with pytest.raises(MeasureError):
+        restart_shift([window_run(3e-9, 21.4e-9)])
 
 
 def test_run_plan_leaves_the_asked_phase():

@@ -105,6 +105,12 @@ def test_settle_netlist_replaces_the_oscillator_and_divider():
     names = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
     assert not set(REPLACED) & set(names)
     assert "xphase" in names and "xo_div" in names
+    lines = {line.split()[0].lower(): line.split() for line in text.splitlines() if line.strip()}
+    assert lines["xrestart_flop"][1:5] == ["en_div", "dtc_out", "restart_request",
+                                           "restart_request"]
+    assert lines["xrestart_gate"][1:4] == ["phase_gated", "phase_out", "en_div"]
+    assert lines["xo_div"][1:3] == ["div", "phase_gated"]
+    assert "xmload_ib7" in names and "xmload_ib8" not in names
     logic = next(line for line in text.splitlines() if line.lower().startswith("alogic "))
     outputs = logic.split("] [")[1].split()
     assert outputs[:2] == [f"k{COUNT_BITS - 1}_d", f"k{COUNT_BITS - 2}_d"]
@@ -290,3 +296,41 @@ def test_band_search_moves_by_the_measured_band_step():
     assert next_band({8: (2.9252e9, 2.9753e9), 11: (3.0123e9, 3.0658e9)}) == 12
     assert next_band({11: (3.0123e9, 3.0658e9), 8: (2.9252e9, 2.9753e9)}) == 12
     assert next_band({0: (3.3e9, 3.4e9)}) == 0
+
+
+def test_phase_block_edges_pass_after_the_restart(tmp_path):
+    """Edges of the phase block reach div only after the first converted edge past the request."""
+    print("running the settle netlist's restart flop and gate with set edges")
+    oscillator = Oscillator(8, [0.4, 0.75], [3.02e9, 3.11e9], 1.3e-12)
+    text = settle_netlist((ROOT / "spice/pll.sp").read_text(), oscillator, 1.2, -5.0)
+    gate = [line for line in text.splitlines()
+            if line.split()[:1] and line.split()[0].lower() in ("xrestart_flop", "xrestart_gate",
+                                                                  "xo_div")]
+    assert len(gate) == 3
+    deck = "\n".join([
+        "* Restart flop and gate of the settle netlist",
+        f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        f".include {STDCELLS}",
+        "Vvdd vdd_div 0 1.2",
+        "Vvss vss 0 0",
+        # converted edges at 5, 13, 21 and 29 ns, the request at 8 ns
+        "Vclock dtc_out 0 pulse(0 1.2 5n 100p 100p 2n 8n)",
+        "Vrequest restart_request 0 pwl(0 0 8n 0 8.1n 1.2)",
+        # phase block pulses every 7 ns from 3 ns
+        "Vphase phase_out 0 pulse(0 1.2 3n 50p 50p 300p 7n)",
+        *gate,
+        "Cwire div 0 10f",
+        ".control",
+        "set filetype=binary",
+        "tran 5p 30n",
+        "write result.raw v(div) v(en_div)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    run(tmp_path, "gate", deck)
+    vectors = read_raw(tmp_path / "gate" / "result.raw")
+    release = crossings(vectors["time"], vectors["v(en_div)"], 0.6)
+    edges = crossings(vectors["time"], vectors["v(div)"], 0.6)
+    print(f"  release {release * 1e9} ns, divider edges {edges * 1e9} ns")
+    assert release.size == 1 and 13e-9 < release[0] < 13.5e-9
+    assert np.allclose(edges, [17e-9, 24e-9], atol=0.3e-9)

@@ -52,7 +52,7 @@ Xbuffer_p1 p1 p1_src vdd vss sg13g2_buf_2
 
 * tap buffer and cell under test
 Xtap inp inn cip cin en_tap ib_tap vdd_tap vss cml_buffer
-Xdut cip cin p0 modin div co en ib_div vdd_div vss div23_cml
+Xdut cip cin p0 modin div co en en_tap ib_div vdd_div vss div23_cml
 
 * the three TSPC cells of the divider, last modin tied high
 Xtspc1 co co1 p1 modin12 modin en vdd_tspc vss div23_tspc

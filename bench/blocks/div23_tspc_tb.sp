@@ -11,13 +11,15 @@ Vdd vdd 0 {vdd}
 Vdiv1 vdd1 0 {vdd}
 Vdiv2 vdd2 0 {vdd}
 
-* input clock at f_vco/2 through a kit inverter
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 177.8p 555.6p)
-Xdrv ci1 clk_src vdd 0 sg13g2_inv_2
+* input clock at f_vco/2 through a kit gate
+* The clock is held low while en is low, as the CML cell holds its co in the chain. en rises early in a
+* low phase of ci1, about 240 ps before its next rising edge.
+Vclk clk_src 0 pulse({vdd} 0 0 100p 100p 177.8p 555.6p)
+Xdrv ci1 clk_src en vdd 0 sg13g2_and2_2
 XCw1 ci1 0 cparasitic c=5f
 
 * enable through a logic buffer
-Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd} 100n {vdd})
+Ven en_src 0 pwl(0 0 1.111n 0 1.211n {vdd} 100n {vdd})
 Xben en en_src vdd 0 sg13g2_buf_2
 
 * program bits, a static level xor a two-bit counter on the chain output
@@ -128,27 +130,30 @@ meas tran i2 avg i(vdiv2) from=$&tfirst to=$&tnext
 meas tran ioff1 avg i(vdiv1) from=0.2n to=0.9n
 meas tran ioff2 avg i(vdiv2) from=0.2n to=0.9n
 meas tran co_reset max v(co1) from=0.2n to=0.9n
-meas tran mod_reset max v(modout1) from=0.2n to=0.9n
+meas tran mod_reset min v(modout1) from=0.2n to=0.9n
 let idd_ua = -(i1 + i2)*1e6
 let idd_first_ua = -i1*1e6
 let idd_off_ua = -(ioff1 + ioff2)*1e6
-let reset_ok = (co_reset lt 0.05) and (mod_reset lt 0.05)
+let reset_ok = (co_reset lt 0.05) and (mod_reset gt $vs - 0.05)
 echo "idd_ua = $&idd_ua"
 echo "idd_first_ua = $&idd_first_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "reset_ok = $&reset_ok"
 
 * restart twice from reset, en rising at the same clock phase (12 input periods apart)
+* modout is high in reset, so the first edge after each release is its first rise after it falls.
 echo "div23_tspc_tb: restart from reset"
 alter vmode dc = 0
-alter @ven[pwl] = [ 0 0 1n 0 1.1n $vs 6.2n $vs 6.3n 0 7.667n 0 7.767n $vs 100n $vs ]
+alter @ven[pwl] = [ 0 0 1.111n 0 1.211n $vs 6.2n $vs 6.3n 0 7.778n 0 7.878n $vs 100n $vs ]
 tran 2p 12.6n 0 10p
 let first1 = -1
 let first2 = -1
-meas tran first1 when v(modout1)=$vhalf rise=1
-meas tran first2 when v(modout1)=$vhalf rise=1 td=7.667n
-let restart_diff_ps = abs((first2 - 7.667n) - (first1 - 1n))*1e12
-let restart_ok = (first1 gt 0) and (first2 gt 7.667n) and (restart_diff_ps lt 5)
+meas tran fall1 when v(modout1)=$vhalf fall=1 td=1.111n
+meas tran fall2 when v(modout1)=$vhalf fall=1 td=7.778n
+meas tran first1 when v(modout1)=$vhalf rise=1 td=$&fall1
+meas tran first2 when v(modout1)=$vhalf rise=1 td=$&fall2
+let restart_diff_ps = abs((first2 - 7.778n) - (first1 - 1.111n))*1e12
+let restart_ok = (first1 gt 1.111n) and (first1 lt 6.2n) and (first2 gt 7.778n) and (restart_diff_ps lt 5)
 echo "restart_diff_ps = $&restart_diff_ps"
 echo "restart_ok = $&restart_ok"
 
@@ -166,7 +171,7 @@ foreach step 1 2 3 4 5
   let per = 1/fin
   let edge = min(100p, per/4)
   let width = per/2 - edge
-  let tstop = 1n + 25*per
+  let tstop = 1n + 34*per
   let tmax = per/50
   alter @vclk[pulse] = [ 0 $vs 0 $&edge $&edge $&width $&per ]
   tran 1p $&tstop 0 $&tmax

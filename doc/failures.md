@@ -170,8 +170,19 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   reset into a fixed point of their count cycle and read p only in the window at its end, so p sets
   only the later divisions, and div23_cml's mirror charges for 6 to 8 ns after en_div rises (first
   divisions 11.71, 25.15 and 24.00 periods at typ). With div23_cml biased from the start the second
-  divisions were exactly 24 and 25. Not fixed yet: the chain must reset into the state that follows
-  an output edge and keep its CML tails biased while held.
+  divisions were exactly 24 and 25. The chain now resets into the state that follows an output
+  edge, div23_cml's tails stay biased while the chain is held (en_tail, from the tap buffer's
+  enable, turns them off in standby), and the hold switches sink into mirror devices, so no static
+  current flows against the loads. The restart bench then gave 142.85, 147.34 and 142.67 ps.
+- With the restart cell wired into the PLL, the loop bench's restart shift moved the divider with
+  the reference, because it assumed that the logic's en_div released the chain at reference edge 0
+  and shifted edges 1 and 2, while the cell releases it after a converted edge. The bench now reads
+  the releasing edge from en_div and shifts only the edges after it, and stops when its runs
+  disagree on that edge or the release comes too late for the shift.
+- The settle bench kept the restart cell in its netlist with its tap nodes taken out, left ib7
+  open and gave the fitted divider's first cell the old port count. It now replaces the cell, frees
+  ib7, and gates the phase block's output with a flip-flop clocked by dtc_out, so that divider edges
+  pass only after the converted edge that follows the request, as the wired cell does.
 
 ## Phase detector and sampler
 

@@ -23,18 +23,23 @@ no edge 0 counts all 64 divisions as miscounts. The bench prints `miscounts` and
 
 ## Results
 
-All figures come from schematic runs of `signoff sim` on the netlists described here.
+All figures come from schematic runs of `signoff sim` on the netlists described here, in
+build/rst_h/divider_typ2, divider_slow and divider_fast.
 
-| Corner | miscounts | divisions | Edge 0 | CPU |
-|---|---|---|---|---|
-| typ | 0 | 64 | 20.31 ns | 452 s |
-| slow | 0 | 64 | 15.89 ns | 416 s |
-| fast | 0 | 64 | 19.65 ns | 421 s |
+| Corner | miscounts | divisions | Edge 0 | CPU | Wall |
+|---|---|---|---|---|---|
+| typ | 0 | 64 | 17.12 ns | 270 s | 270 s |
+| slow | 0 | 64 | 17.16 ns | 282 s | 282 s |
+| fast | 0 | 64 | 16.78 ns | 243 s | 243 s |
+
+These runs hold the chain in the state that follows an output edge while en is low, with the tails of
+div23_cml biased by en_tail, which the bench ties to the tap's enable (doc/attempts/restart_offset.md).
+The divider output is high until two VCO periods after the release.
 
 Run the bench at one corner with `signoff sim signoff/pll.toml divider --corner slow`. A run costs
-about 0.9 s of CPU for each ns simulated, set by the device evaluation of about 200 PSP103 instances,
-with the step held at a twentieth of a VCO period. That puts a corner at 7 to 8 CPU minutes, over the
-3 minutes aimed at, and 64 divisions is the shortest sequence that the row allows.
+about 0.6 to 0.9 s of CPU for each ns simulated, set by the device evaluation of about 200 PSP103
+instances, with the step held at a twentieth of a VCO period. That puts a corner at 4 to 8 CPU minutes,
+over the 3 minutes aimed at, and 64 divisions is the shortest sequence that the row allows.
 
 ## Phase of a p edge
 
@@ -85,3 +90,4 @@ divisions, and the right program gives 0.
 | 15 | the swallow gate fed from p through an rppd, 20 kOhm and 60 kOhm, sink and transmission gate removed | 4 of 4 right at 4.226 and 4.089 ns with both values; with 60 kOhm p_slow takes more than 5 ns to settle, so 20 kOhm is kept (about 2 ns to within 0.12 V of the final level at slow) | the dump of tm_swallow spreads over several clock periods instead of one evaluation |
 | 16 | row 15 with 20 kOhm, bench/divider.sp at typ, slow and fast | miscounts = 0 of 64 at typ, slow and fast (452, 416 and 421 s CPU); div23_cml_tb chain_ok = 1 at every corner, idd_div 2.55 mA at typ, 2.33 mA at slow and 2.69 mA at fast | |
 | 17 | short runs at slow with every change at 5.5 and 6.0 ns, row 16 | 4 of 4 right at both delays | the miscounts at 5.5 and 6.0 ns of row 8 were the same fault as at 4.09 and 4.23 ns, not the end of the read window |
+| 18 | tails of div23_cml biased while held, latches held in the state after an output edge, the toggle master's tail fed from vdd while held, TSPC modout held high | miscounts = 0 of 64 at typ, slow and fast (340, 329 and 377 s CPU); div23_cml_tb chain_ok = 1 at typ, slow and fast with the committed tap buffer | |

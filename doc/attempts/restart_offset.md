@@ -19,55 +19,172 @@ period apart, in one deck per ratio, and the two decks run side by side. The lat
 the 16 runs of (first divider edge - converted edge - ratio x T_VCO), and the offset is the largest
 distance of a run from that mean.
 
+The retime at the tap sets a floor under the offset. Over the 8 phases the first edge can only step
+with the tap, so it spans 7/8 of a VCO period, and the largest distance from the mean is 7/16 of a
+period, 142.5 ps at 3.07 GHz.
+
+## Reset state of the chain
+
+The chain is held in the state that follows an output edge, so the first division after the release
+reads p like every later one. While en_div is low:
+
+| Cell | Held state |
+|---|---|
+| div23_cml | state = 0, next = 0 (co low), eoc_next = 1, eoc = 1 (modout high) |
+| div23_tspc (all three) | co = 0, modout = 1 |
+
+The first clock low phase after the release raises co of div23_cml and reads modin and p0, as the one
+after an output edge does. The first divider edge then comes N VCO periods after the rising tap edge
+that ends that low phase, plus the output delay of the cell (about 0.2 ns at typ). A state-machine
+model of the four cells, with each mod output read by the cell before it one clock edge after it moves,
+gives this count for every N from 16 to 31, and this state as the only one of the 512 held states
+whose first count is N plus a constant for every N. The divider output is high while the chain is held,
+and it falls about three VCO periods after en_div rises.
+
+div23_cml has two enables. en_tail clamps the mirror gate, so every tail is off in standby. In
+spice/pll.sp it is the tap buffer's enable en_buf, which the wake sequence raises before the restart
+request because the tap must run for the retime. en (en_div from the restart cell) only holds the
+chain, with the tails biased, so the first division after the release runs at full current. Small NMOS
+switches on enable_n hold the four latches, and each sinks into a mirror device instead of ground. The
+output converters are held at co low and modout high. Only the toggle master's data disagrees with its
+held state (next = not state or (eoc and p) reads 1), so its tail current is taken from vdd through a
+PMOS on tm_tail while held. That device lets go from a second inverter, just after the switch on next.
+The TSPC cells hold modout high with a PMOS on en and cut the pull-up of ax while en is low. Their clock
+stays low while held because co of div23_cml does.
+
+## Supply current in standby and while held
+
+In standby the bias runs while en_buf and en_div are low. en_tail clamps the mirror of div23_cml, so its
+tails and the hold sinks are off, and the hold switches draw nothing against the 1600 ohm loads because
+they sink into mirror devices instead of ground. The clamp takes the 50 uA reference from the bias
+block, which is counted on the bias supply. The TSPC cells cut the ratioed pull-up of ax while en is
+low, so modout held high draws no current through the stack whatever p holds. Between the rise of
+en_buf and the restart, the chain is held with the tails biased and div23_cml draws a little more than
+its running current (2.55 mA at typ, div23_cml_tb).
+
+Figures are schematic runs by hand (build/div2_h/standby.py), with the tap buffer driven by the tank's
+sine and disabled with the chain in standby, the chain's 50 uA reference on, and p all low and all high.
+p changed no current by more than 0.3 uA, so one figure is given for both.
+
+| Corner | div23_cml, standby | three div23_tspc, standby | div23_cml, held | three div23_tspc, held |
+|---|---|---|---|---|
+| typ | 0.21 uA | 0.00 uA | 3036 uA | 0.01 uA |
+| slow | 2.46 uA | 0.01 uA | 2657 uA | 0.02 uA |
+| fast | 0.04 uA | 0.00 uA | 3461 uA | 0.04 uA |
+
+With one enable for both jobs (attempt 4), the chain drew its held current in standby as well: 3102,
+2669 and 3570 uA in div23_cml at typ, slow and fast, and 376, 253 and 576 uA in the three TSPC cells
+with p high (build/restart_h/standby.py).
+
 ## Results
 
-All figures come from schematic runs by hand of `python3 -m qpll.restartbench` with the signoff corner
-headers and the library netlists. The last column gives the first divider edge after the converted edge in
-VCO periods, over the 8 phases.
+All figures come from schematic runs of `signoff sim signoff/pll.toml restart --corner X` on the cells
+of attempt 8, with the committed tap buffer (cml_buffer.sp without the duty-cycle loop, see attempt 7)
+and the converter with its fixed ramp load (spice/dtc.sp). The runs are build/rst_h/restart_typ,
+restart_slow and restart_fast. The last columns give the first divider edge after the converted edge
+in VCO periods, over the 8 phases. CPU is the sum of both decks, and wall is that of the slower
+deck, since the two run side by side.
 
-| Corner | offset_ps | latency_ps | CPU | Wall | First edge, ratio 24 | First edge, ratio 25 |
-|---|---|---|---|---|---|---|
-| typ | 283.55 | -4126.20 | 609 s | 352 s | 11.46 to 12.20 | 11.50 to 12.27 |
-| slow | 276.04 | -3943.87 | 580 s | 352 s | 12.05 to 12.74 | 12.09 to 12.78 |
-| fast | 271.91 | -4455.04 | 602 s | 335 s | 10.43 to 11.16 | 10.49 to 11.23 |
+| Corner | offset_ps | latency_ps | Late | Early | CPU | Wall | First edge, ratio 24 | First edge, ratio 25 |
+|---|---|---|---|---|---|---|---|---|
+| typ | 142.85 | 1298.40 | 142.85 ps | -142.84 ps | 361 s | 194 s | 27.548 to 28.423 | 28.550 to 29.425 |
+| slow | 147.34 | 1464.63 | 145.96 ps | -147.34 ps | 344 s | 176 s | 28.044 to 28.917 | 29.075 to 29.945 |
+| fast | 142.67 | 1173.39 | 142.67 ps | -142.63 ps | 359 s | 180 s | 27.164 to 28.039 | 28.165 to 29.040 |
 
-`signoff sim signoff/pll.toml restart --corner typ` gave the same figures at typ (570 s CPU, 333 s
-wall).
+Late and early are the largest and smallest distance of a run from the mean latency. They are kept in
+qpll/cosim/restart_offsets.json, which the cosimulation reads.
 
-The retime works. Over the 8 phases the first edge spans 0.68 to 0.77 of a VCO period, the spread that
-a retime at the tap must leave, and en_div rises 616 to 857 ps after the converted edge at typ, 802 to
-1024 ps at slow and 491 to 758 ps at fast (ratio 24), stepping with the tap phase. The row is missed
-because the first count doesn't follow p. Ratios 24 and 25 give the same first edge within 10 to 26
-ps, 10.4 to 12.8 periods after the converted edge, where the model assumes 24 and 25 periods. The
-spread about the mean is then half a period plus half the phase spread.
+The bench ties en_tail of div23_cml to en_buf, which is high from the operating point.
 
-## Cause
+Ratio 25 comes one period after ratio 24 at each phase, within 1 ps at typ and fast and 9 to 10 ps at
+slow, and the offset lies within 5 ps of the floor at every corner. The converter's fixed load moved
+the latency by 22, 25 and -27 ps at typ, slow and fast against the runs before it (1276.25, 1439.60
+and 1200.68 ps), and the offset by less than 1 ps.
 
-The divider cells reset into a fixed point of their count cycle (div23_tspc holds co and modout low,
-div23_cml's latches start from both sides high as their tails come up). The cells read p only in the
-end-of-cycle window, so the partial count from that state to the first output is the same for every
-ratio. p sets only the divisions after the first edge.
+## Restart in the whole loop
 
-The chain's first divisions also run on a rising bias. Releasing en_div opens the clamp on the mirror
-of div23_cml, and its gate charges from 50 uA for about 6 to 8 ns at typ (0.38 V at the first divider
-edge against 0.56 V settled). A run to 30 ns at typ (phase 0, ratio 24) gave the first three divisions
-as 11.71, 25.15 and 24.00 periods.
+In spice/pll.sp the logic's divider-enable output cell drives the restart request, and the restart cell
+drives en_div of the four cells. The transistor decks run pll_logic, which raises en_buf, en_dtc and
+the request together just after reference edge 0, before the tanks are kicked at 6 ns. A window run of
+the loop deck by hand at typ (band 8, vtune 0.5867 V, code held at 0, 150 ns, build/rst_h/window, 609 s
+CPU) shows the sequence.
+
+| Event | Time |
+|---|---|
+| request and en_dtc rise | 4.14 ns |
+| converted edge of reference edge 0 | 5.67 ns |
+| en_div rises, at the tap's first edges after the kick | 6.31 ns |
+| divider output falls | 11.58 ns |
+| first divider edge | 24.78 ns |
+| next divider edges | 32.60, 40.41 and 48.23 ns |
+
+The cell takes the request on converted edge 0 and lets go as soon as the tap moves, so the divider's
+phase in the loop deck is still set by the oscillator's start-up. The first division lasts about 57 VCO
+periods from the release, against 28 in the restart bench, because the tap swing is still building
+up (0.05 V peak to peak in the first nanosecond after the kick, 0.50 V four nanoseconds later). Every
+later division is 24 or 25 periods.
+
+The loop bench reads the release from en_div in its open-loop runs and shifts the reference only from
+the edge after the one that released the chain (edges 1 and 2 here). Its two window runs at 0.40 and
+0.75 V, run by hand in the same way (build/rst_h/window_pair, 184 and 213 s CPU), estimate the divider
+at 2.71 and 3.36 ns after converted edge 4 at the target frequency, two VCO periods apart. Their median,
+3.03 ns, is within 5 ps of the 3.04 ns of the run at the preset vtune, and the bench's restart shift
+comes to 2383 ps. The two vtune runs that follow carry that shift (0.5848 and 0.5898 V, gain 592,
+build/rst_h/window_pair, 292 and 282 s CPU). Both released the chain after reference edge 0, and
+their first three divider edges lie within 6 ps of those of the window run at 0.5867 V, so the shift
+left the release alone. The divider trails the converted edge by 487 to 503 ps in cycles 3 to 7. The
+bench's plan for the closed run then ramps the last 462 ps out over cycles 4 and 5 and starts the pump
+at cycle 6, with the converter at 2.386 ps a step, gain 546 and vtune 0.5867 V.
 
 ## Attempts
 
 1. Restart cell with a converter-clocked flop and a CML master-slave retime at the tap, releasing
-   en_div of all four cells: offset 283.55 ps at typ (above).
+   en_div of all four cells, with the cells reset into co and modout low and div23_cml's mirror clamped
+   while held: offset 283.55, 276.04 and 271.91 ps at typ, slow and fast. The first edge came 10.4 to
+   12.8 VCO periods after the converted edge whatever p held, ratios 24 and 25 within 26 ps of each
+   other. The cells reset into a fixed point of their count cycle and read p only in the end-of-cycle
+   window, so p set only the later divisions. The mirror also charged for 6 to 8 ns after the release
+   (first divisions 11.71, 25.15 and 24.00 periods at typ, phase 0, ratio 24).
 2. The same deck with div23_cml enabled from the start (its en on the tap's enable) and only the three
    div23_tspc cells released by the restart cell, run by hand at typ, phase 0, to 20 ns (not a bench).
    The first divider edge came 19.853 and 19.855 periods after the converted edge for ratios 24 and 25,
    and the second divisions were exactly 24.000 and 25.000. With the bias settled the later divisions
    follow p, but the first count is still fixed by the cells' reset state.
-
-## Fix
-
-Two changes to the divider cells are needed before the first count can follow p, and both lie outside
-the restart cell. The chain must reset into the state that follows an output edge, so that the first
-division after release reads p like every later one. div23_cml must keep its tails biased while the
-chain is held, with en_div acting only on the latch state and the output converters, so that the first
-divisions don't run on a rising mirror.
-
+3. Tails biased while held, and every latch of div23_cml held in the state after an output edge by an
+   NMOS on enable_n, with modout of the TSPC cells held high. Run by hand at typ, phases 0 and 4, to 21
+   ns: the second divisions were exactly 24 and 25, but the first edge came 27.854 periods after the
+   converted edge for both ratios. The force on next fought the master's data pair through the clock's
+   low phase. next sat below tm_data, so current ran back through the vref device and dragged next_n
+   down as well, further with p0 high, where the eoc and p stack adds a path. enable_n in the cell fell
+   34 ps after a rising tap edge at typ (360 ps after the retime edge, against 454 ps at slow and 239
+   ps at fast), and the master resolved from that weak difference to next = 1 for ratio 25 and to 0 for
+   ratio 24.
+4. Attempt 3 with the toggle master's tail fed from vdd while held, so that its data pair carries no
+   current and the hold no longer depends on eoc and p: met at every corner (Results). The held chain
+   draws the currents of Supply current while held.
+5. Attempt 4 with every hold current taken from a mirror unit (300 uA on next, 50 uA on the other three
+   latches) and the TSPC pull-up of ax cut while held: offset 142.14, 656.22 and 147.50 ps at typ,
+   slow and fast (signoff sim). At slow, ratio 24 at phase 4 and ratio 25 at phases 5 to 7 came two
+   periods late. A trace at slow, phase 4, showed next floating up to within 0.2 V of next_n between
+   the release of the sink on next and of the starve device, the toggle ring of div23_cml restarting
+   at a swing of about 0.1 V for five periods, and co reaching only 0.5 V, so that the first TSPC cell
+   missed a clock. These runs took the tap buffer from the working tree, where cml_buffer.sp then held a
+   duty-cycle loop under work (attempt 7 shows that this alone breaks the slow corner), so the share of
+   each change is not separated.
+6. Attempt 5 with the master's data pair fed from vdd through tm_data instead of its tail, run by hand
+   at slow, phases 4 and 5, with the same tap buffer: ratio 24 at phase 4 and ratio 25 at phase 5 still
+   came two periods late.
+7. Attempt 4 with each switch sinking into a mirror device sized for about twice what its load passes
+   (24 units on next, 10 on the others), so that it pulls as hard as a switch to ground while the bias
+   runs and draws nothing once it sleeps: 0.30 uA held with the bias asleep at typ, against 903 uA.
+   With the committed tap buffer the restart bench by hand at slow gave 147.93 ps (latency 1439.63
+   ps, 459 s CPU, 317 s wall), within 1 ps of attempt 4 at every phase. Through signoff sim at slow,
+   with the tap buffer of the working tree, it gave 693.40 ps, and attempt 4's cells with that buffer
+   gave 695.54 ps (by hand), ratio 25 two periods late at phases 5 to 7 in both. The cells were taken
+   back to attempt 4, because attempt 7 has not been through typ, fast and the divider bench.
+8. Attempt 7 with a second enable on div23_cml, en_tail, that clamps the mirror in standby (en_buf in
+   spice/pll.sp), so that en holds the chain only, and with the pull-up of ax in each TSPC cell cut by
+   a PMOS on enable_n in series (two 1.2 um devices, as weak as one 0.6 um): offset 142.83, 147.91 and
+   142.71 ps at typ, slow and fast (signoff sim, committed tap buffer), within 0.3 ps of attempt 4 at
+   every corner. The divider bench counted every division at every corner. In standby the chain draws
+   0.21 uA at typ, against 3102 uA in div23_cml and 376 uA in the TSPC cells with p high before.
