@@ -186,9 +186,10 @@ Second reading of the plan
      - Release the divider's enable from a flip-flop clocked by the converter output and retimed in
        CML at the VCO tap, with the first count loaded from the pipeline (DR25, DR26), and measure
        the offset on transistors at each corner.
-     - Restart bench (qpll/restartbench.py) and its own row restart_offset at every corner, missed
-       at 272 to 284 ps and listed as pending, because the divider cells' first count after the
-       release ignores p. The cell is not yet wired into the PLL.
+     - Restart bench (qpll/restartbench.py) and its own row restart_offset at every corner, met at
+       143 to 147 ps with the chain reset into the state after an output edge. The cell is wired into
+       the PLL. The wake and band-search restarts of pll_core run in the model, not yet on
+       transistors.
 
 Review of the first closed loop
 -------------------------------
@@ -226,8 +227,8 @@ Review of the first closed loop
      - The loop bench runs its frequency step beside the phase step, fits bandwidth and damping to
        both and compares them with the model. Its deck is solved with KLU, and every other
        simulation of the project runs at niceness 10, so that the loop keeps its cores on a loaded
-       machine. Its presets still come from whole-deck open-loop runs until the restart cell is in
-       the PLL.
+       machine. Its presets still come from whole-deck open-loop runs, because in the loop deck the
+       restart cell releases the divider before the oscillator has started.
      - The CI log, which prints the wall time of the whole run. Presets from block runs are listed as
        pending.
    * - DR22
@@ -288,15 +289,17 @@ Review of the changed plan
      - high
      - Retime in CML at the tap, sweep at least 8 VCO phases in the restart bench, and count over
        64 reference cycles in band search.
-     - Restart bench over 8 tap phases at every corner (row restart_offset, pending). Band search
-       in pll_core counts over 64 reference cycles.
+     - Restart bench over 8 tap phases at every corner (row restart_offset). Band search in
+       pll_core counts over 64 reference cycles and ends with a pair step that keeps the nearer
+       band.
    * - DR26
      - A fixed first count is one VCO period off whenever the pending carry differs, on half of all
        wakes at N = 24.5.
      - high
      - Load the first count from the pipeline's ratio for that division.
-     - Restart bench with first ratios 24 and 25 (row restart_offset, pending), and the logic bench's
-       standby and wake at N = 24.5 with both carry values. The model's relock is pending.
+     - Restart bench with first ratios 24 and 25 (row restart_offset), and the logic bench's
+       standby and wake at N = 24.5 with both carry values. The model's relock runs both carry
+       values at every corner (row relock).
    * - DR27
      - The cycles bench would measure the static offset through the oscillator's start-up creep,
        about 5 ps a reference cycle.

@@ -8,8 +8,8 @@ Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias vss bias
 
 * oscillator and output buffers
 Xvco ip in qp qn vtune band0 band1 band2 band3 en_vco ib0 vdd_vco vss qvco
-Xbuf_i ip in oip oin en_buf ib1 vdd_buf vss cml_buffer
-Xbuf_q qp qn oqp oqn en_buf ib2 vdd_buf vss cml_buffer
+Xbuf_i ip in oip oin en_buf ib1 vdd_buf vss cml_driver
+Xbuf_q qp qn oqp oqn en_buf ib2 vdd_buf vss cml_driver
 
 * divider tap on I and its dummy on Q
 Xbuf_tap ip in tapp tapn en_buf ib3 vdd_div vss cml_buffer

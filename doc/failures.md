@@ -75,6 +75,14 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   pull-down mirror is now 1:4.
 - modin missed its setup window in the chain, because the co converter and the next cell took about
   475 ps of a 571 ps window. co is now taken from the master latch, half a period earlier.
+- The output buffers' offset turned into duty error, so the I/Q spacing missed by up to 5.24 deg in
+  a mismatch sample at slow (vco_iq). A duty-cycle loop (averaged outputs, two-stage amplifier,
+  trim current into the first stage's loads) took it to 1.45 deg, but in all four buffers it took
+  7 to 14 mV off the tap's swing at slow, and the restart bench then lost the first edge of ratio 25
+  at tap phases 4 to 7. The loop now sits only in the I and Q drivers (cml_driver); the tap and its
+  dummy stay plain cml_buffer cells, and each tank still carries one of each.
+- The averaging network of that loop drew 6.85 uA a driver in standby from the outputs at vdd.
+  NMOS switches on en open its legs at ground (0.04 uA at typ, 0.54 uA at slow).
 
 ## TSPC divider cell
 

@@ -16,16 +16,18 @@ their differential crossings. It also starts the oscillator from a kick at 0 or 
 Q leading I at full swing, and, at the low end, through a wake from standby, and prints
 `i_leads_q = 1` when every start ends with I leading Q.
 
-The last results come from `signoff sim signoff/sweeps.toml vco_iq --samples 8` at each corner,
-on the schematic, with the bench as committed:
+The last results come from `signoff sim signoff/sweeps.toml vco_iq --samples 8 -j 2` at each
+corner, on the schematic, with the duty-cycle loop in the I and Q drivers (spice/cml_driver.sp) and
+the plain cml_buffer on the tap and its dummy:
 
-| Corner | iq_error_deg over the 8 samples | Worst sample | i_leads_q |
-|---|---|---|---|
-| typ | 0.471 to 3.199 | 2 | 1 in every sample |
-| slow | 0.565 to 5.239 | 2 | 1 in every sample |
-| fast | 0.582 to 2.859 | 2 | 1 in every sample |
+| Corner | iq_error_deg over the 8 samples | Worst sample | i_leads_q | CPU | Wall |
+|---|---|---|---|---|---|
+| typ | 0.258 to 1.643 | 4 | 1 in every sample | 1544 s | 520 s |
+| slow | 0.148 to 1.594 | 4 | 1 in every sample | 1490 s | 493 s |
+| fast | 0.290 to 1.581 | 4 | 1 in every sample | 1545 s | 522 s |
 
-Row iq_error (at most 3 deg) is missed at typ and slow. In typ sample 2 the tanks are in
-quadrature within 0.1 deg, and the Q pair's duty error of about 2.7 deg comes from the CML output
-buffers' offset (spacings 90.8, 86.8, 90.3 and 92.1 deg). Row iq_sequence is met in every sample.
-Both rows stay on the pending list, because sign-off doesn't run the bench.
+Rows iq_error (at most 3 deg) and iq_sequence are met in every sample. Without the loop the
+buffers' offset turned into duty error and iq_error reached 3.199 deg at typ and 5.239 deg at slow
+(doc/attempts/iq_error.md). The bench reads the spacings 6 to 8 ns after the operating point,
+before the loop has settled. Both rows stay on the pending list, because sign-off doesn't run the
+bench.
