@@ -9,7 +9,7 @@ instead of the fractional sawtooth. Sign-sign LMS keeps the converter's gain equ
 The circuits use the kit's 1.2 V devices only, on one supply of 1.14 to 1.26 V over -40 to 125 C.
 
 ```
- ref 125 MHz ──► DTC ──► PFD ──► CP ──► loop filter ──► vtune ──► QVCO (2 tanks, coils outside) ──► CML buffers ──► I+ Q+ I- Q-
+ ref 125 MHz ──► DTC ──► PFD ──► CP ──► loop filter ──► vtune ──► QVCO (2 tanks, coils outside) ──► CML drivers ──► I+ Q+ I- Q-
                   ▲   │    ▲                                          │ band[3:0]        │ I tap, Q dummy
         code[7:0] │   └─► sampler (early/late, trimmed)               ▼                  ▼
                   │        │ q           div ◄── ÷2/3 CML ◄─ ÷2/3 TSPC ×3 ◄── p[3:0] ── divider buffer
@@ -102,7 +102,7 @@ signoff/pll.toml` runs them all at every corner of their rows.
 | loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
 | settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps, and their difference from the model | every corner |
 | model | detector driving the pump, filter, varactor load, tuning curves and every band at mid-window, then the model; cold lock and relock with cocotb around pll_core at the corner's parameters; at slow also the ISF, `.noise` and converter runs of the jitter estimate | bw_mhz and pm_deg at N = 24.00 and 25.12, cold_lock_us, relock_us, standby_us, droop_mv, jitter_ps and its share from each source (slow) | every corner |
-| vco | QVCO with its four buffers and loads | fmin_ghz, fmax_ghz, overlap_mhz, drift_margin_mhz, kvco_spread_pct | every corner |
+| vco | QVCO with its two output drivers, tap buffer, dummy and loads | fmin_ghz, fmax_ghz, overlap_mhz, drift_margin_mhz, kvco_spread_pct | every corner |
 | dtc | converter with its driver and load | range_ps, step_max_ps, inl_lsb, history_ps | every corner |
 | divider | divider chain from the tap buffer | miscounts in 64 random ratios | every corner |
 | detector_pump | detector driving the pump into the filter | offset_ps, charge_fc_at_zero, reset_pulse_ps | every corner |
@@ -126,9 +126,11 @@ logic in d_cosim, at the typical corner only, because one time point of the deck
 on this machine (about 540 PSP103 instances). It first finds the presets at its corner with the
 detector held in reset. Two open-loop runs of 48 ns at vtune 0.40 and 0.75 V, with the converter's
 code held at 0, check that the band holds the target, give a first vtune on the chord and give the
-divider's phase after its restart against the converted reference. Two open-loop runs of 72 ns, 5 mV apart
-around it, with the reference shifted so that the divider lands 600 ps after the converted edge at
-code 0, then set vtune by the secant and give the converter's delay at the codes that the
+divider's phase after its release by the restart cell against the converted reference. The
+restart cell releases the chain at a tap edge after a converted edge, so the bench reads the
+releasing edge from en_div and shifts only the reference edges after it. Two open-loop runs of 72 ns,
+5 mV apart around it, with the reference shifted so that the divider lands 600 ps after the
+converted edge at code 0, then set vtune by the secant and give the converter's delay at the codes that the
 accumulator applies, from which the gain follows by a straight-line fit.
 
 Two closed-loop runs then start from those presets at N = 24.56, side by side. In the phase step
@@ -137,7 +139,8 @@ ramp before the pump is enabled, so that the first compared divider edge lies 50
 1.0 us, which a linear model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at
 which the mean frequency of the last 20 cycles stays within 10 ppm. In the frequency step the
 filter is preset 1.5 MHz / KVCO above the found vtune and the divider is in phase at the first
-compared edge; it lasts 0.5 us. Both runs use trap with at most T_VCO / 50 a time step and the KLU
+compared edge; it lasts 1.0 us, because over 0.5 us the fit could not tell the damping from the
+static offset building up. Both runs use trap with at most T_VCO / 50 a time step and the KLU
 solver. Every run of the project sets `xtrtol`, because ngspice would otherwise cut trtol to 1 for
 the whole deck once it holds XSPICE devices: 7, the default, in every bench but this one, and 10
 here. With 7 the time step of the closed deck is set by the truncation error of the fast edges
@@ -169,29 +172,23 @@ These were found in the benches and are not yet fixed:
 - KVCO spreads by 64 to 68% over the bands and window that cover 3.00 to 3.14 GHz (vco bench,
   (max - min) / mean of the local gain), against 15% in the tuning budget. The bandwidth and phase
   margin rows are met at both range ends all the same.
-- pll_core, with every logic module, is not yet the logic of the transistor decks, and the restart
-  cell is not yet wired into the PLL. In the restart bench the first divider edge after a release
-  comes 10.4 to 12.8 VCO periods after the converted edge whatever p holds (row restart_offset),
-  because the divider cells reset into a fixed point of their cycle and read p only at its end,
-  and div23_cml's mirror charges for 6 to 8 ns after the release. The chain must reset into the
-  state that follows an output edge and keep its CML tails biased while held.
-- The CML output buffers' offset turns into up to 2.7 deg of duty error on a phase pair in a
-  mismatch sample (row iq_error, 3.20 deg at typ and 5.24 deg at slow), against 0.5 deg in the
-  budget.
-- The loop bench's frequency step lasts 0.5 us, and over its 56 cycles the fit can't tell the
-  damping from the static offset building up, so the model differs from it by 38.5% at typ (row
-  model_freq_step_typical). The settle bench's step of 1.0 us agrees with the model within 4.1%
-  at every corner.
+- pll_core, with every logic module, is not yet the logic of the transistor decks, which run
+  pll_logic with presets. In the loop deck pll_logic releases the restart cell before the oscillator
+  has started, so the divider's first edge follows the start-up and the bench still finds its presets
+  from whole-deck runs.
+- At slow the restart cell's release at tap phase 4 lies near the edge of its retime: with 7 mV
+  less tap swing (a duty-cycle loop tried in the tap buffer) the first edge of ratio 25 came one VCO
+  period late while ratio 24's did not (restart bench, schematic, by hand). The restart bench stops
+  0.2 ns after the latest first edge at slow, so such an edge reads as a failed run.
+- The vco_iq bench reads the I/Q spacing 6 to 8 ns after the operating point, while the drivers'
+  duty-cycle loop settles over about 150 ns, so its figures lie below those of drivers that have
+  run for a while (a settled sigma of 0.70 deg of duty error was found for one driver alone at slow).
 - The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
   the filter droops by 3 mV in only 3.0 us at fast, 8.8 us at typ and 10.5 us at slow. That sets
   the longest standby after which relock is judged.
 - The quantization staircase of the converter code is the largest share of the jitter at slow
   (0.90 of 1.11 ps at N = 25 - 0.00005, model bench), because the truncated code bits are not
   noise-shaped.
-- The loop bench's estimate of the divider's phase after its restart moves by VCO periods with
-  vtune, because the first count after the restart follows the oscillator's start-up. The bench
-  lands the divider 600 ps late at code 0 before its ramp to cover that; the restart cell will
-  remove it.
 - The sampler's retime stages are clocked inverters without feedback, so q can stay between the
   rails when the divider edge sits exactly at the threshold, as the offset servo makes it do.
 - The divider tap and its dummy take 6.7 mW against 5 mW in the power budget, and the enable pass
