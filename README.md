@@ -23,31 +23,29 @@ transistor netlists in spice/ with junction areas and estimated wire loads; no b
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
 measured on the schematic blocks at the same corner, and "estimate" marks a noise figure built from
 simulated sensitivities and device noise. Unless a row says otherwise, the run is the sign-off run
-of .ci/run on a clean clone of commit 85cc331 (72 minutes on 8 cores), and the figures are given
+of .ci/run on a clean clone of commit 8bbf6cf (96 minutes on 8 cores), and the figures are given
 for typ / slow / fast. Rows that are not met or not built are listed in signoff/pending with their
-reasons, and CI prints that list. That run ended in SIGNOFF FAIL on one check only: under the
-planted fault filter_r1_half_length the model bench at typ stopped, because a note of ngspice's gmin
-stepping landed inside an echoed line of the standby deck's log, so row phase_margin gave no value
-rather than a fail. Every ngspice run of the Python benches now writes stderr to ngspice.err,
-apart from the printed lines of ngspice.log.
+reasons, and CI prints that list. That run ended in SIGNOFF OPEN: 27 of 35 spec items passed, every
+failed item stands on signoff/pending, and the three planted faults were caught. Only SIGNOFF PASS
+is signed off.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 1.87 ps of a final phase of 8.14 ps, mean frequency -4.60 ppm over them, after a 44.6 ps step) | schematic | loop (typ only) |
-| power | at most 90 mW | 30.20 mW (QVCO 12.03, output buffers 6.73, divider with tap and dummy 10.01, loop 0.67, bias 0.74, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
-| model_phase_step_typical | at most 20% | 5.71% (run 3.29 MHz with a damping of 0.96; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
-| model_freq_step_typical | at most 20% | 6.93% (run 3.46 MHz with a damping of 1.19, 1.0 us step; loop bench by hand at typ on commit fd0af56, before the output drivers) | schematic and model | loop (typ only) |
-| lock_corners | locked = 1 | 1 / 1 / 1 (spread 2.0 / 1.8 / 1.4 ps about a final phase of -4.8 / -15.0 / +3.1 ps, mean frequency -4.4 / -5.7 / -3.2 ppm) | schematic, with the phase-domain oscillator and divider | settle |
-| model_phase_step | at most 20% | 11.24 / 8.59 / 10.10% (run 3.20 / 2.99 / 3.46 MHz with a damping of 0.82 / 0.83 / 0.78) | schematic and model | settle |
-| model_freq_step | at most 20% | 4.12 / 3.02 / 0.66% (run 3.09 / 2.53 / 3.48 MHz with a damping of 1.10 / 1.06 / 1.05, 1.0 us step) | schematic and model | settle |
+| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 1.95 ps of a final phase of 8.77 ps, mean frequency -4.61 ppm over them, after a 47.3 ps step) | schematic | loop (typ only) |
+| power | at most 90 mW | 31.33 mW (QVCO 12.03, output drivers 7.33, divider with tap and dummy 10.49, loop 0.68, bias 0.80, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
+| model_phase_step_typical | at most 20% | 8.08% (run 3.27 MHz with a damping of 0.85; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
+| model_freq_step_typical | at most 20% | 7.64% (run 3.47 MHz with a damping of 1.19, 1.0 us step) | schematic and model | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / 1 (spread 2.3 / 1.7 / 1.7 ps about a final phase of -3.5 / -14.8 / +3.7 ps, mean frequency -5.5 / -4.2 / -1.5 ppm) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step | at most 20% | 10.60 / 6.26 / 9.86% (run 3.18 / 2.91 / 3.51 MHz with a damping of 0.83 / 0.84 / 0.78) | schematic and model | settle |
+| model_freq_step | at most 20% | 2.72 / 6.41 / 0.94% (run 3.11 / 2.43 / 3.45 MHz with a damping of 1.12 / 1.03 / 1.04, 1.0 us step) | schematic and model | settle |
 | range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
-| drift_margin (own row) | at least 0 MHz | +4.6 / -6.5 / +0.8 MHz, unmet at slow (pending) | schematic | vco |
-| bandwidth | 2 to 4 MHz at both range ends | 2.89 / 2.62 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
+| drift_margin (own row) | at least 0 MHz | +4.7 / -5.6 / +1.6 MHz, unmet at slow (pending) | schematic | vco |
+| bandwidth | 2 to 4 MHz at both range ends | 2.88 / 2.61 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
 | phase_margin | at least 50 deg at both range ends | 63.9 / 65.8 / 61.7 deg at N = 24.00, 64.0 / 65.9 / 61.7 deg at N = 25.12 | model | model |
-| cold_lock | at most 20 us | 12.54 / 12.85 / 12.33 us (lock rows of the model bench by hand on the parameters of the 85cc331 run), met; worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 with both restart offsets | model around pll_core in cocotb | model |
-| relock | at most 2 us | 0.85 / 0.99 / 0.72 us (lock rows of the model bench by hand on the parameters of the 85cc331 run) after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values | model around pll_core in cocotb | model |
+| cold_lock | at most 20 us | 12.54 / 12.84 / 12.33 us; worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 with both restart offsets | model around pll_core in cocotb, with the converter table, reset pulse and sampler threshold of each corner | model |
+| relock | at most 2 us | 0.73 / 0.85 / 0.61 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values | model around pll_core in cocotb | model |
 | jitter | at most 1.5 ps at slow | 1.107 ps at N = 25 - 0.00005 (quantization 0.897, INL 0.530, pump 0.251, LMS 0.181, R1 and R3 0.123, QVCO 0.114, reference 0.110, converter thermal 0.048 ps) | model, estimate | model (slow only) |
 | dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps | schematic | dtc |
 | dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB | schematic | dtc |
@@ -58,17 +56,17 @@ apart from the printed lines of ngspice.log.
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic |
 | logic_bench | 0 failed cases | 0 of 11 | Icarus with cocotb, model at typ parameters | logic |
 | cal_fail_band, cal_fail_lms | 1 | 1, 1 | Icarus with cocotb, model at typ parameters | logic |
-| iq_error | at most 3 deg, 8 mismatch samples | worst 3.20 / 5.24 / 2.86 deg, unmet at typ and slow (pending); the CML output buffers' offset gives the Q pair about 2.7 deg of duty error while the tanks are within 0.1 deg | schematic | vco_iq, through `make iq` outside CI (doc/sweeps.md, an earlier commit) |
-| iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 runs, pending only because sign-off doesn't run the bench | schematic | vco_iq, through `make iq` outside CI |
+| iq_error | at most 3 deg, 8 mismatch samples | worst 1.643 / 1.594 / 1.581 deg (sample 4 at each), with the duty-cycle loop in the I and Q drivers; pending only because sign-off doesn't run the bench, which reads before the drivers' loop has settled | schematic | vco_iq, through `make iq` outside CI (doc/sweeps.md, commit 5f2d3ec's cells) |
+| iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 runs with the I and Q drivers, pending only because sign-off doesn't run the bench | schematic | vco_iq, through `make iq` outside CI |
 | iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
-| restart_offset (own row) | at most 160 ps | 291.40 / 284.63 / 292.12 ps, unmet (pending): the first divider edge comes 10 to 13 VCO periods after the converted edge whatever p holds | schematic | restart |
+| restart_offset (own row) | at most 160 ps | 142.85 / 147.34 / 142.67 ps (mean latency 1298 / 1465 / 1173 ps) | schematic | restart |
 | lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is written but not yet in sign-off, because it can't yet line the released divider up with the converted reference | | |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
 spur run and the spur bench is not built. Both are listed under their own keys in signoff/pending.
 
-The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5867 V (local KVCO 182 MHz/V) and a converter gain of 546 quarter steps (2.388 ps a step, 1344.6 ps at code 0). It closed the loop with a 44.6 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is 8.14 ps.
+The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5862 V (local KVCO 182 MHz/V) and a converter gain of 546 quarter steps (2.386 ps a step, 1346.5 ps at code 0). It closed the loop with a 47.3 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is 8.77 ps.
 
 ## Ports
 
@@ -196,14 +194,15 @@ These were found in the benches and are not yet fixed:
 - The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
   the bias block.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
-  closed-loop divider edges spread by 3.0 to 4.8 ps for a reason not yet found, and it costs 24 to
-  28 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 11 to 14
+  closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
+  37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 11 to 14
   ngspice CPU-minutes a corner against 8, and its 10 ns points read 4 to 4.5 MHz low at slow.
-- In the sign-off run on commit 85cc331 the loop bench took 62 minutes (98 ngspice CPU-minutes,
-  its two closed runs side by side), and the whole .ci/run 73, against the 105 of the
-  architecture. Sign-off starts its benches in the order of the specification's rows, so a
-  bench whose row comes before lock_typical and that runs many times (vco_iq, 24 mismatch runs)
-  would hold the loop back, and runs outside CI.
+- In the sign-off run on commit 8bbf6cf the loop bench took 83 minutes (163 ngspice CPU-minutes;
+  its closed and frequency-step runs took 4240 and 4237 s side by side, against 3141 and 1792 s in
+  the run on 85cc331 before the restart cell, the new divider and the 1.0 us frequency step), and
+  the whole .ci/run 96 minutes of its 120, against the 105 of the architecture. Sign-off starts its benches in the order of the
+  specification's rows, so a bench whose row comes before lock_typical and that runs many times
+  (vco_iq, 24 mismatch runs) would hold the loop back, and runs outside CI.
 
 ## Set-up and use
 

@@ -119,3 +119,13 @@ fits 4.198 MHz with a damping of 0.715, and the model with the detector-driven p
 38.5 % against it (phase step 5.8 %). The DC-current model gave 36.2 % and 19.8 % on the same
 records. Lengthening that step to 1.0 us would keep the loop bench's wall time, because the step
 runs beside the 1.0 us phase step, but it adds about 1800 s of CPU and has not been run yet.
+
+## Loop bench with a 1.0 us frequency step
+
+The loop bench's frequency step now runs for 1.0 us beside the phase step. A by-hand run of
+`signoff sim signoff/pll.toml loop --corner typ` on a clean clone of commit fd0af56 (schematic,
+restart cell wired, output buffers without the duty-cycle loop) fits 3.455 MHz with a damping of
+1.188 to the frequency step and 3.272 MHz with 0.850 to the phase step. Against the model from the
+same presets the figures are 6.93 % and 8.50 %, so row model_freq_step_typical is met. The closed
+and frequency-step runs took 3842 and 3874 s of ngspice CPU side by side, and the whole bench 73.7
+minutes of wall time on a machine shared with other runs.
