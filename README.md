@@ -195,14 +195,15 @@ These were found in the benches and are not yet fixed:
   the bias block.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
   closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
-  37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 11 to 14
+  37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 16 to 22
   ngspice CPU-minutes a corner against 8, and its 10 ns points read 4 to 4.5 MHz low at slow.
 - In the sign-off run on commit 8bbf6cf the loop bench took 83 minutes (163 ngspice CPU-minutes;
   its closed and frequency-step runs took 4240 and 4237 s side by side, against 3141 and 1792 s in
   the run on 85cc331 before the restart cell, the new divider and the 1.0 us frequency step), and
-  the whole .ci/run 96 minutes of its 120, against the 105 of the architecture. Sign-off starts its benches in the order of the
-  specification's rows, so a bench whose row comes before lock_typical and that runs many times
-  (vco_iq, 24 mismatch runs) would hold the loop back, and runs outside CI.
+  the whole .ci/run 96 minutes of its 120, against the 105 of the architecture. Sign-off starts
+  its benches in the order of the specification's rows, so a bench whose row comes before
+  lock_typical and that runs many times (vco_iq, 24 mismatch runs) would hold the loop back, and
+  runs outside CI.
 
 ## Set-up and use
 
