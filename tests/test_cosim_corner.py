@@ -102,15 +102,12 @@ def test_block_figures_missing_or_garbled_fail(tmp_path):
             corner.block_figures("typ", path)
 
 
-def test_converter_delays_of_the_kept_run(tmp_path):
+def test_converter_delay_is_the_table_at_code_0(tmp_path):
     assert corner.converter_delay("typ")[0] == pytest.approx(1350.009e-12)
     assert corner.converter_delay("slow")[0] > corner.converter_delay("fast")[0]
     with pytest.raises(ParameterError):
         corner.converter_delay("nokit")
-    path = tmp_path / "delays.json"
-    path.write_text(json.dumps({"source": "s", "corners": {"typ": -1e-12}}))
-    with pytest.raises(ParameterError):
-        corner.converter_delay("typ", path)
+    path = tmp_path / "figures.json"
     path.write_text("[")
     with pytest.raises(ParameterError):
         corner.converter_delay("typ", path)

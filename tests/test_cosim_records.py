@@ -13,7 +13,7 @@ RECORDS = Path(__file__).parent / "cases" / "records"
 
 def test_figures_of_the_records():
     print("reading the case records at typ")
-    figures, delays = records.generate(RECORDS, "case run", corners=("typ",))
+    figures = records.generate(RECORDS, "case run", corners=("typ",))
     typ = figures["corners"]["typ"]
     assert len(typ["converter_s"]) == 256
     assert typ["converter_s"][0] == pytest.approx(1000e-12)
@@ -22,8 +22,7 @@ def test_figures_of_the_records():
     assert typ["converter_s"][128] == pytest.approx((1256 + 4 * 128 * 127 / 255**2) * 1e-12)
     assert typ["reset_pulse_s"] == pytest.approx(100.5e-12)
     assert typ["sampler_thresholds_s"] == {"0": -30e-12, "32": 4.5e-12, "63": 33e-12}
-    assert delays["corners"] == {"typ": pytest.approx(1000e-12)}
-    assert "case run" in figures["source"] and "case run" in delays["source"]
+    assert "case run" in figures["source"]
 
 
 def test_nokit_corner_fails():

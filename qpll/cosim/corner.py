@@ -26,7 +26,6 @@ RELOCK_RATIO = 24.5
 COLD_CYCLES = 4000
 RELOCK_CYCLES = 600
 OFFSETS = Path(__file__).with_name("restart_offsets.json")
-DELAYS = Path(__file__).with_name("converter_delays.json")
 FIGURES = Path(__file__).with_name("block_figures.json")
 TRIM_CODES = (0, 32, 63)
 
@@ -115,18 +114,10 @@ def restart_offsets(corner_name, path=OFFSETS):
     return (late, early), source
 
 
-def converter_delay(corner_name, path=DELAYS):
+def converter_delay(corner_name, path=None):
     """The converter's delay at code 0 (s) at the corner, and its source."""
-    try:
-        table = json.loads(Path(path).read_text())
-        delay = float(table["corners"][corner_name])
-        source = table["source"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ParameterError(f"no converter delay for corner {corner_name} in {path}: "
-                             f"{error}") from error
-    if not 0 < delay < 2e-9:
-        raise ParameterError(f"converter delay {delay} s at code 0 is not a delay")
-    return delay, source
+    figures = block_figures(corner_name) if path is None else block_figures(corner_name, path)
+    return figures.converter[0], figures.source
 
 
 def block_figures(corner_name, path=FIGURES):

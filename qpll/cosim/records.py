@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from qpll.cosim.corner import DELAYS, FIGURES, TRIM_CODES, block_figures
+from qpll.cosim.corner import FIGURES, TRIM_CODES, block_figures
 from qpll.edges import MeasureError
 from qpll.model.bench import converter_table
 from qpll.model.parameters import ParameterError
@@ -69,7 +69,7 @@ def corner_figures(records, corner_name):
 
 
 def generate(records, run, corners=CORNERS):
-    """Block figures and the converter's delay at code 0 of every corner, with their sources."""
+    """Block figures of every corner, with their source."""
     found = {name: corner_figures(records, name) for name in corners}
     figures = {
         "source": (f"{run}, schematic: the dtc bench's delay of every code with the converter's "
@@ -77,12 +77,7 @@ def generate(records, run, corners=CORNERS):
                    "(reset_pulse_ps, both pump switches on, zero offset at 0.6 V) and the "
                    "sampler_trim bench's thresholds at trim codes 0, 32 and 63"),
         "generator": GENERATOR, "corners": found}
-    delays = {
-        "source": (f"{run}, schematic: the dtc bench's delay of the converter with its driver "
-                   "and load at code 0 (dtc_table.txt)"),
-        "generator": GENERATOR,
-        "corners": {name: corner["converter_s"][0] for name, corner in found.items()}}
-    return figures, delays
+    return figures
 
 
 def main(arguments):
@@ -94,7 +89,7 @@ def main(arguments):
     # check every corner through the cosimulation's own reader before the files are replaced
     draft = FIGURES.with_suffix(".draft")
     try:
-        figures, delays = generate(records, run)
+        figures = generate(records, run)
         draft.write_text(json.dumps(figures, indent=1) + "\n")
         for name in CORNERS:
             read = block_figures(name, draft)
@@ -107,8 +102,7 @@ def main(arguments):
         print(f"no block figures written: {failure}")
         return 1
     draft.replace(FIGURES)
-    DELAYS.write_text(json.dumps(delays, indent=1) + "\n")
-    print(f"wrote {FIGURES} and {DELAYS}", flush=True)
+    print(f"wrote {FIGURES}", flush=True)
     return 0
 
 

@@ -320,6 +320,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   count can't see that error, so lock was still declared. Band search now ends with a pair step that
   runs the band found and the next one for a window each without a restart and keeps the nearer,
   and lock needs two windows of agreeing counts in which the sampler's sign took both values.
+- In a cosimulation at N = 24.5 (model around pll_core, typ parameters) one swallowed divider edge
+  walked the sampler trim from 33 to 43 in 3000 cycles, and the old lock detector kept lock. The
+  sampler compares edge parity, so a lost or extra edge that the loop doesn't put back inverts its
+  sign and the offset servo runs away. After a loss of lock the sequencer now restarts the divider
+  on a converted edge (state RESYNC); the trim then went from 33 to 31.
 - The cosimulation's sampler took its threshold as the trim's offset less the sampler's own offset,
   where the event-driven model and the sampler_trim bench add it. With the plan's offset of 0 this
   did no harm, but the measured +5.75 ps at typ would have acted as -5.75 ps. The threshold now

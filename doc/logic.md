@@ -281,7 +281,7 @@ Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits
 
 The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pll_core and then a cocotb test (qpll/cosim) in which Icarus runs `pll_core` and Python stands in for the analog side with the model's equations: the tuning table of all 16 bands, the filter driven by the pump, the converter table, the sampler (q = 1 when the divider edge comes before its trimmed threshold) and the divider restart, stepped at every reference and divider edge. Its parameters are qpll/cosim/typ_parameters.json, written by `python3 -m qpll.cosim.parameters` from the model and vco benches of a typical sign-off run, as the file says. Bands without their own five-point tuning table take the shape of the nearest tabled band, stretched between their own window ends, and the converter table, reset pulse, sampler offset, trim step and restart offset are plan values. The bench writes the converter's nominal gain at 3.07 GHz before each cold start, because the gain register's reset value (521) assumes a 2.5 ps converter step.
 
-The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, qpll/cosim/converter_delays.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. A by-hand run of `signoff sim signoff/pll.toml logic --corner typ` (run build/band_h/logic, 68 s CPU) gave:
+The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, code 0 of the table in qpll/cosim/block_figures.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. A by-hand run of `signoff sim signoff/pll.toml logic --corner typ` (run build/band_h/logic, 68 s CPU) gave:
 
 | Case | Result |
 |---|---|

@@ -96,7 +96,7 @@ The `model` bench runs at every corner with `signoff sim signoff/pll.toml model 
 
 After the loop figures, the `model` bench closes `pll_core` in Icarus around the analog side of qpll/cosim, which steps the model's equations at every reference and divider edge, and runs cold lock and relock at the corner's own parameters. It prints `cold_lock_us` for N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12, each the worse of the latest and the earliest restart offset, and `relock_us` for a wake at N = 24.5 with the accumulator's carry at 0 and at 1, after the longest standby in which the leakage of the bench's standby deck droops the held filter by 3 mV.
 
-The analog side starts from `model_parameters.json` of the corner and replaces the keys below. The converter, detector and sampler figures are read from qpll/cosim/block_figures.json, which is generated from the records of a sign-off run together with converter_delays.json (the delay at code 0, which the logic bench uses):
+The analog side starts from `model_parameters.json` of the corner and replaces the keys below. The converter, detector and sampler figures are read from qpll/cosim/block_figures.json, which is generated from the records of a sign-off run (the logic bench takes the delay at code 0 of its table at typ):
 
 ```
 make block-figures RECORDS=build/signoff/pll/spec RECORDS_RUN="sign-off run of 85cc331"

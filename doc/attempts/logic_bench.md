@@ -64,7 +64,7 @@ lock times of tb_pll_core and of the bench are unchanged.
 
 The race itself was in the cosim, whose converter table started at 0 ps. The logic bench now
 starts that table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, with the
-converter's fixed ramp load; qpll/cosim/converter_delays.json), and the model bench does the same
+converter's fixed ramp load, code 0 of the table in qpll/cosim/block_figures.json), and the model bench does the same
 with each corner's own delay. `signoff sim signoff/pll.toml logic` (run build/logic_s11b) then passed
 all 11 cases: every cold lock settles with a spread of 0 to 3.8 ps after the lock flag, the lock at
 N = 25.12 comes after 11.59 us in band 10 with gain 848, and the 5% converter drift at N = 24.995
