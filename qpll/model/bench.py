@@ -313,49 +313,47 @@ def jitter_at_slow(corner, parameters):
     print(f"jitter_worst_fraction = {n - math.floor(n):.6f}")
 
 
-def main():
-    corner = vcobench.Corner("model bench")
-    print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
-    start = time.time()
-    try:
-        currents, values, load, curves = measure(corner)
-        c3 = load + values["vtune"]
-        base = Parameters(r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
-                          c3=c3, tuning=[curves[n] for n in RANGE_ENDS])
-        ends = []
-        for n in RANGE_ENDS:
-            curve = curves[n]
-            lock = curve.vtune_for(n * F_REF)
-            up, down, leakage = blocks.pump_figures(currents, lock)
-            icp = (up + down) / 2
-            at_end = dataclasses.replace(base, icp=icp, mismatch=(up - down) / icp,
-                                         leakage=leakage, n=n)
-            kvco = curve.gain_at(lock)
-            result = figures(at_end, kvco, n)
-            print(f"  at N {n:.2f}: band {curve.band}, vtune {lock:.4f} V, KVCO {kvco / 1e6:.1f} "
-                  f"MHz/V, Icp up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, leakage "
-                  f"{leakage * 1e9:.2f} nA, bandwidth {result.bandwidth / 1e6:.3f} MHz, margin "
-                  f"{result.phase_margin:.1f} deg", flush=True)
-            ends.append((at_end, kvco, result, up, down))
+def loop_gain(corner):
+    """Loop figures at both range ends from the block runs at the corner.
 
-        # parameters of the loop model, pump figures at the middle of the two ends
-        middle = dataclasses.replace(
-            base, icp=sum(end[0].icp for end in ends) / 2,
-            mismatch=sum(end[0].mismatch for end in ends) / 2,
-            leakage=sum(end[0].leakage for end in ends) / 2)
-        middle.save(corner.folder / "model_parameters.json")
-        jitter_at_slow(corner, middle)
-    except (SimulationError, RawError, MeasureError, ParameterError) as failure:
-        print(f"model bench failed: {failure}", flush=True)
-        return 1
+    Returns the filter values, the parameters at the middle of the two ends, and for each end its
+    parameters, KVCO, linear figures and pump currents.
+    """
+    currents, values, load, curves = measure(corner)
+    c3 = load + values["vtune"]
+    base = Parameters(r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
+                      c3=c3, tuning=[curves[n] for n in RANGE_ENDS])
+    ends = []
+    for n in RANGE_ENDS:
+        curve = curves[n]
+        lock = curve.vtune_for(n * F_REF)
+        up, down, leakage = blocks.pump_figures(currents, lock)
+        icp = (up + down) / 2
+        at_end = dataclasses.replace(base, icp=icp, mismatch=(up - down) / icp,
+                                     leakage=leakage, n=n)
+        kvco = curve.gain_at(lock)
+        result = figures(at_end, kvco, n)
+        print(f"  at N {n:.2f}: band {curve.band}, vtune {lock:.4f} V, KVCO {kvco / 1e6:.1f} "
+              f"MHz/V, Icp up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, leakage "
+              f"{leakage * 1e9:.2f} nA, bandwidth {result.bandwidth / 1e6:.3f} MHz, margin "
+              f"{result.phase_margin:.1f} deg", flush=True)
+        ends.append((at_end, kvco, result, up, down))
 
-    print(f"  parameters in {corner.folder / 'model_parameters.json'}, "
-          f"{time.time() - start:.0f} s wall", flush=True)
+    # parameters of the loop model, pump figures at the middle of the two ends
+    middle = dataclasses.replace(
+        base, icp=sum(end[0].icp for end in ends) / 2,
+        mismatch=sum(end[0].mismatch for end in ends) / 2,
+        leakage=sum(end[0].leakage for end in ends) / 2)
+    middle.save(corner.folder / "model_parameters.json")
+    return values, middle, ends
+
+
+def print_loop_figures(values, middle, ends):
     print(f"r1_kohm = {values['r1'] / 1e3:.4f}")
     print(f"c1_pf = {values['c1'] * 1e12:.3f}")
     print(f"c2_pf = {values['c2'] * 1e12:.4f}")
     print(f"r3_kohm = {values['r3'] / 1e3:.4f}")
-    print(f"c3_pf = {c3 * 1e12:.4f}")
+    print(f"c3_pf = {middle.c3 * 1e12:.4f}")
     for n, (at_end, kvco, result, up, down) in zip(RANGE_ENDS, ends):
         tag = f"n{n:.2f}".replace(".", "")
         print(f"icp_up_{tag}_ua = {up * 1e6:.2f}")
@@ -366,8 +364,34 @@ def main():
         print(f"bw_mhz = {result.bandwidth / 1e6:.3f}")
     for at_end, kvco, result, up, down in ends:
         print(f"pm_deg = {result.phase_margin:.2f}")
+
+
+PARTS = ("all", "loop_gain")
+
+
+def main(arguments):
+    part = arguments[0] if arguments else "all"
+    if len(arguments) > 1 or part not in PARTS:
+        print(f"usage: python3 -m qpll.model.bench [{' | '.join(PARTS)}]", flush=True)
+        return 2
+    corner = vcobench.Corner("model bench")
+    print(f"model bench ({part}) at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
+    start = time.time()
+    try:
+        values, middle, ends = loop_gain(corner)
+        if part == "all":
+            jitter_at_slow(corner, middle)
+    except (SimulationError, RawError, MeasureError, ParameterError) as failure:
+        print(f"model bench failed: {failure}", flush=True)
+        return 1
+
+    print(f"  parameters in {corner.folder / 'model_parameters.json'}, "
+          f"{time.time() - start:.0f} s wall", flush=True)
+    print_loop_figures(values, middle, ends)
+    if part == "loop_gain":
+        return 0
     return lock_rows(corner, middle)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

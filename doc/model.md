@@ -92,6 +92,8 @@ for end in range_ends(parameters):
 
 The `model` bench runs at every corner with `signoff sim signoff/pll.toml model --corner typ`. It measures the pump, filter, varactor load and tuning curves in short ngspice runs, writes the parameters, and prints `icp_up` and `icp_down` (the model's pump currents from the charge gain and zero) at both range ends, and `bw_mhz` and `pm_deg` twice each, for N = 24.00 and for N = 25.12. Sign-off judges both values of each name.
 
+`python3 -m qpll.model.bench loop_gain` runs the same block measurements and the same linear figures and stops there, without the lock rows and the jitter runs. Sign-off runs it as the `loop_gain` bench, whose own rows loop_gain_bandwidth and loop_gain_phase_margin hold the specification's limits (2 to 4 MHz, at least 50 deg), so that a planted filter fault reruns only this short bench. At slow it printed 2.610 and 2.703 MHz and 65.83 and 65.85 deg at N = 24.00 and 25.12, the figures of the full bench, in 2.8 minutes wall and 210 s CPU (`signoff sim signoff/pll.toml loop_gain --corner slow`, schematic, on the commit that added the bench).
+
 ## Lock rows in cocotb
 
 After the loop figures, the `model` bench closes `pll_core` in Icarus around the analog side of qpll/cosim, which steps the model's equations at every reference and divider edge, and runs cold lock and relock at the corner's own parameters. It prints `cold_lock_us` for N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12, each the worse of the latest and the earliest restart offset, and `relock_us` for a wake at N = 24.5 with the accumulator's carry at 0 and at 1, after the longest standby in which the leakage of the bench's standby deck droops the held filter by 3 mV.
