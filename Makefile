@@ -90,7 +90,7 @@ CORNER ?= typ
 block:
 	$(PYTHON) -m qpll.blockbench $(BENCH) $(CORNER)
 
-# Converter, detector and sampler figures of the cosimulation from a sign-off run's records
+# Converter, detector and sampler figures of the logic bench from a sign-off run's records
 # make block-figures RECORDS=build/signoff/pll/spec RECORDS_RUN="sign-off run of 85cc331"
 RECORDS     ?= build/signoff/pll/spec
 RECORDS_RUN ?=

@@ -50,8 +50,9 @@ def figures(offset=4e-12):
 
 def test_corner_parameters_carry_the_bank_the_offset_and_the_block_figures():
     base = Parameters(tuning=[curve(6, 2.99e9), curve(10, 3.15e9)], mismatch=-0.02)
-    model = corner_parameters(base, middles(), 283e-12, figures())
+    model = corner_parameters(base, middles(), 283e-12, figures(), 0.5639)
     assert len(model.tuning) == 16 and model.restart_offset == 283e-12
+    assert model.preset_voltage == 0.5639 and base.preset_voltage == 0.60
     assert model.converter[0] == pytest.approx(1000e-12)
     assert model.converter[255] == pytest.approx(1510e-12)
     assert model.converter_step() == pytest.approx(2e-12)
@@ -190,3 +191,25 @@ def test_worst_case_is_taken_in_either_order():
         assert corner.worst(cases, "relock", carry=0) == pytest.approx(1.9e-6)
         assert corner.worst(cases, "relock", carry=1) == pytest.approx(1e-6)
         assert np.isclose(corner.worst(cases, "cold", n=24.56), 1e-5)
+
+
+def test_checked_figures_take_the_offset_at_code_32_and_the_chord_step():
+    table = [1e-9 + 2e-12 * code for code in range(256)]
+    found = corner.checked_figures("typ", table, 90e-12, {0: -30e-12, 32: 6e-12, 63: 33e-12}, "s")
+    assert found.sampler_offset == 6e-12
+    assert found.trim_step == pytest.approx(1e-12)
+    assert found.reset_pulse == 90e-12 and found.converter[255] == pytest.approx(1.51e-9)
+    for spoiled in ((table[::-1], 90e-12, {0: -30e-12, 32: 6e-12, 63: 33e-12}),
+                    (table[:128], 90e-12, {0: -30e-12, 32: 6e-12, 63: 33e-12}),
+                    (table, 0.0, {0: -30e-12, 32: 6e-12, 63: 33e-12}),
+                    (table, 90e-12, {0: 33e-12, 32: 6e-12, 63: -30e-12}),
+                    (table, 90e-12, {0: -30e-12, 63: 33e-12})):
+        with pytest.raises(ParameterError):
+            corner.checked_figures("typ", *spoiled, "s")
+
+
+def test_corner_parameters_refuse_a_preset_outside_the_filter_range():
+    base = Parameters(tuning=[curve(6, 2.99e9), curve(10, 3.15e9)])
+    for preset in (float("nan"), -0.1, 2.0):
+        with pytest.raises(ParameterError):
+            corner_parameters(base, middles(), 283e-12, figures(), preset)

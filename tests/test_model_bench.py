@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -65,7 +67,53 @@ def test_loop_gain_part_prints_the_loop_figures_alone(monkeypatch, capsys, tmp_p
     assert [line for line in lines if line.startswith("pm_deg")] == ["pm_deg = 64.10",
                                                                      "pm_deg = 63.20"]
 
+    from qpll.cosim.corner import BlockFigures
+    found = BlockFigures([1e-9 + 2e-12 * code for code in range(256)], 90e-12, 5e-12, 1e-12, "s")
+    preset = {"c1": 0.5639}
+    monkeypatch.setattr(bench, "block_figures", lambda corner: (found, found.converter, preset))
+    monkeypatch.setattr(bench, "lock_rows", lambda *args: calls.append(args[2:]) or 0)
     assert bench.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert calls == ["jitter", "lock"]
+    assert calls == ["jitter", (found, 0.5639)]
     assert sum(line.startswith("pm_deg = ") for line in lines) == 2
+    assert "preset_v = 0.5639" in lines and "dtc_step_ps = 2.0000" in lines
+    assert "sampler_offset_ps = 5.000" in lines and "reset_pulse_ps = 90.00" in lines
+
+
+def test_bench_deck_takes_the_corner_and_cuts_at_the_marker(tmp_path):
+    from types import SimpleNamespace
+
+    from qpll.edges import MeasureError
+    from qpll.model import bench
+    corner = SimpleNamespace(header="corner.spice", netlist="cells.spice")
+    deck = bench.bench_deck(corner, bench.CONVERTER_DECK, "Sweep", bench.CONVERTER_SWEEP_END)
+    assert deck.startswith("* Sweep\n.include corner.spice\n.include cells.spice\n")
+    assert "wrdata dtc_table.txt" in deck and "history" not in deck.split(".control")[1]
+    assert deck.endswith(".endc\n.end\n")
+    whole = bench.bench_deck(corner, bench.SAMPLER_DECK, "Trim")
+    assert "threshold at trim $trim" in whole and "* Sampler trim reach" not in whole
+    with pytest.raises(MeasureError):
+        bench.bench_deck(corner, bench.SAMPLER_DECK, "Trim", "* no such line")
+
+
+def test_block_figures_wire_each_run_to_its_figure(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    import numpy as np
+
+    from qpll.model import bench
+    from qpll.model.parameters import ParameterError
+    corner = SimpleNamespace(name="typ", header="h", netlist="n", folder=tmp_path, vdd=1.2)
+    delays = 1.35e-9 + 2.4e-12 * np.arange(256)
+    preset = {"c1": 0.58, "cp": 0.58, "vtune": 0.58, "vlow": 0.45, "vhigh": 0.70}
+    answers = [delays, 89.8e-12, {0: -29.1e-12, 32: 5.75e-12, 63: 35.3e-12}, preset]
+    monkeypatch.setattr(bench, "side_by_side", lambda jobs: list(answers))
+    found, table, held = bench.block_figures(corner)
+    assert found.converter[0] == pytest.approx(1.35e-9) and table is delays
+    assert found.reset_pulse == 89.8e-12 and found.sampler_offset == 5.75e-12
+    assert found.trim_step == pytest.approx(64.4e-12 / 63)
+    assert held["c1"] == 0.58 and "model bench at typ" in found.source
+    # thresholds that fall with the code are a swapped trim
+    answers[2] = {0: 35.3e-12, 32: 5.75e-12, 63: -29.1e-12}
+    with pytest.raises(ParameterError):
+        bench.block_figures(corner)

@@ -199,3 +199,34 @@ def test_band_guess_for_banks_tuning_either_way():
                 assert blocks.band_guess(found, bank(band, up)) == pytest.approx(band, abs=1e-6)
     with pytest.raises(MeasureError):
         blocks.band_guess({3: 3e9, 4: 3e9}, 3.1e9)
+
+
+def test_preset_voltages_from_the_log():
+    found = blocks.preset_voltages((CASES / "model_preset.log").read_text())
+    assert found["c1"] == pytest.approx(0.563889)
+    assert found["vlow"] == pytest.approx(0.484519) and found["vhigh"] == pytest.approx(0.650726)
+    assert found["vtune"] == pytest.approx(0.563902)
+
+
+def line(c1=0.56, cp=0.56, vtune=0.56, low=0.48, high=0.65):
+    return f"preset c1 {c1} cp {cp} vtune {vtune} vlow {low} vhigh {high}\n"
+
+
+@pytest.mark.parametrize("text", [
+    "", (CASES / "model_preset_garbled.log").read_text(), line() + line(),
+    line(c1=0.70), line(c1=0.45), line(low=0.65, high=0.48), line(vtune=0.57),
+    line(cp="nan")])
+def test_preset_voltages_missing_garbled_or_outside_fail(text):
+    with pytest.raises(MeasureError):
+        blocks.preset_voltages(text)
+
+
+def test_preset_deck_holds_both_switches_on_from_the_bias_block():
+    corner = SimpleNamespace(header="corner.spice", netlist="cells.spice", vdd=1.14)
+    deck = blocks.preset_deck(corner)
+    assert ".include corner.spice" in deck and ".include cells.spice" in deck
+    assert "Xpreset_low preset_low high vdd 0 sg13g2_buf_2" in deck
+    assert "Xpreset_high preset_high high vdd 0 sg13g2_buf_2" in deck
+    assert "Xfilter cp vtune vlow vhigh preset_low preset_high 0 loopfilter" in deck
+    assert "0 bias" in deck and "Vhigh high 0 1.14" in deck
+    assert "Vvlow" not in deck and "Vvhigh" not in deck

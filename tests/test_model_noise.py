@@ -212,4 +212,4 @@ def test_garbled_converter_table_fails(delays_ps):
 
 def test_jitter_runs_only_at_slow():
     from qpll.model.bench import jitter_at_slow
-    assert jitter_at_slow(SimpleNamespace(name="typ"), Parameters()) is None
+    assert jitter_at_slow(SimpleNamespace(name="typ"), Parameters(), None) is None

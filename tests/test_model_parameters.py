@@ -72,3 +72,17 @@ def test_pump_zero_kept_with_another_reset_pulse():
     assert late.pump_zero() == pytest.approx(-0.03 * 120e-12 / 0.985)
     assert Parameters(mismatch=late.mismatch_for(60e-12), reset_pulse=60e-12).pump_zero() == \
         pytest.approx(late.pump_zero())
+
+
+def test_preset_voltage_is_kept_and_older_files_take_the_mid_window(tmp_path):
+    path = tmp_path / "parameters.json"
+    Parameters(preset_voltage=0.5639).save(path)
+    assert Parameters.load(path).preset_voltage == 0.5639
+    table = json.loads(path.read_text())
+    del table["preset_voltage"]
+    path.write_text(json.dumps(table))
+    assert Parameters.load(path).preset_voltage == 0.60
+    table["preset_voltage"] = "high"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ParameterError):
+        Parameters.load(path)

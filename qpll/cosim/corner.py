@@ -82,9 +82,10 @@ class BlockFigures:
     source: str
 
 
-def corner_parameters(parameters, middles, restart_offset, figures):
+def corner_parameters(parameters, middles, restart_offset, figures, preset_voltage):
     """The model's parameters with the whole bank, the divider's restart offset, the converter's
-    measured table and the detector's and sampler's figures of the block benches.
+    measured table, the detector's and sampler's figures and the filter's voltage with both
+    presets on, all measured at the corner.
 
     The table holds the converter's whole delay, so each converted edge, and so its divider edge,
     comes after the reference edge by as much as on transistors. Without the delay at code 0 a
@@ -96,7 +97,8 @@ def corner_parameters(parameters, middles, restart_offset, figures):
         parameters, tuning=full_bank(parameters.tuning, middles), restart_offset=restart_offset,
         converter=list(figures.converter), reset_pulse=figures.reset_pulse,
         mismatch=parameters.mismatch_for(figures.reset_pulse),
-        sampler_offset=figures.sampler_offset, trim_step=figures.trim_step).check()
+        sampler_offset=figures.sampler_offset, trim_step=figures.trim_step,
+        preset_voltage=preset_voltage).check()
 
 
 def restart_offsets(corner_name, path=OFFSETS):
@@ -121,11 +123,8 @@ def converter_delay(corner_name, path=None):
 
 
 def block_figures(corner_name, path=FIGURES):
-    """Converter table, reset pulse, sampler offset and trim step at the corner.
-
-    The offset is the sampler's threshold at trim code 32, and the trim step is the chord from
-    code 0 to code 63.
-    """
+    """Converter table, reset pulse, sampler offset and trim step at the corner, from the logic
+    bench's kept records."""
     try:
         table = json.loads(Path(path).read_text())
         figures = table["corners"][corner_name]
@@ -138,6 +137,17 @@ def block_figures(corner_name, path=FIGURES):
             AttributeError) as error:
         raise ParameterError(f"no block figures for corner {corner_name} in {path}: "
                              f"{error}") from error
+    return checked_figures(corner_name, converter, reset_pulse, thresholds, source)
+
+
+def checked_figures(corner_name, converter, reset_pulse, thresholds, source):
+    """Block figures from a converter table, a reset pulse and the sampler's thresholds by trim
+    code (s), once each is checked.
+
+    The offset is the sampler's threshold at trim code 32, and the trim step is the chord from
+    code 0 to code 63.
+    """
+    converter = [float(delay) for delay in converter]
     if len(converter) != CODES or not all(0 < delay < 5e-9 for delay in converter):
         raise ParameterError(f"the converter table at {corner_name} needs {CODES} delays")
     if converter[-1] <= converter[0]:
@@ -225,8 +235,13 @@ def worst(results, kind, n=None, carry=None):
     return max(figures)
 
 
-def lock_rows(corner, parameters):
-    """Cold lock and relock at the corner from the model's parameters; 0 when all ran."""
+def lock_rows(corner, parameters, figures, preset_voltage, restart=None):
+    """Cold lock and relock at the corner from the model's parameters and the block figures and
+    preset voltage measured at the corner; 0 when all ran.
+
+    restart is the latest and earliest restart offset (s) with their source. Without it the
+    offsets come from restart_offsets.json.
+    """
     wall = time.time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cold lock and relock in cocotb at the corner's parameters", flush=True)
@@ -252,18 +267,17 @@ def lock_rows(corner, parameters):
               flush=True)
 
         # the cases
-        offsets, offset_source = restart_offsets(corner.name)
-        figures = block_figures(corner.name)
-        model = corner_parameters(parameters, middles, offsets[0], figures)
+        offsets, offset_source = restart if restart else restart_offsets(corner.name)
+        model = corner_parameters(parameters, middles, offsets[0], figures, preset_voltage)
         print(f"  converter {model.converter[0] * 1e12:.1f} ps at code 0 and "
               f"{model.converter_step() * 1e12:.3f} ps a code, reset pulse "
               f"{model.reset_pulse * 1e12:.1f} ps, sampler offset "
               f"{model.sampler_offset * 1e12:+.2f} ps and {model.trim_step * 1e12:.3f} ps a "
-              "trim code", flush=True)
+              f"trim code, band search at {model.preset_voltage:.4f} V", flush=True)
         setup = {"source": f"model bench at {corner.name}, schematic, with every band at "
                            f"mid-window, the restart offsets of the {offset_source}, and the "
-                           "converter table, reset pulse and sampler threshold of the "
-                           f"{figures.source}",
+                           "converter table, reset pulse, sampler threshold and preset "
+                           f"voltage of the {figures.source}",
                  "cold": [[n, offset] for n in COLD_RATIOS for offset in offsets],
                  "relock_n": RELOCK_RATIO, "offsets": list(offsets), "standby_s": longest,
                  "standby_leakage": leakage, "cold_cycles": COLD_CYCLES,

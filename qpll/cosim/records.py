@@ -1,4 +1,4 @@
-"""Block figures of the cosimulation from sign-off records"""
+"""Block figures of the logic bench from sign-off records"""
 
 import json
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 from qpll.cosim.corner import FIGURES, TRIM_CODES, block_figures
 from qpll.edges import MeasureError
-from qpll.model.bench import converter_table
+from qpll.model.blocks import converter_table
 from qpll.model.parameters import ParameterError
 
 CORNERS = ("typ", "slow", "fast")

@@ -9,9 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from qpll import vcobench
-from qpll.cosim.corner import lock_rows
+from qpll.cosim import records
+from qpll.cosim.corner import checked_figures, lock_rows
 from qpll.edges import MeasureError
 from qpll.model import blocks, isf, noise
+from qpll.model.blocks import converter_table
 from qpll.model.linear import figures
 from qpll.model.parameters import CODES, F_REF, ParameterError, Parameters, Tuning, plan_converter
 from qpll.ngspice import ROOT, SimulationError, run
@@ -157,15 +159,25 @@ ISF_LINEARITY = 0.1
 PUMP_WHITE_AT = 1e7
 
 
+DETECTOR_DECK = ROOT / "bench" / "detector_pump.sp"
+SAMPLER_DECK = ROOT / "bench" / "sampler_trim.sp"
+
+
+def bench_deck(corner, path, title, end=None):
+    """A sign-off deck with the corner's header and netlist, cut before end when given."""
+    text = path.read_text()
+    if end is not None:
+        cut = text.find(end)
+        if cut < 0 or "\n.control\n" not in text[:cut]:
+            raise MeasureError(f"{path} has no control block ending at {end!r}")
+        text = text[:cut] + ".endc\n.end\n"
+    body = text.split("\n", 1)[1]
+    return f"* {title}\n.include {corner.header}\n.include {corner.netlist}\n{body}"
+
+
 def converter_table_job(corner):
     """The dtc bench's sweep of every code at the corner, and the delay table it writes (s)."""
-    text = CONVERTER_DECK.read_text()
-    cut = text.find(CONVERTER_SWEEP_END)
-    if cut < 0 or "\n.control\n" not in text[:cut]:
-        raise MeasureError(f"{CONVERTER_DECK} has no code sweep to run")
-    body = text[:cut].split("\n", 1)[1]
-    deck = (f"* Converter sweep of every code\n.include {corner.header}\n"
-            f".include {corner.netlist}\n{body}.endc\n.end\n")
+    deck = bench_deck(corner, CONVERTER_DECK, "Converter sweep of every code", CONVERTER_SWEEP_END)
 
     def table():
         folder = run(corner.folder, "converter", deck)
@@ -177,17 +189,45 @@ def converter_table_job(corner):
     return table
 
 
-def converter_table(text):
-    """Delays (s) of the 256 codes from the sweep's table of code and delay in ps."""
-    rows = [line.split() for line in text.splitlines()[1:] if line.strip()]
-    try:
-        delays = np.array([float(row[1]) * 1e-12 for row in rows])
-        codes = [round(float(row[0])) for row in rows]
-    except (IndexError, ValueError):
-        raise MeasureError("the converter table is garbled") from None
-    if codes != list(range(CODES)) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        raise MeasureError(f"the converter table does not hold {CODES} positive delays")
-    return delays
+def log_job(corner, name, deck, reader):
+    def job():
+        folder = run(corner.folder, name, deck)
+        return reader((folder / "ngspice.log").read_text(errors="replace"))
+    return job
+
+
+def block_figures(corner):
+    """The converter table, the detector's reset pulse, the sampler's thresholds and the filter's
+    voltage with both presets on, from the sign-off decks and the preset deck at the corner."""
+    delays, reset_pulse, thresholds, preset = side_by_side([
+        converter_table_job(corner),
+        log_job(corner, "detector_pump",
+                bench_deck(corner, DETECTOR_DECK, "Detector and pump static offset"),
+                records.reset_pulse),
+        log_job(corner, "sampler_trim",
+                bench_deck(corner, SAMPLER_DECK, "Sampler trim reach"),
+                records.sampler_thresholds),
+        log_job(corner, "preset", blocks.preset_deck(corner), blocks.preset_voltages)])
+    source = (f"model bench at {corner.name}, schematic: the dtc bench's sweep of every code, the "
+              "detector_pump bench's reset pulse, the sampler_trim bench's thresholds at trim "
+              "codes 0, 32 and 63 and the filter with both presets on, in the same run")
+    found = checked_figures(corner.name, list(delays), reset_pulse, thresholds, source)
+    print(f"  converter {found.converter[0] * 1e12:.1f} to {found.converter[-1] * 1e12:.1f} ps, "
+          f"reset pulse {found.reset_pulse * 1e12:.1f} ps, sampler offset "
+          f"{found.sampler_offset * 1e12:+.2f} ps and {found.trim_step * 1e12:.3f} ps a trim "
+          f"code; with both presets on C1 {preset['c1']:.4f} V between vlow {preset['vlow']:.4f} "
+          f"and vhigh {preset['vhigh']:.4f} V", flush=True)
+    return found, delays, preset
+
+
+def print_block_figures(found, preset):
+    step = float(np.polyfit(np.arange(CODES), np.asarray(found.converter), 1)[0])
+    print(f"dtc_code0_ps = {found.converter[0] * 1e12:.2f}")
+    print(f"dtc_step_ps = {step * 1e12:.4f}")
+    print(f"reset_pulse_ps = {found.reset_pulse * 1e12:.2f}")
+    print(f"sampler_offset_ps = {found.sampler_offset * 1e12:.3f}")
+    print(f"trim_step_ps = {found.trim_step * 1e12:.4f}")
+    print(f"preset_v = {preset['c1']:.4f}")
 
 
 def isf_job(corner, one, charge):
@@ -197,7 +237,7 @@ def isf_job(corner, one, charge):
     return kicks
 
 
-def jitter_at_slow(corner, parameters):
+def jitter_at_slow(corner, parameters, delays):
     """ISF, device noise and the fraction sweep of the model at the slow corner, printed as the
     jitter and its share from each source at the worst ratio of the sweep."""
     if corner.name != JITTER_CORNER:
@@ -213,9 +253,9 @@ def jitter_at_slow(corner, parameters):
                      isf.pump_noise_deck(corner, pump_vtune, isf.ramp_resistor(netlist)))
         return isf.pump_densities((folder / "ngspice.log").read_text(errors="replace"))
 
-    reference, small, large, delays, (pump, ramp_ohm) = side_by_side(
+    reference, small, large, (pump, ramp_ohm) = side_by_side(
         [isf_job(corner, one, 0.0)] + [isf_job(corner, one, charge) for charge in isf.CHARGES]
-        + [converter_table_job(corner), pump_noise])
+        + [pump_noise])
 
     # sensitivity from each charge, the smaller one a check of linearity
     found = []
@@ -380,7 +420,8 @@ def main(arguments):
     try:
         values, middle, ends = loop_gain(corner)
         if part == "all":
-            jitter_at_slow(corner, middle)
+            found, delays, preset = block_figures(corner)
+            jitter_at_slow(corner, middle, delays)
     except (SimulationError, RawError, MeasureError, ParameterError) as failure:
         print(f"model bench failed: {failure}", flush=True)
         return 1
@@ -390,7 +431,8 @@ def main(arguments):
     print_loop_figures(values, middle, ends)
     if part == "loop_gain":
         return 0
-    return lock_rows(corner, middle)
+    print_block_figures(found, preset)
+    return lock_rows(corner, middle, found, preset["c1"])
 
 
 if __name__ == "__main__":

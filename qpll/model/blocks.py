@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from qpll.edges import MeasureError, crossings
-from qpll.model.parameters import Parameters
+from qpll.model.parameters import CODES, Parameters
 from qpll.ngspice import STDCELLS
 
 PUMP_POINTS = (0.35, 0.575, 0.80)
@@ -454,3 +454,100 @@ def band_guess(anchors, target):
         raise MeasureError("the anchor bands run at one frequency")
     exact = band_a + (target**-2 - frequency_a**-2) / slope
     return exact
+
+
+def converter_table(text):
+    """Delays (s) of the 256 codes from the sweep's table of code and delay in ps."""
+    rows = [line.split() for line in text.splitlines()[1:] if line.strip()]
+    try:
+        delays = np.array([float(row[1]) * 1e-12 for row in rows])
+        codes = [round(float(row[0])) for row in rows]
+    except (IndexError, ValueError):
+        raise MeasureError("the converter table is garbled") from None
+    if codes != list(range(CODES)) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise MeasureError(f"the converter table does not hold {CODES} positive delays")
+    return delays
+
+
+PRESET_BAND = 8
+PRESET_LINE = re.compile(r"^preset c1 (\S+) cp (\S+) vtune (\S+) vlow (\S+) vhigh (\S+)$",
+                         re.MULTILINE)
+# The three filter nodes carry only leakage between them with the presets on
+PRESET_SPREAD = 5e-3
+
+
+def preset_deck(corner):
+    """The loop filter with both preset switches on, fed by the bias block's vlow and vhigh, with
+    the pump's detector held in reset and the running oscillator's varactors on vtune, as band
+    search holds the filter at mid-window."""
+    lines = _header(corner, "* Loop filter with both presets on")
+    lines += [
+        "* supplies and logic levels",
+        f"Vdd vdd 0 {corner.vdd}",
+        f"Vhigh high 0 {corner.vdd}",
+        "Vlow low 0 0",
+        "",
+        "* bias on, both presets on and band bits through kit buffers",
+        "Xen_bias en_bias high vdd 0 sg13g2_buf_2",
+        "Xen_vco en_vco high vdd 0 sg13g2_buf_2",
+        "Xpreset_low preset_low high vdd 0 sg13g2_buf_2",
+        "Xpreset_high preset_high high vdd 0 sg13g2_buf_2",
+        "Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias",
+        "XCw_vlow vlow 0 cparasitic c=50f",
+        "XCw_vhigh vhigh 0 cparasitic c=50f",
+    ]
+    for bit in range(4):
+        level = "high" if (PRESET_BAND >> bit) & 1 else "low"
+        lines.append(f"Xband{bit} band{bit} {level} vdd 0 sg13g2_buf_2")
+    lines += [
+        "",
+        "* detector held in reset, pump at trim 10",
+        "Xup up high vdd 0 sg13g2_inv_2",
+        "Xupb upb low vdd 0 sg13g2_inv_2",
+        "Xdn dn high vdd 0 sg13g2_inv_2",
+        "Xdnb dnb low vdd 0 sg13g2_inv_2",
+        "Xicp1 icp1 high vdd 0 sg13g2_buf_2",
+        "Xicp0 icp0 low vdd 0 sg13g2_buf_2",
+        "Xcp up upb dn dnb cp icp0 icp1 en_bias ib6 vdd 0 chargepump",
+        "",
+        "* filter and oscillator on vtune",
+        "Xfilter cp vtune vlow vhigh preset_low preset_high 0 loopfilter",
+        "Xvco ip in qp qn vtune band0 band1 band2 band3 en_vco ib0 vdd 0 qvco",
+        "XCw_vtune vtune 0 cparasitic c=10f",
+        "",
+        ".control",
+        "op",
+        "let c1 = v(xfilter.c1)",
+        "let cp = v(cp)",
+        "let vt = v(vtune)",
+        "let lo = v(vlow)",
+        "let hi = v(vhigh)",
+        "echo preset c1 $&c1 cp $&cp vtune $&vt vlow $&lo vhigh $&hi",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def preset_voltages(log_text):
+    """C1, cp, vtune, vlow and vhigh (V) of the preset run's log.
+
+    Both switches drive C1 at once, so it settles between vlow and vhigh where their
+    on-resistances split the difference.
+    """
+    found = PRESET_LINE.findall(log_text)
+    if len(found) != 1:
+        raise MeasureError(f"the preset run prints its voltages {len(found)} times, not once")
+    try:
+        c1, cp, vtune, low, high = (float(value) for value in found[0])
+    except ValueError:
+        raise MeasureError(f"garbled preset voltages {found[0]}") from None
+    if not all(math.isfinite(value) for value in (c1, cp, vtune, low, high)):
+        raise MeasureError("a preset voltage is not a number")
+    if not 0 < low < high:
+        raise MeasureError(f"vlow {low:.4f} V and vhigh {high:.4f} V are not in order")
+    if not low < c1 < high:
+        raise MeasureError(f"C1 at {c1:.4f} V lies outside vlow and vhigh")
+    if max(abs(cp - c1), abs(vtune - c1)) > PRESET_SPREAD:
+        raise MeasureError(f"cp ({cp:.4f} V) and vtune ({vtune:.4f} V) leave C1 ({c1:.4f} V)")
+    return {"c1": c1, "cp": cp, "vtune": vtune, "vlow": low, "vhigh": high}

@@ -9,6 +9,7 @@ import numpy as np
 
 F_REF = 125e6
 CODES = 256
+LATER_KEYS = {"preset_voltage": 0.60}
 
 
 class ParameterError(Exception):
@@ -100,6 +101,7 @@ class Parameters:
     sampler_offset: float = 0.0
     trim_step: float = 0.5e-12
     restart_offset: float = 0.0
+    preset_voltage: float = 0.60
 
     # pump currents
     @property
@@ -152,6 +154,8 @@ class Parameters:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{name} must be a number, not {value!r}")
+        if not (isinstance(self.preset_voltage, (int, float)) and 0 < self.preset_voltage < 1.5):
+            raise ParameterError(f"preset voltage {self.preset_voltage!r} is not a filter voltage")
         if abs(self.mismatch) >= 1:
             raise ParameterError(f"mismatch {self.mismatch} is not a fraction of Icp")
         if self.reset_pulse < 0:
@@ -180,6 +184,9 @@ class Parameters:
         if not isinstance(text, dict):
             raise ParameterError(f"{path} does not hold a parameter table")
         names = {item.name for item in fields(cls)}
+        # files written before the preset voltage was measured keep the logic's mid-window
+        for name, value in LATER_KEYS.items():
+            text.setdefault(name, value)
         missing, unknown = names - text.keys(), text.keys() - names
         if missing or unknown:
             raise ParameterError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
