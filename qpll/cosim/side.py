@@ -84,7 +84,7 @@ class Side:
         analog.band = controls["band"]
         low, high = controls["preset_low"], controls["preset_high"]
         if low and high:
-            analog.hold(0.60)
+            analog.hold(self.parameters.preset_voltage)
         elif low:
             analog.hold(0.40)
         elif high:
