@@ -47,12 +47,13 @@ A run reads its parameters from a JSON file (`Parameters.load`). The defaults ar
 | n | | 24.56 | |
 | f_ref | Hz | 125e6 | |
 | tuning | V, Hz | three bands of 169 MHz/V | QVCO with its buffer loads, five vtune points in the bands that hold 3.00 and 3.14 GHz |
-| converter | s | 256 codes of 1.5 ps | plan value; the lock rows take the dtc bench's table |
-| reset_pulse | s | 150e-12 | plan value; the lock rows take the detector_pump bench's |
-| sampler_offset, trim_step | s | 0, 0.5e-12 | plan value; the lock rows take the sampler_trim bench's |
+| converter | s | 256 codes of 1.5 ps | plan value; the lock rows take the dtc bench's sweep, run in the model bench |
+| reset_pulse | s | 150e-12 | plan value; the lock rows take the detector_pump bench's, run in the model bench |
+| sampler_offset, trim_step | s | 0, 0.5e-12 | plan value; the lock rows take the sampler_trim bench's, run in the model bench |
 | restart_offset | s | 0 | plan value; the lock rows take the restart bench's |
+| preset_voltage | V | 0.60 | filter with both presets on, fed by the bias block, run in the model bench |
 
-The loop figures don't depend on the last four keys. The lock rows in cocotb take them from the block benches, as described under Lock rows in cocotb.
+The loop figures don't depend on the last five keys. A parameter file without `preset_voltage` (written before the key was added) takes 0.60 V. The lock rows in cocotb take them from the block benches, as described under Lock rows in cocotb.
 
 ## Pump gain and offset
 
@@ -92,43 +93,50 @@ for end in range_ends(parameters):
 
 The `model` bench runs at every corner with `signoff sim signoff/pll.toml model --corner typ`. It measures the pump, filter, varactor load and tuning curves in short ngspice runs, writes the parameters, and prints `icp_up` and `icp_down` (the model's pump currents from the charge gain and zero) at both range ends, and `bw_mhz` and `pm_deg` twice each, for N = 24.00 and for N = 25.12. Sign-off judges both values of each name.
 
-`python3 -m qpll.model.bench loop_gain` runs the same block measurements and the same linear figures and stops there, without the lock rows and the jitter runs. Sign-off runs it as the `loop_gain` bench, whose own rows loop_gain_bandwidth and loop_gain_phase_margin hold the specification's limits (2 to 4 MHz, at least 50 deg), so that a planted filter fault reruns only this short bench. At slow it printed 2.610 and 2.703 MHz and 65.83 and 65.85 deg at N = 24.00 and 25.12, the figures of the full bench, in 2.8 minutes wall and 210 s CPU (`signoff sim signoff/pll.toml loop_gain --corner slow`, schematic, on the commit that added the bench).
+`python3 -m qpll.model.bench loop_gain` runs the same block measurements and the same linear figures and stops there, without the lock rows and the jitter runs. Sign-off runs it as the `loop_gain` bench, whose own rows loop_gain_bandwidth and loop_gain_phase_margin hold the specification's limits (2 to 4 MHz, at least 50 deg), so that a planted filter fault reruns only this short bench. At slow it printed 2.610 and 2.703 MHz and 65.83 and 65.85 deg at N = 24.00 and 25.12, the figures of the full bench, in 2.8 minutes wall and 210 s CPU (`signoff sim signoff/pll.toml loop_gain --corner slow`, schematic, commit b9429a9). With R1 at half its length (the planted fault filter_r1_half_length) the same bench gave 44.28 and 44.64 deg at fast, so it misses its phase margin row there, in 2.2 minutes wall.
 
 ## Lock rows in cocotb
 
 After the loop figures, the `model` bench closes `pll_core` in Icarus around the analog side of qpll/cosim, which steps the model's equations at every reference and divider edge, and runs cold lock and relock at the corner's own parameters. It prints `cold_lock_us` for N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12, each the worse of the latest and the earliest restart offset, and `relock_us` for a wake at N = 24.5 with the accumulator's carry at 0 and at 1, after the longest standby in which the leakage of the bench's standby deck droops the held filter by 3 mV.
 
-The analog side starts from `model_parameters.json` of the corner and replaces the keys below. The converter, detector and sampler figures are read from qpll/cosim/block_figures.json, which is generated from the records of a sign-off run (the logic bench takes the delay at code 0 of its table at typ):
+The analog side starts from `model_parameters.json` of the corner and replaces the keys below. Before the lock rows, the bench runs the sign-off decks of the converter, the detector and the sampler at its own corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and a deck of its own for the preset voltage. Two of these run at a time. qpll/cosim/records.py reads the detector's and the sampler's logs, as it reads their sign-off records. The bench prints what it hands to the co-simulation:
 
-```
-make block-figures RECORDS=build/signoff/pll/spec RECORDS_RUN="sign-off run of 85cc331"
-```
+| Figure | Key | Source |
+|---|---|---|
+| `dtc_code0_ps`, `dtc_step_ps` | converter | sweep of every code of the dtc bench's deck (bench/dtc.sp, without its history run), delay with the converter's driver and load, so its INL is carried; the step is the least-squares slope |
+| `reset_pulse_ps` | reset_pulse | the detector_pump bench's deck (bench/detector_pump.sp), both pump switches on, zero offset, 0.6 V |
+| `sampler_offset_ps`, `trim_step_ps` | sampler_offset, trim_step | the sampler_trim bench's deck (bench/sampler_trim.sp), threshold at trim code 32, and the chord from code 0 to code 63 over 63 codes |
+| `preset_v` | preset_voltage | operating point of the loop filter with both preset switches on, fed by the bias block's vlow and vhigh, with the pump's detector held in reset and the enabled QVCO (band 8) on vtune. This is where band search holds C1 at mid-window |
 
-| Key | Source | typ | slow | fast |
-|---|---|---|---|---|
-| tuning | the bench's two tabled bands, and every other band at its own mid-window frequency (vco decks) in the shape of the nearest tabled band | bands 6 and 10 tabled | 10 and 14 | 1 and 7 |
-| converter | dtc bench, delay of every code with the converter's driver and load (`dtc_table.txt`), so its INL is carried | 1350.0 to 1954.0 ps | 1754.9 to 2522.7 ps | 1029.3 to 1492.4 ps |
-| converter step (least squares) | from the table | 2.372 ps | 3.018 ps | 1.818 ps |
-| reset_pulse | detector_pump bench, `reset_pulse_ps` (both pump switches on, zero offset, 0.6 V) | 89.8 ps | 121.5 ps | 60.5 ps |
-| mismatch | set again for the reset pulse, which keeps the pump's zero of net charge (given here) at the detector runs' zero | +1.14 ps | -5.53 ps | +3.97 ps |
-| sampler_offset | sampler_trim bench, threshold at trim code 32 | +5.75 ps | +6.33 ps | +1.34 ps |
-| trim_step | sampler_trim bench, thresholds at codes 0 and 63 over 63 codes | 1.022 ps | 1.602 ps | 0.630 ps |
-| restart_offset | restart bench, latest and earliest (qpll/cosim/restart_offsets.json) | +283.6, -269.8 ps | +276.1, -260.4 ps | +271.1, -271.9 ps |
-| standby leakage | the bench's own standby deck, largest over five vtune points at the corner's temperature and at 125 C | -14.3 nA | -13.0 nA | +38.4 nA |
+The co-simulation holds every filter node at `preset_v` while the logic asserts both presets, and at vlow and vhigh when it asserts one. The same voltage should set the vco bench's kept band, which still takes 0.575 V. The restart offsets come from qpll/cosim/restart_offsets.json, or from the `restart` argument of `qpll.cosim.corner.lock_rows` once the model bench runs the restart cell itself.
+
+| Key | typ | slow | fast |
+|---|---|---|---|
+| tuning: the bench's two tabled bands, and every other band at its own mid-window frequency (vco decks) in the shape of the nearest tabled band | bands 6 and 10 tabled | 10 and 14 | 1 and 7 |
+| converter | 1350.0 to 1954.0 ps | 1754.9 to 2522.7 ps | 1029.3 to 1492.4 ps |
+| converter step (least squares) | 2.3725 ps | 3.0183 ps | 1.8176 ps |
+| reset_pulse | 89.82 ps | 121.52 ps | 60.50 ps |
+| sampler_offset | +5.754 ps | +6.330 ps | +1.336 ps |
+| trim_step | 1.0218 ps | 1.6019 ps | 0.6298 ps |
+| preset_voltage (vlow and vhigh with both presets on) | 0.5872 V (0.5169, 0.6824) | 0.5639 V (0.4845, 0.6507) | 0.6232 V (0.5577, 0.7118) |
+| restart_offset, latest and earliest (qpll/cosim/restart_offsets.json) | +142.85, -142.84 ps | +145.96, -147.34 ps | +142.67, -142.63 ps |
+| standby leakage: the bench's own standby deck, largest over five vtune points at the corner's temperature and at 125 C | -14.3 nA | -13.0 nA | +38.4 nA |
+
+These figures come from `signoff sim signoff/pll.toml model --corner CORNER` on the schematic, on the tree of commit a6613de. The converter, detector and sampler figures equal those of the sign-off run of 85cc331, whose records the logic bench keeps in qpll/cosim/block_figures.json (`make block-figures`), because the decks and the netlists of those blocks have not changed since. With both presets on, the two switches pull vlow up by 85 to 158 mV and vhigh down by 88 to 149 mV, and C1 settles at 0.564 to 0.623 V over the corners, where the co-simulation assumed 0.60 V before and the vco bench still assumes 0.575 V.
 
 The sampler reads a divider edge as early when it comes before the converted edge plus its threshold, which is the sampler offset plus (trim - 32) trim steps. A positive offset therefore lets a slightly late edge read as early, as the sampler_trim bench finds at code 32.
 
-The lock rows were run by hand on the parameters that the model bench kept in the sign-off run of 85cc331 (schematic, runs build/model_h/rows_typ, rows_slow and rows_fast). Times are in us.
+The lock rows below come from the same runs. Times are in us, each the worse of the two restart offsets.
 
-| Corner | 24.00 | 24.002 | 24.56 | 24.995 | 25.0025 | 25.12 | Relock, carry 0 and 1 | CPU |
+| Corner | 24.00 | 24.002 | 24.56 | 24.995 | 25.0025 | 25.12 | Relock, carry 0 and 1 | CPU of the lock rows |
 |---|---|---|---|---|---|---|---|---|
-| typ | 5.51 | 12.54 | 12.52 | 12.52 | 12.50 | 12.53 | 0.85, 0.85 | 74 s |
-| slow | 5.89 | 12.78 | 12.78 | 12.80 | 12.84 | 12.79 | 1.00, 0.99 | 67 s |
-| fast | 5.24 | 12.32 | 12.33 | 12.32 | 12.31 | 12.31 | 0.72, 0.72 | 79 s |
+| typ | 5.51 | 12.54 | 12.52 | 12.52 | 12.50 | 12.53 | 0.73, 0.73 | 123 s |
+| slow | 5.73 | 12.78 | 12.78 | 12.80 | 12.77 | 12.79 | 0.85, 0.85 | 112 s |
+| fast | 5.26 | 12.32 | 12.33 | 12.32 | 12.31 | 12.31 | 0.61, 0.61 | 126 s |
 
-The limits are 20 us and 2 us. With the plan's converter step, reset pulse and sampler figures the worst cold locks were 12.54, 12.85 and 12.33 us and the relocks 0.85, 0.99 and 0.72 us, so the block figures move no lock time by more than 0.01 us. Band search, whose pair step takes 1.2 us, and the lock windows set these times.
+The limits are 20 us and 2 us. Band search, whose pair step takes 1.2 us, and the lock windows set these times. Against the sign-off run of 8bbf6cf, whose co-simulation held the filter at 0.60 V for band search with the same block figures and restart offsets, the measured preset voltage moved no lock time at typ, and the worst cold lock at slow went from 12.84 to 12.80 us.
 
-A whole run of the bench at typ (`signoff sim signoff/pll.toml model --corner typ`, run build/model_h/model_typ, 630 s CPU and 7.7 minutes wall) printed the same lock times, with 250 s CPU in the lock rows.
+The block runs for the co-simulation add 160 to 165 s CPU and 1.5 minutes wall at typ and fast, and 82 s CPU and 1.4 minutes wall at slow, where the converter sweep was already run for the jitter estimate. The whole bench took 5.1 minutes wall and 467 s CPU at typ, 7.6 minutes and 673 s at slow, and 4.9 minutes and 458 s at fast, with a load average of 4 to 5 on the machine's 8 cores, lighter than in a whole sign-off run.
 
 ## Noise and jitter
 
@@ -208,4 +216,4 @@ Flicker noise upconverted in the QVCO is left out. The bench measures Γ_dc, but
 
 ## Limits of the model
 
-The noise sources are estimates, described under Noise and jitter. The model doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The lock rows take the converter table, reset pulse and sampler threshold from the records of a sign-off run, not from runs of their own, so you must generate block_figures.json again after a change to those blocks. The converter's code-history error (1.4 ps at typ, `history_ps` of the dtc bench) is left out. The sampler's threshold is taken as a straight line through its codes, which misses the measured threshold at codes 0 and 63 by 1.5 to 3.3 ps. The detector ignores an edge that arrives while its reset is pending. The detector's offset is measured with edges from kit inverters, and the converter's and divider's own edges can move it by a few ps. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
+The noise sources are estimates, described under Noise and jitter. The model doesn't contain the logic: band search, the offset servo, LMS of the converter gain, lock detection, standby and wake come with the logic bench, where cocotb closes pll_core in Icarus around an analog side written on the model's equations (qpll/cosim). The logic bench, which has no corner, takes its converter delay from qpll/cosim/block_figures.json, the records of a named sign-off run, so you must generate that file again after a change to the converter. The converter's code-history error (1.4 ps at typ, `history_ps` of the dtc bench) is left out. The sampler's threshold is taken as a straight line through its codes, which misses the measured threshold at codes 0 and 63 by 1.5 to 3.3 ps. The detector ignores an edge that arrives while its reset is pending. The detector's offset is measured with edges from kit inverters, and the converter's and divider's own edges can move it by a few ps. The oscillator follows its static tuning curve at once, without the amplitude creep that follows a start. The leakage leaves out the varactors' gate current, which the charge runs are too short to resolve. C3 is measured at mid-window in one band and used for the whole range, and the pump's own output capacitance is not added to C2. The bench's parameter file tables only the two bands that hold 3.00 and 3.14 GHz, so a run at a ratio in between needs a tuning table of its band, or it stops with an error.
