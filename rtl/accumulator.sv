@@ -6,6 +6,9 @@ module accumulator (
     input  logic [4:0]  nint,
     input  logic [23:0] frac,
     input  logic [9:0]  gain,
+    input  logic        held = 1'b0,
+    input  logic        releasing = 1'b0,
+    input  logic [2:0]  latency = 3'd0,
     output logic [3:0]  p,
     output logic [7:0]  code
 );
@@ -18,6 +21,8 @@ module accumulator (
     logic [9:0]  delay_steps;
     logic [7:0]  code_next;
     logic [4:0]  ratio;
+    logic [4:0]  ratio_next;
+    logic [4:0]  first;
 
     // Add the fraction
     assign sum = {1'b0, residue} + {1'b0, frac};
@@ -29,7 +34,9 @@ module accumulator (
     assign code_next   = (delay_steps > 10'd255) ? 8'd255 : delay_steps[7:0];
 
     // Map the ratio onto p as ratio - 16
-    assign ratio = nint + {4'd0, carry};
+    assign ratio      = nint + {4'd0, carry};
+    assign ratio_next = nint + {4'd0, sum[24]};
+    assign first      = ratio - {2'd0, latency};
 
     // Run the accumulator two divisions ahead
     // The update at divider edge k-1 gives a(k+1) and c(k+1). The code for
@@ -50,10 +57,17 @@ module accumulator (
     // Launch p on the falling edge of the reference
     // The divider cells read p within two VCO periods of their output edge,
     // which lies near the reference rising edge in lock, so p must never
-    // change on a divider edge.
+    // change on a divider edge. A held chain loads the first count less the
+    // restart cell's whole periods of latency. The release steps the
+    // accumulator on the same falling edge that launches p for the second
+    // division, so that p takes the carry of the step.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             p <= 4'b1000;
+        else if (held)
+            p <= first[3:0];
+        else if (releasing)
+            p <= ratio_next[3:0];
         else
             p <= ratio[3:0];
     end

@@ -3,13 +3,18 @@ module div_clock (
     input  logic       div,
     input  logic       clk_ref,
     input  logic       rst_n,
+    input  logic       running,
     output logic       clk_div,
+    output logic       releasing,
     output logic [1:0] edges
 );
 
     logic [1:0] gray;
     logic       toggle;
     logic       ack;
+    logic       running_last;
+    logic       step;
+    logic       step_ack;
     logic [1:0] gray_meta;
     logic [1:0] gray_sync;
     logic [1:0] gray_last;
@@ -18,11 +23,13 @@ module div_clock (
 
     // Count divider pulses in Gray code
     // Only this counter sees the one-period pulse, so it is the only logic that must meet its
-    // minimum pulse width.
+    // minimum pulse width. A held chain forces its output high, which gives a rising edge on div
+    // that is no divider edge. running (en_div) falls on the falling edge of ref, ahead of that
+    // edge by the round trip through the restart cell and the chain, so the edge is not counted.
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n)
             gray <= 2'b00;
-        else
+        else if (running)
             gray <= {gray[0], ~gray[1]};
     end
 
@@ -38,7 +45,32 @@ module div_clock (
             ack <= toggle;
     end
 
-    assign clk_div = toggle ^ ack;
+    // Step once at the release
+    // The restart cell takes a rising en_div on the next converted reference edge. The falling
+    // edge of ref after that edge steps the accumulator, so the next converted edge carries the
+    // code that pairs with the first divider edge. The step lasts until the next rising edge of
+    // ref, before the first divider edge can come.
+    assign releasing = running && !running_last;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            running_last <= 1'b0;
+            step         <= 1'b0;
+        end else begin
+            running_last <= running;
+            if (releasing)
+                step <= ~step;
+        end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            step_ack <= 1'b0;
+        else
+            step_ack <= step;
+    end
+
+    assign clk_div = (toggle ^ ack) | (step ^ step_ack);
 
     // Bring the count into the reference domain
     always_ff @(posedge clk_ref or negedge rst_n) begin

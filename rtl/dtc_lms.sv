@@ -49,6 +49,7 @@ module dtc_lms #(
     logic                  carry_pair;
     logic [15:0]           cycles;
     logic [STUCK_BITS-1:0] stuck;
+    logic                  stuck_low;
     logic [2:0]            divide_step;
     logic [28:0]           remainder;
     logic [5:0]            quotient;
@@ -152,6 +153,7 @@ module dtc_lms #(
             gear_cycles <= '0;
             gear        <= '0;
             stuck       <= '0;
+            stuck_low   <= 1'b0;
             divide_step <= '0;
             remainder   <= '0;
             quotient    <= '0;
@@ -179,7 +181,7 @@ module dtc_lms #(
                     end
                 end
 
-                // Stop at a failure with the gain left at full scale
+                // Stop at a failure with the gain left at zero or full scale
                 // Leave when the sequencer drops train, so that a failed training waits for
                 // the next load instead of holding the fail flag until reset.
                 TRAIN: begin
@@ -228,18 +230,20 @@ module dtc_lms #(
             endcase
 
             // Update the gain
+            // Updates that push the gain beyond zero or full scale are counted in a row, and a
+            // push the other way starts the count again.
             if ((state == TRAIN || (state == TRACK && track_sync)) && update && !fail) begin
-                if (lower) begin
-                    gain_fine <= lowered[14] ? 14'd0 : lowered[13:0];
-                    stuck     <= '0;
-                end else if (raised[14]) begin
-                    gain_fine <= GAIN_MAX;
-                    if (stuck == STUCK_BITS'(STUCK_UPDATES - 1))
+                if (lower ? lowered[14] : raised[14]) begin
+                    gain_fine <= lower ? 14'd0 : GAIN_MAX;
+                    stuck_low <= lower;
+                    if (stuck_low != lower)
+                        stuck <= STUCK_BITS'(1);
+                    else if (stuck == STUCK_BITS'(STUCK_UPDATES - 1))
                         fail <= 1'b1;
                     else
                         stuck <= stuck + 1'b1;
                 end else begin
-                    gain_fine <= raised[13:0];
+                    gain_fine <= lower ? lowered[13:0] : raised[13:0];
                     stuck     <= '0;
                 end
             end

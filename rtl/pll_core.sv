@@ -28,6 +28,7 @@ module pll_core (
 );
 
     logic        clk_div;
+    logic        releasing;
     logic [1:0]  edges;
 
     logic        run;
@@ -35,6 +36,7 @@ module pll_core (
     logic        skip_search;
     logic        skip_lms;
     logic [4:0]  nint;
+    logic [2:0]  latency;
     logic [23:0] frac;
     logic [3:0]  band_init;
     logic [9:0]  gain_init;
@@ -66,6 +68,8 @@ module pll_core (
     logic        cal_fail_band;
     logic        cal_fail_lms;
     logic [3:0]  state;
+    logic        search_skipped;
+    logic        closed;
 
     logic [3:0]  search_band;
     logic        search_preset_low;
@@ -89,14 +93,18 @@ module pll_core (
     logic        loss;
     logic        div_run;
     logic        pump;
+    logic [3:0]  band_chosen;
+    logic [3:0]  band_kept;
     logic [3:0]  band_now;
 
     div_clock divider_clock (
         .div     (div),
         .clk_ref (clk_ref),
-        .rst_n   (rst_n),
-        .clk_div (clk_div),
-        .edges   (edges)
+        .rst_n     (rst_n),
+        .running   (en_div),
+        .clk_div   (clk_div),
+        .releasing (releasing),
+        .edges     (edges)
     );
 
     regs registers (
@@ -111,6 +119,7 @@ module pll_core (
         .skip_search   (skip_search),
         .skip_lms      (skip_lms),
         .nint          (nint),
+        .latency       (latency),
         .frac          (frac),
         .band_init     (band_init),
         .gain_init     (gain_init),
@@ -170,6 +179,8 @@ module pll_core (
         .loop_held     (loop_held),
         .cal_fail_band (cal_fail_band),
         .cal_fail_lms  (cal_fail_lms),
+        .search_skipped (search_skipped),
+        .closed        (closed),
         .state         (state)
     );
 
@@ -222,14 +233,17 @@ module pll_core (
     );
 
     accumulator fraction (
-        .clk_div (clk_div),
-        .clk_ref (clk_ref),
-        .rst_n   (rst_n),
-        .nint    (nint_used),
-        .frac    (frac_used),
-        .gain    (gain),
-        .p       (p),
-        .code    (code)
+        .clk_div   (clk_div),
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_n),
+        .nint      (nint_used),
+        .frac      (frac_used),
+        .gain      (gain),
+        .held      (!en_div),
+        .releasing (releasing),
+        .latency   (latency),
+        .p         (p),
+        .code      (code)
     );
 
     lock_detect lock_detector (
@@ -245,8 +259,20 @@ module pll_core (
         .loss         (loss)
     );
 
-    // Choose the band and the controls of the search
-    assign band_now = skip_search ? band_init : search_band;
+    // Choose the band, and keep it once the loop closes
+    // The skip bits act only from OFF and the band is latched on entry to CLOSE, so no register
+    // write can switch the band under a running loop.
+    assign band_chosen = search_skipped ? band_init : search_band;
+    assign band_now    = closed ? band_kept : band_chosen;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            band_kept <= 4'd8;
+        else if (!closed)
+            band_kept <= band_chosen;
+    end
+
+    // Choose the controls of the search
     assign div_run  = search_busy ? search_div_run : seq_div_run;
     assign pump     = seq_pump && !search_busy;
 

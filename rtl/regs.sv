@@ -13,6 +13,7 @@ module regs (
     output logic        skip_search,
     output logic        skip_lms,
     output logic [4:0]  nint,
+    output logic [2:0]  latency,
     output logic [23:0] frac,
     output logic [3:0]  band_init,
     output logic [9:0]  gain_init,
@@ -72,6 +73,7 @@ module regs (
             skip_search <= 1'b0;
             skip_lms    <= 1'b0;
             nint        <= 5'd24;
+            latency     <= 3'd4;
             frac_low    <= 16'h5c29;
             frac_high   <= 8'h8f;
             band_init   <= 4'd8;
@@ -88,7 +90,10 @@ module regs (
         end else if (we) begin
             case (addr)
                 CONTROL: {skip_lms, skip_search, standby, run} <= wdata[3:0];
-                NINT: nint <= wdata[4:0];
+                NINT: begin
+                    nint    <= wdata[4:0];
+                    latency <= wdata[10:8];
+                end
                 FRAC_LOW: frac_low <= wdata;
                 FRAC_HIGH: frac_high <= wdata[7:0];
                 BAND: band_init <= wdata[3:0];
@@ -136,7 +141,7 @@ module regs (
     always_comb begin
         case (addr)
             CONTROL: rdata = {12'd0, skip_lms, skip_search, standby, run};
-            NINT: rdata = {11'd0, nint};
+            NINT: rdata = {5'd0, latency, 3'd0, nint};
             FRAC_LOW: rdata = frac_low;
             FRAC_HIGH: rdata = {8'd0, frac_high};
             BAND: rdata = {12'd0, band_init};

@@ -39,6 +39,8 @@ module sequencer #(
     output logic        loop_held,
     output logic        cal_fail_band,
     output logic        cal_fail_lms,
+    output logic        search_skipped,
+    output logic        closed,
     output logic [3:0]  state
 );
 
@@ -59,6 +61,7 @@ module sequencer #(
     logic [1:0]  fail_meta;
     logic        done_sync;
     logic        fail_sync;
+    logic        lms_skipped;
 
     // Synchronise the LMS flags from the divider domain
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -73,6 +76,19 @@ module sequencer #(
 
     assign done_sync = done_meta[1];
     assign fail_sync = fail_meta[1];
+
+    // Take the skip bits in OFF only
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            search_skipped <= 1'b0;
+            lms_skipped    <= 1'b0;
+        end else if (!run || state == OFF) begin
+            search_skipped <= skip_search;
+            lms_skipped    <= skip_lms;
+        end
+    end
+
+    assign closed = (state != OFF) && (state != BIAS) && (state != SEARCH);
 
     // Step through the states
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -97,7 +113,7 @@ module sequencer #(
 
                 BIAS: begin
                     if (cycles >= {1'b0, bias_wait}) begin
-                        state  <= skip_search ? CLOSE : SEARCH;
+                        state  <= search_skipped ? CLOSE : SEARCH;
                         cycles <= '0;
                     end
                 end
@@ -120,7 +136,7 @@ module sequencer #(
 
                 SERVO: begin
                     if (cycles >= {1'b0, servo_wait}) begin
-                        state  <= (integer_mode || skip_lms) ? TRACK : LMS;
+                        state  <= (integer_mode || lms_skipped) ? TRACK : LMS;
                         cycles <= '0;
                     end
                 end
@@ -271,7 +287,12 @@ module sequencer #(
                 loop_held = 1'b1;
             end
 
-            FAIL: ;
+            // Stop the QVCO, drivers and converter, which would otherwise run on with vtune floating
+            FAIL: begin
+                vco_sleep = 1'b1;
+                en_buf    = 1'b0;
+                en_dtc    = 1'b0;
+            end
 
             default: ;
         endcase

@@ -18,6 +18,7 @@ module tb_band_search;
     logic       preset_low;
     logic       preset_high;
     logic       div_run;
+    logic       en_div = 1'b0;
     logic       busy;
     logic       done;
     logic       fail;
@@ -35,7 +36,8 @@ module tb_band_search;
     bit  presets_ok;
 
     div_clock divider_clock (
-        .div (div), .clk_ref (clk_ref), .rst_n (rst_n), .clk_div (clk_div), .edges (edges)
+        .div (div), .clk_ref (clk_ref), .rst_n (rst_n), .running (en_div), .clk_div (clk_div),
+        .releasing (), .edges (edges)
     );
 
     band_search dut (
@@ -68,7 +70,6 @@ module tb_band_search;
     // the parity of the divider edges before each converted reference edge with that of the
     // reference edges, as the toggle does, so it also reads early when the divider is two
     // edges ahead.
-    logic       en_div   = 1'b0;
     logic [3:0] vco_band = 4'd8;
     real        anchor_time;
     real        anchor_phase;
@@ -125,6 +126,17 @@ module tb_band_search;
             while (edge_time(prior + 1) < $realtime - 2 + DTC_LAG)
                 prior++;
             q <= #(PERIOD / 2 - 2) ((prior - ref_count) % 2 == 0);
+        end
+    end
+
+    // Raise div 540 ps after a running chain is held, as the chain does
+    int held_edges = 0;
+
+    always @(negedge en_div) begin
+        if (div_count >= 0) begin
+            #540 div = 1'b1;
+            held_edges++;
+            #1000 div = 1'b0;
         end
     end
 
@@ -257,6 +269,9 @@ module tb_band_search;
         search("wide steps, N = 24.56", 24.56 * 125.0e6, 7, 1'b0);
         search("wide steps, band 3 plus 0.5 MHz", mid(3) + 0.5e6, 3, 1'b0);
         search("wide steps, band 3 minus 0.5 MHz", mid(3) - 0.5e6, 3, 1'b0);
+
+        check($sformatf("every search ran with the held chain's edges on div (%0d edges)",
+              held_edges), held_edges > 0);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

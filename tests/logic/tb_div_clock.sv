@@ -7,7 +7,9 @@ module tb_div_clock;
     logic       clk_ref = 1'b0;
     logic       rst_n;
     logic       div = 1'b0;
+    logic       running = 1'b1;
     logic       clk_div;
+    logic       releasing;
     logic [1:0] edges;
 
     int passed = 0;
@@ -15,10 +17,25 @@ module tb_div_clock;
     int counted = 0;
 
     div_clock dut (
-        .div (div), .clk_ref (clk_ref), .rst_n (rst_n), .clk_div (clk_div), .edges (edges)
+        .div (div), .clk_ref (clk_ref), .rst_n (rst_n), .running (running), .clk_div (clk_div),
+        .releasing (releasing), .edges (edges)
     );
 
     always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+    // Count clk_div pulses
+    int steps = 0;
+
+    always @(posedge clk_div)
+        steps++;
+
+    // Stop a run that hangs, and count it as a failure
+    initial begin
+        #(20_000_000);
+        $display("  FAIL  testbench timed out at %0t ps", $time);
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
 
     always @(posedge clk_ref)
         if (rst_n) counted += edges;
@@ -114,6 +131,49 @@ module tb_div_clock;
             if (clk_div) width_ok = 1'b0;
         end
         check("clk_div low and no edges while the divider is held", width_ok && counted == 0);
+
+        // Hold the chain from running
+        // The held chain forces div high about 0.6 ns after en_div falls on the falling edge of
+        // ref, and keeps it high until after the release.
+        $display("Hold and release");
+        counted = 0;
+        steps   = 0;
+        repeat (10) begin
+            @(posedge clk_ref);
+            #500 pulse();
+        end
+        @(negedge clk_ref) running <= 1'b0;
+        #600 div = 1'b1;
+        repeat (6) @(posedge clk_ref);
+        check($sformatf("the held chain's edge is not counted (%0d of 10 edges)", counted),
+              counted == 10);
+        check($sformatf("the held chain's edge gives no clk_div (%0d of 10 pulses)", steps),
+              steps == 10);
+
+        // Release: one step from the falling edge of ref after the converted edge
+        steps = 0;
+        @(negedge clk_ref) running <= 1'b1;
+        @(posedge clk_ref) start = $realtime;
+        #1500 div = 1'b0;
+        fork
+            begin
+                @(posedge clk_div) rise = $realtime;
+                @(negedge clk_div) fall = $realtime;
+            end
+        join
+        $display("  release step from %0.0f to %0.0f ps after the converted edge's reference edge",
+                 rise - start, fall - start);
+        check("the release steps clk_div on the falling edge of ref after the restart edge",
+              rise - start == PERIOD / 2);
+        check("the release step ends on the next rising edge of ref", fall - start == PERIOD);
+        counted = 0;
+        repeat (10) begin
+            @(posedge clk_ref);
+            #500 pulse();
+        end
+        repeat (4) @(posedge clk_ref);
+        check($sformatf("one release step and then every edge (%0d pulses, %0d counted)", steps,
+              counted), steps == 11 && counted == 10);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -67,6 +67,7 @@ module tb_dtc_lms;
     real         swing_ps = 0.0;
     real         swing    = 0.0;
     logic [23:0] frac_seen = 24'd0;
+    bit          invert    = 1'b0;
 
     always @(posedge clk_ref) begin
         real period_ps;
@@ -79,7 +80,7 @@ module tb_dtc_lms;
         if (frac_used != frac_seen)
             swing = swing_ps;
         frac_seen = frac_used;
-        q <= #(PERIOD / 2) (phase + swing < 0.0);
+        q <= #(PERIOD / 2) ((phase + swing < 0.0) ^ invert);
         swing = swing * DECAY;
         r_history[3] = r_history[2];
         r_history[2] = r_history[1];
@@ -282,6 +283,16 @@ module tb_dtc_lms;
         repeat (700) @(posedge clk_ref);
         $display("  gain %0d, done %0d, cal_fail_lms %0d", gain, done, fail);
         check("cal_fail_lms raised with the gain at full scale", fail && gain == 10'd1023);
+
+        // Run the gain to zero with the sampler's sign inverted
+        $display("N = 24.56, sampler sign inverted");
+        invert = 1'b1;
+        restart(24, 9395241, 521, 1.0);
+        train = 1'b1;
+        repeat (700) @(posedge clk_ref);
+        $display("  gain %0d, done %0d, cal_fail_lms %0d", gain, done, fail);
+        check("cal_fail_lms raised with the gain at zero", fail && gain == 10'd0);
+        invert = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -9,6 +9,13 @@ module tb_pll_core;
     localparam real KP          = 4.0e-4;
     localparam real KI          = 2.0e-5;
     localparam int  RING        = 256;
+    // Restart cell and chain at typ on the schematic: the first divider edge comes LATENCY after
+    // the converted edge and the count held by the chain (restart bench, sign-off run of
+    // 8bbf6cf), and a chain held from running raises div HOLD_EDGE after en_div falls and keeps
+    // it high until RELEASE_FALL after the release.
+    localparam real LATENCY      = 1298.0;
+    localparam real HOLD_EDGE    = 540.0;
+    localparam real RELEASE_FALL = 1000.0;
 
     logic        clk_ref = 1'b0;
     logic        div     = 1'b0;
@@ -121,11 +128,10 @@ module tb_pll_core;
     endtask
 
     // Restart the divider, count reference edges, and sample
-    // The restart cell loads the first count from p on the converted reference edge. With
-    // edge_zero set it also gives a pulse on div as it releases the divider, timed like a
-    // divider edge in lock, so that the accumulator steps before the next converted edge.
-    bit  edge_zero = 1'b1;
+    // The restart cell loads the first count from p on the converted reference edge. It gives no
+    // edge on div as it releases the chain.
     int  restart_ratio;
+    int  held_edges = 0;
 
     always @(dtc_edge) begin
         int   prior;
@@ -137,10 +143,9 @@ module tb_pll_core;
             ref_index     = 0;
             div_index     = 0;
             restart_ratio = 16 + p;
-            next_div      = $realtime + restart_ratio * vco_ps();
-            if (edge_zero) begin
-                #100 div = 1'b1;
-                #300 div = 1'b0;
+            next_div      = $realtime + restart_ratio * vco_ps() + LATENCY;
+            if (div) begin
+                #(RELEASE_FALL) div = 1'b0;
             end
         end else if (!en_div) begin
             running = 1'b0;
@@ -157,6 +162,17 @@ module tb_pll_core;
             while (prior > 0 && div_time[prior % RING] >= sample_time)
                 prior--;
             q <= #(PERIOD / 2 - SAMPLER_LAG - 20.0 + q_delay) ((prior - index) % 2 == 0);
+        end
+    end
+
+    // Hold the chain from running
+    always @(negedge en_div) begin
+        if (running) begin
+            running = 1'b0;
+            generation++;
+            #(HOLD_EDGE);
+            div = 1'b1;
+            held_edges++;
         end
     end
 
@@ -293,7 +309,7 @@ module tb_pll_core;
         offset  = static_offset;
         vtune   = 0.6;
         v_hold  = 0.6;
-        write(1, n_int);
+        write(1, n_int + (4 << 8));
         write(2, n_frac & 16'hffff);
         write(3, n_frac >> 16);
         write(0, 1);
@@ -372,6 +388,10 @@ module tb_pll_core;
         logic [3:0]  p_before;
         real         vtune_before;
         bit          order_ok;
+        logic [1:0]  carries_seen;
+        logic [23:0] residue_before;
+        logic        carry_before;
+        int          edges_before;
 
         // Count unknown outputs in reset and after it
         $display("Reset");
@@ -441,27 +461,100 @@ module tb_pll_core;
         check("first phase after wake within 20 ps of the offset",
               first_phase > -10.0 && first_phase < 30.0);
 
-        // Wake through a restart cell that gives no pulse as it releases the divider
-        // The first converted edge then keeps the code of the restart edge, and the first
-        // divider edge is off by the first count minus N, in VCO periods.
-        $display("Wake without a divider pulse at the restart");
-        repeat (300) @(posedge clk_ref);
+        // Hold and release at both carry values
+        // The held chain's edge must not step the accumulator, the held chain must load the
+        // first count less the 4 VCO periods of the restart cell's latency, and the release must
+        // step the accumulator once, so that the first pair lands on the offset.
+        $display("Standby and wake at both carry values");
+        carries_seen = 2'b00;
+        for (int attempt = 0; attempt < 8 && carries_seen != 2'b11; attempt++) begin
+            repeat (300 + 7 * attempt) @(posedge clk_ref);
+            write(0, 3);
+            @(negedge en_div);
+            residue_before = dut.fraction.residue;
+            carry_before   = dut.fraction.carry;
+            edges_before   = held_edges;
+            repeat (3) @(posedge clk_ref);
+            #1;
+            if (carries_seen[carry_before]) begin
+                write(0, 1);
+                wait_lock(250, cycles);
+                continue;
+            end
+            carries_seen[carry_before] = 1'b1;
+            $display("  carry %0d: residue %0d before the hold, %0d after its edge, p %0d",
+                     carry_before, residue_before, dut.fraction.residue, p);
+            check($sformatf("carry %0d: the held chain gave its edge on div", carry_before),
+                  held_edges == edges_before + 1);
+            check($sformatf("carry %0d: the held chain's edge does not step the accumulator",
+                  carry_before), dut.fraction.residue == residue_before);
+            check($sformatf("carry %0d: the held chain loads 24 + carry - 4 (p %0d)", carry_before,
+                  p), p == 4'(8 + carry_before - 4));
+            repeat (100) @(posedge clk_ref);
+            restart_phase = 1.0e9;
+            write(0, 1);
+            wait (en_cp);
+            wait (restart_phase < 1.0e9);
+            $display("  carry %0d: first phase %0.2f ps with a first count of %0d", carry_before,
+                     restart_phase, restart_ratio);
+            check($sformatf("carry %0d: first phase within 20 ps of the offset (%0.2f ps)",
+                  carry_before, restart_phase), restart_phase > -10.0 && restart_phase < 30.0);
+            wait_lock(250, cycles);
+            check($sformatf("carry %0d: lock flag after the wake (%0d cycles)", carry_before,
+                  cycles), cycles > 0);
+        end
+        check("both carry values woken", carries_seen == 2'b11);
+
+        // Restart latency register
+        $display("Restart latency of 0 VCO periods");
+        write(1, 24);
         write(0, 3);
-        repeat (100) @(posedge clk_ref);
-        edge_zero = 1'b0;
+        repeat (4) @(posedge clk_ref);
+        check($sformatf("with the latency at 0 the held chain loads 24 + carry (p %0d)", p),
+              p == 4'(8 + dut.fraction.carry));
         restart_phase = 1.0e9;
         write(0, 1);
         wait (en_cp);
         wait (restart_phase < 1.0e9);
-        first_phase = restart_phase;
-        expected_phase = (restart_ratio - (24.0 + 9395241.0 / 16777216.0)) * 1.0e12 / vco_hz();
-        $display("  first phase %0.2f ps with a first count of %0d, (count - N) x T = %0.2f ps",
-                 first_phase, restart_ratio, expected_phase);
-        check("without the pulse the first phase is (count - N) VCO periods",
-              first_phase - expected_phase > -5.0 && first_phase - expected_phase < 5.0);
-        edge_zero = 1'b1;
+        $display("  first phase %0.2f ps", restart_phase);
+        check($sformatf("with the latency at 0 the first edge comes the latency late (%0.2f ps)",
+              restart_phase), restart_phase > LATENCY - 200.0);
+        write(1, 24 + (4 << 8));
+
+        // Band kept through register writes
+        // With skip_search the band register chooses the band. The standby write clears
+        // skip_search, and a later write to the band register must not move the QVCO either.
+        $display("Standby and wake with skip_search at band 5");
+        write(4, 5);
+        write(0, 0);
+        repeat (4) @(posedge clk_ref);
+        step_ps = 2.5;
+        offset  = 10.0;
+        vtune   = 0.6;
+        v_hold  = 0.6;
+        write(1, 24 + (4 << 8));
+        write(2, 2516582 & 16'hffff);
+        write(3, 2516582 >> 16);
+        write(0, 5);
+        wait_lock(2500, cycles);
+        $display("  lock after %0d cycles in band %0d", cycles, band);
+        check($sformatf("skip_search locks in the written band 5 (band %0d, %0d cycles)", band,
+              cycles), cycles > 0 && band == 4'd5);
+        write(0, 3);
+        repeat (50) @(posedge clk_ref);
+        check($sformatf("the standby write that clears skip_search keeps band 5 (band %0d)",
+              band), band == 4'd5);
+        write(4, 9);
+        write(0, 1);
         wait_lock(250, cycles);
-        check("lock after the wake without the pulse", cycles > 0);
+        check($sformatf("band 5 kept through the wake and a write of band 9 (band %0d)", band),
+              band == 4'd5);
+        check($sformatf("lock again after the wake in band 5 (%0d cycles)", cycles), cycles > 0);
+        write(0, 13);
+        repeat (20) @(posedge clk_ref);
+        check($sformatf("skip bits written while running leave the state alone (state %0d)",
+              dut.state), dut.state == 4'd6 && band == 4'd5);
+        write(4, 8);
 
         // Other fractions and offsets
         lock_case("N = 24.0, integer", 24, 0, 2.5, 10.0, 1'b0);
@@ -485,6 +578,7 @@ module tb_pll_core;
         check("cal_fail_band raised", status[2]);
         check("no lock with cal_fail_band", !status[0] && !dut.lock);
         check("pump off after cal_fail_band", !en_cp);
+        check("QVCO, drivers and converter off after cal_fail_band", vco_sleep && !en_buf && !en_dtc);
 
         $display("Converter range too short");
         cold_start(24, 9395241, 1.0, 10.0);
@@ -493,6 +587,8 @@ module tb_pll_core;
         $display("  status %04h, gain %0d", status, dut.gain);
         check("cal_fail_lms raised", status[3]);
         check("no lock with cal_fail_lms", !status[0] && !dut.lock);
+        check("QVCO, drivers and converter off after cal_fail_lms",
+              vco_sleep && !en_buf && !en_dtc && !en_cp);
 
         unknown = unknown_outputs();
         $display("  %0d output bits unknown at the end", unknown);

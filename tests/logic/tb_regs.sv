@@ -12,6 +12,7 @@ module tb_regs;
 
     logic        run, standby, skip_search, skip_lms;
     logic [4:0]  nint;
+    logic [2:0]  latency;
     logic [23:0] frac;
     logic [3:0]  band_init;
     logic [9:0]  gain_init;
@@ -38,7 +39,7 @@ module tb_regs;
         .clk_ref (clk_ref), .rst_n (rst_n),
         .addr (addr), .wdata (wdata), .we (we), .rdata (rdata),
         .run (run), .standby (standby), .skip_search (skip_search), .skip_lms (skip_lms),
-        .nint (nint), .frac (frac), .band_init (band_init), .gain_init (gain_init),
+        .nint (nint), .latency (latency), .frac (frac), .band_init (band_init), .gain_init (gain_init),
         .step_coarse (step_coarse), .step_fine (step_fine), .icp (icp), .trim_init (trim_init),
         .bias_wait (bias_wait), .settle_wait (settle_wait), .servo_wait (servo_wait),
         .lms_train (lms_train), .wake_wait (wake_wait),
@@ -89,21 +90,22 @@ module tb_regs;
         $display("Reset values");
         repeat (2) @(posedge clk_ref);
         #1;
-        check("settings known in reset", known({run, standby, skip_search, skip_lms, nint,
+        check("settings known in reset", known({run, standby, skip_search, skip_lms, nint, latency,
               frac, band_init, gain_init, step_coarse, step_fine, icp, trim_init, bias_wait,
               settle_wait, servo_wait, lms_train, wake_wait, rdata}));
         @(negedge clk_ref) rst_n = 1'b1;
-        defaults = '{16'h0001, 16'd24, 16'h5c29, 16'h008f, 16'd8, 16'd521, 16'h0420, 16'h2002,
+        defaults = '{16'h0001, 16'h0418, 16'h5c29, 16'h008f, 16'd8, 16'd521, 16'h0420, 16'h2002,
                      16'd63, 16'd250, 16'd125, 16'd500, 16'd19, 16'h0600, 16'h0528, 16'd700};
         for (int i = 0; i < 16; i++)
             expect_read($sformatf("address %0d after reset", i), i, defaults[i]);
         check("N = 24.56 after reset", nint == 24 && frac == 24'd9395241);
+        check("restart latency of 4 VCO periods after reset", latency == 3'd4);
 
         // Write and read back every setting
         $display("Write and read back");
-        masks    = '{16'h000f, 16'h001f, 16'hffff, 16'h00ff, 16'h000f, 16'h03ff, 16'hffff,
+        masks    = '{16'h000f, 16'h071f, 16'hffff, 16'h00ff, 16'h000f, 16'h03ff, 16'hffff,
                      16'h3f03, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'hffff};
-        patterns = '{16'h000a, 16'h0019, 16'h1234, 16'h00ab, 16'h000c, 16'h02aa, 16'h4020,
+        patterns = '{16'h000a, 16'h0219, 16'h1234, 16'h00ab, 16'h000c, 16'h02aa, 16'h4020,
                      16'h1503, 16'h0011, 16'h0022, 16'h0033, 16'h0044, 16'h0055};
         for (int i = 0; i < 13; i++) begin
             write(i, 16'hffff);
@@ -112,6 +114,7 @@ module tb_regs;
             expect_read("pattern reads back", i, patterns[i]);
         end
         check("fraction spans two registers", frac == 24'hab1234 && nint == 5'd25);
+        check("restart latency reaches its output", latency == 3'd2);
         check("control bits reach their outputs", {skip_lms, skip_search, standby, run} == 4'b1010);
         check("steps, trims and timers reach their outputs",
               step_coarse == 8'h20 && step_fine == 8'h40 && icp == 2'd3 && trim_init == 6'h15 &&
