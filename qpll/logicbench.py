@@ -12,7 +12,7 @@ RESET_LINE = re.compile(r"^\s*(\d+) output bits unknown (in reset|5 cycles after
 CASE_LINE = re.compile(r"^  (PASS|FAIL)  (.+?): (.*)$")
 SUMMARY_LINE = re.compile(r"^logic cases: (\d+) run, (\d+) failed, \d+ s wall$")
 FLAGS_LINE = re.compile(r"^calibration flags: band ([01]), lms ([01])$")
-CASES = 11
+CASES = 14
 
 
 class LogicError(Exception):

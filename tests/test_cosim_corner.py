@@ -7,7 +7,7 @@ import pytest
 
 from qpll.cosim import corner
 from qpll.cosim.corner import (CosimError, check_cases, corner_parameters, cosim_failures,
-                               full_bank, restart_offsets)
+                               full_bank, restart_figures)
 from qpll.model.parameters import ParameterError, Parameters, Tuning
 
 POINTS = [0.35, 0.4625, 0.575, 0.6875, 0.8]
@@ -113,28 +113,56 @@ def test_converter_delay_is_the_table_at_code_0(tmp_path):
         corner.converter_delay("typ", path)
 
 
-def test_restart_offsets_of_the_kept_run():
-    (late, early), source = restart_offsets("typ")
-    assert late == pytest.approx(142.85e-12) and early == pytest.approx(-142.84e-12)
-    assert "schematic" in source
-    for name in ("slow", "fast"):
-        late, early = restart_offsets(name)[0]
-        assert 100e-12 < late < 160e-12 and -160e-12 < early < -100e-12
+def test_restart_figures_of_the_kept_run():
+    print("restart figures of the kept run at each corner")
+    typ = restart_figures("typ")
+    assert typ.latency == pytest.approx(1298e-12)
+    assert typ.late == pytest.approx(142.85e-12) and typ.early == pytest.approx(-142.84e-12)
+    assert "schematic" in typ.source and "8bbf6cf" in typ.source
+    # 4 periods of 325.73 ps at 3.07 GHz leave -4.9 ps at typ and +162.1 ps at slow
+    assert typ.remainder() == pytest.approx(1298e-12 - 4 / 3.07e9)
+    assert typ.remainder() == pytest.approx(-4.93e-12, abs=0.01e-12)
+    assert restart_figures("slow").remainder() == pytest.approx(162.07e-12, abs=0.01e-12)
+    assert typ.remainder(3) == pytest.approx(typ.remainder() + 1 / 3.07e9)
+    slow, fast = restart_figures("slow"), restart_figures("fast")
+    assert slow.latency > typ.latency > fast.latency
+    for figures in (slow, fast):
+        assert 100e-12 < figures.late < 160e-12 and -160e-12 < figures.early < -100e-12
 
 
-def test_restart_offsets_missing_or_garbled_fail(tmp_path):
+def restart_table(**corner_figures):
+    figures = {"latency_s": 1.3e-9, "late_s": 140e-12, "early_s": -140e-12}
+    figures.update(corner_figures)
+    return {"source": "s", "f_vco_hz": 3.07e9, "corners": {"typ": figures}}
+
+
+def test_restart_figures_missing_or_garbled_fail(tmp_path):
+    print("restart figures: a missing corner, a garbled file and swapped or missing fields fail")
     with pytest.raises(ParameterError):
-        restart_offsets("nokit")
+        restart_figures("nokit")
     path = tmp_path / "offsets.json"
     path.write_text("{")
     with pytest.raises(ParameterError):
-        restart_offsets("typ", path)
-    path.write_text(json.dumps({"source": "s", "corners": {"typ": {"late_s": -1e-12,
-                                                                   "early_s": 1e-12}}}))
+        restart_figures("typ", path)
+    path.write_text(json.dumps(restart_table()))
+    assert restart_figures("typ", path).latency == pytest.approx(1.3e-9)
+    for bad in ({"late_s": -1e-12, "early_s": 1e-12}, {"latency_s": -1e-9},
+                {"latency_s": "NaN"}, {"latency_s": None}):
+        path.write_text(json.dumps(restart_table(**bad)))
+        with pytest.raises(ParameterError):
+            restart_figures("typ", path)
+    table = restart_table()
+    del table["corners"]["typ"]["latency_s"]
+    path.write_text(json.dumps(table))
     with pytest.raises(ParameterError):
-        restart_offsets("typ", path)
+        restart_figures("typ", path)
+    table = restart_table()
+    del table["f_vco_hz"]
+    path.write_text(json.dumps(table))
     with pytest.raises(ParameterError):
-        restart_offsets("typ", tmp_path / "none.json")
+        restart_figures("typ", path)
+    with pytest.raises(ParameterError):
+        restart_figures("typ", tmp_path / "none.json")
 
 
 RESULTS = ('<testsuites><testsuite name="qpll.cosim.rows" tests="1">'

@@ -38,7 +38,7 @@ def test_case_results_from_a_known_log():
 def test_case_results_count_each_failed_line():
     text = (CASES / "logic_cosim.log").read_text()
     text = text.replace("  PASS  cold lock at N 24:", "  FAIL  cold lock at N 24:")
-    text = text.replace("11 run, 2 failed", "11 run, 3 failed")
+    text = text.replace("14 run, 2 failed", "14 run, 3 failed")
     assert case_results(text)[0] == 3
 
 
@@ -47,11 +47,11 @@ def test_case_results_missing_or_garbled_fail():
     with pytest.raises(LogicError):
         case_results("")
     with pytest.raises(LogicError):
-        case_results(text.replace("logic cases: 11 run, 2 failed, 80 s wall\n", ""))
+        case_results(text.replace("logic cases: 14 run, 2 failed, 80 s wall\n", ""))
     with pytest.raises(LogicError):
         case_results(text.replace("calibration flags: band 1, lms 0", "calibration flags: band x"))
     with pytest.raises(LogicError):
-        case_results(text.replace("11 run, 2 failed", "11 run, 1 failed"))
+        case_results(text.replace("14 run, 2 failed", "14 run, 1 failed"))
     with pytest.raises(LogicError):
         case_results(text.replace("  PASS  count slip in lock:", "  count slip in lock"))
 

@@ -10,7 +10,7 @@ import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly
 
 from qpll.cosim.analog import VMID
-from qpll.cosim.corner import converter_delay
+from qpll.cosim.corner import LATENCY_PERIODS, converter_delay, restart_figures
 from qpll.cosim.parameters import load
 from qpll.cosim.side import PERIOD, Side
 
@@ -109,7 +109,7 @@ class Bench:
         await self.write(0, 0)
         await self.cycles(4)
         await self.write(5, self.nominal_gain())
-        await self.write(1, int(n))
+        await self.write(1, int(n) | LATENCY_PERIODS << 8)
         word = fraction_word(n)
         await self.write(2, word & 0xFFFF)
         await self.write(3, word >> 16)
@@ -211,12 +211,12 @@ async def standby_wake(bench, n):
         gain = await bench.read(15)
         await bench.write(0, 3)
         await bench.cycles(4)
-        carry = int(bench.dut.p.value) - 8
+        carry = int(bench.dut.fraction.carry.value)
         vtune = side.analog.vtune()
         await bench.cycles(200)
         controls = side.read()
         kept = (await bench.read(14) == live and await bench.read(15) == gain
-                and int(bench.dut.p.value) - 8 == carry)
+                and int(bench.dut.fraction.carry.value) == carry)
         stopped = (not controls["en_cp"] and not controls["en_div"] and not controls["en_dtc"]
                    and controls["vco_sleep"])
         held = abs(side.analog.vtune() - vtune)
@@ -246,6 +246,101 @@ async def standby_wake(bench, n):
             bench.check(f"carry {carry}: lock flag again ({cycles} cycles)", cycles is not None)
         await bench.cycles(100 + attempt)
     bench.check(f"both carries seen ({sorted(seen)})", len(seen) == 2)
+    bench.case(name, f"carries {sorted(seen)}")
+
+
+async def skip_search_wake(bench, n, band):
+    """Standby and wake of a loop locked with skip_search in a written band.
+
+    The documented standby write clears skip_search, and a later write to the band register must
+    not move the oscillator either.
+    """
+    side = bench.side
+    name = f"standby and wake with skip_search at band {band}, N {n:g}"
+    print(name, flush=True)
+    await bench.cold_registers(n)
+    await bench.write(4, band)
+    await bench.write(0, 5)
+    locked = await bench.wait_lock(LOCK_LIMIT)
+    live = await bench.read(14)
+    bench.check(f"lock in band {(live >> 8) & 15} with skip_search ({locked} cycles)",
+                locked is not None and (live >> 8) & 15 == band)
+    await bench.cycles(200)
+    await bench.write(0, 3)
+    await bench.cycles(100)
+    asleep = (await bench.read(14) >> 8) & 15
+    bench.check(f"band {asleep} kept through the standby write that clears skip_search",
+                asleep == band and int(bench.dut.band.value) == band)
+    await bench.write(4, (band + 3) % 16)
+    wake_cycle = side.cycle
+    await bench.write(0, 1)
+    again = await bench.wait_lock(500)
+    status = await bench.status()
+    woken = int(bench.dut.band.value)
+    pairs = [pair for pair in side.pairs if pair.closed and pair.cycle > wake_cycle]
+    first = pairs[0].error * 1e12 if pairs else float("nan")
+    print(f"    band {woken} after the wake, first phase {first:.1f} ps, lock flag after {again} "
+          f"cycles", flush=True)
+    bench.check(f"band {woken} kept through the wake and a write of band {(band + 3) % 16}",
+                woken == band)
+    bench.check(f"lock flag again after the wake ({again} cycles), no calibration failure "
+                f"(status {status:04x})", again is not None and (status >> 2) & 3 == 0)
+    await bench.write(4, 8)
+    bench.case(name, f"band {band} at lock, {asleep} in standby, {woken} after the wake, lock "
+               f"flag {again} cycles after the wake")
+
+
+async def hold_running(bench, n):
+    """Standby from a running divider until both carry values have been held.
+
+    The held chain raises div once, which must not step the accumulator. The held chain takes
+    the first count less the restart cell's whole periods, and the release steps the
+    accumulator once, so that the first pair lands on the phase before the hold.
+    """
+    side = bench.side
+    dut = bench.dut
+    name = f"hold from a running divider at N {n:g}"
+    print(name, flush=True)
+    if not await bench.status() & 1:
+        await bench.cold_start(n)
+        await bench.wait_lock(LOCK_LIMIT)
+    latency = int(dut.registers.latency.value)
+    seen = {}
+    for attempt in range(8):
+        if len(seen) == 2:
+            break
+        await bench.cycles(150 + 3 * attempt)
+        before = [pair.error for pair in side.pairs[-20:] if pair.closed]
+        phase = float(np.mean(before)) if before else float("nan")
+        edges = side.held_edges
+        await bench.write(0, 3)
+        await FallingEdge(dut.en_div)
+        residue = int(dut.fraction.residue.value)
+        carry = int(dut.fraction.carry.value)
+        await bench.cycles(4)
+        held = side.held_edges - edges
+        stepped = int(dut.fraction.residue.value) != residue
+        first_count = int(dut.p.value) + 16
+        wake_cycle = side.cycle
+        await bench.write(0, 1)
+        again = await bench.wait_lock(500)
+        pairs = [pair for pair in side.pairs if pair.closed and pair.cycle > wake_cycle]
+        first = pairs[0].error if pairs else float("nan")
+        if carry in seen:
+            continue
+        seen[carry] = True
+        print(f"    carry {carry}: {held} held edge, accumulator stepped {int(stepped)}, first "
+              f"count {first_count}, first phase {first * 1e12:.1f} ps against "
+              f"{phase * 1e12:.1f} ps before the hold", flush=True)
+        bench.check(f"carry {carry}: the held chain gave one edge on div ({held})", held == 1)
+        bench.check(f"carry {carry}: the held chain's edge left the accumulator alone",
+                    not stepped)
+        bench.check(f"carry {carry}: first count {first_count} = {int(n)} + carry - {latency}",
+                    first_count == int(n) + carry - latency)
+        bench.check(f"carry {carry}: first phase within 20 ps of the phase before the hold",
+                    abs(first - phase) <= 20e-12)
+        bench.check(f"carry {carry}: lock flag again ({again} cycles)", again is not None)
+    bench.check(f"both carries held ({sorted(seen)})", len(seen) == 2)
     bench.case(name, f"carries {sorted(seen)}")
 
 
@@ -370,6 +465,12 @@ async def logic_bench(dut):
     parameters = dataclasses.replace(
         parameters, converter=[step + delay for step in parameters.converter]).check()
     print(f"converter delay at code 0: {delay * 1e12:.1f} ps ({delay_source})", flush=True)
+
+    # Restart the divider after the typical latency of the restart cell
+    restart = restart_figures("typ")
+    print(f"restart latency: {restart.latency * 1e12:.1f} ps, "
+          f"{restart.remainder() * 1e12:+.1f} ps beyond {LATENCY_PERIODS} VCO periods "
+          f"({restart.source})", flush=True)
     dut.rst_n.value = 0
     dut.clk_ref.value = 0
     dut.div.value = 0
@@ -380,7 +481,8 @@ async def logic_bench(dut):
     dut.wdata.value = 0
     dut.we.value = 0
     from qpll.cosim.analog import Analog
-    side = Side(dut, Analog(parameters))
+    side = Side(dut, Analog(parameters), restart_periods=LATENCY_PERIODS,
+                restart_remainder=restart.remainder())
     cocotb.start_soon(side.run())
     cocotb.start_soon(side.follow_code())
     bench = Bench(dut, side)
@@ -392,10 +494,13 @@ async def logic_bench(dut):
     for n in (24.00, 24.002, 24.56, 24.995, 25.0025, 25.12):
         await cold_lock(bench, n)
     await standby_wake(bench, 24.5)
+    await hold_running(bench, 24.5)
     await count_slip(bench)
     await band_outside(bench, 28.4)
     await short_converter(bench, 24.56, 1.0e-12)
     await converter_drift(bench, 24.995, 0.05, 60000)
+    await skip_search_wake(bench, 24.0, 5)
+    await cold_lock(bench, 24 + 1 / 3, "LMS at N 24 + 1/3")
 
     print(f"logic cases: {bench.cases} run, {bench.failed} failed, "
           f"{time.time() - start:.0f} s wall", flush=True)

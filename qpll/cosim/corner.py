@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 import os
 import resource
 import subprocess
@@ -26,6 +27,8 @@ RELOCK_RATIO = 24.5
 COLD_CYCLES = 4000
 RELOCK_CYCLES = 600
 OFFSETS = Path(__file__).with_name("restart_offsets.json")
+# Reset value of the restart latency field of register 1, in whole VCO periods
+LATENCY_PERIODS = 4
 FIGURES = Path(__file__).with_name("block_figures.json")
 TRIM_CODES = (0, 32, 63)
 
@@ -99,19 +102,41 @@ def corner_parameters(parameters, middles, restart_offset, figures):
         sampler_offset=figures.sampler_offset, trim_step=figures.trim_step).check()
 
 
-def restart_offsets(corner_name, path=OFFSETS):
-    """Latest and earliest restart offset (s) at the corner, and their source."""
+@dataclasses.dataclass
+class RestartFigures:
+    """The restart cell's mean latency and the latest and earliest first edge about it (s)."""
+
+    latency: float
+    late: float
+    early: float
+    f_vco: float
+    source: str
+
+    def remainder(self, periods=LATENCY_PERIODS):
+        """Mean latency less the whole VCO periods that the logic takes off the first count."""
+        return self.latency - periods / self.f_vco
+
+
+def restart_figures(corner_name, path=OFFSETS):
+    """The restart cell's figures at the corner and their source."""
     try:
         table = json.loads(Path(path).read_text())
-        offsets = table["corners"][corner_name]
-        late, early = float(offsets["late_s"]), float(offsets["early_s"])
+        figures = table["corners"][corner_name]
+        latency = float(figures["latency_s"])
+        late, early = float(figures["late_s"]), float(figures["early_s"])
+        f_vco = float(table["f_vco_hz"])
         source = table["source"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ParameterError(f"no restart offsets for corner {corner_name} in {path}: "
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError,
+            AttributeError) as error:
+        raise ParameterError(f"no restart figures for corner {corner_name} in {path}: "
                              f"{error}") from error
+    if not all(math.isfinite(value) for value in (latency, late, early, f_vco)):
+        raise ParameterError(f"a restart figure at {corner_name} is not a number")
     if not late > 0 > early:
         raise ParameterError(f"restart offsets {late} and {early} s are not late and early")
-    return (late, early), source
+    if not 0 < latency < 5e-9 or not 2e9 < f_vco < 4e9:
+        raise ParameterError(f"restart latency {latency} s at {f_vco} Hz is out of range")
+    return RestartFigures(latency, late, early, f_vco, source)
 
 
 def converter_delay(corner_name, path=None):
@@ -252,20 +277,28 @@ def lock_rows(corner, parameters):
               flush=True)
 
         # the cases
-        offsets, offset_source = restart_offsets(corner.name)
+        restart = restart_figures(corner.name)
+        offsets = (restart.late, restart.early)
         figures = block_figures(corner.name)
         model = corner_parameters(parameters, middles, offsets[0], figures)
+        print(f"  restart latency {restart.latency * 1e12:.1f} ps, "
+              f"{restart.remainder() * 1e12:+.1f} ps beyond {LATENCY_PERIODS} VCO periods, "
+              f"offsets {restart.late * 1e12:+.2f} and {restart.early * 1e12:+.2f} ps about it",
+              flush=True)
         print(f"  converter {model.converter[0] * 1e12:.1f} ps at code 0 and "
               f"{model.converter_step() * 1e12:.3f} ps a code, reset pulse "
               f"{model.reset_pulse * 1e12:.1f} ps, sampler offset "
               f"{model.sampler_offset * 1e12:+.2f} ps and {model.trim_step * 1e12:.3f} ps a "
               "trim code", flush=True)
         setup = {"source": f"model bench at {corner.name}, schematic, with every band at "
-                           f"mid-window, the restart offsets of the {offset_source}, and the "
+                           f"mid-window, the restart latency and offsets of the "
+                           f"{restart.source}, and the "
                            "converter table, reset pulse and sampler threshold of the "
                            f"{figures.source}",
                  "cold": [[n, offset] for n in COLD_RATIOS for offset in offsets],
-                 "relock_n": RELOCK_RATIO, "offsets": list(offsets), "standby_s": longest,
+                 "relock_n": RELOCK_RATIO, "offsets": list(offsets),
+                 "restart_remainder_s": restart.remainder(), "latency_periods": LATENCY_PERIODS,
+                 "standby_s": longest,
                  "standby_leakage": leakage, "cold_cycles": COLD_CYCLES,
                  "relock_cycles": RELOCK_CYCLES}
         cases_text, record_text = run_cosim(corner.folder / "cosim", model, setup)

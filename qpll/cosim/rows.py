@@ -130,7 +130,7 @@ async def relock(bench, cases, n, offsets, standby_cycles, count, limit):
             held = side.analog.vtune()
             asleep, _ = await write_at(bench, 0, 3)
             await bench.cycles(4)
-            carry = int(dut.p.value) - 8
+            carry = int(dut.fraction.carry.value)
             await bench.cycles(standby_cycles)
             droop = side.analog.vtune() - held
             woken, cycle = await write_at(bench, 0, 1)
@@ -160,7 +160,8 @@ async def lock_rows(dut):
     analog.standby_leakage = float(setup["standby_leakage"])
     for name in ("rst_n", "clk_ref", "div", "q", "vtune_low", "vtune_high", "addr", "wdata", "we"):
         getattr(dut, name).value = 0
-    side = Side(dut, analog)
+    side = Side(dut, analog, restart_periods=int(setup["latency_periods"]),
+                restart_remainder=float(setup["restart_remainder_s"]))
     cocotb.start_soon(side.run())
     cocotb.start_soon(side.follow_code())
     bench = Bench(dut, side)

@@ -11,6 +11,11 @@ PICOSECOND = 1e-12
 READ_PERIODS = 2
 MARGIN = 50
 CLOCK_TO_OUTPUT = 100e-12
+# A running chain held through its enable forces its output high. On the chain alone (tap buffer
+# and the four cells from a 3.14 GHz source, ratio 24, schematic, typ) div rose 0.54 ns after the
+# enable fell and fell 1.0 ns after the release, with no rising edge at the release.
+HOLD_EDGE = 540e-12
+RELEASE_FALL = 1.0e-9
 
 
 class Pair:
@@ -29,10 +34,13 @@ class Pair:
 class Side:
     """Drives clk_ref, div and q of pll_core from the analog model, and reads its outputs."""
 
-    def __init__(self, dut, analog):
+    def __init__(self, dut, analog, restart_periods=0, restart_remainder=0.0):
         self.dut = dut
         self.analog = analog
         self.parameters = analog.parameters
+        self.restart_periods = restart_periods
+        self.restart_remainder = restart_remainder
+        self.held = False
         self.now = 0.0
         self.hdl_ps = 0
         self.events = {"ref_rise": PERIOD}
@@ -52,6 +60,7 @@ class Side:
         self.dtc_rise = None
         self.pairs = []
         self.restarts = 0
+        self.held_edges = 0
         self.first_closed = None
         self.swallow = 0
         self.watch = False
@@ -97,10 +106,24 @@ class Side:
             self.stop()
 
     def stop(self):
+        """Hold the chain. A chain held from running forces div high, which gives a rising edge
+        unless div is high already, and keeps it high until the release."""
+        if self.running:
+            self.events.pop("div_fall", None)
+            if not int(self.dut.div.value):
+                self.events["held_edge"] = self.now + HOLD_EDGE
+            self.held = True
         self.running = False
         self.count = None
         self.events.pop("p_read", None)
         self.events.pop("sample", None)
+
+    def on_held_edge(self):
+        self.dut.div.value = 1
+        self.held_edges += 1
+
+    def on_release_fall(self):
+        self.dut.div.value = 0
 
     # Code pipeline
     async def follow_code(self):
@@ -194,9 +217,12 @@ class Side:
         self.events["sample"] = self.now + PERIOD / 2
 
     def restart(self):
-        """The restart cell releases the divider on this converted edge, loading the first count
-        from p, and gives one pulse on div timed like a divider edge in lock."""
-        offset = self.parameters.restart_offset
+        """The restart cell releases the divider on this converted edge with the count that p
+        holds. The first divider edge comes that count of VCO periods later, plus the cell's
+        latency and the restart offset about it. The latency's whole periods follow the
+        oscillator, and the remainder is taken as a fixed time. The release gives no edge on
+        div."""
+        lag = self.restart_remainder + self.parameters.restart_offset
         self.running = True
         self.ref_index = 0
         self.div_index = 0
@@ -204,16 +230,13 @@ class Side:
         self.div_times = []
         self.restarts += 1
         self.first_closed = None
-        self.last_count = self.analog.phase + offset * self.analog.frequency()
+        self.last_count = (self.analog.phase + self.restart_periods
+                           + lag * self.analog.frequency())
         self.count = self.last_count + 16 + int(self.dut.p.value)
-        self.events["zero"] = self.now + max(offset, 0.0)
-
-    def on_zero(self):
-        self.dut.div.value = 1
-        self.events["zero_fall"] = self.now + 1 / self.analog.frequency()
-
-    def on_zero_fall(self):
-        self.dut.div.value = 0
+        self.events.pop("held_edge", None)
+        if self.held:
+            self.held = False
+            self.events["release_fall"] = self.now + RELEASE_FALL
 
     def on_reset(self):
         self.analog.detector_reset()
