@@ -9,11 +9,13 @@ module tb_pll_core;
     localparam real KP          = 4.0e-4;
     localparam real KI          = 2.0e-5;
     localparam int  RING        = 256;
-    // Restart cell and chain at typ on the schematic: the first divider edge comes LATENCY after
-    // the converted edge and the count held by the chain (restart bench, sign-off run of
-    // 8bbf6cf), and a chain held from running raises div HOLD_EDGE after en_div falls and keeps
-    // it high until RELEASE_FALL after the release.
-    localparam real LATENCY      = 1298.0;
+    // Restart cell and chain at typ on the schematic: the first divider edge comes 1298 ps after
+    // the converted edge and the count held by the chain at 3.07 GHz (restart bench, sign-off
+    // run of 8bbf6cf), taken as 4 VCO periods and a fixed remainder. A chain held from running
+    // raises div HOLD_EDGE after en_div falls and keeps it high until RELEASE_FALL after the
+    // release.
+    localparam int  LATENCY_PERIODS = 4;
+    localparam real REMAINDER    = 1298.0 - 4.0e12 / 3.07e9;
     localparam real HOLD_EDGE    = 540.0;
     localparam real RELEASE_FALL = 1000.0;
 
@@ -143,7 +145,7 @@ module tb_pll_core;
             ref_index     = 0;
             div_index     = 0;
             restart_ratio = 16 + p;
-            next_div      = $realtime + restart_ratio * vco_ps() + LATENCY;
+            next_div      = $realtime + (restart_ratio + LATENCY_PERIODS) * vco_ps() + REMAINDER;
             if (div) begin
                 #(RELEASE_FALL) div = 1'b0;
             end
@@ -517,8 +519,8 @@ module tb_pll_core;
         wait (en_cp);
         wait (restart_phase < 1.0e9);
         $display("  first phase %0.2f ps", restart_phase);
-        check($sformatf("with the latency at 0 the first edge comes the latency late (%0.2f ps)",
-              restart_phase), restart_phase > LATENCY - 200.0);
+        check($sformatf("with the latency at 0 the first edge comes 4 VCO periods late (%0.2f ps)",
+              restart_phase), restart_phase > 4.0 * vco_ps() - 200.0);
         write(1, 24 + (4 << 8));
 
         // Band kept through register writes

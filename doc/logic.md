@@ -45,6 +45,8 @@ A loop model in which the logic has no delay and the converter takes its code at
 
 In `pll_core` the one-period pulse clocks nothing but a 2-bit Gray counter in `div_clock`. The module stretches the pulse into the logic's clk_div, which rises with the divider edge and falls on the next falling edge of ref, the same edge that launches p. The stretched clock is about 3 to 3.8 ns wide in lock. It is the XOR of two flip-flops that never change together, so it can't glitch, but a divider edge that arrives just before a falling edge of ref gives a short pulse (which happens only out of lock). The Gray count is also brought into the reference domain through two flip-flops, so band search and lock detection count divider edges without using clk_div. `pll_logic` keeps the raw pulse as its clk_div.
 
+The Gray counter counts only while en_div is high. A running chain that is held forces its output high, which gives a rising edge on div about 0.54 ns after its enable falls (DR31), and that edge is no divider edge. en_div falls on the falling edge of ref, ahead of that edge by the round trip through the output cell, the restart cell, the chain and the input, so the held chain's edge reaches neither the accumulator nor the counts of band search and lock detection. The flow must keep the delay from en_div's flip-flop to the counter's enable below that round trip. The release gives no edge on div. Instead `div_clock` steps clk_div once on the falling edge of ref after the edge that the restart cell takes, and ends the step on the next rising edge of ref, before the first divider edge can come. That step is not counted as a divider edge.
+
 ```
               ref edge k                      ref edge k+1
 ref        ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾‾
@@ -67,7 +69,7 @@ The LMS runs on clk_div. At divider edge k+1 it takes q(k) together with r(k), w
 |---|---|---|
 | regs | clk_ref | register port, settings and status |
 | sequencer | clk_ref | start-up, standby and wake, calibration flags |
-| div_clock | div, clk_ref | stretched clk_div, divider edges counted in the reference domain |
+| div_clock | div, clk_ref | stretched clk_div with one step at each release, divider edges counted in the reference domain while en_div is high |
 | band_search | clk_ref | successive approximation over the 4 band bits |
 | offset_servo | clk_ref | sampler trim until early and late balance |
 | dtc_lms | clk_div | sign-sign LMS of the DTC gain, training fraction, fraction and N used by the accumulator |
@@ -91,16 +93,24 @@ After reset the control register has run set, so the logic starts the cold lock 
 | TRACK | 6 | LMS and servo keep running, lock detection on | standby set, or loss of lock |
 | STANDBY | 7 | pump off, then divider, DTC, buffers and QVCO off one cycle later | standby cleared |
 | WAKE | 8 | QVCO, buffers and DTC on, divider restarted after wake_wait cycles, pump on one cycle later | wake_wait + 2 cycles (21, 0.17 us), then TRACK |
-| FAIL | 9 | pump off, divider held, cal_fail_band or cal_fail_lms set | run cleared |
+| FAIL | 9 | pump off, divider held, QVCO asleep, output drivers and DTC off, cal_fail_band or cal_fail_lms set | run cleared |
 | RESYNC | 10 | pump off, divider held for two cycles and restarted, pump on one cycle later | 5 cycles, then TRACK |
 
-SEARCH is skipped when skip_search is set, and the band register is then used as written. LMS is skipped at fraction 0 or when skip_lms is set, and the gain register is then used as written. With the other reset values the lock flag was set 15.2 us after run at N = 24.56 and 13.4 us at N = 24.0 in the testbench.
+SEARCH is skipped when skip_search is set, and the band register is then used as written. LMS is skipped at fraction 0 or when skip_lms is set, and the gain register is then used as written. The skip bits are taken only in OFF, and the band in use is latched on entry to CLOSE, so no later write of the control or band register can switch the band under a running loop (DR33). The standby write (control = 3) therefore keeps a band that was written with skip_search. In FAIL the output drivers are off, so the serializer gets no clock from the PLL until run is cleared and set again. With the other reset values the lock flag was set 15.2 us after run at N = 24.56 and 13.4 us at N = 24.0 in the testbench.
 
 A loss of lock in TRACK takes the sequencer through RESYNC, which restarts the divider as a wake does. The sampler compares the parity of the divider edges with that of the reference edges, so an edge that the loop loses and does not put back turns its sign over. The servo then walks the trim to its end and the LMS trains the wrong way. In a by-hand run of the cosim at N = 24.5 (build/band_h/dbg, schematic typ parameters) one swallowed edge moved the trim from 33 to 43 in 3000 cycles without RESYNC, and from 33 to 31 with it, with the lock flag back.
 
-The restart request is en_div, launched with en_cp on the falling edge of ref. The restart cell takes a rising en_div on the next DTC output edge, and the first divider edge comes one division later, loaded from p. en_cp follows one cycle later, so the detector's first comparison pairs a reference edge with its own divider edge.
+The restart request is en_div, launched with en_cp on the falling edge of ref. The restart cell takes a rising en_div on the next DTC output edge, retimes it at the VCO tap and releases the chain with the count that p holds. The first divider edge then comes that count of VCO periods after the converted edge, plus the cell's latency: 1298, 1465 and 1173 ps at typ, slow and fast at 3.07 GHz, 3.6 to 4.5 VCO periods, with a spread of about ±T/2 with the VCO's phase against the reference (restart bench in the sign-off run of 8bbf6cf, schematic, 8 tap phases, first ratios 24 and 25). en_cp follows one cycle later, so the detector's first comparison pairs a reference edge with its own divider edge.
 
-The restart cell must also give one pulse on div as it releases the divider, timed like a divider edge in lock. That pulse steps the accumulator between the restart edge and the next converted reference edge, so the code of that edge pairs with the first count. Without it both edges carry the same code, and the first divider edge is off by the first count minus N, in VCO periods. The testbench measured 143 ps for a first count of 25 at N = 24.56 without the pulse (143.3 ps expected), and 2 ps with it. Band search and lock detection count the pulse as a divider edge, and band search leaves it outside its window.
+While en_div is low, p holds the first count less the cell's latency in whole VCO periods, NINT + c - 16 - latency, with latency from register 1 (reset value 4). The first divider edge then lands within one VCO period of the converted edge plus the first count: the latency exceeds 4 periods of 325.7 ps by -5, +162 and -130 ps at typ, slow and fast. The falling edge of ref after the restart edge steps the accumulator once, so the next converted edge carries the code that pairs with the first count, and p for the second division is launched on that same edge from the carry of the step. Both carry values then give the same first pair. Every restart works this way: the wake, each step of band search, CLOSE and RESYNC.
+
+| Rule | First pair without it, at N = 24.56 in tb_pll_core |
+|---|---|
+| first count less 4 periods | 1115 to 1441 ps late |
+| accumulator stepped at the release, held chain's edge ignored | off by (c - f) VCO periods |
+| both | -5 to -6 ps, against a settled phase of 10 ps |
+
+The chip team can set the latency field to the cell's measured whole periods. Note that a value above 7 doesn't fit, and that the first count must stay at 16 or more.
 
 ### Band search
 
@@ -108,7 +118,7 @@ The search keeps the band whose frequency at mid-window lies nearest the target.
 
 The pair step runs band b for 64 cycles and band b + 1 for the next 64 without a restart, so the divider's phase runs on across the change of band. The count of both windows against 128, with the sampler's sign at edge 128 on a tie, then gives the sign of the two bands' mean error at mid-window. A fast sum keeps b, a slow sum keeps b + 1. Because the phase is carried over both windows, the decision rests on the sign alone and is not limited to one count (about 48 MHz at the QVCO). The band changes on the reference edge whose converted edge is compared with divider edge 64, so both bands run for the same time to within the converter's delay.
 
-The restart offset biases every decision. Over one window an offset of 330 ps moves a decision by 644 ppm (2.0 MHz at 3.07 GHz), and over the pair step by half that, well inside a quarter of the smallest band overlap (17 MHz). In a by-hand sweep of tb_band_search (45 MHz steps, build/band_h/old/tb_res.sv), the pair step kept the nearer band for every target 1.0 MHz or more from the middle between two bands at an offset of ±330 ps, and 0.6 MHz or more at none.
+The restart offset about the cell's mean latency biases every decision, since the first count already takes off the latency's whole periods. Over one window an offset of 330 ps moves a decision by 644 ppm (2.0 MHz at 3.07 GHz), and over the pair step by half that, well inside a quarter of the smallest band overlap (17 MHz). In a by-hand sweep of tb_band_search (45 MHz steps, build/band_h/old/tb_res.sv), the pair step kept the nearer band for every target 1.0 MHz or more from the middle between two bands at an offset of ±330 ps, and 0.6 MHz or more at none.
 
 | Result of the successive approximation | Next step | Band kept |
 |---|---|---|
@@ -126,7 +136,7 @@ The servo counts early (q = 1) and late sampler signs over a window and steps th
 
 The LMS trains at the target fraction moved 1/16 towards one half (subtracted from a fraction of one half or more, added otherwise), where the residue moves fast. The step starts at step_coarse LSB and halves every eighth of the training, down to step_fine sixteenths of an LSB, and the gain keeps 4 fraction bits. After lms_train divider cycles the target fraction is loaded in the same divider cycle as the scaled gain, gain x N_train / N_target. The two N differ by exactly 1/16, so the correction is gain / (16 N), found by a 7-step restoring division.
 
-An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale, cal_fail_lms is set and training stops with the gain at full scale.
+An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale or below zero, cal_fail_lms is set and training stops with the gain at that end. A sampler that reads inverted drives the gain to zero.
 
 ### Lock detection
 
@@ -142,11 +152,11 @@ Write with we high for one rising edge of clk_ref. rdata is combinational from a
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0 | control | 0 run, 1 standby, 2 skip_search, 3 skip_lms | 0x0001 | run starts the cold lock, standby enters standby from TRACK |
-| 1 | nint | 4:0 | 24 | integer part of N |
+| 0 | control | 0 run, 1 standby, 2 skip_search, 3 skip_lms | 0x0001 | run starts the cold lock, standby enters standby from TRACK, the skip bits act from OFF only |
+| 1 | divider | 4:0 nint, 10:8 latency | 0x0418 | integer part of N, and the restart cell's latency in whole VCO periods (4), taken off the first count after each restart |
 | 2 | frac_low | 15:0 | 0x5c29 | fraction bits 15:0 |
 | 3 | frac_high | 7:0 | 0x8f | fraction bits 23:16 (N = 24.56 with the reset values) |
-| 4 | band | 3:0 | 8 | band used with skip_search |
+| 4 | band | 3:0 | 8 | band used with skip_search, taken until the loop closes |
 | 5 | gain | 9:0 | 521 | DTC gain before training, in quarter DTC steps per VCO period |
 | 6 | lms_step | 7:0 step_coarse, 15:8 step_fine | 0x0420 | first LMS step in LSB (32), last step in sixteenths of an LSB (4) |
 | 7 | trims | 1:0 icp, 13:8 trim_init | 0x2002 | pump current trim, sampler trim before the servo |
@@ -245,7 +255,7 @@ Alogic [logic_rst_n logic_q logic_div logic_ref] [l_preset_high ... l_p0] pll_lo
 
 The path in sim_args is relative to the directory in which ngspice runs.
 
-To run `pll_core` in the same place, a wrapper must pack its ports into one input and one output vector. The input vector grows from 4 to 27 bits (vtune_low, vtune_high, we, addr and wdata beside rst_n, q, div and ref), or to 6 bits if the register port is tied off inside the wrapper and the reset values are used. The output vector keeps its 32 bits in the same order, with en_div now the restart request, and grows by 16 bits if rdata is brought out. en_div must then drive the restart cell, not the divider's enable directly, because the band search and the wake count on the first divider edge coming one division after a converted reference edge. The reset values start the cold lock by themselves, so a bench that starts near lock, as the loop bench does, needs a wrapper that writes skip_search, skip_lms, the band and the gain before it sets run.
+To run `pll_core` in the same place, a wrapper must pack its ports into one input and one output vector. The input vector grows from 4 to 27 bits (vtune_low, vtune_high, we, addr and wdata beside rst_n, q, div and ref), or to 6 bits if the register port is tied off inside the wrapper and the reset values are used. The output vector keeps its 32 bits in the same order, with en_div now the restart request, and grows by 16 bits if rdata is brought out. en_div must then drive the restart cell, not the divider's enable directly, because the band search and the wake count on the first divider edge coming the first count and the cell's latency after a converted reference edge. The reset values start the cold lock by themselves, so a bench that starts near lock, as the loop bench does, needs a wrapper that writes skip_search, skip_lms, the band and the gain before it sets run.
 
 ## Building and testing
 
@@ -265,37 +275,46 @@ Every testbench prints each check as it runs and ends with the line `N passed, N
 | Testbench | What it checks | Checks passed |
 |---|---|---|
 | tb_accumulator | five fractions with the divider edge 200 and 900 ps after ref: every ratio, p held through the read, every code, known outputs, the enables of `pll_logic` | 39 of 39 |
-| tb_regs | reset values, write and read back of every register, unused bits, read-only status, held loss of lock and its clear, comparator synchronisers | 58 of 58 |
-| tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held | 6 of 6 |
+| tb_regs | reset values (latency 4 included), write and read back of every register, unused bits, read-only status, held loss of lock and its clear, comparator synchronisers | 60 of 60 |
+| tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held, the held chain's edge neither counted nor clocked, one step at the release from the falling edge of ref to the next rising edge | 11 of 11 |
 | tb_offset_servo | balance at +10, -10, 0 ps and +3 ps with 2 ps rms noise, settled flag, slow and fast rates, hold when disabled, at_end at both ends, load | 23 of 23 |
 | tb_lock_detect | no lock before the servo settles, lock within three windows, loss on one missing edge and on at_end, no lock with one extra edge in 40 cycles, relock, no lock while the phase runs off at 190 ppm either way or the sign holds still, lock with the sign turning every 256 cycles, lock after a wake on the counts alone but not after a cold start | 19 of 19 |
-| tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, 2 MHz below band 14, 2 MHz either side of the middle between bands 5 and 6 at restart offsets of 0 and ±330 ps, 5 MHz from band 5 at ±330 ps, both end bands inside and outside the bank, nearer the inner neighbour of each end band, a bank with 60 MHz steps. Band, cal_fail_band, at most 6 restarts and 600 cycles, presets. The QVCO takes the band one edge after the search, as in pll_core, and the divider's phase runs on across a change of band | 126 of 126 |
-| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, training through a 250 ps phase swing after each step of N at 24.002, 24.56 and 25.0025, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step | 111 of 111 |
-| tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), the first pair after a wake without the restart pulse, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank, cal_fail_lms with a 1 ps converter step | 101 of 101 |
+| tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, 2 MHz below band 14, 2 MHz either side of the middle between bands 5 and 6 at restart offsets of 0 and ±330 ps, 5 MHz from band 5 at ±330 ps, both end bands inside and outside the bank, nearer the inner neighbour of each end band, a bank with 60 MHz steps. Band, cal_fail_band, at most 6 restarts and 600 cycles, presets. The QVCO takes the band one edge after the search, as in pll_core, the divider's phase runs on across a change of band, and the held chain raises div at the end of every step | 127 of 127 |
+| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, training through a 250 ps phase swing after each step of N at 24.002, 24.56 and 25.0025, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step at full scale, and with the sampler's sign inverted at zero | 112 of 112 |
+| tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), a hold from the running divider and a wake at both carry values (one held edge on div, accumulator not stepped by it, first count 24 + c - 4, first phase), the first edge 4 periods late with the latency field at 0, a wake with skip_search at band 5 through the standby write and a write of band 9, skip bits written while running, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank and cal_fail_lms with a 1 ps converter step, each with the QVCO, drivers and DTC off | 118 of 119 |
 
-The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 247 reference cycles (1.98 us) after the write that cleared standby, most of it the two windows that lock detection needs. The restart in the testbench has no latency of its own, so the first phase after the restart (2 ps) lies near zero rather than at the static offset of 10 ps.
+The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 224 reference cycles after the pump came on, most of it the two windows that lock detection needs. The testbench's restart cell gives the first divider edge 4 VCO periods and -4.9 ps after the first count (1298 ps at 3.07 GHz, the restart bench's typical mean), so the first phase after the restart (-5 to -6 ps) lies near zero rather than at the static offset of 10 ps.
+
+The one miss is the gain at N = 24.002, which reads 530 at the lock flag against 533.3 ± 3. The LMS tracks it to 531 within 1000 cycles, where it stays for 10000 cycles, 2.3 LSB below the ideal. The trained gain near an integer depends on the loop's phase when training starts: with the restart cell's latency 100 ps shorter in the testbench the gain read 532 at the lock flag, and with the restart that the testbench modelled before DR31 (no latency, a pulse on div at the release) 531. The check is kept as it stands.
 
 Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits are all known, so the testbenches reduce the concatenation with XOR instead.
 
 ## Logic bench around the model
 
-The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pll_core and then a cocotb test (qpll/cosim) in which Icarus runs `pll_core` and Python stands in for the analog side with the model's equations: the tuning table of all 16 bands, the filter driven by the pump, the converter table, the sampler (q = 1 when the divider edge comes before its trimmed threshold) and the divider restart, stepped at every reference and divider edge. Its parameters are qpll/cosim/typ_parameters.json, written by `python3 -m qpll.cosim.parameters` from the model and vco benches of a typical sign-off run, as the file says. Bands without their own five-point tuning table take the shape of the nearest tabled band, stretched between their own window ends, and the converter table, reset pulse, sampler offset, trim step and restart offset are plan values. The bench writes the converter's nominal gain at 3.07 GHz before each cold start, because the gain register's reset value (521) assumes a 2.5 ps converter step.
+The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pll_core and then a cocotb test (qpll/cosim) in which Icarus runs `pll_core` and Python stands in for the analog side with the model's equations: the tuning table of all 16 bands, the filter driven by the pump, the converter table, the sampler (q = 1 when the divider edge comes before its trimmed threshold) and the divider restart, stepped at every reference and divider edge. The restart is modelled as the restart bench measured it: a chain held from running raises div 0.54 ns after en_div falls and keeps it high until 1.0 ns after the release, the release gives no edge, and the first divider edge comes the held count of VCO periods after the converted edge, plus 4 periods and the remainder of the cell's mean latency and the restart offset about it. qpll/cosim/restart_offsets.json holds, for each corner, the mean latency latency_s (the first edge less the converted edge less the count that the chain holds, with the chain loaded with the full ratio) and the latest and earliest first edge about it (late_s, early_s), with the oscillator frequency of the runs and their source. The whole periods come from the reset value of the latency field, which the bench writes with NINT, and follow the oscillator, while the remainder is taken as a fixed time. The hold and release figures come from a run of the chain alone (tap buffer and four cells from a 3.14 GHz source, ratio 24, schematic, typ) listed under DR31 of the design review. Its parameters are qpll/cosim/typ_parameters.json, written by `python3 -m qpll.cosim.parameters` from the model and vco benches of a typical sign-off run, as the file says. Bands without their own five-point tuning table take the shape of the nearest tabled band, stretched between their own window ends, and the converter table, reset pulse, sampler offset, trim step and restart offset are plan values. The bench takes the restart cell's typical mean latency from qpll/cosim/restart_offsets.json with no offset about it, while the model bench runs its cold locks and wakes at each corner's latest and earliest offset. The bench writes the converter's nominal gain at 3.07 GHz before each cold start, because the gain register's reset value (521) assumes a 2.5 ps converter step.
 
-The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, code 0 of the table in qpll/cosim/block_figures.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. A by-hand run of `signoff sim signoff/pll.toml logic --corner typ` (run build/band_h/logic, 68 s CPU) gave:
+The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, code 0 of the table in qpll/cosim/block_figures.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. Three cases cover the restart and the registers. The hold from a running divider puts a loop locked at N = 24.5 into standby until both carry values have been held, and checks the held chain's one edge on div, the accumulator left alone by it, the first count of 24 + c - 4 and the first phase after the wake. The wake with skip_search locks at N = 24.0 in band 5 with skip_search set, writes the documented standby value (control = 3, which clears skip_search) and band 8 before the wake, and checks that band 5 stays in use throughout (DR33). The LMS case locks at N = 24 + 1/3, where only three residues occur, and checks the gain against the ideal with the bench's bound of 3 LSB. If that case settles further off, it stays in the bench as a miss.
+
+A run of `signoff sim signoff/pll.toml logic` on commit COMMIT (runs in build/signoff/pll.sim.logic/spec, SECONDS s wall) gave:
 
 | Case | Result |
 |---|---|
 | Cold lock at N = 24.00 | pass, lock at 11.70 us, band 5, gain 869 |
-| Cold lock at N = 24.002 | pass, 13.78 us, band 5, spread 1.19 ps after the flag |
-| Cold lock at N = 24.56 | pass, 13.78 us, band 8 |
-| Cold lock at N = 24.995 | pass, 13.78 us, band 10 |
-| Cold lock at N = 25.0025 | pass, 13.78 us, band 10 |
+| Cold lock at N = 24.002 | pass, 13.78 us, band 5, gain 887 against 888.8, spread 1.19 ps after the flag |
+| Cold lock at N = 24.56 | pass, 13.78 us, band 8, gain 866 against 868.6 |
+| Cold lock at N = 24.995 | pass, 13.78 us, band 10, gain 853 against 853.5 |
+| Cold lock at N = 25.0025 | pass, 13.78 us, band 10, gain 853 against 853.2 |
 | Cold lock at N = 25.12 | pass, 14.28 us, band 10, spread 0.98 ps after the flag |
-| Standby and wake at N = 24.5, both carry values | pass, lock flag 217 cycles after the wake |
-| Count slip in lock | pass, loss of lock after 21 cycles, lock again after 322 cycles, trim 32 to 31 |
+| Standby and wake at N = 24.5, both carry values | pass, first phase -4.9 ps against -0.3 ps before standby, within 20 ps 0.20 us after the wake, lock flag 217 cycles after it |
+| Hold from a running divider at N = 24.5, both carry values | pass, one held edge, accumulator not stepped, first count 20 and 21, first phase -4.9 ps, lock flag after 217 cycles |
+| Count slip in lock | pass, loss of lock after 21 cycles, lock again after 385 cycles, trim 31 to 31 |
 | Band target outside the bank (N = 28.4) | pass, cal_fail_band, no lock, pump off |
 | Converter range too short (255 ps) | pass, cal_fail_lms at gain 1023, no lock |
-| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 853 to 815 against 812.9 in 240 us |
+| Converter delay 5% longer after training at N = 24.995 | pass, the gain follows from 851 to 814 against 812.9 in 232 us |
+| Standby and wake with skip_search at band 5 (N = 24.0) | pass, band 5 at lock, in standby and after the wake, first phase -4.9 ps, lock flag 217 cycles after the wake |
+| LMS at N = 24 + 1/3 | pass, lock at 17.86 us, band 7, gain 875 against 876.7, spread 0.10 ps after the flag |
+
+The lock time near an integer depends on the residue that the accumulator holds when run is set, because the phase is steady there and the sign changes only as the slow servo steps the trim. In by-hand runs of the bench with an earlier restart model (the whole latency taken as a fixed time), the cold lock at N = 25.0025 set the lock flag at 21.95 us with the residue left by the case before it, and at 14.28 and 14.78 us with the residue set to 0 and 4000000 before run. The cases of the bench start from the residue that the case before left.
 
 In the sign-off run of .ci/run on commit ac3596a the case at N = 25.12 failed, with single-cycle steps of -284 ps after the lock flag. The bench's converter table then started at 0 ps, so at the residue nearest 1 (code 0 or 1) the divider edge arrived 2 ps before the reference edge and the converter took code(k+1) = 188 for that edge. With the delay at code 0 in the table and the LMS updates at the ends of r every case passes. With updates after r crosses one half the gain at N = 25.0025 ended 3.8 LSB from the ideal 853.2. Each run is listed in doc/attempts/logic_bench.md.
 
