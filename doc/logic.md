@@ -45,7 +45,7 @@ A loop model in which the logic has no delay and the converter takes its code at
 
 In `pll_core` the one-period pulse clocks nothing but a 2-bit Gray counter in `div_clock`. The module stretches the pulse into the logic's clk_div, which rises with the divider edge and falls on the next falling edge of ref, the same edge that launches p. The stretched clock is about 3 to 3.8 ns wide in lock. It is the XOR of two flip-flops that never change together, so it can't glitch, but a divider edge that arrives just before a falling edge of ref gives a short pulse (which happens only out of lock). The Gray count is also brought into the reference domain through two flip-flops, so band search and lock detection count divider edges without using clk_div. `pll_logic` keeps the raw pulse as its clk_div.
 
-The Gray counter counts only while en_div is high. A running chain that is held forces its output high, which gives a rising edge on div about 0.54 ns after its enable falls (DR31), and that edge is no divider edge. en_div falls on the falling edge of ref, ahead of that edge by the round trip through the output cell, the restart cell, the chain and the input, so the held chain's edge reaches neither the accumulator nor the counts of band search and lock detection. The flow must keep the delay from en_div's flip-flop to the counter's enable below that round trip. The release gives no edge on div. Instead `div_clock` steps clk_div once on the falling edge of ref after the edge that the restart cell takes, and ends the step on the next rising edge of ref, before the first divider edge can come. That step is not counted as a divider edge.
+The Gray counter counts only while en_div is high. A running chain that is held forces its output high, which gives a rising edge on div about 0.54 ns after its enable falls (DR31), and that edge is no divider edge. en_div falls on the falling edge of ref, ahead of that edge by the round trip through the output cell, the restart cell, the chain and the input, so the held chain's edge reaches neither the accumulator nor the counts of band search and lock detection. The flow must keep the delay from en_div's flip-flop to the counter's enable below that round trip. The release gives no edge on div. Instead `div_clock` steps clk_div once on the falling edge of ref after the edge that the restart cell takes, and ends the step on the next rising edge of ref, before the first divider edge can come. In lock the first divider edge comes with the next converted edge, so the step ends ahead of it by at least the converter's delay at code 0 less the restart offset (1029 - 143 ps at fast). That step is not counted as a divider edge.
 
 ```
               ref edge k                      ref edge k+1
@@ -136,7 +136,7 @@ The servo counts early (q = 1) and late sampler signs over a window and steps th
 
 The LMS trains at the target fraction moved 1/16 towards one half (subtracted from a fraction of one half or more, added otherwise), where the residue moves fast. The step starts at step_coarse LSB and halves every eighth of the training, down to step_fine sixteenths of an LSB, and the gain keeps 4 fraction bits. After lms_train divider cycles the target fraction is loaded in the same divider cycle as the scaled gain, gain x N_train / N_target. The two N differ by exactly 1/16, so the correction is gain / (16 N), found by a 7-step restoring division.
 
-An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale or below zero, cal_fail_lms is set and training stops with the gain at that end. A sampler that reads inverted drives the gain to zero.
+An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale or below zero, cal_fail_lms is set and training stops with the gain at that end. A sampler that reads inverted drives the gain to zero. Note that the release step and the first divider edge after a restart each take a sign that belongs to no compared pair, so in TRACK, STANDBY, WAKE and RESYNC a restart can move the gain by up to two fine steps.
 
 ### Lock detection
 
@@ -285,7 +285,7 @@ Every testbench prints each check as it runs and ends with the line `N passed, N
 
 The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 224 reference cycles after the pump came on, most of it the two windows that lock detection needs. The testbench's restart cell gives the first divider edge 4 VCO periods and -4.9 ps after the first count (1298 ps at 3.07 GHz, the restart bench's typical mean), so the first phase after the restart (-5 to -6 ps) lies near zero rather than at the static offset of 10 ps.
 
-The one miss is the gain at N = 24.002, which reads 530 at the lock flag against 533.3 ± 3. The LMS tracks it to 531 within 1000 cycles, where it stays for 10000 cycles, 2.3 LSB below the ideal. The trained gain near an integer depends on the loop's phase when training starts: with the restart cell's latency 100 ps shorter in the testbench the gain read 532 at the lock flag, and with the restart that the testbench modelled before DR31 (no latency, a pulse on div at the release) 531. The check is kept as it stands.
+The one miss is the gain at N = 24.002, which reads 530 at the lock flag against 533.3 ± 3. The LMS tracks it to 531 within 1000 cycles, where it stays for 10000 cycles, 2.3 LSB below the ideal. The trained gain near an integer depends on the residue and the loop's phase when training starts: with the restart cell's latency 100 ps shorter in the testbench the gain read 532 at the lock flag, and with the restart that the testbench modelled before DR31 (no latency, a pulse on div at the release) 531. The check is kept as it stands.
 
 Note that Icarus 13 can return 1 from `$isunknown` on a concatenation whose bits are all known, so the testbenches reduce the concatenation with XOR instead.
 
