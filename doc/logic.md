@@ -295,7 +295,7 @@ The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pl
 
 The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, code 0 of the table in qpll/cosim/block_figures.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. Three cases cover the restart and the registers. The hold from a running divider puts a loop locked at N = 24.5 into standby until both carry values have been held, and checks the held chain's one edge on div, the accumulator left alone by it, the first count of 24 + c - 4 and the first phase after the wake. The wake with skip_search locks at N = 24.0 in band 5 with skip_search set, writes the documented standby value (control = 3, which clears skip_search) and band 8 before the wake, and checks that band 5 stays in use throughout (DR33). The LMS case locks at N = 24 + 1/3, where only three residues occur, and checks the gain against the ideal with the bench's bound of 3 LSB. If that case settles further off, it stays in the bench as a miss.
 
-A run of `signoff sim signoff/pll.toml logic` on commit COMMIT (runs in build/signoff/pll.sim.logic/spec, SECONDS s wall) gave:
+A run of `signoff sim signoff/pll.toml logic` on commit 3d4d967 (runs in build/signoff/pll.sim.logic/spec, 35 s wall, Icarus with the model at typ parameters) gave:
 
 | Case | Result |
 |---|---|
