@@ -104,11 +104,12 @@ The restart request is en_div, launched with en_cp on the falling edge of ref. T
 
 While en_div is low, p holds the first count less the cell's latency in whole VCO periods, NINT + c - 16 - latency, with latency from register 1 (reset value 4). The first divider edge then lands within one VCO period of the converted edge plus the first count: the latency exceeds 4 periods of 325.7 ps by -5, +162 and -130 ps at typ, slow and fast. The falling edge of ref after the restart edge steps the accumulator once, so the next converted edge carries the code that pairs with the first count, and p for the second division is launched on that same edge from the carry of the step. Both carry values then give the same first pair. Every restart works this way: the wake, each step of band search, CLOSE and RESYNC.
 
-| Rule | First pair without it, at N = 24.56 in tb_pll_core |
-|---|---|
-| first count less 4 periods | 1115 to 1441 ps late |
-| accumulator stepped at the release, held chain's edge ignored | off by (c - f) VCO periods |
-| both | -5 to -6 ps, against a settled phase of 10 ps |
+Without the step the first pair would be off by (c - f) VCO periods, and a held chain's edge that stepped the accumulator would shift the pairing by one more division. The testbench's restart cell and chain gave these first phases after a wake at N = 24.56, against a settled phase of 10 ps:
+
+| Logic | Carry 0 | Carry 1 |
+|---|---|---|
+| pll_core of commit 32702cf (full first count, held chain's edge counted, no step at the release) | 1441 ps | 1115 ps |
+| pll_core with the rules above | -5 ps | -6 ps |
 
 The chip team can set the latency field to the cell's measured whole periods. Note that a value above 7 doesn't fit, and that the first count must stay at 16 or more.
 
