@@ -6,6 +6,7 @@ module div_clock (
     input  logic       running,
     output logic       clk_div,
     output logic       releasing,
+    output logic       unpaired,
     output logic [1:0] edges
 );
 
@@ -13,6 +14,7 @@ module div_clock (
     logic       toggle;
     logic       ack;
     logic       running_last;
+    logic       running_second;
     logic       step;
     logic       step_ack;
     logic [1:0] gray_meta;
@@ -54,14 +56,21 @@ module div_clock (
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            running_last <= 1'b0;
-            step         <= 1'b0;
+            running_last   <= 1'b0;
+            running_second <= 1'b0;
+            step           <= 1'b0;
         end else begin
-            running_last <= running;
+            running_last   <= running;
+            running_second <= running_last;
             if (releasing)
                 step <= ~step;
         end
     end
+
+    // Mark the release step and the first divider edge
+    // Neither has a sampler sign of its own pair. The mark falls on the falling edge of ref
+    // after the first divider edge, about 4 ns from the edges on either side in lock.
+    assign unpaired = !running_second;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)

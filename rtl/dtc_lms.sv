@@ -14,6 +14,7 @@ module dtc_lms #(
     input  logic [7:0]  step_fine,
     input  logic [15:0] train_cycles,
     input  logic        q,
+    input  logic        unpaired,
     output logic [4:0]  nint_used,
     output logic [23:0] frac_used,
     output logic [9:0]  gain,
@@ -232,7 +233,8 @@ module dtc_lms #(
             // Update the gain
             // Updates that push the gain beyond zero or full scale are counted in a row, and a
             // push the other way starts the count again.
-            if ((state == TRAIN || (state == TRACK && track_sync)) && update && !fail) begin
+            if ((state == TRAIN || (state == TRACK && track_sync)) && update && !unpaired
+                && !fail) begin
                 if (lower ? lowered[14] : raised[14]) begin
                     gain_fine <= lower ? 14'd0 : GAIN_MAX;
                     stuck_low <= lower;

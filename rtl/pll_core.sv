@@ -29,6 +29,7 @@ module pll_core (
 
     logic        clk_div;
     logic        releasing;
+    logic        unpaired;
     logic [1:0]  edges;
 
     logic        run;
@@ -104,6 +105,7 @@ module pll_core (
         .running   (en_div),
         .clk_div   (clk_div),
         .releasing (releasing),
+        .unpaired  (unpaired),
         .edges     (edges)
     );
 
@@ -225,6 +227,7 @@ module pll_core (
         .step_fine    (step_fine),
         .train_cycles (lms_train),
         .q            (q),
+        .unpaired     (unpaired),
         .nint_used    (nint_used),
         .frac_used    (frac_used),
         .gain         (gain),

@@ -10,6 +10,7 @@ module tb_div_clock;
     logic       running = 1'b1;
     logic       clk_div;
     logic       releasing;
+    logic       unpaired;
     logic [1:0] edges;
 
     int passed = 0;
@@ -18,7 +19,7 @@ module tb_div_clock;
 
     div_clock dut (
         .div (div), .clk_ref (clk_ref), .rst_n (rst_n), .running (running), .clk_div (clk_div),
-        .releasing (releasing), .edges (edges)
+        .releasing (releasing), .unpaired (unpaired), .edges (edges)
     );
 
     always #(PERIOD / 2) clk_ref = ~clk_ref;
@@ -166,6 +167,10 @@ module tb_div_clock;
         check("the release steps clk_div on the falling edge of ref after the restart edge",
               rise - start == PERIOD / 2);
         check("the release step ends on the next rising edge of ref", fall - start == PERIOD);
+        #500;
+        check("the release step and the first divider edge are marked unpaired", unpaired);
+        @(negedge clk_ref) #1;
+        check("the second divider edge is paired again", !unpaired);
         counted = 0;
         repeat (10) begin
             @(posedge clk_ref);

@@ -20,6 +20,7 @@ module tb_dtc_lms;
     logic [7:0]  step_fine   = 8'd4;
     logic [15:0] train_cycles = 16'd500;
     logic        q = 1'b0;
+    logic        unpaired = 1'b0;
     logic [4:0]  nint_used;
     logic [23:0] frac_used;
     logic [9:0]  gain;
@@ -34,7 +35,8 @@ module tb_dtc_lms;
     dtc_lms dut (
         .clk_div (clk_div), .rst_n (rst_n), .load (load), .train (train), .track (track),
         .nint (nint), .frac (frac), .gain_init (gain_init), .step_coarse (step_coarse),
-        .step_fine (step_fine), .train_cycles (train_cycles), .q (q), .nint_used (nint_used),
+        .step_fine (step_fine), .train_cycles (train_cycles), .q (q), .unpaired (unpaired),
+        .nint_used (nint_used),
         .frac_used (frac_used), .gain (gain), .done (done), .fail (fail)
     );
 
@@ -275,6 +277,22 @@ module tb_dtc_lms;
         end
         check($sformatf("gain frozen at fraction 0 (%0d cycles off 600)", changes), changes == 0);
         check("code fixed at gain / 4 at fraction 0", code == 8'd150);
+
+        // Take no update while the sign belongs to no pair
+        $display("N = 24.5: no update while unpaired");
+        restart(24, 8388608, 500, 2.5);
+        track    = 1'b1;
+        unpaired = 1'b1;
+        changes  = 0;
+        repeat (2000) begin
+            @(posedge clk_ref);
+            if (gain != 10'd500) changes++;
+        end
+        check($sformatf("gain held at 500 while unpaired (%0d cycles off)", changes), changes == 0);
+        unpaired = 1'b0;
+        repeat (2000) @(posedge clk_ref);
+        check($sformatf("gain moves once paired again (%0d)", gain), gain > 10'd500);
+        track = 1'b0;
 
         // Run out of converter range
         $display("N = 24.56, converter range too short");
