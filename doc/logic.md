@@ -137,7 +137,7 @@ The servo counts early (q = 1) and late sampler signs over a window and steps th
 
 The LMS trains at the target fraction moved 1/16 towards one half (subtracted from a fraction of one half or more, added otherwise), where the residue moves fast. The step starts at step_coarse LSB and halves every eighth of the training, down to step_fine sixteenths of an LSB, and the gain keeps 4 fraction bits. After lms_train divider cycles the target fraction is loaded in the same divider cycle as the scaled gain, gain x N_train / N_target. The two N differ by exactly 1/16, so the correction is gain / (16 N), found by a 7-step restoring division.
 
-An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale or below zero, cal_fail_lms is set and training stops with the gain at that end. A sampler that reads inverted drives the gain to zero. Note that the release step and the first divider edge after a restart each take a sign that belongs to no compared pair, so in TRACK, STANDBY, WAKE and RESYNC a restart can move the gain by up to two fine steps.
+An update lowers the gain when q reads early with r below one half, or late with r at one half or more, and raises it otherwise. Updates are taken only in the cycles just before and just after r wraps (a carry for a fraction below one half, no carry above), at the two ends of r. A gain error shows there as nearly half a converter sweep, with opposite signs on the two sides of the wrap. An error that reads the same on both sides turns the two updates in opposite directions and cancels. That covers the offset that the servo leaves and the loop's swing after N moves to the training fraction (up to 250 ps, settling over about 250 divider cycles). Near r = 1/2 a gain error hardly shows, and updates there would follow such an offset instead. Within 1/64 of an integer the residue creeps and the loop follows the error pattern, so only the cycle just after r wraps is taken. The LMS keeps running in TRACK with step_fine, and through standby it keeps its gain. At fraction 0 it never updates. When 32 updates in a row push the gain beyond full scale or below zero, cal_fail_lms is set and training stops with the gain at that end. A sampler that reads inverted drives the gain to zero. The release step and the first divider edge after a restart each come with a sign that belongs to no compared pair, so `div_clock` marks both as unpaired and the LMS takes no update at them. The mark falls on the falling edge of ref after the first divider edge.
 
 ### Lock detection
 
@@ -277,11 +277,11 @@ Every testbench prints each check as it runs and ends with the line `N passed, N
 |---|---|---|
 | tb_accumulator | five fractions with the divider edge 200 and 900 ps after ref: every ratio, p held through the read, every code, known outputs, the enables of `pll_logic` | 39 of 39 |
 | tb_regs | reset values (latency 4 included), write and read back of every register, unused bits, read-only status, held loss of lock and its clear, comparator synchronisers | 60 of 60 |
-| tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held, the held chain's edge neither counted nor clocked, one step at the release from the falling edge of ref to the next rising edge | 11 of 11 |
+| tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held, the held chain's edge neither counted nor clocked, one step at the release from the falling edge of ref to the next rising edge, the release step and the first divider edge marked unpaired and the second not | 13 of 13 |
 | tb_offset_servo | balance at +10, -10, 0 ps and +3 ps with 2 ps rms noise, settled flag, slow and fast rates, hold when disabled, at_end at both ends, load | 23 of 23 |
 | tb_lock_detect | no lock before the servo settles, lock within three windows, loss on one missing edge and on at_end, no lock with one extra edge in 40 cycles, relock, no lock while the phase runs off at 190 ppm either way or the sign holds still, lock with the sign turning every 256 cycles, lock after a wake on the counts alone but not after a cold start | 19 of 19 |
 | tb_band_search | N = 24.56, 24.00, 25.12, targets 0.5 MHz either side of the mid-window frequency of bands 5, 8 and 9, 2 MHz below band 14, 2 MHz either side of the middle between bands 5 and 6 at restart offsets of 0 and ±330 ps, 5 MHz from band 5 at ±330 ps, both end bands inside and outside the bank, nearer the inner neighbour of each end band, a bank with 60 MHz steps. Band, cal_fail_band, at most 6 restarts and 600 cycles, presets. The QVCO takes the band one edge after the search, as in pll_core, the divider's phase runs on across a change of band, and the held chain raises div at the end of every step | 127 of 127 |
-| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, training through a 250 ps phase swing after each step of N at 24.002, 24.56 and 25.0025, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step at full scale, and with the sampler's sign inverted at zero | 112 of 112 |
+| tb_dtc_lms | training and scaling at N = 24.56 (from the right gain, 40% low and 70% high), 24.002, 24.995, 25.0025, 25.12 and with a 3.7 ps converter step, training through a 250 ps phase swing after each step of N at 24.002, 24.56 and 25.0025, updates only in their own cycles, tracking of a 5% converter change after training at 24.002 and 24.995, frozen gain at fraction 0, cal_fail_lms with a 1 ps step at full scale, and with the sampler's sign inverted at zero, no update while unpaired | 114 of 114 |
 | tb_pll_core | unknown outputs counted in reset and 5 cycles after it, cold lock at N = 24.56, 24.0, 24.002, 24.995, 25.12 with static offsets of 5 to 25 ps (band, lock time, phase, trim, gain), p held from 1 ns before every divider edge until the read and code changed only between the converted edge and the falling edge of ref (in lock), standby and wake (state kept, enable order, wake wait, first phase, lock flag), a hold from the running divider and a wake at both carry values (one held edge on div, accumulator not stepped by it, first count 24 + c - 4, first phase), the first edge 4 periods late with the latency field at 0, a wake with skip_search at band 5 through the standby write and a write of band 9, skip bits written while running, a 3.7 ps converter, q retimed 300 ps late, cal_fail_band above the bank and cal_fail_lms with a 1 ps converter step, each with the QVCO, drivers and DTC off | 118 of 119 |
 
 The reset test of tb_pll_core counts the output bits that are x or z (rdata included) and found none in reset and none 5 cycles after it. After a wake the lock flag was set 224 reference cycles after the pump came on, most of it the two windows that lock detection needs. The testbench's restart cell gives the first divider edge 4 VCO periods and -4.9 ps after the first count (1298 ps at 3.07 GHz, the restart bench's typical mean), so the first phase after the restart (-5 to -6 ps) lies near zero rather than at the static offset of 10 ps.
@@ -296,7 +296,7 @@ The `logic` bench of sign-off (qpll/logicbench.py) runs the reset count of tb_pl
 
 The bench starts the converter table at the converter's delay at code 0 from the dtc bench at typ (1350.0 ps, code 0 of the table in qpll/cosim/block_figures.json), as the Pipeline section asks. It prints each case as it runs and ends with `failures`, `band_fail_flagged` and `lms_fail_flagged`. A cold lock passes with the band nearest the target at mid-window, or either of two bands when the target lies within 1.5 MHz of the middle between them, which covers the restart offset's bias on the pair step. The count slip case swallows a divider edge 48 cycles into a lock window, so that the edge which the loop puts back falls into the next window, and it checks that the trim stays within 2 codes of its value before the slip for 1024 cycles after the lock flag is back. Three cases cover the restart and the registers. The hold from a running divider puts a loop locked at N = 24.5 into standby until both carry values have been held, and checks the held chain's one edge on div, the accumulator left alone by it, the first count of 24 + c - 4 and the first phase after the wake. The wake with skip_search locks at N = 24.0 in band 5 with skip_search set, writes the documented standby value (control = 3, which clears skip_search) and band 8 before the wake, and checks that band 5 stays in use throughout (DR33). The LMS case locks at N = 24 + 1/3, where only three residues occur, and checks the gain against the ideal with the bench's bound of 3 LSB. If that case settles further off, it stays in the bench as a miss.
 
-A run of `signoff sim signoff/pll.toml logic` on commit 3d4d967 (runs in build/signoff/pll.sim.logic/spec, 35 s wall, Icarus with the model at typ parameters) gave:
+A run of `signoff sim signoff/pll.toml logic` on commit 3496e35 (runs in build/signoff/pll.sim.logic/spec, 33 s wall, Icarus with the model at typ parameters) gave:
 
 | Case | Result |
 |---|---|
