@@ -102,7 +102,7 @@ A loss of lock in TRACK takes the sequencer through RESYNC, which restarts the d
 
 The restart request is en_div, launched with en_cp on the falling edge of ref. The restart cell takes a rising en_div on the next DTC output edge, retimes it at the VCO tap and releases the chain with the count that p holds. The first divider edge then comes that count of VCO periods after the converted edge, plus the cell's latency: 1298, 1465 and 1173 ps at typ, slow and fast at 3.07 GHz, 3.6 to 4.5 VCO periods, with a spread of about ±T/2 with the VCO's phase against the reference (restart bench in the sign-off run of 8bbf6cf, schematic, 8 tap phases, first ratios 24 and 25). en_cp follows one cycle later, so the detector's first comparison pairs a reference edge with its own divider edge.
 
-While en_div is low, p holds the first count less the cell's latency in whole VCO periods, NINT + c - 16 - latency, with latency from register 1 (reset value 4). The first divider edge then lands within one VCO period of the converted edge plus the first count: the latency exceeds 4 periods of 325.7 ps by -5, +162 and -130 ps at typ, slow and fast. The falling edge of ref after the restart edge steps the accumulator once, so the next converted edge carries the code that pairs with the first count, and p for the second division is launched on that same edge from the carry of the step. Both carry values then give the same first pair. Every restart works this way: the wake, each step of band search, CLOSE and RESYNC.
+While en_div is low, p holds the first count less the cell's latency in whole VCO periods (p = NINT + c - 16 - latency), with latency from register 1 (reset value 4). The first divider edge then lands within one VCO period of the converted edge plus the first count: the latency exceeds 4 periods of 325.7 ps by -5, +162 and -130 ps at typ, slow and fast. The falling edge of ref after the restart edge steps the accumulator once, so the next converted edge carries the code that pairs with the first count, and p for the second division is launched on that same edge from the carry of the step. Both carry values then give the same first pair. Every restart works this way: the wake, each step of band search, CLOSE and RESYNC.
 
 Without the step the first pair would be off by (c - f) VCO periods, and a held chain's edge that stepped the accumulator would shift the pairing by one more division. The testbench's restart cell and chain gave these first phases after a wake at N = 24.56, against a settled phase of 10 ps:
 
@@ -111,7 +111,7 @@ Without the step the first pair would be off by (c - f) VCO periods, and a held 
 | pll_core of commit 32702cf (full first count, held chain's edge counted, no step at the release) | 1441 ps | 1115 ps |
 | pll_core with the rules above | -5 ps | -6 ps |
 
-The chip team can set the latency field to the cell's measured whole periods. Note that a value above 7 doesn't fit, and that the first count must stay at 16 or more.
+You can set the latency field to the cell's measured whole periods. At slow the latency lies half a period from either whole count, so the first pair there starts about 160 ps late with 4 and about 160 ps early with 5. The field holds 0 to 7, and the first count must stay at 16 or more.
 
 ### Band search
 
