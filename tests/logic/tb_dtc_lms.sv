@@ -20,6 +20,7 @@ module tb_dtc_lms;
     logic [7:0]  step_fine   = 8'd4;
     logic [15:0] train_cycles = 16'd500;
     logic        q = 1'b0;
+    logic        unpaired = 1'b0;
     logic [4:0]  nint_used;
     logic [23:0] frac_used;
     logic [9:0]  gain;
@@ -34,7 +35,8 @@ module tb_dtc_lms;
     dtc_lms dut (
         .clk_div (clk_div), .rst_n (rst_n), .load (load), .train (train), .track (track),
         .nint (nint), .frac (frac), .gain_init (gain_init), .step_coarse (step_coarse),
-        .step_fine (step_fine), .train_cycles (train_cycles), .q (q), .nint_used (nint_used),
+        .step_fine (step_fine), .train_cycles (train_cycles), .q (q), .unpaired (unpaired),
+        .nint_used (nint_used),
         .frac_used (frac_used), .gain (gain), .done (done), .fail (fail)
     );
 
@@ -67,6 +69,7 @@ module tb_dtc_lms;
     real         swing_ps = 0.0;
     real         swing    = 0.0;
     logic [23:0] frac_seen = 24'd0;
+    bit          invert    = 1'b0;
 
     always @(posedge clk_ref) begin
         real period_ps;
@@ -79,7 +82,7 @@ module tb_dtc_lms;
         if (frac_used != frac_seen)
             swing = swing_ps;
         frac_seen = frac_used;
-        q <= #(PERIOD / 2) (phase + swing < 0.0);
+        q <= #(PERIOD / 2) ((phase + swing < 0.0) ^ invert);
         swing = swing * DECAY;
         r_history[3] = r_history[2];
         r_history[2] = r_history[1];
@@ -275,6 +278,22 @@ module tb_dtc_lms;
         check($sformatf("gain frozen at fraction 0 (%0d cycles off 600)", changes), changes == 0);
         check("code fixed at gain / 4 at fraction 0", code == 8'd150);
 
+        // Take no update while the sign belongs to no pair
+        $display("N = 24.5: no update while unpaired");
+        restart(24, 8388608, 500, 2.5);
+        track    = 1'b1;
+        unpaired = 1'b1;
+        changes  = 0;
+        repeat (2000) begin
+            @(posedge clk_ref);
+            if (gain != 10'd500) changes++;
+        end
+        check($sformatf("gain held at 500 while unpaired (%0d cycles off)", changes), changes == 0);
+        unpaired = 1'b0;
+        repeat (2000) @(posedge clk_ref);
+        check($sformatf("gain moves once paired again (%0d)", gain), gain > 10'd500);
+        track = 1'b0;
+
         // Run out of converter range
         $display("N = 24.56, converter range too short");
         restart(24, 9395241, 521, 1.0);
@@ -282,6 +301,16 @@ module tb_dtc_lms;
         repeat (700) @(posedge clk_ref);
         $display("  gain %0d, done %0d, cal_fail_lms %0d", gain, done, fail);
         check("cal_fail_lms raised with the gain at full scale", fail && gain == 10'd1023);
+
+        // Run the gain to zero with the sampler's sign inverted
+        $display("N = 24.56, sampler sign inverted");
+        invert = 1'b1;
+        restart(24, 9395241, 521, 1.0);
+        train = 1'b1;
+        repeat (700) @(posedge clk_ref);
+        $display("  gain %0d, done %0d, cal_fail_lms %0d", gain, done, fail);
+        check("cal_fail_lms raised with the gain at zero", fail && gain == 10'd0);
+        invert = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
