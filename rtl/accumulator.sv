@@ -21,8 +21,12 @@ module accumulator (
     logic [9:0]  delay_steps;
     logic [7:0]  code_next;
     logic [4:0]  ratio;
-    logic [4:0]  ratio_next;
     logic [4:0]  first;
+    logic [3:0]  p_fall;
+    logic [3:0]  p_rise;
+    logic        first_kept;
+    logic        rise_toggle;
+    logic        rise_ack;
 
     // Add the fraction
     assign sum = {1'b0, residue} + {1'b0, frac};
@@ -35,7 +39,6 @@ module accumulator (
 
     // Map the ratio onto p as ratio - 16
     assign ratio      = nint + {4'd0, carry};
-    assign ratio_next = nint + {4'd0, sum[24]};
     assign first      = ratio - {2'd0, latency};
 
     // Run the accumulator two divisions ahead
@@ -58,18 +61,36 @@ module accumulator (
     // The divider cells read p within two VCO periods of their output edge,
     // which lies near the reference rising edge in lock, so p must never
     // change on a divider edge. A held chain loads the first count less the
-    // restart cell's whole periods of latency. The release steps the
-    // accumulator on the same falling edge that launches p for the second
-    // division, so that p takes the carry of the step.
+    // restart cell's whole periods of latency.
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            p <= 4'b1000;
-        else if (held)
-            p <= first[3:0];
-        else if (releasing)
-            p <= ratio_next[3:0];
-        else
-            p <= ratio[3:0];
+        if (!rst_n) begin
+            p_fall     <= 4'b1000;
+            first_kept <= 1'b0;
+            rise_ack   <= 1'b0;
+        end else begin
+            p_fall     <= (held || releasing) ? first[3:0] : ratio[3:0];
+            first_kept <= releasing;
+            rise_ack   <= rise_toggle;
+        end
     end
+
+    // Keep the first count until the next rising edge after the release
+    // A released chain starts from its reset state, and at slow its last cell
+    // reads p of the first division up to 3.1 ns after the converted edge,
+    // past the falling edge of ref. The second division's ratio, with the carry
+    // of the release step, is launched on the rising edge of ref instead, about
+    // 0.4 to 1.8 ns before the first divider edge, and the falling edge after
+    // it hands p back.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            p_rise      <= 4'b1000;
+            rise_toggle <= 1'b0;
+        end else if (first_kept && !(rise_toggle ^ rise_ack)) begin
+            p_rise      <= ratio[3:0];
+            rise_toggle <= ~rise_toggle;
+        end
+    end
+
+    assign p = (rise_toggle ^ rise_ack) ? p_rise : p_fall;
 
 endmodule

@@ -18,6 +18,9 @@ module tb_pll_core;
     localparam real REMAINDER    = 1298.0 - 4.0e12 / 3.07e9;
     localparam real HOLD_EDGE    = 540.0;
     localparam real RELEASE_FALL = 1000.0;
+    // At slow the last cell reads p of the first division up to 3.1 ns after the converted edge,
+    // which comes 1.6 ns later there than this testbench's converter gives it
+    localparam real FIRST_READ   = 4700.0;
 
     logic        clk_ref = 1'b0;
     logic        div     = 1'b0;
@@ -134,6 +137,8 @@ module tb_pll_core;
     // edge on div as it releases the chain.
     int  restart_ratio;
     int  held_edges = 0;
+    real release_time = 0.0;
+    int  first_read_misses = 0;
 
     always @(dtc_edge) begin
         int   prior;
@@ -145,6 +150,7 @@ module tb_pll_core;
             ref_index     = 0;
             div_index     = 0;
             restart_ratio = 16 + p;
+            release_time  = $realtime;
             next_div      = $realtime + (restart_ratio + LATENCY_PERIODS) * vco_ps() + REMAINDER;
             if (div) begin
                 #(RELEASE_FALL) div = 1'b0;
@@ -194,8 +200,11 @@ module tb_pll_core;
     always @(dtc_edge)
         dtc_passed = $realtime;
 
-    always @(p)
+    always @(p) begin
         p_changed = $realtime;
+        if (running && div_index == 0 && $realtime < release_time + FIRST_READ)
+            first_read_misses++;
+    end
 
     always @(code)
         if (dut.lock && !(dtc_passed > ref_rise && $realtime > dtc_passed &&
@@ -494,11 +503,14 @@ module tb_pll_core;
                   p), p == 4'(8 + carry_before - 4));
             repeat (100) @(posedge clk_ref);
             restart_phase = 1.0e9;
+            first_read_misses = 0;
             write(0, 1);
             wait (en_cp);
             wait (restart_phase < 1.0e9);
             $display("  carry %0d: first phase %0.2f ps with a first count of %0d", carry_before,
                      restart_phase, restart_ratio);
+            check($sformatf("carry %0d: p holds the first count through its last read (%0d changes)",
+                  carry_before, first_read_misses), first_read_misses == 0);
             check($sformatf("carry %0d: first phase within 20 ps of the offset (%0.2f ps)",
                   carry_before, restart_phase), restart_phase > -10.0 && restart_phase < 30.0);
             wait_lock(250, cycles);
