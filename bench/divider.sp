@@ -138,37 +138,58 @@ let tstop = start_edge + mean(ratios) * length(ratios) * tv + 0.5n
 set tstop = "$&tstop"
 let divisions = length(ratios)
 set divisions = "$&divisions"
-set miscounts = "$&divisions"
+set miscounts_late = "$&divisions"
+set miscounts_early = "$&divisions"
 
-* count every division of the sequence run
+* count every division of the sequence, once with p changed 4.0 to 5.0 ns after the divider edge
+* and once 1.9 to 3.0 ns after it, the logic's own delay
 if start_edge > 0
   alterparam t0=$start_edge
-  reset
-  echo "divider: sequence run, edge 0 at $start_edge s"
-  tran 1p $tstop 0 $&tstep_max
-  let miscounts = 0
-  let edge_prev = $start_edge
-  let k = 0
-  while k < length(ratios)
-    let from = edge_prev + 20p
-    let edge_time = -1
-    meas tran edge_time when v(div)=$half rise=1 td=$&from
-    let periods = (edge_time - edge_prev) / tv
-    if (edge_time < 0) or (abs(periods - ratios[k]) > 0.25)
-      let miscounts = miscounts + 1
-      let number = k + 1
-      let ratio_now = ratios[k]
-      echo "  division $&number: $&periods periods, programmed $&ratio_now"
+  foreach pass 0 1
+    if $pass = 0
+      alterparam deven=4n
+      alterparam dodd=5n
+      set window = late
+    else
+      alterparam deven=1.9n
+      alterparam dodd=3.0n
+      set window = early
     end
-    if edge_time > 0
-      let edge_prev = edge_time
+    reset
+    echo "divider: sequence run, $window p changes, edge 0 at $start_edge s"
+    tran 1p $tstop 0 $&tstep_max
+    let miscounts = 0
+    let edge_prev = $start_edge
+    let k = 0
+    while k < length(ratios)
+      let from = edge_prev + 20p
+      let edge_time = -1
+      meas tran edge_time when v(div)=$half rise=1 td=$&from
+      let periods = (edge_time - edge_prev) / tv
+      if (edge_time < 0) or (abs(periods - ratios[k]) > 0.25)
+        let miscounts = miscounts + 1
+        let number = k + 1
+        let ratio_now = ratios[k]
+        echo "  division $&number: $&periods periods, programmed $&ratio_now"
+      end
+      if edge_time > 0
+        let edge_prev = edge_time
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    if $pass = 0
+      set miscounts_late = "$&miscounts"
+    else
+      set miscounts_early = "$&miscounts"
+    end
   end
-  set miscounts = "$&miscounts"
 end
-echo "miscounts = $miscounts"
-echo "divisions = $divisions"
+let miscounts_total = $miscounts_late + $miscounts_early
+let divisions_total = 2 * $divisions
+echo "miscounts_late = $miscounts_late"
+echo "miscounts_early = $miscounts_early"
+echo "miscounts = $&miscounts_total"
+echo "divisions = $&divisions_total"
 .endc
 
 .end
