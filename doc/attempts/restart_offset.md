@@ -188,3 +188,122 @@ at cycle 6, with the converter at 2.386 ps a step, gain 546 and vtune 0.5867 V.
    142.71 ps at typ, slow and fast (signoff sim, committed tap buffer), within 0.3 ps of attempt 4 at
    every corner. The divider bench counted every division at every corner. In standby the chain draws
    0.21 uA at typ, against 3102 uA in div23_cml and 376 uA in the TSPC cells with p high before.
+
+## Continuous phase at both range ends
+
+The first divider edge steps with the tap, so over a continuous phase of the VCO against the
+reference the offset spans a whole VCO period about its mean, and its worst is T/2: 166.7 ps at
+3.00 GHz and 159.2 ps at 3.14 GHz. A grid of K phases shows only (K - 1)/(2K) of a period, which is
+why the 8-phase bench above read 142.5 ps plus a few ps at 3.07 GHz. The bench was rebuilt to read
+the worst over a continuous phase, and it replaces the procedure of the Bench section.
+
+### Bench
+
+One deck runs at each range end (3.00 and 3.14 GHz), and the two run side by side. The circuit is the
+one of the Bench section, with the tank's sine at the range end, except that one kit buffer holds all
+eight converter code pins at 0. Each deck is one transient in which the chain is released 33 times:
+
+1. A reference edge with the request low goes first, because the converter's first edge after the
+   operating point comes about 0.2 ns later than every later one and would put the first release off
+   the grid.
+2. For ratio 24, then 25, the chain is released at 16 tap phases, j/16 of a VCO period (j = 0 to 15)
+   after a rising zero crossing of the VCO source. The request rises 0.6 ns before the reference edge,
+   p holds the first count that the logic loads (ratio less 4, so 20 or 21), and p moves to the
+   ratio one reference period (8 ns) after the reference edge.
+3. The request falls 2.9 ns plus one division after the reference edge, early in the second
+   division, so that every release after the first follows a hold from a running chain. After the
+   16th phase of each ratio the chain first runs one whole division at its ratio, which the bench
+   checks, and the hold in the next division gives the figures of the hold.
+4. The request rises again 1.2 ns after it fell, and p goes back to the next first count 0.3 ns after
+   the fall. A last release at ratio 24, phase 0, follows the hold at ratio 25 and is compared with
+   the first release at that phase.
+
+The bench fails when a converted edge is missing, when div rises between the request and the
+converted edge, when a release gives no first edge or more than one edge before the request falls,
+when the running division is more than a quarter period off its ratio, or when a hold gives no
+edge.
+
+The latency is the mean over the 32 grid releases of (first edge - converted edge - first count x T),
+and the residual is the same less 4 T. Late and early are the largest and smallest distance of a
+release from that mean. The converted edges do not fall exactly on the grid, because the converter's
+delay moves by a few ps with the time since its last edge, so the bench takes the phase of each
+converted edge against the VCO source and widens the grid's worst by half the largest gap between
+neighbouring phases at either ratio (gap). The widened figure bounds a continuous phase, and the row
+reads the larger of the two range ends.
+
+A release one VCO period late would read T away from its neighbours, so it stands out in the list of
+releases that the bench prints. Holds of 1.2, 4 and 10 ns before a release gave first edges within
+0.1 ps of each other (typ, 3.00 GHz, 5 releases by hand), so the short hold keeps the run short
+without moving the releases.
+
+### Results
+
+All figures come from schematic runs of `signoff sim signoff/pll.toml restart --corner X` on the
+bench of commit 9904146 (build/signoff/pll.sim.restart at slow and typ, build/rst/fast at fast). Times
+are in ps. Hold edge is the delay from the request's fall at the restart cell to the rising edge that
+the hold gives on div, at ratios 24 and 25. Repeat is the last release less the first at ratio 24,
+phase 0.
+
+| Corner | Range end | Latency | Residual | Late | Early | Worst | Gap | offset_ps | Hold edge | Repeat |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 3.00 GHz | 1297.97 | -35.37 | 156.72 | -158.62 | 158.62 | 23.18 | 170.21 | 537 / 514 | 2.51 |
+| typ | 3.14 GHz | 1266.40 | -7.49 | 150.01 | -149.57 | 150.01 | 22.26 | 161.15 | 488 / 527 | 2.49 |
+| slow | 3.00 GHz | 1459.19 | 125.86 | 162.26 | -161.96 | 162.26 | 24.42 | 174.47 | 928 / 760 | 4.15 |
+| slow | 3.14 GHz | 1457.73 | 183.85 | 460.12 | -163.11 | 460.12 | 23.51 | 471.87 | 817 / 972 | 4.20 |
+| fast | 3.00 GHz | 1207.30 | -126.04 | 156.52 | -156.76 | 156.76 | 22.50 | 168.01 | 351 / 349 | 1.77 |
+| fast | 3.14 GHz | 1173.55 | -100.33 | 149.59 | -150.83 | 150.83 | 21.59 | 161.62 | 352 / 358 | 1.73 |
+
+The row reads 170.21, 471.87 and 168.01 ps at typ, slow and fast, so restart_offset is missed at every
+corner. Each run took 622, 678 and 679 s of ngspice CPU at slow, typ and fast (both decks together)
+and 5.4 to 5.8 minutes of wall time.
+
+Every running division counted its ratio (23.999 to 25.000 periods), and every hold from a running
+chain gave a rising edge on div, 0.35 ns (fast) to 0.97 ns (slow) after the request fell, as DR31 of
+the design review describes. The release after it gave no edge until its first edge.
+
+### Analysis
+
+Without the release at slow, 3.14 GHz, the late and early ends lie within 4 ps of ±(15/32) T, which
+is the staircase that a retime at the tap gives, and the widened worst lies within 1 to 8 ps of T/2.
+At 3.00 GHz T/2 alone is 166.7 ps, over the limit, so no bench that reads a continuous phase can meet
+the row with this cell. At 3.14 GHz T/2 is 159.2 ps, and typ and fast read 161.15 and 161.62 ps.
+
+At slow, 3.14 GHz, ratio 24, phase 1 came one period after the late end of its neighbours (+460.12 ps
+against +122.37 ps at phase 2 and -158.46 ps at phase 0). Phase 1 sits at the retime's decision
+point. en_div rose 806.9, 802.2, 821.7 and 976.6 ps after the converted edges of phases 0 to 3, so
+the restart cell's output slows down near the decision instead of stepping by a whole period, and at
+phase 2 div first fell 1147 ps after en_div against 877 to 894 ps at phases 0 and 1. The first cell
+of the chain takes en_div at its own clock, so an en_div edge slowed by the retime's regeneration
+can miss it and the first edge comes one period later. The 8-phase bench saw the same window at slow
+at 3.07 GHz only through a change of tap swing (Open design issues in the README). Over a continuous
+phase this window is always hit, so the worst offset at slow is more than a whole period.
+
+The residual (latency less 4 T) is -126 to +184 ps over the corners and range ends, so a first count
+of ratio less 4 leaves the mean within 0.6 T of the converted edge plus the ratio, and the model must
+carry it with the spread about it.
+
+### Timing of p after a release
+
+The first count (20 or 21) differs from the ratio (24 or 25) in p3 and p2, and the last TSPC cell
+reads its bit of the first division late. With p moved to the ratio 4.0 ns after the reference edge
+(2.56 ns after the converted edge), where the logic launches p on the falling edge of ref, the first
+division counted 28 periods for a first count of 20 (typ, 3.00 GHz, two releases by hand), and the
+bench stopped on a missing first edge. The bench therefore moves p one reference period after the
+reference edge, where the next rising edge of ref would launch it, 6.25 to 6.97 ns after the
+converted edge and at least 0.38 ns before the earliest first edge (fast, 3.14 GHz). The logic must
+do the same, or keep the first count until the rising edge of ref after the release.
+
+### Function for the model bench
+
+`qpll.restartbench.restart_spreads(here, frequencies=RANGE_ENDS, folder=None, workers=2)` runs the
+decks at the corner of `here` (a qpll.corner.Corner) and returns one `Spread` for each frequency, with
+the latency, residual, late, early, worst, gap and widened offset in seconds. `late + gap / 2` and
+`early - gap / 2` bound a continuous phase.
+
+## Attempts (continued)
+
+9. Bench of 16 tap phases at 3.00 and 3.14 GHz with the first count 4 less than the ratio, holds from
+   a running chain, and the worst widened by half the largest phase gap (Continuous phase at both
+   range ends): offset 170.21, 471.87 and 168.01 ps at typ, slow and fast. The spice cells are
+   those of attempt 8. The row is missed at 3.00 GHz by T/2 itself at every corner, and at slow,
+   3.14 GHz, by a release one period late at the retime's decision point.
