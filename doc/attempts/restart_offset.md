@@ -269,14 +269,16 @@ At 3.00 GHz T/2 alone is 166.7 ps, over the limit, so no bench that reads a cont
 the row with this cell. At 3.14 GHz T/2 is 159.2 ps, and typ and fast read 161.15 and 161.62 ps.
 
 At slow, 3.14 GHz, ratio 24, phase 1 came one period after the late end of its neighbours (+460.12 ps
-against +122.37 ps at phase 2 and -158.46 ps at phase 0). Phase 1 sits at the retime's decision
-point. en_div rose 806.9, 802.2, 821.7 and 976.6 ps after the converted edges of phases 0 to 3, so
-the restart cell's output slows down near the decision instead of stepping by a whole period, and at
-phase 2 div first fell 1147 ps after en_div against 877 to 894 ps at phases 0 and 1. The first cell
-of the chain takes en_div at its own clock, so an en_div edge slowed by the retime's regeneration
-can miss it and the first edge comes one period later. The 8-phase bench saw the same window at slow
-at 3.07 GHz only through a change of tap swing (Open design issues in the README). Over a continuous
-phase this window is always hit, so the worst offset at slow is more than a whole period.
+against +122.37 ps at phase 2 and -158.46 ps at phase 0). Taken against the tap (the converted edge's
+delay plus its phase), en_div rose at 807, 820, 860 and 1034 ps for phases 0 to 3, and div first fell
+894, 877, 1147 and 975 ps after en_div. The first edge of phase 1 came two periods after that of
+phase 0 although its en_div came only 13 ps later, and that of phase 2, with en_div 53 ps later, one
+period after. div23_cml takes en_div at its own clock, about 2.5 periods after the converted edge at
+slow, and at phase 1 en_div reached it at that cell's own decision point, which resolved a period
+late. The retime in the restart cell therefore does not set the releasing tap edge alone at slow,
+and over a continuous phase this window is always hit, so the worst offset at slow is more than a
+whole period. The 8-phase bench saw the same window at slow at 3.07 GHz only through a change of tap
+swing (Open design issues in the README).
 
 The residual (latency less 4 T) is -126 to +184 ps over the corners and range ends, so a first count
 of ratio less 4 leaves the mean within 0.6 T of the converted edge plus the ratio, and the model must
@@ -306,4 +308,4 @@ the latency, residual, late, early, worst, gap and widened offset in seconds. `l
    a running chain, and the worst widened by half the largest phase gap (Continuous phase at both
    range ends): offset 170.21, 471.87 and 168.01 ps at typ, slow and fast. The spice cells are
    those of attempt 8. The row is missed at 3.00 GHz by T/2 itself at every corner, and at slow,
-   3.14 GHz, by a release one period late at the retime's decision point.
+   3.14 GHz, by a release one period late where en_div reaches div23_cml at its decision point.
