@@ -91,3 +91,26 @@ divisions, and the right program gives 0.
 | 16 | row 15 with 20 kOhm, bench/divider.sp at typ, slow and fast | miscounts = 0 of 64 at typ, slow and fast (452, 416 and 421 s CPU); div23_cml_tb chain_ok = 1 at every corner, idd_div 2.55 mA at typ, 2.33 mA at slow and 2.69 mA at fast | |
 | 17 | short runs at slow with every change at 5.5 and 6.0 ns, row 16 | 4 of 4 right at both delays | the miscounts at 5.5 and 6.0 ns of row 8 were the same fault as at 4.09 and 4.23 ns, not the end of the read window |
 | 18 | tails of div23_cml biased while held, latches held in the state after an output edge, the toggle master's tail fed from vdd while held, TSPC modout held high | miscounts = 0 of 64 at typ, slow and fast (340, 329 and 377 s CPU); div23_cml_tb chain_ok = 1 at typ, slow and fast with the committed tap buffer | |
+
+## p moved at the logic's delay
+
+The logic launches p on the falling edge of ref after a divider edge, 1.9 to 3.0 ns after it over
+the corners, while the sequence above moves p 4.0 to 5.0 ns after it. The bench now runs the same
+sequence twice from the same edge 0. The first run keeps the changes of the Bench section (deven =
+4.0 ns, dodd = 5.0 ns), and the second moves every change to 1.9 ns plus j eighths of a VCO period
+when k is even and 3.0 ns less j eighths when k is odd, which covers 1.9 to 3.0 ns. It prints
+`miscounts_late` and `miscounts_early` for the two runs, and `miscounts`, which the row reads, as
+their sum over 128 divisions.
+
+Both runs hold p3 p2 = 1 0, because only 24, 25 and 26 occur in the sequence. The first count after
+a release (ratio less 4) also moves p3 and p2, and the restart offset attempts describe how late the
+last cell reads them.
+
+| Corner | miscounts_late | miscounts_early | miscounts | divisions | CPU | Wall |
+|---|---|---|---|---|---|---|
+| typ | 0 | 0 | 0 | 128 | 285 s | 4.8 min |
+| slow | 0 | 0 | 0 | 128 | 275 s | 4.6 min |
+
+These are schematic runs of `signoff sim signoff/pll.toml divider --corner typ` and `--corner slow`
+on the deck of commit 9904146 (build/div/typ and build/div/slow, run side by side). fast was not run
+with the second sequence.
