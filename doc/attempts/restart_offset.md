@@ -290,10 +290,22 @@ The first count (20 or 21) differs from the ratio (24 or 25) in p3 and p2, and t
 reads its bit of the first division late. With p moved to the ratio 4.0 ns after the reference edge
 (2.56 ns after the converted edge), where the logic launches p on the falling edge of ref, the first
 division counted 28 periods for a first count of 20 (typ, 3.00 GHz, two releases by hand), and the
-bench stopped on a missing first edge. The bench therefore moves p one reference period after the
-reference edge, where the next rising edge of ref would launch it, 6.25 to 6.97 ns after the
-converted edge and at least 0.38 ns before the earliest first edge (fast, 3.14 GHz). The logic must
-do the same, or keep the first count until the rising edge of ref after the release.
+bench stopped on a missing first edge. By-hand runs of the bench's deck at 3.00 GHz, ratio 24, tap phases 0 and 8, with p moved at one
+delay after the reference edge in each release, give the latest read:
+
+| Corner | p moved after the converted edge | First division, phase 0 | First division, phase 8 |
+|---|---|---|---|
+| slow | 2.15 and 2.65 ns | 32.3 periods | 32.8 periods |
+| slow | 3.15, 3.65 and 4.15 ns | 24.3 periods | 24.8 periods |
+| typ | 2.56 ns | 23.4 periods | 31.9 periods |
+| typ | 3.06, 3.56, 4.06 and 4.57 ns | 23.4 periods | 23.9 periods |
+
+The last cell thus reads p3 of the first division up to about 3.1 ns after the converted edge at
+slow, while the falling edge of ref comes 2.15 ns after it there. The bench therefore moves p one
+reference period after the reference edge, where the next rising edge of ref would launch it, 6.25
+to 6.97 ns after the converted edge and at least 0.38 ns before the earliest first edge (fast,
+3.14 GHz). The logic must do the same, or keep the first count until the rising edge of ref after
+the release.
 
 ### Function for the model bench
 
