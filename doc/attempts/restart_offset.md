@@ -290,10 +290,12 @@ The first count (20 or 21) differs from the ratio (24 or 25) in p3 and p2, and t
 reads its bit of the first division late. With p moved to the ratio 4.0 ns after the reference edge
 (2.56 ns after the converted edge), where the logic launches p on the falling edge of ref, the first
 division counted 28 periods for a first count of 20 (typ, 3.00 GHz, two releases by hand), and the
-bench stopped on a missing first edge. By-hand runs of the bench's deck at 3.00 GHz, ratio 24, tap phases 0 and 8, with p moved at one
-delay after the reference edge in each release, give the latest read:
+bench stopped on a missing first edge. By-hand runs of the bench's deck (commit 9904146, schematic) at 3.00 GHz, ratio 24 (first count
+20), tap phases 0 and 8, with p moved at one delay after the reference edge in each release, give
+the latest read. The table gives the first edge after the converted edge, which is about 24 periods
+when the first count was read as 20 and about 32 when p3 was read as 1.
 
-| Corner | p moved after the converted edge | First division, phase 0 | First division, phase 8 |
+| Corner | p moved after the converted edge | Phase 0 | Phase 8 |
 |---|---|---|---|
 | slow | 2.15 and 2.65 ns | 32.3 periods | 32.8 periods |
 | slow | 3.15, 3.65 and 4.15 ns | 24.3 periods | 24.8 periods |
