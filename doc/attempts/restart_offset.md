@@ -275,13 +275,13 @@ delay plus its phase), en_div rose at 807, 820, 860 and 1034 ps for phases 0 to 
 phase 0 although its en_div came only 13 ps later, and that of phase 2, with en_div 53 ps later, one
 period after. div23_cml takes en_div at its own clock, about 2.5 periods after the converted edge at
 slow, and at phase 1 en_div reached it at that cell's own decision point, which resolved a period
-late. A finer sweep by hand at slow, 3.14 GHz (the bench's deck of commit 9904146 with 13 releases 1/64
-period apart, 139 and 144 s of CPU) shows how narrow the window is. At ratio 24 only the release
+late. A finer sweep by hand at slow, 3.14 GHz (the bench's deck of commit 9904146 with 13
+releases 1/64 period apart, 139 and 144 s of CPU) shows how narrow the window is. At ratio 24 only the release
 whose converted edge lay at phase 0.866 of the VCO came late (6.03 periods after the first count,
 against 4.04 at phase 0.851 and 5.01 at 0.881), so the window is narrower than 10 ps. At ratio 25
 none of the 13 came late, and the step from 4.03 to 5.02 periods lay between phases 0.896 and 0.912.
-The retime in the restart cell therefore does not set the releasing tap edge alone at slow,
-and over a continuous phase this window is always hit, so the worst offset at slow is more than a
+The retime in the restart cell therefore does not set the releasing tap edge alone at slow. The
+window is narrow, but a continuous phase includes it, so the worst offset at slow is more than a
 whole period. The 8-phase bench saw the same window at slow at 3.07 GHz only through a change of tap
 swing (Open design issues in the README).
 
@@ -295,9 +295,9 @@ The first count (20 or 21) differs from the ratio (24 or 25) in p3 and p2, and t
 reads its bit of the first division late. With p moved to the ratio 4.0 ns after the reference edge
 (2.56 ns after the converted edge), where the logic launches p on the falling edge of ref, the first
 division counted 28 periods for a first count of 20 (typ, 3.00 GHz, two releases by hand), and the
-bench stopped on a missing first edge. By-hand runs of the bench's deck (commit 9904146, schematic) at 3.00 GHz, ratio 24 (first count
-20), tap phases 0 and 8, with p moved at one delay after the reference edge in each release, give
-the latest read. The table gives the first edge after the converted edge, which is about 24 periods
+bench stopped on a missing first edge. By-hand runs of the bench's deck (commit 9904146,
+schematic) at 3.00 GHz, ratio 24 (first count 20), tap phases 0 and 8, with p moved at one delay
+after the reference edge in each release, give the latest read. The table gives the first edge after the converted edge, which is about 24 periods
 when the first count was read as 20 and about 32 when p3 was read as 1.
 
 | Corner | p moved after the converted edge | Phase 0 | Phase 8 |
