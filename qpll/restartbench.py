@@ -170,8 +170,8 @@ def request_source(releases):
 
 
 def program_sources(releases):
-    """One PWL for each p bit: the first count from the operating point and during each hold, the
-    ratio from the reference's falling edge after each release."""
+    """One PWL for each p bit: the first count from the operating point and during each hold, and
+    the ratio from PROGRAM_AFTER past each release's reference edge."""
     levels = [[(0.0, bit)] for bit in program_bits(first_count(releases[0].ratio))]
     steps = []
     for index, item in enumerate(releases):
