@@ -309,9 +309,9 @@ when the first count was read as 20 and about 32 when p3 was read as 1.
 
 The last cell thus reads p3 of the first division up to about 3.1 ns after the converted edge at
 slow, while the falling edge of ref comes 2.15 ns after it there. The bench therefore moves p one
-reference period after the reference edge, where the next rising edge of ref would launch it, 6.25
-to 6.97 ns after the converted edge and at least 0.38 ns before the earliest first edge (fast,
-3.14 GHz). The logic must do the same, or keep the first count until the rising edge of ref after
+reference period after the reference edge, where the next rising edge of ref would launch it. In the
+runs of the Results that is 6.15, 6.56 and 6.89 ns after the converted edge at slow, typ and fast,
+and at least 1.52, 0.92 and 0.50 ns before the first edge (3.14 GHz, where it comes earliest). The logic must do the same, or keep the first count until the rising edge of ref after
 the release.
 
 ### Function for the model bench
