@@ -110,7 +110,8 @@ last cell reads them.
 |---|---|---|---|---|---|---|
 | typ | 0 | 0 | 0 | 128 | 285 s | 4.8 min |
 | slow | 0 | 0 | 0 | 128 | 275 s | 4.6 min |
+| fast | 0 | 0 | 0 | 128 | 308 s | 5.1 min |
 
-These are schematic runs of `signoff sim signoff/pll.toml divider --corner typ` and `--corner slow`
-on the deck of commit 9904146 (build/div/typ and build/div/slow, run side by side). fast was not run
-with the second sequence.
+These are schematic runs of `signoff sim signoff/pll.toml divider --corner X` on the deck of commit
+9904146 (build/div/typ, slow and fast, typ and slow side by side). CPU is that of the whole command,
+both sequences together.
