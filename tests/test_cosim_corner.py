@@ -115,20 +115,16 @@ def test_converter_delay_is_the_table_at_code_0(tmp_path):
 
 
 def test_restart_figures_of_the_kept_run():
-    print("restart figures of the kept run at each corner")
+    print("restart figures of the logic bench's typical run")
     typ = restart_figures("typ")
-    assert typ.latency == pytest.approx(1298e-12)
-    assert typ.late == pytest.approx(142.85e-12) and typ.early == pytest.approx(-142.84e-12)
-    assert "schematic" in typ.source and "8bbf6cf" in typ.source
-    # 4 periods of 325.73 ps at 3.07 GHz leave -4.9 ps at typ and +162.1 ps at slow
-    assert typ.remainder() == pytest.approx(1298e-12 - 4 / 3.07e9)
-    assert typ.remainder() == pytest.approx(-4.93e-12, abs=0.01e-12)
-    assert restart_figures("slow").remainder() == pytest.approx(162.07e-12, abs=0.01e-12)
+    # envelope of -35.37 + (150.01 .. -158.62) and -7.49 + (150.01 .. -149.57) widened by the gaps
+    assert typ.remainder() == pytest.approx(-25.965e-12, abs=0.01e-12)
+    assert typ.late == pytest.approx(179.615e-12) and typ.early == pytest.approx(-179.615e-12)
+    assert "schematic" in typ.source and "9904146" in typ.source
+    assert typ.remainder() == pytest.approx(typ.latency - 4 / 3.07e9)
     assert typ.remainder(3) == pytest.approx(typ.remainder() + 1 / 3.07e9)
-    slow, fast = restart_figures("slow"), restart_figures("fast")
-    assert slow.latency > typ.latency > fast.latency
-    for figures in (slow, fast):
-        assert 100e-12 < figures.late < 160e-12 and -160e-12 < figures.early < -100e-12
+    with pytest.raises(ParameterError):
+        restart_figures("slow")
 
 
 def restart_table(**corner_figures):
@@ -241,3 +237,35 @@ def test_corner_parameters_refuse_a_preset_outside_the_filter_range():
     for preset in (float("nan"), -0.1, 2.0):
         with pytest.raises(ParameterError):
             corner_parameters(base, middles(), 283e-12, figures(), preset)
+
+
+# Envelope of the restart over the range ends
+
+def _spread(residual, late, early, gap, frequency=3.0e9):
+    from qpll.restartbench import Spread
+    return Spread(frequency, residual + 4 / frequency, residual, late, early,
+                  max(late, -early), gap, max(late, -early) + gap / 2)
+
+
+def test_restart_envelope_covers_both_ends():
+    from qpll.cosim.corner import restart_envelope
+    low = _spread(100e-12, 150e-12, -160e-12, 20e-12)
+    high = _spread(200e-12, 460e-12, -150e-12, 10e-12, 3.14e9)
+    for spreads in ([low, high], [high, low]):
+        found = restart_envelope(spreads, "known", f_vco=3.07e9)
+        # latest 200 + 460 + 5 = 665 ps, earliest 100 - 160 - 10 = -70 ps
+        assert found.remainder() == pytest.approx(297.5e-12, abs=1e-15)
+        assert found.late == pytest.approx(367.5e-12, abs=1e-15)
+        assert found.early == pytest.approx(-367.5e-12, abs=1e-15)
+        assert found.remainder() + found.late == pytest.approx(665e-12, abs=1e-15)
+        assert found.latency == pytest.approx(297.5e-12 + 4 / 3.07e9, abs=1e-15)
+
+
+def test_restart_envelope_refuses_bad_figures():
+    from qpll.cosim.corner import restart_envelope
+    with pytest.raises(ParameterError):
+        restart_envelope([], "none")
+    with pytest.raises(ParameterError):
+        restart_envelope([_spread(float("nan"), 1e-10, -1e-10, 0.0)], "nan")
+    with pytest.raises(ParameterError):
+        restart_envelope([_spread(0.0, -1e-10, -2e-10, 0.0)], "swapped")

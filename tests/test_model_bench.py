@@ -71,10 +71,15 @@ def test_loop_gain_part_prints_the_loop_figures_alone(monkeypatch, capsys, tmp_p
     found = BlockFigures([1e-9 + 2e-12 * code for code in range(256)], 90e-12, 5e-12, 1e-12, "s")
     preset = {"c1": 0.5639}
     monkeypatch.setattr(bench, "block_figures", lambda corner: (found, found.converter, preset))
+    from qpll.cosim.corner import RestartFigures
+    restart = RestartFigures(1.4e-9, 300e-12, -280e-12, 3.07e9, "r")
+    monkeypatch.setattr(bench, "restart_at", lambda corner: restart)
     monkeypatch.setattr(bench, "lock_rows", lambda *args: calls.append(args[2:]) or 0)
     assert bench.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert calls == ["jitter", (found, 0.5639)]
+    assert calls == ["jitter", (found, 0.5639, restart)]
+    assert "restart_late_ps = 300.00" in lines and "restart_early_ps = -280.00" in lines
+    assert f"restart_remainder_ps = {(1.4e-9 - 4 / 3.07e9) * 1e12:.2f}" in lines
     assert sum(line.startswith("pm_deg = ") for line in lines) == 2
     assert "preset_v = 0.5639" in lines and "dtc_step_ps = 2.0000" in lines
     assert "sampler_offset_ps = 5.000" in lines and "reset_pulse_ps = 90.00" in lines

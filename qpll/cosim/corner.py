@@ -119,6 +119,31 @@ class RestartFigures:
         return self.latency - periods / self.f_vco
 
 
+def restart_envelope(spreads, source, f_vco=3.07e9, periods=LATENCY_PERIODS):
+    """One mean latency and spread that cover the restart at every range end.
+
+    spreads holds each range end's residual (latency less the whole periods), late and early about
+    it and the largest phase gap of its grid (s). Half the gap widens each end to a continuous
+    phase. The latest and earliest first edge over all ends set the spread, and their middle the
+    remainder, which the co-simulation takes as a fixed time at f_vco.
+    """
+    if not spreads:
+        raise ParameterError("no restart figures to take an envelope of")
+    latest, earliest = [], []
+    for spread in spreads:
+        values = (spread.residual, spread.late, spread.early, spread.gap)
+        if not all(math.isfinite(value) for value in values):
+            raise ParameterError("a restart figure is not a number")
+        if not spread.late > 0 > spread.early or spread.gap < 0:
+            raise ParameterError(f"restart spread {spread.late} and {spread.early} s with a gap "
+                                 f"of {spread.gap} s is not late and early")
+        latest.append(spread.residual + spread.late + spread.gap / 2)
+        earliest.append(spread.residual + spread.early - spread.gap / 2)
+    middle = (max(latest) + min(earliest)) / 2
+    return RestartFigures(middle + periods / f_vco, max(latest) - middle,
+                          min(earliest) - middle, f_vco, source)
+
+
 def restart_figures(corner_name, path=OFFSETS):
     """The restart cell's figures at the corner and their source."""
     try:
@@ -260,12 +285,12 @@ def worst(results, kind, n=None, carry=None):
     return max(figures)
 
 
-def lock_rows(corner, parameters, figures, preset_voltage, restart=None):
+def lock_rows(corner, parameters, figures, preset_voltage, restart):
     """Cold lock and relock at the corner from the model's parameters and the block figures and
     preset voltage measured at the corner; 0 when all ran.
 
     restart holds the restart cell's mean latency and its latest and earliest first edge about it
-    (RestartFigures). Without it they come from restart_offsets.json.
+    (RestartFigures), measured at the corner by the model bench.
     """
     wall = time.time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -292,7 +317,6 @@ def lock_rows(corner, parameters, figures, preset_voltage, restart=None):
               flush=True)
 
         # the cases
-        restart = restart if restart else restart_figures(corner.name)
         offsets = (restart.late, restart.early)
         model = corner_parameters(parameters, middles, offsets[0], figures, preset_voltage)
         print(f"  restart latency {restart.latency * 1e12:.1f} ps, "

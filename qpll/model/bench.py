@@ -8,9 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from qpll import vcobench
+from qpll import restartbench, vcobench
 from qpll.cosim import records
-from qpll.cosim.corner import checked_figures, lock_rows
+from qpll.cosim.corner import checked_figures, lock_rows, restart_envelope
 from qpll.edges import MeasureError
 from qpll.model import blocks, isf, noise
 from qpll.model.blocks import converter_table
@@ -406,6 +406,21 @@ def print_loop_figures(values, middle, ends):
         print(f"pm_deg = {result.phase_margin:.2f}")
 
 
+def restart_at(corner):
+    """The restart bench's runs at both range ends, as one latency and spread for the
+    co-simulation."""
+    spreads = restartbench.restart_spreads(corner)
+    for spread in spreads:
+        print(f"  restart at {spread.frequency / 1e9:.2f} GHz: {spread.residual * 1e12:+.2f} ps "
+              f"beyond {restartbench.FIXED_PERIODS} VCO periods, {spread.late * 1e12:+.2f} and "
+              f"{spread.early * 1e12:+.2f} ps about it, phase gap {spread.gap * 1e12:.2f} ps",
+              flush=True)
+    ends = " and ".join(f"{spread.frequency / 1e9:.2f}" for spread in spreads)
+    return restart_envelope(spreads, f"restart runs of the model bench at {corner.name}, "
+                            f"schematic, {restartbench.PHASES} tap phases and first ratios "
+                            f"{restartbench.RATIOS[0]} and {restartbench.RATIOS[1]} at {ends} GHz")
+
+
 PARTS = ("all", "loop_gain")
 
 
@@ -421,6 +436,7 @@ def main(arguments):
         values, middle, ends = loop_gain(corner)
         if part == "all":
             found, delays, preset = block_figures(corner)
+            restart = restart_at(corner)
             jitter_at_slow(corner, middle, delays)
     except (SimulationError, RawError, MeasureError, ParameterError) as failure:
         print(f"model bench failed: {failure}", flush=True)
@@ -432,7 +448,10 @@ def main(arguments):
     if part == "loop_gain":
         return 0
     print_block_figures(found, preset)
-    return lock_rows(corner, middle, found, preset["c1"])
+    print(f"restart_remainder_ps = {restart.remainder() * 1e12:.2f}")
+    print(f"restart_late_ps = {restart.late * 1e12:.2f}")
+    print(f"restart_early_ps = {restart.early * 1e12:.2f}")
+    return lock_rows(corner, middle, found, preset["c1"], restart)
 
 
 if __name__ == "__main__":
