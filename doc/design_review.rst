@@ -310,3 +310,85 @@ Review of the changed plan
      - Cycles bench (qpll/cyclesbench.py), written with the hold and the drift check but not yet in
        sign-off, because it can't yet line the released divider up with the converted reference.
        Listed as pending.
+
+Review of the landed corners
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR30
+     - The restart cell's first divider edge comes 1.17 to 1.47 ns (3.6 to 4.5 VCO periods) after
+       the converted edge plus the programmed count, but the co-simulation carried only the spread
+       about that mean and the logic's testbench no latency at all. A wake was then about 1.2 ns
+       late, and band search read the delay as a slow oscillator (about 4 MHz).
+     - high
+     - The logic loads the first count less a latency field of whole VCO periods (register 1, reset
+       value 4). The model bench runs the restart bench's decks at its own corner and hands the
+       co-simulation one remainder and spread that covers both range ends.
+     - tb_pll_core (first count 24 + c - 4, first phase within 20 ps); the restart bench prints
+       the latency at both range ends (1207 to 1459 ps at 3.00 GHz); relock and cold_lock in the
+       model bench with that corner's restart runs.
+   * - DR31
+     - Holding a running CML chain forces modout high and gives a rising edge on div, and the
+       release gives none, while the logic, its testbench and the co-simulation assumed the
+       opposite. The first pair after a wake was then off by up to a whole VCO period.
+     - high
+     - The logic counts div only while the chain runs and steps the accumulator once at the
+       release, on the falling edge of ref after the edge that the restart cell takes. The
+       co-simulation gives the held chain's edge and no edge at the release. The released chain
+       reads p of its first division up to 3.1 ns after the converted edge at slow, so the first
+       count stays on p until the rising edge of ref after the release.
+     - Restart bench hold from a running chain at both carry values and both range ends (an edge
+       0.35 to 0.97 ns after the request falls); tb_div_clock, tb_pll_core (held edge ignored,
+       p holds the first count through its last read) and the logic bench's hold from a running
+       divider at both carry values.
+   * - DR32
+     - Over a continuous phase of the oscillator against the reference the first edge spans a
+       whole VCO period, so its worst offset is T/2 (159 to 167 ps), while eight tap phases show
+       7T/16 and passed the own row at 143 to 147 ps.
+     - high
+     - The restart bench sweeps 16 tap phases at 3.00 and 3.14 GHz and widens the grid's worst by
+       half its largest phase gap. The row is missed and listed. Retiming on either tap polarity,
+       with the divider's first cell started on it, would halve the spread and is not yet built.
+     - Own row restart_offset (restart bench, every corner), pending with its attempts.
+   * - DR33
+     - With skip_search set and the band register at 5, the standby write that cleared skip_search
+       switched the oscillator to the search's band on the next clock, and the loop woke about
+       110 MHz high and railed without a flag.
+     - high
+     - The band in use is latched when the loop closes, and the skip bits are taken only in OFF.
+     - tb_regs and tb_pll_core, and the logic bench's standby and wake with skip_search at band 5.
+   * - DR34
+     - Band search decides with both preset switches on, at a voltage no run measured. The
+       co-simulation took 0.600 V and the vco bench 0.575 V.
+     - medium
+     - The model bench runs the filter with both presets on from the bias block at its corner
+       (0.587 / 0.564 / 0.623 V at typ / slow / fast) and the co-simulation holds band search there.
+     - Model bench figure preset_v at every corner, with cold_lock. The vco bench's kept band is
+       taken at its own run of the same deck (row drift_margin).
+   * - DR35
+     - With the pump off, the varactors' gate current droops the held filter by 3 mV in 3.0 to
+       11 us at 125 C, while lanes sleep for milliseconds.
+     - medium
+     - Not built yet. Relock is judged after the longest standby that keeps the droop under 3 mV,
+       which the model bench prints.
+     - Model bench (standby_us, droop_mv, relock_us).
+   * - DR36
+     - The vco_iq bench ran outside sign-off and read the spacings 6 to 8 ns after the operating
+       point, before the output drivers' duty-cycle loop had settled.
+     - medium
+     - The bench is in signoff/pll.toml and reads the I/Q error only after the drivers' loops have
+       settled, and fails a read that still moves.
+     - Rows iq_error and iq_sequence (vco_iq bench, 8 mismatch samples at every corner).
+   * - DR37
+     - The integration model accepts ratios the IP can't make and hangs on bad numbers.
+     - medium
+     - Not built yet. It goes with the packaged integration model.
+     - Not run yet.
