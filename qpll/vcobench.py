@@ -9,6 +9,7 @@ import numpy as np
 
 from qpll import corner
 from qpll.edges import MeasureError, crossings
+from qpll.model import blocks
 from qpll.ngspice import STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
 
@@ -201,11 +202,44 @@ def overlap(low, high):
 def kept_band(middles, target):
     """Band that the search keeps: the one whose mid-window frequency is nearest the target."""
     bands = sorted(middles)
-    return bands[int(np.argmin([abs(middles[band] - target) for band in bands]))]
+    if not bands:
+        raise MeasureError("no band has a mid-window frequency")
+    frequencies = np.array([middles[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("a mid-window frequency is not a positive number")
+    return bands[int(np.argmin(np.abs(frequencies - target)))]
 
 
-# Drift margin: the band search keeps the band whose mid-window frequency is nearest the target and
-# never searches again. A drift of temperature and supply moves the held band's whole window, and the
+def preset_vtune(log_text):
+    """vtune that band search holds, C1 with both presets on (to 0.1 mV), from the preset run's log."""
+    vtune = round(blocks.preset_voltages(log_text)["c1"], 4)
+    if not WINDOW[0] < vtune < WINDOW[1]:
+        raise MeasureError(f"the preset voltage {vtune:.4f} V lies outside the window "
+                           f"{WINDOW[0]} to {WINDOW[1]} V")
+    return vtune
+
+
+def measure_preset(corner):
+    """Preset voltage at the corner, from the model bench's preset deck and reader."""
+    folder = run(corner.folder, "preset", blocks.preset_deck(corner))
+    return preset_vtune((folder / "ngspice.log").read_text(errors="replace"))
+
+
+def held_middles(found, point, bands, vtune):
+    """Each band's frequency at the held vtune, from the runs found by point(band, vtune)."""
+    middles = {}
+    for band in bands:
+        frequency = found.get(point(band, vtune))
+        if frequency is None:
+            raise MeasureError(f"band {band} has no run at {vtune:.4f} V")
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise MeasureError(f"band {band} runs at {frequency} Hz at {vtune:.4f} V")
+        middles[band] = frequency
+    return middles
+
+
+# Drift margin: the band search keeps the band whose frequency at the preset voltage (both preset
+# switches on) is nearest the target and never searches again. A drift of temperature and supply moves the held band's whole window, and the
 # margin is the least distance, over targets across 3.00 to 3.14 GHz and over every drift, between
 # the target and either end of the kept band's window.
 def drift_margin(windows, middles, drifts, targets):
@@ -258,6 +292,10 @@ def main():
     print(f"vco bench at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
     targets = np.arange(TARGETS[0], TARGETS[1] + TARGET_STEP / 2, TARGET_STEP)
     try:
+        # filter with both presets on, where band search holds vtune
+        held = measure_preset(corner)
+        print(f"  both presets on: C1 at {held:.4f} V, bands kept and held there", flush=True)
+
         # every band at both window ends
         ends = [corner.point(band, vtune) for band in range(BANDS) for vtune in WINDOW]
         found = simulate(corner, "bank", ends)
@@ -267,17 +305,18 @@ def main():
             print(f"  band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz",
                   flush=True)
 
-        # five tuning points in the bands that meet the targets, mid-window in their neighbours
+        # five tuning points in the bands that meet the targets, the preset voltage in them and
+        # in their neighbours
         meets = bands_meeting(low, high)
         near = [band for band in (min(meets) - 1, max(meets) + 1) if 0 <= band < BANDS]
         inner = [corner.point(band, vtune) for band in meets for vtune in MODEL_POINTS[1:-1]]
-        inner += [corner.point(band, MIDDLE) for band in near]
-        found.update(simulate(corner, "tune", inner))
-        middles = {band: found[corner.point(band, MIDDLE)] for band in meets + near}
+        inner += [corner.point(band, held) for band in meets + near]
+        found.update(simulate(corner, "tune", list(dict.fromkeys(inner))))
+        middles = held_middles(found, corner.point, meets + near, held)
         kept = sorted({kept_band(middles, target) for target in targets})
 
-        # kept bands held at mid-window over the temperature and supply box
-        box = [Point(band, MIDDLE, temp, supply) for band in kept
+        # kept bands held at the preset voltage over the temperature and supply box
+        box = [Point(band, held, temp, supply) for band in kept
                for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
         found.update(simulate(corner, "drift", box))
 
@@ -293,20 +332,20 @@ def main():
                 for vtune, frequency, gain in zip(MODEL_POINTS, curve, local):
                     handle.write(f"{band},{vtune:.4f},{frequency:.6e},{gain:.6e}\n")
                 print(f"  band {band:2d}: KVCO " + " ".join(f"{gain / 1e6:.0f}" for gain in local)
-                      + " MHz/V", flush=True)
+                      + f" MHz/V, {middles[band] / 1e9:.4f} GHz at {held:.4f} V", flush=True)
         print(f"  tuning table in {table}", flush=True)
 
         # drift against the corner's own point
         drifts, temp_drift, supply_drift = {}, [], []
         for band in kept:
-            at = {(temp, supply): found[Point(band, MIDDLE, temp, supply)]
+            at = {(temp, supply): found[Point(band, held, temp, supply)]
                   for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES}
             drifts[band] = [frequency - middles[band] for frequency in at.values()]
             temp_drift.append(np.mean([at[DRIFT_TEMPS[1], supply] - at[DRIFT_TEMPS[0], supply]
                                        for supply in DRIFT_SUPPLIES]))
             supply_drift.append(np.mean([at[temp, DRIFT_SUPPLIES[1]] - at[temp, DRIFT_SUPPLIES[0]]
                                          for temp in DRIFT_TEMPS]))
-            print(f"  band {band:2d} held at {MIDDLE:.3f} V: drift {min(drifts[band]) / 1e6:+.1f} "
+            print(f"  band {band:2d} held at {held:.4f} V: drift {min(drifts[band]) / 1e6:+.1f} "
                   f"to {max(drifts[band]) / 1e6:+.1f} MHz, {temp_drift[-1] / 1e6:+.1f} MHz from "
                   f"-40 to 125 C, {supply_drift[-1] / 1e6:+.1f} MHz from 1.14 to 1.26 V", flush=True)
         windows = {band: (low[band], high[band]) for band in kept}
@@ -318,12 +357,13 @@ def main():
         return 1
 
     nominal = kept_band(middles, 3.07e9)
-    print(f"  3.07 GHz keeps band {nominal} ({middles[nominal] / 1e9:.4f} GHz at mid-window)",
+    print(f"  3.07 GHz keeps band {nominal} ({middles[nominal] / 1e9:.4f} GHz at {held:.4f} V)",
           flush=True)
     print(f"fmin_ghz = {min(low) / 1e9:.4f}")
     print(f"fmax_ghz = {max(high) / 1e9:.4f}")
     print(f"overlap_mhz = {spacing / 1e6:.2f}")
     print(f"kvco_spread_pct = {spread:.1f}")
+    print(f"preset_v = {held:.4f}")
     print(f"drift_temp_mhz = {max(temp_drift, key=abs) / 1e6:.2f}")
     print(f"drift_supply_mhz = {max(supply_drift, key=abs) / 1e6:.2f}")
     print(f"drift_margin_mhz = {margin / 1e6:.2f}")
