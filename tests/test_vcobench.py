@@ -1,11 +1,18 @@
 """Known answers for the oscillator bench's own measurements"""
 
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from qpll import vcobench
 from qpll.edges import MeasureError
-from qpll.vcobench import (Corner, bands_meeting, drift_margin, gain_spread, kept_band,
-                           local_gain, overlap, settled_frequency)
+from qpll.model import blocks
+from qpll.vcobench import (Corner, Point, bands_meeting, drift_margin, gain_spread, held_middles,
+                           kept_band, local_gain, overlap, preset_vtune, settled_frequency)
+
+CASES = Path(__file__).parent / "cases"
 
 
 def creeping_sine(f_final, creep, tau, stop=10e-9, step=2e-12):
@@ -66,6 +73,117 @@ def test_kept_band_is_nearest_by_middle():
     assert kept_band(middles, 3.07e9) == 8
     assert kept_band(middles, 3.09e9) == 7
     assert kept_band({9: 3.02e9, 8: 3.06e9, 7: 3.10e9}, 3.03e9) == 9
+
+
+def test_kept_band_refuses_garbled_middles():
+    with pytest.raises(MeasureError):
+        kept_band({}, 3.07e9)
+    with pytest.raises(MeasureError):
+        kept_band({7: 3.10e9, 8: float("nan")}, 3.07e9)
+    with pytest.raises(MeasureError):
+        kept_band({7: 3.10e9, 8: -3.06e9}, 3.07e9)
+
+
+def test_preset_vtune_from_the_preset_log():
+    assert preset_vtune((CASES / "model_preset.log").read_text()) == 0.5639
+
+
+@pytest.mark.parametrize("case", ["model_preset_garbled.log", "vco_preset_below_window.log"])
+def test_preset_vtune_garbled_or_outside_the_window_fails(case):
+    with pytest.raises(MeasureError):
+        preset_vtune((CASES / case).read_text())
+    with pytest.raises(MeasureError):
+        preset_vtune("")
+
+
+def test_measure_preset_runs_the_model_bench_deck(monkeypatch, tmp_path):
+    corner = SimpleNamespace(header="corner.spice", netlist="cells.spice", vdd=1.14, temp=125.0,
+                             folder=tmp_path)
+    decks = []
+
+    def fake_run(folder, name, deck):
+        decks.append(deck)
+        (folder / name).mkdir()
+        (folder / name / "ngspice.log").write_text((CASES / "model_preset.log").read_text())
+        return folder / name
+
+    monkeypatch.setattr(vcobench, "run", fake_run)
+    assert vcobench.measure_preset(corner) == 0.5639
+    assert decks == [blocks.preset_deck(corner)]
+
+
+def bank(band, vtune, up=True):
+    """Bands 30 MHz apart at 0.575 V, 180 MHz/V."""
+    step = 30e6 if up else -30e6
+    return 3.07e9 + step * (band - 8) + 180e6 * (vtune - 0.575)
+
+
+def bank_runs(vtunes, up=True):
+    point = Corner.point.__get__(SimpleNamespace(temp=125.0, vdd=1.14))
+    return point, {point(band, vtune): bank(band, vtune, up)
+                   for band in range(6, 11) for vtune in vtunes}
+
+
+def test_kept_band_at_the_preset_voltage():
+    # 3.084 GHz lies 1 MHz below the middle of bands 8 and 9 at 0.575 V, and 1 MHz above it at
+    # 0.5639 V, where the bank runs 2 MHz lower
+    point, found = bank_runs((0.575, 0.5639))
+    for bands in ([7, 8, 9], [9, 8, 7]):
+        assert kept_band(held_middles(found, point, bands, 0.575), 3.084e9) == 8
+        middles = held_middles(found, point, bands, 0.5639)
+        assert middles[8] == pytest.approx(3.068e9)
+        assert kept_band(middles, 3.084e9) == 9
+        assert kept_band(middles, 3.082e9) == 8
+
+
+def test_kept_band_at_the_preset_voltage_of_a_bank_tuning_down():
+    point, found = bank_runs((0.575, 0.5639), up=False)
+    for bands in ([7, 8, 9], [9, 8, 7]):
+        assert kept_band(held_middles(found, point, bands, 0.575), 3.054e9) == 9
+        assert kept_band(held_middles(found, point, bands, 0.5639), 3.054e9) == 8
+
+
+def test_held_middles_refuse_a_missing_or_garbled_run():
+    point, found = bank_runs((0.575,))
+    with pytest.raises(MeasureError):
+        held_middles(found, point, [8, 9], 0.5639)
+    point, found = bank_runs((0.5639,))
+    found[point(9, 0.5639)] = float("nan")
+    with pytest.raises(MeasureError):
+        held_middles(found, point, [8, 9], 0.5639)
+    found[point(9, 0.5639)] = 0.0
+    with pytest.raises(MeasureError):
+        held_middles(found, point, [8, 9], 0.5639)
+
+
+def test_bench_keeps_and_holds_bands_at_the_preset_voltage(monkeypatch, tmp_path, capsys):
+    held = 0.5639
+    corner = SimpleNamespace(name="slow", vdd=1.14, temp=125.0, folder=tmp_path)
+    corner.point = Corner.point.__get__(corner)
+    asked = {}
+
+    # cooling from 125 to -40 C raises every band by 12 MHz
+    def fake_simulate(corner, name, points):
+        asked[name] = points
+        return {point: bank(point.band, point.vtune) + 12e6 * (125.0 - point.temp) / 165
+                for point in points}
+
+    monkeypatch.setattr(vcobench, "Corner", lambda: corner)
+    monkeypatch.setattr(vcobench, "measure_preset", lambda corner: held)
+    monkeypatch.setattr(vcobench, "simulate", fake_simulate)
+    assert vcobench.main() == 0
+    printed = capsys.readouterr().out
+    assert "preset_v = 0.5639" in printed
+    assert {point.vtune for point in asked["drift"]} == {held}
+    assert {point.band for point in asked["drift"]} == {6, 7, 8, 9, 10}
+    held_bands = [point.band for point in asked["tune"] if point.vtune == held]
+    assert sorted(held_bands) == list(range(4, 13))
+
+    # 3.054 GHz is the lowest target of band 8 (3.068 GHz at the preset voltage, 3.0295 GHz at
+    # 0.35 V), 24.5 MHz above its bottom, less the 12 MHz that cooling raises it
+    assert "drift_temp_mhz = -12.00" in printed
+    assert "drift_supply_mhz = 0.00" in printed
+    assert "drift_margin_mhz = 12.50" in printed
 
 
 def test_drift_margin_known_answer():
