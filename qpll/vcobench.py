@@ -239,28 +239,39 @@ def held_middles(found, point, bands, vtune):
 
 
 # Drift margin: the band search keeps the band whose frequency at the preset voltage (both preset
-# switches on) is nearest the target and never searches again. A drift of temperature and supply moves the held band's whole window, and the
-# margin is the least distance, over targets across 3.00 to 3.14 GHz and over every drift, between
-# the target and either end of the kept band's window.
-def drift_margin(windows, middles, drifts, targets):
-    """Least distance, in Hz, between a target and either end of its kept band's window after drift.
+# switches on) is nearest the target and never searches again. A drift of temperature and supply
+# moves the held band's whole window, and the margin is the least distance, over targets across
+# 3.00 to 3.14 GHz and over every drift, between the target and either end of the kept band's
+# window.
+def least_margin(windows, middles, drifts, targets):
+    """Least distance, in Hz, between a target and either end of its kept band's window after drift,
+    with the target, its band, the window end ("bottom" or "top") and the drift that set it.
 
     windows[band] is (low, high), the band's frequencies at the window ends at the corner's own
-    point; middles[band] its frequency at mid-window; drifts[band] the moves of that mid-window
+    point; middles[band] its frequency at the preset voltage; drifts[band] the moves of that
     frequency at the drift points against the corner's own point. A target keeps the band whose
     middle is nearest it; its margin is min(target - low - drift, high + drift - target), the least
     over no drift and every drift. A negative margin means that some drift takes the target out of
     its kept band's reach.
     """
-    worst = math.inf
+    worst = None
     for target in targets:
         band = kept_band(middles, target)
         if band not in windows or not drifts.get(band):
             raise MeasureError(f"no window or drift measured for band {band}")
         low, high = windows[band]
         for drift in [0.0, *drifts[band]]:
-            worst = min(worst, target - low - drift, high + drift - target)
+            for margin, end in ((target - low - drift, "bottom"), (high + drift - target, "top")):
+                if worst is None or margin < worst[0]:
+                    worst = (margin, float(target), band, end, drift)
+    if worst is None:
+        raise MeasureError("no target for the drift margin")
     return worst
+
+
+def drift_margin(windows, middles, drifts, targets):
+    """Least distance, in Hz, between a target and either end of its kept band's window after drift."""
+    return least_margin(windows, middles, drifts, targets)[0]
 
 
 def local_gain(vtune, frequency):
@@ -349,7 +360,9 @@ def main():
                   f"to {max(drifts[band]) / 1e6:+.1f} MHz, {temp_drift[-1] / 1e6:+.1f} MHz from "
                   f"-40 to 125 C, {supply_drift[-1] / 1e6:+.1f} MHz from 1.14 to 1.26 V", flush=True)
         windows = {band: (low[band], high[band]) for band in kept}
-        margin = drift_margin(windows, middles, drifts, targets)
+        margin, target, band, end, drift = least_margin(windows, middles, drifts, targets)
+        print(f"  least margin at {target / 1e9:.3f} GHz in band {band}, {margin / 1e6:+.2f} MHz "
+              f"from its {end} after a drift of {drift / 1e6:+.1f} MHz", flush=True)
         spread = gain_spread(gains)
         spacing = overlap(low, high)
     except (SimulationError, RawError, MeasureError) as failure:

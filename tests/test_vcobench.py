@@ -10,7 +10,8 @@ from qpll import vcobench
 from qpll.edges import MeasureError
 from qpll.model import blocks
 from qpll.vcobench import (Corner, Point, bands_meeting, drift_margin, gain_spread, held_middles,
-                           kept_band, local_gain, overlap, preset_vtune, settled_frequency)
+                           kept_band, least_margin, local_gain, overlap, preset_vtune,
+                           settled_frequency)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -179,11 +180,14 @@ def test_bench_keeps_and_holds_bands_at_the_preset_voltage(monkeypatch, tmp_path
     held_bands = [point.band for point in asked["tune"] if point.vtune == held]
     assert sorted(held_bands) == list(range(4, 13))
 
-    # 3.054 GHz is the lowest target of band 8 (3.068 GHz at the preset voltage, 3.0295 GHz at
-    # 0.35 V), 24.5 MHz above its bottom, less the 12 MHz that cooling raises it
+    # 3.024 GHz is the lowest target of band 7 (3.038 GHz at the preset voltage, 2.9995 GHz at
+    # 0.35 V), 24.5 MHz above its bottom, less the 12 MHz that cooling raises it; at 0.575 V it
+    # would keep band 6
     assert "drift_temp_mhz = -12.00" in printed
     assert "drift_supply_mhz = 0.00" in printed
     assert "drift_margin_mhz = 12.50" in printed
+    assert "least margin at 3.024 GHz in band 7, +12.50 MHz from its bottom after a drift of " \
+        "+12.0 MHz" in printed
 
 
 def test_drift_margin_known_answer():
@@ -207,6 +211,22 @@ def test_drift_margin_goes_negative_and_takes_the_worst_band():
     # band 7 then keeps 3.088 to 3.12 GHz, and a drift of -20 MHz leaves 3.12 GHz 10 MHz inside
     drifts = {7: [-20e6], 8: [0.0]}
     assert drift_margin(windows, middles, drifts, targets) == pytest.approx(10e6)
+
+
+def test_least_margin_names_its_target_band_end_and_drift():
+    windows = {7: (3.07e9, 3.15e9), 8: (3.03e9, 3.10e9)}
+    middles = {7: 3.11e9, 8: 3.065e9}
+    targets = np.arange(3.05e9, 3.12e9 + 1, 1e6)
+    for drifts in ({7: [0.0], 8: [5e6, -20e6]}, {7: [0.0], 8: [-20e6, 5e6]}):
+        margin, target, band, end, drift = least_margin(windows, middles, drifts, targets)
+        assert (band, end, drift) == (8, "top", -20e6)
+        assert margin == pytest.approx(-7e6) and target == pytest.approx(3.087e9)
+    # a rise of 25 MHz takes 3.05 GHz in band 8 5 MHz below its bottom
+    margin, target, band, end, drift = least_margin(windows, middles, {7: [0.0], 8: [25e6]}, targets)
+    assert (band, end, drift) == (8, "bottom", 25e6)
+    assert margin == pytest.approx(-5e6) and target == pytest.approx(3.05e9)
+    with pytest.raises(MeasureError):
+        least_margin(windows, middles, {7: [0.0], 8: [0.0]}, [])
 
 
 def test_drift_margin_refuses_a_missing_band():
