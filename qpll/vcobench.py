@@ -200,13 +200,13 @@ def overlap(low, high):
 
 
 def kept_band(middles, target):
-    """Band that the search keeps: the one whose mid-window frequency is nearest the target."""
+    """Band that the search keeps: the one whose frequency at the held vtune is nearest the target."""
     bands = sorted(middles)
     if not bands:
-        raise MeasureError("no band has a mid-window frequency")
+        raise MeasureError("no band has a frequency at the held vtune")
     frequencies = np.array([middles[band] for band in bands], dtype=float)
     if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise MeasureError("a mid-window frequency is not a positive number")
+        raise MeasureError("a band's frequency at the held vtune is not a positive number")
     return bands[int(np.argmin(np.abs(frequencies - target)))]
 
 
