@@ -194,6 +194,10 @@ def test_check_cases_needs_every_ratio_and_offset_and_a_wake():
         check_cases(results(offsets, ratios=corner.COLD_RATIOS[1:]), offsets)
     with pytest.raises(CosimError):
         check_cases(results(offsets, carries=()), offsets)
+    # the case record keeps ten digits of each offset
+    exact = (3.5201514493e-10, -3.5201514493e-10)
+    check_cases(results((3.520151449e-10, -3.520151449e-10)), exact)
+    assert corner.missing_wakes(results((3.520151449e-10, -3.520151449e-10)), exact) == []
 
 
 def test_missing_wakes_name_each_carry_and_offset():

@@ -258,11 +258,17 @@ def run_cosim(folder, parameters, setup):
         raise CosimError(f"the cocotb run left no results: {error}") from error
 
 
+def femtoseconds(offset):
+    """An offset as whole femtoseconds, because the case record keeps ten digits."""
+    return round(offset * 1e15)
+
+
 def check_cases(results, offsets):
     """Every cold ratio at both offsets, and at least one wake."""
-    cold = {(case["n"], case["offset_s"]) for case, _, _ in results if case["kind"] == "cold"}
-    wanted = {(n, offset) for n in COLD_RATIOS for offset in offsets}
-    if not wanted <= {(round(n, 6), offset) for n, offset in cold}:
+    cold = {(round(case["n"], 6), femtoseconds(case["offset_s"])) for case, _, _ in results
+            if case["kind"] == "cold"}
+    wanted = {(n, femtoseconds(offset)) for n in COLD_RATIOS for offset in offsets}
+    if not wanted <= cold:
         raise CosimError("the cocotb run did not cold-lock at every ratio and offset")
     if not any(case["kind"] == "relock" for case, _, _ in results):
         raise CosimError("the cocotb run woke the loop from standby at no offset")
@@ -270,9 +276,10 @@ def check_cases(results, offsets):
 
 def missing_wakes(results, offsets):
     """(carry, offset) pairs at which no wake came: the accumulator never stood at that carry."""
-    woken = {(case["carry"], case["offset_s"]) for case, _, _ in results
+    woken = {(case["carry"], femtoseconds(case["offset_s"])) for case, _, _ in results
              if case["kind"] == "relock"}
-    return sorted({(carry, offset) for carry in (0.0, 1.0) for offset in offsets} - woken)
+    return sorted((carry, offset) for carry in (0.0, 1.0) for offset in offsets
+                  if (carry, femtoseconds(offset)) not in woken)
 
 
 def worst(results, kind, n=None, carry=None):

@@ -157,6 +157,15 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   point there. Every run through qpll.ngspice.run now sends stderr to ngspice.err, so
   ngspice.log holds only the printed lines that benches read back.
 
+- Band search presets the filter with both switches on, which the cosimulation took as 0.60 V and
+  the vco bench as 0.575 V. The two switches fight through their on-resistance and settle C1 at
+  0.587 / 0.564 / 0.623 V at typ / slow / fast (model bench, schematic). The model and vco benches now
+  run that deck at their corner, and the vco bench keeps and holds its bands there, which moved the
+  drift margin at slow from -5.6 to -7.3 MHz.
+- Each restart gave the LMS two updates whose sampler sign belonged to no compared pair (the release
+  step and the first divider edge). Both are now marked unpaired and skipped.
+- tb_div_clock had no time-out, so a missing clk_div hung make test-logic. It now stops at 20 us.
+
 ## Cycles bench
 
 - The cycles bench's logic could not line the released divider up with the converted reference at
@@ -191,6 +200,28 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   open and gave the fitted divider's first cell the old port count. It now replaces the cell, frees
   ib7, and gates the phase block's output with a flip-flop clocked by dtc_out, so that divider edges
   pass only after the converted edge that follows the request, as the wired cell does.
+
+- The restart bench read its offset on a grid of 8 tap phases at 3.07 GHz and passed the own row at
+  143 to 147 ps, while over a continuous phase the first edge spans a whole VCO period and its worst
+  is T/2 (167 ps at 3.00 GHz). The bench now releases the chain at 16 tap phases at 3.00 and
+  3.14 GHz in one transient a range end and widens the grid's worst by half its largest phase gap.
+  The row is missed (170.21 / 471.87 / 168.01 ps at typ / slow / fast on commit 9904146) and
+  listed.
+- The logic launched the second division's ratio on the falling edge of ref after the release,
+  2.15 ns after the converted edge at slow, but the released chain's last cell reads p of the first
+  division up to 3.1 ns after that edge, so a first count of 20 became 28 periods (restart bench,
+  schematic, slow and typ, tap phase 8). The first count now stays on p until the next rising edge
+  of ref, which leaves 0.4 to 1.8 ns before the first divider edge.
+- The converter's first edge after the operating point came about 0.2 ns late and took the first
+  release of the restart bench off its phase grid. The bench now passes one reference edge with the
+  request low first.
+- At slow and 3.14 GHz a release within 10 ps of the retime's decision point came one VCO period
+  late (restart bench, a sweep 1/64 of a period apart at ratio 24). Near that point en_div reaches
+  the first divider cell at that cell's own decision point. Not fixed yet.
+- The logic, its testbench and the cosimulation assumed that the release gave one pulse on div and
+  that holding the chain gave none. The circuit does the opposite: a held CML chain forces modout
+  high, which gives a rising edge on div, and the release gives none. The logic now counts div only
+  while the chain runs and steps the accumulator once at the release.
 
 ## Phase detector and sampler
 
