@@ -75,11 +75,11 @@ lock: python-packages logic
 	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
 	$(PYTHON) -m qpll.plot_lock $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
 
-# I/Q of the oscillator over 8 mismatch samples at every corner, outside CI (doc/sweeps.md)
+# I/Q of the oscillator over 8 mismatch samples at every corner, as the sign-off run has it
 iq: python-packages
 	for corner in typ slow fast; do \
-		$(SIGNOFF) sim signoff/sweeps.toml vco_iq --corner $$corner --samples 8 \
-			--out build/signoff/sweeps.vco_iq.$$corner || exit 1; \
+		$(SIGNOFF) sim signoff/pll.toml vco_iq --corner $$corner --samples 8 \
+			--out build/signoff/pll.vco_iq.$$corner || exit 1; \
 	done
 
 # Block testbench at one corner: make block BENCH=pfd_tb CORNER=slow

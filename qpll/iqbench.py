@@ -49,6 +49,31 @@ SEED_FROM = 2e-9
 SEED_PERIOD = 4e-9
 SEED_COUNT = 9
 
+# Settled read. The duty-cycle loop of each output driver keeps its state on the averaging nodes
+# (sensep, sensen) behind a pole near 150 ns, and a run from the operating point would need
+# some 150 ns to settle. Each settling run instead starts with those nodes set by .ic and a
+# full-swing kick, and the tanks' swing settles within about 9 ns. Over the read window the
+# outputs drive each averaging node towards its divider's share of their mean, so the gap between
+# the two is the node's drive. A secant on the difference of each driver's nodes, with the common
+# mode moved onto its target, finds the state where both gaps vanish.
+DRIVERS = {"xbuf_i": ("oip", "oin"), "xbuf_q": ("oqp", "oqn")}
+SENSE = ("sensep", "sensen")
+SETTLE_STOP = 12e-9
+SETTLE_WINDOW = 3e-9
+SETTLE_RUNS = 6
+# The first step from the operating point assumes a loop gain of 7, near what the search finds.
+FIRST_GAIN = 7.0
+# A run is accepted when the spacings can move by no more than 0.1 deg as the loops settle from
+# its state, 3% of the 3 deg limit and about the scatter of 1 ns windows of a settled run. The
+# figure comes from the gaps left in the run, through the change of duty error per change of gap
+# between runs of the search. The nodes' own slope over the read window is printed but not used,
+# because the kick's start-up leaves them a residue that decays over some tens of ns and drifts
+# them by about 0.5 uV/ns however well the state is set.
+DRIFT_LIMIT = 0.1
+# The common mode moves the duty error far less than the difference does, and after one step its
+# gap is below 0.05 mV.
+COMMON_LIMIT = 0.1e-3
+
 # Probes that find the band and tuning voltage of each range end. The frequency still creeps
 # down by a few MHz after the probe window, which the range ends inherit.
 PROBE_STOP = 7e-9
@@ -156,6 +181,82 @@ def i_leads(rows):
     if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] == 0:
         raise MeasureError("spacings need one row of four a cycle")
     return bool(np.all((rows > 0) & (rows < 180)))
+
+
+def duty_error(time, line, start, stop):
+    """Mean duty error of a differential line in degrees over whole cycles between start and
+    stop, the time high less half a period, positive when the line is high for longer."""
+    rising = rising_edges(time, line, start, stop)
+    falling = crossings(np.asarray(time, dtype=float), np.asarray(line, dtype=float), 0.0, False)
+    errors = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle at {begin * 1e9:.3f} ns")
+        errors.append((inside[0] - begin) / (end - begin) * 360 - 180)
+    if not errors:
+        raise MeasureError(f"no whole cycle between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.mean(errors))
+
+
+def cycle_means(time, value, edges):
+    """Mean of value over each cycle between successive edges, and the cycles' middles."""
+    time, value, edges = (np.asarray(item, dtype=float) for item in (time, value, edges))
+    if not (np.all(np.isfinite(value)) and np.all(np.isfinite(edges))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    means = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time > begin) & (time < end)
+        grid = np.concatenate(([begin], time[inside], [end]))
+        samples = np.interp(grid, time, value)
+        means.append(np.trapezoid(samples, grid) / (end - begin))
+    return np.array(means), (edges[:-1] + edges[1:]) / 2
+
+
+def drift_rate(time, value, edges):
+    """Slope in V/s of a line fitted to the cycle means of value, so the ripple at the cycle's
+    frequency drops out."""
+    if len(edges) < 4:
+        raise MeasureError("fewer than three cycles to read a drift from")
+    means, middles = cycle_means(time, value, edges)
+    return float(np.polyfit(middles - middles[0], means, 1)[0])
+
+
+def secant(points):
+    """Root of the line through the last two (x, f) points."""
+    if len(points) < 2:
+        raise MeasureError("a secant step needs two points")
+    (x0, f0), (x1, f1) = points[-2], points[-1]
+    if not all(math.isfinite(value) for value in (x0, f0, x1, f1)) or f1 == f0:
+        raise MeasureError("the secant's two points give no slope")
+    return x1 - f1 * (x1 - x0) / (f1 - f0)
+
+
+def still_to_move(duties, gaps):
+    """Duty error in degrees that a driver's loop would still add after the last run, from the
+    duty errors and gaps of two or more runs, the first of which sets the gain.
+
+    Near its equilibrium the gap of a loop's averaging nodes is proportional to its distance
+    from it, so the duty error is extrapolated along the line through the runs to a zero gap.
+    """
+    duties, gaps = np.asarray(duties, dtype=float), np.asarray(gaps, dtype=float)
+    if duties.shape != gaps.shape or duties.ndim != 1 or duties.size < 2:
+        raise MeasureError("the drift needs the duty error and gap of two or more runs")
+    if not (np.all(np.isfinite(duties)) and np.all(np.isfinite(gaps))):
+        raise MeasureError("a duty error or gap is not finite")
+    if gaps[-1] == gaps[0]:
+        raise MeasureError("the runs have the same gap, so the gain can't be read")
+    return float(-gaps[-1] * (duties[-1] - duties[0]) / (gaps[-1] - gaps[0]))
+
+
+def settled(moves):
+    """Most that a spacing can still move in degrees, the sum of the drivers' duty errors still to
+    come, and whether it lies within DRIFT_LIMIT."""
+    moves = np.asarray(moves, dtype=float)
+    if moves.size == 0 or not np.all(np.isfinite(moves)):
+        raise MeasureError("the drift of every driver is needed")
+    figure = float(np.sum(np.abs(moves)))
+    return figure, figure <= DRIFT_LIMIT
 
 
 def modes(time, i_line, q_line, start, stop):
@@ -415,7 +516,7 @@ def range_ends(corner):
 # Starts at the range ends
 
 def judge_starts(vectors_list, starts, target):
-    """Frequency, tank swing, I/Q error and sequence of each start at one range end."""
+    """Frequency, tank swing and sequence of each start at one range end."""
     results = []
     for start, vectors in zip(starts, vectors_list):
         time_axis = vectors["time"]
@@ -429,12 +530,6 @@ def judge_starts(vectors_list, starts, target):
             lead, lag = 0.0, 0.0
         leads = keeps_i_leading(lead, lag)
         try:
-            error = iq_error(spacings(time_axis, phase_lines(vectors, OUTPUTS), begin, start.stop))
-        except MeasureError as failure:
-            if start is starts[0]:
-                raise
-            error = math.nan
-        try:
             running = frequency(vectors, "ip", "in", begin, start.stop)
         except MeasureError:
             running = math.nan
@@ -443,15 +538,138 @@ def judge_starts(vectors_list, starts, target):
             kick = start_parameters(start, target)["ti"]
             early = amplitude(time_axis, differential(vectors, "qp", "qn"), kick + 0.2e-9,
                               kick + 0.6e-9)
-        results.append((start, running, swing, error, leads, early, lead, lag))
+        results.append((start, running, swing, leads, early, lead, lag))
     return results
 
 
+# Settled read
+
+def sense_nodes():
+    return [f"{driver}.{node}" for driver in DRIVERS for node in SENSE]
+
+
+def settling_deck(corner, band, vtune, target, preset):
+    """One full-swing I-leading start with the averaging nodes at preset, or from the operating
+    point when preset is None."""
+    values = {"band": band, "vt": vtune, "supply": corner.vdd}
+    values.update(start_parameters(Start("settling", 90.0, FULL_KICK), target))
+    extra = []
+    if preset:
+        extra = ["", "* averaging nodes of the drivers' loops",
+                 ".ic " + " ".join(f"v({node})={preset[node]:.7f}" for node in sense_nodes())]
+    saved = (*SAVED, *sense_nodes())
+    text = circuit(corner, extra=extra) + [""] + control([(values, SETTLE_STOP)], saved)
+    return "\n".join(text) + "\n"
+
+
+def read_settling(vectors):
+    """Spacings over the read window, and for each driver its duty error, the averaging nodes and
+    outputs at the operating point, the outputs' means and the drift of the nodes' difference."""
+    time_axis = vectors["time"]
+    begin = SETTLE_STOP - SETTLE_WINDOW
+    rows = spacings(time_axis, phase_lines(vectors, OUTPUTS), begin, SETTLE_STOP)
+    edges = rising_edges(time_axis, differential(vectors, "ip", "in"), begin, SETTLE_STOP)
+    drivers = {}
+    for driver, outputs in DRIVERS.items():
+        plus, minus = (vectors[f"v({driver}.{node})"] for node in SENSE)
+        drivers[driver] = {
+            "duty": duty_error(time_axis, differential(vectors, *outputs), begin, SETTLE_STOP),
+            "nodes": [float(plus[0]), float(minus[0])],
+            "operating": [float(vectors[f"v({name})"][0]) for name in outputs],
+            "means": [float(np.mean(cycle_means(time_axis, vectors[f"v({name})"], edges)[0]))
+                      for name in outputs],
+            "rate": drift_rate(time_axis, plus - minus, edges),
+        }
+    return rows, drivers
+
+
+def search_step(steps, found, ratios):
+    """Record one run of a driver's search in steps and return the averaging nodes' next preset
+    (plus, minus), the common-mode gap and, from the third run on, the duty error still to come.
+
+    The difference of the nodes steps by secant onto a zero gap, and their common mode moves by
+    its own gap. Each node's gap is its divider's share of the output mean (ratios) less the node.
+    """
+    values = [*ratios, *found["means"], *found["nodes"], found["duty"]]
+    if len(values) != 7 or not all(math.isfinite(value) for value in values):
+        raise MeasureError("a driver's run lacks a finite ratio, mean, node or duty error")
+    gaps = [ratio * mean - node for ratio, mean, node in
+            zip(ratios, found["means"], found["nodes"])]
+    steps.append({"difference": found["nodes"][0] - found["nodes"][1], "gap": gaps[0] - gaps[1],
+                  "duty": found["duty"]})
+    if len(steps) == 1:
+        difference = steps[0]["difference"] + steps[0]["gap"] / (1 + FIRST_GAIN)
+    else:
+        difference = secant([(step["difference"], step["gap"]) for step in steps[-2:]])
+    common_gap = (gaps[0] + gaps[1]) / 2
+    common = (found["nodes"][0] + found["nodes"][1]) / 2 + common_gap
+
+    # the runs from the first preset on share the common mode, so they give the gain
+    move = None
+    if len(steps) >= 3:
+        move = still_to_move([step["duty"] for step in steps[1:]],
+                             [step["gap"] for step in steps[1:]])
+    return common + difference / 2, common - difference / 2, common_gap, move
+
+
+def loop_gain(steps):
+    """Loop gain from the change of gap per change of difference between the first preset run
+    and the last."""
+    first, last = steps[1], steps[-1]
+    return -(last["gap"] - first["gap"]) / (last["difference"] - first["difference"]) - 1
+
+
+def settle(corner, target, band, vtune):
+    """Spacings at one range end once the drivers' loops have settled, and how far they can
+    still move."""
+    tag = round(target / 1e7)
+    history = {driver: [] for driver in DRIVERS}
+    ratios, preset = None, None
+    for index in range(SETTLE_RUNS):
+        folder = run(corner.folder, f"settle{tag}_{index}",
+                     settling_deck(corner, band, vtune, target, preset))
+        rows, drivers = read_settling(read_raw(folder / "run0.raw"))
+
+        # take each node's divider ratio from the operating point, where no current flows into it
+        if ratios is None:
+            ratios = {driver: [node / output for node, output in
+                               zip(found["nodes"], found["operating"])]
+                      for driver, found in drivers.items()}
+
+        preset, moves, commons, text = {}, [], [], []
+        for driver, found in drivers.items():
+            plus, minus, common_gap, move = search_step(history[driver], found, ratios[driver])
+            preset[f"{driver}.{SENSE[0]}"], preset[f"{driver}.{SENSE[1]}"] = plus, minus
+            commons.append(abs(common_gap))
+            step = history[driver][-1]
+            line = (f"{driver[-1].upper()} duty error {step['duty']:+.3f} deg, difference "
+                    f"{step['difference'] * 1e3:+.4f} mV, gap {step['gap'] * 1e3:+.4f} mV, "
+                    f"common-mode gap {common_gap * 1e3:+.4f} mV, drift "
+                    f"{found['rate'] * 1e-6:+.6f} mV/ns")
+            if move is not None:
+                moves.append(move)
+                line += (f", loop gain {loop_gain(history[driver]):.2f}, still to move "
+                         f"{move:+.4f} deg")
+            text.append(line)
+        print(f"    {target / 1e9:.2f} GHz run {index}: " + "; ".join(text), flush=True)
+
+        # accept a run whose drift and common mode are both within their limits
+        if len(moves) == len(DRIVERS):
+            figure, calm = settled(moves)
+            print(f"    {target / 1e9:.2f} GHz run {index}: the spacings can still move by "
+                  f"{figure:.4f} deg (limit {DRIFT_LIMIT}), common-mode gap at most "
+                  f"{max(commons) * 1e3:.4f} mV (limit {COMMON_LIMIT * 1e3})", flush=True)
+            if calm and max(commons) <= COMMON_LIMIT:
+                return rows, figure
+    raise MeasureError(f"the drivers' loops did not settle at {target / 1e9:.2f} GHz within "
+                       f"{SETTLE_RUNS} runs")
+
+
 def quadrature(corner):
-    """I/Q error and sequence of every start at both range ends."""
+    """I/Q error from the settled drivers and the sequence of every start at both range ends."""
     ends = range_ends(corner)
 
-    # run every start of an end in one deck
+    # run every start of an end in one deck, beside the settling searches
     decks, chosen = [], {}
     for target in TARGETS:
         band, vtune = ends[target]
@@ -463,22 +681,37 @@ def quadrature(corner):
             runs.append((values, start.stop))
         decks.append((f"starts{round(target / 1e7)}", oscillator_deck(corner, runs), len(runs)))
 
-    # judge each start, the I/Q error from the I-leading start alone
-    worst, every = 0.0, True
-    for target, vectors_list in zip(TARGETS, simulate(corner, decks)):
+    def task(item):
+        kind, index = item
+        if kind == "starts":
+            name, text, count = decks[index]
+            folder = run(corner.folder, name, text)
+            return [read_raw(folder / f"run{number}.raw") for number in range(count)]
+        return settle(corner, TARGETS[index], *ends[TARGETS[index]])
+
+    # the low end's starts hold the long wake, so they go first
+    order = [("starts", 0), ("settle", 0), ("settle", 1), ("starts", 1)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(zip(order, pool.map(task, order)))
+
+    worst, drift, every = 0.0, 0.0, True
+    for index, target in enumerate(TARGETS):
         band, vtune = ends[target]
+        rows, figure = results[("settle", index)]
+        error = iq_error(rows)
         print(f"  {target / 1e9:.2f} GHz end, band {band}, vtune {vtune:.4f} V:", flush=True)
-        for start, running, swing, error, leads, early, lead, lag in judge_starts(
-                vectors_list, chosen[target], target):
+        print(f"    settled: I/Q error {error:.3f} deg, spacings "
+              + ", ".join(f"{value:.3f}" for value in np.mean(rows, axis=0))
+              + f" deg, still to move at most {figure:.4f} deg", flush=True)
+        worst, drift = max(worst, error), max(drift, figure)
+        for start, running, swing, leads, early, lead, lag in judge_starts(
+                results[("starts", index)], chosen[target], target):
             extra = "" if math.isnan(early) else f", Q tank swing {early:.3f} V just after the kick"
             print(f"    {start.name}: {running / 1e9:.4f} GHz, tank swing {swing:.3f} V, "
-                  f"I/Q error {error:.3f} deg, modes {lead * 1e3:.1f} mV I leading and "
-                  f"{lag * 1e3:.2f} mV Q leading, {'I leads Q' if leads else 'I does not lead Q'}"
-                  f"{extra}", flush=True)
+                  f"modes {lead * 1e3:.1f} mV I leading and {lag * 1e3:.2f} mV Q leading, "
+                  f"{'I leads Q' if leads else 'I does not lead Q'}{extra}", flush=True)
             every = every and leads
-            if start is STARTS[0]:
-                worst = max(worst, error)
-    return worst, every
+    return worst, drift, every
 
 
 def main_quadrature():
@@ -486,12 +719,13 @@ def main_quadrature():
     print(f"vco_iq bench at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
     began = time.time()
     try:
-        worst, every = quadrature(corner)
+        worst, drift, every = quadrature(corner)
     except (SimulationError, RawError, MeasureError) as failure:
         print(f"vco_iq bench failed: {failure}", flush=True)
         return 1
     print(f"  {time.time() - began:.0f} s wall", flush=True)
     print(f"iq_error_deg = {worst:.3f}")
+    print(f"iq_drift_deg = {drift:.4f}")
     print(f"i_leads_q = {int(every)}")
     return 0
 

@@ -7,10 +7,11 @@ import numpy as np
 import pytest
 
 from qpll.edges import MeasureError
-from qpll.iqbench import (coupling_devices, coupling_factor, formula_error, formula_ratio,
-                          i_leads, iq_error, keeps_i_leading, modes, oscillator_variants,
-                          phase_lines,
-                          quadrature_offset, ring_down_q, scaled, spacings, worst_ratio)
+from qpll.iqbench import (coupling_devices, coupling_factor, cycle_means, drift_rate,
+                          duty_error, formula_error, formula_ratio, i_leads, iq_error,
+                          keeps_i_leading, loop_gain, modes, oscillator_variants, phase_lines,
+                          quadrature_offset, ring_down_q, scaled, search_step, secant, settled,
+                          spacings, still_to_move, worst_ratio)
 from qpll.model.blocks import subcircuit
 
 CASES = Path(__file__).parent / "cases"
@@ -188,3 +189,136 @@ def test_modes_split_the_sequences():
     assert lead > 0.2 and lag < 0.002
     with pytest.raises(MeasureError):
         modes(time, 0 * time, np.sin(angle), 1e-9, STOP)
+
+
+# Settled read of the output drivers
+
+def driver_line(duty_deg, frequency=FREQUENCY, swing=0.25, stop=STOP):
+    """Differential output whose time high is half a period plus duty_deg."""
+    time = np.arange(0, stop, STEP)
+    phase = (time * frequency) % 1.0
+    high = phase < 0.5 + duty_deg / 360
+    # edges of a few ps, so the crossings fall between samples
+    return time, np.where(high, swing, -swing) + 0.02 * swing * np.sin(2 * np.pi * frequency * time)
+
+
+def test_duty_error_reads_both_signs():
+    print("duty error of a driver output")
+    for duty in (1.5, -0.7):
+        time, line = driver_line(duty)
+        assert duty_error(time, line, 1e-9, STOP) == pytest.approx(duty, abs=0.05)
+    time, line = driver_line(0.0)
+    assert duty_error(time, line, 1e-9, STOP) == pytest.approx(0.0, abs=0.05)
+
+
+def test_duty_error_of_garbled_lines_fails():
+    print("garbled driver outputs")
+    time, line = driver_line(1.0)
+    with pytest.raises(MeasureError):
+        duty_error(time, 1e-4 * line, 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        duty_error(time, line, 7e-9, 8e-9)
+    garbled = line.copy()
+    garbled[3000] = np.nan
+    with pytest.raises(MeasureError):
+        duty_error(time, garbled, 1e-9, STOP)
+
+
+def test_drift_rate_ignores_the_ripple():
+    print("drift of an averaging node under ripple")
+    time = np.arange(0, STOP, STEP)
+    edges = np.arange(1e-9, STOP, 1 / FREQUENCY)
+    for slope in (2e3, -5e2):
+        value = 0.65 + slope * time + 0.1e-3 * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
+        assert drift_rate(time, value, edges) == pytest.approx(slope, rel=0.02)
+        means, middles = cycle_means(time, value, edges)
+        assert means == pytest.approx(0.65 + slope * middles, abs=2e-7)
+    with pytest.raises(MeasureError):
+        drift_rate(time, 0.65 + 0 * time, edges[:3])
+    garbled = 0.65 + 0 * time
+    garbled[100:2000] = np.inf
+    with pytest.raises(MeasureError):
+        drift_rate(time, garbled, edges)
+
+
+def test_secant_finds_a_linear_root():
+    print("secant step")
+    assert secant([(0.0, 2.0), (1.0, -2.0)]) == pytest.approx(0.5)
+    assert secant([(5.0, 9.0), (1.0, -2.0), (2.0, 4.0)]) == pytest.approx(4 / 3)
+    for bad in ([(1.0, 2.0)], [(0.0, 1.0), (1.0, 1.0)], [(0.0, np.nan), (1.0, 1.0)]):
+        with pytest.raises(MeasureError):
+            secant(bad)
+
+
+def linear_driver(difference, common, settled_difference=0.2e-3, duty_at_settled=-0.78,
+                  gain=7.5, degrees_per_volt=-3e3, ratio=2 / 3):
+    """One run of a driver whose loop is linear: the gap of the node difference falls with
+    1 + gain from its settled value, and the common mode settles at 0.61 V."""
+    gap = -(1 + gain) * (difference - settled_difference)
+    target_plus = common + difference / 2 + gap / 2 + (0.61 - common)
+    target_minus = common - difference / 2 - gap / 2 + (0.61 - common)
+    return {"nodes": [common + difference / 2, common - difference / 2],
+            "means": [target_plus / ratio, target_minus / ratio],
+            "duty": duty_at_settled + degrees_per_volt * (difference - settled_difference)}
+
+
+def test_search_settles_a_linear_loop():
+    print("search on a linear loop, known answer")
+    steps, ratios = [], [2 / 3, 2 / 3]
+    plus, minus = 0.628, 0.628
+    moves = []
+    for _ in range(3):
+        found = linear_driver(plus - minus, (plus + minus) / 2)
+        plus, minus, common_gap, move = search_step(steps, found, ratios)
+        moves.append(move)
+    assert plus - minus == pytest.approx(0.2e-3, abs=1e-9)
+    assert (plus + minus) / 2 == pytest.approx(0.61, abs=1e-9)
+    assert moves[:2] == [None, None]
+    assert abs(moves[2]) < 1e-4
+    assert loop_gain(steps) == pytest.approx(7.5, rel=1e-6)
+    assert settled([moves[2], -moves[2]])[1]
+
+
+def test_still_to_move_gives_the_duty_left():
+    print("duty error still to come")
+    # 0.1 mV off the settled difference: gap -0.85 mV, and 0.3 deg still to come
+    first = linear_driver(0.5e-3, 0.61)
+    last = linear_driver(0.3e-3, 0.61)
+    gaps = [(2 / 3) * (run["means"][0] - run["means"][1]) - (run["nodes"][0] - run["nodes"][1])
+            for run in (first, last)]
+    move = still_to_move([first["duty"], last["duty"]], gaps)
+    assert move == pytest.approx(0.3, rel=1e-6)
+    assert still_to_move([last["duty"], first["duty"]], gaps[::-1]) == pytest.approx(0.9, rel=1e-6)
+    figure, calm = settled([move, -0.05])
+    assert figure == pytest.approx(0.35, rel=1e-6) and not calm
+    figure, calm = settled([0.04, -0.05])
+    assert figure == pytest.approx(0.09) and calm
+
+
+def test_moving_loop_is_not_accepted():
+    print("a loop still moving")
+    steps, ratios = [], [2 / 3, 2 / 3]
+    # the search steps by 1 + 7 on a loop whose gain is 1 + 0.2, so it overshoots far
+    for difference in (0.0, 3e-3, 2e-3):
+        found = linear_driver(difference, 0.61, gain=0.2)
+        _, _, _, move = search_step(steps, found, ratios)
+    assert abs(move) > 1
+    assert not settled([move, 0.0])[1]
+
+
+def test_garbled_search_input_fails():
+    print("garbled search input")
+    found = linear_driver(0.0, 0.61)
+    with pytest.raises(MeasureError):
+        search_step([], {**found, "duty": np.nan}, [2 / 3, 2 / 3])
+    with pytest.raises(MeasureError):
+        search_step([], {**found, "means": found["means"][:1]}, [2 / 3, 2 / 3])
+    with pytest.raises(MeasureError):
+        still_to_move([0.1, 0.2], [1e-3, 1e-3])
+    with pytest.raises(MeasureError):
+        still_to_move([0.1], [1e-3])
+    with pytest.raises(MeasureError):
+        still_to_move([0.1, np.nan], [1e-3, 2e-3])
+    for bad in ([], [0.01, np.nan]):
+        with pytest.raises(MeasureError):
+            settled(bad)
