@@ -50,29 +50,27 @@ SEED_PERIOD = 4e-9
 SEED_COUNT = 9
 
 # Settled read. The duty-cycle loop of each output driver keeps its state on the averaging nodes
-# (sensep, sensen) behind a pole near 150 ns, and a run from the operating point would need
-# some 150 ns to settle. Each settling run instead starts with those nodes set by .ic and a
-# full-swing kick, and the tanks' swing settles within about 9 ns. Over the read window the
-# outputs drive each averaging node towards its divider's share of their mean, so the gap between
-# the two is the node's drive. A secant on the difference of each driver's nodes, with the common
-# mode moved onto its target, finds the state where both gaps vanish.
+# (sensep, sensen) behind a pole near 150 ns, and a run from the operating point still moves by a
+# few hundredths of a degree after 150 ns. Two short runs with a full-swing kick find the state
+# first: over their read window the outputs drive each averaging node towards its divider's share
+# of their mean, so the gap between the two is the node's drive, and a secant on the difference
+# of each driver's nodes, with the common mode moved by its own gap, puts both gaps near zero.
+# The I/Q error is then read from a longer run that starts from that state through .ic. The kick's
+# start-up disturbs the common mode and the amplifiers, and that residue takes some 60 ns to die
+# out, so the spacings are read over the run's last 20 ns.
 DRIVERS = {"xbuf_i": ("oip", "oin"), "xbuf_q": ("oqp", "oqn")}
 SENSE = ("sensep", "sensen")
-SETTLE_STOP = 12e-9
-SETTLE_WINDOW = 3e-9
-SETTLE_RUNS = 6
+SEARCH_STOP = 12e-9
+SEARCH_WINDOW = 3e-9
+SEARCH_RUNS = 2
+READ_STOP = 100e-9
+READ_WINDOW = 20e-9
 # The first step from the operating point assumes a loop gain of 7, near what the search finds.
 FIRST_GAIN = 7.0
-# A run is accepted when the spacings can move by no more than 0.1 deg as the loops settle from
-# its state, 3% of the 3 deg limit and about the scatter of 1 ns windows of a settled run. The
-# figure comes from the gaps left in the run, through the change of duty error per change of gap
-# between runs of the search. The nodes' own slope over the read window is printed but not used,
-# because the kick's start-up leaves them a residue that decays over some tens of ns and drifts
-# them by about 0.5 uV/ns however well the state is set.
-DRIFT_LIMIT = 0.1
-# The common mode moves the duty error far less than the difference does, and after one step its
-# gap is below 0.05 mV.
-COMMON_LIMIT = 0.1e-3
+# The read fails when a spacing moves by more than 0.05 deg between the two halves of the read
+# window. At slow the residue halves about every 10 ns, so the spacings can then still move by
+# about as much again after the window, under 0.1 deg in all, 3% of the 3 deg limit.
+DRIFT_LIMIT = 0.05
 
 # Probes that find the band and tuning voltage of each range end. The frequency still creeps
 # down by a few MHz after the probe window, which the range ends inherit.
@@ -232,31 +230,23 @@ def secant(points):
     return x1 - f1 * (x1 - x0) / (f1 - f0)
 
 
-def still_to_move(duties, gaps):
-    """Duty error in degrees that a driver's loop would still add after the last run, from the
-    duty errors and gaps of two or more runs, the first of which sets the gain.
-
-    Near its equilibrium the gap of a loop's averaging nodes is proportional to its distance
-    from it, so the duty error is extrapolated along the line through the runs to a zero gap.
-    """
-    duties, gaps = np.asarray(duties, dtype=float), np.asarray(gaps, dtype=float)
-    if duties.shape != gaps.shape or duties.ndim != 1 or duties.size < 2:
-        raise MeasureError("the drift needs the duty error and gap of two or more runs")
-    if not (np.all(np.isfinite(duties)) and np.all(np.isfinite(gaps))):
-        raise MeasureError("a duty error or gap is not finite")
-    if gaps[-1] == gaps[0]:
-        raise MeasureError("the runs have the same gap, so the gain can't be read")
-    return float(-gaps[-1] * (duties[-1] - duties[0]) / (gaps[-1] - gaps[0]))
+def window_drift(time, lines, start, stop):
+    """Largest change in degrees of a mean spacing of the four phase lines between the first and
+    the second half of the window from start to stop."""
+    middle = (start + stop) / 2
+    first = np.mean(spacings(time, lines, start, middle), axis=0)
+    second = np.mean(spacings(time, lines, middle, stop), axis=0)
+    return float(np.max(np.abs(second - first)))
 
 
-def settled(moves):
-    """Most that a spacing can still move in degrees, the sum of the drivers' duty errors still to
-    come, and whether it lies within DRIFT_LIMIT."""
-    moves = np.asarray(moves, dtype=float)
-    if moves.size == 0 or not np.all(np.isfinite(moves)):
-        raise MeasureError("the drift of every driver is needed")
-    figure = float(np.sum(np.abs(moves)))
-    return figure, figure <= DRIFT_LIMIT
+def check_settled(drift):
+    """Fail a read whose spacings still move by more than DRIFT_LIMIT."""
+    if not math.isfinite(drift):
+        raise MeasureError("the drift of the spacings is not finite")
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"the spacings still move by {drift:.4f} deg over the read window, "
+                           f"more than {DRIFT_LIMIT} deg: the drivers' loops have not settled")
+    return drift
 
 
 def modes(time, i_line, q_line, start, stop):
@@ -548,7 +538,7 @@ def sense_nodes():
     return [f"{driver}.{node}" for driver in DRIVERS for node in SENSE]
 
 
-def settling_deck(corner, band, vtune, target, preset):
+def settling_deck(corner, band, vtune, target, preset, stop):
     """One full-swing I-leading start with the averaging nodes at preset, or from the operating
     point when preset is None."""
     values = {"band": band, "vt": vtune, "supply": corner.vdd}
@@ -558,34 +548,36 @@ def settling_deck(corner, band, vtune, target, preset):
         extra = ["", "* averaging nodes of the drivers' loops",
                  ".ic " + " ".join(f"v({node})={preset[node]:.7f}" for node in sense_nodes())]
     saved = (*SAVED, *sense_nodes())
-    text = circuit(corner, extra=extra) + [""] + control([(values, SETTLE_STOP)], saved)
+    text = circuit(corner, extra=extra) + [""] + control([(values, stop)], saved)
     return "\n".join(text) + "\n"
 
 
-def read_settling(vectors):
-    """Spacings over the read window, and for each driver its duty error, the averaging nodes and
-    outputs at the operating point, the outputs' means and the drift of the nodes' difference."""
+def read_settling(vectors, stop, window):
+    """For each driver over the window before stop, its duty error, the averaging nodes and
+    outputs at the operating point, the means of the outputs and nodes, and the drift of the
+    nodes' difference."""
     time_axis = vectors["time"]
-    begin = SETTLE_STOP - SETTLE_WINDOW
-    rows = spacings(time_axis, phase_lines(vectors, OUTPUTS), begin, SETTLE_STOP)
-    edges = rising_edges(time_axis, differential(vectors, "ip", "in"), begin, SETTLE_STOP)
+    begin = stop - window
+    edges = rising_edges(time_axis, differential(vectors, "ip", "in"), begin, stop)
     drivers = {}
     for driver, outputs in DRIVERS.items():
         plus, minus = (vectors[f"v({driver}.{node})"] for node in SENSE)
         drivers[driver] = {
-            "duty": duty_error(time_axis, differential(vectors, *outputs), begin, SETTLE_STOP),
+            "duty": duty_error(time_axis, differential(vectors, *outputs), begin, stop),
             "nodes": [float(plus[0]), float(minus[0])],
             "operating": [float(vectors[f"v({name})"][0]) for name in outputs],
             "means": [float(np.mean(cycle_means(time_axis, vectors[f"v({name})"], edges)[0]))
                       for name in outputs],
+            "held": [float(np.mean(cycle_means(time_axis, node, edges)[0]))
+                     for node in (plus, minus)],
             "rate": drift_rate(time_axis, plus - minus, edges),
         }
-    return rows, drivers
+    return drivers
 
 
 def search_step(steps, found, ratios):
     """Record one run of a driver's search in steps and return the averaging nodes' next preset
-    (plus, minus), the common-mode gap and, from the third run on, the duty error still to come.
+    (plus, minus) and the common-mode gap.
 
     The difference of the nodes steps by secant onto a zero gap, and their common mode moves by
     its own gap. Each node's gap is its divider's share of the output mean (ratios) less the node.
@@ -603,32 +595,35 @@ def search_step(steps, found, ratios):
         difference = secant([(step["difference"], step["gap"]) for step in steps[-2:]])
     common_gap = (gaps[0] + gaps[1]) / 2
     common = (found["nodes"][0] + found["nodes"][1]) / 2 + common_gap
-
-    # the runs from the first preset on share the common mode, so they give the gain
-    move = None
-    if len(steps) >= 3:
-        move = still_to_move([step["duty"] for step in steps[1:]],
-                             [step["gap"] for step in steps[1:]])
-    return common + difference / 2, common - difference / 2, common_gap, move
+    return common + difference / 2, common - difference / 2, common_gap
 
 
 def loop_gain(steps):
-    """Loop gain from the change of gap per change of difference between the first preset run
-    and the last."""
-    first, last = steps[1], steps[-1]
+    """Loop gain from the change of gap per change of difference between the last two runs."""
+    first, last = steps[-2], steps[-1]
     return -(last["gap"] - first["gap"]) / (last["difference"] - first["difference"]) - 1
 
 
+def describe(driver, found, nodes, gaps):
+    return (f"{driver[-1].upper()} duty error {found['duty']:+.3f} deg, difference "
+            f"{(nodes[0] - nodes[1]) * 1e3:+.4f} mV, gap "
+            f"{(gaps[0] - gaps[1]) * 1e3:+.4f} mV, common-mode gap "
+            f"{(gaps[0] + gaps[1]) / 2 * 1e3:+.4f} mV, drift {found['rate'] * 1e-6:+.6f} mV/ns")
+
+
 def settle(corner, target, band, vtune):
-    """Spacings at one range end once the drivers' loops have settled, and how far they can
-    still move."""
+    """Spacings at one range end once the drivers' loops have settled, and how far they still
+    move over the read window."""
     tag = round(target / 1e7)
+    end = f"{target / 1e9:.2f} GHz"
     history = {driver: [] for driver in DRIVERS}
     ratios, preset = None, None
-    for index in range(SETTLE_RUNS):
-        folder = run(corner.folder, f"settle{tag}_{index}",
-                     settling_deck(corner, band, vtune, target, preset))
-        rows, drivers = read_settling(read_raw(folder / "run0.raw"))
+
+    # search the averaging nodes' state over short runs
+    for index in range(SEARCH_RUNS):
+        folder = run(corner.folder, f"search{tag}_{index}",
+                     settling_deck(corner, band, vtune, target, preset, SEARCH_STOP))
+        drivers = read_settling(read_raw(folder / "run0.raw"), SEARCH_STOP, SEARCH_WINDOW)
 
         # take each node's divider ratio from the operating point, where no current flows into it
         if ratios is None:
@@ -636,33 +631,36 @@ def settle(corner, target, band, vtune):
                                zip(found["nodes"], found["operating"])]
                       for driver, found in drivers.items()}
 
-        preset, moves, commons, text = {}, [], [], []
+        preset, text = {}, []
         for driver, found in drivers.items():
-            plus, minus, common_gap, move = search_step(history[driver], found, ratios[driver])
+            gaps = [ratio * mean - node for ratio, mean, node in
+                    zip(ratios[driver], found["means"], found["nodes"])]
+            plus, minus, _ = search_step(history[driver], found, ratios[driver])
             preset[f"{driver}.{SENSE[0]}"], preset[f"{driver}.{SENSE[1]}"] = plus, minus
-            commons.append(abs(common_gap))
-            step = history[driver][-1]
-            line = (f"{driver[-1].upper()} duty error {step['duty']:+.3f} deg, difference "
-                    f"{step['difference'] * 1e3:+.4f} mV, gap {step['gap'] * 1e3:+.4f} mV, "
-                    f"common-mode gap {common_gap * 1e3:+.4f} mV, drift "
-                    f"{found['rate'] * 1e-6:+.6f} mV/ns")
-            if move is not None:
-                moves.append(move)
-                line += (f", loop gain {loop_gain(history[driver]):.2f}, still to move "
-                         f"{move:+.4f} deg")
+            line = describe(driver, found, found["nodes"], gaps)
+            if len(history[driver]) >= 2:
+                line += f", loop gain {loop_gain(history[driver]):.2f}"
             text.append(line)
-        print(f"    {target / 1e9:.2f} GHz run {index}: " + "; ".join(text), flush=True)
+        print(f"    {end} search run {index}: " + "; ".join(text), flush=True)
 
-        # accept a run whose drift and common mode are both within their limits
-        if len(moves) == len(DRIVERS):
-            figure, calm = settled(moves)
-            print(f"    {target / 1e9:.2f} GHz run {index}: the spacings can still move by "
-                  f"{figure:.4f} deg (limit {DRIFT_LIMIT}), common-mode gap at most "
-                  f"{max(commons) * 1e3:.4f} mV (limit {COMMON_LIMIT * 1e3})", flush=True)
-            if calm and max(commons) <= COMMON_LIMIT:
-                return rows, figure
-    raise MeasureError(f"the drivers' loops did not settle at {target / 1e9:.2f} GHz within "
-                       f"{SETTLE_RUNS} runs")
+    # read the spacings at the end of a longer run from the state found
+    folder = run(corner.folder, f"read{tag}",
+                 settling_deck(corner, band, vtune, target, preset, READ_STOP))
+    vectors = read_raw(folder / "run0.raw")
+    drivers = read_settling(vectors, READ_STOP, READ_WINDOW / 2)
+    text = []
+    for driver, found in drivers.items():
+        gaps = [ratio * mean - node for ratio, mean, node in
+                zip(ratios[driver], found["means"], found["held"])]
+        text.append(describe(driver, found, found["held"], gaps))
+    print(f"    {end} read run, last {READ_WINDOW / 2e-9:.0f} ns: " + "; ".join(text), flush=True)
+    begin = READ_STOP - READ_WINDOW
+    lines = phase_lines(vectors, OUTPUTS)
+    drift = window_drift(vectors["time"], lines, begin, READ_STOP)
+    print(f"    {end} read run: the spacings move by {drift:.4f} deg between the halves of "
+          f"{begin * 1e9:.0f} to {READ_STOP * 1e9:.0f} ns (limit {DRIFT_LIMIT})", flush=True)
+    check_settled(drift)
+    return spacings(vectors["time"], lines, begin, READ_STOP), drift
 
 
 def quadrature(corner):
@@ -702,7 +700,7 @@ def quadrature(corner):
         print(f"  {target / 1e9:.2f} GHz end, band {band}, vtune {vtune:.4f} V:", flush=True)
         print(f"    settled: I/Q error {error:.3f} deg, spacings "
               + ", ".join(f"{value:.3f}" for value in np.mean(rows, axis=0))
-              + f" deg, still to move at most {figure:.4f} deg", flush=True)
+              + f" deg over the read window, which moved by {figure:.4f} deg", flush=True)
         worst, drift = max(worst, error), max(drift, figure)
         for start, running, swing, leads, early, lead, lag in judge_starts(
                 results[("starts", index)], chosen[target], target):

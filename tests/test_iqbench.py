@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 from qpll.edges import MeasureError
-from qpll.iqbench import (coupling_devices, coupling_factor, cycle_means, drift_rate,
-                          duty_error, formula_error, formula_ratio, i_leads, iq_error,
-                          keeps_i_leading, loop_gain, modes, oscillator_variants, phase_lines,
-                          quadrature_offset, ring_down_q, scaled, search_step, secant, settled,
-                          spacings, still_to_move, worst_ratio)
+from qpll.iqbench import (coupling_devices, coupling_factor, check_settled, cycle_means,
+                          drift_rate, duty_error, formula_error, formula_ratio, i_leads,
+                          iq_error, keeps_i_leading, loop_gain, modes, oscillator_variants,
+                          phase_lines, quadrature_offset, ring_down_q, scaled, search_step, secant,
+                          spacings, window_drift, worst_ratio)
 from qpll.model.blocks import subcircuit
 
 CASES = Path(__file__).parent / "cases"
@@ -266,59 +266,63 @@ def test_search_settles_a_linear_loop():
     print("search on a linear loop, known answer")
     steps, ratios = [], [2 / 3, 2 / 3]
     plus, minus = 0.628, 0.628
-    moves = []
-    for _ in range(3):
+    for _ in range(2):
         found = linear_driver(plus - minus, (plus + minus) / 2)
-        plus, minus, common_gap, move = search_step(steps, found, ratios)
-        moves.append(move)
+        plus, minus, common_gap = search_step(steps, found, ratios)
     assert plus - minus == pytest.approx(0.2e-3, abs=1e-9)
     assert (plus + minus) / 2 == pytest.approx(0.61, abs=1e-9)
-    assert moves[:2] == [None, None]
-    assert abs(moves[2]) < 1e-4
+    assert common_gap == pytest.approx(0.0, abs=1e-9)
     assert loop_gain(steps) == pytest.approx(7.5, rel=1e-6)
-    assert settled([moves[2], -moves[2]])[1]
+    # a loop far weaker than the first step assumes still lands by the second
+    steps = []
+    for difference in (0.0, 1e-3):
+        found = linear_driver(difference, 0.61, gain=0.5)
+        plus, minus, _ = search_step(steps, found, ratios)
+    assert plus - minus == pytest.approx(0.2e-3, abs=1e-9)
+    assert loop_gain(steps) == pytest.approx(0.5, rel=1e-6)
 
 
-def test_still_to_move_gives_the_duty_left():
-    print("duty error still to come")
-    # 0.1 mV off the settled difference: gap -0.85 mV, and 0.3 deg still to come
-    first = linear_driver(0.5e-3, 0.61)
-    last = linear_driver(0.3e-3, 0.61)
-    gaps = [(2 / 3) * (run["means"][0] - run["means"][1]) - (run["nodes"][0] - run["nodes"][1])
-            for run in (first, last)]
-    move = still_to_move([first["duty"], last["duty"]], gaps)
-    assert move == pytest.approx(0.3, rel=1e-6)
-    assert still_to_move([last["duty"], first["duty"]], gaps[::-1]) == pytest.approx(0.9, rel=1e-6)
-    figure, calm = settled([move, -0.05])
-    assert figure == pytest.approx(0.35, rel=1e-6) and not calm
-    figure, calm = settled([0.04, -0.05])
-    assert figure == pytest.approx(0.09) and calm
+def drifting_phases(q_ramp_deg, start=1e-9, stop=STOP):
+    """Four phase lines whose Q pair moves linearly by q_ramp_deg from start to stop."""
+    time = np.arange(0, stop, STEP)
+    angle = 2 * np.pi * FREQUENCY * time
+    lag = np.radians(90 + q_ramp_deg * (time - start) / (stop - start))
+    i_line, q_line = np.cos(angle), np.cos(angle - lag)
+    return time, [i_line, q_line, -i_line, -q_line]
 
 
-def test_moving_loop_is_not_accepted():
-    print("a loop still moving")
-    steps, ratios = [], [2 / 3, 2 / 3]
-    # the search steps by 1 + 7 on a loop whose gain is 1 + 0.2, so it overshoots far
-    for difference in (0.0, 3e-3, 2e-3):
-        found = linear_driver(difference, 0.61, gain=0.2)
-        _, _, _, move = search_step(steps, found, ratios)
-    assert abs(move) > 1
-    assert not settled([move, 0.0])[1]
+def test_window_drift_reads_a_moving_spacing():
+    print("spacings moving over the read window")
+    time, lines = drifting_phases(0.0)
+    assert window_drift(time, lines, 1e-9, STOP) < 0.005
+    assert check_settled(window_drift(time, lines, 1e-9, STOP)) < 0.005
+    # Q moves by 0.04 deg over the window, so the halves lie 0.02 deg apart
+    for ramp in (0.04, -0.04):
+        time, lines = drifting_phases(ramp)
+        assert window_drift(time, lines, 1e-9, STOP) == pytest.approx(0.02, abs=0.003)
+    # 0.3 deg over the window is a loop that has not settled
+    time, lines = drifting_phases(0.3)
+    drift = window_drift(time, lines, 1e-9, STOP)
+    assert drift == pytest.approx(0.15, abs=0.005)
+    with pytest.raises(MeasureError):
+        check_settled(drift)
 
 
-def test_garbled_search_input_fails():
-    print("garbled search input")
+def test_garbled_read_fails():
+    print("garbled read window and search input")
+    time, lines = drifting_phases(0.0)
+    with pytest.raises(MeasureError):
+        window_drift(time, lines[:3], 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        window_drift(time, lines, 5.9e-9, STOP)
+    garbled = [line.copy() for line in lines]
+    garbled[2][4000] = np.nan
+    with pytest.raises(MeasureError):
+        window_drift(time, garbled, 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        check_settled(float("nan"))
     found = linear_driver(0.0, 0.61)
     with pytest.raises(MeasureError):
         search_step([], {**found, "duty": np.nan}, [2 / 3, 2 / 3])
     with pytest.raises(MeasureError):
         search_step([], {**found, "means": found["means"][:1]}, [2 / 3, 2 / 3])
-    with pytest.raises(MeasureError):
-        still_to_move([0.1, 0.2], [1e-3, 1e-3])
-    with pytest.raises(MeasureError):
-        still_to_move([0.1], [1e-3])
-    with pytest.raises(MeasureError):
-        still_to_move([0.1, np.nan], [1e-3, 2e-3])
-    for bad in ([], [0.01, np.nan]):
-        with pytest.raises(MeasureError):
-            settled(bad)
