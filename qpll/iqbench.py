@@ -66,7 +66,11 @@ SEARCH_RUNS = 2
 READ_STOP = 100e-9
 READ_WINDOW = 20e-9
 # The first step from the operating point assumes a loop gain of 7, near what the search finds.
+# The second takes the secant unless its gain lies outside 0 to 50, which happens when the
+# operating point lies so near the equilibrium that the two runs are too close for a slope.
 FIRST_GAIN = 7.0
+MIN_GAIN = 0.0
+MAX_GAIN = 50.0
 # The read fails when a spacing moves by more than 0.05 deg between the two halves of the read
 # window. At slow the residue halves about every 10 ns, so the spacings can then still move by
 # about as much again after the window, under 0.1 deg in all, 3% of the 3 deg limit.
@@ -589,9 +593,8 @@ def search_step(steps, found, ratios):
             zip(ratios, found["means"], found["nodes"])]
     steps.append({"difference": found["nodes"][0] - found["nodes"][1], "gap": gaps[0] - gaps[1],
                   "duty": found["duty"]})
-    if len(steps) == 1:
-        difference = steps[0]["difference"] + steps[0]["gap"] / (1 + FIRST_GAIN)
-    else:
+    difference = steps[-1]["difference"] + steps[-1]["gap"] / (1 + FIRST_GAIN)
+    if len(steps) >= 2 and MIN_GAIN <= loop_gain(steps) <= MAX_GAIN:
         difference = secant([(step["difference"], step["gap"]) for step in steps[-2:]])
     common_gap = (gaps[0] + gaps[1]) / 2
     common = (found["nodes"][0] + found["nodes"][1]) / 2 + common_gap
@@ -599,8 +602,11 @@ def search_step(steps, found, ratios):
 
 
 def loop_gain(steps):
-    """Loop gain from the change of gap per change of difference between the last two runs."""
+    """Loop gain from the change of gap per change of difference between the last two runs, NaN
+    when the differences are equal."""
     first, last = steps[-2], steps[-1]
+    if last["difference"] == first["difference"]:
+        return math.nan
     return -(last["gap"] - first["gap"]) / (last["difference"] - first["difference"]) - 1
 
 

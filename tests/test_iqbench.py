@@ -282,6 +282,21 @@ def test_search_settles_a_linear_loop():
     assert loop_gain(steps) == pytest.approx(0.5, rel=1e-6)
 
 
+def test_search_falls_back_when_the_runs_lie_too_close():
+    print("search from an operating point near the equilibrium")
+    ratios = [2 / 3, 2 / 3]
+    # the second run lands 0.2 uV from the first, and a 3 uV error in its gap reads as a
+    # gain of the wrong sign
+    steps = []
+    search_step(steps, linear_driver(0.2018e-3, 0.61), ratios)
+    found = linear_driver(0.2016e-3, 0.61)
+    found["means"][0] -= 3e-6 * 1.5
+    plus, minus, _ = search_step(steps, found, ratios)
+    assert not 0 <= loop_gain(steps) <= 50
+    assert plus - minus == pytest.approx(0.2016e-3 + (-8.5 * 0.0016e-3 - 3e-6) / 8, abs=1e-10)
+    assert abs(plus - minus - 0.2e-3) < 1e-6
+
+
 def drifting_phases(q_ramp_deg, start=1e-9, stop=STOP):
     """Four phase lines whose Q pair moves linearly by q_ramp_deg from start to stop."""
     time = np.arange(0, stop, STEP)
