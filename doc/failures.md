@@ -62,6 +62,17 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - At typ mismatch sample 2 the buffer outputs read 3.20 deg of I/Q error while the tanks are within
   0.1 deg: the buffers' offset gives the Q pair about 2.7 deg of duty error, against the 0.5 deg of
   the budget. Not fixed yet (row iq_error).
+- The vco_iq bench read the spacings 6 to 8 ns after the operating point, while the drivers'
+  duty-cycle loop settles over about 150 ns. At slow, mismatch sample 1, 3.00 GHz, the bench of
+  commit 32702cf read 0.387 deg of I/Q error, and a 400 ns run of the same start read 0.507 deg once
+  the I driver's duty error had moved from about 0 to -0.78 deg. The bench now finds the loops'
+  state in two short runs, reads the last 20 ns of a 100 ns run started from it, and fails when a
+  spacing still moves by more than 0.05 deg between the halves of that window.
+- Reading the search's own 12 ns runs once the averaging nodes' gap was zero left the I driver's
+  duty error 0.025 deg off a 300 ns run (slow, sample 1, 3.14 GHz), and the drift of the nodes over
+  3 ns could not tell the loop's motion from a residue of the start. The kick pulls the nodes'
+  common mode down by about 2 mV and shifts the amplifiers, and that residue takes some 60 ns to die
+  out. The spacings are therefore read from the longer run.
 
 ## CML buffer and CML divider cell
 

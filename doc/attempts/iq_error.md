@@ -1,9 +1,12 @@
 # I/Q error
 
-The row iq_error reads `vco_iq.iq_error_deg` from the vco_iq bench (qpll/iqbench.py), which `make iq`
-runs through signoff/sweeps.toml. The figure is the worst of the four phase spacings at the outputs of
-the I and Q output buffers, taken from their differential crossings in an I-leading start, over 8
-mismatch samples at every corner with no trim. It must be at most 3 deg.
+The row iq_error reads `vco_iq.iq_error_deg` from the vco_iq bench (qpll/iqbench.py), which the
+sign-off run starts from signoff/pll.toml. The figure is the worst of the four phase spacings at the
+outputs of the I and Q output drivers, taken from their differential crossings in an I-leading start
+once the drivers' duty-cycle loops have settled, over 8 mismatch samples at every corner with no
+trim. It must be at most 3 deg. Until the section on the settled read below, the bench ran through
+`make iq` from a configuration of its own, signoff/sweeps.toml, and read 6 to 8 ns after the
+operating point.
 
 ## Cause
 
@@ -251,3 +254,92 @@ build/split_h/loop_typ) was run through its two window runs and stopped there. I
 buffers, and the restart offset it takes out is 2383 ps in both. The window runs took 205 s and
 234 s of CPU, against 179 s and 215 s with the committed buffers, which is 9 to 15% more. Both
 ran on a shared machine, so part of the difference can be load.
+
+## Settled read
+
+The bench of attempt 3 read the spacings 6 to 8 ns after the operating point. Each driver's
+duty-cycle loop keeps its state on its averaging nodes (sensep, sensen) behind a pole near 150 ns,
+so that window saw the loops on their way from the static null of the operating point to their
+switching equilibrium. A 400 ns run of a full-swing I-leading start shows the way (slow, mismatch
+sample 1, 3.00 GHz at band 10 and vtune 0.4653 V, the bench's deck run by hand at commit f7e31db,
+schematic, build/proto/runs/long):
+
+| Window | I duty error | Q duty error | I/Q error |
+|---|---|---|---|
+| 5 to 7 ns | -0.009 deg | -0.564 deg | 0.341 deg |
+| 20 to 22 ns | -0.399 deg | -0.396 deg | 0.432 deg |
+| 60 to 62 ns | -0.818 deg | +0.182 deg | 0.539 deg |
+| 150 to 152 ns | -0.775 deg | +0.168 deg | 0.507 deg |
+| 380 to 398 ns | -0.778 deg | +0.170 deg | 0.507 deg |
+
+The bench of commit 32702cf read 0.387 deg for that sample and end. Running 150 ns or more at 50
+time steps a VCO cycle for each range end would cost about 90 s of CPU an end at slow on top of
+the sequence starts, so the bench finds the settled state first and then confirms it. Each range
+end runs three decks in turn, beside the sequence starts of the other end:
+
+| Run | Start | Length | Read |
+|---|---|---|---|
+| search 0 | operating point, full-swing I-leading kick | 12 ns | duty errors and the averaging nodes' gaps over 9 to 12 ns, and each node's divider ratio from the operating point |
+| search 1 | averaging nodes set by .ic, their difference moved by gap / (1 + 7) and their common mode by its gap | 12 ns | gaps, and the loop gain from the two searches |
+| read | averaging nodes set by .ic at the secant's zero of the difference's gap, common mode moved by its gap | 100 ns | spacings over 80 to 100 ns, and their change between 80 to 90 and 90 to 100 ns |
+
+Over whole cycles the outputs drive each averaging node towards its divider's share (about 2/3) of
+their mean, and the gap between that share and the node is what still moves it. The gap of a
+driver's node difference falls with 1 + T as the difference moves, where T is the loop gain at the
+switching equilibrium, which the search reads as about 7 at slow and 10 at typ. Where the operating
+point already lies within a few uV of the equilibrium, the two searches lie too close for a slope,
+and the step then falls back to the assumed gain of 7. Over the last 10 ns of the read runs the gaps
+of the node differences stay within 0.03 mV at slow, where the first search found up to 5.5 mV.
+
+The short runs are not read for the I/Q error. The kick's start-up pulls the nodes' common mode
+down by about 2 mV and shifts the amplifiers, and that residue takes some 60 ns to die out. With
+their gaps at zero, the 12 ns runs left the I duty error 0.025 deg off a 300 ns run (slow, sample
+1, 3.14 GHz), and the nodes' slope over 3 ns could not tell that residue from the loop's own
+motion. From the state found, the read run's spacings move by 0.008 deg between 60 to 70 and 70
+to 80 ns and by 0.002 deg between 80 to 90 and 90 to 100 ns at that end, so the read window is
+placed at 80 to 100 ns. Against runs long enough to settle from the operating point (sample 1, by
+hand as above, at the band and vtune that the bench found), the read runs of the bench agree
+within 0.01 deg of duty error:
+
+| Corner and end | Read run, 80 to 100 ns | Run from the operating point |
+|---|---|---|
+| slow, 3.00 GHz | I/Q error 0.508 deg, duty errors -0.771 and +0.173 deg | 0.507 deg, -0.778 and +0.170 deg (380 to 398 ns) |
+| slow, 3.14 GHz | I/Q error 0.445 deg, duty errors -0.726 and +0.148 deg | 0.443 deg, -0.730 and +0.148 deg (280 to 298 ns) |
+| typ, 3.00 GHz | I/Q error 0.570 deg, duty errors -0.742 and +0.171 deg | 0.567 deg, -0.741 and +0.169 deg (280 to 298 ns) |
+
+The typ run from the operating point read 0.429 deg at 6 to 8 ns, and it stays within 0.001 deg
+of its final spacings from 150 ns on.
+
+The bench prints `iq_drift_deg`, the largest change of a mean spacing between the halves of the
+read window over both ends, and fails with a MeasureError and a non-zero exit when it exceeds
+0.05 deg, so no I/Q error is printed from a loop that still moves. At slow the residue halves
+about every 10 ns, so after the window the spacings can still move by about as much again, under
+0.1 deg in all, which is 3% of the 3 deg limit. The sequence starts (kicks at several phases, Q
+leading at full swing and the wake from standby) keep their short runs, because the mode that
+wins is decided long before the loops settle.
+
+The vco_iq bench now runs in the sign-off run from signoff/pll.toml, after the loop, settle,
+cycles and model rows of the locked limits, and `make iq` runs `signoff sim signoff/pll.toml
+vco_iq --samples 8` at each corner.
+
+### Results
+
+`signoff sim signoff/pll.toml vco_iq --corner slow --samples 8 -j 1` at commit 96058af
+(schematic, build/iq/slow) gives:
+
+| Sample | iq_error_deg (3.00 / 3.14 GHz) | iq_drift_deg | i_leads_q | CPU | Wall |
+|---|---|---|---|---|---|
+| 1 | 0.508 / 0.445 | 0.0020 | 1 | 246 s | 139 s |
+| 2 | 0.526 / 0.544 | 0.0039 | 1 | 240 s | 139 s |
+| 3 | 1.472 / 1.535 | 0.0047 | 1 | 237 s | 141 s |
+| 4 | 1.686 / 1.701 | 0.0077 | 1 | 231 s | 141 s |
+| 5 | 0.294 / 0.249 | 0.0060 | 1 | 259 s | 144 s |
+| 6 | 1.271 / 1.257 | 0.0059 | 1 | 219 s | 129 s |
+| 7 | 1.053 / 1.057 | 0.0077 | 1 | 201 s | 115 s |
+| 8 | 0.688 / 0.670 | 0.0043 | 1 | 263 s | 155 s |
+
+The worst is 1.701 deg (sample 4, 3.14 GHz), against 1.594 deg from the early window of attempt 3
+with the same cells, and the row is met at slow. The CPU column is the sum over the sample's
+ngspice runs, on a machine shared with other runs. The whole run took 1106 s of wall time with two
+ngspice processes at a time. Commit 9b44ad2, whose search always took the secant, gave the same
+figures to the last digit.
