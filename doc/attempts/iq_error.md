@@ -343,3 +343,16 @@ with the same cells, and the row is met at slow. The CPU column is the sum over 
 ngspice runs, on a machine shared with other runs. The whole run took 1106 s of wall time with two
 ngspice processes at a time. Commit 9b44ad2, whose search always took the secant, gave the same
 figures to the last digit.
+
+Two samples at typ and fast through `signoff sim signoff/pll.toml vco_iq --corner C --samples 2 -j
+1` at the same commit (schematic, build/iq/typ and build/iq/fast) give:
+
+| Corner | Sample | iq_error_deg (3.00 / 3.14 GHz) | iq_drift_deg | i_leads_q | CPU | Wall |
+|---|---|---|---|---|---|---|
+| typ | 1 | 0.570 / 0.434 | 0.0084 | 1 | 246 s | 139 s |
+| typ | 2 | 0.466 / 0.430 | 0.0068 | 1 | 236 s | 141 s |
+| fast | 1 | 0.532 / 0.469 | 0.0035 | 1 | 252 s | 148 s |
+| fast | 2 | 0.444 / 0.481 | 0.0050 | 1 | 251 s | 147 s |
+
+Samples 3 to 8 at typ and fast were not run here; the sign-off run covers them. At about 4 CPU
+minutes a sample, the 24 samples of a sign-off run take about 95 CPU minutes.
