@@ -7,10 +7,11 @@ import numpy as np
 import pytest
 
 from qpll.edges import MeasureError
-from qpll.iqbench import (coupling_devices, coupling_factor, formula_error, formula_ratio,
-                          i_leads, iq_error, keeps_i_leading, modes, oscillator_variants,
-                          phase_lines,
-                          quadrature_offset, ring_down_q, scaled, spacings, worst_ratio)
+from qpll.iqbench import (coupling_devices, coupling_factor, check_settled, cycle_means,
+                          drift_rate, duty_error, formula_error, formula_ratio, i_leads,
+                          iq_error, keeps_i_leading, loop_gain, modes, oscillator_variants,
+                          phase_lines, quadrature_offset, ring_down_q, scaled, search_step, secant,
+                          spacings, window_drift, worst_ratio)
 from qpll.model.blocks import subcircuit
 
 CASES = Path(__file__).parent / "cases"
@@ -188,3 +189,155 @@ def test_modes_split_the_sequences():
     assert lead > 0.2 and lag < 0.002
     with pytest.raises(MeasureError):
         modes(time, 0 * time, np.sin(angle), 1e-9, STOP)
+
+
+# Settled read of the output drivers
+
+def driver_line(duty_deg, frequency=FREQUENCY, swing=0.25, stop=STOP):
+    """Differential output whose time high is half a period plus duty_deg."""
+    time = np.arange(0, stop, STEP)
+    phase = (time * frequency) % 1.0
+    high = phase < 0.5 + duty_deg / 360
+    # edges of a few ps, so the crossings fall between samples
+    return time, np.where(high, swing, -swing) + 0.02 * swing * np.sin(2 * np.pi * frequency * time)
+
+
+def test_duty_error_reads_both_signs():
+    print("duty error of a driver output")
+    for duty in (1.5, -0.7):
+        time, line = driver_line(duty)
+        assert duty_error(time, line, 1e-9, STOP) == pytest.approx(duty, abs=0.05)
+    time, line = driver_line(0.0)
+    assert duty_error(time, line, 1e-9, STOP) == pytest.approx(0.0, abs=0.05)
+
+
+def test_duty_error_of_garbled_lines_fails():
+    print("garbled driver outputs")
+    time, line = driver_line(1.0)
+    with pytest.raises(MeasureError):
+        duty_error(time, 1e-4 * line, 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        duty_error(time, line, 7e-9, 8e-9)
+    garbled = line.copy()
+    garbled[3000] = np.nan
+    with pytest.raises(MeasureError):
+        duty_error(time, garbled, 1e-9, STOP)
+
+
+def test_drift_rate_ignores_the_ripple():
+    print("drift of an averaging node under ripple")
+    time = np.arange(0, STOP, STEP)
+    edges = np.arange(1e-9, STOP, 1 / FREQUENCY)
+    for slope in (2e3, -5e2):
+        value = 0.65 + slope * time + 0.1e-3 * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
+        assert drift_rate(time, value, edges) == pytest.approx(slope, rel=0.02)
+        means, middles = cycle_means(time, value, edges)
+        assert means == pytest.approx(0.65 + slope * middles, abs=2e-7)
+    with pytest.raises(MeasureError):
+        drift_rate(time, 0.65 + 0 * time, edges[:3])
+    garbled = 0.65 + 0 * time
+    garbled[100:2000] = np.inf
+    with pytest.raises(MeasureError):
+        drift_rate(time, garbled, edges)
+
+
+def test_secant_finds_a_linear_root():
+    print("secant step")
+    assert secant([(0.0, 2.0), (1.0, -2.0)]) == pytest.approx(0.5)
+    assert secant([(5.0, 9.0), (1.0, -2.0), (2.0, 4.0)]) == pytest.approx(4 / 3)
+    for bad in ([(1.0, 2.0)], [(0.0, 1.0), (1.0, 1.0)], [(0.0, np.nan), (1.0, 1.0)]):
+        with pytest.raises(MeasureError):
+            secant(bad)
+
+
+def linear_driver(difference, common, settled_difference=0.2e-3, duty_at_settled=-0.78,
+                  gain=7.5, degrees_per_volt=-3e3, ratio=2 / 3):
+    """One run of a driver whose loop is linear: the gap of the node difference falls with
+    1 + gain from its settled value, and the common mode settles at 0.61 V."""
+    gap = -(1 + gain) * (difference - settled_difference)
+    target_plus = common + difference / 2 + gap / 2 + (0.61 - common)
+    target_minus = common - difference / 2 - gap / 2 + (0.61 - common)
+    return {"nodes": [common + difference / 2, common - difference / 2],
+            "means": [target_plus / ratio, target_minus / ratio],
+            "duty": duty_at_settled + degrees_per_volt * (difference - settled_difference)}
+
+
+def test_search_settles_a_linear_loop():
+    print("search on a linear loop, known answer")
+    steps, ratios = [], [2 / 3, 2 / 3]
+    plus, minus = 0.628, 0.628
+    for _ in range(2):
+        found = linear_driver(plus - minus, (plus + minus) / 2)
+        plus, minus, common_gap = search_step(steps, found, ratios)
+    assert plus - minus == pytest.approx(0.2e-3, abs=1e-9)
+    assert (plus + minus) / 2 == pytest.approx(0.61, abs=1e-9)
+    assert common_gap == pytest.approx(0.0, abs=1e-9)
+    assert loop_gain(steps) == pytest.approx(7.5, rel=1e-6)
+    # a loop far weaker than the first step assumes still lands by the second
+    steps = []
+    for difference in (0.0, 1e-3):
+        found = linear_driver(difference, 0.61, gain=0.5)
+        plus, minus, _ = search_step(steps, found, ratios)
+    assert plus - minus == pytest.approx(0.2e-3, abs=1e-9)
+    assert loop_gain(steps) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_search_falls_back_when_the_runs_lie_too_close():
+    print("search from an operating point near the equilibrium")
+    ratios = [2 / 3, 2 / 3]
+    # the second run lands 0.2 uV from the first, and a 3 uV error in its gap reads as a
+    # gain of the wrong sign
+    steps = []
+    search_step(steps, linear_driver(0.2018e-3, 0.61), ratios)
+    found = linear_driver(0.2016e-3, 0.61)
+    found["means"][0] -= 3e-6 * 1.5
+    plus, minus, _ = search_step(steps, found, ratios)
+    assert not 0 <= loop_gain(steps) <= 50
+    assert plus - minus == pytest.approx(0.2016e-3 + (-8.5 * 0.0016e-3 - 3e-6) / 8, abs=1e-10)
+    assert abs(plus - minus - 0.2e-3) < 1e-6
+
+
+def drifting_phases(q_ramp_deg, start=1e-9, stop=STOP):
+    """Four phase lines whose Q pair moves linearly by q_ramp_deg from start to stop."""
+    time = np.arange(0, stop, STEP)
+    angle = 2 * np.pi * FREQUENCY * time
+    lag = np.radians(90 + q_ramp_deg * (time - start) / (stop - start))
+    i_line, q_line = np.cos(angle), np.cos(angle - lag)
+    return time, [i_line, q_line, -i_line, -q_line]
+
+
+def test_window_drift_reads_a_moving_spacing():
+    print("spacings moving over the read window")
+    time, lines = drifting_phases(0.0)
+    assert window_drift(time, lines, 1e-9, STOP) < 0.005
+    assert check_settled(window_drift(time, lines, 1e-9, STOP)) < 0.005
+    # Q moves by 0.04 deg over the window, so the halves lie 0.02 deg apart
+    for ramp in (0.04, -0.04):
+        time, lines = drifting_phases(ramp)
+        assert window_drift(time, lines, 1e-9, STOP) == pytest.approx(0.02, abs=0.003)
+    # 0.3 deg over the window is a loop that has not settled
+    time, lines = drifting_phases(0.3)
+    drift = window_drift(time, lines, 1e-9, STOP)
+    assert drift == pytest.approx(0.15, abs=0.005)
+    with pytest.raises(MeasureError):
+        check_settled(drift)
+
+
+def test_garbled_read_fails():
+    print("garbled read window and search input")
+    time, lines = drifting_phases(0.0)
+    with pytest.raises(MeasureError):
+        window_drift(time, lines[:3], 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        window_drift(time, lines, 5.9e-9, STOP)
+    garbled = [line.copy() for line in lines]
+    garbled[2][4000] = np.nan
+    with pytest.raises(MeasureError):
+        window_drift(time, garbled, 1e-9, STOP)
+    with pytest.raises(MeasureError):
+        check_settled(float("nan"))
+    found = linear_driver(0.0, 0.61)
+    with pytest.raises(MeasureError):
+        search_step([], {**found, "duty": np.nan}, [2 / 3, 2 / 3])
+    with pytest.raises(MeasureError):
+        search_step([], {**found, "means": found["means"][:1]}, [2 / 3, 2 / 3])
