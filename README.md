@@ -24,8 +24,10 @@ extracted yet. "Model" means the Python loop model (qpll/model) with parameters 
 measured on the schematic blocks at the same corner, and "estimate" marks a noise figure built from
 simulated sensitivities and device noise. Unless a row says otherwise, the run is the sign-off run
 of .ci/run on a clean clone of commit 8bbf6cf (96 minutes on 8 cores), and the figures are given
-for typ / slow / fast. Rows that are not met or not built are listed in signoff/pending with their
-reasons, and CI prints that list. That run ended in SIGNOFF OPEN: 27 of 35 spec items passed, every
+for typ / slow / fast. Rows marked "by bench" come from `signoff sim signoff/pll.toml BENCH
+--corner CORNER` on the commit named in the row, made after that run with the changes that the row
+names. Rows that are not met or not built are listed in signoff/pending with their reasons, and CI
+prints that list. The run of 8bbf6cf ended in SIGNOFF OPEN: 27 of 35 spec items passed, every
 failed item stands on signoff/pending, and the three planted faults were caught. Only SIGNOFF PASS
 is signed off.
 
@@ -41,25 +43,26 @@ is signed off.
 | range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
-| drift_margin (own row) | at least 0 MHz | +4.7 / -5.6 / +1.6 MHz, unmet at slow (pending) | schematic | vco |
+| drift_margin (own row) | at least 0 MHz | +1.28 / -7.33 / +8.83 MHz with the band kept and held at the measured both-on preset of 0.5872 / 0.5639 / 0.6232 V, unmet at slow (pending); by bench on af0cc17 | schematic | vco |
 | bandwidth | 2 to 4 MHz at both range ends | 2.88 / 2.61 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
 | phase_margin | at least 50 deg at both range ends | 63.9 / 65.8 / 61.7 deg at N = 24.00, 64.0 / 65.9 / 61.7 deg at N = 25.12 | model | model |
-| cold_lock | at most 20 us | 12.54 / 12.84 / 12.33 us; worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 with both restart offsets | model around pll_core in cocotb, with the converter table, reset pulse and sampler threshold of each corner | model |
-| relock | at most 2 us | 0.73 / 0.85 / 0.61 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values | model around pll_core in cocotb | model |
+| loop_gain_bandwidth, loop_gain_phase_margin (own rows) | 2 to 4 MHz, at least 50 deg | 2.61 / 2.70 MHz and 65.83 / 65.85 deg at slow (N = 24.00 / 25.12), the model bench's own figures; by bench on b9429a9 at slow only | model | loop_gain |
+| cold_lock | at most 20 us | 12.80 us at slow, worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 at the latest and earliest restart, by bench on c6ba53a with the restart latency and every block figure measured at slow; 12.54 / 12.33 us at typ / fast in the run of 8bbf6cf, before the restart latency | model around pll_core in cocotb, with the converter table, reset pulse, sampler threshold, both-on preset voltage and restart latency and spread that the model bench measured at the corner | model |
+| relock | at most 2 us | 1.20 us at slow after 10.53 us of standby (3 mV of droop at 125 C), both carry values, with the first divider edge from 48 ps early to 656 ps late (restart at both range ends, 3.14 GHz's one-period-late release included), by bench on c6ba53a; 0.73 / 0.61 us at typ / fast in the run of 8bbf6cf, before the restart latency | model around pll_core in cocotb | model |
 | jitter | at most 1.5 ps at slow | 1.107 ps at N = 25 - 0.00005 (quantization 0.897, INL 0.530, pump 0.251, LMS 0.181, R1 and R3 0.123, QVCO 0.114, reference 0.110, converter thermal 0.048 ps) | model, estimate | model (slow only) |
 | dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps | schematic | dtc |
 | dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB | schematic | dtc |
-| divider_count | 0 miscounts | 0 / 0 / 0 in 64 random ratios | schematic | divider |
+| divider_count | 0 miscounts | 0 / 0 / 0 in 64 random ratios, each run with p moved 4.0 to 5.0 ns and 1.9 to 3.0 ns after the divider edge; by bench on 9904146 | schematic | divider |
 | pump_offset (own row) | -10 to 10 ps | +3.8 / -7.5 / +7.5 ps (reset pulse 90 / 122 / 61 ps) | schematic | detector_pump |
 | sampler_sign (own row) | 1 | 1 / 1 / 1 | schematic | sampler |
 | sampler_reach (own row) | at least 16 ps | 29.1 / 48.2 / 19.3 ps (code 32 at +5.8 / +6.3 / +1.3 ps) | schematic | sampler_trim |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic |
-| logic_bench | 0 failed cases | 0 of 11 | Icarus with cocotb, model at typ parameters | logic |
+| logic_bench | 0 failed cases | 0 of 14 (with a hold from a running divider at both carry values, a wake with skip_search at band 5 and LMS at N = 24 + 1/3); by bench on 373fbcf | Icarus with cocotb, model at typ parameters and the restart cell's typical latency | logic |
 | cal_fail_band, cal_fail_lms | 1 | 1, 1 | Icarus with cocotb, model at typ parameters | logic |
-| iq_error | at most 3 deg, 8 mismatch samples | worst 1.643 / 1.594 / 1.581 deg (sample 4 at each), with the duty-cycle loop in the I and Q drivers; pending only because sign-off doesn't run the bench, which reads before the drivers' loop has settled | schematic | vco_iq, through `make iq` outside CI (doc/sweeps.md, commit 5f2d3ec's cells) |
-| iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 runs with the I and Q drivers, pending only because sign-off doesn't run the bench | schematic | vco_iq, through `make iq` outside CI |
+| iq_error | at most 3 deg, 8 mismatch samples | worst 1.701 deg at slow (sample 4, 3.14 GHz) over 8 samples, 0.570 and 0.532 deg at typ and fast over 2 samples each, read over 80 to 100 ns of a run started at the drivers' settled loop state, spacings moving by at most 0.0084 deg over that window; by bench on 96058af | schematic | vco_iq |
+| iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in every sample run (8 at slow, 2 at typ and fast); by bench on 96058af | schematic | vco_iq |
 | iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
-| restart_offset (own row) | at most 160 ps | 142.85 / 147.34 / 142.67 ps (mean latency 1298 / 1465 / 1173 ps) | schematic | restart |
+| restart_offset (own row) | at most 160 ps | 170.21 / 471.87 / 168.01 ps, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap; latency 1298.0 / 1459.2 / 1207.3 ps at 3.00 GHz and 1266.4 / 1457.7 / 1173.6 ps at 3.14 GHz; by bench on 9904146 | schematic | restart |
 | lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is written but not yet in sign-off, because it can't yet line the released divider up with the converted reference | | |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
@@ -99,20 +102,23 @@ signoff/pll.toml` runs them all at every corner of their rows.
 |---|---|---|---|
 | loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
 | settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps, and their difference from the model | every corner |
-| model | detector driving the pump, filter, varactor load, tuning curves and every band at mid-window, then the model; cold lock and relock with cocotb around pll_core at the corner's parameters; at slow also the ISF, `.noise` and converter runs of the jitter estimate | bw_mhz and pm_deg at N = 24.00 and 25.12, cold_lock_us, relock_us, standby_us, droop_mv, jitter_ps and its share from each source (slow) | every corner |
-| vco | QVCO with its two output drivers, tap buffer, dummy and loads | fmin_ghz, fmax_ghz, overlap_mhz, drift_margin_mhz, kvco_spread_pct | every corner |
+| model | detector driving the pump, filter, varactor load, tuning curves and every band at mid-window, then the model; the dtc, detector_pump and sampler_trim decks, the filter with both presets on and the restart bench's runs at both range ends, which the cosimulation takes; cold lock and relock with cocotb around pll_core; at slow also the ISF, `.noise` and converter runs of the jitter estimate | bw_mhz and pm_deg at N = 24.00 and 25.12, dtc_code0_ps, dtc_step_ps, reset_pulse_ps, sampler_offset_ps, trim_step_ps, preset_v, restart_remainder_ps, restart_late_ps, restart_early_ps, cold_lock_us, relock_us, standby_us, droop_mv, jitter_ps and its share from each source (slow) | every corner |
+| loop_gain | the model bench's first part alone: detector driving the pump, filter, varactor load and the tuning curves of the range ends' bands, then the model's linear figures | bw_mhz and pm_deg at N = 24.00 and 25.12 | every corner |
+| vco | filter with both presets on, then the QVCO with its two output drivers, tap buffer, dummy and loads | preset_v, fmin_ghz, fmax_ghz, overlap_mhz, drift_temp_mhz, drift_supply_mhz, drift_margin_mhz (band kept and held at preset_v), kvco_spread_pct | every corner |
+| vco_iq | QVCO with its two output drivers, tap buffer, dummy and loads, 8 mismatch samples | iq_error_deg once the drivers' duty-cycle loops have settled, iq_drift_deg, i_leads_q over kicks at several phases, Q leading at full swing and a wake from standby, at both range ends | every corner |
 | dtc | converter with its driver and load | range_ps, step_max_ps, inl_lsb, history_ps | every corner |
-| divider | divider chain from the tap buffer | miscounts in 64 random ratios | every corner |
+| divider | divider chain from the tap buffer | miscounts in 64 random ratios, with p moved 4.0 to 5.0 ns and 1.9 to 3.0 ns after the divider edge | every corner |
 | detector_pump | detector driving the pump into the filter | offset_ps, charge_fc_at_zero, reset_pulse_ps | every corner |
 | sampler | sampler | sign_ok from both toggle start states | every corner |
 | sampler_trim | sampler | threshold_mid_ps, reach_ps | every corner |
-| restart | divider chain from the tap buffer released through the restart cell, converter for dtc_out | offset_ps and latency_ps over 8 tap phases and first ratios 24 and 25 | every corner |
+| restart | divider chain from the tap buffer released through the restart cell, converter for dtc_out, one transient a range end | offset_ps (worst of both range ends), and at 3.00 and 3.14 GHz latency_ps, residual_ps, late_ps, early_ps, gap_ps and the hold's edge on div, over 16 tap phases and first ratios 24 and 25 with the first count 4 less, and a hold from a running chain at each ratio | every corner |
 | iq_theory | QVCO with its buffers, one tank detuned, two coupling widths | formula_ratio | typ |
 | logic | pll_core in Icarus: the reset count, then cocotb around the model (doc/logic.md) | x_outputs, failures, band_fail_flagged, lms_fail_flagged | none |
 
-`make iq` runs the vco_iq bench (I/Q error and start sequence at both range ends, 8 mismatch
-samples at every corner) through signoff/sweeps.toml, outside the sign-off run, and doc/sweeps.md
-records its results. The cycles bench (qpll/cyclesbench.py, ten transistor cycles started in lock)
+`make iq` runs the vco_iq bench at every corner with 8 mismatch samples, as the sign-off run
+does. The vco_iq bench finds the state of the output drivers' averaging nodes from two 12 ns
+search runs, starts a 100 ns run there and reads the spacings over its last 20 ns. It fails when a
+mean spacing moves by more than 0.05 deg between the halves of that window. The cycles bench (qpll/cyclesbench.py, ten transistor cycles started in lock)
 is written but not yet in sign-off.
 
 The block testbenches in bench/blocks/ are for design work: `make block BENCH=pfd_tb CORNER=slow`.
@@ -165,8 +171,9 @@ at 6 ns, because a noiseless run has nothing else to start it. The kick is the b
 
 These were found in the benches and are not yet fixed:
 
-- A held band loses the target at the slow corner after the worst drift (row drift_margin, -6.5 MHz
-  in the vco bench): cooling from 125 to -40 C moves the band up by up to 22 MHz there.
+- A held band loses the target at the slow corner after the worst drift (row drift_margin, -7.33 MHz
+  in the vco bench at the measured preset of 0.5639 V): cooling from 125 to -40 C raises band 11 by
+  21.4 MHz, and its lowest kept target lies 14.1 MHz above its bottom. Typ keeps only +1.28 MHz.
 - KVCO spreads by 64 to 68% over the bands and window that cover 3.00 to 3.14 GHz (vco bench,
   (max - min) / mean of the local gain), against 15% in the tuning budget. The bandwidth and phase
   margin rows are met at both range ends all the same.
@@ -174,13 +181,17 @@ These were found in the benches and are not yet fixed:
   pll_logic with presets. In the loop deck pll_logic releases the restart cell before the oscillator
   has started, so the divider's first edge follows the start-up and the bench still finds its presets
   from whole-deck runs.
-- At slow the restart cell's release at tap phase 4 lies near the edge of its retime: with 7 mV
-  less tap swing (a duty-cycle loop tried in the tap buffer) the first edge of ratio 25 came one VCO
-  period late while ratio 24's did not (restart bench, schematic, by hand). The restart bench stops
-  0.2 ns after the latest first edge at slow, so such an edge reads as a failed run.
-- The vco_iq bench reads the I/Q spacing 6 to 8 ns after the operating point, while the drivers'
-  duty-cycle loop settles over about 150 ns, so its figures lie below those of drivers that have
-  run for a while (a settled sigma of 0.70 deg of duty error was found for one driver alone at slow).
+- Over a continuous phase of the oscillator against the reference, the restart's first divider edge
+  spans a whole VCO period about its mean, so its worst offset is T/2 (166.7 ps at 3.00 GHz) at
+  every corner (row restart_offset). Retiming on either tap polarity, with the divider's first cell
+  started on that polarity, would halve it and is not built yet.
+- At slow and 3.14 GHz a release within 10 ps of the retime's decision point comes one VCO period
+  late (restart bench), because en_div reaches the first divider cell at that cell's own decision
+  point. The model bench carries it into relock as the latest restart offset.
+- The released chain's last cell reads p of the first division up to 3.1 ns after the converted
+  edge at slow, past the falling edge of ref that launches p in lock. pll_core keeps the first
+  count on p until the next rising edge of ref, 0.4 to 1.8 ns before the first divider edge. The
+  flow that would time that window is not built.
 - The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
   the filter droops by 3 mV in only 3.0 us at fast, 8.8 us at typ and 10.5 us at slow. That sets
   the longest standby after which relock is judged.
@@ -200,10 +211,10 @@ These were found in the benches and are not yet fixed:
 - In the sign-off run on commit 8bbf6cf the loop bench took 83 minutes (163 ngspice CPU-minutes;
   its closed and frequency-step runs took 4240 and 4237 s side by side, against 3141 and 1792 s in
   the run on 85cc331 before the restart cell, the new divider and the 1.0 us frequency step), and
-  the whole .ci/run 96 minutes of its 120, against the 105 of the architecture. Sign-off starts
-  its benches in the order of the specification's rows, so a bench whose row comes before
-  lock_typical and that runs many times (vco_iq, 24 mismatch runs) would hold the loop back, and
-  runs outside CI.
+  the whole .ci/run 96 minutes of its 120, against the 105 of the architecture. The locked rows now
+  start the loop's benches first, and the vco_iq bench (about 4 CPU-minutes a sample, 24 samples)
+  and the longer model bench (the restart runs add about 11 CPU-minutes a corner) run in its
+  shadow. The filter fault reruns only the loop_gain bench (about 3 minutes a corner).
 
 ## Set-up and use
 
