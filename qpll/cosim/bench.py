@@ -238,8 +238,11 @@ async def standby_wake(bench, n):
                   f"ps before standby, vtune moved {held * 1e3:.3f} mV", flush=True)
             bench.check(f"carry {carry}: standby stops the blocks and keeps band, trim, gain "
                         "and p", stopped and kept)
-            bench.check(f"carry {carry}: first phase within 20 ps of the phase before standby",
-                        first is not None and abs(first - phase) <= 20e-12)
+            # the restart cell's remainder beyond whole periods is the circuit's, not the logic's
+            expected = phase + side.restart_remainder
+            bench.check(f"carry {carry}: first phase within 20 ps of the phase before standby "
+                        f"plus the restart's remainder ({expected * 1e12:.1f} ps)",
+                        first is not None and abs(first - expected) <= 20e-12)
             settle_text = f"{settle:.2f} us" if settle is not None else "never"
             bench.check(f"carry {carry}: within 20 ps of that phase {settle_text} after the "
                         "wake, 2 us allowed", settle is not None and settle <= 2.0)
@@ -337,8 +340,10 @@ async def hold_running(bench, n):
                     not stepped)
         bench.check(f"carry {carry}: first count {first_count} = {int(n)} + carry - {latency}",
                     first_count == int(n) + carry - latency)
-        bench.check(f"carry {carry}: first phase within 20 ps of the phase before the hold",
-                    abs(first - phase) <= 20e-12)
+        expected = phase + side.restart_remainder
+        bench.check(f"carry {carry}: first phase within 20 ps of the phase before the hold plus "
+                    f"the restart's remainder ({expected * 1e12:.1f} ps)",
+                    abs(first - expected) <= 20e-12)
         bench.check(f"carry {carry}: lock flag again ({again} cycles)", again is not None)
     bench.check(f"both carries held ({sorted(seen)})", len(seen) == 2)
     bench.case(name, f"carries {sorted(seen)}")

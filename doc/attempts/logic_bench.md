@@ -88,3 +88,21 @@ swallows the edge 48 cycles into a window and checks that the trim stays within 
 value before the slip. `signoff sim signoff/pll.toml logic --corner typ` (run build/band_h/logic)
 passed all 11 cases, with loss of lock 21 cycles after the slip, lock again after 322 cycles and
 the trim at 31 against 32.
+
+## Lock flag at N = 25.0025 with the restart cell's latency
+
+With the restart cell modelled as its bench measured it (a first edge 26 ps early at typ, beyond
+the 4 whole VCO periods that the logic takes off the first count), the sign-off run of .ci/run on
+commit 3428144 failed three cases of the logic bench. Two were the bench's own checks of the first
+phase after a wake and after a hold, which compared it with the phase before standby and so took
+the circuit's remainder for a fault of the logic. They now expect the phase before standby plus
+the restart's remainder, within the same 20 ps, and pass (-26.0 ps against -26.3 ps expected,
+`signoff sim signoff/pll.toml logic` on the commit that follows 3428144).
+
+The third stays a miss. The cold lock at N = 25.0025, which starts from the state that the case at
+N = 24.995 leaves, settles (phase within 0.87 ps of its final -0.3 ps, drift -0.39 ppm, gain 854
+against 853.2) but raises no lock flag within the 2500 cycles (20 us) of the case. Near an integer
+the phase is steady and the sampler's sign changes only as the slow servo steps the trim, so lock
+detection waits for the servo. The model bench's cold lock from reset at the same ratio reads
+12.53 us at typ in the same sign-off run. The case is not changed, and row logic_bench stands on
+the pending list until lock detection near an integer is mended.
