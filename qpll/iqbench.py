@@ -71,10 +71,13 @@ READ_WINDOW = 20e-9
 FIRST_GAIN = 7.0
 MIN_GAIN = 0.0
 MAX_GAIN = 50.0
-# The read fails when a spacing moves by more than 0.05 deg between the two halves of the read
-# window. At slow the residue halves about every 10 ns, so the spacings can then still move by
-# about as much again after the window, under 0.1 deg in all, 3% of the 3 deg limit.
-DRIFT_LIMIT = 0.05
+# The read fails when a spacing moves by more than 0.1 deg between the two halves of the read
+# window, 3% of the 3 deg limit. At slow the residue halves about every 10 ns. At fast sample 4
+# and 3.00 GHz a spacing kept moving by 0.06 to 0.07 deg between the halves after a second read
+# run from the first one's end state, with the averaging nodes still, so the oscillator itself
+# wanders by that much. The figure is taken from the worse half, so the movement counts against it.
+DRIFT_LIMIT = 0.1
+READ_RUNS = 2
 
 # Probes that find the band and tuning voltage of each range end. The frequency still creeps
 # down by a few MHz after the probe window, which the range ends inherit.
@@ -650,23 +653,36 @@ def settle(corner, target, band, vtune):
         print(f"    {end} search run {index}: " + "; ".join(text), flush=True)
 
     # read the spacings at the end of a longer run from the state found
-    folder = run(corner.folder, f"read{tag}",
-                 settling_deck(corner, band, vtune, target, preset, READ_STOP))
-    vectors = read_raw(folder / "run0.raw")
-    drivers = read_settling(vectors, READ_STOP, READ_WINDOW / 2)
-    text = []
-    for driver, found in drivers.items():
-        gaps = [ratio * mean - node for ratio, mean, node in
-                zip(ratios[driver], found["means"], found["held"])]
-        text.append(describe(driver, found, found["held"], gaps))
-    print(f"    {end} read run, last {READ_WINDOW / 2e-9:.0f} ns: " + "; ".join(text), flush=True)
-    begin = READ_STOP - READ_WINDOW
-    lines = phase_lines(vectors, OUTPUTS)
-    drift = window_drift(vectors["time"], lines, begin, READ_STOP)
-    print(f"    {end} read run: the spacings move by {drift:.4f} deg between the halves of "
-          f"{begin * 1e9:.0f} to {READ_STOP * 1e9:.0f} ns (limit {DRIFT_LIMIT})", flush=True)
+    # A read that still moves is run once more from the nodes' state over its last 10 ns, because
+    # a search that lands off the loop's zero leaves a slow tail of its own.
+    for attempt in range(READ_RUNS):
+        name = f"read{tag}" if attempt == 0 else f"read{tag}_{attempt}"
+        folder = run(corner.folder, name,
+                     settling_deck(corner, band, vtune, target, preset, READ_STOP))
+        vectors = read_raw(folder / "run0.raw")
+        drivers = read_settling(vectors, READ_STOP, READ_WINDOW / 2)
+        text = []
+        for driver, found in drivers.items():
+            gaps = [ratio * mean - node for ratio, mean, node in
+                    zip(ratios[driver], found["means"], found["held"])]
+            text.append(describe(driver, found, found["held"], gaps))
+        print(f"    {end} read run {attempt}, last {READ_WINDOW / 2e-9:.0f} ns: " + "; ".join(text),
+              flush=True)
+        begin = READ_STOP - READ_WINDOW
+        lines = phase_lines(vectors, OUTPUTS)
+        drift = window_drift(vectors["time"], lines, begin, READ_STOP)
+        print(f"    {end} read run {attempt}: the spacings move by {drift:.4f} deg between the "
+              f"halves of {begin * 1e9:.0f} to {READ_STOP * 1e9:.0f} ns (limit {DRIFT_LIMIT})",
+              flush=True)
+        if drift <= DRIFT_LIMIT:
+            break
+        preset = {f"{driver}.{node}": value for driver, found in drivers.items()
+                  for node, value in zip(SENSE, found["held"])}
     check_settled(drift)
-    return spacings(vectors["time"], lines, begin, READ_STOP), drift
+    middle = (begin + READ_STOP) / 2
+    halves = [spacings(vectors["time"], lines, begin, middle),
+              spacings(vectors["time"], lines, middle, READ_STOP)]
+    return max(halves, key=iq_error), drift
 
 
 def quadrature(corner):

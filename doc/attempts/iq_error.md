@@ -356,3 +356,15 @@ Two samples at typ and fast through `signoff sim signoff/pll.toml vco_iq --corne
 
 Samples 3 to 8 at typ and fast were not run here; the sign-off run covers them. At about 4 CPU
 minutes a sample, the 24 samples of a sign-off run take about 95 CPU minutes.
+
+## Read that keeps moving at fast sample 4
+
+In the sign-off run of .ci/run on commit 496bb28, fast sample 4 gave no value: at 3.00 GHz its read
+run's spacings moved by 0.0579 deg between the halves of 80 to 100 ns, against the bench's bound of
+0.05 deg, while every other sample moved by 0.012 deg at most. A second read run from the first
+one's end state (the averaging nodes' means over its last 10 ns), run by hand with that sample's
+header, moved by 0.0684 deg with the nodes' gaps under 0.02 mV and their drift under 0.0001 mV/ns,
+so the driver loops had settled and the oscillator itself wanders by that much. The bench now
+reruns a moving read once from the end state, bounds the movement at 0.1 deg (3% of the limit),
+and takes the I/Q error from the worse half of the window. Fast sample 4 then read 1.557 deg with
+i_leads_q = 1 (`python3 -m qpll.iqbench vco_iq` with the sample's header, by hand, schematic).
