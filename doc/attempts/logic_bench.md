@@ -93,11 +93,11 @@ the trim at 31 against 32.
 
 With the restart cell modelled as its bench measured it (a first edge 26 ps early at typ, beyond
 the 4 whole VCO periods that the logic takes off the first count), the sign-off run of .ci/run on
-commit 3428144 failed three cases of the logic bench. Two were the bench's own checks of the first
+commit 496bb28 failed three cases of the logic bench. Two were the bench's own checks of the first
 phase after a wake and after a hold, which compared it with the phase before standby and so took
 the circuit's remainder for a fault of the logic. They now expect the phase before standby plus
 the restart's remainder, within the same 20 ps, and pass (-26.0 ps against -26.3 ps expected,
-`signoff sim signoff/pll.toml logic` on the commit that follows 3428144).
+`signoff sim signoff/pll.toml logic` after commit 3428144, and the sign-off run of 672ef8c).
 
 The third stays a miss. The cold lock at N = 25.0025, which starts from the state that the case at
 N = 24.995 leaves, settles (phase within 0.87 ps of its final -0.3 ps, drift -0.39 ppm, gain 854
