@@ -4,6 +4,7 @@ import math
 import re
 
 from qpll.edges import MeasureError
+from qpll.model.blocks import filter_hold_lines
 from qpll.ngspice import STDCELLS
 
 HOLD_POINTS = (0.35, 0.4625, 0.575, 0.6875, 0.80)
@@ -27,37 +28,11 @@ def deck(corner, temps):
         f".include {STDCELLS}",
         f".param vt={HOLD_POINTS[0]}",
         "",
-        "* supplies and logic levels",
-        f"Vdd vdd 0 {corner.vdd}",
-        f"Vhigh high 0 {corner.vdd}",
-        "Vlow low 0 0",
-        "",
-        "* bias on, oscillator off, presets open, band bits through kit buffers",
-        "Xen_bias en_bias high vdd 0 sg13g2_buf_2",
-        "Xen_vco en_vco low vdd 0 sg13g2_buf_2",
-        "Xpreset preset_off low vdd 0 sg13g2_buf_2",
-        "Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias",
-        "XCw_vlow vlow 0 cparasitic c=50f",
-        "XCw_vhigh vhigh 0 cparasitic c=50f",
     ]
-    for bit in range(4):
-        level = "high" if (STANDBY_BAND >> bit) & 1 else "low"
-        lines.append(f"Xband{bit} band{bit} {level} vdd 0 sg13g2_buf_2")
-    lines += [
-        "",
-        "* detector held in reset, pump at trim 10",
-        "Xup up high vdd 0 sg13g2_inv_2",
-        "Xupb upb low vdd 0 sg13g2_inv_2",
-        "Xdn dn high vdd 0 sg13g2_inv_2",
-        "Xdnb dnb low vdd 0 sg13g2_inv_2",
-        "Xicp1 icp1 high vdd 0 sg13g2_buf_2",
-        "Xicp0 icp0 low vdd 0 sg13g2_buf_2",
-        "Xcp up upb dn dnb cp icp0 icp1 en_bias ib6 vdd 0 chargepump",
-        "",
-        "* filter and oscillator on vtune",
-        "Xfilter cp vtune vlow vhigh preset_off preset_off 0 loopfilter",
-        "Xvco ip in qp qn vtune band0 band1 band2 band3 en_vco ib0 vdd 0 qvco",
-        "XCw_vtune vtune 0 cparasitic c=10f",
+    head, body = filter_hold_lines(corner.vdd, STANDBY_BAND, False, "preset_off", "preset_off",
+                                   "bias on, oscillator off, presets open, band bits through "
+                                   "kit buffers")
+    lines += head + ["Xpreset preset_off low vdd 0 sg13g2_buf_2"] + body + [
         "",
         "* vtune held through the sense source",
         "Vhold vtune 0 {vt}",

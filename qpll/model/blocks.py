@@ -476,30 +476,29 @@ PRESET_LINE = re.compile(r"^preset c1 (\S+) cp (\S+) vtune (\S+) vlow (\S+) vhig
 PRESET_SPREAD = 5e-3
 
 
-def preset_deck(corner):
-    """The loop filter with both preset switches on, fed by the bias block's vlow and vhigh, with
-    the pump's detector held in reset and the running oscillator's varactors on vtune, as band
-    search holds the filter at mid-window."""
-    lines = _header(corner, "* Loop filter with both presets on")
-    lines += [
+def filter_hold_lines(vdd, band, vco_on, preset_low, preset_high, comment):
+    """Supplies, the bias block, band bits, the pump with its detector held in reset, the filter
+    and the oscillator on vtune, as band search and standby hold the filter.
+
+    preset_low and preset_high are the nets of the filter's preset switches, which the caller
+    drives through kit buffers named in its own lines.
+    """
+    lines = [
         "* supplies and logic levels",
-        f"Vdd vdd 0 {corner.vdd}",
-        f"Vhigh high 0 {corner.vdd}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vhigh high 0 {vdd}",
         "Vlow low 0 0",
         "",
-        "* bias on, both presets on and band bits through kit buffers",
+        f"* {comment}",
         "Xen_bias en_bias high vdd 0 sg13g2_buf_2",
-        "Xen_vco en_vco high vdd 0 sg13g2_buf_2",
-        "Xpreset_low preset_low high vdd 0 sg13g2_buf_2",
-        "Xpreset_high preset_high high vdd 0 sg13g2_buf_2",
+        f"Xen_vco en_vco {'high' if vco_on else 'low'} vdd 0 sg13g2_buf_2",
+    ]
+    return lines, [
         "Xbias en_bias vlow vhigh ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias",
         "XCw_vlow vlow 0 cparasitic c=50f",
         "XCw_vhigh vhigh 0 cparasitic c=50f",
-    ]
-    for bit in range(4):
-        level = "high" if (PRESET_BAND >> bit) & 1 else "low"
-        lines.append(f"Xband{bit} band{bit} {level} vdd 0 sg13g2_buf_2")
-    lines += [
+        *(f"Xband{bit} band{bit} {'high' if (band >> bit) & 1 else 'low'} vdd 0 sg13g2_buf_2"
+          for bit in range(4)),
         "",
         "* detector held in reset, pump at trim 10",
         "Xup up high vdd 0 sg13g2_inv_2",
@@ -511,9 +510,22 @@ def preset_deck(corner):
         "Xcp up upb dn dnb cp icp0 icp1 en_bias ib6 vdd 0 chargepump",
         "",
         "* filter and oscillator on vtune",
-        "Xfilter cp vtune vlow vhigh preset_low preset_high 0 loopfilter",
+        f"Xfilter cp vtune vlow vhigh {preset_low} {preset_high} 0 loopfilter",
         "Xvco ip in qp qn vtune band0 band1 band2 band3 en_vco ib0 vdd 0 qvco",
         "XCw_vtune vtune 0 cparasitic c=10f",
+    ]
+
+
+def preset_deck(corner):
+    """The loop filter with both preset switches on, fed by the bias block's vlow and vhigh, with
+    the pump's detector held in reset and the running oscillator's varactors on vtune, as band
+    search holds the filter at mid-window."""
+    head, body = filter_hold_lines(corner.vdd, PRESET_BAND, True, "preset_low", "preset_high",
+                                   "bias on, both presets on and band bits through kit buffers")
+    lines = _header(corner, "* Loop filter with both presets on") + head + [
+        "Xpreset_low preset_low high vdd 0 sg13g2_buf_2",
+        "Xpreset_high preset_high high vdd 0 sg13g2_buf_2",
+    ] + body + [
         "",
         ".control",
         "op",
