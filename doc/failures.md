@@ -183,6 +183,15 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   step and the first divider edge). Both are now marked unpaired and skipped.
 - tb_div_clock had no time-out, so a missing clk_div hung make test-logic. It now stops at 20 us.
 
+- The model bench's cosimulation stopped at slow with "did not cold-lock at every ratio and offset"
+  although every case locked (by-hand model bench run on c0b917b): the restart envelope gave
+  offsets to full float precision and the case record keeps ten digits, so the check found no case
+  at the offsets it asked for. Cases are now matched to their offsets to the femtosecond.
+- In the sign-off run of 496bb28 the logic bench failed its first-phase checks after a wake and
+  after a hold (-26.0 ps against -0.3 ps), because they took the restart cell's remainder beyond
+  the four whole periods, a property of the circuit, for a fault of the logic. They now expect the
+  phase before plus that remainder, within the same 20 ps.
+
 ## Cycles bench
 
 - The cycles bench's logic could not line the released divider up with the converted reference at
