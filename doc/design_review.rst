@@ -333,7 +333,8 @@ Review of the landed corners
        value 4). The model bench runs the restart bench's decks at its own corner and hands the
        co-simulation one remainder and spread that covers both range ends.
      - tb_pll_core (first count 24 + c - 4, first phase within 20 ps); the restart bench prints
-       the latency at both range ends (1207 to 1459 ps at 3.00 GHz); relock and cold_lock in the
+       the latency at both range ends (1207 to 1459 ps at 3.00 GHz, schematic, sign-off run of
+       672ef8c); relock and cold_lock in the
        model bench with that corner's restart runs.
    * - DR31
      - Holding a running CML chain forces modout high and gives a rising edge on div, and the
@@ -346,7 +347,7 @@ Review of the landed corners
        reads p of its first division up to 3.1 ns after the converted edge at slow, so the first
        count stays on p until the rising edge of ref after the release.
      - Restart bench hold from a running chain at both carry values and both range ends (an edge
-       0.35 to 0.97 ns after the request falls); tb_div_clock, tb_pll_core (held edge ignored,
+       0.35 to 0.97 ns after the request falls, schematic, restart bench on 9904146); tb_div_clock, tb_pll_core (held edge ignored,
        p holds the first count through its last read) and the logic bench's hold from a running
        divider at both carry values.
    * - DR32
@@ -370,7 +371,8 @@ Review of the landed corners
        co-simulation took 0.600 V and the vco bench 0.575 V.
      - medium
      - The model bench runs the filter with both presets on from the bias block at its corner
-       (0.587 / 0.564 / 0.623 V at typ / slow / fast) and the co-simulation holds band search there.
+       (0.587 / 0.564 / 0.623 V at typ / slow / fast, schematic, sign-off run of 672ef8c) and the
+       co-simulation holds band search there.
      - Model bench figure preset_v at every corner, with cold_lock. The vco bench's kept band is
        taken at its own run of the same deck (row drift_margin).
    * - DR35

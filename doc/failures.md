@@ -176,7 +176,7 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 
 - Band search presets the filter with both switches on, which the cosimulation took as 0.60 V and
   the vco bench as 0.575 V. The two switches fight through their on-resistance and settle C1 at
-  0.587 / 0.564 / 0.623 V at typ / slow / fast (model bench, schematic). The model and vco benches now
+  0.587 / 0.564 / 0.623 V at typ / slow / fast (model bench, schematic, sign-off run of 672ef8c). The model and vco benches now
   run that deck at their corner, and the vco bench keeps and holds its bands there, which moved the
   drift margin at slow from -5.6 to -7.3 MHz.
 - Each restart gave the LMS two updates whose sampler sign belonged to no compared pair (the release
