@@ -3,77 +3,87 @@
 import csv
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from qpll.corner import Corner
+from qpll import registers, vcobench
 from qpll.edges import MeasureError, crossings, judge_lock, phase_errors, segment_frequencies
-from qpll.model.parameters import ParameterError
+from qpll.model import blocks
+from qpll.model.parameters import CODES, ParameterError
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
 from qpll.stepfit import fit_step
 
 F_REF = 125e6
 T_REF = 1 / F_REF
-N_TARGET = 24.56
-F_TARGET = N_TARGET * F_REF
-T_VCO = 1 / F_TARGET
+# The loop runs at the chosen band's frequency with both presets on, so the ratio is measured. The
+# band is the one whose preset frequency lies nearest the middle of the range.
+F_MIDDLE = 3.07e9
+N_TARGET = F_MIDDLE / F_REF
+T_VCO = 1 / F_MIDDLE
 PHASE_STEP = 50e-12
 WINDOW_CYCLES = 20
 POWER_CYCLES = 10
 
-# Timeline. Edge k of the reference pin rises at FIRST_EDGE + k T_REF. The bias and the oscillator
-# are on in the operating point, and the logic enables the other blocks at edge 0. The tanks are
-# kicked TAIL_WAKE after that and need about START_CYCLES of their own cycles to reach full swing.
+# Timeline. Edge k of the reference pin rises at FIRST_EDGE + k T_REF. Reset is pulsed low after
+# the operating point, because the cosimulation starts its inputs at 0 without an event and
+# pll_core's asynchronous reset would never act. The register writes are taken at edges
+# WRITE_CYCLE, WRITE_CYCLE + 1 and on; the first stops the sequencer, which leaves reset running,
+# and the last starts it with search and LMS skipped. The bias and the oscillator wake two edges
+# after the last write, and the tanks are kicked KICK_DELAY after that.
+RESET_FALL = 0.5e-9
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 4e-9
-TAIL_WAKE = 2e-9
-KICK_TIME = FIRST_EDGE + TAIL_WAKE
+WRITE_CYCLE = 1
+KICK_DELAY = 30e-9
 START_CYCLES = 40
-SETTLE_CYCLES = 2
-# The linear model of the loop in qpll/settle.py (plan values, KVCO 169 MHz/V) puts the mean
-# frequency of a 20-cycle window within 10 ppm for good only 0.82 us after a 50 ps phase step,
-# and at 6 ppm 0.95 us after it;
-# the pump starts about 45 ns into the run. The converter's residual error adds a pattern of about
-# 25 reference cycles to the oscillator's phase, worth a few ppm in a 20-cycle window.
-LOOP_TIME = 1.0e-6
+BIAS_WAIT = 0
+PRESET_CYCLES = 16
+# The closed loop runs this long from its first compared edge. The linear model of the loop in
+# qpll/settle.py (plan values, KVCO 169 MHz/V) puts the mean frequency of a 20-cycle window within
+# 10 ppm for good only 0.82 us after a 50 ps phase step.
+LOOP_TIME = 0.92e-6
 # The frequency step runs side by side with the phase step and as long. Over 0.5 us the fit of a
 # second-order response can't tell the damping from the static offset building up, and reads it
 # low. 1.5 MHz (about 490 ppm) peaks near 30 ps of phase error.
 FREQUENCY_STEP = 1.5e6
-FREQUENCY_TIME = 1.0e-6
-RAMP_LIMIT = 0.4e-9
-RAMP_CYCLES = 3
+FREQUENCY_TIME = LOOP_TIME
+# The logic launches the second count on the rising edge of ref after the release, 0.4 to 1.8 ns
+# ahead of the first divider edge, so that edge may move much earlier but only a little later.
+SHIFT_EARLIER = 1.0e-9
+SHIFT_LATER = 0.3e-9
 
 SUPPLIES = ["vco", "buf", "div", "loop", "bias", "dig"]
 BANDS = 16
-VTUNE_POINTS = (0.40, 0.75)
-VTUNE_STEP = 5e-3
-# The restart shift lands the divider this much later than the phase step at code 0, so that the
-# code that each divider edge loads changes after the converter's passage, as the converter points
-# need. The window runs hold the code at 0 (WINDOW_GAIN), because a divider edge that comes before
-# its converted edge hands the converter the next code and moves the edge that the estimate reads
-# by up to the converter's range. The estimate can still be off by a VCO period or two, because
-# the chain's first count after its release moves with the oscillator's start-up, and codes above
-# about 120 still pass after the divider then; the ramp before the pump takes the rest out.
-RESTART_MARGIN = 600e-12
-WINDOW_GAIN = 0
-GAIN_START = 592
-WORKERS = 2
+ANCHOR_BANDS = (4, 11)
+KVCO_STEP = 25e-3
+WORKERS = 3
 # With trtol 10 the time step of the whole deck is held by its cap of T_VCO / 50 rather than by the
 # truncation error of the fast edges: an 80 ns run of the closed deck at typ took 12600 time points
 # and 48600 iterations against 15100 and 56600 (1365 steps rejected against 16), 15% less time.
-# The oscillator ran 95 ppm slower by the end of that run, which the presets and the loop take up.
 TRTOL = 10
 
 
-def first_valid_cycle():
-    """First reference cycle whose divider edge comes from a running, settled oscillator."""
-    ready = KICK_TIME + START_CYCLES * T_VCO + SETTLE_CYCLES * T_REF
-    return math.ceil((ready - FIRST_EDGE) / T_REF)
+class Schedule:
+    """Reference edges of a start with search and LMS skipped, from the number of writes."""
+
+    def __init__(self, writes):
+        self.writes = writes
+        running = WRITE_CYCLE + writes                    # OFF to BIAS
+        self.wake = running + 1                           # sleep bits registered low
+        closing = running + 1 + BIAS_WAIT                 # BIAS to CLOSE
+        self.release = closing + PRESET_CYCLES + 1        # restart cell takes en_div
+        self.first_compare = self.release + 1
+
+    @staticmethod
+    def edge(cycle):
+        return FIRST_EDGE + cycle * T_REF
+
+    @property
+    def kick(self):
+        return self.edge(self.wake) + KICK_DELAY
 
 
 def reference_source(vdd, shifts, stop):
@@ -96,8 +106,19 @@ def no_shift(cycle):
     return 0.0
 
 
-def loop_deck(corner, vtune, shifts, stop, save):
-    """The whole transistor deck with its presets."""
+def step_shift(total, first):
+    """Reference shift of total from edge first on."""
+    if not -SHIFT_EARLIER <= total <= SHIFT_LATER:
+        raise MeasureError(f"a reference shift of {total * 1e12:.0f} ps lies outside "
+                           f"{-SHIFT_EARLIER * 1e12:.0f} to {SHIFT_LATER * 1e12:.0f} ps")
+
+    def shifts(cycle):
+        return total if cycle >= first else 0.0
+    return shifts
+
+
+def loop_deck(corner, schedule, vtune, shifts, stop, save):
+    """The whole transistor deck, started by register writes."""
     vdd = corner.vdd
     lines = [
         "* Quadrature clock PLL loop",
@@ -115,13 +136,18 @@ def loop_deck(corner, vtune, shifts, stop, save):
     lines += [f"Vvdd_{name} vdd_{name} 0 {vdd}" for name in SUPPLIES]
     lines += [
         "",
-        "* reference through a kit inverter, and reset",
+        "* reference through a kit inverter, reset and register writes",
         reference_source(vdd, shifts, stop),
         "Xref_driver ref ref_source vdd_ref 0 sg13g2_inv_4",
         f"Vvdd_ref vdd_ref 0 {vdd}",
-        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {vdd})",
+        f"Vrst rst_n 0 pwl(0 {vdd} {RESET_FALL:.4e} {vdd} {RESET_FALL + 0.1e-9:.4e} 0 "
+        f"{RESET_RELEASE:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {vdd})",
+    ]
+    lines += registers.source_lines("writes.txt")
+    lines += [
         "",
-        "Xpll ref rst_n oip oin oqp oqn vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig 0 pll",
+        "Xpll ref rst_n oip oin oqp oqn vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig 0",
+        "+ " + " ".join(registers.PINS) + " pll",
         "",
         "* serializer clock inputs",
     ]
@@ -134,10 +160,10 @@ def loop_deck(corner, vtune, shifts, stop, save):
     lines += [
         "",
         "* start-up kick, I leading Q",
-        f"Ikick_i xpll.in xpll.ip pulse(0 3m {KICK_TIME:.4e} 20p 20p 130p 1)",
-        f"Ikick_q xpll.qn xpll.qp pulse(0 3m {KICK_TIME + T_VCO / 4:.4e} 20p 20p 130p 1)",
+        f"Ikick_i xpll.in xpll.ip pulse(0 3m {schedule.kick:.4e} 20p 20p 130p 1)",
+        f"Ikick_q xpll.qn xpll.qp pulse(0 3m {schedule.kick + T_VCO / 4:.4e} 20p 20p 130p 1)",
         "",
-        "* filter preset",
+        "* filter at the preset voltage, where the preset switches will hold it",
         ".ic " + " ".join(f"v({node})={vtune:.5f}"
                           for node in ("xpll.cp", "xpll.vtune", "xpll.xfilter.c1")),
         "",
@@ -152,33 +178,21 @@ def loop_deck(corner, vtune, shifts, stop, save):
     return "\n".join(lines) + "\n"
 
 
-def compile_logic(folder, **parameters):
-    """Compile pll_logic with its presets into folder/pll_logic.vvp."""
-    folder.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-o", str(folder / "pll_logic.vvp"), "-s", "pll_logic"]
-    command += [f"-Ppll_logic.{key}={value}" for key, value in parameters.items()]
-    command += ["-c", str(ROOT / "rtl/pll_logic.f")]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if result.returncode != 0:
-        raise SimulationError(f"iverilog failed:\n{result.stderr}")
-
-
-def fraction_word():
-    return round((N_TARGET - math.floor(N_TARGET)) * 2**24)
-
-
 class Job:
-    """One run of the whole deck with its presets."""
+    """One run of the whole deck, started by its register writes."""
 
-    def __init__(self, name, band, gain, vtune, pump_cycle, shifts, stop, save):
-        self.name, self.band, self.gain, self.vtune = name, band, gain, vtune
-        self.pump_cycle, self.shifts, self.stop, self.save = pump_cycle, shifts, stop, save
+    def __init__(self, name, n, band, gain, vtune, shifts, stop, save):
+        self.name, self.n, self.band, self.gain, self.vtune = name, n, band, gain, vtune
+        self.shifts, self.stop, self.save = shifts, stop, save
+        self.writes = registers.preset_writes(n, band, gain, BIAS_WAIT)
+        self.schedule = Schedule(len(self.writes))
 
     def __call__(self, corner):
         folder = corner.folder / self.name
-        compile_logic(folder, NINT=math.floor(N_TARGET), FRAC=fraction_word(), GAIN=self.gain,
-                      TRIM=32, BAND=self.band, ICP=2, PUMP_DELAY=self.pump_cycle)
-        deck = loop_deck(corner, self.vtune, self.shifts, self.stop, self.save)
+        registers.compile_core(folder)
+        (folder / "writes.txt").write_text(registers.source_text(
+            self.writes, Schedule.edge, WRITE_CYCLE, T_REF / 2))
+        deck = loop_deck(corner, self.schedule, self.vtune, self.shifts, self.stop, self.save)
         run(corner.folder, self.name, deck, niceness=0, trtol=TRTOL)
         return read_raw(folder / "result.raw")
 
@@ -189,66 +203,52 @@ def simulate(corner, jobs):
         return list(pool.map(lambda job: job(corner), jobs))
 
 
-OPEN_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.div)",
-             "v(xpll.en_div)"] + [f"v(xpll.code{bit})" for bit in range(8)]
+def side_by_side(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
-class OpenLoop:
-    """Figures of one run with the detector held in reset, so the pump steers into its dummy."""
+PRESET_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.div)",
+               "v(xpll.restart_request)", "v(xpll.en_div)", "v(xpll.vtune)", "v(xpll.ib0)",
+               "v(xpll.en_cp)"]
 
-    def __init__(self, vectors, vdd, gain):
-        self.gain = gain
+
+class PresetRun:
+    """Oscillator frequency and first phase error of a run up to its first compared edge.
+
+    Until that edge the pump has not acted, and neither the first count (the ratio's integer part
+    less the restart latency) nor the first code (a quarter of the gain, from a cleared residue)
+    depends on the fraction, so the closed runs repeat this run up to there for any fraction.
+    """
+
+    def __init__(self, vectors, vdd, schedule):
         time = vectors["time"]
         self.time = time
         edges = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
-        self.frequency = settled_frequency(edges[edges > KICK_TIME + START_CYCLES * T_VCO])
-        self.reference = crossings(time, vectors["v(ref)"], vdd / 2)
-        self.converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
-        self.divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
-        bits = np.array([vectors[f"v(xpll.code{bit})"] > vdd / 2 for bit in range(8)])
-        self.code = (bits * (1 << np.arange(8))[:, None]).sum(axis=0)
+        self.frequency = settled_frequency(edges[edges > schedule.kick + START_CYCLES * T_VCO])
         released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
-        self.release = float(released[0]) if released.size else math.nan
-
-    def code_at(self, moment):
-        return int(self.code[min(np.searchsorted(self.time, moment), self.time.size - 1)])
-
-    def converter_points(self):
-        """(code, delay) for each reference edge whose code held from the falling edge before it
-        until its own passage was over.
-
-        A code that changes after the falling edge of the input leaves its new capacitors only
-        partly precharged, and the converter's first two edges after it is enabled are slow, so
-        those edges are left out.
-        """
-        points = []
-        for edge in self.reference[2:]:
-            after = self.converted[(self.converted > edge) & (self.converted < edge + T_REF / 2)]
-            if after.size == 0:
-                continue
-            code = self.code_at(edge - T_REF / 2 + 0.2e-9)
-            if code == self.code_at(edge - 20e-12) == self.code_at(after[0] + 20e-12):
-                points.append((code, after[0] - edge))
-        return np.array(points).reshape(-1, 2)
-
-    def error(self, cycle, frequency, gain=None, step=0.0):
-        """Divider against converted reference at reference cycle cycle, as it would be with the
-        oscillator at frequency from its kick on, and with the converter at gain (quarter steps of
-        step seconds) in place of the run's own gain."""
-        nominal = FIRST_EDGE + cycle * T_REF
-        near = self.converted[np.abs(self.converted - nominal - T_REF / 4) < T_REF / 2]
-        if near.size == 0:
-            raise MeasureError(f"no converted reference edge in cycle {cycle}")
-        error = phase_errors(near[:1], self.divider, T_REF)[0]
-        if not np.isfinite(error):
-            raise MeasureError(f"no divider edge near reference edge {cycle}")
-        divider = near[0] + error
-        error -= (divider - KICK_TIME) * (frequency / self.frequency - 1)
-        if gain is not None and gain != self.gain:
-            # the code is gain (1 - r) / 4 rounded, so it scales with the gain to within a step
-            code = self.code_at(near[0] - 20e-12)
-            error -= (round(code * gain / self.gain) - code) * step
-        return float(error)
+        if released.size == 0:
+            raise MeasureError("the restart cell did not release the divider")
+        self.release = float(released[0])
+        cycle = math.floor((self.release - FIRST_EDGE) / T_REF)
+        if cycle != schedule.release:
+            raise MeasureError(f"the divider was released after reference edge {cycle}, not "
+                               f"{schedule.release} as the sequencer's schedule has it")
+        converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
+        divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
+        nominal = Schedule.edge(schedule.first_compare)
+        near = converted[(converted > nominal) & (converted < nominal + T_REF / 2)]
+        after = divider[divider > self.release + T_REF / 2]
+        if near.size == 0 or after.size == 0:
+            raise MeasureError("no converted or divider edge at the first compared cycle")
+        self.converted = float(near[0])
+        self.error = float(after[0] - near[0])
+        if abs(self.error) > T_REF / 4:
+            raise MeasureError(f"the first divider edge lies {self.error * 1e9:.2f} ns from its "
+                               "converted edge")
+        inside = time < self.release
+        self.vtune = float(np.mean(vectors["v(xpll.vtune)"][inside][-50:]))
 
 
 def settled_frequency(edges, segment=4e-9):
@@ -259,7 +259,7 @@ def settled_frequency(edges, segment=4e-9):
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 40:
-        raise MeasureError("the oscillator did not run in an open-loop run")
+        raise MeasureError("the oscillator did not run")
     middle, frequency = segment_frequencies(edges, segment)
     if middle.size < 4:
         raise MeasureError("too few oscillator segments to fit")
@@ -275,140 +275,87 @@ def settled_frequency(edges, segment=4e-9):
     return float(best[1])
 
 
-def converter_gain(points):
-    """Quarter steps a VCO period, from a line through the converter's delays."""
-    if points.shape[0] < 4 or np.ptp(points[:, 0]) < 16:
-        raise MeasureError(f"too few converter points to fit ({points.shape[0]})")
-    step, offset = np.polyfit(points[:, 0], points[:, 1], 1)
+def converter_gain(delays, period):
+    """Quarter steps a VCO period, from a line through the converter's delays of every code."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != CODES or not np.all(np.isfinite(delays)):
+        raise MeasureError(f"the converter table does not hold {CODES} delays")
+    step, offset = np.polyfit(np.arange(CODES), delays, 1)
     if step <= 0:
         raise MeasureError("converter delay does not grow with the code")
-    return min(1023, round(4 * T_VCO / step)), step, offset
+    return min(1023, round(4 * period / step)), step, offset
 
 
-def open_stop(length):
-    return FIRST_EDGE + length * T_REF
+def preset_voltage(corner):
+    folder = run(corner.folder, "preset", blocks.preset_deck(corner))
+    return blocks.preset_voltages((folder / "ngspice.log").read_text(errors="replace"))["c1"]
+
+
+def converter_delays(corner):
+    from qpll.model.bench import converter_table_job
+    return converter_table_job(corner)()
+
+
+def oscillator_points(corner, name, points):
+    folder = run(corner.folder, name, vcobench.deck(corner, points))
+    return [vcobench.frequency_of(read_raw(folder / f"point{index}.raw"))
+            for index in range(len(points))]
+
+
+def choose_band(corner, vtune):
+    """The band whose frequency at the preset voltage lies nearest F_MIDDLE, and its tuning
+    around that voltage (oscillator with its buffers and loads)."""
+    anchors = oscillator_points(corner, "anchors",
+                                [corner.point(band, vtune) for band in ANCHOR_BANDS])
+    low, high = ANCHOR_BANDS
+    step = (anchors[1] - anchors[0]) / (high - low)
+    if step == 0:
+        raise MeasureError("the anchor bands run at one frequency")
+    band = int(np.clip(round(low + (F_MIDDLE - anchors[0]) / step), 0, BANDS - 1))
+    print(f"  anchors at {vtune:.4f} V: band {low} {anchors[0] / 1e9:.4f} GHz, band {high} "
+          f"{anchors[1] / 1e9:.4f} GHz", flush=True)
+    for _ in range(3):
+        volts = [vtune - KVCO_STEP, vtune, vtune + KVCO_STEP]
+        frequencies = oscillator_points(corner, f"band{band}",
+                                        [corner.point(band, v) for v in volts])
+        print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies)
+              + f" GHz at {volts[0]:.3f}, {volts[1]:.3f} and {volts[2]:.3f} V", flush=True)
+        move = round((F_MIDDLE - frequencies[1]) / step)
+        if move == 0 or not 0 <= band + move < BANDS:
+            return band, list(zip(volts, frequencies))
+        band += int(move)
+    raise MeasureError("the band nearest the middle of the range was not found in three tries")
 
 
 def find_presets(corner):
-    """Band, vtune, converter gain and the open-loop run that the closed loop starts from."""
-    valid = first_valid_cycle()
-    short = valid + 1.5
-    long = valid + RAMP_CYCLES + 1.5
+    """Band, ratio, converter gain and preset run that the closed runs start from."""
+    vtune_job = lambda: preset_voltage(corner)
+    delays_job = lambda: converter_delays(corner)
+    blocks_job = model_blocks
+    vtune, delays, found_blocks = side_by_side([vtune_job, delays_job, blocks_job])
+    print(f"  both presets on: C1 at {vtune:.4f} V", flush=True)
+    band, points = choose_band(corner, vtune)
+    guess = points[1][1] / F_REF
+    gain, step, offset = converter_gain(delays, 1 / points[1][1])
+    print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, gain "
+          f"{gain} quarter steps", flush=True)
 
-    # band: both ends of the vtune window, moving by the measured band step
-    band = BANDS // 2
-    tried = {}
-    for _ in range(4):
-        jobs = [Job(f"band{band}_v{vtune:.3f}", band, WINDOW_GAIN, vtune, 10**6, no_shift,
-                    open_stop(short), OPEN_SAVE) for vtune in VTUNE_POINTS]
-        tried[band] = [OpenLoop(vectors, corner.vdd, WINDOW_GAIN)
-                       for vectors in simulate(corner, jobs)]
-        curve = [result.frequency for result in tried[band]]
-        print(f"  band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
-        low, high = curve
-        centre = (low + high) / 2
-        step = (high - low) * 0.35 / 0.45 if band not in (0, BANDS - 1) else 40e6
-        move = int(round((F_TARGET - centre) / max(step, 20e6)))
-        if low <= F_TARGET <= high or move == 0:
-            break
-        band = int(np.clip(band + move, 0, BANDS - 1))
-        if band in tried:
-            break
-    low, high = (result.frequency for result in tried[band])
-    windows = [result for band_runs in tried.values() for result in band_runs]
-    restart = restart_shift(windows)
-    if not low <= F_TARGET <= high:
-        raise MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.4f} GHz")
-    # first vtune on the chord; the secant below takes out the bow of the curve
-    vtune = VTUNE_POINTS[0] + (F_TARGET - low) / (high - low) * (VTUNE_POINTS[1] - VTUNE_POINTS[0])
+    schedule = Job("preset_run", guess, band, gain, vtune, no_shift, 0.0, PRESET_SAVE).schedule
+    stop = Schedule.edge(schedule.first_compare) + 3e-9
+    job = Job("preset_run", guess, band, gain, vtune, no_shift, stop, PRESET_SAVE)
+    preset = PresetRun(simulate(corner, [job])[0], corner.vdd, job.schedule)
+    n = preset.frequency / F_REF
+    if math.floor(n) != math.floor(guess):
+        raise MeasureError(f"the deck's ratio {n:.5f} and the block's {guess:.5f} differ in their "
+                           "integer part")
+    print(f"  deck at the preset: {preset.frequency / 1e9:.6f} GHz (N = {n:.6f}), vtune "
+          f"{preset.vtune:.4f} V, released after edge {job.schedule.release}, first error "
+          f"{preset.error * 1e12:.1f} ps", flush=True)
 
-    # The converter's delay counts only where the divider edge, which loads the next code, came
-    # after the converted edge. The window runs give the delay at code 0 alone, so the vtune runs
-    # carry the first guess of the gain.
-    points = [result.converter_points() for band_runs in tried.values() for result in band_runs]
-    guess = GAIN_START
-
-    # vtune: two long open-loop runs, then the secant between them
-    jobs = [Job(f"open_v{v:.4f}", band, guess, v, 10**6, restart, open_stop(long), OPEN_SAVE)
-            for v in (vtune, vtune + VTUNE_STEP)]
-    pair = [OpenLoop(vectors, corner.vdd, guess) for vectors in simulate(corner, jobs)]
-    if release_cycle(pair) != release_cycle(windows):
-        raise MeasureError("the vtune runs released the divider on another reference edge")
-
-    # converter gain from every open-loop run
-    points += [result.converter_points() for result in pair]
-    gain, step, offset = converter_gain(np.vstack(points))
-    print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
-          f"gain {gain} quarter steps (the vtune runs used {guess})", flush=True)
-    slope = (pair[1].frequency - pair[0].frequency) / VTUNE_STEP
-    if slope <= 0:
-        raise MeasureError("the oscillator does not tune up with vtune")
-    corrected = vtune + (F_TARGET - pair[0].frequency) / slope
-    print(f"  band {band}: {pair[0].frequency / 1e9:.6f} GHz at {vtune:.4f} V, "
-          f"{pair[1].frequency / 1e9:.6f} GHz at {vtune + VTUNE_STEP:.4f} V, "
-          f"KVCO {slope / 1e6:.0f} MHz/V, vtune {corrected:.4f} V", flush=True)
-    points = sorted([(VTUNE_POINTS[0], low), (VTUNE_POINTS[1], high), (vtune, pair[0].frequency),
-                     (vtune + VTUNE_STEP, pair[1].frequency)])
-    return band, corrected, slope, gain, step, pair[0], restart, points
-
-
-def release_cycle(runs):
-    """Reference edge whose converted edge released the divider, the same in every run."""
-    cycles = set()
-    for result in runs:
-        if not np.isfinite(result.release):
-            raise MeasureError("the restart cell did not release the divider in an open-loop run")
-        cycles.add(math.floor((result.release - FIRST_EDGE) / T_REF))
-    if len(cycles) != 1:
-        raise MeasureError(f"the divider was released after reference edges {sorted(cycles)}")
-    return cycles.pop()
-
-
-def restart_shift(runs):
-    """Reference shift, applied while the oscillator is still building up, that brings the divider
-    near the phase step.
-
-    The restart cell takes the logic's request on the converted edge of reference edge 0, before
-    the tanks are kicked, and releases the chain at the tap's first edges, so the divider's phase
-    against the converted reference is set by the oscillator's start-up. The shift moves the
-    reference edges after the release, half at the first and the rest at the second, long before
-    the cycles that the closed loop compares. A shift of the releasing edge would move the divider
-    with it. The long open-loop runs carry the same shift, so their history matches the closed
-    run's up to the ramp.
-    """
-    first = release_cycle(runs) + 1
-    if first + 1 >= first_valid_cycle():
-        raise MeasureError(f"the divider was released after reference edge {first - 1}, too late "
-                           "to shift the reference before the compared cycles")
-    estimates = []
-    for result in runs:
-        cycle = math.floor((result.time[-1] - FIRST_EDGE - T_REF / 2 - 1e-9) / T_REF)
-        try:
-            estimates.append(result.error(cycle, F_TARGET))
-        except MeasureError:
-            continue
-    if not estimates:
-        raise MeasureError("no divider edge near the last reference edge of the first open-loop runs")
-    total = float(np.median(estimates)) - PHASE_STEP - RESTART_MARGIN
-    print(f"  restart offset {total * 1e12:.0f} ps, taken out at reference edges {first} and "
-          f"{first + 1}", flush=True)
-
-    def shifts(index):
-        return 0.0 if index < first else total / 2 if index == first else total
-    return shifts
-
-
-def shift_plan(total, start, before=no_shift):
-    """Reference shift for each cycle: before, plus a ramp of at most RAMP_LIMIT a cycle from
-    cycle start."""
-    cycles = max(1, math.ceil(abs(total) / RAMP_LIMIT))
-    if cycles > RAMP_CYCLES:
-        raise MeasureError(f"a shift of {total * 1e9:.2f} ns needs more than {RAMP_CYCLES} cycles")
-
-    def shifts(cycle):
-        done = min(max(cycle - start + 1, 0), cycles)
-        return before(cycle) + total * done / cycles
-    return shifts, start + cycles
+    # the block's tuning points, moved to the deck's frequency at the preset
+    scale = preset.frequency / points[1][1]
+    points = [(v, f * scale) for v, f in points]
+    return band, n, gain, step, preset, points, found_blocks
 
 
 LOOP_SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
@@ -459,46 +406,34 @@ def step_fit(compared, errors):
         return None
 
 
-def plan_run(open_loop, restart, gain, step, frequency, phase):
-    """Reference shifts that leave the divider phase late by phase at the first compared edge,
-    with the oscillator at frequency."""
-    start = first_valid_cycle()
-    error = open_loop.error(start + RAMP_CYCLES, frequency, gain, step)
-    shifts, pump_cycle = shift_plan(error - phase, start, restart)
-    error = open_loop.error(pump_cycle, frequency, gain, step)
-    shifts, pump_cycle = shift_plan(error - phase, start, restart)
-    return shifts, pump_cycle, error
-
-
 def model_blocks():
     """Pump currents, filter values and varactor load at the corner, from the model's block runs."""
-    from qpll import vcobench
     from qpll.model.bench import loop_blocks
     return loop_blocks(vcobench.Corner("loop bench, model block runs"))
 
 
-def model_parameters(blocks, band, points, vtune, step):
-    """The model at the loop's presets, with the band's four open-loop tuning points."""
+def model_parameters(blocks, band, points, vtune, step, n):
+    """The model at the loop's presets, with the band's tuning points around the preset."""
     from qpll.model.bench import preset_parameters
     from qpll.model.parameters import Tuning
     currents, values, load = blocks
     tuning = Tuning(band, [v for v, _ in points], [f for _, f in points])
-    return preset_parameters(currents, values, load, tuning, vtune, step, N_TARGET)
+    return preset_parameters(currents, values, load, tuning, vtune, step, n)
 
 
-def compare_model(parameters, phase, frequency):
+def compare_model(parameters, phase, frequency, n):
     """Larger relative difference of fitted bandwidth and damping between the model and each
     transistor step, in %."""
     from qpll.model.steps import compare_steps
-    result = compare_steps(parameters, phase, frequency, n=N_TARGET)
+    result = compare_steps(parameters, phase, frequency, n=n)
     print("  model against transistors: " + ", ".join(
         f"{name} {value:.1f} %" for name, value in result.items()), flush=True)
     return result
 
 
 def main():
-    corner = Corner("loop bench")
-    print(f"loop bench at {corner.name}, N = {N_TARGET}", flush=True)
+    corner = vcobench.Corner("loop bench")
+    print(f"loop bench at {corner.name}", flush=True)
 
     # Run ahead of the other benches, because this one sets the length of a sign-off run.
     # Only a privileged user may raise the priority, and the figures do not depend on it.
@@ -507,41 +442,40 @@ def main():
     except PermissionError:
         print("running at the default priority", flush=True)
     try:
-        # the model's block runs go beside the presets
-        model_runs = ThreadPoolExecutor(max_workers=1)
-        blocks = model_runs.submit(model_blocks)
-        band, vtune, kvco, gain, step, open_loop, restart, points = find_presets(corner)
+        band, n, gain, step, preset, points, found_blocks = find_presets(corner)
+        schedule = Schedule(len(registers.preset_writes(n, band, gain, BIAS_WAIT)))
+        first = schedule.first_compare
 
-        # phase step: reference shifts that leave the step at the first compared edge
-        shifts, pump_cycle, error = plan_run(open_loop, restart, gain, step, F_TARGET, PHASE_STEP)
-        print(f"presets: band {band}, vtune {vtune:.4f} V, gain {gain}; open-loop error "
-              f"{error * 1e12:.1f} ps at cycle {pump_cycle}", flush=True)
-        phase_job = Job("closed", band, gain, vtune, pump_cycle, shifts, LOOP_TIME, LOOP_SAVE)
+        # phase step: the reference moved from the first compared edge on
+        shifts = step_shift(preset.error - PHASE_STEP, first)
+        stop = Schedule.edge(first) + LOOP_TIME
+        phase_job = Job("closed", n, band, gain, preset.vtune, shifts, stop, LOOP_SAVE)
 
-        # frequency step: the filter preset off by FREQUENCY_STEP, in phase at the first edge
-        offset = FREQUENCY_STEP / kvco
-        shifts, step_cycle, error = plan_run(open_loop, restart, gain, step,
-                                             F_TARGET + FREQUENCY_STEP, 0.0)
-        print(f"frequency step: vtune {vtune + offset:.4f} V; open-loop error "
-              f"{error * 1e12:.1f} ps at cycle {step_cycle}", flush=True)
-        frequency_job = Job("frequency_step", band, gain, vtune + offset, step_cycle, shifts,
-                            FREQUENCY_TIME, LOOP_SAVE)
+        # frequency step: the ratio lowered by FREQUENCY_STEP, in phase at the first edge
+        step_n = n - FREQUENCY_STEP / F_REF
+        shifts = step_shift(preset.error, first)
+        stop = Schedule.edge(first) + FREQUENCY_TIME
+        frequency_job = Job("frequency_step", step_n, band, gain, preset.vtune, shifts, stop,
+                            LOOP_SAVE)
+        print(f"presets: band {band}, N = {n:.6f} (frequency step {step_n:.6f}), gain {gain}, "
+              f"vtune {preset.vtune:.4f} V; first compared edge {first}", flush=True)
 
         phase_vectors, frequency_vectors = simulate(corner, [phase_job, frequency_job])
-        compared, errors, vtune_record = phase_record(phase_vectors, corner.vdd, pump_cycle)
+        compared, errors, vtune_record = phase_record(phase_vectors, corner.vdd, first)
         oscillator = crossings(phase_vectors["time"],
                                phase_vectors["v(xpll.ip)"] - phase_vectors["v(xpll.in)"], 0.0)
-        result = judge_lock(compared, errors, oscillator, F_TARGET, cycles=WINDOW_CYCLES)
+        result = judge_lock(compared, errors, oscillator, n * F_REF, cycles=WINDOW_CYCLES)
         write_record(corner.folder / "lock.csv", compared, errors, vtune_record)
         power = supply_power(phase_vectors, corner.vdd)
-        step_record = phase_record(frequency_vectors, corner.vdd, step_cycle)
+        step_record = phase_record(frequency_vectors, corner.vdd, first)
         write_record(corner.folder / "frequency_step.csv", *step_record)
-        parameters = model_parameters(blocks.result(), band, points, vtune, step)
-        compared_model = compare_model(parameters, (compared, errors), step_record[:2])
-    except (SimulationError, RawError, MeasureError, ParameterError) as failure:
+        parameters = model_parameters(found_blocks, band, points, preset.vtune, step, n)
+        compared_model = compare_model(parameters, (compared, errors), step_record[:2], n)
+    except (SimulationError, RawError, MeasureError, ParameterError, ValueError) as failure:
         print(f"loop bench failed: {failure}", flush=True)
         return 1
 
+    kvco = (points[2][1] - points[0][1]) / (points[2][0] - points[0][0])
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"final_phase_ps = {result.final_phase_ps:.2f}")
     print(f"frequency_error_ppm = {result.frequency_error_ppm:.3f}")
@@ -550,7 +484,8 @@ def main():
         print(f"power_{name}_mw = {value:.3f}")
     print(f"power_mw = {sum(power.values()):.3f}")
     print(f"band = {band}")
-    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"n_ratio = {n:.6f}")
+    print(f"vtune_preset_v = {preset.vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"dtc_step_ps = {step * 1e12:.3f}")
     print(f"dtc_gain = {gain}")

@@ -59,7 +59,9 @@ def run(folder, name, deck, niceness=BACKGROUND, trtol=7):
           f"{time.time() - wall:.0f} s wall", flush=True)
     text = "\n".join((folder / log_name).read_text(errors="replace")
                      for log_name in ("ngspice.log", "ngspice.err"))
-    if returncode != 0 or "Simulation interrupted" in text or "doAnalyses:" in text:
+    # A code model that can't read its input (a d_source file) reports ERROR and the run goes on
+    if (returncode != 0 or "Simulation interrupted" in text or "doAnalyses:" in text
+            or "ERROR **" in text):
         tail = "\n".join(text.splitlines()[-30:])
         raise SimulationError(f"{name} failed (exit {returncode}):\n{tail}")
     return folder

@@ -1,6 +1,9 @@
 * Quadrature clock PLL top level
 
 .subckt pll ref rst_n oip oin oqp oqn vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig vss
++ addr3 addr2 addr1 addr0
++ wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
++ rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 
 * bias and references
 * ib8 is a spare output and stays unloaded.
@@ -49,15 +52,21 @@ XCw_dtc dtc_out vss cparasitic c=10f
 XCw_vtune vtune vss cparasitic c=10f
 
 * logic interface
-Alogic_in [rst_n q div ref] [rst_n_d q_d div_d ref_d] logic_in
+* The vtune comparators are not built yet, so their inputs read vss.
+Alogic_in [rst_n q div ref vss vss] [rst_n_d q_d div_d ref_d vtune_low_d vtune_high_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-* The shim maps the first node of a vector onto its most significant bit.
-Alogic [rst_n_d q_d div_d ref_d] [
+* pll_core in Icarus
+* The shim takes the ports in their order in pll_core, inputs then outputs, and maps the first node
+* of each port onto its most significant bit. The register port stays digital at the pins.
+Alogic [ref_d div_d q_d rst_n_d vtune_low_d vtune_high_d
++ addr3 addr2 addr1 addr0
++ wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we ] [
++ rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 + preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d vco_sleep_d bias_sleep_d
 + icp1_d icp0_d band3_d band2_d band1_d band0_d trim5_d trim4_d
 + trim3_d trim2_d trim1_d trim0_d code7_d code6_d code5_d code4_d
-+ code3_d code2_d code1_d code0_d p3_d p2_d p1_d p0_d ] null pll_logic
-.model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=20p
++ code3_d code2_d code1_d code0_d p3_d p2_d p1_d p0_d ] null pll_core
+.model pll_core d_cosim simulation="ivlng" sim_args=["pll_core.vvp"] delay=20p
 Alogic_out [
 + preset_high_d preset_low_d en_cp_d en_dtc_d en_div_d en_buf_d vco_sleep_d bias_sleep_d
 + icp1_d icp0_d band3_d band2_d band1_d band0_d trim5_d trim4_d

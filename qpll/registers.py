@@ -1,0 +1,89 @@
+"""Register writes of a transistor bench"""
+
+import subprocess
+
+from qpll.ngspice import ROOT, SimulationError
+
+ADDRESS = {
+    "control": 0, "divider": 1, "frac_low": 2, "frac_high": 3, "band": 4, "gain": 5, "step": 6,
+    "trims": 7, "bias_wait": 8, "settle_wait": 9, "servo_wait": 10, "lms_train": 11,
+    "wake_wait": 12, "status": 13, "live_trim": 14, "live_gain": 15,
+}
+RESET = {"divider": 24 | 4 << 8, "frac_low": 0x5c29, "frac_high": 0x8f, "band": 8, "gain": 521,
+         "trims": 2 | 32 << 8, "bias_wait": 63, "settle_wait": 250, "servo_wait": 125,
+         "lms_train": 500, "wake_wait": 19}
+
+RUN, STANDBY, SKIP_SEARCH, SKIP_LMS = 1, 2, 4, 8
+LATENCY = 4
+FRACTION_BITS = 24
+
+ADDRESS_PINS = [f"addr{bit}" for bit in range(3, -1, -1)]
+DATA_PINS = [f"wdata{bit}" for bit in range(15, -1, -1)]
+READ_PINS = [f"rdata{bit}" for bit in range(15, -1, -1)]
+PINS = ADDRESS_PINS + DATA_PINS + ["we"] + READ_PINS
+
+
+def fraction_words(n):
+    """Integer part and 24-bit fraction of a division ratio."""
+    if not 24.0 <= n <= 25.12:
+        raise ValueError(f"N = {n} lies outside 24.00 to 25.12")
+    nint = int(n)
+    frac = round((n - nint) * 2**FRACTION_BITS)
+    if frac == 2**FRACTION_BITS:
+        nint, frac = nint + 1, 0
+    return nint, frac
+
+
+def preset_writes(n, band, gain, bias_wait, control=SKIP_SEARCH | SKIP_LMS):
+    """Writes in order for a start with search and LMS skipped, as the chip makes them.
+
+    The first write stops the sequencer, which leaves reset running, so that the skip bits are
+    taken in OFF. A register at its reset value is not written again.
+    """
+    if not 0 <= band < 16 or not 0 <= gain < 1024 or not 0 <= bias_wait < 2**16:
+        raise ValueError(f"band {band}, gain {gain} or bias wait {bias_wait} out of range")
+    nint, frac = fraction_words(n)
+    wanted = [("divider", nint | LATENCY << 8), ("frac_low", frac & 0xffff),
+              ("frac_high", frac >> 16), ("band", band), ("gain", gain),
+              ("bias_wait", bias_wait)]
+    writes = [("control", control & ~RUN)]
+    writes += [(name, value) for name, value in wanted if RESET[name] != value]
+    writes.append(("control", control | RUN))
+    return writes
+
+
+def source_text(writes, edge_time, first_cycle, half_period):
+    """d_source table that puts write k on the pins from half a period before reference edge
+    first_cycle + k until half a period after it."""
+    def states(address, data, enable):
+        bits = [(address >> bit) & 1 for bit in range(3, -1, -1)]
+        bits += [(data >> bit) & 1 for bit in range(15, -1, -1)]
+        bits.append(enable)
+        return " ".join(f"{bit}s" for bit in bits)
+
+    lines = ["* register writes, one a reference cycle", f"0.0 {states(0, 0, 0)}"]
+    for index, (name, value) in enumerate(writes):
+        if name not in ADDRESS or not 0 <= value < 2**16:
+            raise ValueError(f"no register write {name} = {value}")
+        edge = edge_time(first_cycle + index)
+        lines.append(f"{edge - half_period:.6e} {states(ADDRESS[name], value, 1)}")
+    last = edge_time(first_cycle + len(writes) - 1)
+    lines.append(f"{last + half_period:.6e} {states(0, 0, 0)}")
+    return "\n".join(lines) + "\n"
+
+
+def source_lines(file_name):
+    """Deck lines of the register source on the top level's write pins."""
+    pins = " ".join(ADDRESS_PINS + DATA_PINS + ["we"])
+    return [f"Aregisters [{pins}] register_writes",
+            f'.model register_writes d_source(input_file="{file_name}")']
+
+
+def compile_core(folder):
+    """Compile pll_core into folder/pll_core.vvp, the image that spice/pll.sp loads."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-o", str(folder / "pll_core.vvp"), "-s", "pll_core",
+               "-c", str(ROOT / "rtl/pll_core.f")]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed:\n{result.stderr}")
