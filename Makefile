@@ -3,26 +3,24 @@ VVP      ?= vvp
 
 # Logic
 LOGIC_BUILD   := build/logic
-LOGIC_FILES   := rtl/pll_logic.f $(shell sed -n 's/^\([^+].*\)/\1/p' rtl/pll_logic.f)
-LOGIC_PARAMS  ?=
 CORE_FILES    := rtl/pll_core.f $(shell sed -n 's/^\([^+].*\)/\1/p' rtl/pll_core.f)
 CORE_BENCHES  := regs div_clock offset_servo lock_detect band_search dtc_lms pll_core
 
 .PHONY: logic test-logic test-accumulator test-core $(CORE_BENCHES:%=test-%)
 
-logic: $(LOGIC_BUILD)/pll_logic.vvp
+logic: $(LOGIC_BUILD)/pll_core.vvp
 
-# Rebuild on every call so that LOGIC_PARAMS always takes effect
-$(LOGIC_BUILD)/pll_logic.vvp: $(LOGIC_FILES) FORCE
+# Rebuild on every call, as the transistor benches do in their run folders
+$(LOGIC_BUILD)/pll_core.vvp: $(CORE_FILES) FORCE
 	mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -Wall -s pll_logic $(LOGIC_PARAMS) -o $@ -c rtl/pll_logic.f
+	$(IVERILOG) -g2012 -Wall -s pll_core -o $@ -c rtl/pll_core.f
 
 test-logic: test-accumulator test-core
 
-test-accumulator: $(LOGIC_FILES) tests/logic/tb_accumulator.sv
+test-accumulator: $(CORE_FILES) tests/logic/tb_accumulator.sv
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s tb_accumulator -o $(LOGIC_BUILD)/tb_accumulator.vvp \
-		-c rtl/pll_logic.f tests/logic/tb_accumulator.sv
+		-c rtl/pll_core.f tests/logic/tb_accumulator.sv
 	$(VVP) -n $(LOGIC_BUILD)/tb_accumulator.vvp | tee $(LOGIC_BUILD)/tb_accumulator.log
 	grep -q ' 0 failed' $(LOGIC_BUILD)/tb_accumulator.log
 
@@ -39,21 +37,6 @@ $(CORE_BENCHES:%=test-%): test-%: $(CORE_FILES) tests/logic/tb_%.sv
 
 .PHONY: FORCE
 FORCE:
-
-# Behavioural loop
-LOOP_BUILD := build/loop
-
-.PHONY: loop-setup loop-behavioural
-
-loop-setup: logic
-	mkdir -p $(LOOP_BUILD)
-	cp $(LOGIC_BUILD)/pll_logic.vvp $(LOOP_BUILD)/
-	python3 -c "from qpll.ngspice import spiceinit; print(spiceinit(), end='')" > $(LOOP_BUILD)/.spiceinit
-	python3 -c "from qpll.blockbench import corner_header; print(corner_header('typ'))" > $(LOOP_BUILD)/corner.spice
-
-loop-behavioural: loop-setup
-	cd $(LOOP_BUILD) && ngspice -b $(CURDIR)/bench/behavioural/loop.sp | tee loop.log
-	python3 bench/behavioural/phase_error.py $(LOOP_BUILD)/loop_edges.txt
 
 # Build, tests and the typical lock run
 PYTHON  ?= python3

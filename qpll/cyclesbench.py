@@ -1,142 +1,65 @@
-"""Ten reference cycles in lock at one corner
+"""Ten reference cycles after a wake at one corner
 
-The whole transistor deck runs with the pump off and the divider held until the oscillator has
-settled, then the divider is released and the pump runs for ten reference cycles. The bench logic
-(bench/behavioural/cycles_logic.sv) raises en_div after a reference edge, and the restart cell of
-spice/pll.sp takes it on that edge's converted reference and releases the chain at the tap, as in
-the loop deck. The logic then moves the accumulator's phase by the measured divider error, so that
-the pumped cycles start with the divider a set offset from the converted reference. Two runs take
-the offset in both signs.
+The whole transistor deck starts as the loop bench starts it, by register writes with search and
+LMS skipped, from the preset voltage and with the reference moved so that the first compared edge
+is in phase. After a few cycles in TRACK a register write puts it into standby, a second one wakes
+it, and pll_core restarts the oscillator and releases the divider through the restart cell. Every
+division after that release is counted against the ratio that the logic presented, and the pump's
+charge in each compared cycle is set against the phase error.
 """
 
 import math
-import subprocess
 import sys
 
 import numpy as np
 
-from qpll import vcobench
-from qpll.edges import MeasureError, crossings, segment_frequencies
-from qpll.loopbench import (FIRST_EDGE, N_TARGET, F_TARGET, KICK_TIME, T_REF, T_VCO,
-                            START_CYCLES, fraction_word, loop_deck, no_shift, simulate)
-from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
+from qpll import registers, vcobench
+from qpll.edges import MeasureError, crossings
+from qpll.loopbench import (FIRST_EDGE, T_REF, T_VCO, Job, Schedule,
+                            find_presets, simulate, step_shift)
+from qpll.ngspice import SimulationError, run
 from qpll.raw import RawError, read_raw
 
-HOLD = 14
-PUMP_CYCLES = 10
-OFFSET = 60e-12
-DRIFT_LIMIT = 20e-6
-# Divider edges after the release: the logic moves the phase at the second and fourth, enables
-# the detector after the fifth, and the sixth is the first one compared.
-FIRST_PUMPED = 6
-STOP = FIRST_EDGE + (HOLD + FIRST_PUMPED + PUMP_CYCLES + 0.5) * T_REF
-BANDS = 16
-WINDOW = (0.35, 0.80)
-SEGMENT = 4e-9
+# Sequence. CLOSE lasts the preset and one cycle more with settle_wait 0, and SERVO one cycle with
+# servo_wait 0, so TRACK follows two cycles after the release. The standby write comes
+# TRACK_CYCLES later, the wake write STANDBY_CYCLES after it; WAKE restarts the oscillator on its
+# first cycle and releases the divider wake_wait + 1 cycles after its start.
+WAITS = (("settle_wait", 0), ("servo_wait", 0))
+TRACK_CYCLES = 8
+STANDBY_CYCLES = 3
+WAKE_WAIT = registers.RESET["wake_wait"]
+WAKE_KICK = 3e-9
+DIVISIONS = 10
+# A cycle whose error lies within the static offset's bound may be corrected either way
+SIGN_BOUND = 10e-12
 
 SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
-        "v(xpll.cp)", "v(xpll.vtune)", "v(xpll.xfilter.c1)", "v(xpll.en_cp)"] + \
-    [f"v(xpll.p{bit})" for bit in range(4)]
+        "v(xpll.cp)", "v(xpll.vtune)", "v(xpll.xfilter.c1)", "v(xpll.en_cp)", "v(xpll.en_div)",
+        "v(xpll.en_vco)"] + [f"v(xpll.p{bit})" for bit in range(4)]
 
 
-# Oscillator presets
+class WakeSchedule:
+    """Reference edges of the standby and the wake after a start of writes register writes."""
 
-def find_band(corner):
-    """Band whose window holds the target, and a vtune on its tuning curve."""
-    band = BANDS // 2
-    seen = {}
-    for _ in range(5):
-        points = [corner.point(band, vtune) for vtune in WINDOW]
-        found = vcobench.simulate(corner, f"band{band}_", points)
-        low, high = (found[point] for point in points)
-        seen[band] = (low, high)
-        print(f"  band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz", flush=True)
-        if low <= F_TARGET <= high:
-            break
-        step = max((high - low) * 0.8, 20e6)
-        move = int(round((F_TARGET - (low + high) / 2) / step)) or (1 if F_TARGET > high else -1)
-        band = int(np.clip(band + move, 0, BANDS - 1))
-        if band in seen:
-            break
-    low, high = seen[band]
-    if not low <= F_TARGET <= high:
-        raise MeasureError(f"no band reaches {F_TARGET / 1e9:.4f} GHz")
+    def __init__(self, writes):
+        start = Schedule(writes)
+        self.start = start
+        self.track = start.release + 2
+        self.standby = self.track + TRACK_CYCLES
+        self.wake_write = self.standby + STANDBY_CYCLES
+        self.wake = self.wake_write + 1
+        self.release = self.wake + WAKE_WAIT + 1
+        self.stop = Schedule.edge(self.release + DIVISIONS + 2) + 2e-9
 
-    # move from the chord by a secant
-    vtune = WINDOW[0] + (F_TARGET - low) / (high - low) * (WINDOW[1] - WINDOW[0])
-    points = [corner.point(band, vtune), corner.point(band, vtune + 0.01)]
-    found = vcobench.simulate(corner, f"vtune{band}_", points)
-    slope = (found[points[1]] - found[points[0]]) / 0.01
-    if slope <= 0:
-        raise MeasureError("the oscillator does not tune up with vtune")
-    vtune += (F_TARGET - found[points[0]]) / slope
-    print(f"  band {band}, vtune {vtune:.4f} V, KVCO {slope / 1e6:.0f} MHz/V", flush=True)
-    return band, vtune, slope
+    @property
+    def later(self):
+        control = registers.SKIP_SEARCH | registers.SKIP_LMS | registers.RUN
+        return [(self.standby, "control", control | registers.STANDBY),
+                (self.wake_write, "control", control)]
 
-
-# Converter presets
-
-CONVERTER_CODES = (0, 64, 128, 192)
-
-
-def converter_deck(corner):
-    """The converter alone with its driver and load, one code a reference period."""
-    vdd = corner.vdd
-    lines = [
-        "* Converter delay at four codes",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {STDCELLS}",
-        ".option method=trap",
-        f".param vdd={vdd}",
-        f"Vdd vdd 0 {vdd}",
-        f"Vref src 0 pulse({vdd} 0 1n 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})",
-        "Xdrive in src vdd 0 sg13g2_inv_4",
-        "XCwin in 0 cparasitic c=5f",
-    ]
-    # hold code 0 for two periods, then each code for a period, moving 3 ns after the rising edge
-    for bit in range(8):
-        points = [(0.0, 0.0)]
-        for index, code in enumerate(CONVERTER_CODES):
-            level = vdd * ((code >> bit) & 1)
-            moment = 1e-9 + (index + 1) * T_REF + 3e-9
-            points += [(moment, points[-1][1]), (moment + 100e-12, level)]
-        lines.append(f"Vb{bit} b{bit} 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")")
-        lines.append(f"Xbuf{bit} d{bit} b{bit} vdd 0 sg13g2_buf_2")
-    lines += [
-        "Xdtc in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vdd 0 dtc",
-        "XCgates out 0 cparasitic c=25f",
-        "XCwout out 0 cparasitic c=10f",
-        ".control",
-        "set filetype=binary",
-        "save v(in) v(out)",
-        f"tran {T_VCO / 50:.4e} {1e-9 + (len(CONVERTER_CODES) + 2) * T_REF:.4e}",
-        "write result.raw",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def converter_line(corner):
-    """Delay at code 0 and step of the converter, from a line through its delays."""
-    folder = run(corner.folder, "converter", converter_deck(corner))
-    vectors = read_raw(folder / "result.raw")
-    time = vectors["time"]
-    inputs = crossings(time, vectors["v(in)"], corner.vdd / 2)
-    outputs = crossings(time, vectors["v(out)"], corner.vdd / 2)
-    delays = []
-    for index in range(len(CONVERTER_CODES)):
-        edge = inputs[inputs > 1e-9 + (index + 1.5) * T_REF][:1]
-        after = outputs[outputs > edge[0]][:1] if edge.size else edge
-        if after.size == 0:
-            raise MeasureError(f"no converter edge at code {CONVERTER_CODES[index]}")
-        delays.append(after[0] - edge[0])
-    step, delay = np.polyfit(CONVERTER_CODES, delays, 1)
-    if step <= 0:
-        raise MeasureError("converter delay does not grow with the code")
-    print(f"  converter {delay * 1e12:.1f} ps at code 0, {step * 1e12:.3f} ps a step", flush=True)
-    return delay, step
+    @property
+    def kick(self):
+        return Schedule.edge(self.wake + 1) + WAKE_KICK
 
 
 # Filter values
@@ -203,67 +126,6 @@ def filter_values(corner):
     print(f"  filter C1 {values['c1_f'] * 1e12:.2f} pF, C2 {values['cp_f'] * 1e12:.3f} pF, "
           f"R3 {values['r3_ohm']:.0f} Ohm", flush=True)
     return values["c1_f"], values["cp_f"], values["r3_ohm"]
-
-
-# Runs
-
-def compile_logic(folder, **parameters):
-    """Compile the bench logic into folder/pll_logic.vvp, the image that the deck loads."""
-    folder.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-o", str(folder / "pll_logic.vvp"), "-s", "cycles_logic"]
-    command += [f"-Pcycles_logic.{key}={value}" for key, value in parameters.items()]
-    (folder / "logic.f").write_text(
-        f"+timescale+1ps/1ps\n{ROOT / 'bench/behavioural/cycles_logic.sv'}\n")
-    command += ["-c", str(folder / "logic.f")]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SimulationError(f"iverilog failed:\n{result.stderr}")
-
-
-class Run:
-    """One run of the whole deck with the divider set OFFSET early or late."""
-
-    def __init__(self, name, band, vtune, gain, delay, step, target):
-        self.name, self.band, self.vtune, self.gain = name, band, vtune, gain
-        self.delay, self.step, self.target = delay, step, target
-
-    def __call__(self, corner):
-        folder = corner.folder / self.name
-        compile_logic(folder, NINT=math.floor(N_TARGET), FRAC=fraction_word(), GAIN=self.gain,
-                      TRIM=32, BAND=self.band, ICP=2, HOLD=HOLD,
-                      TARGET_PS=round(self.target * 1e12), DELAY_PS=round(self.delay * 1e12),
-                      STEP_FS=round(self.step * 1e15), VCO_FS=round(T_VCO * 1e15),
-                      REF_PS=round(T_REF * 1e12))
-        run(corner.folder, self.name, loop_deck(corner, self.vtune, no_shift, STOP, SAVE))
-        for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
-            if line.startswith("cycles_logic:"):
-                print(f"  {self.name}: {line[14:]}", flush=True)
-        return read_raw(folder / "result.raw")
-
-
-# Measurements
-
-def settling(edges, release):
-    """Frequency at the release and the drift still to come, from f_inf - a exp(-t / tau)
-    fitted to the segment frequencies before the release."""
-    edges = np.asarray(edges, dtype=float)
-    edges = edges[edges < release]
-    if edges.size < 40:
-        raise MeasureError("the oscillator did not run before the release")
-    middle, frequency = segment_frequencies(edges, SEGMENT)
-    if middle.size < 6:
-        raise MeasureError("too few oscillator segments before the release")
-    best = None
-    for tau in np.geomspace(1e-9, 300e-9, 150):
-        decay = np.exp(-(middle - middle[0]) / tau)
-        basis = np.column_stack([np.ones_like(middle), -decay])
-        solution = np.linalg.lstsq(basis, frequency, rcond=None)[0]
-        error = float(np.sum((basis @ solution - frequency) ** 2))
-        if best is None or error < best[0]:
-            best = (error, solution, tau)
-    _, (final, amplitude), tau = best
-    left = amplitude * math.exp(-(release - middle[0]) / tau)
-    return final - left, abs(left) / final
 
 
 def division_check(divider, oscillator, programmed):
@@ -367,17 +229,23 @@ def signs_right(errors, charges):
 
 
 class Record:
-    """Edges, ratios, phase errors and charges of one run."""
+    """Divisions, phase errors and charges after the wake's release."""
 
-    def __init__(self, vectors, vdd, filter_values):
+    def __init__(self, vectors, vdd, schedule, filter_values):
         time = vectors["time"]
         self.oscillator = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
-        self.release = FIRST_EDGE + HOLD * T_REF
-        running = self.oscillator[self.oscillator > KICK_TIME + START_CYCLES * T_VCO]
-        self.frequency, self.drift = settling(running, self.release)
-        self.divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
-        if self.divider.size < FIRST_PUMPED + PUMP_CYCLES:
-            raise MeasureError(f"only {self.divider.size} divider edges")
+        released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
+        if released.size < 2:
+            raise MeasureError("the restart cell did not release the divider after the wake")
+        self.release = float(released[1])
+        cycle = math.floor((self.release - FIRST_EDGE) / T_REF)
+        if cycle != schedule.release:
+            raise MeasureError(f"the wake released the divider after reference edge {cycle}, not "
+                               f"{schedule.release}")
+        divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
+        self.divider = divider[divider > self.release + 1e-9][:DIVISIONS + 1]
+        if self.divider.size < DIVISIONS + 1:
+            raise MeasureError(f"only {self.divider.size} divider edges after the wake")
 
         # read the ratios that the logic presented at each divider edge and two VCO periods later
         bits = np.array([vectors[f"v(xpll.p{bit})"] > vdd / 2 for bit in range(4)])
@@ -388,72 +256,70 @@ class Record:
             later = ratio[min(np.searchsorted(time, edge + 2 * T_VCO), time.size - 1)]
             self.programmed.append({int(at), int(later)})
 
-        # take the pumped cycles from the first converted edge after the detector's enable
+        # compared cycles from the detector's enable after the wake
         enable = crossings(time, vectors["v(xpll.en_cp)"], vdd / 2)
+        enable = enable[enable > self.release]
         if enable.size == 0:
-            raise MeasureError("the detector was never enabled")
+            raise MeasureError("the detector was not enabled after the wake")
         converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
-        self.converted = converted[converted > enable[0]][:PUMP_CYCLES]
-        if self.converted.size < PUMP_CYCLES:
-            raise MeasureError(f"only {self.converted.size} pumped cycles")
+        self.converted = converted[(converted > enable[0])
+                                   & (converted < self.divider[-1] - T_REF / 2)]
+        if self.converted.size == 0:
+            raise MeasureError("no compared cycle after the wake")
         self.errors = paired_errors(self.converted, self.divider)
         self.charges = cycle_charges(time, vectors["v(xpll.cp)"], vectors["v(xpll.xfilter.c1)"],
                                      vectors["v(xpll.vtune)"], self.converted, *filter_values)
 
 
-def figures(names, records):
-    """count_ok, sign_ok and the static offset of the late and the early run."""
-    count_ok = True
-    for name, record in zip(names, records):
-        print(f"  {name}: {record.frequency / 1e9:.6f} GHz at the release "
-              f"({(record.frequency / F_TARGET - 1) * 1e6:+.0f} ppm from the target), "
-              f"drift still to come {record.drift * 1e6:.1f} ppm", flush=True)
-        if record.drift > DRIFT_LIMIT:
-            raise MeasureError(f"the oscillator was still drifting at the release "
-                               f"({record.drift * 1e6:.1f} ppm)")
-        for error, charge in zip(record.errors, record.charges):
-            print(f"    {error * 1e12:+7.1f} ps {charge * 1e15:+8.2f} fC", flush=True)
-
-        # count every division from the release on
-        divider = record.divider[record.divider > record.release]
-        programmed = record.programmed[-divider.size:]
-        count_ok &= division_check(divider, record.oscillator, programmed)
-        pumped = [index for index, edge in enumerate(divider)
-                  if np.any(np.abs(record.converted - edge) < T_REF / 2)]
-        ratios = [min(programmed[index]) for index in pumped[:-1]]
-        count_ok &= follows_accumulator(ratios, math.floor(N_TARGET), fraction_word())
-
-    # judge the sign of every cycle and the zero of the charge line
-    late, early = records
-    sign_ok = signs_right(np.concatenate([late.errors, early.errors]),
-                          np.concatenate([late.charges, early.charges]))
-    sign_ok &= bool(np.mean(late.errors) > 0 > np.mean(early.errors))
-    offset = charge_zero((np.mean(late.errors), np.mean(late.charges)),
-                         (np.mean(early.errors), np.mean(early.charges)))
-    return count_ok, sign_ok, offset
+def judged_signs(errors, charges, bound=SIGN_BOUND):
+    """Cycles whose error lies beyond bound, and whether each of them has a charge of its sign."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.size == 0 or errors.shape != charges.shape:
+        raise MeasureError("no cycles to judge")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
+        raise MeasureError("a cycle has no phase error or charge")
+    judged = np.abs(errors) > bound
+    return int(np.count_nonzero(judged)), bool(np.all(np.sign(charges[judged])
+                                                       == np.sign(errors[judged])))
 
 
 def main():
     corner = vcobench.Corner("cycles bench")
-    print(f"cycles bench at {corner.name}, N = {N_TARGET}", flush=True)
+    print(f"cycles bench at {corner.name}", flush=True)
     try:
-        band, vtune, kvco = find_band(corner)
-        delay, step = converter_line(corner)
-        gain = min(1023, round(4 * T_VCO / step))
         values = filter_values(corner)
+        band, n, gain, step, preset, points, _ = find_presets(corner, with_model=False,
+                                                              waits=WAITS)
+        nint, frac = registers.fraction_words(n)
+        writes = registers.preset_writes(n, band, gain, 0, waits=WAITS)
+        schedule = WakeSchedule(len(writes))
+        job = Job("wake", n, band, gain, preset.vtune,
+                  step_shift(preset.error, schedule.start.first_compare), schedule.stop, SAVE,
+                  WAITS, schedule.later, [schedule.kick])
+        print(f"presets: band {band}, N = {n:.6f}, gain {gain}; standby at edge "
+              f"{schedule.standby}, wake at {schedule.wake}, release at {schedule.release}",
+              flush=True)
+        record = Record(simulate(corner, [job])[0], corner.vdd, schedule, values)
 
-        runs = [Run("late", band, vtune, gain, delay, step, OFFSET),
-                Run("early", band, vtune, gain, delay, step, -OFFSET)]
-        records = [Record(vectors, corner.vdd, values) for vectors in simulate(corner, runs)]
-
-        count_ok, sign_ok, offset = figures([run_.name for run_ in runs], records)
-    except (SimulationError, RawError, MeasureError) as failure:
+        divider = record.divider
+        count_ok = division_check(divider, record.oscillator, record.programmed)
+        ratios = [int(np.count_nonzero((record.oscillator > start) & (record.oscillator <= stop)))
+                  for start, stop in zip(divider[:-1], divider[1:])]
+        count_ok &= follows_accumulator(ratios, nint, frac)
+        print("  divisions after the wake: " + " ".join(str(ratio) for ratio in ratios),
+              flush=True)
+        for error, charge in zip(record.errors, record.charges):
+            print(f"    {error * 1e12:+7.1f} ps {charge * 1e15:+8.2f} fC", flush=True)
+        judged, sign_ok = judged_signs(record.errors, record.charges)
+    except (SimulationError, RawError, MeasureError, ValueError) as failure:
         print(f"cycles bench failed: {failure}", flush=True)
         return 1
 
-    print(f"count_ok = {int(count_ok)}")
-    print(f"sign_ok = {int(sign_ok)}")
-    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"wake_count_ok = {int(count_ok)}")
+    print(f"wake_sign_ok = {int(sign_ok)}")
+    print(f"wake_judged_cycles = {judged}")
+    print(f"wake_first_error_ps = {record.errors[0] * 1e12:.2f}")
+    print(f"n_ratio = {n:.6f}")
     return 0
 
 

@@ -117,8 +117,9 @@ def step_shift(total, first):
     return shifts
 
 
-def loop_deck(corner, schedule, vtune, shifts, stop, save):
-    """The whole transistor deck, started by register writes."""
+def loop_deck(corner, schedule, vtune, shifts, stop, save, kicks=()):
+    """The whole transistor deck, started by register writes, its tanks kicked at the start and
+    at each of kicks."""
     vdd = corner.vdd
     lines = [
         "* Quadrature clock PLL loop",
@@ -160,8 +161,10 @@ def loop_deck(corner, schedule, vtune, shifts, stop, save):
     lines += [
         "",
         "* start-up kick, I leading Q",
-        f"Ikick_i xpll.in xpll.ip pulse(0 3m {schedule.kick:.4e} 20p 20p 130p 1)",
-        f"Ikick_q xpll.qn xpll.qp pulse(0 3m {schedule.kick + T_VCO / 4:.4e} 20p 20p 130p 1)",
+        kick_source("start", schedule.kick),
+    ]
+    lines += [kick_source(f"wake{index}", moment) for index, moment in enumerate(kicks)]
+    lines += [
         "",
         "* filter at the preset voltage, where the preset switches will hold it",
         ".ic " + " ".join(f"v({node})={vtune:.5f}"
@@ -178,21 +181,29 @@ def loop_deck(corner, schedule, vtune, shifts, stop, save):
     return "\n".join(lines) + "\n"
 
 
+def kick_source(name, moment):
+    """Current pulses into both tanks, I leading Q by a quarter period."""
+    return (f"Ikick_i_{name} xpll.in xpll.ip pulse(0 3m {moment:.4e} 20p 20p 130p 1)\n"
+            f"Ikick_q_{name} xpll.qn xpll.qp pulse(0 3m {moment + T_VCO / 4:.4e} 20p 20p 130p 1)")
+
+
 class Job:
     """One run of the whole deck, started by its register writes."""
 
-    def __init__(self, name, n, band, gain, vtune, shifts, stop, save):
+    def __init__(self, name, n, band, gain, vtune, shifts, stop, save, waits=(), later=(),
+                 kicks=()):
         self.name, self.n, self.band, self.gain, self.vtune = name, n, band, gain, vtune
-        self.shifts, self.stop, self.save = shifts, stop, save
-        self.writes = registers.preset_writes(n, band, gain, BIAS_WAIT)
+        self.shifts, self.stop, self.save, self.later, self.kicks = shifts, stop, save, later, kicks
+        self.writes = registers.preset_writes(n, band, gain, BIAS_WAIT, waits=waits)
         self.schedule = Schedule(len(self.writes))
 
     def __call__(self, corner):
         folder = corner.folder / self.name
         registers.compile_core(folder)
-        (folder / "writes.txt").write_text(registers.source_text(
-            self.writes, Schedule.edge, WRITE_CYCLE, T_REF / 2))
-        deck = loop_deck(corner, self.schedule, self.vtune, self.shifts, self.stop, self.save)
+        writes = registers.at_cycles(self.writes, WRITE_CYCLE) + list(self.later)
+        (folder / "writes.txt").write_text(registers.source_text(writes, Schedule.edge, T_REF / 2))
+        deck = loop_deck(corner, self.schedule, self.vtune, self.shifts, self.stop, self.save,
+                         self.kicks)
         run(corner.folder, self.name, deck, niceness=0, trtol=TRTOL)
         return read_raw(folder / "result.raw")
 
@@ -327,12 +338,13 @@ def choose_band(corner, vtune):
     raise MeasureError("the band nearest the middle of the range was not found in three tries")
 
 
-def find_presets(corner):
-    """Band, ratio, converter gain and preset run that the closed runs start from."""
-    vtune_job = lambda: preset_voltage(corner)
-    delays_job = lambda: converter_delays(corner)
-    blocks_job = model_blocks
-    vtune, delays, found_blocks = side_by_side([vtune_job, delays_job, blocks_job])
+def find_presets(corner, with_model=True, waits=()):
+    """Band, ratio, converter gain and preset run that the closed runs start from, and the
+    model's block runs when with_model is set. The preset run makes the writes of the closed runs,
+    with waits."""
+    jobs = [lambda: preset_voltage(corner), lambda: converter_delays(corner)]
+    vtune, delays, *found_blocks = side_by_side(jobs + ([model_blocks] if with_model else []))
+    found_blocks = found_blocks[0] if found_blocks else None
     print(f"  both presets on: C1 at {vtune:.4f} V", flush=True)
     band, points = choose_band(corner, vtune)
     guess = points[1][1] / F_REF
@@ -340,9 +352,10 @@ def find_presets(corner):
     print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, gain "
           f"{gain} quarter steps", flush=True)
 
-    schedule = Job("preset_run", guess, band, gain, vtune, no_shift, 0.0, PRESET_SAVE).schedule
+    schedule = Job("preset_run", guess, band, gain, vtune, no_shift, 0.0, PRESET_SAVE,
+                   waits).schedule
     stop = Schedule.edge(schedule.first_compare) + 3e-9
-    job = Job("preset_run", guess, band, gain, vtune, no_shift, stop, PRESET_SAVE)
+    job = Job("preset_run", guess, band, gain, vtune, no_shift, stop, PRESET_SAVE, waits)
     preset = PresetRun(simulate(corner, [job])[0], corner.vdd, job.schedule)
     n = preset.frequency / F_REF
     if math.floor(n) != math.floor(guess):

@@ -34,41 +34,49 @@ def fraction_words(n):
     return nint, frac
 
 
-def preset_writes(n, band, gain, bias_wait, control=SKIP_SEARCH | SKIP_LMS):
+def preset_writes(n, band, gain, bias_wait, control=SKIP_SEARCH | SKIP_LMS, waits=()):
     """Writes in order for a start with search and LMS skipped, as the chip makes them.
 
     The first write stops the sequencer, which leaves reset running, so that the skip bits are
-    taken in OFF. A register at its reset value is not written again.
+    taken in OFF. Every register is written, at its reset value too, so that the number of writes
+    and with it the sequencer's timing do not depend on the values.
     """
     if not 0 <= band < 16 or not 0 <= gain < 1024 or not 0 <= bias_wait < 2**16:
         raise ValueError(f"band {band}, gain {gain} or bias wait {bias_wait} out of range")
     nint, frac = fraction_words(n)
     wanted = [("divider", nint | LATENCY << 8), ("frac_low", frac & 0xffff),
               ("frac_high", frac >> 16), ("band", band), ("gain", gain),
-              ("bias_wait", bias_wait)]
+              ("bias_wait", bias_wait)] + list(waits)
     writes = [("control", control & ~RUN)]
-    writes += [(name, value) for name, value in wanted if RESET[name] != value]
+    writes += wanted
     writes.append(("control", control | RUN))
     return writes
 
 
-def source_text(writes, edge_time, first_cycle, half_period):
-    """d_source table that puts write k on the pins from half a period before reference edge
-    first_cycle + k until half a period after it."""
+def at_cycles(writes, first_cycle):
+    """(cycle, register, value) of writes taken one a cycle from reference edge first_cycle on."""
+    return [(first_cycle + index, name, value) for index, (name, value) in enumerate(writes)]
+
+
+def source_text(writes, edge_time, half_period):
+    """d_source table that puts each (cycle, register, value) on the pins from half a period
+    before its reference edge until half a period after it."""
     def states(address, data, enable):
         bits = [(address >> bit) & 1 for bit in range(3, -1, -1)]
         bits += [(data >> bit) & 1 for bit in range(15, -1, -1)]
         bits.append(enable)
         return " ".join(f"{bit}s" for bit in bits)
 
-    lines = ["* register writes, one a reference cycle", f"0.0 {states(0, 0, 0)}"]
-    for index, (name, value) in enumerate(writes):
+    cycles = [cycle for cycle, _, _ in writes]
+    if not writes or cycles != sorted(set(cycles)) or cycles[0] < 1:
+        raise ValueError("register writes need rising, distinct cycles from 1 on")
+    lines = ["* register writes, one a reference cycle at most", f"0.0 {states(0, 0, 0)}"]
+    for index, (cycle, name, value) in enumerate(writes):
         if name not in ADDRESS or not 0 <= value < 2**16:
             raise ValueError(f"no register write {name} = {value}")
-        edge = edge_time(first_cycle + index)
-        lines.append(f"{edge - half_period:.6e} {states(ADDRESS[name], value, 1)}")
-    last = edge_time(first_cycle + len(writes) - 1)
-    lines.append(f"{last + half_period:.6e} {states(0, 0, 0)}")
+        lines.append(f"{edge_time(cycle) - half_period:.6e} {states(ADDRESS[name], value, 1)}")
+        if index + 1 == len(writes) or writes[index + 1][0] != cycle + 1:
+            lines.append(f"{edge_time(cycle) + half_period:.6e} {states(0, 0, 0)}")
     return "\n".join(lines) + "\n"
 
 

@@ -6,13 +6,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qpll.cyclesbench import (charge_zero, cycle_charges, division_check, follows_accumulator,
-                              paired_errors, printed_values, settling, signs_right)
+from qpll import registers
+from qpll.cyclesbench import (WAKE_WAIT, WakeSchedule, charge_zero, cycle_charges,
+                              division_check, follows_accumulator, judged_signs, paired_errors,
+                              printed_values, signs_right)
 from qpll.edges import MeasureError
-from qpll.loopbench import T_REF, T_VCO, fraction_word
+from qpll.loopbench import T_REF, T_VCO, Schedule
 
 CASES = Path(__file__).parent / "cases"
-FRAC = fraction_word()
+FRAC = registers.fraction_words(24.56)[1]
 
 
 def accumulator_ratios(count, residue=0, nint=24, frac=FRAC):
@@ -182,20 +184,36 @@ def test_paired_errors_sign_and_missing_edge():
         paired_errors(converted, [])
 
 
-def test_settling_drift_of_a_known_creep():
-    print("650 ppm creep with a 25 ns time constant")
-    target, tau, start = 3.07e9, 25e-9, 20e-9
-    fine = np.linspace(start, 200e-9, 400_000)
-    frequency = target * (1 - 650e-6 * np.exp(-(fine - start) / tau))
-    phase = np.concatenate([[0], np.cumsum(frequency[1:] * np.diff(fine))])
-    edges = np.interp(np.arange(1, int(phase[-1])), phase, fine)
-    for release, expected in ((60e-9, 650e-6 * math.exp(-40 / 25)),
-                              (150e-9, 650e-6 * math.exp(-130 / 25))):
-        at, drift = settling(edges, release)
-        assert drift == pytest.approx(expected, rel=0.15, abs=1e-6)
-        assert at == pytest.approx(target * (1 - expected), rel=5e-6)
+def test_judged_signs_leave_out_cycles_within_the_bound():
+    print("a wrong charge at 4 ps is not judged, one at 40 ps is")
+    errors = np.array([120e-12, -40e-12, 4e-12, -15e-12])
+    assert judged_signs(errors, np.array([2e-15, -1e-15, -0.1e-15, -0.3e-15])) == (3, True)
+    assert judged_signs(errors, np.array([2e-15, 1e-15, -0.1e-15, -0.3e-15])) == (3, False)
+    assert judged_signs(errors[::-1], np.array([-0.3e-15, -0.1e-15, -1e-15, 2e-15])) == (3, True)
+
+
+def test_judged_signs_refuse_garbled_input():
     with pytest.raises(MeasureError):
-        settling(edges[:20], 150e-9)
+        judged_signs([], [])
+    with pytest.raises(MeasureError):
+        judged_signs([np.nan], [1e-15])
+    with pytest.raises(MeasureError):
+        judged_signs([1e-11, 2e-11], [1e-15])
+
+
+def test_wake_schedule_follows_the_sequencer():
+    # TRACK two edges after the release; STANDBY one edge after its write; WAKE one edge after
+    # the wake write; the release wake_wait + 1 edges into WAKE (as an Icarus run of pll_core gave)
+    schedule = WakeSchedule(9)
+    start = Schedule(9)
+    assert schedule.track == start.release + 2
+    assert schedule.wake == schedule.wake_write + 1
+    assert schedule.release == schedule.wake + WAKE_WAIT + 1
+    writes = schedule.later
+    assert [cycle for cycle, _, _ in writes] == [schedule.standby, schedule.wake_write]
+    assert writes[0][2] & registers.STANDBY and not writes[1][2] & registers.STANDBY
+    assert all(value & registers.RUN for _, _, value in writes)
+    assert Schedule.edge(schedule.wake) < schedule.kick < Schedule.edge(schedule.wake + 2)
 
 
 # printed filter values

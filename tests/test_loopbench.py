@@ -3,53 +3,63 @@
 import numpy as np
 import pytest
 
-from qpll import loopbench
+from qpll import loopbench, registers
 from qpll.model import blocks
 from qpll.edges import MeasureError
-from qpll.loopbench import (F_TARGET, FIRST_EDGE, KICK_TIME, PHASE_STEP, RAMP_LIMIT,
-                             RESTART_MARGIN, T_REF, T_VCO, OpenLoop, converter_gain, no_shift,
-                             plan_run, reference_source, release_cycle, restart_shift,
-                             settled_frequency, shift_plan)
+from qpll.loopbench import (F_MIDDLE, FIRST_EDGE, PRESET_CYCLES, T_REF, T_VCO, WRITE_CYCLE,
+                            PresetRun, Schedule, converter_gain, reference_source,
+                            settled_frequency, step_shift)
+
+F_TARGET = F_MIDDLE
 
 
 def test_converter_gain_from_a_known_line():
-    codes = np.arange(0, 160, 10)
-    gain, step, offset = converter_gain(np.column_stack([codes, 300e-12 + codes * 2.2e-12]))
+    codes = np.arange(256)
+    gain, step, offset = converter_gain(300e-12 + codes * 2.2e-12, T_VCO)
     assert step == pytest.approx(2.2e-12, rel=1e-6)
     assert offset == pytest.approx(300e-12, rel=1e-6)
     assert gain == round(4 * T_VCO / 2.2e-12)
 
 
 def test_converter_gain_halves_when_the_step_doubles():
-    codes = np.arange(0, 160, 10)
-    single = converter_gain(np.column_stack([codes, codes * 2.2e-12]))[0]
-    double = converter_gain(np.column_stack([codes, codes * 4.4e-12]))[0]
+    codes = np.arange(256)
+    single = converter_gain(codes * 2.2e-12 + 1e-10, T_VCO)[0]
+    double = converter_gain(codes * 4.4e-12 + 1e-10, T_VCO)[0]
     assert double == pytest.approx(single / 2, abs=1)
 
 
-def test_converter_gain_refuses_bad_points():
-    codes = np.arange(0, 160, 10)
+def test_converter_gain_refuses_bad_tables():
+    codes = np.arange(256)
     with pytest.raises(MeasureError):
-        converter_gain(np.column_stack([codes, 1e-9 - codes * 2.2e-12]))
+        converter_gain(1e-9 - codes * 2.2e-12, T_VCO)
     with pytest.raises(MeasureError):
-        converter_gain(np.array([[0, 3e-10], [1, 3.02e-10], [2, 3.04e-10]]))
+        converter_gain(codes[:100] * 2.2e-12, T_VCO)
     with pytest.raises(MeasureError):
-        converter_gain(np.empty((0, 2)))
+        converter_gain(np.where(codes == 7, np.nan, codes * 2.2e-12), T_VCO)
 
 
-def test_shift_ramp_reaches_the_total_in_small_steps():
-    for total in (0.7e-9, -0.7e-9):
-        shifts, pump_cycle = shift_plan(total, 5)
-        values = [shifts(cycle) for cycle in range(12)]
-        assert values[4] == 0.0
-        assert values[pump_cycle] == pytest.approx(total)
-        assert max(abs(b - a) for a, b in zip(values, values[1:])) <= RAMP_LIMIT + 1e-15
-        assert pump_cycle == 5 + 2
+def test_step_shift_moves_the_edges_from_the_first_compared_one():
+    for total in (-0.45e-9, 0.2e-9):
+        shifts = step_shift(total, 24)
+        assert [shifts(cycle) for cycle in (0, 23, 24, 90)] == [0.0, 0.0, total, total]
 
 
-def test_shift_too_large_fails():
+def test_step_shift_refuses_a_late_shift_past_the_second_count():
     with pytest.raises(MeasureError):
-        shift_plan(3e-9, 5)
+        step_shift(0.5e-9, 24)
+    with pytest.raises(MeasureError):
+        step_shift(-1.5e-9, 24)
+
+
+def test_schedule_of_a_start_with_search_skipped():
+    # writes from edge 1, OFF to BIAS after the last, CLOSE one edge later with bias_wait 0,
+    # the release PRESET_CYCLES + 1 edges after that (as an Icarus run of pll_core gave)
+    writes = len(registers.preset_writes(24.56, 8, 533, 0))
+    schedule = Schedule(writes)
+    close = WRITE_CYCLE + writes + 1
+    assert schedule.release == close + PRESET_CYCLES + 1
+    assert schedule.first_compare == schedule.release + 1
+    assert schedule.kick > Schedule.edge(WRITE_CYCLE + writes + 1)
 
 
 def test_reference_source_edges_follow_the_shifts():
@@ -61,34 +71,50 @@ def test_reference_source_edges_follow_the_shifts():
                        [0, 0, 0.1e-9, 0.1e-9], atol=60e-12)
 
 
-def open_loop_with(divider_delay, frequency):
-    run = OpenLoop.__new__(OpenLoop)
-    run.converted = FIRST_EDGE + np.arange(12) * T_REF + 0.5e-9
-    run.divider = run.converted + divider_delay
-    run.frequency = frequency
-    return run
+def preset_vectors(divider_lateness, release_cycle, frequency=3.07e9, vdd=1.2):
+    """Waveforms of a preset run: a running oscillator, en_div rising after release_cycle, the
+    converted edges 0.4 ns after each reference edge and one divider edge a cycle later."""
+    time = np.linspace(0, FIRST_EDGE + (release_cycle + 2) * T_REF, 400001)
+    phase = frequency * time
+    release = FIRST_EDGE + release_cycle * T_REF + 0.45e-9
+    converted = FIRST_EDGE + np.arange(release_cycle + 3) * T_REF + 0.4e-9
+    divider_edge = converted[release_cycle + 1] + divider_lateness
+
+    def pulses(edges, width=0.2e-9):
+        return np.any([(time >= edge) & (time < edge + width) for edge in edges], axis=0) * vdd
+
+    return {
+        "time": time,
+        "v(xpll.ip)": np.sin(2 * np.pi * phase),
+        "v(xpll.in)": -np.sin(2 * np.pi * phase),
+        "v(xpll.en_div)": (time > release) * vdd,
+        "v(xpll.dtc_out)": pulses(converted),
+        "v(xpll.div)": pulses([divider_edge]),
+        "v(xpll.vtune)": np.full(time.size, 0.587),
+    }
 
 
-def test_open_loop_error_sign_and_frequency_correction():
-    late = open_loop_with(100e-12, F_TARGET)
-    assert late.error(6, F_TARGET) == pytest.approx(100e-12)
-    early = open_loop_with(-100e-12, F_TARGET)
-    assert early.error(6, F_TARGET) == pytest.approx(-100e-12)
-
-    # a faster oscillator from the kick on brings the divider edge earlier
-    slow = open_loop_with(100e-12, F_TARGET * (1 - 100e-6))
-    moved = slow.error(6, F_TARGET)
-    elapsed = FIRST_EDGE + 6 * T_REF + 0.6e-9 - KICK_TIME
-    assert moved == pytest.approx(100e-12 - elapsed * 100e-6, rel=1e-3)
-    fast = open_loop_with(100e-12, F_TARGET * (1 + 100e-6))
-    assert fast.error(6, F_TARGET) > 100e-12
+class FixedSchedule:
+    release = 20
+    first_compare = 21
+    kick = 10e-9
 
 
-def test_open_loop_error_without_divider_edge_fails():
-    run = open_loop_with(0.0, F_TARGET)
-    run.divider = np.array([1e-6])
+def test_preset_run_reads_the_first_error_in_both_signs():
+    for lateness in (-0.42e-9, 0.13e-9):
+        found = PresetRun(preset_vectors(lateness, 20), 1.2, FixedSchedule())
+        assert found.error == pytest.approx(lateness, abs=1e-12)
+        assert found.frequency == pytest.approx(3.07e9, rel=1e-6)
+        assert found.vtune == pytest.approx(0.587)
+
+
+def test_preset_run_refuses_a_release_off_the_schedule_or_none():
     with pytest.raises(MeasureError):
-        run.error(6, F_TARGET)
+        PresetRun(preset_vectors(0.1e-9, 19), 1.2, FixedSchedule())
+    vectors = preset_vectors(0.1e-9, 20)
+    vectors["v(xpll.en_div)"] = np.zeros(vectors["time"].size)
+    with pytest.raises(MeasureError):
+        PresetRun(vectors, 1.2, FixedSchedule())
 
 
 def test_settled_frequency_of_a_creeping_oscillator():
@@ -107,49 +133,6 @@ def test_settled_frequency_of_a_steady_oscillator_and_too_few_edges():
         settled_frequency(edges[:20])
 
 
-def window_run(divider_delay, release):
-    run = open_loop_with(divider_delay, F_TARGET)
-    run.time = np.linspace(0, FIRST_EDGE + 5.5 * T_REF, 1001)
-    run.release = release
-    return run
-
-
-def test_restart_shift_starts_after_the_releasing_edge():
-    print("shifting the reference after a release on converted edge 0 and on edge 1")
-    for release, first in ((6.3e-9, 1), (13.4e-9, 2)):
-        runs = [window_run(3.0e-9, release), window_run(2.6e-9, release),
-                window_run(2.8e-9, release)]
-        assert release_cycle(runs) == first - 1
-        shifts = restart_shift(runs)
-        total = 2.8e-9 - PHASE_STEP - RESTART_MARGIN
-        assert [shifts(index) for index in range(first + 3)] == pytest.approx(
-            [0.0] * first + [total / 2, total, total])
-
-
-def test_restart_shift_without_a_common_early_release_fails():
-    print("refusing runs released on different edges, without a release, or too late")
-    with pytest.raises(MeasureError):
-        release_cycle([window_run(3e-9, 6.3e-9), window_run(3e-9, 13.4e-9)])
-    with pytest.raises(MeasureError):
-        restart_shift([window_run(3e-9, 6.3e-9), window_run(3e-9, np.nan)])
-    with pytest.raises(MeasureError):
-        restart_shift([window_run(3e-9, 21.4e-9)])
-
-
-def test_run_plan_leaves_the_asked_phase():
-    run = open_loop_with(300e-12, F_TARGET)
-    run.gain = 590
-    for phase in (50e-12, 0.0, -50e-12):
-        shifts, pump_cycle, error = plan_run(run, no_shift, 590, 2.2e-12, F_TARGET, phase)
-        assert error == pytest.approx(300e-12, rel=1e-6)
-        assert shifts(pump_cycle) == pytest.approx(error - phase)
-
-    # an oscillator started 1.5 MHz fast brings the divider earlier, by the drift since the kick
-    _, pump_cycle, faster = plan_run(run, no_shift, 590, 2.2e-12, F_TARGET + 1.5e6, 0.0)
-    elapsed = FIRST_EDGE + pump_cycle * T_REF + 0.8e-9 - KICK_TIME
-    assert 300e-12 - faster == pytest.approx(elapsed * 1.5e6 / F_TARGET, rel=0.01)
-
-
 def pump_table(gain, zero):
     volts = np.array([0.3, 0.6, 0.9])
     currents = {"up": (volts, np.full(3, 200e-6)), "down": (volts, np.full(3, -200e-6)),
@@ -161,7 +144,7 @@ def test_model_parameters_take_the_loop_presets():
     values = {"r1": 8e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1e3, "vtune": 0.2e-12}
     points = [(0.40, 3.00e9), (0.58, 3.06e9), (0.585, 3.061e9), (0.75, 3.10e9)]
     parameters = loopbench.model_parameters((pump_table(240e-6, -6e-12), values, 1.1e-12), 8,
-                                            points, 0.584, 2.2e-12)
+                                            points, 0.584, 2.2e-12, 24.5)
     assert parameters.icp == pytest.approx(240e-6)
     assert parameters.mismatch == pytest.approx(6e-12 / (parameters.reset_pulse + 3e-12))
     assert parameters.leakage == pytest.approx(1e-9)
@@ -175,4 +158,4 @@ def test_model_parameters_with_a_dead_pump_fail():
     points = [(0.40, 3.00e9), (0.75, 3.10e9)]
     with pytest.raises(MeasureError):
         loopbench.model_parameters((pump_table(0.0, 0.0), values, 1.1e-12), 8, points, 0.58,
-                                   2.2e-12)
+                                   2.2e-12, 24.5)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from qpll.edges import MeasureError
+from qpll.loopbench import FREQUENCY_TIME, LOOP_TIME
 from qpll.model.parameters import Parameters
 from qpll.model.steps import compare_runs, compare_steps, model_steps, read_record
 
@@ -21,7 +22,8 @@ def test_model_steps_start_as_the_loop_bench():
     assert steps.phase.error[0] == pytest.approx(50e-12, abs=0.01e-12)
     assert abs(steps.frequency.error[0]) < 0.01e-12
     assert steps.frequency.frequency[0] == pytest.approx(24.56 * 125e6 + 1.5e6, rel=2e-6)
-    assert steps.phase.time.size == 125 and steps.frequency.time.size == 125
+    assert steps.phase.time.size == round(LOOP_TIME * 125e6)
+    assert steps.frequency.time.size == round(FREQUENCY_TIME * 125e6)
     print(f"phase step {steps.phase_fit.bandwidth / 1e6:.2f} MHz, damping {steps.phase_fit.damping:.2f}")
     assert 2.0e6 < steps.phase_fit.bandwidth < 3.2e6
 

@@ -6,13 +6,12 @@ module tb_accumulator;
     localparam int PERIOD     = 8000;
     localparam int PULSE      = 320;
     localparam int READ_DELAY = 640;
-    localparam int PUMP_DELAY = 4;
 
     logic        clk_ref = 1'b0;
     logic        clk_div = 1'b0;
     logic        rst_n;
-    logic [3:0]  din;
-    logic [31:0] dout [CASES];
+    logic [3:0]  p_out    [CASES];
+    logic [7:0]  code_out [CASES];
 
     string       names [CASES];
     int          nints [CASES];
@@ -22,14 +21,17 @@ module tb_accumulator;
     int          passed = 0;
     int          failed = 0;
 
-    assign din = {rst_n, 1'b0, clk_div, clk_ref};
-
     // Cases under test
-    pll_logic #(.NINT(24), .FRAC(9395241),  .GAIN(521))  case_2456  (.din(din), .dout(dout[0]));
-    pll_logic #(.NINT(24), .FRAC(33554),    .GAIN(521))  case_24002 (.din(din), .dout(dout[1]));
-    pll_logic #(.NINT(25), .FRAC(2013266),  .GAIN(510))  case_2512  (.din(din), .dout(dout[2]));
-    pll_logic #(.NINT(25), .FRAC(16693330), .GAIN(1023)) case_25995 (.din(din), .dout(dout[3]));
-    pll_logic #(.NINT(24), .FRAC(0),        .GAIN(521))  case_24    (.din(din), .dout(dout[4]));
+    accumulator case_2456 (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .nint(5'd24),
+        .frac(24'd9395241), .gain(10'd521), .p(p_out[0]), .code(code_out[0]));
+    accumulator case_24002 (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .nint(5'd24),
+        .frac(24'd33554), .gain(10'd521), .p(p_out[1]), .code(code_out[1]));
+    accumulator case_2512 (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .nint(5'd25),
+        .frac(24'd2013266), .gain(10'd510), .p(p_out[2]), .code(code_out[2]));
+    accumulator case_25995 (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .nint(5'd25),
+        .frac(24'd16693330), .gain(10'd1023), .p(p_out[3]), .code(code_out[3]));
+    accumulator case_24 (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .nint(5'd24),
+        .frac(24'd0), .gain(10'd521), .p(p_out[4]), .code(code_out[4]));
 
     initial begin
         names[0] = "24.56";   nints[0] = 24; fracs[0] = 9395241;  gains[0] = 521;
@@ -62,9 +64,9 @@ module tb_accumulator;
         bit ok;
         ok = 1'b1;
         for (int i = 0; i < CASES; i++)
-            if ($isunknown(dout[i])) begin
+            if ($isunknown(p_out[i]) || $isunknown(code_out[i])) begin
                 ok = 1'b0;
-                $display("  N = %s: dout = %b", names[i], dout[i]);
+                $display("  N = %s: p = %b, code = %b", names[i], p_out[i], code_out[i]);
             end
         check($sformatf("all outputs known %s", when), ok);
     endtask
@@ -78,8 +80,6 @@ module tb_accumulator;
         int     hold_errors  [CASES];
         logic [3:0] p_before [CASES];
         int     ratio_counts [CASES][24:26];
-        bit     enables_ok;
-        bit     pump_ok;
         int     ratio;
         int     code;
 
@@ -92,21 +92,8 @@ module tb_accumulator;
         @(negedge clk_ref);
         #1000 rst_n = 1'b1;
 
-        // Check the enable sequence
-        enables_ok = 1'b1;
-        pump_ok    = 1'b1;
-        for (int edge_count = 1; edge_count <= PUMP_DELAY + 2; edge_count++) begin
-            @(posedge clk_ref);
-            #100;
-            for (int i = 0; i < CASES; i++) begin
-                if (dout[i][28:26] !== 3'b111 || dout[i][25:24] !== 2'b00)
-                    enables_ok = 1'b0;
-                if (dout[i][29] !== (edge_count > PUMP_DELAY))
-                    pump_ok = 1'b0;
-            end
-        end
-        check("block enables one reference cycle after reset", enables_ok);
-        check($sformatf("en_cp from the falling edge after reference edge %0d", PUMP_DELAY), pump_ok);
+        // Let p take its first ratio
+        repeat (6) @(posedge clk_ref);
 
         for (int i = 0; i < CASES; i++) begin
             residue[i]      = 0;
@@ -125,7 +112,7 @@ module tb_accumulator;
             // Code at reference edge k pairs with a(k)
             if (k >= 1)
                 for (int i = 0; i < CASES; i++) begin
-                    code = dout[i][11:4];
+                    code = code_out[i];
                     if (code !== expected_code(residue[i], gains[i])) begin
                         if (code_errors[i] == 0)
                             $display("  N = %s: code %0d at reference edge %0d, expected %0d",
@@ -137,7 +124,7 @@ module tb_accumulator;
             // Divider edge k, then the cells read p for division k+1
             #(offset - 1);
             for (int i = 0; i < CASES; i++)
-                p_before[i] = dout[i][3:0];
+                p_before[i] = p_out[i];
             #1 clk_div = 1'b1;
             #(PULSE) clk_div = 1'b0;
             #(READ_DELAY - PULSE);
@@ -148,9 +135,9 @@ module tb_accumulator;
                     carry[i]   = total[24];
                     residue[i] = total % (64'd1 << 24);
                 end
-                if (dout[i][3:0] !== p_before[i])
+                if (p_out[i] !== p_before[i])
                     hold_errors[i]++;
-                ratio = 16 + dout[i][3:0];
+                ratio = 16 + p_out[i];
                 if (ratio != nints[i] + carry[i]) begin
                     if (ratio_errors[i] == 0)
                         $display("  N = %s: ratio %0d for division %0d, expected %0d",

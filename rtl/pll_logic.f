@@ -1,3 +1,0 @@
-+timescale+1ps/1ps
-rtl/accumulator.sv
-rtl/pll_logic.sv
