@@ -72,8 +72,8 @@ The loop bench of that run found the presets at typ with the detector held in re
 
 ## Ports
 
-The IP's top level is the subcircuit `pll` in spice/pll.sp. The logic runs inside it in d_cosim
-with its settings as parameters (pll_logic), until pll_core with its register port takes its place.
+The IP's top level is the subcircuit `pll` in spice/pll.sp. Its logic, pll_core, runs inside it in
+d_cosim, and its register port is a set of digital pins after vss.
 
 | Pin | Direction | Domain | Level |
 |---|---|---|---|
@@ -88,9 +88,13 @@ with its settings as parameters (pll_logic), until pll_core with its register po
 | vdd_bias | supply | | 1.14 to 1.26 V, bias |
 | vdd_dig | supply | | 1.14 to 1.26 V, logic and its output cells |
 | vss | ground | | |
+| addr3 to addr0, wdata15 to wdata0, we | in | digital | register port, taken on the rising edge of ref |
+| rdata15 to rdata0 | out | digital | register read-back of addr |
 
-pll_core (rtl/pll_core.sv) adds the register port (addr[3:0], wdata[15:0], we, rdata[15:0] on
-clk_ref) and the vtune comparator inputs. doc/logic.md has its register table and pipeline.
+The register port stays digital at the pins, so a bench drives it from a d_source and the chip's
+own logic drives it in the integration. The vtune comparator inputs of pll_core read vss, because
+the comparators are not built yet. doc/logic.md has the register table, the pipeline and the
+writes with which a bench starts the loop.
 
 ## Benches
 
@@ -176,10 +180,6 @@ These were found in the benches and are not yet fixed:
 - KVCO spreads by 64 to 68% over the bands and window that cover 3.00 to 3.14 GHz (vco bench,
   (max - min) / mean of the local gain), against 15% in the tuning budget. The bandwidth and phase
   margin rows are met at both range ends all the same.
-- pll_core, with every logic module, is not yet the logic of the transistor decks, which run
-  pll_logic with presets. In the loop deck pll_logic releases the restart cell before the oscillator
-  has started, so the divider's first edge follows the start-up and the bench still finds its presets
-  from whole-deck runs.
 - Over a continuous phase of the oscillator against the reference, the restart's first divider edge
   spans a whole VCO period about its mean, so its worst offset is T/2 (166.7 ps at 3.00 GHz) at
   every corner (row restart_offset). Retiming on either tap polarity, with the divider's first cell
@@ -238,9 +238,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and pll.sp, the top level with the logic interface |
-| rtl/ | the logic in SystemVerilog: pll_core and its modules, and pll_logic, the preset logic of the transistor decks |
+| rtl/ | the logic in SystemVerilog: pll_core and its modules |
 | qpll/ | the benches written in Python, their measurements, and the loop model (qpll/model) |
-| bench/ | the sign-off decks; bench/blocks/ holds the block testbenches, bench/behavioural/ the behavioural blocks of the settle bench and of the first behavioural loop, never part of the product |
+| bench/ | the sign-off decks; bench/blocks/ holds the block testbenches, bench/behavioural/ the phase-domain oscillator and divider of the settle bench, never part of the product |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | logic, model, design review, design failures, attempts at missed rows, and plots |
 | tests/ | Python tests, the logic testbenches, test cases and the planted faults |

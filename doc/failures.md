@@ -455,3 +455,31 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   saved showed cp falling by about 150 mV at each detector event and vtune falling from 0.50 to 0.35 V,
   and the phase error then grew to 450 ps. The pump is now enabled with the bias block and steers into
   its dummy node while the detector is held in reset, so it has settled when en_cp starts the detector.
+
+## Transistor decks on pll_core
+
+- The first run of the whole deck with pll_core in d_cosim never released the divider: preset_low
+  and en_div stayed unknown (the dac bridges drove them to vdd/2) while the sequencer stepped
+  through its states. The shim sets every input to 0 at the start without an event, so an rst_n held
+  low from t = 0 never triggered the asynchronous resets, and band search's busy flag stayed unknown
+  and with it the multiplexers of preset and en_div. An Icarus run of pll_core with the same writes
+  and no reset event gave the same unknowns. Every transistor bench now pulses rst_n low after the
+  operating point.
+- The first register source put two rows at t = 0 (the first write's set-up half a period before
+  edge 0), so d_source printed "ERROR ** source.in file was not read successfully" and ngspice ran
+  on with the write pins at 0. The writes now start at edge 1, and qpll.ngspice fails a run whose
+  log holds an ERROR line.
+- The bias block takes about 40 ns from bias_sleep falling to a settled tail bias (ib0 at 0.54 V of
+  0.56 V after 40 ns, loop bench preset run at typ), so a kick 4 ns after the wake met a tank
+  without its tail current. The benches kick the tanks 30 ns after the wake.
+- With pll_core the loop can start only from the preset that CLOSE applies (both switches on, C1 at
+  0.585 V in the deck at typ), not from a vtune of the bench's choice. The loop bench therefore
+  keeps the band whose frequency at that voltage lies nearest 3.07 GHz, takes the ratio from the
+  deck's own frequency at the preset, makes the phase step by moving the reference from the first
+  compared edge on, and the frequency step by lowering the ratio by 1.5 MHz / 125 MHz.
+- The first compared edge after a start from CLOSE lies about 420 ps late on the converted edge
+  (loop bench preset run at typ: -419.9 ps divider minus converted), because the release step
+  clears the residue, so the first code is a whole VCO period of delay (gain / 4) while the first
+  count is the integer part of the ratio. The reference is moved from that edge on by the measured
+  error less the planned step. A move later than 0.3 ns is refused, because the logic launches the
+  second count on that rising edge of ref, 0.4 to 1.8 ns ahead of the first divider edge.

@@ -1,6 +1,6 @@
 # PLL logic
 
-The logic sets the division ratio of every divider cycle, the DTC code of every reference edge, and the static settings of the analog blocks. It exists as two tops. `pll_logic` (rtl/pll_logic.sv) is the top that the loop bench runs today. It contains the fractional accumulator (rtl/accumulator.sv), the enable sequence and the preset register values, and in ngspice it runs inside a d_cosim instance compiled by Icarus Verilog. `pll_core` (rtl/pll_core.sv, file list rtl/pll_core.f) is the whole logic: the same accumulator with the register block, the start-up and standby sequencer, band search, the offset servo, the LMS of the DTC gain and lock detection. It is tested in Icarus on its own and is not yet wired into the loop bench.
+The logic sets the division ratio of every divider cycle, the DTC code of every reference edge, and the static settings of the analog blocks. Its top is `pll_core` (rtl/pll_core.sv, file list rtl/pll_core.f): the fractional accumulator (rtl/accumulator.sv) with the register block, the start-up and standby sequencer, band search, the offset servo, the LMS of the DTC gain and lock detection. It is tested in Icarus on its own and closed around the model in cocotb, and it is the logic of spice/pll.sp in every transistor deck, where it runs in a d_cosim instance compiled by Icarus Verilog.
 
 ## Fractional division
 
@@ -43,7 +43,7 @@ The code is the one signal whose margin depends on the loop's phase. Divider edg
 
 A loop model in which the logic has no delay and the converter takes its code at its input edge has a margin of only the converter's delay at that edge's code plus the phase error. It must therefore give the converter its delay at code 0 (1029, 1350 and 1755 ps at fast, typ and slow in the dtc bench on the converter with its fixed ramp load), not only its delay per code. With zero delay at code 0, the divider edge of a residue near 1 coincides with the reference edge, and a phase error of a few ps puts the wrong code on it.
 
-In `pll_core` the one-period pulse clocks nothing but a 2-bit Gray counter in `div_clock`. The module stretches the pulse into the logic's clk_div, which rises with the divider edge and falls on the next falling edge of ref, the same edge that launches p. The stretched clock is about 3 to 3.8 ns wide in lock. It is the XOR of two flip-flops that never change together, so it can't glitch, but a divider edge that arrives just before a falling edge of ref gives a short pulse (which happens only out of lock). The Gray count is also brought into the reference domain through two flip-flops, so band search and lock detection count divider edges without using clk_div. `pll_logic` keeps the raw pulse as its clk_div.
+In `pll_core` the one-period pulse clocks nothing but a 2-bit Gray counter in `div_clock`. The module stretches the pulse into the logic's clk_div, which rises with the divider edge and falls on the next falling edge of ref, the same edge that launches p. The stretched clock is about 3 to 3.8 ns wide in lock. It is the XOR of two flip-flops that never change together, so it can't glitch, but a divider edge that arrives just before a falling edge of ref gives a short pulse (which happens only out of lock). The Gray count is also brought into the reference domain through two flip-flops, so band search and lock detection count divider edges without using clk_div. 
 
 The Gray counter counts only while en_div is high. A running chain that is held forces its output high, which gives a rising edge on div about 0.54 ns after its enable falls (DR31), and that edge is no divider edge. en_div falls on the falling edge of ref, ahead of that edge by the round trip through the output cell, the restart cell, the chain and the input, so the held chain's edge reaches neither the accumulator nor the counts of band search and lock detection. The flow must keep the delay from en_div's flip-flop to the counter's enable below that round trip. The release gives no edge on div. Instead `div_clock` steps clk_div once on the falling edge of ref after the edge that the restart cell takes, and ends the step on the next rising edge of ref, before the first divider edge can come. In lock the first divider edge comes with the next converted edge, so the step ends ahead of it by at least the converter's delay at code 0 less the restart offset (1029 - 143 ps at fast). That step is not counted as a divider edge.
 
@@ -73,7 +73,7 @@ The LMS runs on clk_div. At divider edge k+1 it takes q(k) together with r(k), w
 | band_search | clk_ref | successive approximation over the 4 band bits |
 | offset_servo | clk_ref | sampler trim until early and late balance |
 | dtc_lms | clk_div | sign-sign LMS of the DTC gain, training fraction, fraction and N used by the accumulator |
-| accumulator | clk_div, clk_ref | ratio and DTC code (shared with `pll_logic`) |
+| accumulator | clk_div, clk_ref | ratio and DTC code |
 | lock_detect | clk_ref | lock and loss of lock |
 
 Every flip-flop has the asynchronous active-low reset rst_n. The controls that cross from clk_ref to clk_div (load, train and track of the LMS) and the flags that cross back (done, fail) each pass two flip-flops. The gain read back in register 15 is taken straight from the divider domain, so a read can be torn while the gain moves.
@@ -194,88 +194,36 @@ vtune_low and vtune_high come from comparators on vtune at the inner edges of th
 | code | out | 8 | DTC code |
 | p | out | 4 | ratio - 16 |
 
-## Reset and enables of pll_logic
-
-rst_n is asynchronous and active low. Every output is known while reset is asserted.
-
-| Output | After reset release |
-|---|---|
-| bias_sleep, vco_sleep | held low, so the bias and the QVCO run from power-up and are on in the operating point |
-| en_buf, en_div, en_dtc | high from the first rising edge of ref |
-| en_cp (detector; the pump is biased with the bias block) | high from the falling edge of ref that follows rising edge PUMP_DELAY, so the detector's first comparison pairs reference edge PUMP_DELAY + 1 with its own divider edge |
-| preset_low, preset_high | held low |
-
-## Parameters of pll_logic
-
-| Parameter | Bits | Default | Function |
-|---|---|---|---|
-| NINT | 5 | 24 | integer part of N, 24 or 25 |
-| FRAC | 24 | 9395241 | fraction of N in units of 2^-24 (24.56 by default) |
-| GAIN | 10 | 521 | DTC steps per VCO period, times 4 |
-| TRIM | 6 | 32 | sampler trim, 32 is the centre |
-| BAND | 4 | 8 | QVCO band |
-| ICP | 2 | 2 | pump current trim, 10 is nominal (00 75%, 01 87.5%, 11 112.5%) |
-| PUMP_DELAY | | 4 | reference cycles from reset release to en_cp, at least 1 |
-
 ## Ports for d_cosim
 
-The d_cosim shim maps vector ports MSB first and reorders separate ports, so the logic has exactly one input vector and one output vector. The first node in each bracket of the d_cosim instance is the most significant bit.
+spice/pll.sp runs `pll_core` itself in one d_cosim instance (`Alogic`, image pll_core.vvp, which a bench compiles from rtl/pll_core.f into its run folder). The shim takes the module's ports in their declared order, inputs first and outputs after, and maps the first node of each port onto its most significant bit. No port may be wider than 32 bits, because the shim stalls on a wider one. The instance therefore has one input vector of 27 nodes (clk_ref, div, q, rst_n, vtune_low, vtune_high, addr[3:0], wdata[15:0], we) and one output vector of 48 nodes (rdata[15:0], then preset_high, preset_low, en_cp, en_dtc, en_div, en_buf, vco_sleep, bias_sleep, icp[1:0], band[3:0], trim[5:0], code[7:0] and p[3:0]).
 
-| din bit | Signal |
-|---|---|
-| 3 | rst_n |
-| 2 | q (sampler, high when the divider edge is early) |
-| 1 | div |
-| 0 | ref |
-
-| dout bits | Signal |
-|---|---|
-| 31 | preset_high |
-| 30 | preset_low |
-| 29 | en_cp |
-| 28 | en_dtc |
-| 27 | en_div |
-| 26 | en_buf |
-| 25 | vco_sleep (high turns the QVCO off, through an inverting output cell) |
-| 24 | bias_sleep (high turns the bias off, through an inverting output cell) |
-| 23:22 | icp[1:0] |
-| 21:18 | band[3:0] |
-| 17:12 | trim[5:0] |
-| 11:4 | code[7:0] |
-| 3:0 | p[3:0] |
-
-An instance that works with ngspice-45 and Icarus 13 is in bench/behavioural/loop.sp. Its inputs pass through an adc_bridge and its outputs through a dac_bridge and a kit buffer (sg13g2_buf_2). Set every bridge delay and the d_cosim delay explicitly, because XSPICE defaults to 1 ns:
-
-```
-Alogic_in [rst_n q div ref] [logic_rst_n logic_q logic_div logic_ref] logic_adc
-.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-Alogic [logic_rst_n logic_q logic_div logic_ref] [l_preset_high ... l_p0] pll_logic
-.model pll_logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=20p
-.model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-```
+ref, div, q and rst_n reach the logic through an adc_bridge, and every output that drives an analog block leaves through a dac_bridge and a kit buffer (sg13g2_buf_2), which stands for the logic's own output cell. The sleep outputs drive inverting cells (sg13g2_inv_2), so en_bias and en_vco are high when the sleep bits are low. en_div is the restart request, which the restart cell takes on the next converted reference edge. The vtune comparators are not built, so vtune_low and vtune_high read vss. The register port stays digital: addr, wdata and we are pins of the subcircuit `pll` after vss, followed by rdata, so a bench drives them from a d_source and can read rdata through its own bridge. Every bridge delay and the d_cosim delay are set explicitly (1 ps, 20 ps and 40 ps edges), because XSPICE defaults to 1 ns.
 
 The path in sim_args is relative to the directory in which ngspice runs.
 
-To run `pll_core` in the same place, a wrapper must pack its ports into one input and one output vector. The input vector grows from 4 to 27 bits (vtune_low, vtune_high, we, addr and wdata beside rst_n, q, div and ref), or to 6 bits if the register port is tied off inside the wrapper and the reset values are used. The output vector keeps its 32 bits in the same order, with en_div now the restart request, and grows by 16 bits if rdata is brought out. en_div must then drive the restart cell, not the divider's enable directly, because the band search and the wake count on the first divider edge coming the first count and the cell's latency after a converted reference edge. The reset values start the cold lock by themselves, so a bench that starts near lock, as the loop bench does, needs a wrapper that writes skip_search, skip_lms, the band and the gain before it sets run.
+The shim sets the inputs to 0 at the start without an event, so an rst_n that is low from t = 0 never triggers the asynchronous resets, and band search's busy flag then stays unknown, which holds preset and en_div unknown for the whole run. Every transistor bench therefore pulses rst_n low after the operating point (high until 0.5 ns, low until 2 ns).
+
+### Starting a transistor bench by register writes
+
+A bench starts the loop as the chip will, with the writes of qpll/registers.py taken one a reference cycle from edge 1: control with run low and skip_search and skip_lms set (run resets high, and the skip bits are taken only in OFF), then the divider, the fraction, the band, the gain and bias_wait, and control with run set. Every register is written, at its reset value too, so the sequencer's timing does not depend on the values. With bias_wait 0 the sequencer spends one cycle in BIAS, then CLOSE holds both presets for 17 cycles, releases the divider at the converted edge of the 17th edge after entering CLOSE and enables the pump on the falling edge after it. The first compared edge is the next one. The loop bench and the cycles bench take these edges from loopbench.Schedule and cyclesbench.WakeSchedule, whose tests give the sequence that an Icarus run of `pll_core` gave.
 
 ## Building and testing
 
 | Command | Result |
 |---|---|
-| `make logic` | build/logic/pll_logic.vvp for d_cosim |
-| `make logic LOGIC_PARAMS="-Ppll_logic.FRAC=0 -Ppll_logic.NINT=25"` | the same with other parameter values |
+| `make logic` | build/logic/pll_core.vvp, the image that the transistor decks load |
 | `make test-logic` | every logic testbench below, failing if any check fails |
 | `make test-core` | the testbenches of `pll_core` and its modules alone |
 | `make test-NAME` | one of them, for example `make test-band_search` |
-| `make loop-behavioural` | the loop on behavioural blocks in build/loop, with its phase error |
 
-The sources are listed in rtl/pll_logic.f and rtl/pll_core.f, which also set the time scale to 1 ps. The shim advances Icarus in units of the time scale, and the default of 1 s would never let it advance.
+The sources are listed in rtl/pll_core.f, which also sets the time scale to 1 ps. The shim advances Icarus in units of the time scale, and the default of 1 s would never let it advance.
 
 Every testbench prints each check as it runs and ends with the line `N passed, N failed`. The make target reads the last such line of the log, so a crash or a missing line fails as well. The analog side is stood in for by behavioural models inside each testbench: a divider whose edges follow a QVCO frequency per band and vtune, a sampler that compares the parity of the divider edges with that of the reference edges at a trimmed threshold, and a loop that removes the mean phase error. The testbench of `pll_core` closes that loop through a proportional and integral update of vtune at every pair of edges, with the QVCO of the behavioural bench (f = 2.75 GHz + 45 MHz x band + 175 MHz/V x (vtune - 0.35 V)) and a DTC of 150 ps + code x step.
 
 | Testbench | What it checks | Checks passed |
 |---|---|---|
-| tb_accumulator | five fractions with the divider edge 200 and 900 ps after ref: every ratio, p held through the read, every code, known outputs, the enables of `pll_logic` | 39 of 39 |
+| tb_accumulator | five fractions with the divider edge 200 and 900 ps after ref: every ratio, p held through the read, every code, known outputs | 35 of 35 |
 | tb_regs | reset values (latency 4 included), write and read back of every register, unused bits, read-only status, held loss of lock and its clear, comparator synchronisers | 60 of 60 |
 | tb_div_clock | edges counted in the reference domain, two edges in one period, clk_div rising with div and falling with ref, nothing while the divider is held, the held chain's edge neither counted nor clocked, one step at the release from the falling edge of ref to the next rising edge, the release step and the first divider edge marked unpaired and the second not | 13 of 13 |
 | tb_offset_servo | balance at +10, -10, 0 ps and +3 ps with 2 ps rms noise, settled flag, slow and fast rates, hold when disabled, at_end at both ends, load | 23 of 23 |
@@ -318,30 +266,3 @@ A run of `signoff sim signoff/pll.toml logic` on commit 3496e35 (runs in build/s
 The lock time near an integer depends on the residue that the accumulator holds when run is set, because the phase is steady there and the sign changes only as the slow servo steps the trim. In by-hand runs of the bench with an earlier restart model (the whole latency taken as a fixed time), the cold lock at N = 25.0025 set the lock flag at 21.95 us with the residue left by the case before it, and at 14.28 and 14.78 us with the residue set to 0 and 4000000 before run. The cases of the bench start from the residue that the case before left.
 
 In the sign-off run of .ci/run on commit ac3596a the case at N = 25.12 failed, with single-cycle steps of -284 ps after the lock flag. The bench's converter table then started at 0 ps, so at the residue nearest 1 (code 0 or 1) the divider edge arrived 2 ps before the reference edge and the converter took code(k+1) = 188 for that edge. With the delay at code 0 in the table and the LMS updates at the ends of r every case passes. With updates after r crosses one half the gain at N = 25.0025 ended 3.8 LSB from the ideal 853.2. Each run is listed in doc/attempts/logic_bench.md.
-
-## Loop on behavioural blocks
-
-bench/behavioural holds a behavioural twin of every analog block with the same ports, levels and loads as the transistor block, so that the blocks can be replaced one at a time. The twins use B-sources, XSPICE digital models and ideal R and C, and they are never part of the product. Their main values are given below.
-
-| Block | Behaviour |
-|---|---|
-| qvco | f = 2.75 GHz + 45 MHz x band + 175 MHz/V x (vtune - 0.35 V), tank nodes at vdd with 0.4 V peak, I leading Q, 1.3 pF on vtune |
-| dtc | 150 ps + code x 2.5 ps, code held from the input rising edge |
-| chargepump | 200 uA, 12.5% a step of icp |
-| loopfilter | R1 8.2 kOhm, C1 40 pF, C2 0.5 pF, R3 1 kOhm |
-| div23_cml, div23_tspc | ÷2/3 cells that read p two input periods after their mod output |
-| pfd | tri-state, reset pulse about 100 ps |
-
-bench/behavioural/loop.sp closes the loop at N = 24.56 with vtune started at 0.6357 V (3.07 GHz in band 6). bench/behavioural/phase_error.py reads the edges that the deck writes and prints, for every reference cycle, the divider rising edge time minus the DTC output rising edge time.
-
-The loop runs 2 us with a maximum step of 6.5 ps. The figures below come from a run made before the bias and QVCO enables became active-low sleep outputs, and the deck has not been rerun since that change. The divider starts about 1.7 ns away from the DTC edge, and before the pump is enabled that offset stays constant from cycle to cycle although the residue moves every cycle. Once the pump is enabled the loop pulls in within about 300 ns and the error then decays with the time constant of R1 and C1. The results at the typical corner are:
-
-| Figure | Value |
-|---|---|
-| vtune at the end | 0.6358 V |
-| mean phase error, last 20 reference cycles | 0.4 ps |
-| range of the phase error, last 20 reference cycles | -4.3 to 3.2 ps |
-| rms phase error about the mean, last 20 reference cycles | 2.4 ps |
-| CPU time | 31 minutes |
-
-The remaining spread comes from the adc_bridge in the first divider cell and in the detector, which sees each edge only at the next time point, and from the DTC step of 2.5 ps. The 32 kit buffers on the logic outputs take about three quarters of the CPU time.
