@@ -34,18 +34,22 @@ def fraction_words(n):
     return nint, frac
 
 
-def preset_writes(n, band, gain, bias_wait, control=SKIP_SEARCH | SKIP_LMS, waits=()):
+def preset_writes(n, band, gain, bias_wait, control=SKIP_SEARCH | SKIP_LMS, waits=(), icp=2,
+                  trim=32):
     """Writes in order for a start with search and LMS skipped, as the chip makes them.
 
     The first write stops the sequencer, which leaves reset running, so that the skip bits are
     taken in OFF. Every register is written, at its reset value too, so that the number of writes
     and with it the sequencer's timing do not depend on the values.
     """
-    if not 0 <= band < 16 or not 0 <= gain < 1024 or not 0 <= bias_wait < 2**16:
-        raise ValueError(f"band {band}, gain {gain} or bias wait {bias_wait} out of range")
+    if (not 0 <= band < 16 or not 0 <= gain < 1024 or not 0 <= bias_wait < 2**16
+            or not 0 <= icp < 4 or not 0 <= trim < 64):
+        raise ValueError(f"band {band}, gain {gain}, bias wait {bias_wait}, icp {icp} or trim "
+                         f"{trim} out of range")
     nint, frac = fraction_words(n)
     wanted = [("divider", nint | LATENCY << 8), ("frac_low", frac & 0xffff),
               ("frac_high", frac >> 16), ("band", band), ("gain", gain),
+              ("trims", icp | trim << 8),
               ("bias_wait", bias_wait)] + list(waits)
     writes = [("control", control & ~RUN)]
     writes += wanted

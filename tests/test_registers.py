@@ -23,7 +23,7 @@ def test_preset_writes_stop_first_and_start_last_with_the_skips():
     assert writes[-1] == ("control", registers.SKIP_SEARCH | registers.SKIP_LMS | registers.RUN)
     assert dict(writes[1:-1]) == {"divider": 24 | 4 << 8, "frac_low": 0x0000,
                                   "frac_high": 0xc0, "band": 11, "gain": 540,
-                                  "bias_wait": 0, "settle_wait": 0}
+                                  "trims": 2 | 32 << 8, "bias_wait": 0, "settle_wait": 0}
 
 
 def test_preset_writes_count_does_not_depend_on_the_values():
@@ -36,6 +36,8 @@ def test_preset_writes_refuse_values_out_of_range():
     for band, gain in ((16, 500), (8, 1024), (-1, 500)):
         with pytest.raises(ValueError):
             registers.preset_writes(24.5, band, gain, 0)
+    with pytest.raises(ValueError):
+        registers.preset_writes(24.5, 8, 500, 0, trim=64)
 
 
 def edge(cycle):

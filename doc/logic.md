@@ -206,7 +206,7 @@ The shim sets the inputs to 0 at the start without an event, so an rst_n that is
 
 ### Starting a transistor bench by register writes
 
-A bench starts the loop as the chip will, with the writes of qpll/registers.py taken one a reference cycle from edge 1: control with run low and skip_search and skip_lms set (run resets high, and the skip bits are taken only in OFF), then the divider, the fraction, the band, the gain and bias_wait, and control with run set. Every register is written, at its reset value too, so the sequencer's timing does not depend on the values. With bias_wait 0 the sequencer spends one cycle in BIAS, then CLOSE holds both presets for 17 cycles, releases the divider at the converted edge of the 17th edge after entering CLOSE and enables the pump on the falling edge after it. The first compared edge is the next one. The loop bench and the cycles bench take these edges from loopbench.Schedule and cyclesbench.WakeSchedule, whose tests give the sequence that an Icarus run of `pll_core` gave.
+A bench starts the loop as the chip will, with the writes of qpll/registers.py taken one a reference cycle from edge 1: control with run low and skip_search and skip_lms set (run resets high, and the skip bits are taken only in OFF), then the divider, the fraction, the band, the gain, the pump and sampler trims and bias_wait, and control with run set. Every register is written, at its reset value too, so the sequencer's timing does not depend on the values. With bias_wait 0 the sequencer spends one cycle in BIAS, then CLOSE holds both presets for 17 cycles, releases the divider at the converted edge of the 17th edge after entering CLOSE and enables the pump on the falling edge after it. The first compared edge is the next one. The loop bench and the cycles bench take these edges from loopbench.Schedule and cyclesbench.WakeSchedule, whose tests give the sequence that an Icarus run of `pll_core` gave.
 
 ## Building and testing
 
