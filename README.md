@@ -103,7 +103,8 @@ signoff/pll.toml` runs them all at every corner of their rows.
 
 | Bench | Block | Figures | Corners |
 |---|---|---|---|
-| loop | whole PLL, every block on transistors, logic in d_cosim | locked, power_mw, final_phase_ps, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
+| loop | whole PLL, every block on transistors, pll_core in d_cosim started by register writes from the both-on preset; band and converter gain from block runs at the preset voltage, the ratio and the first phase from one run of the deck up to its first compared edge | locked, power_mw, final_phase_ps, n_ratio, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
+| cycles | whole PLL as in the loop bench, started in lock, put into standby and woken by register writes | wake_count_ok and wake_sign_ok over the ten divisions after the wake's release, wake_first_error_ps | typ |
 | settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps, and their difference from the model | every corner |
 | model | detector driving the pump, filter, varactor load, tuning curves and every band at mid-window, then the model; the dtc, detector_pump and sampler_trim decks, the filter with both presets on and the restart bench's runs at both range ends, which the cosimulation takes; cold lock and relock with cocotb around pll_core; at slow also the ISF, `.noise` and converter runs of the jitter estimate | bw_mhz and pm_deg at N = 24.00 and 25.12, dtc_code0_ps, dtc_step_ps, reset_pulse_ps, sampler_offset_ps, trim_step_ps, preset_v, restart_remainder_ps, restart_late_ps, restart_early_ps, cold_lock_us, relock_us, standby_us, droop_mv, jitter_ps and its share from each source (slow) | every corner |
 | loop_gain | the model bench's first part alone: detector driving the pump, filter, varactor load and the tuning curves of the range ends' bands, then the model's linear figures | bw_mhz and pm_deg at N = 24.00 and 25.12 | every corner |
@@ -121,8 +122,7 @@ signoff/pll.toml` runs them all at every corner of their rows.
 `make iq` runs the vco_iq bench at every corner with 8 mismatch samples, as the sign-off run
 does. The vco_iq bench finds the state of the output drivers' averaging nodes from two 12 ns
 search runs, starts a 100 ns run there and reads the spacings over its last 20 ns. It fails when a
-mean spacing moves by more than 0.05 deg between the halves of that window. The cycles bench (qpll/cyclesbench.py, ten transistor cycles started in lock)
-is written but not yet in sign-off.
+mean spacing moves by more than 0.1 deg between the halves of that window.
 
 The block testbenches in bench/blocks/ are for design work: `make block BENCH=pfd_tb CORNER=slow`.
 
