@@ -35,6 +35,8 @@ module dtc_lms #(
     } state_t;
 
     state_t                state;
+    logic [4:0]            nint_kept;
+    logic [23:0]           frac_kept;
     logic [1:0]            load_meta;
     logic [1:0]            train_meta;
     logic [1:0]            track_meta;
@@ -148,8 +150,8 @@ module dtc_lms #(
         if (!rst_n) begin
             state       <= WAIT;
             gain_fine   <= {10'd521, 4'd0};
-            nint_used   <= 5'd24;
-            frac_used   <= '0;
+            nint_kept   <= 5'd24;
+            frac_kept   <= '0;
             cycles      <= '0;
             gear_cycles <= '0;
             gear        <= '0;
@@ -163,8 +165,8 @@ module dtc_lms #(
         end else begin
             case (state)
                 WAIT: begin
-                    nint_used <= nint;
-                    frac_used <= frac;
+                    nint_kept <= nint;
+                    frac_kept <= frac;
                     done      <= 1'b0;
                     if (load_sync) begin
                         gain_fine <= {gain_init, 4'd0};
@@ -173,7 +175,7 @@ module dtc_lms #(
                     end
                     if (train_sync && frac != 24'd0) begin
                         state       <= TRAIN;
-                        frac_used   <= frac_train;
+                        frac_kept   <= frac_train;
                         cycles      <= '0;
                         gear_cycles <= '0;
                         gear        <= '0;
@@ -213,7 +215,7 @@ module dtc_lms #(
                     divide_step <= divide_step + 1'b1;
                     if (divide_step == 3'd6) begin
                         state     <= TRACK;
-                        frac_used <= frac;
+                        frac_kept <= frac;
                         done      <= 1'b1;
                         if (frac[23])
                             gain_fine <= gain_fine - {7'd0, quotient, quotient_bit};
@@ -252,6 +254,13 @@ module dtc_lms #(
         end
     end
 
-    assign gain = gain_fine[13:4];
+    // Pass the settings through until training
+    // After reset the release step is the first divider clock, ahead of the load's synchroniser,
+    // so a start with search skipped would add a fraction of 0 with the reset gain at the release
+    // and part the first pair from the sequence after it. The settings are static while the
+    // sequencer loads them, and gain_fine holds gain_init by the time the load falls.
+    assign nint_used = (state == WAIT) ? nint : nint_kept;
+    assign frac_used = (state == WAIT) ? frac : frac_kept;
+    assign gain      = load ? gain_init : gain_fine[13:4];
 
 endmodule : dtc_lms
