@@ -8,16 +8,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from qpll import registers
 from qpll.corner import Corner
 from qpll.edges import MeasureError, crossings, judge_lock
-from qpll.loopbench import (F_TARGET, FIRST_EDGE, FREQUENCY_STEP,
-                            GAIN_START, LOOP_TIME, N_TARGET, PHASE_STEP, RESET_RELEASE, T_REF,
-                            WINDOW_CYCLES, OpenLoop, converter_gain, fraction_word, no_shift,
-                            phase_record, reference_source, settled_frequency, step_fit,
-                            write_record)
-from qpll.model import blocks
+from qpll.loopbench import (ANCHOR_BANDS, BIAS_WAIT, F_MIDDLE, F_REF, FIRST_EDGE, FREQUENCY_STEP,
+                            FREQUENCY_TIME, LOOP_TIME, PHASE_STEP, RESET_FALL, RESET_RELEASE,
+                            T_REF, WINDOW_CYCLES, WRITE_CYCLE, Schedule, converter_delays,
+                            converter_gain, no_shift, phase_record, preset_voltage,
+                            reference_source, settled_frequency, step_fit, write_record)
 from qpll.model.bench import filter_job, preset_parameters, pump_job
-from qpll.model.parameters import ParameterError, Tuning
+from qpll.model.parameters import CODES, ParameterError, Tuning
 from qpll.model.steps import compare_runs
 from qpll.ngspice import ROOT, STDCELLS, SimulationError, run
 from qpll.raw import RawError, read_raw
@@ -26,38 +26,34 @@ SUPPLIES = ["vco", "buf", "div", "loop", "bias", "dig"]
 BANDS = 16
 COUNT_BITS = 13
 WORKERS = 2
+# The phase block runs at its nominal frequency with the fit's excess on top, so that the
+# integrator stays near zero. F_TARGET is the nominal frequency of the fit deck's kick only.
+F_TARGET = F_MIDDLE
 
 # Oscillator fit. Each run kicks the tanks at FIT_KICK and takes the frequency from the cycles
 # between FIT_SETTLE and FIT_STEP. The vtune source then steps by FIT_VOLTS so that the charge
-# it delivers gives the varactors' load on vtune.
-FIT_POINTS = (0.40, 0.75)
-FIT_INNER = (0.50, 0.65)
+# it delivers gives the varactors' load on vtune. The points lie about the preset voltage, and
+# the frequency step moves vtune by about 8 mV.
+FIT_OFFSETS = (-0.06, -0.02, 0.02, 0.06)
 FIT_KICK = 1e-9
 FIT_SETTLE = 4e-9
 FIT_STEP = 18e-9
 FIT_STOP = 21e-9
 FIT_VOLTS = 20e-3
 FIT_TIME_STEP = 1 / (50 * 3.3e9)
+BAND_TRIES = 3
 # Enable the divider only after the operating point, as the wake sequence does. With the chain
 # enabled and its clocks static, Newton drives the regenerative latches of div23_cml out of range
 # and the operating point ends in NaN (always at fast, at one vtune now and then at typ).
 DIVIDER_ENABLE = 0.2e-9
 
-# Settling runs. The first divider edge of the open-loop run lands DIVIDER_LATE after reference
-# edge FIRST_CYCLE, later than any converted edge, so that every converter point counts. The phase
-# starts several cycles below the first count, because the count reaches the block only after
-# the cosimulation's first output.
-PUMP_CYCLE = 6
-OPEN_CYCLES = 9
-FIRST_CYCLE = 2
+# Settling runs. The first division after the release starts from FIRST_COUNT, and the preset
+# run stops PRESET_TAIL after the first compared reference edge.
 FIRST_COUNT = 60
-DIVIDER_LATE = 3.0e-9
+PRESET_TAIL = 4e-9
 # The phase block's edges are set by the time points, because ngspice's truncation-error control
 # does not cut the step through its pulse. The cap trades edge accuracy against run time.
 MAX_STEP = 20e-12
-# The frequency step runs as long as the phase step. Over 56 cycles the fit of a second-order
-# response can't tell the damping from the static offset building up, and reads it low.
-STEP_TIME = LOOP_TIME
 
 # Blocks of spice/pll.sp that the phase-domain block stands for
 REPLACED = ["xvco", "xbuf_i", "xbuf_q", "xbuf_tap", "xbuf_dummy", "xrestart", "xdiv0", "xdiv1",
@@ -96,20 +92,14 @@ class Oscillator:
         return sum(power * value * x**(power - 1)
                    for power, value in enumerate(self.coefficients) if power > 0)
 
-    def tune(self, target):
-        """vtune at which the fit gives target, by bisection inside the fitted window."""
+    def check(self, vtune):
+        """Refuse a fit that does not hold vtune inside its window or falls across it."""
         low, high = self.window
-        if self.gain(low) <= 0 or self.gain(high) <= 0:
-            raise MeasureError("the oscillator does not tune up with vtune across the window")
-        if not self.frequency(low) <= target <= self.frequency(high):
-            raise MeasureError(f"band {self.band} does not reach {target / 1e9:.4f} GHz")
-        for _ in range(80):
-            middle = (low + high) / 2
-            if self.frequency(middle) < target:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        if not low < vtune < high:
+            raise MeasureError(f"{vtune:.4f} V lies outside the fitted window {low:.3f} to "
+                               f"{high:.3f} V")
+        if min(self.gain(low), self.gain(vtune), self.gain(high)) <= 0:
+            raise MeasureError(f"band {self.band} does not tune up with vtune across the window")
 
 
 def vco_edges(time, positive, negative):
@@ -220,7 +210,8 @@ def vtune_load(time, vtune, current):
 
 def simulate(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: job(), jobs))
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def fit_job(corner, band, vtune):
@@ -231,52 +222,39 @@ def fit_job(corner, band, vtune):
     return job
 
 
-def next_band(windows):
-    """Band to try after the windows (band: (low, high) in the order tried) that missed.
-
-    The first move takes a band step as 0.78 of the window. Later moves take the step between the
-    middles of the last two bands tried, because at fast the bands lie closer than the window
-    suggests and a move of one band at a time ran out of tries.
-    """
-    bands = list(windows)
-    band = bands[-1]
-    low, high = windows[band]
-    middle = (low + high) / 2
-    step = (high - low) * 0.35 / 0.45 if band not in (0, BANDS - 1) else 40e6
-    if len(bands) > 1:
-        previous = bands[-2]
-        measured = (middle - sum(windows[previous]) / 2) / (band - previous)
-        if measured > 5e6:
-            step = measured
-    move = int(round((F_TARGET - middle) / max(step, 5e6)))
-    move = move or (1 if F_TARGET > high else -1)
-    return int(np.clip(band + move, 0, BANDS - 1))
-
-
-def fit_oscillator(corner):
-    """Band whose window holds the target, and f(vtune) through four points of it."""
-    band = BANDS // 2
-    tried = {}
-    for _ in range(4):
-        tried[band] = simulate([fit_job(corner, band, vtune) for vtune in FIT_POINTS])
-        low, high = (point[1] for point in tried[band])
-        print(f"  band {band}: {low / 1e9:.4f} GHz at {FIT_POINTS[0]} V, {high / 1e9:.4f} GHz at "
-              f"{FIT_POINTS[1]} V", flush=True)
-        if low <= F_TARGET <= high:
-            break
-        band = next_band({number: (points[0][1], points[1][1]) for number, points in tried.items()})
-        if band in tried:
-            break
-    points = tried[band]
-    if not points[0][1] <= F_TARGET <= points[1][1]:
-        raise MeasureError(f"no band holds {F_TARGET / 1e9:.4f} GHz between {FIT_POINTS} V")
-    points += simulate([fit_job(corner, band, vtune) for vtune in FIT_INNER])
+def fit_band(corner, band, preset):
+    points = simulate([fit_job(corner, band, preset + offset) for offset in FIT_OFFSETS])
     volts, frequencies, loads = (np.array(column) for column in zip(*sorted(points)))
     oscillator = Oscillator(band, volts, frequencies, float(np.median(loads)))
     for vtune, frequency, load in zip(volts, frequencies, loads):
         print(f"  band {band}, {vtune:.3f} V: {frequency / 1e9:.6f} GHz, "
               f"{load * 1e12:.3f} pF on vtune", flush=True)
     return oscillator
+
+
+def band_move(frequency, step):
+    """Bands to move so that the frequency at the preset lies nearest F_MIDDLE."""
+    if not step > 0:
+        raise MeasureError("the anchor bands do not rise in frequency with the band")
+    return int(round((F_MIDDLE - frequency) / step))
+
+
+def fit_oscillator(corner, preset, anchors):
+    """Band whose frequency at the preset voltage lies nearest F_MIDDLE, and f(vtune) about it."""
+    low, high = ANCHOR_BANDS
+    step = (anchors[1] - anchors[0]) / (high - low)
+    band = int(np.clip(low + band_move(anchors[0], step), 0, BANDS - 1))
+    print(f"  anchors at {preset:.4f} V: band {low} {anchors[0] / 1e9:.4f} GHz, band {high} "
+          f"{anchors[1] / 1e9:.4f} GHz", flush=True)
+    for _ in range(BAND_TRIES):
+        oscillator = fit_band(corner, band, preset)
+        move = band_move(float(oscillator.frequency(preset)), step)
+        if move == 0 or not 0 <= band + move < BANDS:
+            oscillator.check(preset)
+            return oscillator
+        band += move
+    raise MeasureError(f"the band nearest the middle of the range was not found in {BAND_TRIES} "
+                       "tries")
 
 
 def statements(text):
@@ -289,8 +267,7 @@ def statements(text):
             joined.append(line)
     return joined
 
-
-def settle_netlist(pll_text, oscillator, vdd, phase):
+def settle_netlist(pll_text, oscillator, vdd, fnom, phase):
     """spice/pll.sp with the oscillator, buffers and divider chain replaced by the phase block."""
     lines = statements(pll_text)
     start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt pll ")),
@@ -312,12 +289,12 @@ def settle_netlist(pll_text, oscillator, vdd, phase):
             if not separator:
                 raise MeasureError("the logic instance of spice/pll.sp has no output vector")
             counts = " ".join(f"k{bit}_d" for bit in reversed(range(COUNT_BITS)))
-            line = f"{head}] [ {counts} {tail}"
+            line = f"{head}] [ {counts} {tail.strip()}"
             found.add(name)
         if name == ".model" and "d_cosim" in line:
-            line, replaced = re.subn(r"pll_logic\.vvp", "settle_logic.vvp", line)
+            line, replaced = re.subn(r"pll_core\.vvp", "settle_logic.vvp", line)
             if replaced != 1:
-                raise MeasureError("the d_cosim model of spice/pll.sp names no pll_logic.vvp")
+                raise MeasureError("the d_cosim model of spice/pll.sp names no pll_core.vvp")
             found.add("d_cosim")
         kept.append(line)
     missing = sorted(set(REPLACED + ["alogic", "d_cosim"]) - found)
@@ -334,7 +311,7 @@ def settle_netlist(pll_text, oscillator, vdd, phase):
         f".model count_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
         "t_rise=20p t_fall=20p)",
         "Xphase vtune phase_out " + " ".join(f"k{bit}" for bit in range(COUNT_BITS))
-        + f" vdd_div vss phase_vco fnom={F_TARGET:.9e} phase={phase:.12f} "
+        + f" vdd_div vss phase_vco fnom={fnom:.9e} phase={phase:.12f} "
         f"vcentre={oscillator.centre:.6f} f0={coefficients[0]:.9e} f1={coefficients[1]:.9e} "
         f"f2={coefficients[2]:.9e} f3={coefficients[3]:.9e} cload={oscillator.load:.4e}",
         "",
@@ -350,8 +327,9 @@ def settle_netlist(pll_text, oscillator, vdd, phase):
     ]
     added += [f"XMload_{name} {name} {name} vss vss sg13_lv_nmos w=2u l=0.5u ng=1"
               for name in FREED_BIAS]
-    header = ".subckt pll_settle ref rst_n vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig vss"
-    return "\n".join([header] + kept + added + [".ends pll_settle"]) + "\n"
+    header = [".subckt pll_settle ref rst_n vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig vss",
+              "+ " + " ".join(registers.PINS)]
+    return "\n".join(header + kept + added + [".ends pll_settle"]) + "\n"
 
 
 def settle_deck(corner, vtune, stop, save):
@@ -371,15 +349,20 @@ def settle_deck(corner, vtune, stop, save):
     lines += [f"Vvdd_{name} vdd_{name} 0 {vdd}" for name in SUPPLIES]
     lines += [
         "",
-        "* reference through a kit inverter, and reset",
+        "* reference through a kit inverter, reset and register writes",
         reference_source(vdd, no_shift, stop),
         "Xref_driver ref ref_source vdd_ref 0 sg13g2_inv_4",
         f"Vvdd_ref vdd_ref 0 {vdd}",
-        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {vdd})",
+        f"Vrst rst_n 0 pwl(0 {vdd} {RESET_FALL:.4e} {vdd} {RESET_FALL + 0.1e-9:.4e} 0 "
+        f"{RESET_RELEASE:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {vdd})",
+    ]
+    lines += registers.source_lines("writes.txt")
+    lines += [
         "",
-        "Xpll ref rst_n vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig 0 pll_settle",
+        "Xpll ref rst_n vdd_vco vdd_buf vdd_div vdd_loop vdd_bias vdd_dig 0",
+        "+ " + " ".join(registers.PINS) + " pll_settle",
         "",
-        "* filter preset",
+        "* filter at the preset voltage, where the preset switches will hold it",
         ".ic " + " ".join(f"v({node})={vtune:.5f}"
                           for node in ("xpll.cp", "xpll.vtune", "xpll.xfilter.c1")),
         "",
@@ -395,13 +378,13 @@ def settle_deck(corner, vtune, stop, save):
 
 
 def compile_logic(folder, **parameters):
-    """Compile pll_logic with the divider count into folder/settle_logic.vvp."""
+    """Compile pll_core with the divider count into folder/settle_logic.vvp."""
     folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(folder / "settle_logic.vvp"), "-s", "settle_logic"]
     command += [f"-Psettle_logic.{key}={value}" for key, value in parameters.items()]
     # Add the bench's files to the logic's own list, so that its timescale covers them too. The
     # cosimulation steps in the time unit, and one file left at the default stalls it.
-    sources = (ROOT / "rtl/pll_logic.f").read_text().splitlines()
+    sources = (ROOT / "rtl/pll_core.f").read_text().splitlines()
     sources += ["bench/behavioural/phase_divider.sv", "bench/behavioural/settle_logic.sv"]
     (folder / "settle_logic.f").write_text("\n".join(sources) + "\n")
     command += ["-c", str(folder / "settle_logic.f")]
@@ -410,31 +393,72 @@ def compile_logic(folder, **parameters):
         raise SimulationError(f"iverilog failed:\n{result.stderr}")
 
 
-SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.vtune)",
+SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.vtune)", "v(xpll.en_div)",
         "v(xpll.xphase.phase_excess)", "v(xpll.xphase.lead)"]
-OPEN_SAVE = SAVE + [f"v(xpll.code{bit})" for bit in range(8)]
 
 
 class Settle:
-    """One settling run with its presets."""
+    """One settling run, started by register writes from the preset voltage."""
 
-    def __init__(self, name, oscillator, gain, vtune, phase, pump_cycle, stop, save):
-        self.name, self.oscillator, self.gain, self.vtune = name, oscillator, gain, vtune
-        self.phase, self.pump_cycle, self.stop, self.save = phase, pump_cycle, stop, save
+    def __init__(self, name, oscillator, fnom, n, gain, vtune, phase, stop):
+        self.name, self.oscillator, self.fnom, self.n = name, oscillator, fnom, n
+        self.gain, self.vtune, self.phase, self.stop = gain, vtune, phase, stop
+        self.writes = registers.preset_writes(n, oscillator.band, gain, BIAS_WAIT)
+        self.schedule = Schedule(len(self.writes))
+        self.first_count = FIRST_COUNT + registers.fraction_words(n)[0]
 
     def __call__(self, corner):
         folder = corner.folder / self.name
-        compile_logic(folder, NINT=math.floor(N_TARGET), FRAC=fraction_word(), GAIN=self.gain,
-                      TRIM=32, BAND=self.oscillator.band, ICP=2, PUMP_DELAY=self.pump_cycle,
-                      FIRST=FIRST_COUNT)
+        compile_logic(folder, FIRST=FIRST_COUNT, LATENCY=registers.LATENCY)
         pll_text = (ROOT / "spice/pll.sp").read_text()
         (folder / "settle.sp").write_text(
-            settle_netlist(pll_text, self.oscillator, corner.vdd, self.phase))
-        run(corner.folder, self.name, settle_deck(corner, self.vtune, self.stop, self.save))
+            settle_netlist(pll_text, self.oscillator, corner.vdd, self.fnom, self.phase))
+        (folder / "writes.txt").write_text(registers.source_text(
+            self.writes, Schedule.edge, WRITE_CYCLE, T_REF / 2))
+        run(corner.folder, self.name, settle_deck(corner, self.vtune, self.stop, SAVE))
         vectors = read_raw(folder / "result.raw")
-        vectors["phase"] = self.phase + F_TARGET * vectors["time"] + \
+        vectors["phase"] = self.phase + self.fnom * vectors["time"] + \
             vectors["v(xpll.xphase.phase_excess)"]
         return vectors
+
+
+def first_pair(vectors, vdd, schedule):
+    """Release, converted edge of the first compared cycle and the first divider edge."""
+    time = vectors["time"]
+    released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
+    if released.size == 0:
+        raise MeasureError("the restart flop did not release the divider")
+    release = float(released[0])
+    cycle = math.floor((release - FIRST_EDGE) / T_REF)
+    if cycle != schedule.release:
+        raise MeasureError(f"the divider was released after reference edge {cycle}, not "
+                           f"{schedule.release} as the sequencer's schedule has it")
+    converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
+    divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
+    nominal = Schedule.edge(schedule.first_compare)
+    near = converted[(converted > nominal) & (converted < nominal + T_REF / 2)]
+    if near.size == 0 or divider.size == 0:
+        raise MeasureError("no converted or divider edge at the first compared cycle")
+    if divider[0] < release:
+        raise MeasureError("a divider edge came before the release")
+    return release, float(near[0]), float(divider[0])
+
+
+def phase_shift(time, phase, divider, target):
+    """Change of the phase parameter that moves a divider edge from divider to target, with the
+    phase the run had between them."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.shape != phase.shape or time.size < 2:
+        raise MeasureError("time and phase must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(time))):
+        raise MeasureError("the phase holds a value that is not a number")
+    if np.any(np.diff(phase) <= 0):
+        raise MeasureError("the oscillator phase does not advance")
+    for moment in (divider, target):
+        if not time[0] <= moment <= time[-1]:
+            raise MeasureError(f"{moment * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(divider, time, phase) - np.interp(target, time, phase))
 
 
 def divider_edges(vectors, vdd):
@@ -459,43 +483,17 @@ def oscillator_edges(time, phase):
     return np.interp(cycles, phase, time)
 
 
-def open_loop(vectors, vdd, gain):
-    """Open-loop figures in the form the loop bench's converter fit and planning read."""
-    result = OpenLoop.__new__(OpenLoop)
-    result.gain = gain
-    result.time = vectors["time"]
-    result.frequency = F_TARGET
-    result.reference = crossings(result.time, vectors["v(ref)"], vdd / 2)
-    result.converted = crossings(result.time, vectors["v(xpll.dtc_out)"], vdd / 2)
-    result.divider = crossings(result.time, vectors["v(xpll.div)"], vdd / 2)
-    bits = np.array([vectors[f"v(xpll.code{bit})"] > vdd / 2 for bit in range(8)])
-    result.code = (bits * (1 << np.arange(8))[:, None]).sum(axis=0)
-    return result
-
-
-def plan_phase(vectors, open_result, gain, step, frequency, lateness):
-    """Phase offset that puts the divider edge lateness after the converted edge of the first
-    compared cycle, with the oscillator at frequency until then."""
-    error = open_result.error(PUMP_CYCLE, F_TARGET, gain, step)
-    nominal = FIRST_EDGE + PUMP_CYCLE * T_REF
-    divider = open_result.divider[np.argmin(np.abs(open_result.divider - nominal - T_REF / 4))]
-    converted = divider - error
-    phase_at_divider = float(np.interp(divider, vectors["time"], vectors["phase"]))
-    return phase_at_divider - frequency * (converted + lateness), error
-
-
-def model_parameters(oscillator, currents, values, vtune, step):
+def model_parameters(oscillator, currents, values, vtune, step, n):
     """The model at the bench's presets, with the fitted band and the fitted load on vtune in C3."""
     volts, frequencies = oscillator.points
     tuning = Tuning(oscillator.band, [float(v) for v in volts], [float(f) for f in frequencies])
-    return preset_parameters(currents, values, oscillator.load, tuning, vtune, step,
-                             N_TARGET).check()
+    return preset_parameters(currents, values, oscillator.load, tuning, vtune, step, n).check()
 
 
-def compare_model(parameters, phase, frequency, gain, step):
+def compare_model(parameters, phase, frequency, n, gain, step):
     """Model steps against both runs, with the converter gain that the runs used."""
-    gain_error = gain / 4 * step * F_TARGET - 1
-    comparison = compare_runs(parameters, phase, frequency, N_TARGET, gain_error=gain_error,
+    gain_error = gain / 4 * step * n * F_REF - 1
+    comparison = compare_runs(parameters, phase, frequency, n, gain_error=gain_error,
                               phase_time=len(phase[0]) * T_REF,
                               frequency_time=len(frequency[0]) * T_REF)
     print(f"  model: Icp {parameters.icp * 1e6:.1f} uA, mismatch {parameters.mismatch * 100:.2f} %, "
@@ -511,60 +509,94 @@ def compare_model(parameters, phase, frequency, gain, step):
     return comparison.errors
 
 
+def planned_run(name, oscillator, fnom, n, gain, preset, probe, pair, lateness, length):
+    """A run whose first divider edge lands lateness after the converted edge of its first
+    compared cycle, planned from the preset run's phase."""
+    vectors, schedule, count, phase = probe
+    _, converted, divider = pair
+    job = Settle(name, oscillator, fnom, n, gain, preset, 0.0, 0.0)
+    moved = (job.schedule.first_compare - schedule.first_compare) * T_REF
+    shift = phase_shift(vectors["time"], vectors["phase"], divider, converted + lateness)
+    job.phase = phase + job.first_count - count + shift - fnom * moved
+    job.stop = Schedule.edge(job.schedule.first_compare) + length
+    return job
+
+
+def first_error(vectors, vdd, first, lateness, fnom):
+    """Phase record of a closed run, refused when its first divider edge misses the plan."""
+    compared, errors, vtune = phase_record(vectors, vdd, first)
+    if abs(errors[0] - lateness) > 0.5 / fnom:
+        raise MeasureError(f"the first divider edge lies {errors[0] * 1e12:.1f} ps from its "
+                           f"converted edge, not {lateness * 1e12:.1f} ps as planned")
+    return compared, errors, vtune
+
+
 def main():
     corner = Corner("settle bench")
-    print(f"settle bench at {corner.name}, N = {N_TARGET}", flush=True)
+    print(f"settle bench at {corner.name}", flush=True)
     try:
-        oscillator = fit_oscillator(corner)
-        vtune = oscillator.tune(F_TARGET)
-        kvco = oscillator.gain(vtune)
-        print(f"  band {oscillator.band}: vtune {vtune:.4f} V for {F_TARGET / 1e9:.4f} GHz, "
+        # preset voltage, then the anchor bands at it beside the converter sweep
+        preset = preset_voltage(corner)
+        print(f"  both presets on: C1 at {preset:.4f} V", flush=True)
+        low, high, delays = simulate([fit_job(corner, ANCHOR_BANDS[0], preset),
+                                      fit_job(corner, ANCHOR_BANDS[1], preset),
+                                      lambda: converter_delays(corner)])
+        oscillator = fit_oscillator(corner, preset, (low[1], high[1]))
+        fnom = float(oscillator.frequency(preset))
+        n = fnom / F_REF
+        kvco = oscillator.gain(preset)
+        gain, step, offset = converter_gain(delays, 1 / fnom)
+        print(f"  band {oscillator.band}: {fnom / 1e9:.6f} GHz at {preset:.4f} V (N = {n:.6f}), "
               f"KVCO {kvco / 1e6:.1f} MHz/V, {oscillator.load * 1e12:.3f} pF on vtune", flush=True)
-
-        # open loop: converter gain and the phase of the divider against the converted edges
-        phase = FIRST_COUNT - F_TARGET * (FIRST_EDGE + FIRST_CYCLE * T_REF + DIVIDER_LATE)
-        opening = Settle("open", oscillator, GAIN_START, vtune, phase, 10**6,
-                         FIRST_EDGE + OPEN_CYCLES * T_REF, OPEN_SAVE)
-        open_vectors, currents, values = simulate([lambda: opening(corner), pump_job(corner),
-                                                   filter_job(corner)])
-        open_result = open_loop(open_vectors, corner.vdd, GAIN_START)
-        gain, step, offset = converter_gain(open_result.converter_points())
         print(f"  converter {step * 1e12:.3f} ps a step, {offset * 1e12:.1f} ps at code 0, "
               f"gain {gain} quarter steps", flush=True)
-        _, leads = divider_edges(open_vectors, corner.vdd)
-        spread = float(np.ptp(leads[1:]) / F_TARGET)
-        print(f"  open loop: divider edges {np.mean(leads[1:]):.5f} cycles past the count, "
-              f"spread {spread * 1e12:.3f} ps", flush=True)
+
+        # preset run up to the first compared edge, planned from the converter table
+        probe = Settle("preset_run", oscillator, fnom, n, gain, preset, 0.0, 0.0)
+        first = probe.schedule.first_compare
+        guess = Schedule.edge(first) + delays[min(gain // 4, CODES - 1)]
+        probe.phase = probe.first_count - fnom * guess
+        probe.stop = Schedule.edge(first) + PRESET_TAIL
+        probe_vectors, currents, values = simulate([lambda: probe(corner), pump_job(corner),
+                                                    filter_job(corner)])
+        pair = first_pair(probe_vectors, corner.vdd, probe.schedule)
+        _, converted, divider = pair
+        if abs(divider - converted) > 0.5 / fnom:
+            raise MeasureError(f"the preset run's first divider edge lies "
+                               f"{(divider - converted) * 1e12:.1f} ps from its converted edge, "
+                               "more than half a VCO period from the converter table's plan")
+        print(f"  preset run: released after edge {probe.schedule.release}, first divider edge "
+              f"{(divider - converted) * 1e12:.1f} ps from the converted edge of edge {first} "
+              f"({(converted - Schedule.edge(first)) * 1e12:.1f} ps after it)", flush=True)
 
         # phase step and frequency step side by side
-        phase_offset, error = plan_phase(open_vectors, open_result, gain, step, F_TARGET,
-                                         PHASE_STEP)
-        step_vtune = vtune + FREQUENCY_STEP / kvco
-        step_frequency = float(oscillator.frequency(step_vtune))
-        step_offset, _ = plan_phase(open_vectors, open_result, gain, step, step_frequency, 0.0)
-        print(f"presets: band {oscillator.band}, vtune {vtune:.4f} V, gain {gain}; open-loop error "
-              f"{error * 1e12:.1f} ps at cycle {PUMP_CYCLE}; frequency step at "
-              f"{step_vtune:.4f} V ({(step_frequency - F_TARGET) / 1e6:.3f} MHz)", flush=True)
-        jobs = [Settle("closed", oscillator, gain, vtune, phase_offset, PUMP_CYCLE, LOOP_TIME,
-                       SAVE),
-                Settle("frequency_step", oscillator, gain, step_vtune,
-                       step_offset, PUMP_CYCLE, STEP_TIME, SAVE)]
-        phase_vectors, frequency_vectors = simulate([lambda job=job: job(corner) for job in jobs])
+        record = (probe_vectors, probe.schedule, probe.first_count, probe.phase)
+        phase_job = planned_run("closed", oscillator, fnom, n, gain, preset, record, pair,
+                                PHASE_STEP, LOOP_TIME)
+        step_n = n - FREQUENCY_STEP / F_REF
+        frequency_job = planned_run("frequency_step", oscillator, fnom, step_n, gain, preset,
+                                    record, pair, 0.0, FREQUENCY_TIME)
+        print(f"presets: band {oscillator.band}, N = {n:.6f} (frequency step {step_n:.6f}), "
+              f"gain {gain}, vtune {preset:.4f} V; first compared edge {first}", flush=True)
+        phase_vectors, frequency_vectors = simulate([lambda: phase_job(corner),
+                                                     lambda: frequency_job(corner)])
 
-        compared, errors, vtune_record = phase_record(phase_vectors, corner.vdd, PUMP_CYCLE)
+        compared, errors, vtune_record = first_error(
+            phase_vectors, corner.vdd, phase_job.schedule.first_compare, PHASE_STEP, fnom)
         cycles = oscillator_edges(phase_vectors["time"], phase_vectors["phase"])
-        result = judge_lock(compared, errors, cycles, F_TARGET, cycles=WINDOW_CYCLES)
+        result = judge_lock(compared, errors, cycles, fnom, cycles=WINDOW_CYCLES)
         write_record(corner.folder / "lock.csv", compared, errors, vtune_record)
-        step_record = phase_record(frequency_vectors, corner.vdd, PUMP_CYCLE)
+        step_record = first_error(frequency_vectors, corner.vdd,
+                                  frequency_job.schedule.first_compare, 0.0, fnom)
         write_record(corner.folder / "frequency_step.csv", *step_record)
         _, leads = divider_edges(phase_vectors, corner.vdd)
-        spread = float(np.ptp(leads[2:]) / F_TARGET)
+        spread = float(np.ptp(leads[2:]) / fnom)
 
         # model at the same presets, against both runs
-        parameters = model_parameters(oscillator, currents, values, vtune, step)
-        compared_model = compare_model(parameters, (compared, errors), step_record[:2], gain,
+        parameters = model_parameters(oscillator, currents, values, preset, step, n)
+        compared_model = compare_model(parameters, (compared, errors), step_record[:2], n, gain,
                                        step)
-    except (SimulationError, RawError, MeasureError, ParameterError) as failure:
+    except (SimulationError, RawError, MeasureError, ParameterError, ValueError) as failure:
         print(f"settle bench failed: {failure}", flush=True)
         return 1
 
@@ -573,7 +605,8 @@ def main():
     print(f"frequency_error_ppm = {result.frequency_error_ppm:.3f}")
     print(f"lock_error_ps = {min(result.lock_error_ps, T_REF * 1e12 / 2):.2f}")
     print(f"band = {oscillator.band}")
-    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"n_ratio = {n:.6f}")
+    print(f"vtune_preset_v = {preset:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"vtune_load_pf = {oscillator.load * 1e12:.3f}")
     print(f"dtc_step_ps = {step * 1e12:.3f}")
