@@ -461,6 +461,13 @@ def phase_shift(time, phase, divider, target):
     return float(np.interp(divider, time, phase) - np.interp(target, time, phase))
 
 
+def check_count(vectors, edge, planned):
+    """Refuse a first divider edge whose count is not the planned first division."""
+    count = np.interp(edge, vectors["time"], vectors["phase"] - vectors["v(xpll.xphase.lead)"])
+    if not np.isfinite(count) or round(float(count)) != planned:
+        raise MeasureError(f"the first division ended at count {count:.2f}, not {planned}")
+
+
 def divider_edges(vectors, vdd):
     """Divider edges and the phase lead past the count at each of them."""
     edges = crossings(vectors["time"], vectors["v(xpll.div)"], vdd / 2)
@@ -522,9 +529,10 @@ def planned_run(name, oscillator, fnom, n, gain, preset, probe, pair, lateness, 
     return job
 
 
-def first_error(vectors, vdd, first, lateness, fnom):
+def first_error(vectors, vdd, job, lateness, fnom):
     """Phase record of a closed run, refused when its first divider edge misses the plan."""
-    compared, errors, vtune = phase_record(vectors, vdd, first)
+    compared, errors, vtune = phase_record(vectors, vdd, job.schedule.first_compare)
+    check_count(vectors, compared[0] + errors[0], job.first_count)
     if abs(errors[0] - lateness) > 0.5 / fnom:
         raise MeasureError(f"the first divider edge lies {errors[0] * 1e12:.1f} ps from its "
                            f"converted edge, not {lateness * 1e12:.1f} ps as planned")
@@ -561,10 +569,10 @@ def main():
                                                     filter_job(corner)])
         pair = first_pair(probe_vectors, corner.vdd, probe.schedule)
         _, converted, divider = pair
-        if abs(divider - converted) > 0.5 / fnom:
+        check_count(probe_vectors, divider, probe.first_count)
+        if abs(divider - converted) > T_REF / 4:
             raise MeasureError(f"the preset run's first divider edge lies "
-                               f"{(divider - converted) * 1e12:.1f} ps from its converted edge, "
-                               "more than half a VCO period from the converter table's plan")
+                               f"{(divider - converted) * 1e9:.2f} ns from its converted edge")
         print(f"  preset run: released after edge {probe.schedule.release}, first divider edge "
               f"{(divider - converted) * 1e12:.1f} ps from the converted edge of edge {first} "
               f"({(converted - Schedule.edge(first)) * 1e12:.1f} ps after it)", flush=True)
@@ -581,13 +589,12 @@ def main():
         phase_vectors, frequency_vectors = simulate([lambda: phase_job(corner),
                                                      lambda: frequency_job(corner)])
 
-        compared, errors, vtune_record = first_error(
-            phase_vectors, corner.vdd, phase_job.schedule.first_compare, PHASE_STEP, fnom)
+        compared, errors, vtune_record = first_error(phase_vectors, corner.vdd, phase_job,
+                                                     PHASE_STEP, fnom)
         cycles = oscillator_edges(phase_vectors["time"], phase_vectors["phase"])
         result = judge_lock(compared, errors, cycles, fnom, cycles=WINDOW_CYCLES)
         write_record(corner.folder / "lock.csv", compared, errors, vtune_record)
-        step_record = first_error(frequency_vectors, corner.vdd,
-                                  frequency_job.schedule.first_compare, 0.0, fnom)
+        step_record = first_error(frequency_vectors, corner.vdd, frequency_job, 0.0, fnom)
         write_record(corner.folder / "frequency_step.csv", *step_record)
         _, leads = divider_edges(phase_vectors, corner.vdd)
         spread = float(np.ptp(leads[2:]) / fnom)

@@ -5,14 +5,16 @@ import subprocess
 import numpy as np
 import pytest
 
+from qpll import registers
 from qpll.edges import MeasureError, crossings
-from qpll.loopbench import FIRST_EDGE, T_REF
+from qpll.loopbench import N_TARGET, T_REF, Schedule
 from qpll.model import blocks
 from qpll.ngspice import KIT, ROOT, STDCELLS, run
 from qpll.raw import read_raw
-from qpll.settlebench import (COUNT_BITS, DIVIDER_ENABLE, F_TARGET, FIT_KICK, MAX_STEP, REPLACED,
-                              Oscillator, compare_model, fit_deck, model_parameters, next_band, plan_phase,
-                              oscillator_edges, settle_netlist, vtune_load, FIT_STEP, FIT_VOLTS)
+from qpll.settlebench import (COUNT_BITS, DIVIDER_ENABLE, F_TARGET, FIT_KICK, FIT_STEP, FIT_VOLTS,
+                              MAX_STEP, REPLACED, Oscillator, band_move, compare_model, fit_deck,
+                              first_pair, model_parameters, oscillator_edges, phase_shift,
+                              settle_netlist, vtune_load)
 
 CASES = ROOT / "tests/cases"
 
@@ -24,24 +26,24 @@ def cubic(vtune):
 
 def test_oscillator_fit_reproduces_a_known_cubic():
     print("fitting a known cubic through four points")
-    volts = [0.40, 0.50, 0.65, 0.75]
+    volts = [0.52, 0.56, 0.60, 0.64]
     oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.3e-12)
-    for vtune in (0.42, 0.575, 0.7):
+    for vtune in (0.53, 0.575, 0.63):
         assert oscillator.frequency(vtune) == pytest.approx(cubic(vtune), rel=1e-12)
     assert oscillator.gain(0.575) == pytest.approx(170e6, rel=1e-6)
-    vtune = oscillator.tune(3.08e9)
-    assert cubic(vtune) == pytest.approx(3.08e9, rel=1e-12)
+    oscillator.check(0.58)
 
 
-def test_oscillator_that_tunes_down_or_misses_the_target_fails():
-    print("refusing a falling curve and an unreachable target")
-    volts = [0.40, 0.50, 0.65, 0.75]
+def test_oscillator_that_tunes_down_or_misses_the_preset_fails():
+    print("refusing a falling curve and a preset outside the fitted window")
+    volts = [0.52, 0.56, 0.60, 0.64]
     falling = Oscillator(8, volts, [cubic(1.15 - v) for v in volts], 1.3e-12)
     with pytest.raises(MeasureError):
-        falling.tune(3.07e9)
+        falling.check(0.58)
     rising = Oscillator(8, volts, [cubic(v) for v in volts], 1.3e-12)
-    with pytest.raises(MeasureError):
-        rising.tune(3.2e9)
+    for preset in (0.50, 0.66):
+        with pytest.raises(MeasureError):
+            rising.check(preset)
 
 
 def test_oscillator_with_missing_or_garbled_points_fails():
@@ -101,7 +103,7 @@ def test_oscillator_edges_of_a_stalled_or_garbled_phase_fail():
 def test_settle_netlist_replaces_the_oscillator_and_divider():
     print("building the settling netlist from spice/pll.sp")
     oscillator = Oscillator(8, [0.4, 0.75], [3.02e9, 3.11e9], 1.3e-12)
-    text = settle_netlist((ROOT / "spice/pll.sp").read_text(), oscillator, 1.2, -5.0)
+    text = settle_netlist((ROOT / "spice/pll.sp").read_text(), oscillator, 1.2, 3.07e9, -5.0)
     names = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
     assert not set(REPLACED) & set(names)
     assert "xphase" in names and "xo_div" in names
@@ -110,54 +112,115 @@ def test_settle_netlist_replaces_the_oscillator_and_divider():
                                            "restart_request"]
     assert lines["xrestart_gate"][1:4] == ["phase_gated", "phase_out", "en_div"]
     assert lines["xo_div"][1:3] == ["div", "phase_gated"]
+    assert "fnom=3.070000000e+09" in lines["xphase"] and "phase=-5.000000000000" in lines["xphase"]
     assert "xmload_ib7" in names and "xmload_ib8" not in names
+
+    # the header carries the register pins after vss
+    header = text.splitlines()[:2]
+    assert header[0].split()[-1] == "vss"
+    assert header[1].split()[1:] == registers.PINS
+
+    # the count sits between the inputs and pll_core's first output
     logic = next(line for line in text.splitlines() if line.lower().startswith("alogic "))
-    outputs = logic.split("] [")[1].split()
-    assert outputs[:2] == [f"k{COUNT_BITS - 1}_d", f"k{COUNT_BITS - 2}_d"]
-    assert outputs[COUNT_BITS] == "preset_high_d"
-    assert "settle_logic.vvp" in text
+    inputs, outputs = logic.split("] [")
+    assert inputs.split()[-1] == "we"
+    outputs = outputs.split()
+    assert outputs[:COUNT_BITS] == [f"k{bit}_d" for bit in reversed(range(COUNT_BITS))]
+    assert outputs[COUNT_BITS] == "rdata15"
+    assert outputs[COUNT_BITS + 16] == "preset_high_d"
+    assert "settle_logic.vvp" in text and "pll_core.vvp" not in text
 
 
-def test_settle_netlist_without_the_divider_fails():
-    print("refusing a top level that has lost a replaced block")
+def test_settle_netlist_without_the_divider_or_the_core_image_fails():
+    print("refusing a top level that has lost a replaced block or still loads pll_logic")
     oscillator = Oscillator(8, [0.4, 0.75], [3.02e9, 3.11e9], 1.3e-12)
-    text = "\n".join(line for line in (ROOT / "spice/pll.sp").read_text().splitlines()
-                     if not line.startswith("Xdiv3"))
+    pll_text = (ROOT / "spice/pll.sp").read_text()
+    text = "\n".join(line for line in pll_text.splitlines() if not line.startswith("Xdiv3"))
     with pytest.raises(MeasureError):
-        settle_netlist(text, oscillator, 1.2, -5.0)
+        settle_netlist(text, oscillator, 1.2, 3.07e9, -5.0)
+    with pytest.raises(MeasureError):
+        settle_netlist(pll_text.replace("pll_core.vvp", "pll_logic.vvp"), oscillator, 1.2,
+                       3.07e9, -5.0)
 
 
-class FakeOpen:
-    """Open-loop result with converted edges 0.6 ns after each reference edge."""
-
-    def __init__(self, lateness):
-        self.converted = FIRST_EDGE + np.arange(12) * T_REF + 0.6e-9
-        self.divider = self.converted + lateness
-
-    def error(self, cycle, frequency, gain=None, step=0.0):
-        nominal = FIRST_EDGE + cycle * T_REF
-        index = np.argmin(np.abs(self.converted - nominal - T_REF / 4))
-        return float(self.divider[index] - self.converted[index])
-
-
-def test_plan_phase_moves_the_divider_edge_to_the_step():
-    print("planning a 50 ps late and a 0 ps edge from open loops 1 ns late and 0.2 ns early")
+def test_phase_shift_moves_the_divider_edge_to_its_target():
+    print("moving an edge 1 ns late to 50 ps and one 0.2 ns early to 0 ps, with a bent phase")
     time = np.linspace(0, 100e-9, 100001)
-    for lateness in (1e-9, -0.2e-9):
-        fake = FakeOpen(lateness)
-        vectors = {"time": time, "phase": -5.0 + F_TARGET * time}
-        for target, frequency in ((50e-12, F_TARGET), (0.0, F_TARGET + 1.5e6)):
-            phase, error = plan_phase(vectors, fake, 600, 2e-12, frequency, target)
-            assert error == pytest.approx(lateness)
-            divider = fake.divider[6]
-            crossing = -5.0 + F_TARGET * divider
-            # the new run's phase reaches the old edge's phase at converted + target
-            moved = (crossing - phase) / frequency
-            assert moved - fake.converted[6] == pytest.approx(target, abs=1e-15)
+    phase = -5.0 + F_TARGET * time + 2e6 * time
+    converted = 40e-9
+    for lateness, target in ((1e-9, 50e-12), (-0.2e-9, 0.0)):
+        divider = converted + lateness
+        shift = phase_shift(time, phase, divider, converted + target)
+        # the shifted phase reaches the old edge's phase at the target
+        moved = np.interp(divider, time, phase) - shift
+        assert np.interp(moved, phase, time) - converted == pytest.approx(target, abs=1e-15)
+        assert np.sign(shift) == np.sign(lateness - target)
+
+
+def test_phase_shift_of_a_garbled_or_short_record_fails():
+    print("refusing a phase with NaN, a stalled phase and a target past the record")
+    time = np.linspace(0, 10e-9, 1001)
+    phase = F_TARGET * time
+    broken = phase.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        phase_shift(time, broken, 5e-9, 5.05e-9)
+    with pytest.raises(MeasureError):
+        phase_shift(time, np.ones_like(time), 5e-9, 5.05e-9)
+    with pytest.raises(MeasureError):
+        phase_shift(time, phase, 5e-9, 11e-9)
+
+
+def ramp(time, at):
+    """A 20 ps edge from 0 to 1.2 V that passes 0.6 V at at."""
+    return 1.2 * np.clip((time - at) / 20e-12 + 0.5, 0.0, 1.0)
+
+
+def pair_record(release_cycle, divider_delay, first_compare, converter_delay=1.6e-9):
+    """en_div, dtc_out and div of a release after edge release_cycle, with one divider pulse
+    divider_delay after the converted edge of first_compare."""
+    time = np.arange(0, Schedule.edge(first_compare) + 6e-9, 5e-12)
+    converted = np.zeros_like(time)
+    for edge in Schedule.edge(np.arange(first_compare + 2)) + converter_delay:
+        converted += ramp(time, edge) - ramp(time, edge + T_REF / 2)
+    en_div = ramp(time, Schedule.edge(release_cycle) + converter_delay + 0.1e-9)
+    first = Schedule.edge(first_compare) + converter_delay + divider_delay
+    div = ramp(time, first) - ramp(time, first + 0.3e-9)
+    return {"time": time, "v(xpll.en_div)": en_div, "v(xpll.dtc_out)": converted,
+            "v(xpll.div)": div}
+
+
+def test_first_pair_of_a_known_release():
+    print("reading the release, converted edge and first divider edge, early and late")
+    schedule = Schedule(7)
+    for delay in (-80e-12, 120e-12):
+        vectors = pair_record(schedule.release, delay, schedule.first_compare)
+        release, converted, divider = first_pair(vectors, 1.2, schedule)
+        assert release == pytest.approx(Schedule.edge(schedule.release) + 1.7e-9, abs=3e-12)
+        assert converted == pytest.approx(Schedule.edge(schedule.first_compare) + 1.6e-9,
+                                          abs=3e-12)
+        assert divider - converted == pytest.approx(delay, abs=3e-12)
+
+
+def test_first_pair_with_a_late_release_or_no_release_fails():
+    print("refusing a release one edge late, a divider edge before the release and no release")
+    schedule = Schedule(7)
+    with pytest.raises(MeasureError):
+        first_pair(pair_record(schedule.release + 1, 0.0, schedule.first_compare + 1), 1.2,
+                   schedule)
+    vectors = pair_record(schedule.release, 0.0, schedule.first_compare)
+    vectors["v(xpll.div)"] += ramp(vectors["time"], 1e-9) - ramp(vectors["time"], 1.3e-9)
+    with pytest.raises(MeasureError):
+        first_pair(vectors, 1.2, schedule)
+    vectors = pair_record(schedule.release, 0.0, schedule.first_compare)
+    vectors["v(xpll.en_div)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError):
+        first_pair(vectors, 1.2, schedule)
 
 
 def test_phase_block_edges_follow_ratio_over_frequency(tmp_path):
-    """With vtune held, edge k+1 comes (16 + p_k) / f after edge k, for a set ratio sequence."""
+    """The first edge comes FIRST + 16 + p + LATENCY cycles in, and edge k+1 comes (16 + p_k) / f
+    after edge k, for a set ratio sequence with vtune held."""
     print("running the phase-domain block alone with vtune held")
     files = ["+timescale+1ps/1ps", str(CASES / "phase_divider_check.sv"),
              str(ROOT / "bench/behavioural/phase_divider.sv")]
@@ -165,7 +228,8 @@ def test_phase_block_edges_follow_ratio_over_frequency(tmp_path):
     folder = tmp_path / "check"
     folder.mkdir()
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "check.vvp"), "-s",
-                    "phase_divider_check", "-Pphase_divider_check.FIRST=10", "-c",
+                    "phase_divider_check", "-Pphase_divider_check.FIRST=10",
+                    f"-Pphase_divider_check.LATENCY={registers.LATENCY}", "-c",
                     str(tmp_path / "check.f")], check=True)
     vtune, first = 0.55, 10
     frequency = cubic(vtune)
@@ -183,15 +247,17 @@ Xphase vtune pulse {' '.join(f'k{bit}' for bit in range(COUNT_BITS))} vdd 0 phas
 Xout div pulse vdd 0 sg13g2_buf_2
 Cwire div 0 10f
 Vrst rst_n 0 pwl(0 0 1n 0 1.1n 1.2)
-Ain [rst_n 0 div 0] [rst_n_d d2 div_d d0] to_logic
+Ven en_div 0 pwl(0 0 2n 0 2.1n 1.2)
+Vclock clk_ref 0 pwl(0 0 3n 0 3.1n 1.2)
+Ain [rst_n en_div div clk_ref] [rst_n_d en_div_d div_d clk_ref_d] to_logic
 .model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-Acheck [rst_n_d d2 div_d d0] [{count}] check
+Acheck [rst_n_d en_div_d div_d clk_ref_d] [{count}] check
 .model check d_cosim simulation="ivlng" sim_args=["check.vvp"] delay=20p
 Aout [{count}] [{analog}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 .control
 set filetype=binary
-tran 1p 120n 0 {MAX_STEP:.3e}
+tran 1p 130n 0 {MAX_STEP:.3e}
 write result.raw v(div)
 .endc
 .end
@@ -200,8 +266,10 @@ write result.raw v(div)
     vectors = read_raw(folder / "result.raw")
     edges = crossings(vectors["time"], vectors["v(div)"], 0.6)
 
-    # the first edge fires at the first count, one cell delay past it
-    assert 0.0 < edges[0] * frequency - (first + 2.5) < 0.5
+    # the first edge fires at the first division of 16 + 8 + LATENCY, one cell delay past it
+    first_count = first + 16 + 8 + registers.LATENCY
+    print(f"  first edge {edges[0] * frequency - 2.5:.3f} cycles in, count {first_count}")
+    assert 0.0 < edges[0] * frequency - (first_count + 2.5) < 0.5
     ratios = [24, 25, 26, 26, 24, 25, 24, 26]
     expected = np.array([ratios[index % 8] for index in range(edges.size - 1)]) / frequency
     error = np.diff(edges) - expected
@@ -245,7 +313,7 @@ def test_model_parameters_take_the_bench_presets():
     print("building the model at a known pump, filter and oscillator fit")
     volts = [0.40, 0.50, 0.65, 0.75]
     oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
-    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
+    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12, N_TARGET)
     assert parameters.icp == pytest.approx(240e-6)
     assert parameters.mismatch == pytest.approx(-2e-12 / (parameters.reset_pulse + 1e-12))
     assert parameters.leakage == pytest.approx(1e-9)
@@ -260,15 +328,15 @@ def test_model_comparison_of_the_model_itself_and_of_a_wider_loop():
     from qpll.model.steps import model_steps
     volts = [0.40, 0.50, 0.65, 0.75]
     oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
-    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
+    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12, N_TARGET)
     gain = round(4 / (F_TARGET * 1.5e-12))
     steps = model_steps(parameters, gain_error=gain / 4 * 1.5e-12 * F_TARGET - 1)
     records = [(record.time, record.error) for record in (steps.phase, steps.frequency)]
-    same = compare_model(parameters, *records, gain, 1.5e-12)
+    same = compare_model(parameters, *records, N_TARGET, gain, 1.5e-12)
     assert max(same.values()) < 0.5
 
     wider = [(time[0] + (time - time[0]) / 1.3, error) for time, error in records]
-    faster = compare_model(parameters, *wider, gain, 1.5e-12)
+    faster = compare_model(parameters, *wider, N_TARGET, gain, 1.5e-12)
     for value in faster.values():
         assert value == pytest.approx(100 * (1 - 1 / 1.3), abs=2)
 
@@ -277,32 +345,32 @@ def test_model_comparison_with_a_garbled_record_fails():
     print("refusing a record with a missing cycle and one too short to fit")
     volts = [0.40, 0.50, 0.65, 0.75]
     oscillator = Oscillator(8, volts, [cubic(v) for v in volts], 1.2e-12)
-    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12)
+    parameters = model_parameters(oscillator, PUMP, FILTER, 0.575, 1.5e-12, N_TARGET)
     time = 50e-9 + np.arange(100) * T_REF
     error = 50e-12 * np.exp(-time / 200e-9)
     broken = error.copy()
     broken[3] = np.nan
     with pytest.raises(MeasureError):
-        compare_model(parameters, (time, broken), (time, error), 592, 1.5e-12)
+        compare_model(parameters, (time, broken), (time, error), N_TARGET, 592, 1.5e-12)
     with pytest.raises(MeasureError):
-        compare_model(parameters, (time, error), (time[:5], error[:5]), 592, 1.5e-12)
+        compare_model(parameters, (time, error), (time[:5], error[:5]), N_TARGET, 592,
+                      1.5e-12)
 
 
-def test_band_search_moves_by_the_measured_band_step():
-    print("choosing bands from windows measured at fast and at slow")
-    assert next_band({8: (3.1469e9, 3.2107e9)}) == 6
-    assert next_band({8: (3.1469e9, 3.2107e9), 6: (3.0980e9, 3.1598e9)}) == 4
-    assert next_band({8: (2.9252e9, 2.9753e9)}) == 11
-    assert next_band({8: (2.9252e9, 2.9753e9), 11: (3.0123e9, 3.0658e9)}) == 12
-    assert next_band({11: (3.0123e9, 3.0658e9), 8: (2.9252e9, 2.9753e9)}) == 12
-    assert next_band({0: (3.3e9, 3.4e9)}) == 0
+def test_band_move_toward_the_middle_of_the_range():
+    print("moving from bands 28 MHz apart at 2.96 and 3.16 GHz, and refusing a falling bank")
+    assert band_move(2.9627e9, 28.0e6) == 4
+    assert band_move(3.1591e9, 28.0e6) == -3
+    assert band_move(3.0700e9 + 13e6, 28.0e6) == 0
+    with pytest.raises(MeasureError):
+        band_move(3.0e9, -28.0e6)
 
 
 def test_phase_block_edges_pass_after_the_restart(tmp_path):
     """Edges of the phase block reach div only after the first converted edge past the request."""
     print("running the settle netlist's restart flop and gate with set edges")
     oscillator = Oscillator(8, [0.4, 0.75], [3.02e9, 3.11e9], 1.3e-12)
-    text = settle_netlist((ROOT / "spice/pll.sp").read_text(), oscillator, 1.2, -5.0)
+    text = settle_netlist((ROOT / "spice/pll.sp").read_text(), oscillator, 1.2, 3.07e9, -5.0)
     gate = [line for line in text.splitlines()
             if line.split()[:1] and line.split()[0].lower() in ("xrestart_flop", "xrestart_gate",
                                                                   "xo_div")]

@@ -1,6 +1,7 @@
-// Ratio ratios for the phase-domain divider
+// Ratio sequence for the phase-domain divider
 module phase_divider_check #(
-    parameter int FIRST = 40
+    parameter int FIRST   = 40,
+    parameter int LATENCY = 4
 ) (
     input  logic [3:0]  din,
     output logic [12:0] dout
@@ -23,12 +24,15 @@ module phase_divider_check #(
     end
 
     phase_divider #(
-        .FIRST (FIRST)
+        .FIRST   (FIRST),
+        .LATENCY (LATENCY)
     ) counter (
-        .div   (din[1]),
-        .rst_n (din[3]),
-        .p     (p),
-        .count (dout)
+        .clk_ref (din[0]),
+        .div     (din[1]),
+        .rst_n   (din[3]),
+        .en_div  (din[2]),
+        .p       (p),
+        .count   (dout)
     );
 
 endmodule
