@@ -12,8 +12,8 @@ from qpll.model import blocks
 from qpll.ngspice import KIT, ROOT, STDCELLS, run
 from qpll.raw import read_raw
 from qpll.settlebench import (COUNT_BITS, DIVIDER_ENABLE, F_TARGET, FIT_KICK, FIT_STEP, FIT_VOLTS,
-                              MAX_STEP, REPLACED, Oscillator, band_move, compare_model, fit_deck,
-                              first_pair, model_parameters, oscillator_edges, phase_shift,
+                              MAX_STEP, REPLACED, Oscillator, band_move, check_count,
+                              compare_model, fit_deck, first_pair, model_parameters, oscillator_edges, phase_shift,
                               settle_netlist, vtune_load)
 
 CASES = ROOT / "tests/cases"
@@ -355,6 +355,34 @@ def test_model_comparison_with_a_garbled_record_fails():
     with pytest.raises(MeasureError):
         compare_model(parameters, (time, error), (time[:5], error[:5]), N_TARGET, 592,
                       1.5e-12)
+
+
+def count_record(count, lag):
+    """Phase and lead of a block whose first division ends at count, with the edge lag cycles
+    past it."""
+    time = np.linspace(0, 20e-9, 2001)
+    phase = F_TARGET * time
+    edge = (count + lag) / F_TARGET
+    lead = phase - np.where(time < edge + 0.5 / F_TARGET, count, count + 24)
+    return {"time": time, "phase": phase, "v(xpll.xphase.lead)": lead}, edge
+
+
+def test_check_count_of_the_first_division():
+    print("reading count 28 at edges 0.1 and 0.6 cycle past it, and refusing 24 and 32")
+    for lag in (0.1, 0.6):
+        vectors, edge = count_record(28, lag)
+        check_count(vectors, edge, 28)
+        for planned in (24, 32):
+            with pytest.raises(MeasureError):
+                check_count(vectors, edge, planned)
+
+
+def test_check_count_of_a_garbled_record_fails():
+    print("refusing a lead that holds NaN at the edge")
+    vectors, edge = count_record(28, 0.3)
+    vectors["v(xpll.xphase.lead)"][:] = np.nan
+    with pytest.raises(MeasureError):
+        check_count(vectors, edge, 28)
 
 
 def test_band_move_toward_the_middle_of_the_range():
