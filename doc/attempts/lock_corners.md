@@ -4,7 +4,8 @@ The whole transistor loop runs only at the typical corner, because 1 us of close
 90 minutes. At every corner the settle bench (qpll/settlebench.py, bench `settle`) closes the same
 loop with the oscillator, its output and tap buffers and the divider chain replaced by one
 phase-domain block, fitted at the corner. The bias, converter, detector, pump, filter and sampler
-stay on transistors, and the logic runs in d_cosim with its presets as in the loop bench.
+stay on transistors, and pll_core runs in d_cosim, started by register writes from the preset
+voltage as in the loop bench.
 
 ## Phase-domain block
 
@@ -17,14 +18,22 @@ The block is bench/behavioural/phase_vco.sp with its count in bench/behavioural/
 | `Blead` | the phase past that count, fnom x time + excess phase + preset phase - count |
 | `Bout` | the divider pulse, high while the lead lies between 0 and 1 cycle, with tanh edges 0.1 cycle wide |
 | `Cload` | the varactors' load on vtune, measured with the fit |
-| `phase_divider` | adds N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 to the count on the falling edge of the divider output, with p taken from the logic |
+| `phase_divider` | holds the count out of reach (all ones) until the release, then loads FIRST + 16 + p + LATENCY on the rising edge of ref after en_div rises, and adds N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 on every falling edge of the divider output, with p and en_div taken from pll_core |
 
-The pulse drives a kit buffer (sg13g2_buf_2), whose output is the divider node `div` of the
-detector, the sampler and the logic. The count is held in the logic's cosimulation, so that no
-analog state is reset and the phase keeps full accuracy. The top module `settle_logic`
-(bench/behavioural/settle_logic.sv) wraps `pll_logic` and the counter. It gives the count as an
-output port of its own, because a d_cosim instance of Icarus stalls at time zero when one output
-vector of `pll_logic` is wider than 32 bits.
+The pulse passes an AND gate and a kit buffer (sg13g2_buf_2), whose output is the divider node
+`div` of the detector, the sampler and the logic. The gate opens once a flip-flop clocked by
+dtc_out has taken pll_core's en_div, as the restart cell releases the chain. The count is held in
+the logic's cosimulation, so that no analog state is reset and the phase keeps full accuracy. The
+top module `settle_logic` (bench/behavioural/settle_logic.sv) wraps `pll_core` and the counter,
+with pll_core's inputs first, then the count, then pll_core's outputs. The count is an output port
+of its own, because a d_cosim instance of Icarus stalls at time zero on an output port wider than
+32 bits.
+
+While en_div is low, pll_core holds the first count less the restart latency on p
+(p = NINT - 16 - LATENCY from a cleared residue), because the restart cell adds LATENCY whole VCO
+periods before the chain's first edge. The counter therefore counts 16 + p + LATENCY for the first
+division after the release, so a first count that the logic got wrong moves the first edge by
+whole VCO periods, and the bench stops on it.
 
 Between edges the time step is set by the step cap, since nothing in the block forces a point.
 ngspice's truncation-error control does not cut the step through the pulse edge, so the edge time
@@ -44,28 +53,42 @@ near 20 minutes. In its open-loop run the lead of the block's phase past the cou
 edge, which would be constant for exact edges, spreads by 0.45 ps at typ.
 ## Bench
 
-1. Four short runs of the QVCO with its four buffers, the divider chain as the tap load and the
-   bias block give f(vtune) at 0.40, 0.50, 0.65 and 0.75 V of the band that holds
-   N x 125 MHz (N = 24.56), and the load on vtune from a 20 mV step of vtune through 1 kOhm.
-   A cubic through the four points is the block's f(vtune). The divider is enabled 0.2 ns into
-   each of these runs.
-2. An open-loop run of the settling deck gives the converter gain and the divider's phase against
-   the converted reference.
-3. The phase-step run (50 ps late at the first compared edge, 1.0 us) and the frequency-step run
-   (vtune preset offset by 1.5 MHz / KVCO, in phase at the first compared edge, 0.5 us) run side by
-   side. The preset phase of the block places the divider edges, so no reference shift is needed.
-4. Short runs of the pump, driven by kit inverters through the bias block, and of the filter run
-   beside the open-loop run and give the pump currents and the filter values at the corner. The
-   model (qpll.model) then runs both steps from the same presets: the fitted band with its four
-   points, the lock voltage, the converter step and gain, and C3 as the fitted load plus the
-   filter's wire on vtune. phase_step_error_pct and freq_step_error_pct are the larger relative
-   difference of fitted bandwidth and damping, with the fit of the run as the reference. The
-   model's runs are cut to the length of each record, because the frequency-step fit of one model
-   run moves by about 15% when its record is cut from 62 to 50 cycles.
+1. The filter deck with both presets on gives C1's voltage at the corner (the preset voltage,
+   as in the loop bench). Short runs of the QVCO with its four buffers, the divider chain as the
+   tap load and the bias block then give the frequency of bands 4 and 11 at that voltage, and the
+   band step between them picks the band whose frequency there lies nearest 3.07 GHz. Four points
+   of that band at 60 and 20 mV either side of the preset give a cubic f(vtune), and the load on
+   vtune comes from a 20 mV step of vtune through 1 kOhm. The band moves while the fit at the
+   preset lies nearer another band, at most three times. The divider is enabled 0.2 ns into each
+   of these runs. The dtc bench's sweep of every code runs beside the two anchor bands.
+2. The loop can only be preset to that voltage, so N is the fit's frequency at the preset over
+   125 MHz, and the converter gain comes from a straight line through the converter's table at
+   one period of that frequency (loop bench, converter_gain).
+3. A preset run of the settling deck, with the register writes of the loop bench (search and LMS
+   skipped), runs to 4 ns past the first compared reference edge. The block's first edge is
+   planned from the converter table at the first code (a quarter of the gain). The run gives the
+   release, which must come after the edge that the sequencer's schedule names, the converted edge
+   of the first compared cycle, and the first divider edge, whose count must be the planned first
+   division. Until that edge the pump has not acted, and neither the first count nor the first
+   code depends on the fraction.
+4. The phase-step run (N, first divider edge 50 ps late) and the frequency-step run (N lowered by
+   1.5 MHz / 125 MHz, in phase) run side by side for 0.92 us from their first compared edge. The
+   block's preset phase places each first divider edge, moved from the preset run's edge by the
+   phase that the preset run had between it and its target, so no reference shift is needed. Each
+   run stops when its first division's count or its first phase error misses the plan by half a
+   VCO period.
+5. Short runs of the pump, driven by the detector through the bias block, and of the filter run
+   beside the preset run and give the pump currents and the filter values at the corner. The
+   model (qpll.model) then runs both steps at the bench's N from the same presets: the fitted band
+   with its four points, the preset voltage, the converter step and gain, and C3 as the fitted
+   load plus the filter's wire on vtune. phase_step_error_pct and freq_step_error_pct are the
+   larger relative difference of fitted bandwidth and damping, with the fit of the run as the
+   reference. The model's runs are cut to the length of each record, because the frequency-step
+   fit of one model run moves by about 15% when its record is cut from 62 to 50 cycles.
 
-The lock rule is that of the loop bench (qpll.edges.judge_lock). The oscillator's mean frequency
-comes from the whole cycles of the block's phase. The per-cycle phase errors are written to
-lock.csv and frequency_step.csv in the run folder.
+The lock rule is that of the loop bench (qpll.edges.judge_lock), with N x 125 MHz as the target.
+The oscillator's mean frequency comes from the whole cycles of the block's phase. The per-cycle
+phase errors are written to lock.csv and frequency_step.csv in the run folder.
 
 ## Runs
 
