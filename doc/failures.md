@@ -154,6 +154,18 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   the model's pump taken from the detector driving the pump, by-hand runs of the bench (schematic)
   gave 4.12, 3.02 and 0.66 % at typ, slow and fast.
 
+- The settle bench on pll_core first planned the phase block's first edge from the converter
+  table and found it 194.0 ps late at typ, because the block's pulse reaches div through an AND
+  gate and a kit buffer about 0.55 VCO cycle after its phase passes the count. The bench now
+  plans from a preset run that stops after the first compared edge, and checks the first
+  division by its count (FIRST + 16 + p + LATENCY).
+
+- Started by register writes from reset, pll_core gives the converted edges of the first two
+  compared cycles the same code (130 at typ, gain 549), while the first two divider edges lie a
+  24-period division apart at N = 24.56. The second compared pair therefore lies 184 ps (the
+  fraction times the VCO period) before the first, and the settle bench's 50 ps phase step became
+  50 ps for one cycle and -134 ps after it, which no step fit describes. Not fixed yet.
+
 ## Model
 
 - The transistor loop was 17 to 20 % wider than the model, whose pump gain came from the pump's DC

@@ -103,6 +103,37 @@ Every figure below is from the schematic with the behavioural oscillator and div
 | typ, with the model comparison | locked = 1: band 8, vtune 0.5868 V, KVCO 182.0 MHz/V, 1.016 pF on vtune, gain 577 (2.259 ps a step); initial error 50.35 ps, final phase -5.82 ps, lock_error_ps 4.31, frequency_error_ppm -7.031; phase step 3.211 MHz and damping 0.807, frequency step 3.324 MHz and damping 0.749; model 2.708 MHz and 0.865, 2.640 MHz and 1.018, so phase_step_error_pct 15.67 and freq_step_error_pct 36.00 (missed, see model_freq_step.md); 1234 s of CPU, 14 minutes wall | |
 | fast | locked = 1: band 4 (band 8 gave 3.1469 to 3.2107 GHz, band 6 3.0980 to 3.1598 GHz and band 5 3.0733 to 3.1339 GHz), vtune 0.5395 V, KVCO 182.5 MHz/V, 1.227 pF on vtune, gain 766 (1.700 ps a step, 250.8 ps at code 0); initial error 51.72 ps, final phase 1.97 ps, lock_error_ps 5.39, frequency_error_ppm -9.578; phase step 3.427 MHz and damping 0.764 (fit rms 2.78 ps), frequency step 3.408 MHz and damping 0.928 (fit rms 2.71 ps); 2163 s of CPU (ten fit runs 1112 s, open loop 64 s, frequency step 368 s, phase step 619 s), 28 minutes wall | |
 
+## Runs on pll_core
+
+These runs start pll_core by register writes (search and LMS skipped) and plan the block's first
+edge from a preset run, as described above. Every figure is from the schematic with the behavioural
+oscillator and divider, made by `signoff sim signoff/pll.toml settle --corner typ`.
+
+| Commit | Outcome |
+|---|---|
+| 823e242 | stopped after the preset run: the first divider edge came 194.0 ps after the converted edge of edge 25, where the converter table's plan put it, and the bench refused anything beyond half a VCO period. The block's pulse passes the AND gate and the kit buffer about 0.545 cycle after its phase passes the count (lead at the crossing of div), which the table's plan leaves out. The bench now checks the first division by its count and takes the plan from the preset run |
+| 491a904 | locked = 0: band 8, N = 24.559993 at the preset of 0.5872 V, KVCO 184.8 MHz/V, 1.031 pF on vtune, gain 549 (2.372 ps a step, 1350.0 ps at code 0); first compared edge 25; initial error 50.04 ps, final phase -0.37 ps, lock_error_ps 1.63, frequency_error_ppm 11.328 (bound 10); phase step fitted 26.219 MHz and damping 1.483 (fit rms 7.31 ps), frequency step 24.935 MHz and damping 1.698 (fit rms 5.15 ps); model 3.217 MHz and 0.916, 3.265 MHz and 1.162, so phase_step_error_pct 87.73 and freq_step_error_pct 86.91; divider_edge_spread_ps 1.433; 952 s of ngspice CPU (preset voltage 2 s, six fit runs 183 s, converter 69 s, preset run 48 s, pump and detector 74 s, phase step 282 s, frequency step 294 s), 8 min 53 s wall |
+
+In the run of 491a904 the first compared pair lay where it was planned, but the second lay 184 ps
+earlier (-133.9 ps in the phase step, -177.6 ps after 3.4 ps in the frequency step), and from there
+on the errors followed the loop (-140, -142, -130 ps). The jump equals the fraction of N times the
+VCO period (0.56 x 325.7 ps = 182 ps). A by-hand rerun of the phase-step deck of that run, cut at
+235 ns with the code bits saved (59 s of CPU), shows why. The release step at 200 ns set the code to
+130, the first divider edge at 205.74 ns left it there, and the second and third divider edges set
+57 and 121. The converted edges of the first two compared cycles therefore carry the same code,
+while 24 VCO periods lie between the first two divider edges, so the first compared pair does not
+belong to the sequence that follows it. The loop sees 50 ps for one cycle and -134 ps after it,
+which is no step that the second-order fit or the model describes, so the fitted bandwidths are
+meaningless and the loop has not reached 10 ppm at the end. The codes and counts come from
+pll_core, not from the block, so the transistor chain and the loop bench, which shifts the
+reference instead of the oscillator's phase, should meet the same pair. No loop bench run on
+pll_core was made to confirm it. The settle bench keeps its plan as the loop bench defines it until the first
+pair after a start from registers is settled in pll_core or in the plan of both benches.
+
+In the frequency step the extra write of frac_high (0x8c against its reset value 0x8f) moves the
+first compared edge to 26, one cycle after the preset run's, and the plan carries the phase over
+that cycle at the nominal frequency, so its first error came out 3.4 ps rather than 0.
+
 ## Notes
 
 - A d_cosim instance of Icarus stalled at time zero when the output vector of a wrapper around
