@@ -160,11 +160,13 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   plans from a preset run that stops after the first compared edge, and checks the first
   division by its count (FIRST + 16 + p + LATENCY).
 
-- Started by register writes from reset, pll_core gives the converted edges of the first two
-  compared cycles the same code (130 at typ, gain 549), while the first two divider edges lie a
-  24-period division apart at N = 24.56. The second compared pair therefore lies 184 ps (the
-  fraction times the VCO period) before the first, and the settle bench's 50 ps phase step became
-  50 ps for one cycle and -134 ps after it, which no step fit describes. Not fixed yet.
+- Started by register writes from reset with search skipped, pll_core gives the converted edges
+  of the first two compared cycles the same code (130 at typ), while the first two divider edges
+  lie a 24-period division apart at N = 24.56. dtc_lms copies frac into frac_used and loads the
+  written gain only on clk_div, and the release step is the first clk_div after reset, so that
+  step adds a fraction of 0 with the reset gain. The second compared pair therefore lies 184 ps
+  (the fraction times the VCO period) before the first, and the settle bench's 50 ps phase step
+  became 50 ps for one cycle and -134 ps after it, which no step fit describes. Not fixed yet.
 
 ## Model
 

@@ -118,17 +118,20 @@ In the run of 491a904 the first compared pair lay where it was planned, but the 
 earlier (-133.9 ps in the phase step, -177.6 ps after 3.4 ps in the frequency step), and from there
 on the errors followed the loop (-140, -142, -130 ps). The jump equals the fraction of N times the
 VCO period (0.56 x 325.7 ps = 182 ps). A by-hand rerun of the phase-step deck of that run, cut at
-235 ns with the code bits saved (59 s of CPU), shows why. The release step at 200 ns set the code to
-130, the first divider edge at 205.74 ns left it there, and the second and third divider edges set
-57 and 121. The converted edges of the first two compared cycles therefore carry the same code,
-while 24 VCO periods lie between the first two divider edges, so the first compared pair does not
-belong to the sequence that follows it. The loop sees 50 ps for one cycle and -134 ps after it,
-which is no step that the second-order fit or the model describes, so the fitted bandwidths are
-meaningless and the loop has not reached 10 ppm at the end. The codes and counts come from
+235 ns with the code bits saved (59 s of CPU), gave code 130 from the release step at 200 ns, no
+change at the first divider edge at 205.74 ns, and 57, 121 and 44 after the next three divider
+edges. A by-hand Icarus run of pll_core alone, with the same register writes and divider edges,
+gave the same codes and showed the cause. dtc_lms copies frac into frac_used and loads the written
+gain only on clk_div, and after reset the release step is the first clk_div. That step therefore
+adds a frac_used of 0 with the reset gain of 521, so the residue is still 0 at the first divider
+edge, whose code repeats 130, and the gain of 549 arrives at the second divider edge. The first
+compared pair then does not belong to the sequence that follows it, and the loop sees 50 ps for
+one cycle and -134 ps after it. No step fit or model describes that, so the fitted bandwidths are
+meaningless, and the loop has not reached 10 ppm at the end. The codes and counts come from
 pll_core, not from the block, so the transistor chain and the loop bench, which shifts the
-reference instead of the oscillator's phase, should meet the same pair. No loop bench run on
-pll_core was made to confirm it. The settle bench keeps its plan as the loop bench defines it until the first
-pair after a start from registers is settled in pll_core or in the plan of both benches.
+reference instead of the oscillator's phase, should meet the same pair after a start from reset
+with search skipped. No loop bench run on pll_core was made to confirm it. The settle bench keeps
+its plan as the loop bench defines it.
 
 In the frequency step the extra write of frac_high (0x8c against its reset value 0x8f) moves the
 first compared edge to 26, one cycle after the preset run's, and the plan carries the phase over
