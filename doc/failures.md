@@ -166,7 +166,10 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   written gain only on clk_div, and the release step is the first clk_div after reset, so that
   step adds a fraction of 0 with the reset gain. The second compared pair therefore lies 184 ps
   (the fraction times the VCO period) before the first, and the settle bench's 50 ps phase step
-  became 50 ps for one cycle and -134 ps after it, which no step fit describes. Not fixed yet.
+  became 50 ps for one cycle and -134 ps after it, which no step fit describes. dtc_lms now passes
+  nint and frac through while it waits and the gain register through while the sequencer loads
+  it, so the release step takes the written values; the Icarus testbenches still pass, with the
+  listed near-integer gain now ending at 538 against 533.3.
 
 ## Model
 
