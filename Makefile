@@ -98,3 +98,8 @@ RECORDS_RUN ?=
 .PHONY: block-figures
 block-figures: python-packages
 	$(PYTHON) -m qpll.cosim.records $(RECORDS) "$(RECORDS_RUN)"
+
+# Shortest bench of each block once at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: python-packages
+	$(PYTHON) -m qpll.crossings

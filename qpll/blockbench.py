@@ -15,7 +15,11 @@ def corner_header(name):
     corners = {corner["name"]: corner for corner in limits["corner"]}
     if name not in corners:
         raise SystemExit(f"no corner {name}; the corners are {', '.join(corners)}")
-    corner = corners[name]
+    return models_header(name, corners[name])
+
+
+def models_header(name, corner):
+    """The kit's model libraries, seed, temperature and supply of one corner table entry."""
     process = corner["process"]
     extreme = {"res": "typ", "cap": "typ", "hbt": "typ"}
     extreme.update({key: corner[key] for key in ("res", "cap", "hbt") if key in corner})

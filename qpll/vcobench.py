@@ -383,5 +383,29 @@ def main():
     return 0
 
 
+def bank():
+    """Every band at both window ends only, the bench's shortest part."""
+    corner = Corner()
+    print(f"vco bank at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
+    try:
+        ends = [corner.point(band, vtune) for band in range(BANDS) for vtune in WINDOW]
+        found = simulate(corner, "bank", ends)
+        low = [found[corner.point(band, WINDOW[0])] for band in range(BANDS)]
+        high = [found[corner.point(band, WINDOW[1])] for band in range(BANDS)]
+        for band in range(BANDS):
+            print(f"  band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz",
+                  flush=True)
+        spacing = overlap(low, high)
+    except (SimulationError, RawError, MeasureError) as failure:
+        print(f"vco bank failed: {failure}", flush=True)
+        return 1
+    print(f"fmin_ghz = {min(low) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(high) / 1e9:.4f}")
+    print(f"overlap_mhz = {spacing / 1e6:.2f}")
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    if sys.argv[1:] not in ([], ["bank"]):
+        raise SystemExit("usage: python3 -m qpll.vcobench [bank]")
+    sys.exit(bank() if sys.argv[1:] == ["bank"] else main())
