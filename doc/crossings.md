@@ -19,8 +19,8 @@ resistors, MIM capacitors and HBTs alone.
 
 ## Running it
 
-Run `make crossings` from the repository root. It takes about an hour of wall time and never keeps
-more than three ngspice processes running at once. qpll/crossings.py holds the crossing table, builds
+Run `make crossings` from the repository root. It takes about 30 minutes of wall time and 87
+CPU-minutes, and never keeps more than three ngspice processes running at once. qpll/crossings.py holds the crossing table, builds
 the kit's model lines for each crossing the way the block testbenches do for the locked corners, and
 runs these benches of signoff/pll.toml:
 
@@ -129,3 +129,39 @@ Every figure below is from the schematic, by `make crossings` on commit 9b58810.
 | sampler | slow_bcs | 16 | 16 | finished |
 | sampler | fast_wcs | 18 | 19 | finished |
 <!-- end of results -->
+
+## Misses and their causes
+
+Six of the 40 results are not met. Each stays in the table above, and the causes below are read from
+the same run (commit 9b58810, schematic) unless a paragraph names another run.
+
+The divider chain fails at both crossings that put the bcs passives at 125 C and 1.14 V. At
+fast_hot_low it miscounts 104 of 128 divisions, which come out as 24 or 26 periods whatever was
+programmed, or as two or three divisions merged into one. At slow_bcs the divider output never rises
+at all. The restart bench shows the same fault from the other side. At fast_hot_low every release
+with a first count of 20 (ratio 24) gives its first edge, while every release with a first count of
+21 (ratio 25) gives none, so the first cell fails when its swallow input is set. At slow_bcs no
+release gives an edge. Both benches feed the tap buffer and the chain from fixed 50 uA bench sources,
+and the locked slow corner (same transistors, supply and temperature, wcs passives) passes both.
+
+A 24 ns diagnostic run of a copy of the divider deck, which only writes the first cell's nodes (not
+kept in the project, same header, cells and commit), locates the fault in the first cell's
+end-of-cycle latch. Its output eoc swings over 0.644 to 1.070 V at slow, but over 0.705 to 1.001 V at
+fast_hot_low and only 0.729 to 0.854 V at slow_bcs, where the CMOS stage after it never switches and
+div stays at 0 V. The tap buffer's differential swing, which clocks that latch, falls from 0.47 V at
+slow to 0.41 V at fast_hot_low and 0.39 V at slow_bcs, because the bcs resistors are 10% lower
+(234 against 260 ohm a square) under the same current. Raising both bench currents to 60 and 70 uA
+at slow_bcs did not start the chain, so the fixed bench current is not the whole cause.
+
+At slow_cold the restart bench stopped at 3.14 GHz, ratio 24, tap phase 10. That release gave a
+divider edge 6.89 VCO periods after the converted edge and its proper edge at 26.91 periods, two
+edges before the hold, so the bench reports no offset. Phases 9 and 11 give their first edge at 23.97
+and 24.84 periods, so phase 10 falls on the retime's decision point, where the restart cell lets a
+short pulse through. An extra divider edge would step the accumulator and clock LMS and the sampler.
+
+At fast_wcs the restart offset is 168.74 ps (168.74 ps at 3.00 GHz and 160.91 ps at 3.14 GHz). This is
+the known spread of T/2 over a continuous tap phase of the row restart_offset, which the locked
+corners miss by the same amount.
+
+The converter's endpoint INL reaches 0.94 LSB at slow_cold against 0.54 to 0.56 LSB at the locked
+corners, and the sampler's reach is 17.7 ps at fast_hot_low, both met with little margin.
