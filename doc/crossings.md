@@ -142,7 +142,8 @@ at all. The restart bench shows the same fault from the other side. At fast_hot_
 with a first count of 20 (ratio 24) gives its first edge, while every release with a first count of
 21 (ratio 25) gives none, so the first cell fails when its swallow input is set. At slow_bcs no
 release gives an edge. Both benches feed the tap buffer and the chain from fixed 50 uA bench sources,
-and the locked slow corner (same transistors, supply and temperature, wcs passives) passes both.
+and at the locked slow corner (same transistors, supply and temperature, wcs passives) the chain
+miscounts nothing and every release gives its first edge.
 
 A 24 ns diagnostic run of a copy of the divider deck, which only writes the first cell's nodes (not
 kept in the project, same header, cells and commit), locates the fault in the first cell's
@@ -156,8 +157,8 @@ at slow_bcs did not start the chain, so the fixed bench current is not the whole
 At slow_cold the restart bench stopped at 3.14 GHz, ratio 24, tap phase 10. That release gave a
 divider edge 6.89 VCO periods after the converted edge and its proper edge at 26.91 periods, two
 edges before the hold, so the bench reports no offset. Phases 9 and 11 give their first edge at 23.97
-and 24.84 periods, so phase 10 falls on the retime's decision point, where the restart cell lets a
-short pulse through. An extra divider edge would step the accumulator and clock LMS and the sampler.
+and 24.84 periods, so phase 10 falls on the retime's decision point, where the released chain gives
+an early extra edge. An extra divider edge would step the accumulator and clock LMS and the sampler.
 
 At fast_wcs the restart offset is 168.74 ps (168.74 ps at 3.00 GHz and 160.91 ps at 3.14 GHz). This is
 the known spread of T/2 over a continuous tap phase of the row restart_offset, which the locked
