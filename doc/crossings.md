@@ -140,10 +140,10 @@ fast_hot_low it miscounts 104 of 128 divisions, which come out as 24 or 26 perio
 programmed, or as two or three divisions merged into one. At slow_bcs the divider output never rises
 at all. The restart bench shows the same fault from the other side. At fast_hot_low every release
 with a first count of 20 (ratio 24) gives its first edge, while every release with a first count of
-21 (ratio 25) gives none, so the first cell fails at least whenever its swallow input (p0) is set. At slow_bcs no
-release gives an edge. Both benches feed the tap buffer and the chain from fixed 50 uA bench sources,
-and at the locked slow corner (same transistors, supply and temperature, wcs passives) the chain
-miscounts nothing and every release gives its first edge.
+21 (ratio 25) gives none, so the first cell fails at least whenever its swallow input (p0) is set.
+At slow_bcs no release gives an edge. Both benches feed the tap buffer and the chain from fixed 50
+uA bench sources, and at the locked slow corner (same transistors, supply and temperature, wcs
+passives) the chain miscounts nothing and every release gives its first edge.
 
 A 24 ns diagnostic run of a copy of the divider deck, which only writes the first cell's nodes (not
 kept in the project, same header, cells and commit), locates the fault in the first cell's
