@@ -255,7 +255,16 @@ def run_bench(bench, crossing, config, benches):
     })
     command = bench.command or entry["command"]
     _, cpu, wall, failure = execute(shlex.split(command), folder, ROOT, environment, minutes, 0)
-    return (folder / "run.log").read_text(errors="replace"), cpu, wall, failure
+    text = (folder / "run.log").read_text(errors="replace")
+    return text, cpu, wall, with_last_line(failure, text)
+
+
+def with_last_line(failure, text):
+    """A failure with the last line that the bench printed, which names its cause."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not failure or not lines:
+        return failure
+    return f"{failure}: {lines[-1]}"
 
 
 def verdicts(bench, crossing, rows, text, failure):
@@ -338,7 +347,7 @@ def results_table(lines, runs, source):
     for line in lines:
         result = line["status"]
         if line["reason"]:
-            result += f" ({line['reason']})"
+            result += f" ({line['reason'].replace('|', '/')})"
         table.append(f"| {line['block']} | {line['bench']} | {line['crossing']} | {line['row']} | "
                      f"{line['figure']} | {value_text(line['value'])} | {line['limit']} | "
                      f"{result} |")

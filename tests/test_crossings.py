@@ -9,7 +9,7 @@ import pytest
 from qpll.blockbench import models_header
 from qpll.crossings import (BEGIN, BENCHES, CROSSINGS, END, FigureError, judge, limit_text,
                             load_config, ngspice_failure, read_figures, rows_of, schedule,
-                            verdicts, write_doc)
+                            verdicts, with_last_line, write_doc)
 
 CASES = Path(__file__).parent / "cases"
 RANGE = {"name": "dtc_range", "figure": "dtc.range_ps", "min": 333.4, "unit": "ps"}
@@ -145,3 +145,10 @@ def test_doc_needs_its_markers(tmp_path):
     doc.write_text(f"# Crossings\n\n{BEGIN}\nold\n{END}\n\nAfter.\n")
     write_doc(f"{BEGIN}\nnew\n{END}", doc)
     assert doc.read_text() == f"# Crossings\n\n{BEGIN}\nnew\n{END}\n\nAfter.\n"
+
+
+def test_failed_command_names_its_last_line():
+    text = "restart: corner slow_cold\n  restart_low: exit 0\nrestart: ratio 24, phase 10: 2 edges\n\n"
+    assert with_last_line("exit 1", text) == "exit 1: restart: ratio 24, phase 10: 2 edges"
+    assert with_last_line("", text) == ""
+    assert with_last_line("exit 1", "") == "exit 1"
