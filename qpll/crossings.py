@@ -14,6 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from qpll import restartbench, vcobench
 from qpll.blockbench import models_header
 from qpll.ngspice import BACKGROUND, KIT, OSDI, ROOT
 
@@ -50,8 +51,9 @@ class Bench:
 
 # Longest first, so the short decks fill the gaps
 BENCHES = (
-    Bench("restart cell", "restart", processes=2),
-    Bench("QVCO and buffers", "vco", processes=2, command="python3 -m qpll.vcobench bank",
+    Bench("restart cell", "restart", processes=restartbench.WORKERS),
+    Bench("QVCO and buffers", "vco", processes=vcobench.WORKERS,
+          command="python3 -m qpll.vcobench bank",
           figures=("fmin_ghz", "fmax_ghz", "overlap_mhz")),
     Bench("divider chain", "divider"),
     Bench("converter", "dtc"),
