@@ -19,10 +19,10 @@ resistors, MIM capacitors and HBTs alone.
 
 ## Running it
 
-Run `make crossings` from the repository root. It takes about 30 minutes of wall time and 87
-CPU-minutes, and never keeps more than three ngspice processes running at once. qpll/crossings.py holds the crossing table, builds
-the kit's model lines for each crossing the way the block testbenches do for the locked corners, and
-runs these benches of signoff/pll.toml:
+Run `make crossings` from the repository root. It takes about 30 minutes of wall time and 80 to 90
+CPU-minutes, and never keeps more than three ngspice processes running at once. qpll/crossings.py
+holds the crossing table, builds the kit's model lines for each crossing the way the block
+testbenches do for the locked corners, and runs these benches of signoff/pll.toml:
 
 | Block | Bench | Part that runs |
 |---|---|---|
@@ -53,13 +53,13 @@ spans the whole temperature and supply range at each corner).
 The table below is written by qpll/crossings.py from the run and must not be edited by hand.
 
 <!-- results: written by python3 -m qpll.crossings -->
-Every figure below is from the schematic, by `make crossings` on commit 9b58810.
+Every figure below is from the schematic, by `make crossings` on commit 64584ba.
 
 | Block | Bench | Crossing | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|---|---|
-| restart cell | restart | slow_cold | restart_offset | restart.offset_ps |  | at most 160 ps | no figure (exit 1) |
-| restart cell | restart | fast_hot_low | restart_offset | restart.offset_ps |  | at most 160 ps | no figure (exit 1) |
-| restart cell | restart | slow_bcs | restart_offset | restart.offset_ps |  | at most 160 ps | no figure (exit 1) |
+| restart cell | restart | slow_cold | restart_offset | restart.offset_ps |  | at most 160 ps | no figure (exit 1: restart: ratio 24, phase 10: 2 divider edges before the hold) |
+| restart cell | restart | fast_hot_low | restart_offset | restart.offset_ps |  | at most 160 ps | no figure (exit 1: restart: ratio 25, phase 0: no divider edge after the converted edge) |
+| restart cell | restart | slow_bcs | restart_offset | restart.offset_ps |  | at most 160 ps | no figure (exit 1: restart: ratio 24, phase 0: no divider edge after the converted edge) |
 | restart cell | restart | fast_wcs | restart_offset | restart.offset_ps | 168.7 | at most 160 ps | missed |
 | QVCO and buffers | vco | slow_cold | range_low | vco.fmin_ghz | 2.736 | at most 3 GHz | met |
 | QVCO and buffers | vco | slow_cold | range_high | vco.fmax_ghz | 3.213 | at least 3.14 GHz | met |
@@ -100,40 +100,41 @@ Every figure below is from the schematic, by `make crossings` on commit 9b58810.
 
 | Bench | Crossing | CPU s | Wall s | Run |
 |---|---|---|---|---|
-| restart | slow_cold | 744 | 372 | exit 1 |
-| restart | fast_hot_low | 667 | 336 | exit 1 |
-| restart | slow_bcs | 650 | 327 | exit 1 |
-| restart | fast_wcs | 706 | 355 | finished |
-| vco | slow_cold | 211 | 111 | finished |
-| vco | fast_hot_low | 199 | 101 | finished |
-| vco | slow_bcs | 197 | 103 | finished |
-| vco | fast_wcs | 199 | 105 | finished |
-| divider | slow_cold | 297 | 297 | finished |
-| divider | fast_hot_low | 258 | 259 | finished |
-| divider | slow_bcs | 7 | 7 | finished |
-| divider | fast_wcs | 302 | 302 | finished |
-| dtc | slow_cold | 85 | 85 | finished |
-| dtc | fast_hot_low | 88 | 88 | finished |
-| dtc | slow_bcs | 78 | 78 | finished |
-| dtc | fast_wcs | 94 | 94 | finished |
-| detector_pump | slow_cold | 51 | 52 | finished |
-| detector_pump | fast_hot_low | 48 | 49 | finished |
-| detector_pump | slow_bcs | 48 | 48 | finished |
-| detector_pump | fast_wcs | 52 | 52 | finished |
-| sampler_trim | slow_cold | 43 | 44 | finished |
-| sampler_trim | fast_hot_low | 40 | 40 | finished |
-| sampler_trim | slow_bcs | 41 | 42 | finished |
-| sampler_trim | fast_wcs | 41 | 42 | finished |
-| sampler | slow_cold | 15 | 16 | finished |
-| sampler | fast_hot_low | 15 | 16 | finished |
-| sampler | slow_bcs | 16 | 16 | finished |
-| sampler | fast_wcs | 18 | 19 | finished |
+| restart | slow_cold | 647 | 325 | exit 1: restart: ratio 24, phase 10: 2 divider edges before the hold |
+| restart | fast_hot_low | 617 | 311 | exit 1: restart: ratio 25, phase 0: no divider edge after the converted edge |
+| restart | slow_bcs | 595 | 299 | exit 1: restart: ratio 24, phase 0: no divider edge after the converted edge |
+| restart | fast_wcs | 682 | 342 | finished |
+| vco | slow_cold | 187 | 97 | finished |
+| vco | fast_hot_low | 178 | 93 | finished |
+| vco | slow_bcs | 211 | 106 | finished |
+| vco | fast_wcs | 247 | 130 | finished |
+| divider | slow_cold | 270 | 271 | finished |
+| divider | fast_hot_low | 265 | 266 | finished |
+| divider | slow_bcs | 6 | 7 | finished |
+| divider | fast_wcs | 274 | 274 | finished |
+| dtc | slow_cold | 75 | 76 | finished |
+| dtc | fast_hot_low | 75 | 76 | finished |
+| dtc | slow_bcs | 77 | 78 | finished |
+| dtc | fast_wcs | 83 | 84 | finished |
+| detector_pump | slow_cold | 48 | 49 | finished |
+| detector_pump | fast_hot_low | 52 | 53 | finished |
+| detector_pump | slow_bcs | 54 | 55 | finished |
+| detector_pump | fast_wcs | 49 | 50 | finished |
+| sampler_trim | slow_cold | 37 | 37 | finished |
+| sampler_trim | fast_hot_low | 36 | 36 | finished |
+| sampler_trim | slow_bcs | 39 | 40 | finished |
+| sampler_trim | fast_wcs | 37 | 37 | finished |
+| sampler | slow_cold | 16 | 17 | finished |
+| sampler | fast_hot_low | 19 | 19 | finished |
+| sampler | slow_bcs | 20 | 20 | finished |
+| sampler | fast_wcs | 16 | 17 | finished |
 <!-- end of results -->
 
 ## Misses and their causes
 
 Six of the 40 results are not met. Each stays in the table above, and the causes below are read from
-the same run (commit 9b58810, schematic) unless a paragraph names another run.
+the same run (commit 64584ba, schematic) unless a paragraph names another run. The run of commit
+9b58810 gave the same figures.
 
 The divider chain fails at both crossings that put the bcs passives at 125 C and 1.14 V. At
 fast_hot_low it miscounts 104 of 128 divisions, which come out as 24 or 26 periods whatever was
@@ -146,13 +147,14 @@ uA bench sources, and at the locked slow corner (same transistors, supply and te
 passives) the chain miscounts nothing and every release gives its first edge.
 
 A 24 ns diagnostic run of a copy of the divider deck, which only writes the first cell's nodes (not
-kept in the project, same header, cells and commit), locates the fault in the first cell's
-end-of-cycle latch. Its output eoc swings over 0.644 to 1.070 V at slow, but over 0.705 to 1.001 V at
-fast_hot_low and only 0.729 to 0.854 V at slow_bcs, where the CMOS stage after it never switches and
-div stays at 0 V. The tap buffer's differential swing, which clocks that latch, falls from 0.47 V at
-slow to 0.41 V at fast_hot_low and 0.39 V at slow_bcs, because the bcs resistors are 10% lower
-(234 against 260 ohm a square) under the same current. Raising both bench currents to 60 and 70 uA
-at slow_bcs did not start the chain, so the fixed bench current is not the whole cause.
+kept in the project, run on commit 9b58810 with the same header and cells), locates the fault in the
+first cell's end-of-cycle latch. Its output eoc swings over 0.644 to 1.070 V at slow, but over 0.705
+to 1.001 V at fast_hot_low and only 0.729 to 0.854 V at slow_bcs, where the CMOS stage after it
+never switches and div stays at 0 V. The tap buffer's differential swing, which clocks that latch,
+falls from 0.47 V at slow to 0.41 V at fast_hot_low and 0.39 V at slow_bcs, because the bcs
+resistors are 10% lower (234 against 260 ohm a square) under the same current. Raising both bench
+currents to 60 and 70 uA at slow_bcs did not start the chain, so the fixed bench current is not the
+whole cause.
 
 At slow_cold the restart bench stopped at 3.14 GHz, ratio 24, tap phase 10. That release gave a
 divider edge 6.89 VCO periods after the converted edge and its proper edge at 26.91 periods, two
@@ -160,9 +162,9 @@ edges before the hold, so the bench reports no offset. Phases 9 and 11 give thei
 and 24.84 periods, so phase 10 falls on the retime's decision point, where the released chain gives
 an early extra edge. An extra divider edge would step the accumulator and clock LMS and the sampler.
 
-At fast_wcs the restart offset is 168.74 ps (168.74 ps at 3.00 GHz and 160.91 ps at 3.14 GHz). This is
-the known spread of T/2 over a continuous tap phase of the row restart_offset, which the locked
-corners miss by the same amount.
+At fast_wcs the restart offset is 168.74 ps (168.74 ps at 3.00 GHz and 160.91 ps at 3.14 GHz). This
+is the known spread of T/2 over a continuous tap phase, for which row restart_offset is already
+listed as unmet at every locked corner.
 
 The converter's endpoint INL reaches 0.94 LSB at slow_cold against 0.54 to 0.56 LSB at the locked
 corners, and the sampler's reach is 17.7 ps at fast_hot_low, both met with little margin.
