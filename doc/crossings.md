@@ -158,9 +158,10 @@ whole cause.
 
 At slow_cold the restart bench stopped at 3.14 GHz, ratio 24, tap phase 10. That release gave a
 divider edge 6.89 VCO periods after the converted edge and its proper edge at 26.91 periods, two
-edges before the hold, so the bench reports no offset. Phases 9 and 11 give their first edge at 23.97
-and 24.84 periods, so phase 10 falls on the retime's decision point, where the released chain gives
-an early extra edge. An extra divider edge would step the accumulator and clock LMS and the sampler.
+edges before the hold, so the bench reports no offset. Phases 9 and 11 give their first edge at
+23.97 and 24.84 periods, so phase 10 falls on the retime's decision point, where the released chain
+gives an early extra edge. An extra divider edge would step the accumulator and clock LMS and the
+sampler.
 
 At fast_wcs the restart offset is 168.74 ps (168.74 ps at 3.00 GHz and 160.91 ps at 3.14 GHz). This
 is the known spread of T/2 over a continuous tap phase, for which row restart_offset is already
