@@ -414,7 +414,7 @@ class Settle:
         (folder / "settle.sp").write_text(
             settle_netlist(pll_text, self.oscillator, corner.vdd, self.fnom, self.phase))
         (folder / "writes.txt").write_text(registers.source_text(
-            self.writes, Schedule.edge, WRITE_CYCLE, T_REF / 2))
+            registers.at_cycles(self.writes, WRITE_CYCLE), Schedule.edge, T_REF / 2))
         run(corner.folder, self.name, settle_deck(corner, self.vtune, self.stop, SAVE))
         vectors = read_raw(folder / "result.raw")
         vectors["phase"] = self.phase + self.fnom * vectors["time"] + \
