@@ -184,6 +184,11 @@ These were found in the benches and are not yet fixed:
   spans a whole VCO period about its mean, so its worst offset is T/2 (166.7 ps at 3.00 GHz) at
   every corner (row restart_offset). Retiming on either tap polarity, with the divider's first cell
   started on that polarity, would halve it and is not built yet.
+- At 125 C and 1.14 V with bcs passives the divider chain miscounts (ff) or stops (ss), because the
+  first cell's end-of-cycle latch no longer switches fully on the tap's smaller swing (make
+  crossings on 64584ba, doc/crossings.md).
+- At ss, -40 C, 1.14 V a release on the retime's decision point at 3.14 GHz gives an extra divider
+  edge rather than one period of delay (make crossings on 64584ba).
 - At slow and 3.14 GHz a release within 10 ps of the retime's decision point comes one VCO period
   late (restart bench), because en_div reaches the first divider cell at that cell's own decision
   point. The model bench carries it into relock as the latest restart offset.
@@ -222,6 +227,7 @@ installs the Python packages of requirements.txt:
 | Command | What it does |
 |---|---|
 | `make lock` | runs the typical whole-transistor loop through signoff and draws doc/plots/lock_typ.png (phase error per reference cycle and vtune) |
+| `make crossings` | runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges (about 30 minutes, 80 to 90 CPU-minutes) and writes the results table of doc/crossings.md |
 | `make test` | runs the logic testbenches in Icarus and the Python tests of the measurements and the model |
 
 `make build` compiles the logic for ngspice's d_cosim. `bash .ci/run` is what CI runs: it installs the

@@ -500,3 +500,16 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   count is the integer part of the ratio. The reference is moved from that edge on by the measured
   error less the planned step. A move later than 0.3 ns is refused, because the logic launches the
   second count on that rising edge of ref, 0.4 to 1.8 ns ahead of the first divider edge.
+
+## Crossings
+
+- At the crossings with bcs passives at 125 C and 1.14 V (make crossings on 64584ba, schematic),
+  the first div23_cml cell's end-of-cycle output swung only 0.13 V (ss) or 0.30 V (ff), so div
+  stayed low or the ratios came out as 24 or 26 whatever was programmed. The tap buffer's swing
+  falls with the 10% lower resistors under the bench's fixed current, but more current did not mend
+  it. Not mended yet, listed as crossings_divider.
+- At ss, 1.14 V, -40 C with wcs passives, a release at 3.14 GHz on the retime's decision point
+  (tap phase 10 of 16) gave an extra divider edge 6.89 VCO periods after the converted edge, ahead
+  of the chain's own edge at 26.91 periods (restart bench, make crossings on 64584ba). At the
+  locked slow corner such a release comes one period late instead. Not mended yet, listed as
+  crossings_restart.
