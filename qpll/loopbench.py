@@ -225,6 +225,27 @@ PRESET_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.
                "v(xpll.en_cp)"]
 
 
+def first_pair(vectors, vdd, schedule):
+    """Release, the converted edge of the first compared cycle and every divider edge, refused
+    unless the release came at the schedule's edge."""
+    time = vectors["time"]
+    released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
+    if released.size == 0:
+        raise MeasureError("the restart cell did not release the divider")
+    release = float(released[0])
+    cycle = math.floor((release - FIRST_EDGE) / T_REF)
+    if cycle != schedule.release:
+        raise MeasureError(f"the divider was released after reference edge {cycle}, not "
+                           f"{schedule.release} as the sequencer's schedule has it")
+    converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
+    divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
+    nominal = Schedule.edge(schedule.first_compare)
+    near = converted[(converted > nominal) & (converted < nominal + T_REF / 2)]
+    if near.size == 0 or divider.size == 0:
+        raise MeasureError("no converted or divider edge at the first compared cycle")
+    return release, float(near[0]), divider
+
+
 class PresetRun:
     """Oscillator frequency and first phase error of a run up to its first compared edge.
 
@@ -238,23 +259,12 @@ class PresetRun:
         self.time = time
         edges = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
         self.frequency = settled_frequency(edges[edges > schedule.kick + START_CYCLES * T_VCO])
-        released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
-        if released.size == 0:
-            raise MeasureError("the restart cell did not release the divider")
-        self.release = float(released[0])
-        cycle = math.floor((self.release - FIRST_EDGE) / T_REF)
-        if cycle != schedule.release:
-            raise MeasureError(f"the divider was released after reference edge {cycle}, not "
-                               f"{schedule.release} as the sequencer's schedule has it")
-        converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
-        divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
-        nominal = Schedule.edge(schedule.first_compare)
-        near = converted[(converted > nominal) & (converted < nominal + T_REF / 2)]
+        self.release, near, divider = first_pair(vectors, vdd, schedule)
         after = divider[divider > self.release + T_REF / 2]
-        if near.size == 0 or after.size == 0:
-            raise MeasureError("no converted or divider edge at the first compared cycle")
-        self.converted = float(near[0])
-        self.error = float(after[0] - near[0])
+        if after.size == 0:
+            raise MeasureError("no divider edge at the first compared cycle")
+        self.converted = near
+        self.error = float(after[0] - near)
         if abs(self.error) > T_REF / 4:
             raise MeasureError(f"the first divider edge lies {self.error * 1e9:.2f} ns from its "
                                "converted edge")

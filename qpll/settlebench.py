@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from qpll import registers
+from qpll import loopbench, registers
 from qpll.corner import Corner
 from qpll.edges import MeasureError, crossings, judge_lock
 from qpll.loopbench import (ANCHOR_BANDS, BIAS_WAIT, F_MIDDLE, F_REF, FIRST_EDGE, FREQUENCY_STEP,
@@ -424,29 +424,14 @@ class Settle:
 
 def first_pair(vectors, vdd, schedule):
     """Release, converted edge of the first compared cycle and the first divider edge."""
-    time = vectors["time"]
-    released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
-    if released.size == 0:
-        raise MeasureError("the restart flop did not release the divider")
-    release = float(released[0])
-    cycle = math.floor((release - FIRST_EDGE) / T_REF)
-    if cycle != schedule.release:
-        raise MeasureError(f"the divider was released after reference edge {cycle}, not "
-                           f"{schedule.release} as the sequencer's schedule has it")
-    converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
-    divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
-    nominal = Schedule.edge(schedule.first_compare)
-    near = converted[(converted > nominal) & (converted < nominal + T_REF / 2)]
-    if near.size == 0 or divider.size == 0:
-        raise MeasureError("no converted or divider edge at the first compared cycle")
+    release, near, divider = loopbench.first_pair(vectors, vdd, schedule)
     if divider[0] < release:
         raise MeasureError("a divider edge came before the release")
-    return release, float(near[0]), float(divider[0])
+    return release, near, float(divider[0])
 
 
-def phase_shift(time, phase, divider, target):
-    """Change of the phase parameter that moves a divider edge from divider to target, with the
-    phase the run had between them."""
+def checked_phase(time, phase):
+    """Time and oscillator phase as arrays, refused unless equal, finite and advancing."""
     time = np.asarray(time, dtype=float)
     phase = np.asarray(phase, dtype=float)
     if time.shape != phase.shape or time.size < 2:
@@ -455,6 +440,13 @@ def phase_shift(time, phase, divider, target):
         raise MeasureError("the phase holds a value that is not a number")
     if np.any(np.diff(phase) <= 0):
         raise MeasureError("the oscillator phase does not advance")
+    return time, phase
+
+
+def phase_shift(time, phase, divider, target):
+    """Change of the phase parameter that moves a divider edge from divider to target, with the
+    phase the run had between them."""
+    time, phase = checked_phase(time, phase)
     for moment in (divider, target):
         if not time[0] <= moment <= time[-1]:
             raise MeasureError(f"{moment * 1e9:.3f} ns lies outside the run")
@@ -478,14 +470,7 @@ def divider_edges(vectors, vdd):
 
 def oscillator_edges(time, phase):
     """Times at which the oscillator phase passes each whole cycle."""
-    time = np.asarray(time, dtype=float)
-    phase = np.asarray(phase, dtype=float)
-    if time.shape != phase.shape or time.size < 2:
-        raise MeasureError("time and phase must be equal arrays of two or more points")
-    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(time))):
-        raise MeasureError("the phase holds a value that is not a number")
-    if np.any(np.diff(phase) <= 0):
-        raise MeasureError("the oscillator phase does not advance")
+    time, phase = checked_phase(time, phase)
     cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
     return np.interp(cycles, phase, time)
 

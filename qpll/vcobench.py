@@ -298,6 +298,17 @@ def bands_meeting(low, high):
     return meets
 
 
+def bank_ends(corner):
+    """Every band at both window ends: the runs by point, and the low and high ends by band."""
+    ends = [corner.point(band, vtune) for band in range(BANDS) for vtune in WINDOW]
+    found = simulate(corner, "bank", ends)
+    low = [found[corner.point(band, WINDOW[0])] for band in range(BANDS)]
+    high = [found[corner.point(band, WINDOW[1])] for band in range(BANDS)]
+    for band in range(BANDS):
+        print(f"  band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz", flush=True)
+    return found, low, high
+
+
 def main():
     corner = Corner()
     print(f"vco bench at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
@@ -308,13 +319,7 @@ def main():
         print(f"  both presets on: C1 at {held:.4f} V, bands kept and held there", flush=True)
 
         # every band at both window ends
-        ends = [corner.point(band, vtune) for band in range(BANDS) for vtune in WINDOW]
-        found = simulate(corner, "bank", ends)
-        low = [found[corner.point(band, WINDOW[0])] for band in range(BANDS)]
-        high = [found[corner.point(band, WINDOW[1])] for band in range(BANDS)]
-        for band in range(BANDS):
-            print(f"  band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz",
-                  flush=True)
+        found, low, high = bank_ends(corner)
 
         # five tuning points in the bands that meet the targets, the preset voltage in them and
         # in their neighbours
@@ -388,13 +393,7 @@ def bank():
     corner = Corner()
     print(f"vco bank at {corner.name}: {corner.vdd} V, {corner.temp:g} C", flush=True)
     try:
-        ends = [corner.point(band, vtune) for band in range(BANDS) for vtune in WINDOW]
-        found = simulate(corner, "bank", ends)
-        low = [found[corner.point(band, WINDOW[0])] for band in range(BANDS)]
-        high = [found[corner.point(band, WINDOW[1])] for band in range(BANDS)]
-        for band in range(BANDS):
-            print(f"  band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz",
-                  flush=True)
+        _, low, high = bank_ends(corner)
         spacing = overlap(low, high)
     except (SimulationError, RawError, MeasureError) as failure:
         print(f"vco bank failed: {failure}", flush=True)
