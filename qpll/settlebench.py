@@ -562,6 +562,21 @@ def main():
               f"{(divider - converted) * 1e12:.1f} ps from the converted edge of edge {first} "
               f"({(converted - Schedule.edge(first)) * 1e12:.1f} ps after it)", flush=True)
 
+        # ratio at the oscillator's frequency on the filter's voltage at the release
+        # The presets hold C1 for only 17 cycles, so it sits a few millivolts off the both-on
+        # voltage of the preset deck (0.5843 against 0.5872 V at typ), and a ratio taken at that
+        # voltage started each run about 0.5 MHz off.
+        release = pair[0]
+        before = probe_vectors["time"] < release
+        held = float(np.mean(probe_vectors["v(xpll.vtune)"][before][-50:]))
+        target = float(oscillator.frequency(held))
+        if math.floor(target / F_REF) != math.floor(n):
+            raise MeasureError(f"the ratio at the release ({target / F_REF:.5f}) and at the "
+                               f"preset ({n:.5f}) differ in their integer part")
+        n = target / F_REF
+        print(f"  vtune {held:.4f} V at the release: {target / 1e9:.6f} GHz (N = {n:.6f})",
+              flush=True)
+
         # phase step and frequency step side by side
         record = (probe_vectors, probe.schedule, probe.first_count, probe.phase)
         phase_job = planned_run("closed", oscillator, fnom, n, gain, preset, record, pair,
@@ -570,14 +585,14 @@ def main():
         frequency_job = planned_run("frequency_step", oscillator, fnom, step_n, gain, preset,
                                     record, pair, 0.0, FREQUENCY_TIME)
         print(f"presets: band {oscillator.band}, N = {n:.6f} (frequency step {step_n:.6f}), "
-              f"gain {gain}, vtune {preset:.4f} V; first compared edge {first}", flush=True)
+              f"gain {gain}, vtune {held:.4f} V; first compared edge {first}", flush=True)
         phase_vectors, frequency_vectors = simulate([lambda: phase_job(corner),
                                                      lambda: frequency_job(corner)])
 
         compared, errors, vtune_record = first_error(phase_vectors, corner.vdd, phase_job,
                                                      PHASE_STEP, fnom)
         cycles = oscillator_edges(phase_vectors["time"], phase_vectors["phase"])
-        result = judge_lock(compared, errors, cycles, fnom, cycles=WINDOW_CYCLES)
+        result = judge_lock(compared, errors, cycles, target, cycles=WINDOW_CYCLES)
         write_record(corner.folder / "lock.csv", compared, errors, vtune_record)
         step_record = first_error(frequency_vectors, corner.vdd, frequency_job, 0.0, fnom)
         write_record(corner.folder / "frequency_step.csv", *step_record)
@@ -585,7 +600,7 @@ def main():
         spread = float(np.ptp(leads[2:]) / fnom)
 
         # model at the same presets, against both runs
-        parameters = model_parameters(oscillator, currents, values, preset, step, n)
+        parameters = model_parameters(oscillator, currents, values, held, step, n)
         compared_model = compare_model(parameters, (compared, errors), step_record[:2], n, gain,
                                        step)
     except (SimulationError, RawError, MeasureError, ParameterError, ValueError) as failure:
@@ -598,8 +613,8 @@ def main():
     print(f"lock_error_ps = {min(result.lock_error_ps, T_REF * 1e12 / 2):.2f}")
     print(f"band = {oscillator.band}")
     print(f"n_ratio = {n:.6f}")
-    print(f"vtune_preset_v = {preset:.4f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"vtune_preset_v = {held:.4f}")
+    print(f"kvco_mhz_v = {oscillator.gain(held) / 1e6:.1f}")
     print(f"vtune_load_pf = {oscillator.load * 1e12:.3f}")
     print(f"dtc_step_ps = {step * 1e12:.3f}")
     print(f"dtc_gain = {gain}")
