@@ -149,9 +149,8 @@ Second reading of the plan
        launched on its falling edge. The flow checks the pulse width and the delay to p.
      - The divider bench (bench/divider.sp) changes p through kit buffers 4.0 to 5.0 ns after each divider
        edge, at every eighth of a VCO period (row divider_count). pll_core stretches the divider
-       pulse into its clock and launches p on the falling edge of ref. The transistor decks still
-       run pll_logic, which launches p on the falling edge of ref too. The flow's checks are pending
-       with the flow.
+       pulse into its clock and launches p on the falling edge of ref, and it is the logic of
+       every transistor deck. The flow's checks are pending with the flow.
    * - DR15
      - The sampled toggle reads 0101 for a steadily early divider and 1010 for a late one, so the
        sign depends on the toggle's unknown start state.
@@ -307,9 +306,10 @@ Review of the changed plan
      - Run bias and oscillator first with the divider held until the drift is under 20 ppm, release
        through the restart path, apply offsets larger than the static offset in both signs, and fit
        the pump charge against the offset with the drift removed.
-     - Cycles bench (qpll/cyclesbench.py), written with the hold and the drift check but not yet in
-       sign-off, because it can't yet line the released divider up with the converted reference.
-       Listed as pending.
+     - Cycles bench (qpll/cyclesbench.py): the whole deck started in lock by register writes,
+       put into standby and woken, with the ten divisions after the wake counted and their pump
+       charges signed (own rows wake_count and wake_sign at typ). The offsets of both signs and
+       the fit of the static offset are not built yet and are listed as pending.
 
 Review of the landed corners
 ----------------------------
