@@ -293,7 +293,7 @@ def main():
         nint, frac = registers.fraction_words(n)
         writes = registers.preset_writes(n, band, gain, 0, waits=WAITS)
         schedule = WakeSchedule(len(writes))
-        job = Job("wake", n, band, gain, preset.vtune,
+        job = Job("wake", n, band, gain, preset.start_vtune,
                   step_shift(preset.error, schedule.start.first_compare), schedule.stop, SAVE,
                   WAITS, schedule.later, [schedule.kick])
         print(f"presets: band {band}, N = {n:.6f}, gain {gain}; standby at edge "

@@ -247,14 +247,19 @@ def first_pair(vectors, vdd, schedule):
 
 
 class PresetRun:
-    """Oscillator frequency and first phase error of a run up to its first compared edge.
+    """Oscillator frequency and first phase error of a run up to its first compared edge, and the
+    filter voltage at which it started (start_vtune) and at the release (vtune).
+
+    A closed run repeats this run up to that edge only if it starts from the same filter voltage:
+    a run started 3 mV lower had its oscillator 10.6 ps later at the release and its first error
+    57.7 ps off the plan.
 
     Until that edge the pump has not acted, and neither the first count (the ratio's integer part
     less the restart latency) nor the first code (a quarter of the gain, from a cleared residue)
     depends on the fraction, so the closed runs repeat this run up to there for any fraction.
     """
 
-    def __init__(self, vectors, vdd, schedule):
+    def __init__(self, vectors, vdd, schedule, start_vtune=None):
         time = vectors["time"]
         self.time = time
         edges = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
@@ -270,6 +275,7 @@ class PresetRun:
                                "converted edge")
         inside = time < self.release
         self.vtune = float(np.mean(vectors["v(xpll.vtune)"][inside][-50:]))
+        self.start_vtune = start_vtune
 
 
 def settled_frequency(edges, segment=4e-9):
@@ -366,7 +372,7 @@ def find_presets(corner, with_model=True, waits=()):
                    waits).schedule
     stop = Schedule.edge(schedule.first_compare) + 3e-9
     job = Job("preset_run", guess, band, gain, vtune, no_shift, stop, PRESET_SAVE, waits)
-    preset = PresetRun(simulate(corner, [job])[0], corner.vdd, job.schedule)
+    preset = PresetRun(simulate(corner, [job])[0], corner.vdd, job.schedule, vtune)
     n = preset.frequency / F_REF
     if math.floor(n) != math.floor(guess):
         raise MeasureError(f"the deck's ratio {n:.5f} and the block's {guess:.5f} differ in their "
@@ -472,14 +478,14 @@ def main():
         # phase step: the reference moved from the first compared edge on
         shifts = step_shift(preset.error - PHASE_STEP, first)
         stop = Schedule.edge(first) + LOOP_TIME
-        phase_job = Job("closed", n, band, gain, preset.vtune, shifts, stop, LOOP_SAVE)
+        phase_job = Job("closed", n, band, gain, preset.start_vtune, shifts, stop, LOOP_SAVE)
 
         # frequency step: the ratio lowered by FREQUENCY_STEP, in phase at the first edge
         step_n = n - FREQUENCY_STEP / F_REF
         shifts = step_shift(preset.error, first)
         stop = Schedule.edge(first) + FREQUENCY_TIME
-        frequency_job = Job("frequency_step", step_n, band, gain, preset.vtune, shifts, stop,
-                            LOOP_SAVE)
+        frequency_job = Job("frequency_step", step_n, band, gain, preset.start_vtune, shifts,
+                            stop, LOOP_SAVE)
         print(f"presets: band {band}, N = {n:.6f} (frequency step {step_n:.6f}), gain {gain}, "
               f"vtune {preset.vtune:.4f} V; first compared edge {first}", flush=True)
 
