@@ -460,6 +460,29 @@ def compare_model(parameters, phase, frequency, n):
     return result
 
 
+def trimmed_moves(corner, preset, band, gain, n, step_n, first):
+    """Reference moves that give the phase step and the frequency step their first errors
+    (PHASE_STEP and 0), from one short run of each up to the first compared edge.
+
+    The converted edge of that cycle does not move with the reference alone: its code changes on
+    the falling edge of ref before it, and in the preset run at typ it came 70 ps earlier than
+    the converter's table, while 366 and 416 ps earlier input edges gave the table's delay.
+    """
+    plans = ((n, PHASE_STEP), (step_n, 0.0))
+    stop = Schedule.edge(first) + 3e-9
+    jobs = [Job(name, ratio, band, gain, preset.start_vtune, step_shift(preset.error - planned,
+                                                                          first), stop,
+                PRESET_SAVE) for name, (ratio, planned) in zip(("trim_phase", "trim_step"), plans)]
+    moves = []
+    for job, (ratio, planned), vectors in zip(jobs, plans, simulate(corner, jobs)):
+        found = PresetRun(vectors, corner.vdd, job.schedule, preset.start_vtune)
+        move = preset.error - planned - (planned - found.error)
+        print(f"  {job.name}: first error {found.error * 1e12:.1f} ps against "
+              f"{planned * 1e12:.1f} ps, reference moved by {move * 1e12:.1f} ps", flush=True)
+        moves.append(move)
+    return moves
+
+
 def main():
     corner = vcobench.Corner("loop bench")
     print(f"loop bench at {corner.name}", flush=True)
@@ -475,14 +498,16 @@ def main():
         schedule = Schedule(len(registers.preset_writes(n, band, gain, BIAS_WAIT)))
         first = schedule.first_compare
 
-        # phase step: the reference moved from the first compared edge on
-        shifts = step_shift(preset.error - PHASE_STEP, first)
+        # phase step and frequency step: the reference moved from the first compared edge on,
+        # by amounts that short runs of each check
+        step_n = n - FREQUENCY_STEP / F_REF
+        moves = trimmed_moves(corner, preset, band, gain, n, step_n, first)
+        shifts = step_shift(moves[0], first)
         stop = Schedule.edge(first) + LOOP_TIME
         phase_job = Job("closed", n, band, gain, preset.start_vtune, shifts, stop, LOOP_SAVE)
 
         # frequency step: the ratio lowered by FREQUENCY_STEP, in phase at the first edge
-        step_n = n - FREQUENCY_STEP / F_REF
-        shifts = step_shift(preset.error, first)
+        shifts = step_shift(moves[1], first)
         stop = Schedule.edge(first) + FREQUENCY_TIME
         frequency_job = Job("frequency_step", step_n, band, gain, preset.start_vtune, shifts,
                             stop, LOOP_SAVE)

@@ -513,3 +513,15 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   of the chain's own edge at 26.91 periods (restart bench, make crossings on 64584ba). At the
   locked slow corner such a release comes one period late instead. Not mended yet, listed as
   crossings_restart.
+
+## Loop bench on pll_core
+
+- The first closed runs on pll_core started 57.7 ps off their planned first errors (-7.6 ps
+  against 50 ps, -57.7 ps against 0). They had been started from the filter voltage that the
+  preset run read at its release (0.5843 V) rather than from the one it started at (0.5872 V),
+  and the oscillator then reached the release 10.6 ps later. Started alike, the short runs still
+  came 68.6 ps off: the converter's delay for the first compared edge, whose code changes on the
+  falling edge of ref before it, was 1605 ps in the unmoved preset run against 1674 ps (the
+  table's 1675 ps for code 137) once the reference edge came 366 or 416 ps earlier (loop bench
+  at typ, schematic, by hand). The bench now runs one short run of each step up to that edge and
+  moves the reference by what it missed.
