@@ -43,8 +43,9 @@ BIAS_WAIT = 0
 PRESET_CYCLES = 16
 # The closed loop runs this long from its first compared edge. The linear model of the loop in
 # qpll/settle.py (plan values, KVCO 169 MHz/V) puts the mean frequency of a 20-cycle window within
-# 10 ppm for good only 0.82 us after a 50 ps phase step.
-LOOP_TIME = 0.92e-6
+# 10 ppm for good only 0.82 us after a 50 ps phase step, and the settle bench at slow, with its
+# lower bandwidth, was still 13.6 ppm off after 0.92 us.
+LOOP_TIME = 1.0e-6
 # The frequency step runs side by side with the phase step and as long. Over 0.5 us the fit of a
 # second-order response can't tell the damping from the static offset building up, and reads it
 # low. 1.5 MHz (about 490 ppm) peaks near 30 ps of phase error.
