@@ -525,3 +525,10 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   table's 1675 ps for code 137) once the reference edge came 366 or 416 ps earlier (loop bench
   at typ, schematic, by hand). The bench now runs one short run of each step up to that edge and
   moves the reference by what it missed.
+- With the closed runs shortened to 0.92 us from the first compared edge, the CI run of 0a95d1d
+  (clean clone, schematic) found neither the loop bench at typ nor the settle bench at slow locked:
+  their phase had settled (1.13 and 2.27 ps about the final phase) but the mean frequency of the
+  last 20 cycles was -11.6 and -13.6 ppm off against the rule's 10 ppm. The loop's first errors
+  hit their plans (50.00 ps) and the model agreed within 10.3 and 8.7 %. The closed runs are back
+  at 1.0 us from the first compared edge; the settle bench at slow then locked by hand (-6.6 ppm,
+  4.44 and 7.40 %), and the loop bench at typ was not rerun.
