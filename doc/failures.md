@@ -487,15 +487,15 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   on with the write pins at 0. The writes now start at edge 1, and qpll.ngspice fails a run whose
   log holds an ERROR line.
 - The bias block takes about 40 ns from bias_sleep falling to a settled tail bias (ib0 at 0.54 V of
-  0.56 V after 40 ns, loop bench preset run at typ), so a kick 4 ns after the wake met a tank
+  0.56 V after 40 ns; schematic, a by-hand preset run of the loop deck at typ on 12e7c68), so a kick 4 ns after the wake met a tank
   without its tail current. The benches kick the tanks 30 ns after the wake.
 - With pll_core the loop can start only from the preset that CLOSE applies (both switches on, C1 at
-  0.585 V in the deck at typ), not from a vtune of the bench's choice. The loop bench therefore
+  0.585 V in the deck at typ; schematic, loop bench by hand on 12e7c68), not from a vtune of the bench's choice. The loop bench therefore
   keeps the band whose frequency at that voltage lies nearest 3.07 GHz, takes the ratio from the
   deck's own frequency at the preset, makes the phase step by moving the reference from the first
   compared edge on, and the frequency step by lowering the ratio by 1.5 MHz / 125 MHz.
 - The first compared edge after a start from CLOSE lies about 420 ps late on the converted edge
-  (loop bench preset run at typ: -419.9 ps divider minus converted), because the release step
+  (schematic, loop bench preset run by hand at typ on 12e7c68: -419.9 ps divider minus converted), because the release step
   clears the residue, so the first code is a whole VCO period of delay (gain / 4) while the first
   count is the integer part of the ratio. The reference is moved from that edge on by the measured
   error less the planned step. A move later than 0.3 ns is refused, because the logic launches the
@@ -532,3 +532,13 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   hit their plans (50.00 ps) and the model agreed within 10.3 and 8.7 %. The closed runs are back
   at 1.0 us from the first compared edge; the settle bench at slow then locked by hand (-6.6 ppm,
   4.44 and 7.40 %), and the loop bench at typ was not rerun.
+- The settle bench on pll_core first took its ratio from its fitted oscillator at the preset
+  deck's voltage (0.5872 V at typ), while the 17 preset cycles left C1 at 0.5843 V at the release,
+  so each run started about 0.5 MHz off and the phase step's fit differed from the model by
+  16.32 % (schematic with the phase-domain block, settle bench by hand at typ on 4b1c9cf). The
+  bench now takes the ratio at the voltage that its preset run reads at the release (5.97 % by
+  hand at typ on 9fcb147, 5.97 / 5.92 / 8.62 % in the CI run of 0a95d1d).
+- In the CI run of 0a95d1d the cycles bench failed at slow in its preset run ("no converted or
+  divider edge at the first compared cycle", schematic): the first compared converted edge fell
+  outside the half-period window that the bench reads after the reference edge. Not mended yet;
+  its figures serve only the pending rows lock_cycles_count and lock_cycles_sign at slow.
