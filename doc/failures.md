@@ -487,7 +487,7 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   on with the write pins at 0. The writes now start at edge 1, and qpll.ngspice fails a run whose
   log holds an ERROR line.
 - The bias block takes about 40 ns from bias_sleep falling to a settled tail bias (ib0 at 0.54 V of
-  0.56 V after 40 ns; schematic, a by-hand preset run of the loop deck at typ on 12e7c68), so a kick 4 ns after the wake met a tank
+  0.56 V after 40 ns; schematic, a by-hand preset run of the loop deck at typ on the working tree that became 12e7c68), so a kick 4 ns after the wake met a tank
   without its tail current. The benches kick the tanks 30 ns after the wake.
 - With pll_core the loop can start only from the preset that CLOSE applies (both switches on, C1 at
   0.585 V in the deck at typ; schematic, loop bench by hand on 12e7c68), not from a vtune of the bench's choice. The loop bench therefore
@@ -535,7 +535,7 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - The settle bench on pll_core first took its ratio from its fitted oscillator at the preset
   deck's voltage (0.5872 V at typ), while the 17 preset cycles left C1 at 0.5843 V at the release,
   so each run started about 0.5 MHz off and the phase step's fit differed from the model by
-  16.32 % (schematic with the phase-domain block, settle bench by hand at typ on 4b1c9cf). The
+  16.32 % (schematic with the phase-domain block, settle bench by hand at typ on 3ccc25c). The
   bench now takes the ratio at the voltage that its preset run reads at the release (5.97 % by
   hand at typ on 9fcb147, 5.97 / 5.92 / 8.62 % in the CI run of 0a95d1d).
 - In the CI run of 0a95d1d the cycles bench failed at slow in its preset run ("no converted or
