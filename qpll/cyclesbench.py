@@ -1,11 +1,19 @@
-"""Ten reference cycles after a wake at one corner
+"""Ten reference cycles on the whole transistor deck at one corner, started in lock
 
-The whole transistor deck starts as the loop bench starts it, by register writes with search and
-LMS skipped, from the preset voltage and with the reference moved so that the first compared edge
-is in phase. After a few cycles in TRACK a register write puts it into standby, a second one wakes
-it, and pll_core restarts the oscillator and releases the divider through the restart cell. Every
-division after that release is counted against the ratio that the logic presented, and the pump's
-charge in each compared cycle is set against the phase error.
+The deck starts as the loop bench starts it, by register writes with search and LMS skipped,
+from the preset voltage, and pll_core releases the divider through the restart cell as a wake
+does. A preset run up to the first compared edge gives the ratio, the first divider edge and the
+converter's delay at code 0; the reference then moves from the first compared edge on so that the
+first divider edge would meet a converted edge of the table's delay. Two runs write the converter
+gain off by as many quarter steps as OFFSET either way, which moves the converted edge of each
+cycle by up to OFFSET through the code (the most in the first compared cycle, whose residue is
+cleared): the early run puts the divider ahead of the converted edge, the late run behind it.
+Every division of both runs is counted against the ratio that the logic presented, the pump's
+charge in each compared cycle is set against that cycle's phase error, and a line through all
+the cycles of both runs gives the static offset, the error at which the charge is zero.
+
+At the typical corner a third run puts the deck into standby after a few cycles in TRACK, wakes
+it, and counts the divisions and the pump's signs after the wake's release.
 """
 
 import math
@@ -15,8 +23,7 @@ import numpy as np
 
 from qpll import registers, vcobench
 from qpll.edges import MeasureError, crossings
-from qpll.loopbench import (FIRST_EDGE, T_REF, T_VCO, Job, Schedule,
-                            find_presets, simulate, step_shift)
+from qpll.loopbench import FIRST_EDGE, T_REF, T_VCO, Job, Schedule, find_presets, simulate
 from qpll.ngspice import SimulationError, run
 from qpll.raw import RawError, read_raw
 
@@ -32,6 +39,21 @@ WAKE_KICK = 3e-9
 DIVISIONS = 10
 # A cycle whose error lies within the static offset's bound may be corrected either way
 SIGN_BOUND = 10e-12
+# The early and late runs move the first compared converted edge by this much through the gain.
+# It lies well beyond the static offset's bound, and within the 68 ps by which a divider edge
+# ahead of its converted edge was seen to leave that edge's delay alone (loop bench, typ): the
+# accumulator sets the next code on the divider edge, and a divider 366 ps ahead moved the
+# converted edge still ramping by 65 ps at typ and 126 ps at fast, 646 ps ahead.
+OFFSET = 40e-12
+# Each run must give this many cycles beyond SIGN_BOUND to judge the sign
+MIN_JUDGED = 3
+# The wake run is made at these corners only, for its simulation time
+WAKE_CORNERS = ("typ",)
+# The logic launches the second count on the rising edge of ref after the release. That edge may
+# move as early as the reference allows (1.0 ns) and must stay this far ahead of the first
+# divider edge, the least margin that the loop bench's own moves gave.
+LAUNCH_MARGIN = 0.4e-9
+SHIFT_EARLIEST = -1.0e-9
 
 SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
         "v(xpll.cp)", "v(xpll.vtune)", "v(xpll.xfilter.c1)", "v(xpll.en_cp)", "v(xpll.en_div)",
@@ -203,49 +225,92 @@ def paired_errors(converted, divider):
     return np.where(np.abs(error) < T_REF / 2, error, np.nan)
 
 
-def charge_zero(first, second):
-    """Phase error at which the charge a cycle crosses zero, from the line through two
-    (error, charge) points."""
-    (error_a, charge_a), (error_b, charge_b) = first, second
-    values = np.array([error_a, charge_a, error_b, charge_b], dtype=float)
-    if not np.all(np.isfinite(values)) or error_a == error_b or charge_a == charge_b:
-        raise MeasureError("the two runs give no line of charge against phase")
-    slope = (charge_b - charge_a) / (error_b - error_a)
-    return error_a - charge_a / slope
+def static_offset(errors, charges, bound=SIGN_BOUND):
+    """Phase error at which the pump's charge a cycle is zero, and the charge's slope against the
+    error, from a least-squares line through every cycle.
 
-
-def signs_right(errors, charges):
-    """True when every cycle's charge has the sign of its phase error.
-
-    A late divider (positive error) needs charge into the filter, which raises the frequency and
-    brings the divider edge forward.
+    Refused unless the errors reach bound past the zero on both sides, so that the zero lies
+    between measured cycles, and unless the charge grows with the error.
     """
     errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
-    if errors.size == 0 or errors.shape != charges.shape:
-        raise MeasureError("no cycles to judge")
+    if errors.size < 4 or errors.shape != charges.shape:
+        raise MeasureError("too few cycles for a line of charge against phase")
     if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
         raise MeasureError("a cycle has no phase error or charge")
-    return bool(np.all(np.sign(charges) == np.sign(errors)) and np.all(errors != 0))
+    if np.ptp(errors) == 0:
+        raise MeasureError("every cycle has the same phase error")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise MeasureError("the pump's charge does not grow with the phase error")
+    zero = -intercept / slope
+    if errors.min() > zero - bound or errors.max() < zero + bound:
+        raise MeasureError(f"the cycles' errors ({errors.min() * 1e12:+.1f} to "
+                           f"{errors.max() * 1e12:+.1f} ps) do not reach {bound * 1e12:.0f} ps "
+                           f"past the zero at {zero * 1e12:+.1f} ps on both sides")
+    return float(zero), float(slope)
+
+
+def offset_gains(gain, step, offset=OFFSET):
+    """Gains of the early and the late run: the first compared code, from a cleared residue,
+    moves by offset later and earlier than at gain."""
+    if not step > 0:
+        raise MeasureError("the converter step is not positive")
+    change = round(4 * offset / step)
+    if change < 1 or gain - change < 0 or gain + change > 1023:
+        raise MeasureError(f"gain {gain} can't move by {change} quarter steps either way")
+    return gain + change, gain - change
+
+
+def in_lock_shift(preset, delays, gain, first):
+    """Reference move from edge first on that would put the converted edge of the first compared
+    cycle on the preset run's first divider edge, at gain.
+
+    The preset run's own converted edge of that cycle is not used: the accumulator sets the next
+    code on the divider edge, which there came hundreds of ps ahead. The delay is taken instead
+    from the held cycles (code 0) and the converter table's move from code 0 to the first code.
+    """
+    delays = np.asarray(delays, dtype=float)
+    code = registers.converter_code(gain)
+    if delays.size <= code or not np.all(np.isfinite(delays)):
+        raise MeasureError("the converter table does not reach the first code")
+    converted = Schedule.edge(first) + preset.held_delay() + delays[code] - delays[0]
+    shift = preset.first_divider - converted
+    if not SHIFT_EARLIEST <= shift or Schedule.edge(first) + shift > \
+            preset.first_divider - LAUNCH_MARGIN:
+        raise MeasureError(f"a reference move of {shift * 1e12:.0f} ps is outside what the "
+                           "logic's launch of the second count allows")
+    return shift
+
+
+def moved_from(total, first):
+    """Reference shift of total from edge first on."""
+    def shifts(cycle):
+        return total if cycle >= first else 0.0
+    return shifts
 
 
 class Record:
-    """Divisions, phase errors and charges after the wake's release."""
+    """Divisions, phase errors and charges after a release of the divider.
 
-    def __init__(self, vectors, vdd, schedule, filter_values):
+    release is the reference edge after which the restart cell must release the divider, and
+    which the release's number in the run (0 for the start, 1 for a wake).
+    """
+
+    def __init__(self, vectors, vdd, release, filter_values, which=0):
         time = vectors["time"]
         self.oscillator = crossings(time, vectors["v(xpll.ip)"] - vectors["v(xpll.in)"], 0.0)
         released = crossings(time, vectors["v(xpll.en_div)"], vdd / 2)
-        if released.size < 2:
-            raise MeasureError("the restart cell did not release the divider after the wake")
-        self.release = float(released[1])
+        if released.size < which + 1:
+            raise MeasureError(f"the restart cell did not give release {which + 1}")
+        self.release = float(released[which])
         cycle = math.floor((self.release - FIRST_EDGE) / T_REF)
-        if cycle != schedule.release:
-            raise MeasureError(f"the wake released the divider after reference edge {cycle}, not "
-                               f"{schedule.release}")
+        if cycle != release:
+            raise MeasureError(f"the divider was released after reference edge {cycle}, not "
+                               f"{release}")
         divider = crossings(time, vectors["v(xpll.div)"], vdd / 2)
         self.divider = divider[divider > self.release + 1e-9][:DIVISIONS + 1]
         if self.divider.size < DIVISIONS + 1:
-            raise MeasureError(f"only {self.divider.size} divider edges after the wake")
+            raise MeasureError(f"only {self.divider.size} divider edges after the release")
 
         # read the ratios that the logic presented at each divider edge and two VCO periods later
         bits = np.array([vectors[f"v(xpll.p{bit})"] > vdd / 2 for bit in range(4)])
@@ -260,12 +325,12 @@ class Record:
         enable = crossings(time, vectors["v(xpll.en_cp)"], vdd / 2)
         enable = enable[enable > self.release]
         if enable.size == 0:
-            raise MeasureError("the detector was not enabled after the wake")
+            raise MeasureError("the detector was not enabled after the release")
         converted = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
         self.converted = converted[(converted > enable[0])
                                    & (converted < self.divider[-1] - T_REF / 2)]
         if self.converted.size == 0:
-            raise MeasureError("no compared cycle after the wake")
+            raise MeasureError("no compared cycle after the release")
         self.errors = paired_errors(self.converted, self.divider)
         self.charges = cycle_charges(time, vectors["v(xpll.cp)"], vectors["v(xpll.xfilter.c1)"],
                                      vectors["v(xpll.vtune)"], self.converted, *filter_values)
@@ -283,42 +348,88 @@ def judged_signs(errors, charges, bound=SIGN_BOUND):
                                                        == np.sign(errors[judged])))
 
 
+def counted(record, nint, frac):
+    """Ratios that the divisions of a record counted, and whether each holds the ratio that the
+    logic presented, in the accumulator's order."""
+    divider = record.divider
+    count_ok = division_check(divider, record.oscillator, record.programmed)
+    ratios = [int(np.count_nonzero((record.oscillator > start) & (record.oscillator <= stop)))
+              for start, stop in zip(divider[:-1], divider[1:])]
+    return ratios, bool(count_ok and follows_accumulator(ratios, nint, frac))
+
+
+def report(name, record, ratios):
+    print(f"  {name}: divisions " + " ".join(str(ratio) for ratio in ratios), flush=True)
+    for error, charge in zip(record.errors, record.charges):
+        print(f"    {error * 1e12:+7.1f} ps {charge * 1e15:+8.2f} fC", flush=True)
+
+
 def main():
     corner = vcobench.Corner("cycles bench")
     print(f"cycles bench at {corner.name}", flush=True)
     try:
         values = filter_values(corner)
-        band, n, gain, step, preset, points, _ = find_presets(corner, with_model=False,
-                                                              waits=WAITS)
+        band, n, gain, step, preset, points, _, delays = find_presets(corner, with_model=False,
+                                                                      waits=WAITS)
         nint, frac = registers.fraction_words(n)
         writes = registers.preset_writes(n, band, gain, 0, waits=WAITS)
-        schedule = WakeSchedule(len(writes))
-        job = Job("wake", n, band, gain, preset.start_vtune,
-                  step_shift(preset.error, schedule.start.first_compare), schedule.stop, SAVE,
-                  WAITS, schedule.later, [schedule.kick])
-        print(f"presets: band {band}, N = {n:.6f}, gain {gain}; standby at edge "
-              f"{schedule.standby}, wake at {schedule.wake}, release at {schedule.release}",
+        start = Schedule(len(writes))
+        first = start.first_compare
+        shift = in_lock_shift(preset, delays, gain, first)
+        early_gain, late_gain = offset_gains(gain, step)
+        stop = Schedule.edge(first + DIVISIONS) + 3.5e-9
+        jobs = [Job(name, n, band, run_gain, preset.start_vtune, moved_from(shift, first), stop,
+                    SAVE, WAITS)
+                for name, run_gain in (("early", early_gain), ("late", late_gain))]
+        wake = corner.name in WAKE_CORNERS
+        if wake:
+            schedule = WakeSchedule(len(writes))
+            jobs.append(Job("wake", n, band, gain, preset.start_vtune, moved_from(shift, first),
+                            schedule.stop, SAVE, WAITS, schedule.later, [schedule.kick]))
+        print(f"presets: band {band}, N = {n:.6f}, gain {gain} (early run {early_gain}, late run "
+              f"{late_gain}); converter {preset.held_delay() * 1e12:.1f} ps at code 0 in the "
+              f"held cycles; reference moved by {shift * 1e12:.1f} ps from edge {first}",
               flush=True)
-        record = Record(simulate(corner, [job])[0], corner.vdd, schedule, values)
+        if wake:
+            print(f"wake run: standby at edge {schedule.standby}, wake at {schedule.wake}, "
+                  f"release at {schedule.release}", flush=True)
 
-        divider = record.divider
-        count_ok = division_check(divider, record.oscillator, record.programmed)
-        ratios = [int(np.count_nonzero((record.oscillator > start) & (record.oscillator <= stop)))
-                  for start, stop in zip(divider[:-1], divider[1:])]
-        count_ok &= follows_accumulator(ratios, nint, frac)
-        print("  divisions after the wake: " + " ".join(str(ratio) for ratio in ratios),
-              flush=True)
-        for error, charge in zip(record.errors, record.charges):
-            print(f"    {error * 1e12:+7.1f} ps {charge * 1e15:+8.2f} fC", flush=True)
-        judged, sign_ok = judged_signs(record.errors, record.charges)
+        results = simulate(corner, jobs)
+        records = [Record(vectors, corner.vdd, start.release, values)
+                   for vectors in results[:2]]
+        count_ok, sign_ok, judged = True, True, []
+        for name, record in zip(("early", "late"), records):
+            ratios, ok = counted(record, nint, frac)
+            report(f"{name} run", record, ratios)
+            cycles, right = judged_signs(record.errors, record.charges)
+            count_ok &= ok
+            sign_ok &= right and cycles >= MIN_JUDGED
+            judged.append(cycles)
+        errors = np.concatenate([record.errors for record in records])
+        charges = np.concatenate([record.charges for record in records])
+        zero, slope = static_offset(errors, charges)
+        if wake:
+            wake_record = Record(results[2], corner.vdd, schedule.release, values, which=1)
+            wake_ratios, wake_count_ok = counted(wake_record, nint, frac)
+            report("after the wake", wake_record, wake_ratios)
+            wake_judged, wake_sign_ok = judged_signs(wake_record.errors, wake_record.charges)
     except (SimulationError, RawError, MeasureError, ValueError) as failure:
         print(f"cycles bench failed: {failure}", flush=True)
         return 1
 
-    print(f"wake_count_ok = {int(count_ok)}")
-    print(f"wake_sign_ok = {int(sign_ok)}")
-    print(f"wake_judged_cycles = {judged}")
-    print(f"wake_first_error_ps = {record.errors[0] * 1e12:.2f}")
+    print(f"count_ok = {int(count_ok)}")
+    print(f"sign_ok = {int(sign_ok)}")
+    print(f"static_offset_ps = {zero * 1e12:.2f}")
+    print(f"charge_slope_fc_ps = {slope * 1e3:.4f}")
+    print(f"early_first_error_ps = {records[0].errors[0] * 1e12:.2f}")
+    print(f"late_first_error_ps = {records[1].errors[0] * 1e12:.2f}")
+    print(f"early_judged_cycles = {judged[0]}")
+    print(f"late_judged_cycles = {judged[1]}")
+    if wake:
+        print(f"wake_count_ok = {int(wake_count_ok)}")
+        print(f"wake_sign_ok = {int(wake_sign_ok)}")
+        print(f"wake_judged_cycles = {wake_judged}")
+        print(f"wake_first_error_ps = {wake_record.errors[0] * 1e12:.2f}")
     print(f"n_ratio = {n:.6f}")
     return 0
 

@@ -221,6 +221,11 @@ def side_by_side(jobs):
         return [future.result() for future in futures]
 
 
+# The cycles before the release whose converted edges give the converter's delay at code 0, and
+# how far they may part
+HELD_CYCLES = 4
+HELD_SPREAD = 2e-12
+
 PRESET_SAVE = ["v(xpll.ip)", "v(xpll.in)", "v(ref)", "v(xpll.dtc_out)", "v(xpll.div)",
                "v(xpll.restart_request)", "v(xpll.en_div)", "v(xpll.vtune)", "v(xpll.ib0)",
                "v(xpll.en_cp)"]
@@ -270,13 +275,34 @@ class PresetRun:
         if after.size == 0:
             raise MeasureError("no divider edge at the first compared cycle")
         self.converted = near
+        self.first_divider = float(after[0])
         self.error = float(after[0] - near)
+        self.converted_edges = crossings(time, vectors["v(xpll.dtc_out)"], vdd / 2)
+        self.held_cycles = range(schedule.release - HELD_CYCLES, schedule.release)
         if abs(self.error) > T_REF / 4:
             raise MeasureError(f"the first divider edge lies {self.error * 1e9:.2f} ns from its "
                                "converted edge")
         inside = time < self.release
         self.vtune = float(np.mean(vectors["v(xpll.vtune)"][inside][-50:]))
         self.start_vtune = start_vtune
+
+
+    def held_delay(self):
+        """Delay from the reference pin's edge to the converted edge in the cycles before the
+        release, where the accumulator still holds code 0, refused if it moved between them."""
+        delays = []
+        for cycle in self.held_cycles:
+            edge = Schedule.edge(cycle)
+            found = self.converted_edges[(self.converted_edges > edge)
+                                         & (self.converted_edges < edge + T_REF / 2)]
+            if found.size != 1:
+                raise MeasureError(f"no single converted edge in held cycle {cycle}")
+            delays.append(float(found[0] - edge))
+        if max(delays) - min(delays) > HELD_SPREAD:
+            raise MeasureError("the converter's delay moved by "
+                               f"{(max(delays) - min(delays)) * 1e12:.1f} ps while the divider "
+                               "was held")
+        return float(np.mean(delays))
 
 
 def settled_frequency(edges, segment=4e-9):
@@ -356,9 +382,9 @@ def choose_band(corner, vtune):
 
 
 def find_presets(corner, with_model=True, waits=()):
-    """Band, ratio, converter gain and preset run that the closed runs start from, and the
-    model's block runs when with_model is set. The preset run makes the writes of the closed runs,
-    with waits."""
+    """Band, ratio, converter gain and preset run that the closed runs start from, the model's
+    block runs when with_model is set, and the converter's delay at every code. The preset run
+    makes the writes of the closed runs, with waits."""
     jobs = [lambda: preset_voltage(corner), lambda: converter_delays(corner)]
     vtune, delays, *found_blocks = side_by_side(jobs + ([model_blocks] if with_model else []))
     found_blocks = found_blocks[0] if found_blocks else None
@@ -385,7 +411,7 @@ def find_presets(corner, with_model=True, waits=()):
     # the block's tuning points, moved to the deck's frequency at the preset
     scale = preset.frequency / points[1][1]
     points = [(v, f * scale) for v, f in points]
-    return band, n, gain, step, preset, points, found_blocks
+    return band, n, gain, step, preset, points, found_blocks, delays
 
 
 LOOP_SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
@@ -495,7 +521,7 @@ def main():
     except PermissionError:
         print("running at the default priority", flush=True)
     try:
-        band, n, gain, step, preset, points, found_blocks = find_presets(corner)
+        band, n, gain, step, preset, points, found_blocks, _ = find_presets(corner)
         schedule = Schedule(len(registers.preset_writes(n, band, gain, BIAS_WAIT)))
         first = schedule.first_compare
 

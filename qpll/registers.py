@@ -34,6 +34,15 @@ def fraction_words(n):
     return nint, frac
 
 
+def converter_code(gain, residue=0):
+    """Converter code that the accumulator gives for a residue (24 bits) and a gain in quarter
+    steps a VCO period: the gain times what is left of the period, rounded, held to 8 bits."""
+    if not 0 <= gain < 1024 or not 0 <= residue < 2**FRACTION_BITS:
+        raise ValueError(f"gain {gain} or residue {residue} out of range")
+    steps = (gain * (2**FRACTION_BITS - residue) + 2**25) >> 26
+    return min(steps, 255)
+
+
 def preset_writes(n, band, gain, bias_wait, control=SKIP_SEARCH | SKIP_LMS, waits=(), icp=2,
                   trim=32):
     """Writes in order for a start with search and LMS skipped, as the chip makes them.

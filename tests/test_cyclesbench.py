@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from qpll import registers
-from qpll.cyclesbench import (WAKE_WAIT, WakeSchedule, charge_zero, cycle_charges,
-                              division_check, follows_accumulator, judged_signs, paired_errors,
-                              printed_values, signs_right)
+from qpll.cyclesbench import (LAUNCH_MARGIN, OFFSET, WAKE_WAIT, WakeSchedule, cycle_charges,
+                              division_check, follows_accumulator, in_lock_shift, judged_signs,
+                              moved_from, offset_gains, paired_errors, printed_values,
+                              static_offset)
 from qpll.edges import MeasureError
 from qpll.loopbench import T_REF, T_VCO, Schedule
 
@@ -88,58 +89,111 @@ def test_division_count_refuses_empty_input():
         division_check([1e-9, 9e-9], [], [{24}])
 
 
-# sign of the pump charge
-
-def test_sign_with_unequal_offsets_in_both_orders():
-    print("late 60 ps against early 35 ps, in both orders")
-    late, early = np.full(10, 60e-12), np.full(10, -35e-12)
-    right = np.concatenate([late * 5e-5, early * 5e-5])
-    for errors, charges in ((np.concatenate([late, early]), right),
-                            (np.concatenate([early, late]), right[::-1].copy())):
-        assert signs_right(errors, charges)
-        assert not signs_right(errors, -charges)
-
-
-def test_sign_catches_one_wrong_cycle():
-    errors = np.concatenate([np.full(10, 60e-12), np.full(10, -60e-12)])
-    charges = errors * 5e-5
-    charges[13] = 1e-16
-    assert not signs_right(errors, charges)
-
-
-def test_sign_refuses_garbled_input():
-    with pytest.raises(MeasureError):
-        signs_right([], [])
-    with pytest.raises(MeasureError):
-        signs_right([60e-12, np.nan], [1e-15, -1e-15])
-    with pytest.raises(MeasureError):
-        signs_right([60e-12, -60e-12], [1e-15])
-
-
 # zero of the charge line
 
-def test_charge_zero_in_both_orders():
-    print("line through (+50 ps, +3 fC) and (-70 ps, -3 fC), zero at -10 ps")
-    late, early = (50e-12, 3e-15), (-70e-12, -3e-15)
-    assert charge_zero(late, early) == pytest.approx(-10e-12, abs=1e-15)
-    assert charge_zero(early, late) == pytest.approx(-10e-12, abs=1e-15)
+def pump_cycles(errors, zero, slope=0.25e-3):
+    """Charge a cycle of a pump whose charge is slope (C/s) times the error past zero."""
+    return slope * (np.asarray(errors) - zero)
 
 
-def test_charge_zero_moves_with_the_charge_offset():
-    # 1 fC more a cycle at 0.05 fC/ps puts the zero 20 ps earlier
-    late, early = (60e-12, 3e-15), (-60e-12, -3e-15)
-    shifted = (60e-12, 4e-15), (-60e-12, -2e-15)
-    assert charge_zero(late, early) == pytest.approx(0.0, abs=1e-15)
-    assert charge_zero(*shifted) == pytest.approx(-20e-12, abs=1e-15)
+def test_static_offset_of_a_known_line():
+    print("early cycles -45 to -5 ps, late cycles +3 to +43 ps, zero at +7 ps")
+    errors = np.concatenate([np.linspace(-45e-12, -5e-12, 10), np.linspace(3e-12, 43e-12, 10)])
+    zero, slope = static_offset(errors, pump_cycles(errors, 7e-12))
+    assert zero == pytest.approx(7e-12, abs=0.01e-12)
+    assert slope == pytest.approx(0.25e-3, rel=1e-6)
+    print("twice the charge gives the same zero and twice the slope; the opposite zero moves")
+    zero2, slope2 = static_offset(errors, 2 * pump_cycles(errors, 7e-12))
+    assert zero2 == pytest.approx(7e-12, abs=0.01e-12) and slope2 == pytest.approx(0.5e-3)
+    assert static_offset(errors, pump_cycles(errors, -7e-12))[0] == pytest.approx(-7e-12,
+                                                                                   abs=0.01e-12)
 
 
-def test_charge_zero_refuses_no_line():
+def test_static_offset_with_the_runs_in_both_orders():
+    early = np.linspace(-40e-12, -8e-12, 10)
+    late = np.linspace(6e-12, 38e-12, 10)
+    for errors in (np.concatenate([early, late]), np.concatenate([late, early])):
+        charges = pump_cycles(errors, -3e-12) + 1e-17 * np.cos(np.arange(errors.size))
+        assert static_offset(errors, charges)[0] == pytest.approx(-3e-12, abs=0.2e-12)
+
+
+def test_static_offset_refuses_a_zero_outside_the_cycles():
+    print("every cycle late of a zero at -30 ps: the zero is not bracketed")
+    errors = np.linspace(-15e-12, 40e-12, 20)
     with pytest.raises(MeasureError):
-        charge_zero((60e-12, 1e-15), (60e-12, -1e-15))
+        static_offset(errors, pump_cycles(errors, -30e-12))
     with pytest.raises(MeasureError):
-        charge_zero((60e-12, np.nan), (-60e-12, -1e-15))
+        static_offset(errors, pump_cycles(errors, 35e-12))
+
+
+def test_static_offset_refuses_a_reversed_pump_and_garbled_input():
+    errors = np.linspace(-40e-12, 40e-12, 20)
     with pytest.raises(MeasureError):
-        charge_zero((60e-12, 1e-15), (-60e-12, 1e-15))
+        static_offset(errors, -pump_cycles(errors, 0.0))
+    with pytest.raises(MeasureError):
+        static_offset(errors[:3], pump_cycles(errors[:3], 0.0))
+    with pytest.raises(MeasureError):
+        static_offset(errors, pump_cycles(errors, 0.0)[:-1])
+    broken = pump_cycles(errors, 0.0)
+    broken[4] = np.nan
+    with pytest.raises(MeasureError):
+        static_offset(errors, broken)
+    with pytest.raises(MeasureError):
+        static_offset(np.full(6, 5e-12), np.linspace(-1e-15, 1e-15, 6))
+
+
+# offsets through the converter code and the reference move
+
+def test_offset_gains_move_the_first_code_both_ways():
+    early, late = offset_gains(549, 2.372e-12)
+    change = round(4 * OFFSET / 2.372e-12)
+    assert (early, late) == (549 + change, 549 - change)
+    moved = (registers.converter_code(early) - registers.converter_code(549)) * 2.372e-12
+    assert moved == pytest.approx(OFFSET, abs=2.372e-12)
+    with pytest.raises(MeasureError):
+        offset_gains(1000, 2.372e-12)
+    with pytest.raises(MeasureError):
+        offset_gains(549, 0.0)
+
+
+class HeldPreset:
+    """A preset run's first divider edge and the converter's delay at code 0."""
+
+    def __init__(self, first_divider, held=1.372e-9):
+        self.first_divider = first_divider
+        self.held = held
+
+    def held_delay(self):
+        return self.held
+
+
+def test_in_lock_shift_of_the_typical_preset_run():
+    print("typ preset run: divider at 237.266 ns, 1372 ps at code 0, gain 549, 2.372 ps a step")
+    delays = 1.350e-9 + 2.372e-12 * np.arange(256)
+    shift = in_lock_shift(HeldPreset(237.266e-9), delays, 549, 29)
+    # code 137, 325.0 ps past code 0: the converted edge would come at 237.697 ns
+    assert shift == pytest.approx(-431.0e-12, abs=0.1e-12)
+    print("a later divider edge moves the reference later by as much")
+    later = in_lock_shift(HeldPreset(237.566e-9), delays, 549, 29)
+    assert later - shift == pytest.approx(300e-12, abs=0.01e-12)
+    print("a larger gain asks for an earlier reference")
+    assert in_lock_shift(HeldPreset(237.266e-9), delays, 600, 29) < shift
+
+
+def test_in_lock_shift_refuses_moves_past_the_launch():
+    delays = 1.350e-9 + 2.372e-12 * np.arange(256)
+    edge = Schedule.edge(29)
+    with pytest.raises(MeasureError):
+        in_lock_shift(HeldPreset(edge + 1.372e-9 + 325e-12 - 1.5e-9), delays, 549, 29)
+    with pytest.raises(MeasureError):
+        in_lock_shift(HeldPreset(edge + LAUNCH_MARGIN / 2, held=0.0), np.zeros(256), 549, 29)
+    with pytest.raises(MeasureError):
+        in_lock_shift(HeldPreset(237.266e-9), delays[:100], 549, 29)
+
+
+def test_moved_from_holds_until_the_first_edge():
+    shifts = moved_from(-0.43e-9, 29)
+    assert shifts(28) == 0.0 and shifts(29) == -0.43e-9 and shifts(40) == -0.43e-9
 
 
 # charge from the filter nodes

@@ -108,6 +108,23 @@ def test_preset_run_reads_the_first_error_in_both_signs():
         assert found.vtune == pytest.approx(0.587)
 
 
+def test_preset_run_reads_the_held_delay_and_the_first_divider_edge():
+    found = PresetRun(preset_vectors(-0.42e-9, 20), 1.2, FixedSchedule())
+    assert found.held_delay() == pytest.approx(0.4e-9, abs=0.5e-12)
+    assert found.first_divider == pytest.approx(FIRST_EDGE + 21 * T_REF + 0.4e-9 - 0.42e-9,
+                                                abs=1e-12)
+
+
+def test_preset_run_refuses_a_held_delay_that_moves():
+    vectors = preset_vectors(0.1e-9, 20)
+    time = vectors["time"]
+    # the converted edge of held cycle 18 comes 5 ps later
+    edge = FIRST_EDGE + 18 * T_REF + 0.4e-9
+    vectors["v(xpll.dtc_out)"][(time >= edge) & (time < edge + 5e-12)] = 0.0
+    with pytest.raises(MeasureError):
+        PresetRun(vectors, 1.2, FixedSchedule()).held_delay()
+
+
 def test_preset_run_refuses_a_release_off_the_schedule_or_none():
     with pytest.raises(MeasureError):
         PresetRun(preset_vectors(0.1e-9, 19), 1.2, FixedSchedule())

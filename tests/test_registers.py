@@ -76,3 +76,17 @@ def test_pins_match_the_top_level():
         elif header:
             break
     assert header[-len(registers.PINS):] == registers.PINS
+
+
+def test_converter_code_rounds_like_the_accumulator():
+    # gain 549 from a cleared residue: 549 / 4 = 137.25 rounds to 137; 714 / 4 = 178.5 to 179
+    assert registers.converter_code(549) == 137
+    assert registers.converter_code(714) == 179
+    # half the period left gives half the code, and a full gain saturates at 255
+    assert registers.converter_code(548, 1 << 23) == 69
+    assert registers.converter_code(544, 1 << 23) == 68
+    assert registers.converter_code(1023) == 255
+    with pytest.raises(ValueError):
+        registers.converter_code(1024)
+    with pytest.raises(ValueError):
+        registers.converter_code(500, 1 << 24)
