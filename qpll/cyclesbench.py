@@ -9,8 +9,9 @@ gain off by as many quarter steps as OFFSET either way, which moves the converte
 cycle by up to OFFSET through the code (the most in the first compared cycle, whose residue is
 cleared): the early run puts the divider ahead of the converted edge, the late run behind it.
 Every division of both runs is counted against the ratio that the logic presented, the pump's
-charge in each compared cycle is set against that cycle's phase error, and a line through all
-the cycles of both runs gives the static offset, the error at which the charge is zero.
+charge in each compared cycle is set against that cycle's phase error, and a line through the
+cycles of both runs gives the static offset, the error at which the charge is zero. The first
+compared cycle holds the charge that the presets leave as they let go, so it is left out.
 
 At the typical corner a third run puts the deck into standby after a few cycles in TRACK, wakes
 it, and counts the divisions and the pump's signs after the wake's release.
@@ -39,12 +40,15 @@ WAKE_KICK = 3e-9
 DIVISIONS = 10
 # A cycle whose error lies within the static offset's bound may be corrected either way
 SIGN_BOUND = 10e-12
-# The early and late runs move the first compared converted edge by this much through the gain.
-# It lies well beyond the static offset's bound, and within the 68 ps by which a divider edge
-# ahead of its converted edge was seen to leave that edge's delay alone (loop bench, typ): the
-# accumulator sets the next code on the divider edge, and a divider 366 ps ahead moved the
-# converted edge still ramping by 65 ps at typ and 126 ps at fast, 646 ps ahead.
-OFFSET = 40e-12
+# The early and late runs move the first compared converted edge by this much through the gain,
+# so that the later cycles, which the loop and the residue move towards zero, still reach beyond
+# the static offset's bound on both sides of it. A divider edge 69 ps ahead of its converted edge
+# was seen to leave that edge's delay alone (loop bench, typ), while one 366 ps ahead moved it:
+# the accumulator sets the next code on the divider edge.
+OFFSET = 60e-12
+# In the first compared cycle after a start from CLOSE the presets let go, and their switches put
+# about +90 fC into the filter (+80.3 and +97.3 fC at typ), so the signs and the fit leave it out
+LEFT_OUT = 1
 # Each run must give this many cycles beyond SIGN_BOUND to judge the sign
 MIN_JUDGED = 3
 # The wake run is made at these corners only, for its simulation time
@@ -401,12 +405,12 @@ def main():
         for name, record in zip(("early", "late"), records):
             ratios, ok = counted(record, nint, frac)
             report(f"{name} run", record, ratios)
-            cycles, right = judged_signs(record.errors, record.charges)
+            cycles, right = judged_signs(record.errors[LEFT_OUT:], record.charges[LEFT_OUT:])
             count_ok &= ok
             sign_ok &= right and cycles >= MIN_JUDGED
             judged.append(cycles)
-        errors = np.concatenate([record.errors for record in records])
-        charges = np.concatenate([record.charges for record in records])
+        errors = np.concatenate([record.errors[LEFT_OUT:] for record in records])
+        charges = np.concatenate([record.charges[LEFT_OUT:] for record in records])
         zero, slope = static_offset(errors, charges)
         if wake:
             wake_record = Record(results[2], corner.vdd, schedule.release, values, which=1)
@@ -423,6 +427,8 @@ def main():
     print(f"charge_slope_fc_ps = {slope * 1e3:.4f}")
     print(f"early_first_error_ps = {records[0].errors[0] * 1e12:.2f}")
     print(f"late_first_error_ps = {records[1].errors[0] * 1e12:.2f}")
+    print(f"early_first_charge_fc = {records[0].charges[0] * 1e15:.2f}")
+    print(f"late_first_charge_fc = {records[1].charges[0] * 1e15:.2f}")
     print(f"early_judged_cycles = {judged[0]}")
     print(f"late_judged_cycles = {judged[1]}")
     if wake:

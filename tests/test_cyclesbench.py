@@ -117,6 +117,17 @@ def test_static_offset_with_the_runs_in_both_orders():
         assert static_offset(errors, charges)[0] == pytest.approx(-3e-12, abs=0.2e-12)
 
 
+def test_static_offset_of_the_typical_runs():
+    print("cycles 2 to 10 of the early and late runs at typ (40 ps first offsets, schematic)")
+    errors = 1e-12 * np.array([-21.5, 13.2, -14.6, -32.7, -6.2, -24.5, 0.2, -16.2, 8.4,
+                               11.0, 6.2, 3.0, 20.6, -4.5, 13.0, -11.4, 6.5, -14.5])
+    charges = 1e-15 * np.array([-7.59, 0.49, -5.67, -9.55, -4.02, -7.96, -2.50, -6.12, -0.53,
+                                0.27, -0.47, -1.45, 2.50, -3.09, 0.79, -4.74, -0.78, -5.53])
+    zero, slope = static_offset(errors, charges)
+    assert zero == pytest.approx(9.96e-12, abs=0.02e-12)
+    assert slope == pytest.approx(0.230e-3, rel=0.01)
+
+
 def test_static_offset_refuses_a_zero_outside_the_cycles():
     print("every cycle late of a zero at -30 ps: the zero is not bracketed")
     errors = np.linspace(-15e-12, 40e-12, 20)
