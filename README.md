@@ -104,7 +104,7 @@ signoff/pll.toml` runs them all at every corner of their rows.
 | Bench | Block | Figures | Corners |
 |---|---|---|---|
 | loop | whole PLL, every block on transistors, pll_core in d_cosim started by register writes from the both-on preset; band and converter gain from block runs at the preset voltage, the ratio and the first phase from one run of the deck up to its first compared edge | locked, power_mw, final_phase_ps, n_ratio, bandwidth and damping fitted to a phase step and a frequency step, and their difference from the model | typ |
-| cycles | whole PLL as in the loop bench, started in lock, put into standby and woken by register writes | wake_count_ok and wake_sign_ok over the ten divisions after the wake's release, wake_first_error_ps | typ |
+| cycles | whole PLL as in the loop bench, started from CLOSE with the reference moved so that the first divider edge meets its converted edge, in two runs with the converter gain written 60 ps of first code high and low; at typ also put into standby and woken by register writes | count_ok and sign_ok over the ten divisions after the release of both runs, static_offset_ps from a line of the pump's charge a cycle against the phase error (first compared cycle left out), and at typ wake_count_ok, wake_sign_ok and wake_first_error_ps after the wake's release | every corner (wake at typ) |
 | settle | every block on transistors but the QVCO and divider, which are one phase-domain block fitted at the corner | locked, bandwidth and damping of both steps, and their difference from the model | every corner |
 | model | detector driving the pump, filter, varactor load, tuning curves and every band at mid-window, then the model; the dtc, detector_pump and sampler_trim decks, the filter with both presets on and the restart bench's runs at both range ends, which the cosimulation takes; cold lock and relock with cocotb around pll_core; at slow also the ISF, `.noise` and converter runs of the jitter estimate | bw_mhz and pm_deg at N = 24.00 and 25.12, dtc_code0_ps, dtc_step_ps, reset_pulse_ps, sampler_offset_ps, trim_step_ps, preset_v, restart_remainder_ps, restart_late_ps, restart_early_ps, cold_lock_us, relock_us, standby_us, droop_mv, jitter_ps and its share from each source (slow) | every corner |
 | loop_gain | the model bench's first part alone: detector driving the pump, filter, varactor load and the tuning curves of the range ends' bands, then the model's linear figures | bw_mhz and pm_deg at N = 24.00 and 25.12 | every corner |

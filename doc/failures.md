@@ -219,7 +219,27 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   edge (not yet confirmed on the divider alone). Every pumped division held its ratio. Not fixed yet:
   the bench must spread a shift over divisions within one period of the nominal ratio, or take the
   coarse part out with a reference shift as the loop bench does. Its two runs took about 1360 CPU-s
-  each, and the 14-cycle hold left 0.8 ppm of drift, so the hold can be shortened.
+  each, and the 14-cycle hold left 0.8 ppm of drift, so the hold can be shortened. The bench now
+  starts from CLOSE as the loop bench does, with the reference moved from the first compared edge
+  on, and applies the offsets through the converter gain.
+- The preset run's first compared converted edge came earlier than the converter table gives for
+  its code: 260 ps past the held cycles' delay at code 0 against the table's 325 ps at typ, and
+  198 against 325 ps at fast (CI run of 0a95d1d, schematic, read from the preset runs' records).
+  There the first divider edge came 366 and 646 ps ahead of it. The accumulator sets the next
+  code on the divider edge, so the code most likely changed while the converter still ramped, and
+  with the divider 69 ps or less ahead the table's delay held (loop bench trim runs). The loop
+  bench's trim runs take this out. The cycles bench instead plans the reference move from the held
+  cycles' delay and the table's move from code 0 to the first code, and the first errors came
+  -43.5 and +34.4 ps against -40 and +40 ps planned (cycles bench by hand at typ on a0b528d).
+- In that run the first compared cycle of both start runs carried +80.3 and +97.3 fC whatever its
+  error, because the presets let go at that reference edge and their switches lift C1 by about
+  2.3 mV. With every cycle in it the line gave a zero at -34.0 ps and the early run's signs failed.
+  The bench now leaves the first compared cycle out of the signs and the fit. Without it the
+  other 18 cycles gave a zero at +9.96 ps and 0.230 fC/ps, every sign right, so the static offset
+  at typ sits at the row's bound, while the detector driving the pump alone gives +3.8 ps
+  (detector_pump). Where the other 6 ps come from is not traced yet.
+- With the first code moved by 40 ps the later cycles of the late run reached only 20.6 ps, 0.6 ps
+  past the zero plus the bench's 10 ps bound. The first code now moves by 60 ps.
 
 ## Divider restart
 
