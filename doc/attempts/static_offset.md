@@ -29,3 +29,30 @@ rather than at its output edge, so a ratio that jumps by several periods is not 
 division, which is not yet confirmed on the divider alone. The move must
 therefore be spread over divisions within one period of the nominal ratio, or the coarse part
 must be taken out by a reference shift as in the loop bench, with only the fraction in the code.
+
+# Attempt 2: start from CLOSE and move the code through the gain
+
+The cycles bench now starts the whole deck from CLOSE as the loop bench does. A preset run up to
+the first compared edge gives the first divider edge and the converter's delay at code 0 in the
+held cycles, and the reference moves from the first compared edge on so that the first divider
+edge would meet a converted edge of the table's delay for the first code. Two runs write the gain
+high and low by the quarter steps of 60 ps (40 ps in the first run at typ), which moves each
+converted edge by that much times what is left of the VCO period. Every cycle's charge is set
+against its own measured error, so the oscillator's creep moves the points along the line
+rather than off it, and the first compared cycle, in which the presets let go, is left out.
+
+## Result
+
+| Corner | Run | First errors | Zero | Slope | Divisions | Signs |
+|---|---|---|---|---|---|---|
+| typ | by hand on a0b528d, 40 ps | -43.5 / +34.4 ps | +9.96 ps | 0.230 fC/ps | all counted | right, 6 and 5 judged |
+| fast | by hand on 6ba2e07, 60 ps | -62.2 / +57.4 ps | +10.43 ps | 0.254 fC/ps | all counted | right, 8 and 7 judged |
+| slow | | | | | | stopped in the preset run |
+
+Figures are from the schematic. At typ the loop bench's final phase in lock was +8.43 ps in its
+run by hand on 62d7530, which agrees with the zero. The detector driving the pump alone gives
++3.8 ps at typ and +7.5 ps at fast (detector_pump), so 3 to 6 ps come from the rest of the deck.
+At zero error the filter loses 2.3 fC a cycle at typ (0.29 uA), which is the size of the gate
+current or the rectified RF current of the varactors through R3, but neither is measured yet.
+At slow the preset run's first division counted about 8 VCO periods too many, so the bench stops
+there (failures, Cycles bench).
