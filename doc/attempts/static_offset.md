@@ -52,7 +52,9 @@ rather than off it, and the first compared cycle, in which the presets let go, i
 Figures are from the schematic. At typ the loop bench's final phase in lock was +8.43 ps in its
 run by hand on 62d7530, which agrees with the zero. The detector driving the pump alone gives
 +3.8 ps at typ and +7.5 ps at fast (detector_pump), so 3 to 6 ps come from the rest of the deck.
-At zero error the filter loses 2.3 fC a cycle at typ (0.29 uA), which is the size of the gate
-current or the rectified RF current of the varactors through R3, but neither is measured yet.
+At zero error the filter loses 2.3 fC a cycle at typ, a mean current of 0.29 uA. The varactors'
+gate current is smaller than that (about 40 nA at 125 C, from the 3 mV droop of the held filter in
+3 us, model bench), and the pump's current when off and the mean current through R3 under the
+oscillator's ripple on vtune are not measured yet.
 At slow the preset run's first division counted about 8 VCO periods too many, so the bench stops
 there (failures, Cycles bench).
