@@ -191,8 +191,9 @@ def program_sources(releases):
 def deck(here, frequency, releases):
     """One deck that releases the chain at every planned reference edge in one transient."""
     netlist = here.netlist.read_text(errors="replace")
-    if not re.search(r"^\s*\.subckt\s+restart\s", netlist, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError("the corner's netlist holds no restart cell")
+    for cell in ("restart", "bias"):
+        if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist, re.IGNORECASE | re.MULTILINE):
+            raise MeasureError(f"the corner's netlist holds no {cell} cell")
     period = 1 / frequency
     lines = [
         "* Divider restart over the tap phases",
@@ -215,10 +216,20 @@ def deck(here, frequency, releases):
         "XCw_ip ip 0 cparasitic c=15f",
         "XCw_in in 0 cparasitic c=15f",
         "",
-        "* bias currents of the tap, the chain and the restart cell",
-        "Iib_tap vdd_dig ib_tap 50u",
-        "Iib_chain vdd_dig ib_chain 50u",
-        "Iib_restart vdd_dig ib_restart 50u",
+        "* bias block through its sleep cell, as in spice/pll.sp",
+        "* Its outputs run below 50 uA at slow, and the chain's first toggle after a release",
+        "* depends on them, so no ideal source stands in for the tap, chain and restart currents.",
+        "Vbias vdd_bias 0 {supply}",
+        "Vsleep sleep_src 0 0",
+        "Xo_bias_sleep en_bias sleep_src vdd_dig 0 sg13g2_inv_2",
+        "Xbias en_bias vlow vhigh ib0 ib1 ib2 ib_tap ib4 ib_chain ib6 ib_restart ib8 vdd_bias 0 bias",
+        "",
+        "* outputs of the blocks that the bench leaves out, into mirror diodes",
+    ]
+    for output in ("ib0", "ib1", "ib2", "ib4", "ib6"):
+        lines.append(f"XMload_{output} {output} {output} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p "
+                     "ad=0.68p ps=4.68u pd=4.68u")
+    lines += [
         "",
         "* reference through a kit inverter, one edge for each release",
         f"Vref ref_src 0 pwl({reference_source(releases)})",
