@@ -1,6 +1,7 @@
 """Known answers for the restart bench's measurement"""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from qpll.edges import MeasureError
 from qpll.raw import RawError
 from qpll.restartbench import (FIXED_PERIODS, HOLD_TIME, PHASES, REQUEST_LEAD, Release, Restart,
-                               first_count, largest_gap, lags, plan, program_bits,
+                               deck, first_count, largest_gap, lags, plan, program_bits,
                                program_sources, read_run, restarts_in, spread)
 
 FREQUENCY = 3.0e9
@@ -251,3 +252,28 @@ def test_missing_and_garbled_raw_fail(tmp_path):
     (tmp_path / "restart.raw").write_bytes((CASES / "restart_garbled_raw.txt").read_bytes())
     with pytest.raises(RawError):
         read_run(tmp_path, releases, PERIOD)
+
+
+def corner_files(folder, cells):
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    header = folder / "header.spice"
+    header.write_text("* header\n")
+    return SimpleNamespace(header=header, netlist=netlist, vdd=1.2, folder=folder)
+
+
+def test_deck_takes_the_currents_from_the_bias_block(tmp_path):
+    print("deck: tap, chain and restart currents from the bias block, no ideal current source")
+    text = deck(corner_files(tmp_path, ("restart", "bias")), 3.0e9, plan(3.0e9))
+    assert "Xbias en_bias vlow vhigh ib0 ib1 ib2 ib_tap ib4 ib_chain ib6 ib_restart ib8 " in text
+    assert "Xbuf_tap ip in tapp tapn en_buf ib_tap " in text
+    assert "Xrestart request dtc_out tapp tapn en_div ib_restart " in text
+    assert "en_buf ib_chain vdd_div" in text
+    assert not [line for line in text.splitlines() if line.upper().startswith("I")]
+
+
+def test_deck_without_a_bias_or_restart_cell_fails(tmp_path):
+    print("deck: a netlist without the bias or the restart cell is refused")
+    for cells in (("restart",), ("bias",)):
+        with pytest.raises(MeasureError):
+            deck(corner_files(tmp_path, cells), 3.0e9, plan(3.0e9))
