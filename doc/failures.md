@@ -266,6 +266,21 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   high, which gives a rising edge on div, and the release gives none. The logic now counts div only
   while the chain runs and steps the accumulator once at the release.
 
+- The cycles bench's preset run at slow (whole transistor deck with pll_core, schematic, CI run of
+  0a95d1d) gave its first divider edge after a release 32.1 VCO periods after the converted edge,
+  against about 24.5 for a first count of 20. The hand-off of p was not the cause. The last cell
+  read p3 at its first clock edge, 1.0 ns before p moved, and the division from the first cell's
+  first full output edge to div lasted 20.35 periods, as in the restart bench. div23_cml's toggle
+  ring came out of the hold at a swing of about 0.1 V, and its co stayed below the first TSPC cell's
+  threshold for 3.0 ns after en_div rose, against 0.47 ns in the restart bench. The bias block
+  gives the chain about 42 uA at slow (mirror gate 0.583 to 0.593 V against 0.623 V at 50 uA), and
+  the QVCO's tap swing was 0.78 V peak to peak against 0.95 V from the bench's sine. The restart
+  bench fed the tap, the chain and the restart cell from ideal 50 uA sources, which hid it. It now
+  takes them from the bias block, and at slow it stops on a release with no first edge (3.14 GHz,
+  ratio 24, phase 5) and gives first edges as late as 7.19 periods past the first count (3.14 GHz,
+  ratio 25), against a mean of 4.58 with the 50 uA sources (signoff sim on 2a58105). Not fixed yet: the first cell must start from its hold at full swing at the
+  bias block's current and the QVCO's swing.
+
 ## Phase detector and sampler
 
 - The first reset path (two NANDs and two inverters) gave a 293 ps reset pulse at typ. One OAI21 taken

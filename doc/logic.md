@@ -102,7 +102,7 @@ A loss of lock in TRACK takes the sequencer through RESYNC, which restarts the d
 
 The restart request is en_div, launched with en_cp on the falling edge of ref. The restart cell takes a rising en_div on the next DTC output edge, retimes it at the VCO tap and releases the chain with the count that p holds. The first divider edge then comes that count of VCO periods after the converted edge, plus the cell's latency: 1298 / 1459 / 1207 ps at 3.00 GHz and 1266 / 1458 / 1174 ps at 3.14 GHz at typ / slow / fast, 3.7 to 4.6 VCO periods, with a spread of about ±T/2 with the VCO's phase against the reference (restart bench, schematic, 16 tap phases and first ratios 24 and 25, `signoff sim` on commit 9904146). en_cp follows one cycle later, so the detector's first comparison pairs a reference edge with its own divider edge.
 
-While en_div is low, p holds the first count less the cell's latency in whole VCO periods (p = NINT + c - 16 - latency), with latency from register 1 (reset value 4). The first divider edge then lands within one VCO period of the converted edge plus the first count: the latency exceeds 4 periods by -35 / +126 / -126 ps at 3.00 GHz and -7 / +184 / -100 ps at 3.14 GHz at typ / slow / fast (same runs). The falling edge of ref after the restart edge steps the accumulator once, so the next converted edge carries the code that pairs with the first count. The released chain starts from its reset state, and its last cell reads p of the first division up to 3.1 ns after the converted edge at slow (restart bench), past that falling edge. p therefore keeps the first count until the next rising edge of ref, which launches the second division's ratio from the carry of the step, 0.4 to 1.8 ns before the first divider edge, and the falling edge after it hands p back to the usual launch. Both carry values then give the same first pair. Every restart works this way: the wake, each step of band search, CLOSE and RESYNC.
+While en_div is low, p holds the first count less the cell's latency in whole VCO periods (p = NINT + c - 16 - latency), with latency from register 1 (reset value 4). The first divider edge then lands within one VCO period of the converted edge plus the first count: the latency exceeds 4 periods by -35 / +126 / -126 ps at 3.00 GHz and -7 / +184 / -100 ps at 3.14 GHz at typ / slow / fast (same runs). The falling edge of ref after the restart edge steps the accumulator once, so the next converted edge carries the code that pairs with the first count. The released chain starts from its reset state, and its last cell reads p of the first division up to 3.1 ns after the converted edge at slow (restart bench), past that falling edge. p therefore keeps the first count until the next rising edge of ref, which launches the second division's ratio from the carry of the step, 0.4 to 1.8 ns before the first divider edge, and the falling edge after it hands p back to the usual launch. Both carry values then give the same first pair. In the cycles bench's preset run at slow (whole transistor deck with pll_core, schematic), the last cell read p3 of the first division 1.0 ns before p moved on that rising edge, so the hand-off holds in the whole loop as well. Every restart works this way: the wake, each step of band search, CLOSE and RESYNC.
 
 Without the step the first pair would be off by (c - f) VCO periods, and a held chain's edge that stepped the accumulator would shift the pairing by one more division. The testbench's restart cell and chain gave these first phases after a wake at N = 24.56, against a settled phase of 10 ps:
 
