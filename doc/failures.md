@@ -278,8 +278,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   bench fed the tap, the chain and the restart cell from ideal 50 uA sources, which hid it. It now
   takes them from the bias block, and at slow it stops on a release with no first edge (3.14 GHz,
   ratio 24, phase 5) and gives first edges as late as 7.19 periods past the first count (3.14 GHz,
-  ratio 25), against a mean of 4.58 with the 50 uA sources (signoff sim on 2a58105). Not fixed yet: the first cell must start from its hold at full swing at the
-  bias block's current and the QVCO's swing.
+  ratio 25), against a mean of 4.58 with the 50 uA sources (signoff sim on 2a58105). Keep pairs
+  in div23_cml's toggle latches as wide as their data pairs removed the stop, but releases still
+  came one period late at slow, and the whole deck's first edge came 29.0 periods after the
+  converted edge (attempt 11 of the restart offset attempts). Not fixed yet: the first cell must
+  start from its hold at full swing at the bias block's current and the QVCO's swing.
 
 ## Phase detector and sampler
 

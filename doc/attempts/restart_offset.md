@@ -328,3 +328,64 @@ the latency, residual, late, early, worst, gap and widened offset in seconds. `l
    range ends): offset 170.21, 471.87 and 168.01 ps at typ, slow and fast. The spice cells are
    those of attempt 8. The row is missed at 3.00 GHz by T/2 itself at every corner, and at slow,
    3.14 GHz, by a release one period late where en_div reaches div23_cml at its decision point.
+
+## First division at the bias block's current
+
+The restart bench fed the tap buffer, the chain and the restart cell from ideal 50 uA sources. In
+spice/pll.sp they take ib3, ib5 and ib7 of the bias block, which give about 42 uA at slow (the mirror
+gate of div23_cml at 0.593 V in an operating point of the bias block with the four loads, against
+0.623 V at 50 uA). In the cycles bench's preset run at slow the first divider edge after the release
+came 32.1 VCO periods after the converted edge for a first count of 20. A rerun of that deck with the
+chain's nodes saved (schematic, the deck and pll_core.vvp of the CI run of 0a95d1d, about 8 minutes on one core) gave
+these times.
+
+| Event | Time |
+|---|---|
+| converted edge of the releasing reference edge | 245.778 ns |
+| en_div rises | 246.572 ns |
+| first output edge of div23_cml above half supply (clk1) | 249.603 ns |
+| first clock edge of the last cell (clk3), which reads p3 | 251.150 ns |
+| p3 rises and p2 falls at the chain | 252.151 and 252.160 ns |
+| first divider edge | 256.227 ns |
+
+The count from clk1's first edge to div was 20.35 periods, as in the restart bench (20.16), so p was
+read as the first count. Between the release and clk1's first edge the toggle ring of div23_cml ran at
+about 0.1 V of differential swing, with next and next_n both near 0.95 V and state_n near vref, and co
+rose only to 0.1 to 0.5 V. The tap swing was 0.78 V peak to peak against 0.95 V from the bench's sine.
+
+Short decks built with the bench's deck function (slow, 3.07 GHz, ratio 24, releases at 2, 4 or 8 tap
+phases, 1 to 3 minutes each on one core, by hand) give the first edge after the converted edge in VCO
+periods. The first count is 20.
+
+| Case | References | Sine peak | Phases | First clk1 after en_div | First edge |
+|---|---|---|---|---|---|
+| bench as it was | 50 uA sources | 0.30 V | 2 | 456 to 466 ps | 24.19 to 24.69 |
+| references at the bias block's current | 40 uA sources | 0.30 V | 4 | 689 to 909 ps | 25.06 to 27.81 |
+| and the QVCO's swing | 40 uA sources | 0.22 V | 4 | 690 to 2132 ps | 25.15 to 29.50 |
+| bias block | bias block | 0.22 V | 8 | 507 to 788 ps | 24.66 to 28.54 |
+| attempt 10 | 40 uA sources | 0.22 V | 4 | 510 to 3027 ps | 24.41 to 29.99 |
+| attempt 11 | bias block | 0.22 V | 8 | 506 to 730 ps | 24.34 to 25.21 |
+
+The bench now takes the three currents from the bias block (commit 0c5819a). Through `signoff sim
+signoff/pll.toml restart --corner slow` on commit 2a58105 with the cells of attempt 8 it stopped on
+a release with no first edge before the request fell (3.14 GHz, ratio 24, phase 5), and the first
+edges of the other releases at 3.14 GHz came 4.9 to 7.2 periods past the first count, against a mean
+of 4.58 periods with the 50 uA sources (392 and 397 s CPU). At 3.00 GHz they came 4.1 to 6.0 periods
+past it.
+
+10. The starve device of the toggle master on en itself, and the hold switch on next from a third
+    inverter, so that the master's tail runs before next is let go (short deck above). The release
+    that fell in the master's transparent phase still left next within 0.1 V of next_n, and one
+    phase of four came 9.99 periods past the first count. Not kept.
+11. The keep pairs of both toggle latches of div23_cml widened from 4 to 6 um, as wide as their data
+    pairs, with the hold of attempt 8 unchanged. The short deck with the bias block at 0.22 V gave
+    first edges on the tap's staircase at all 8 phases (table above). Through `signoff sim
+    signoff/pll.toml restart --corner slow` (bench of 2a58105) every release gave a first edge, but
+    the offset read 489.63 ps (3.00 GHz) and 402.90 ps (3.14 GHz), with latencies of 1523.9 and
+    1758.8 ps against 1459.2 and 1457.7 ps with the 50 uA sources. At 3.00 GHz ratio 24 at phase 5
+    and ratio 25 at phase 6 came one period late, and at 3.14 GHz ratio 25 at phases 6 to 12, one
+    period after ratio 24 at the same phases. The cycles bench's preset deck at slow, rerun with
+    these cells, gave its first divider edge 29.0 periods after the converted edge (32.1 before), and
+    div23_cml's first two output pulses after the release were 67 and 49 ps wide. The divider bench
+    at fast counted all 128 divisions. Not kept: the first division is still long in the whole deck,
+    and typ and fast of the restart bench were not run.
