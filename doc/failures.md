@@ -280,8 +280,9 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   ratio 24, phase 5) and gives first edges as late as 7.19 periods past the first count (3.14 GHz,
   ratio 25), against a mean of 4.58 with the 50 uA sources (signoff sim on 2a58105). Keep pairs
   in div23_cml's toggle latches as wide as their data pairs removed the stop, but releases still
-  came one period late at slow, and the whole deck's first edge came 29.0 periods after the
-  converted edge (attempt 11 of the restart offset attempts). Not fixed yet: the first cell must
+  came one period late at slow, the whole deck's first edge came 29.0 periods after the converted
+  edge, and the divider bench missed 87 of 128 divisions at slow (attempt 11 of the restart offset
+  attempts), so they were not kept. Not fixed yet: the first cell must
   start from its hold at full swing at the bias block's current and the QVCO's swing.
 
 ## Phase detector and sampler

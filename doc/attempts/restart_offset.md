@@ -387,5 +387,6 @@ past it.
     period after ratio 24 at the same phases. The cycles bench's preset deck at slow, rerun with
     these cells, gave its first divider edge 29.0 periods after the converted edge (32.1 before), and
     div23_cml's first two output pulses after the release were 67 and 49 ps wide. The divider bench
-    at fast counted all 128 divisions. Not kept: the first division is still long in the whole deck,
-    and typ and fast of the restart bench were not run.
+    (`signoff sim`, 50 uA sources, 3.14 GHz) counted all 128 divisions at fast but missed 87 of 128
+    at slow (37 late, 50 early), so the wider pairs break the running chain at slow. Not kept. The
+    restart bench at typ and fast and the divider bench at typ were not run with these cells.
