@@ -371,7 +371,9 @@ signoff/pll.toml restart --corner slow` on commit 2a58105 with the cells of atte
 a release with no first edge before the request fell (3.14 GHz, ratio 24, phase 5), and the first
 edges of the other releases at 3.14 GHz came 4.9 to 7.2 periods past the first count, against a mean
 of 4.58 periods with the 50 uA sources (392 and 397 s CPU). At 3.00 GHz they came 4.1 to 6.0 periods
-past it.
+past it. At typ the bench with the bias block read 170.20 ps (3.00 GHz) and 161.14 ps (3.14 GHz),
+within 0.01 ps of the runs with the 50 uA sources (`signoff sim signoff/pll.toml restart --corner
+typ` on 2a58105, build/rst_typ).
 
 10. The starve device of the toggle master on en itself, and the hold switch on next from a third
     inverter, so that the master's tail runs before next is let go (short deck above). The release
