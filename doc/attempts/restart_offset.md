@@ -373,7 +373,8 @@ edges of the other releases at 3.14 GHz came 4.9 to 7.2 periods past the first c
 of 4.58 periods with the 50 uA sources (392 and 397 s CPU). At 3.00 GHz they came 4.1 to 6.0 periods
 past it. At typ the bench with the bias block read 170.20 ps (3.00 GHz) and 161.14 ps (3.14 GHz),
 within 0.01 ps of the runs with the 50 uA sources (`signoff sim signoff/pll.toml restart --corner
-typ` on 2a58105, build/rst_typ).
+typ` on 2a58105, build/rst_typ). At fast it read 167.98 and 161.76 ps, against 168.01 and 161.62 ps,
+with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_fast).
 
 10. The starve device of the toggle master on en itself, and the hold switch on next from a third
     inverter, so that the master's tail runs before next is let go (short deck above). The release
