@@ -122,3 +122,24 @@ def test_block_figures_wire_each_run_to_its_figure(monkeypatch, tmp_path):
     answers[2] = {0: 35.3e-12, 32: 5.75e-12, 63: -29.1e-12}
     with pytest.raises(ParameterError):
         bench.block_figures(corner)
+
+
+def test_a_restart_without_a_first_edge_leaves_only_the_lock_rows(monkeypatch, capsys):
+    from qpll.edges import MeasureError
+    from qpll.model import bench
+    from qpll.ngspice import SimulationError
+
+    def no_edge(corner):
+        raise MeasureError("ratio 24, phase 5: no divider edge after the converted edge")
+
+    def crashed(corner):
+        raise SimulationError("ngspice exited with 1")
+
+    print("a release with no first edge gives no restart figures and says why")
+    monkeypatch.setattr(bench, "restart_at", no_edge)
+    assert bench.restart_or_none(None) is None
+    assert "no divider edge" in capsys.readouterr().out
+    print("a crashed simulation still stops the bench")
+    monkeypatch.setattr(bench, "restart_at", crashed)
+    with pytest.raises(SimulationError):
+        bench.restart_or_none(None)

@@ -421,6 +421,19 @@ def restart_at(corner):
                             f"{restartbench.RATIOS[0]} and {restartbench.RATIOS[1]} at {ends} GHz")
 
 
+def restart_or_none(corner):
+    """The restart figures, or None with the reason printed when a release gave no first edge.
+
+    Cold lock and relock need them, while the loop's figures and the jitter do not, so a restart
+    that the circuit does not make leaves only the lock rows without a figure.
+    """
+    try:
+        return restart_at(corner)
+    except MeasureError as failure:
+        print(f"restart runs failed: {failure}", flush=True)
+        return None
+
+
 PARTS = ("all", "loop_gain")
 
 
@@ -436,7 +449,7 @@ def main(arguments):
         values, middle, ends = loop_gain(corner)
         if part == "all":
             found, delays, preset = block_figures(corner)
-            restart = restart_at(corner)
+            restart = restart_or_none(corner)
             jitter_at_slow(corner, middle, delays)
     except (SimulationError, RawError, MeasureError, ParameterError) as failure:
         print(f"model bench failed: {failure}", flush=True)
@@ -448,6 +461,9 @@ def main(arguments):
     if part == "loop_gain":
         return 0
     print_block_figures(found, preset)
+    if restart is None:
+        print("cold lock and relock not run: the restart runs gave no latency", flush=True)
+        return 0
     print(f"restart_remainder_ps = {restart.remainder() * 1e12:.2f}")
     print(f"restart_late_ps = {restart.late * 1e12:.2f}")
     print(f"restart_early_ps = {restart.early * 1e12:.2f}")
