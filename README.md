@@ -196,6 +196,16 @@ These were found in the benches and are not yet fixed:
   edge at slow, past the falling edge of ref that launches p in lock. pll_core keeps the first
   count on p until the next rising edge of ref, 0.4 to 1.8 ns before the first divider edge. The
   flow that would time that window is not built.
+- At slow the first divider cell, div23_cml, comes out of its hold at about 0.1 V of swing on the
+  bias block's 42 uA and the QVCO's tap swing, so the first division after a release runs up to 8
+  VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run) or gives
+  no edge (restart bench at 3.14 GHz). Every wake, restart of band search and start from CLOSE
+  goes through that division, so the cycles, restart and lock rows at slow have no figure (doc/
+  failures.md, Divider restart). Wider keep pairs in its toggle latches removed the stop but
+  miscounted the running chain at slow, and were not kept.
+- The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench by
+  hand), against +3.8 and +7.5 ps from the detector driving the pump alone. About 0.29 uA leaves
+  the filter at zero error for a reason not yet traced.
 - The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
   the filter droops by 3 mV in only 3.0 us at fast, 8.8 us at typ and 10.5 us at slow. That sets
   the longest standby after which relock is judged.
@@ -207,7 +217,8 @@ These were found in the benches and are not yet fixed:
 - The divider tap and its dummy take 6.7 mW against 5 mW in the power budget, and the enable pass
   switch of cml_buffer settles in about 40 ns at slow.
 - The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
-  the bias block.
+  the bias block, and the divider and restart benches drive the tap with a 0.3 V sine where the
+  QVCO gives 0.22 V at slow. The restart bench takes its currents from the bias block.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
   closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
   37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 16 to 22
