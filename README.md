@@ -200,8 +200,8 @@ These were found in the benches and are not yet fixed:
   bias block's 42 uA and the QVCO's tap swing, so the first division after a release runs up to 8
   VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run) or gives
   no edge (restart bench at 3.14 GHz). Every wake, restart of band search and start from CLOSE
-  goes through that division, so the cycles, restart and lock rows at slow have no figure (doc/
-  failures.md, Divider restart). Wider keep pairs in its toggle latches removed the stop but
+  goes through that division, so the cycles, restart and lock rows at slow have no figure
+  (doc/failures.md, Divider restart). Wider keep pairs in its toggle latches removed the stop but
   miscounted the running chain at slow, and were not kept.
 - The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench by
   hand), against +3.8 and +7.5 ps from the detector driving the pump alone. About 0.29 uA leaves
