@@ -345,11 +345,15 @@ Review of the landed corners
        release, on the falling edge of ref after the edge that the restart cell takes. The
        co-simulation gives the held chain's edge and no edge at the release. The released chain
        reads p of its first division up to 3.1 ns after the converted edge at slow, so the first
-       count stays on p until the rising edge of ref after the release.
+       count stays on p until the rising edge of ref after the release. At slow the first cell
+       comes out of the hold at about 0.1 V of swing on the bias block's current, so the first
+       division runs long or gives no edge. The restart bench now takes its currents from the
+       bias block and shows it; the cell is not mended yet (pending).
      - Restart bench hold from a running chain at both carry values and both range ends (an edge
-       0.35 to 0.97 ns after the request falls, schematic, restart bench on 9904146); tb_div_clock, tb_pll_core (held edge ignored,
-       p holds the first count through its last read) and the logic bench's hold from a running
-       divider at both carry values.
+       0.35 to 0.97 ns after the request falls, schematic, restart bench on 9904146); tb_div_clock,
+       tb_pll_core (held edge ignored, p holds the first count through its last read) and the
+       logic bench's hold from a running divider at both carry values; the cycles bench's start
+       runs at every corner and its wake at typ on the whole transistor deck.
    * - DR32
      - Over a continuous phase of the oscillator against the reference the first edge spans a
        whole VCO period, so its worst offset is T/2 (159 to 167 ps), while eight tap phases show
