@@ -210,8 +210,9 @@ Review of the first closed loop
      - Each detector output has its own driver two stages from the edge node, skewed so that both switches
        of a side conduct through the crossing, and the pump's dummy node is held by a symmetrical
        OTA.
-     - Own row pump_offset (bench/detector_pump.sp) at every corner. The cycles bench and its static_offset
-       row are pending. The loop bench prints its final phase.
+     - Own row pump_offset (bench/detector_pump.sp) at every corner, and own row static_offset
+       (cycles bench, whole deck, every corner), which reads +9.96 ps at typ and +10.43 ps at fast
+       by hand and is pending. The loop bench prints its final phase (+8.43 ps at typ).
    * - DR20
      - The CML divider cell with the TSPC chain miscounted at the slow corner (ratios 26.7 and 26.0,
        then no edge).
@@ -306,10 +307,12 @@ Review of the changed plan
      - Run bias and oscillator first with the divider held until the drift is under 20 ppm, release
        through the restart path, apply offsets larger than the static offset in both signs, and fit
        the pump charge against the offset with the drift removed.
-     - Cycles bench (qpll/cyclesbench.py): the whole deck started in lock by register writes,
-       put into standby and woken, with the ten divisions after the wake counted and their pump
-       charges signed (own rows wake_count and wake_sign at typ). The offsets of both signs and
-       the fit of the static offset are not built yet and are listed as pending.
+     - Cycles bench (qpll/cyclesbench.py): the whole deck started from CLOSE with the divider
+       held through the preset, released through the restart cell, with the converter gain
+       written 60 ps of first code high and low, and every cycle's charge set against its own
+       measured error, so the creep moves the points along the line (rows lock_cycles_count,
+       lock_cycles_sign and static_offset at every corner); at typ also a wake (own rows
+       wake_count and wake_sign).
 
 Review of the landed corners
 ----------------------------
