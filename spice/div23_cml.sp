@@ -13,8 +13,6 @@ XMtail_n tail_n en_tail vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 XMtail_p tail_n en_tail vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
 XMenable_n enable_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
 XMenable_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
-XMenable_nn enable_nn enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static
-XMenable_np enable_nn enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, static
 XCbias ib vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail kickback
 
 * mid-swing reference for the single-ended gate inputs
@@ -50,14 +48,14 @@ XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 * high, and the TSPC cells hold co low and modout high. The first clock low phase after the release then
 * raises co and reads modin and p like the one after every output edge, so the first division lasts the
 * programmed ratio plus one period.
-* The toggle master is the only latch whose data disagrees while held. Its tail current is taken from vdd
-* through tm_tail while held, so the data pair can't pull next_n down and the hold doesn't depend on eoc
-* and p. A release late in the clock's high phase would otherwise resolve next from a weak and
-* p-dependent difference. The starve device lets go just after the force, from a second inverter.
-XMtmstarve tm_tail enable_nn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; lifts tm_tail above the clock high level at 300 uA
+* The toggle master is the only latch whose data disagrees while held. Its tail keeps running, and the
+* force on next outweighs the data pair, so next stays low in the transparent phase and the keep pair
+* restores the full difference in the hold phase. Do not starve the master's tail while held: tm_tail then
+* takes 150 to 250 ps to come down after the release at slow, the first transparent phase ends with next
+* near next_n, and the ring takes up to 8 VCO periods to regain its swing.
 * Each hold switch sinks into a mirror device sized for about twice what its load passes, so it pulls
 * as hard as a switch to ground while the tails run and draws nothing once en_tail clamps the mirror.
-XMtmforce next enable_n tm_force vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds next low while both loads pull up
+XMtmforce next enable_n tm_force vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds next below next_n against the data pair
 XMtmforce_tail tm_force ib vss vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.2p ad=9.6p ps=56u pd=52.8u  ; 24 units, 1.2 mA
 XMtsforce state enable_n ts_force vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, data agrees while held
 XMtsforce_tail ts_force ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=27.5u pd=20.4u  ; 10 units, 500 uA
