@@ -16,7 +16,10 @@ XMenable_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XCbias ib vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail kickback
 
 * mid-swing reference for the single-ended gate inputs
-XMreftail vref ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, half a latch current
+* The latch tails run at a low drain voltage and give less than their nominal current, so 2.5 units put vref
+* near the middle of the swing. With 3 units it sat 0.05 V low at slow, and after the divide by 3 at the start of a
+* division the toggle master evaluated 0 from its two low inputs only 0.05 V apart.
+XMreftail vref ib vss vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=0.85p ps=11.36u pd=5.68u  ; 2.5 units
 XRref vdd vref vss rppd w=1u l=6u  ; same as the latch loads
 XCref vref vss cap_cmim w=10u l=10u  ; 150 fF absorbs clock kickback
 
@@ -48,14 +51,15 @@ XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 * high, and the TSPC cells hold co low and modout high. The first clock low phase after the release then
 * raises co and reads modin and p like the one after every output edge, so the first division lasts the
 * programmed ratio plus one period.
-* The toggle master is the only latch whose data disagrees while held. Its tail keeps running, and the
-* force on next outweighs the data pair, so next stays low in the transparent phase and the keep pair
-* restores the full difference in the hold phase. Do not starve the master's tail while held: tm_tail then
-* takes 150 to 250 ps to come down after the release at slow, the first transparent phase ends with next
-* near next_n, and the ring takes up to 8 VCO periods to regain its swing.
+* The toggle master is the only latch whose data disagrees while held. While held, its tail runs through
+* the keep pair in both clock phases, so next stays low at full swing, and tm_tail stays at its running
+* level. Do not starve the tail from vdd instead: tm_tail then takes 150 to 250 ps to come down after the
+* release at slow, the first transparent phase ends with next near next_n, and the ring takes up to 8 VCO
+* periods to regain its swing.
+XMtmsteer tm_hold enable_n tm_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate above the clock high level takes the tail while held
 * Each hold switch sinks into a mirror device sized for about twice what its load passes, so it pulls
 * as hard as a switch to ground while the tails run and draws nothing once en_tail clamps the mirror.
-XMtmforce next enable_n tm_force vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds next below next_n against the data pair
+XMtmforce next enable_n tm_force vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets next low, which the keep pair then holds
 XMtmforce_tail tm_force ib vss vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.2p ad=9.6p ps=56u pd=52.8u  ; 24 units, 1.2 mA
 XMtsforce state enable_n ts_force vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, data agrees while held
 XMtsforce_tail ts_force ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=27.5u pd=20.4u  ; 10 units, 500 uA
