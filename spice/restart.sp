@@ -63,10 +63,34 @@ XMbkeep_n b b_n b_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 XRbload b vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
 XRbload_n b_n vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
 
+* second retime stage
+* A converted edge near the retime's decision point leaves a and b between the rails for a while, and en
+* then reaches div23_cml at any point of its clock, that cell's own decision point included, which can
+* start the chain from a wrong state. The second master-slave pair gives the first one a whole tap period
+* to settle, for one VCO period more latency.
+XMdtail d_tail ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, 150 uA
+XMdclock d_data tapn d_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as in the first master
+XMdhold d_hold tapp d_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as in the first master
+XMddata d_n b d_data vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; switches 150 uA with 0.48 V
+XMddata_n d b_n d_data vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; switches 150 uA with 0.48 V
+XMdkeep d_n d d_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; regeneration pair
+XMdkeep_n d d_n d_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; regeneration pair
+XRdload d vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
+XRdload_n d_n vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
+XMetail e_tail ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, 150 uA
+XMeclock e_data tapp e_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as in the first slave
+XMehold e_hold tapn e_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as in the first slave
+XMedata e_n d e_data vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; switches 150 uA with 0.48 V
+XMedata_n e d_n e_data vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; switches 150 uA with 0.48 V
+XMekeep e_n e e_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; regeneration pair
+XMekeep_n e e_n e_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; regeneration pair
+XReload e vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
+XReload_n e_n vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
+
 * retimed edge to CMOS
 XMctail c_tail ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 units, 100 uA
-XMcpair c_up b c_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switches the tail with 0.48 V
-XMcpair_n c_down b_n c_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switches the tail with 0.48 V
+XMcpair c_up e c_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switches the tail with 0.48 V
+XMcpair_n c_down e_n c_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switches the tail with 0.48 V
 XMcup_diode c_up c_up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; low impedance pair load
 XMcup_out c_out c_up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1:2 pull-up
 XMcdown_diode c_down c_down vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; low impedance pair load
@@ -91,6 +115,10 @@ XCwa a vss cparasitic c=2f
 XCwa_n a_n vss cparasitic c=2f
 XCwb b vss cparasitic c=2f
 XCwb_n b_n vss cparasitic c=2f
+XCwd d vss cparasitic c=2f
+XCwd_n d_n vss cparasitic c=2f
+XCwe e vss cparasitic c=2f
+XCwe_n e_n vss cparasitic c=2f
 XCwc_out c_out vss cparasitic c=1f
 XCwbias ib vss cparasitic c=4f
 XCwtapp tapp vss cparasitic c=3f
