@@ -115,3 +115,21 @@ last cell reads them.
 These are schematic runs of `signoff sim signoff/pll.toml divider --corner X` on the deck of commit
 9904146 (build/div/typ, slow and fast, typ and slow side by side). CPU is that of the whole command,
 both sequences together.
+
+### With the hold of the restart offset attempt 13
+
+Commit ae62c65 steers the toggle master's tail of div23_cml into its keep pair while the chain is
+held and sets vref's reference tail to 2.5 units, which moves the running master's threshold. The
+bench was rerun on that cell (the later commit 4e8ff16 changes only the restart cell, which the
+bench does not hold).
+
+| Corner | miscounts_late | miscounts_early | miscounts | divisions | start_edge | CPU | Wall |
+|---|---|---|---|---|---|---|---|
+| typ | 0 | 0 | 0 | 128 | 16.802 ns | 274 s | 4.6 min |
+| slow | 0 | 0 | 0 | 128 | 16.841 ns | 261 s | 4.4 min |
+| fast | 0 | 0 | 0 | 128 | 16.778 ns | 273 s | 4.6 min |
+
+These are schematic runs of `signoff sim signoff/pll.toml divider --corner X` (slow on ae62c65,
+typ and fast on 4e8ff16 side by side, build/signoff/pll.sim.divider and build/divfast). The slow
+run with the cell of 54757d8, which only dropped the starve device, also counted all 128 divisions
+(start edge 16.846 ns, 264 s of CPU).
