@@ -47,8 +47,9 @@ request because the tap must run for the retime. en (en_div from the restart cel
 chain, with the tails biased, so the first division after the release runs at full current. Small NMOS
 switches on enable_n hold the four latches, and each sinks into a mirror device instead of ground. The
 output converters are held at co low and modout high. Only the toggle master's data disagrees with its
-held state (next = not state or (eoc and p) reads 1), so its tail current is taken from vdd through a
-PMOS on tm_tail while held. That device lets go from a second inverter, just after the switch on next.
+held state (next = not state or (eoc and p) reads 1), so while held an NMOS on enable_n steers its tail
+into the keep pair in both clock phases, and the data pair gets almost none (attempt 13). Up to attempt
+11 a PMOS took that tail current from vdd instead, which left tm_tail high at the release.
 The TSPC cells hold modout high with a PMOS on en and cut the pull-up of ax while en is low. Their clock
 stays low while held because co of div23_cml does.
 
@@ -393,3 +394,118 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     (`signoff sim`, 50 uA sources, 3.14 GHz) counted all 128 divisions at fast but missed 87 of 128
     at slow (37 late, 50 early), so the wider pairs break the running chain at slow. Not kept. The
     restart bench at typ and fast and the divider bench at typ were not run with these cells.
+12. The toggle master's tail keeps running while the chain is held, and the starve device and its
+    inverter are gone (commit 54757d8). The force on next (a 1 um switch into the 1.2 mA mirror)
+    keeps next below next_n in the transparent phases, and the keep pair restores the full
+    difference in the hold phases. With the starve device, tm_tail sat at about 0.78 V while held
+    and came down to its running level of about 0.3 V only 150 to 250 ps after en_div rose at
+    slow. The first transparent phase after the release then ended with next within 0.03 V of
+    next_n, and the ring took several periods to regain its swing (short deck of the table above,
+    bias block at 0.22 V, release at 15.74 ns: next less next_n -0.023 V at the end of the first
+    transparent phase and +0.05 V one period later). With the tail running, it reads +0.22 V at the
+    end of the first transparent phase (3.14 GHz, 0.3 V).
+
+    Short decks at slow, 3.14 GHz, 0.3 V, bias block, ratio 24 and 8 phases (103 s of CPU each)
+    gave first edges 4.03 to 4.91 periods past the first count, on the tap's staircase in steps of
+    T/8, against 4.91 to 5.78 periods with the cells of attempt 8.
+
+    Through `signoff sim signoff/pll.toml restart --corner slow` on the cells of 54757d8 (706 s of
+    CPU, 5.9 minutes of wall time) every release gave a first edge. The columns are those of the
+    Results table.
+
+    | Range end | Latency | Residual | Late | Early | Worst | Gap | offset_ps | Hold edge | Repeat |
+    |---|---|---|---|---|---|---|---|---|---|
+    | 3.00 GHz | 1453.15 | 119.82 | 169.80 | -169.32 | 169.80 | 24.42 | 182.01 | 746 / 677 | 4.17 |
+    | 3.14 GHz | 1776.63 | 502.74 | 472.12 | -492.99 | 492.99 | 23.51 | 504.74 | 744 / 779 | 4.31 |
+
+    At 3.00 GHz every release lies on the staircase. The first edge less the phase of its converted
+    edge is the same within 0.001 T at each ratio, and ratio 25 comes 0.078 T (26 ps) after ratio
+    24, so the worst is 15/32 T plus 13 ps. At 3.14 GHz two faults remain.
+
+    - Ratio 24, phase 3 came one period after both neighbours on the staircase. Its converted edge
+      lay at 0.992 of the VCO period, at the decision point of the restart cell's retime, and
+      en_div rose 938 ps after it, between the 838 ps of phase 2 and the 1029 ps of phase 4 (one
+      tap period later). en_div therefore reached div23_cml late in the master's transparent
+      phase, which is the window that the Analysis of the continuous-phase bench describes.
+    - Every release at ratio 25 came 2.15 periods after ratio 24 at the same phase, so the first
+      division ran two periods long. Short decks at 3.14 GHz, ratio 25 and 4 phases show the same
+      with the cells of attempt 8 (6.56 to 7.05 periods past the first count where an edge came)
+      and of this attempt (6.28 to 7.04). The first cell's first cycle after the release is the ÷3
+      of p0 = 1, and after it next falls to only 0.05 V below next_n. clk1 then gives a low pulse
+      0.55 T wide that reaches only 0.22 to 0.25 V, and the chain's first division counts one clk1
+      cycle more. With the 50 uA sources of attempt 9 the latency at 3.14 GHz lay within 2 ps of
+      that at 3.00 GHz, so ratio 25 did not run long there. Force mirrors of 100 uA instead of
+      500 uA on the three latches whose data agree while held, which hold eoc and state at their
+      running swing, left it unchanged (6.28 to 7.04, short deck).
+
+    The divider bench (`signoff sim signoff/pll.toml divider --corner slow` on 54757d8, 264 s of
+    CPU) counted all 128 divisions, since the starve device was off whenever the chain ran. At typ
+    the restart bench on 54757d8 stopped at 3.00 GHz (ratio 24, phase 1: two divider edges before
+    the hold). Short decks at typ, 3.00 GHz, ratio 24 show the cause. en_div rises 289 to 293 ps
+    after a rising tap edge there (T = 333 ps), late in the master's transparent phase, and at
+    phases 1 to 5 of 16 the chain gave a divider edge about 2.7 periods after the release, 14 to 15
+    periods ahead of the count. The running master's data pair pulls next_n down against the
+    force in every transparent phase while held, so the held state is weak, and a release late in
+    that phase can start the chain from another state. Replaced by attempt 13.
+13. While held, an NMOS on enable_n from tm_tail to tm_hold steers the toggle master's tail into its
+    keep pair in both clock phases (commit ae62c65). Its gate sits above the clock's high level, so
+    the data pair gets almost none of the tail, next stays low at the keep pair's full swing, and
+    tm_tail stays near its running level. The same commit sets vref's reference tail to 2.5 units
+    instead of 3. The latch tails run at a drain voltage of about 0.27 V and give less than their
+    nominal current, while the reference tail does not, so vref sat at 0.89 V at slow, 0.05 V
+    below the middle of the swing. A master that evaluated 0 from two low inputs (state_n and eoc
+    after the ÷3 at the start of a division) then ended its transparent phase only 0.05 V apart,
+    and that was the two extra periods of ratio 25 at 3.14 GHz. With 2.5 units vref reads 0.935 V.
+
+    Short decks (bench's deck function, slow, 0.3 V, bias block, by hand) gave these first edges,
+    in periods past the first count.
+
+    | Case | Cells | First edges |
+    |---|---|---|
+    | 3.14 GHz, ratio 25, 4 phases | attempt 8 | 5.30 to 7.05, no edge at the repeat |
+    | 3.14 GHz, ratio 25, 4 phases | attempt 12 | 6.28 to 7.04 |
+    | 3.14 GHz, ratio 25, 4 phases | this attempt | 4.11 to 4.87, steps of T/4 |
+    | 3.14 GHz, ratio 24, phases 10 to 14 of 64 | attempt 12 | 3.98, 3.99, none, 4.95, 4.94 |
+    | 3.14 GHz, ratio 24, phases 10 to 14 of 64 | steer device alone | 4.00, 3.98, 4.97, 4.96, 4.94 |
+    | 3.00 GHz at typ, ratio 24, phases 1 to 6 of 16 | attempt 12 | five early edges, then 4.05 |
+    | 3.00 GHz at typ, ratio 24, phases 1 to 6 of 16 | steer device alone | 4.35 to 4.05, steps of T/16 |
+
+    In the rows of phases 10 to 14 of 64, en_div rose 185, 210, 252, 297 and 12 ps after a rising
+    tap edge, so the steer device took the release at 252 ps, late in the master's transparent
+    phase, onto the next step of the staircase. The running swing at slow (3.14 GHz, 2 to 6 ns
+    after a release) went from -0.12 to +0.22 V to -0.19 to +0.21 V on next less next_n and from
+    -0.17 to +0.36 V to -0.30 to +0.34 V on state less state_n.
+
+    The divider bench (`signoff sim signoff/pll.toml divider --corner slow` on ae62c65, 261 s of
+    CPU) counted all 128 divisions. Through `signoff sim signoff/pll.toml restart --corner slow`
+    on ae62c65 with the restart cell of attempt 8 (773 s of CPU) every release at 3.14 GHz lay on
+    the staircase at both ratios (3.94 to 4.93 periods past the first count), but the bench stopped
+    at 3.00 GHz, ratio 24, phase 8, whose first edge came 13.1 periods ahead of the count. Its
+    converted edge lay at 0.044 of the VCO period, near the retime's decision point, and en_div
+    rose 959 ps after it, between the 840 and 1044 ps of its neighbours. A short deck at phases 31
+    to 33 of 64 repeated it at phase 31, where en_div rose 238 ps after a rising tap edge (0.71 T),
+    slowly, so that enable_n was still at 0.88 V at the end of the master's transparent phase. The
+    force and the steer device let go across the clock edge, next stayed within 0.1 V of next_n for
+    three periods, and the chain gave its first edge after about 5 periods. The cell is kept, and
+    attempt 14 keeps such releases away from it.
+14. A second master-slave pair at the tap follows the restart cell's retime (commit 4e8ff16). A
+    converted edge near the retime's decision point leaves its latches between the rails for a
+    while, and en_div then rose anywhere within a tap period. With the second pair the first one
+    has a whole tap period to settle, for one VCO period more latency and two more latches of 3 units on
+    vdd_div (300 uA at a 50 uA reference). A short deck at slow, 3.00 GHz, ratio 24, phases 30 to 33 of
+    64 gave en_div 54, 61, 88 and 202 ps after a rising tap edge and first edges 4.85 to 4.81
+    periods past the first count, all on one step.
+
+    Through `signoff sim signoff/pll.toml restart --corner slow` on 4e8ff16 (774 s of CPU, 6.6
+    minutes of wall time) every release lay on the staircase:
+
+    | Range end | Latency | Residual | Late | Early | Worst | Gap | offset_ps | Hold edge | Repeat |
+    |---|---|---|---|---|---|---|---|---|---|
+    | 3.00 GHz | 1766.8 | 433.5 | 157.55 | -157.15 | 157.55 | 24.42 | 169.76 | 728 / 837 | 3.71 |
+    | 3.14 GHz | 1721.7 | 447.78 | 150.68 | -151.12 | 151.12 | 23.51 | 162.87 | 842 / 779 | 3.68 |
+
+    The first edge less the phase of its converted edge is the same within 0.004 T at both ratios
+    and range ends, so the worst is 15/32 T plus 1 ps, and the widened offset lies 3.1 and 3.7 ps
+    above T/2. The row is still missed at slow by T/2 itself, as at typ and fast (Analysis of the
+    continuous-phase bench). The latency grew by about one VCO period, so the logic's first count
+    of ratio less 4 now leaves a residual of 1.3 to 1.4 periods, which the model carries.
