@@ -509,3 +509,32 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     above T/2. The row is still missed at slow by T/2 itself, as at typ and fast (Analysis of the
     continuous-phase bench). The latency grew by about one VCO period, so the logic's first count
     of ratio less 4 now leaves a residual of 1.3 to 1.4 periods, which the model carries.
+
+    The same bench on 4e8ff16 at typ (`--corner typ`, 1017 s of CPU, 8.6 minutes of wall time on a
+    loaded machine) and fast (`--corner fast`, 1118 s, 9.4 minutes) gave these figures.
+
+    | Corner | Range end | Latency | Residual | Late | Early | Worst | Gap | offset_ps | Hold edge | Repeat |
+    |---|---|---|---|---|---|---|---|---|---|---|
+    | typ | 3.00 GHz | 1464.2 | 130.86 | 321.72 | -322.62 | 322.62 | 23.18 | 334.21 | 537 / 541 | 2.55 |
+    | typ | 3.14 GHz | 1564.4 | 290.54 | 149.83 | -149.31 | 149.83 | 22.26 | 160.96 | 557 / 529 | 2.53 |
+    | fast | 3.00 GHz | 1200.1 | -133.27 | 156.49 | -156.75 | 156.75 | 22.50 | 168.00 | 387 / 388 | 1.85 |
+    | fast | 3.14 GHz | 1166.2 | -107.73 | 149.47 | -150.94 | 150.94 | 21.59 | 161.74 | 389 / 405 | 1.84 |
+
+    Fast reads as before the change (167.98 and 161.76 ps). At typ, 3.14 GHz lies on the staircase,
+    but at 3.00 GHz every release at ratio 25 came exactly one period earlier than ratio 24 at the
+    same phase, which doubles the offset to 334.21 ps. Short decks at typ, 3.00 GHz, ratios 24 and
+    25 at phases 1 and 8 of 16 show the same step with the cells of ae62c65 and the one-stage
+    restart cell (4.35 and 3.92 periods past the first count at ratio 24, 3.36 and 2.92 at ratio 25),
+    so the second retime stage is not its cause, and vref of 3 units instead of 2.5 left it
+    unchanged. At typ, 3.00 GHz, en_div rises 288 to 294 ps after a rising tap edge (0.87 T), late
+    in the master's transparent phase, at every phase of the grid, whereas at slow it rises 54 to
+    88 ps after one, early in the hold phase. A release there is decided by the master itself. At
+    ratio 24 next ended that transparent phase 0.16 V below next_n and the master flipped one
+    transparent phase later, while at ratio 25 the swallow path (eoc and p0 both high) pulled
+    next_n down as well, next ended the following hold phase 0.07 V above next_n, so the master
+    flipped from the transparent phase in which en_div rose, and the first edge came one period
+    earlier. en_div thus lies about 0.6 to 0.7 T later in the tap's period at typ than at slow, more
+    than the hold phase is wide, so neither tap edge in the restart cell keeps en_div in the
+    master's hold phase at every corner. The release
+    of the master's hold must be retimed by the tap inside div23_cml, in its hold phase, which is
+    not built yet.
