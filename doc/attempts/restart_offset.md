@@ -474,7 +474,17 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     tap edge, so the steer device took the release at 252 ps, late in the master's transparent
     phase, onto the next step of the staircase. The running swing at slow (3.14 GHz, 2 to 6 ns
     after a release) went from -0.12 to +0.22 V to -0.19 to +0.21 V on next less next_n and from
-    -0.17 to +0.36 V to -0.30 to +0.34 V on state less state_n.
+    -0.17 to +0.36 V to -0.30 to +0.34 V on state less state_n. The block testbench (`make block
+    BENCH=div23_cml_tb CORNER=slow`, 3.14 GHz, 50 uA sources, 72 s of CPU on 4e8ff16 against 53 s
+    on 44aed70) gives the running cell before and after.
+
+    | Cells | ratio_fixed | ratio_p0 | ratio_p1 | co_delay_ps | co_high_ps | modout_width_ps | idd_div_ma | chain_ok |
+    |---|---|---|---|---|---|---|---|---|
+    | 44aed70 | 25.0002 | 1.989 | 2.915 | 95.2 | 408.6 | 359.7 | 2.335 | 1 |
+    | 4e8ff16 | 25 | 1.997 | 2.923 | 136.4 | 326.8 | 385.4 | 2.302 | 1 |
+
+    co now stays high for 51% of its 637 ps period instead of 64%, because next crosses the
+    centred vref later on its way up, and its delay grew by 41 ps.
 
     The divider bench (`signoff sim signoff/pll.toml divider --corner slow` on ae62c65, 261 s of
     CPU) counted all 128 divisions. Through `signoff sim signoff/pll.toml restart --corner slow`
