@@ -483,8 +483,8 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     | 44aed70 | 25.0002 | 1.989 | 2.915 | 95.2 | 408.6 | 359.7 | 2.335 | 1 |
     | 4e8ff16 | 25 | 1.997 | 2.923 | 136.4 | 326.8 | 385.4 | 2.302 | 1 |
 
-    co now stays high for 51% of its 637 ps period instead of 64%, because next crosses the
-    centred vref later on its way up, and its delay grew by 41 ps.
+    co now stays high for 51% of its 637 ps period instead of 64%, and its delay grew by 41 ps,
+    because the master's two evaluations are now about equally strong.
 
     The divider bench (`signoff sim signoff/pll.toml divider --corner slow` on ae62c65, 261 s of
     CPU) counted all 128 divisions. Through `signoff sim signoff/pll.toml restart --corner slow`
