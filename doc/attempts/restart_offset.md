@@ -548,3 +548,10 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     master's hold phase at every corner. The release
     of the master's hold must be retimed by the tap inside div23_cml, in its hold phase, which is
     not built yet.
+
+    The cycles bench's preset run at slow (whole transistor deck with pll_core, the deck, writes and
+    pll_core.vvp of the CI run of 0a95d1d, rebuilt on the cells of 4e8ff16, 541 s of CPU on one core,
+    by hand) gave its first divider edge at 253.929 ns, 24.98 VCO periods after the converted edge
+    at 245.778 ns, against 32.1 periods with the cells of attempt 8, and the next one 24.02 periods
+    later. en_div rose at 246.855 ns, 283 ps later than before because of the second retime stage,
+    and clk1 first rose 0.43 ns after it, against 3.03 ns before. The tap swung 0.76 V peak to peak.
