@@ -56,7 +56,21 @@ XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
 * level. Do not starve the tail from vdd instead: tm_tail then takes 150 to 250 ps to come down after the
 * release at slow, the first transparent phase ends with next near next_n, and the ring takes up to 8 VCO
 * periods to regain its swing.
-XMtmsteer tm_hold enable_n tm_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate above the clock high level takes the tail while held
+XMtmsteer tm_hold steer tm_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate above the clock high level takes the tail while held
+* The steer lets go only in the master's hold phase, through a latch that is transparent while cip is high.
+* A steer released late in the transparent phase leaves next and next_n close at its end, and the master
+* then resolves on eoc and p (one period early at ratio 25, typ, 3.00 GHz). A release that comes in the
+* transparent phase now waits for the next hold phase, whatever the delay of en at the corner, and the keep
+* pair holds next low until the first full transparent phase.
+XMstail st_tail ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; 3 units, 150 uA
+XMsclock st_data cip st_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; transparent with the master's hold phase
+XMshold st_hold cin st_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; holds through the master's transparent phase
+XMsdata steer en st_data vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; full CMOS swing with enable_n
+XMsdata_n steer_n enable_n st_data vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; full CMOS swing with en
+XMskeep steer steer_n st_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; regeneration pair
+XMskeep_n steer_n steer st_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; regeneration pair
+XRsload steer vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing, high at vdd while held
+XRsload_n steer_n vdd vss rppd w=1u l=12u  ; 3.2 kOhm, 0.48 V swing
 * Each hold switch sinks into a mirror device sized for about twice what its load passes, so it pulls
 * as hard as a switch to ground while the tails run and draws nothing once en_tail clamps the mirror.
 XMtmforce next enable_n tm_force vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets next low, which the keep pair then holds
@@ -146,6 +160,8 @@ XCweoc_next_n eoc_next_n vss cparasitic c=3f
 XCwvref vref vss cparasitic c=6f
 XCwbias ib vss cparasitic c=8f
 XCwenable_n enable_n vss cparasitic c=2f
+XCwsteer steer vss cparasitic c=2f
+XCwsteer_n steer_n vss cparasitic c=2f
 XCwmodin_n modin_n vss cparasitic c=3f
 XCwp_slow p_slow vss cparasitic c=1f
 XCwco_out co_out vss cparasitic c=2f
