@@ -128,33 +128,30 @@ The block testbenches in bench/blocks/ are for design work: `make block BENCH=pf
 
 ## The lock run
 
-The loop bench (qpll/loopbench.py) runs the whole transistor deck, every block of spice/ with the
-logic in d_cosim, at the typical corner only, because one time point of the deck costs about 30 ms
-on this machine (about 540 PSP103 instances). It first finds the presets at its corner with the
-detector held in reset. Two open-loop runs of 48 ns at vtune 0.40 and 0.75 V, with the converter's
-code held at 0, check that the band holds the target, give a first vtune on the chord and give the
-divider's phase after its release by the restart cell against the converted reference. The
-restart cell releases the chain at a tap edge after a converted edge, so the bench reads the
-releasing edge from en_div and shifts only the reference edges after it. Two open-loop runs of 72 ns,
-5 mV apart around it, with the reference shifted so that the divider lands 600 ps after the
-converted edge at code 0, then set vtune by the secant and give the converter's delay at the codes that the
-accumulator applies, from which the gain follows by a straight-line fit.
+The loop bench (qpll/loopbench.py) runs the whole transistor deck, every block of spice/ with
+pll_core in d_cosim, at the typical corner only, because one time point of the deck costs about
+30 ms on this machine (about 540 PSP103 instances). The deck starts as the chip would, by register
+writes: stop, the ratio, band, gain, trims and waits, then a start with search and LMS skipped, so
+that the sequencer runs BIAS and CLOSE. CLOSE holds vtune at the both-on preset with the divider
+held, restarts the divider through the restart cell and turns the pump on one cycle later.
 
-Two closed-loop runs then start from those presets at N = 24.56, side by side. In the phase step
-the reference is moved at edges 1 and 2, while the oscillator is still building up, and by a small
-ramp before the pump is enabled, so that the first compared divider edge lies 50 ps late. It lasts
-1.0 us, which a linear model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at
-which the mean frequency of the last 20 cycles stays within 10 ppm. In the frequency step the
-filter is preset 1.5 MHz / KVCO above the found vtune and the divider is in phase at the first
-compared edge; it lasts 1.0 us, because over 0.5 us the fit could not tell the damping from the
-static offset building up. Both runs use trap with at most T_VCO / 50 a time step and the KLU
-solver. Every run of the project sets `xtrtol`, because ngspice would otherwise cut trtol to 1 for
-the whole deck once it holds XSPICE devices: 7, the default, in every bench but this one, and 10
-here. With 7 the time step of the closed deck is set by the truncation error of the fast edges
-(about 190 time points a ns, 3.7 Newton iterations each, 9% of the steps rejected), and with 10 by
-its cap (about 157 a ns, almost none rejected), which saves 15% of the time. In an 80 ns run of
-the closed deck the oscillator then ran 95 ppm slower, which the presets and the loop take up.
-Device evaluation takes 85% of the time.
+The bench first finds what it writes. The filter with both presets on gives the preset voltage
+(0.5872 V at typ), two anchor bands and three points of the chosen band give the band nearest
+3.07 GHz there, and the converter table gives the gain in quarter steps of a VCO period. One run of
+the deck up to its first compared edge then gives the oscillator's settled frequency, from which N
+follows, and the first phase error. The closed runs start from that run's filter voltage, because
+their first compared edge depends on it. Two short runs up to the first compared edge check the
+reference moves of the phase step (50 ps) and the frequency step (in phase, with N lowered by
+1.5 MHz / 125 MHz), and the bench takes out what they missed.
+
+The two closed runs then run side by side for 1.0 us from the first compared edge, which a linear
+model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at which the mean
+frequency of the last 20 cycles stays within 10 ppm; over 0.5 us the frequency step's fit could
+not tell the damping from the static offset building up. Both runs use trap with at most T_VCO / 50
+a time step and the KLU solver. Every run of the project sets `xtrtol`, because ngspice would
+otherwise cut trtol to 1 for the whole deck once it holds XSPICE devices: 7, the default, in every
+bench but this one, and 10 here, where the time step is then set by its cap rather than by the
+truncation error of the fast edges, which saves 15% of the time.
 
 The bench prints `locked = 1` when the last 20 reference cycles of the phase step all lie within
 20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
@@ -166,9 +163,21 @@ cycles. It exits non-zero when a simulation fails. Because the bench sets the le
 run, every other ngspice run of the project's Python benches starts at niceness 10, and the bench
 raises its own priority where the user may.
 
-The bias and the QVCO are on in the operating point, because their enables come from active-low
-sleep outputs of the logic. The oscillator is started by a 3 mA, 130 ps current kick into each tank
-at 6 ns, because a noiseless run has nothing else to start it. The kick is the bench's, outside the IP.
+Reset is pulsed low after the operating point, because the cosimulation starts its inputs at 0
+without an event and pll_core's asynchronous reset would otherwise never act. The oscillator is
+started by a 3 mA, 130 ps current kick into each tank 30 ns after the sequencer wakes the bias
+and the oscillator, because a noiseless
+run has nothing else to start it. The kick is the bench's, outside the IP.
+
+The cycles bench (qpll/cyclesbench.py) starts the same deck the same way at every corner, with the
+reference moved from the first compared edge on so that the first divider edge meets a converted
+edge of the table's delay. It plans that move from the converted edges of the held cycles and the
+converter table rather than from the preset run's own first compared edge, whose code changes on
+the divider edge while the converter still ramps. Two runs write the gain 60 ps of first code high
+and low, every division of both is counted, each compared cycle's pump charge is set against its
+measured error, and a line through them gives the static offset. The first compared cycle is left
+out, because the presets let go in it. At typ it also puts the deck into standby, wakes it and
+counts the ten divisions after the wake's release.
 
 ## Open design issues
 
