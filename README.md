@@ -166,8 +166,8 @@ raises its own priority where the user may.
 Reset is pulsed low after the operating point, because the cosimulation starts its inputs at 0
 without an event and pll_core's asynchronous reset would otherwise never act. The oscillator is
 started by a 3 mA, 130 ps current kick into each tank 30 ns after the sequencer wakes the bias
-and the oscillator, because a noiseless
-run has nothing else to start it. The kick is the bench's, outside the IP.
+and the oscillator, because a noiseless run has nothing else to start it. The kick is the
+bench's, outside the IP.
 
 The cycles bench (qpll/cyclesbench.py) starts the same deck the same way at every corner, with the
 reference moved from the first compared edge on so that the first divider edge meets a converted
