@@ -24,7 +24,8 @@ import numpy as np
 
 from qpll import registers, vcobench
 from qpll.edges import MeasureError, crossings
-from qpll.loopbench import FIRST_EDGE, T_REF, T_VCO, Job, Schedule, find_presets, simulate
+from qpll.loopbench import (FIRST_EDGE, SHIFT_EARLIER, T_REF, T_VCO, Job, Schedule, find_presets,
+                            moved_from, simulate)
 from qpll.ngspice import SimulationError, run
 from qpll.raw import RawError, read_raw
 
@@ -54,10 +55,9 @@ MIN_JUDGED = 3
 # The wake run is made at these corners only, for its simulation time
 WAKE_CORNERS = ("typ",)
 # The logic launches the second count on the rising edge of ref after the release. That edge may
-# move as early as the reference allows (1.0 ns) and must stay this far ahead of the first
-# divider edge, the least margin that the loop bench's own moves gave.
+# move as early as the loop bench moves it, and must stay at least as far ahead of the first
+# divider edge as in the loop bench's unmoved runs (0.4 to 1.8 ns).
 LAUNCH_MARGIN = 0.4e-9
-SHIFT_EARLIEST = -1.0e-9
 
 SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
         "v(xpll.cp)", "v(xpll.vtune)", "v(xpll.xfilter.c1)", "v(xpll.en_cp)", "v(xpll.en_div)",
@@ -279,25 +279,18 @@ def in_lock_shift(preset, delays, gain, first):
         raise MeasureError("the converter table does not reach the first code")
     converted = Schedule.edge(first) + preset.held_delay() + delays[code] - delays[0]
     shift = preset.first_divider - converted
-    if not SHIFT_EARLIEST <= shift or Schedule.edge(first) + shift > \
+    if shift < -SHIFT_EARLIER or Schedule.edge(first) + shift > \
             preset.first_divider - LAUNCH_MARGIN:
         raise MeasureError(f"a reference move of {shift * 1e12:.0f} ps is outside what the "
                            "logic's launch of the second count allows")
     return shift
 
 
-def moved_from(total, first):
-    """Reference shift of total from edge first on."""
-    def shifts(cycle):
-        return total if cycle >= first else 0.0
-    return shifts
-
-
 class Record:
     """Divisions, phase errors and charges after a release of the divider.
 
     release is the reference edge after which the restart cell must release the divider, and
-    which the release's number in the run (0 for the start, 1 for a wake).
+    which is the release's number in the run (0 for the start, 1 for a wake).
     """
 
     def __init__(self, vectors, vdd, release, filter_values, which=0):

@@ -107,15 +107,19 @@ def no_shift(cycle):
     return 0.0
 
 
-def step_shift(total, first):
+def moved_from(total, first):
     """Reference shift of total from edge first on."""
-    if not -SHIFT_EARLIER <= total <= SHIFT_LATER:
-        raise MeasureError(f"a reference shift of {total * 1e12:.0f} ps lies outside "
-                           f"{-SHIFT_EARLIER * 1e12:.0f} to {SHIFT_LATER * 1e12:.0f} ps")
-
     def shifts(cycle):
         return total if cycle >= first else 0.0
     return shifts
+
+
+def step_shift(total, first):
+    """Reference shift of total from edge first on, within the loop bench's bounds."""
+    if not -SHIFT_EARLIER <= total <= SHIFT_LATER:
+        raise MeasureError(f"a reference shift of {total * 1e12:.0f} ps lies outside "
+                           f"{-SHIFT_EARLIER * 1e12:.0f} to {SHIFT_LATER * 1e12:.0f} ps")
+    return moved_from(total, first)
 
 
 def loop_deck(corner, schedule, vtune, shifts, stop, save, kicks=()):
@@ -285,7 +289,6 @@ class PresetRun:
         inside = time < self.release
         self.vtune = float(np.mean(vectors["v(xpll.vtune)"][inside][-50:]))
         self.start_vtune = start_vtune
-
 
     def held_delay(self):
         """Delay from the reference pin's edge to the converted edge in the cycles before the

@@ -9,7 +9,7 @@ import pytest
 from qpll import registers
 from qpll.cyclesbench import (LAUNCH_MARGIN, OFFSET, WAKE_WAIT, WakeSchedule, cycle_charges,
                               division_check, follows_accumulator, in_lock_shift, judged_signs,
-                              moved_from, offset_gains, paired_errors, printed_values,
+                              offset_gains, paired_errors, printed_values,
                               static_offset)
 from qpll.edges import MeasureError
 from qpll.loopbench import T_REF, T_VCO, Schedule
@@ -200,11 +200,6 @@ def test_in_lock_shift_refuses_moves_past_the_launch():
         in_lock_shift(HeldPreset(edge + LAUNCH_MARGIN / 2, held=0.0), np.zeros(256), 549, 29)
     with pytest.raises(MeasureError):
         in_lock_shift(HeldPreset(237.266e-9), delays[:100], 549, 29)
-
-
-def test_moved_from_holds_until_the_first_edge():
-    shifts = moved_from(-0.43e-9, 29)
-    assert shifts(28) == 0.0 and shifts(29) == -0.43e-9 and shifts(40) == -0.43e-9
 
 
 # charge from the filter nodes

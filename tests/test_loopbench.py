@@ -203,3 +203,11 @@ def test_trimmed_moves_take_out_what_the_short_runs_missed(monkeypatch):
     moves = loopbench.trimmed_moves(Corner(), Preset(), 8, 549, 24.55, 24.54, 29)
     assert moves[0] == pytest.approx(-366.2e-12 - 50e-12 - 68.6e-12)
     assert moves[1] == pytest.approx(-366.2e-12 - 68.6e-12)
+
+
+def test_moved_from_holds_until_the_first_edge_and_step_shift_keeps_its_bounds():
+    shifts = loopbench.moved_from(-0.43e-9, 29)
+    assert shifts(28) == 0.0 and shifts(29) == -0.43e-9 and shifts(40) == -0.43e-9
+    assert loopbench.step_shift(-0.43e-9, 29)(29) == -0.43e-9
+    with pytest.raises(MeasureError):
+        loopbench.step_shift(0.5e-9, 29)

@@ -422,7 +422,8 @@ def restart_at(corner):
 
 
 def restart_or_none(corner):
-    """The restart figures, or None with the reason printed when a release gave no first edge.
+    """The restart figures, or None with the reason printed when the restart runs give none, as
+    when a release gives no first edge.
 
     Cold lock and relock need them, while the loop's figures and the jitter do not, so a restart
     that the circuit does not make leaves only the lock rows without a figure.
