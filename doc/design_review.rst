@@ -212,7 +212,8 @@ Review of the first closed loop
        OTA.
      - Own row pump_offset (bench/detector_pump.sp) at every corner, and own row static_offset
        (cycles bench, whole deck, every corner), which reads +9.96 ps at typ and +10.43 ps at fast
-       by hand and is pending. The loop bench prints its final phase (+8.43 ps at typ).
+       (schematic, sign-off run of 44aed70) and is pending. The loop bench prints its final phase
+       (+8.43 ps at typ, same run).
    * - DR20
      - The CML divider cell with the TSPC chain miscounted at the slow corner (ratios 26.7 and 26.0,
        then no edge).

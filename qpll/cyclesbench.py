@@ -47,8 +47,9 @@ SIGN_BOUND = 10e-12
 # was seen to leave that edge's delay alone (loop bench, typ), while one 366 ps ahead moved it:
 # the accumulator sets the next code on the divider edge.
 OFFSET = 60e-12
-# In the first compared cycle after a start from CLOSE the presets let go, and their switches put
-# about +90 fC into the filter (+80.3 and +97.3 fC at typ), so the signs and the fit leave it out
+# In the first compared cycle after a start from CLOSE the presets let go, and C1 steps up at that
+# edge by about +90 fC whatever the error (+80.3 and +97.3 fC at typ), so the signs and the fit
+# leave it out
 LEFT_OUT = 1
 # Each run must give this many cycles beyond SIGN_BOUND to judge the sign
 MIN_JUDGED = 3

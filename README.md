@@ -145,7 +145,7 @@ that the sequencer runs BIAS and CLOSE. CLOSE holds vtune at the both-on preset 
 held, restarts the divider through the restart cell and turns the pump on one cycle later.
 
 The bench first finds what it writes. The filter with both presets on gives the preset voltage
-(0.5872 V at typ), two anchor bands and three points of the chosen band give the band nearest
+(0.5872 V at typ, schematic, sign-off run of 44aed70), two anchor bands and three points of the chosen band give the band nearest
 3.07 GHz there, and the converter table gives the gain in quarter steps of a VCO period. One run of
 the deck up to its first compared edge then gives the oscillator's settled frequency, from which N
 follows, and the first phase error. The closed runs start from that run's filter voltage, because
@@ -216,13 +216,15 @@ These were found in the benches and are not yet fixed:
   flow that would time that window is not built.
 - At slow the first divider cell, div23_cml, comes out of its hold at about 0.1 V of swing on the
   bias block's 42 uA and the QVCO's tap swing, so the first division after a release runs up to 8
-  VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run) or gives
-  no edge (restart bench at 3.14 GHz). Every wake, restart of band search and start from CLOSE
+  VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run at slow,
+  schematic, CI run of 0a95d1d) or gives no edge (restart bench at 3.14 GHz, schematic, sign-off
+  run of 44aed70). Every wake, restart of band search and start from CLOSE
   goes through that division, so the cycles, restart and lock rows at slow have no figure
   (doc/failures.md, Divider restart). Wider keep pairs in its toggle latches removed the stop but
   miscounted the running chain at slow, and were not kept.
-- The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench by
-  hand), against +3.8 and +7.5 ps from the detector driving the pump alone. About 0.29 uA leaves
+- The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench,
+  schematic, sign-off run of 44aed70), against +3.8 and +7.5 ps from the detector driving the
+  pump alone (detector_pump, same run). About 0.29 uA leaves
   the filter at zero error for a reason not yet traced.
 - The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
   the filter droops by 3 mV in only 3.0 us at fast, 8.8 us at typ and 10.5 us at slow. That sets
@@ -236,7 +238,8 @@ These were found in the benches and are not yet fixed:
   switch of cml_buffer settles in about 40 ns at slow.
 - The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
   the bias block, and the divider and restart benches drive the tap with a 0.3 V sine where the
-  QVCO gives 0.22 V at slow. The restart bench takes its currents from the bias block.
+  QVCO gives 0.22 V at slow (whole deck's preset run at slow, schematic, rerun by hand from the
+  CI run of 0a95d1d). The restart bench takes its currents from the bias block.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
   closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
   37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 16 to 22

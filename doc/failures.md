@@ -230,16 +230,20 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   with the divider 69 ps or less ahead the table's delay held (loop bench trim runs). The loop
   bench's trim runs take this out. The cycles bench instead plans the reference move from the held
   cycles' delay and the table's move from code 0 to the first code, and the first errors came
-  -43.5 and +34.4 ps against -40 and +40 ps planned (cycles bench by hand at typ on a0b528d).
+  -43.5 and +34.4 ps against -40 and +40 ps planned (cycles bench by hand at typ on a0b528d,
+  schematic).
 - In that run the first compared cycle of both start runs carried +80.3 and +97.3 fC whatever its
-  error, because the presets let go at that reference edge and their switches lift C1 by about
-  2.3 mV. With every cycle in it the line gave a zero at -34.0 ps and the early run's signs failed.
+  error, because the presets let go at that reference edge (pll_core turns them off there) and C1
+  steps up by about 2.3 mV at it, ahead of the converted edge. With every cycle in it the line gave a zero at -34.0 ps and the early run's signs failed.
   The bench now leaves the first compared cycle out of the signs and the fit. Without it the
   other 18 cycles gave a zero at +9.96 ps and 0.230 fC/ps, every sign right, so the static offset
   at typ sits at the row's bound, while the detector driving the pump alone gives +3.8 ps
-  (detector_pump). Where the other 6 ps come from is not traced yet.
+  (detector_pump, schematic, sign-off run of 44aed70). Where the other 6 ps come from is not
+  traced yet. The sign-off run of 44aed70 read +9.96 ps at typ and +10.43 ps at fast with the
+  60 ps moves, so the own row static_offset is missed at fast and listed.
 - With the first code moved by 40 ps the later cycles of the late run reached only 20.6 ps, 0.6 ps
-  past the zero plus the bench's 10 ps bound. The first code now moves by 60 ps.
+  past the zero plus the bench's 10 ps bound, which would have refused the fit at a zero a little
+  higher. The first code now moves by 60 ps.
 
 ## Divider restart
 
@@ -579,5 +583,6 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   hand at typ on 9fcb147, 5.97 / 5.92 / 8.62 % in the CI run of 0a95d1d).
 - In the CI run of 0a95d1d the cycles bench failed at slow in its preset run ("no converted or
   divider edge at the first compared cycle", schematic): the first compared converted edge fell
-  outside the half-period window that the bench reads after the reference edge. Not mended yet;
-  its figures serve only the pending rows lock_cycles_count and lock_cycles_sign at slow.
+  outside the half-period window that the bench reads after the reference edge. The cause is the
+  first division after the release, which ran about 8 VCO periods long because div23_cml started
+  late (Divider restart). Not mended yet; the cycles rows and static_offset are listed at slow.

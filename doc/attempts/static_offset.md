@@ -46,15 +46,15 @@ rather than off it, and the first compared cycle, in which the presets let go, i
 | Corner | Run | First errors | Zero | Slope | Divisions | Signs |
 |---|---|---|---|---|---|---|
 | typ | by hand on a0b528d, 40 ps | -43.5 / +34.4 ps | +9.96 ps | 0.230 fC/ps | all counted | right, 6 and 5 judged |
-| fast | by hand on 6ba2e07, 60 ps | -62.2 / +57.4 ps | +10.43 ps | 0.254 fC/ps | all counted | right, 8 and 7 judged |
+| fast | by hand on 6ba2e07 and in the sign-off run of 44aed70, 60 ps | -62.2 / +57.4 ps | +10.43 ps | 0.254 fC/ps | all counted | right, 8 and 7 judged |
 | slow | | | | | | stopped in the preset run |
 
 Figures are from the schematic. At typ the loop bench's final phase in lock was +8.43 ps in its
 run by hand on 62d7530, which agrees with the zero. The detector driving the pump alone gives
-+3.8 ps at typ and +7.5 ps at fast (detector_pump), so 3 to 6 ps come from the rest of the deck.
++3.8 ps at typ and +7.5 ps at fast (detector_pump, schematic, sign-off run of 44aed70), so 3 to 6 ps come from the rest of the deck.
 At zero error the filter loses 2.3 fC a cycle at typ, a mean current of 0.29 uA. The varactors'
-gate current is smaller than that (about 40 nA at 125 C, from the 3 mV droop of the held filter in
-3 us, model bench), and the pump's current when off and the mean current through R3 under the
+gate current is smaller than that (38.4 nA at most, at 125 C and 0.35 V, in the model bench's
+standby leakage run at fast, schematic, sign-off run of 44aed70), and the pump's current when off and the mean current through R3 under the
 oscillator's ripple on vtune are not measured yet.
 At slow the preset run's first division counted about 8 VCO periods too many, so the bench stops
 there (failures, Cycles bench).
