@@ -215,7 +215,8 @@ These were found in the benches and are not yet fixed:
   count on p until the next rising edge of ref, 0.4 to 1.8 ns before the first divider edge. The
   flow that would time that window is not built.
 - At slow the first divider cell, div23_cml, comes out of its hold at about 0.1 V of swing on the
-  bias block's 42 uA and the QVCO's tap swing, so the first division after a release runs up to 8
+  bias block's 42 uA and the QVCO's tap swing (a rerun by hand of the cycles bench's preset deck
+  at slow with the chain's nodes saved, schematic), so the first division after a release runs up to 8
   VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run at slow,
   schematic, CI run of 0a95d1d) or gives no edge (restart bench at 3.14 GHz, schematic, sign-off
   run of 44aed70). Every wake, restart of band search and start from CLOSE
