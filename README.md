@@ -23,22 +23,22 @@ transistor netlists in spice/ with junction areas and estimated wire loads; no b
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
 measured on the schematic blocks at the same corner, and "estimate" marks a noise figure built from
 simulated sensitivities and device noise. Unless a row says otherwise, the run is the sign-off run
-of .ci/run on a clean clone of commit 672ef8c (56 minutes on 8 cores, empty HOME), and the figures
-are given for typ / slow / fast. Rows marked "by bench" come from `signoff sim signoff/pll.toml
+of .ci/run on a clean clone of commit 44aed70 (100 minutes on 8 cores, empty HOME, nothing beside
+the clone), and the figures are given for typ / slow / fast. Rows marked "by bench" come from `signoff sim signoff/pll.toml
 BENCH --corner CORNER` on the commit named in the row. Rows that are not met or not built are
 listed in signoff/pending with their reasons, and CI prints that list. That run ended in SIGNOFF
-OPEN: 29 of 37 spec items passed, every failed item stands on signoff/pending, and the three
-planted faults were caught in 240 s. Only SIGNOFF PASS is signed off.
+OPEN: 29 of 40 spec items passed, every failed item stands on signoff/pending, and the three
+planted faults were caught in 294 s. Its lock check read N/A, because nothing lay beside the clone. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 1.95 ps of a final phase of 8.77 ps, mean frequency -4.61 ppm over them, after a 47.3 ps step) | schematic | loop (typ only) |
+| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 3.22 ps of a final phase of 8.43 ps, mean frequency -9.99 ppm over them against the rule's 10 ppm, 1.0 us after a 50.00 ps step) | schematic | loop (typ only) |
 | power | at most 90 mW | 31.33 mW (QVCO 12.03, output drivers 7.33, divider with tap and dummy 10.49, loop 0.68, bias 0.80, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
-| model_phase_step_typical | at most 20% | 8.08% (run 3.27 MHz with a damping of 0.85; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
-| model_freq_step_typical | at most 20% | 7.64% (run 3.47 MHz with a damping of 1.19, 1.0 us step) | schematic and model | loop (typ only) |
-| lock_corners | locked = 1 | 1 / 1 / 1 (spread 2.3 / 1.7 / 1.7 ps about a final phase of -3.5 / -14.8 / +3.7 ps, mean frequency -5.5 / -4.2 / -1.5 ppm) | schematic, with the phase-domain oscillator and divider | settle |
-| model_phase_step | at most 20% | 10.60 / 6.26 / 9.86% (run 3.18 / 2.91 / 3.51 MHz with a damping of 0.83 / 0.84 / 0.78) | schematic and model | settle |
-| model_freq_step | at most 20% | 2.72 / 6.41 / 0.94% (run 3.11 / 2.43 / 3.45 MHz with a damping of 1.12 / 1.03 / 1.04, 1.0 us step) | schematic and model | settle |
+| model_phase_step_typical | at most 20% | 7.43% (run 2.94 MHz with a damping of 1.01; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
+| model_freq_step_typical | at most 20% | 9.95% (run 3.09 MHz with a damping of 1.09, 1.0 us step) | schematic and model | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / 1 (spread 1.6 / 2.9 / 1.6 ps about a final phase of -3.5 / -14.6 / +2.1 ps, mean frequency +0.9 / -6.6 / +3.7 ppm) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step | at most 20% | 7.16 / 4.44 / 7.17% (run 2.97 / 2.47 / 3.17 MHz with a damping of 0.97 / 0.93 / 0.90) | schematic and model | settle |
+| model_freq_step | at most 20% | 7.39 / 7.40 / 6.99% (run 3.08 / 2.36 / 3.30 MHz with a damping of 1.09 / 1.00 / 1.01, 1.0 us step) | schematic and model | settle |
 | range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
@@ -46,8 +46,8 @@ planted faults were caught in 240 s. Only SIGNOFF PASS is signed off.
 | bandwidth | 2 to 4 MHz at both range ends | 2.88 / 2.61 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
 | phase_margin | at least 50 deg at both range ends | 63.9 / 65.8 / 61.7 deg at N = 24.00, 64.0 / 65.9 / 61.7 deg at N = 25.12 | model | model |
 | loop_gain_bandwidth, loop_gain_phase_margin (own rows) | 2 to 4 MHz, at least 50 deg | the model bench's figures at every corner (2.61 to 3.67 MHz, 61.7 to 65.9 deg) | model | loop_gain |
-| cold_lock | at most 20 us | 12.54 / 12.80 / 12.33 us, worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 at the latest and earliest restart | model around pll_core in cocotb, with the converter table, reset pulse, sampler threshold, both-on preset voltage and restart latency and spread that the model bench measured at the corner | model |
-| relock | at most 2 us | 0.81 / 1.20 / 0.71 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values; at slow the first divider edge lies 48 ps early to 656 ps late (restart at both range ends, 3.14 GHz's one-period-late release included) | model around pll_core in cocotb | model |
+| cold_lock | at most 20 us | 12.54 / not run / 12.33 us (at slow the restart runs stop on a release with no first edge, pending), worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 at the latest and earliest restart | model around pll_core in cocotb, with the converter table, reset pulse, sampler threshold, both-on preset voltage and restart latency and spread that the model bench measured at the corner | model |
+| relock | at most 2 us | 0.81 / not run / 0.72 us after 8.75 / - / 2.98 us of standby (3 mV of droop at 125 C), both carry values; at slow the restart runs stop on a release with no first edge (pending) | model around pll_core in cocotb | model |
 | jitter | at most 1.5 ps at slow | 1.107 ps at N = 25 - 0.00005 (quantization 0.897, INL 0.530, pump 0.251, LMS 0.181, R1 and R3 0.123, QVCO 0.114, reference 0.110, converter thermal 0.048 ps) | model, estimate | model (slow only) |
 | dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps | schematic | dtc |
 | dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB | schematic | dtc |
@@ -61,14 +61,23 @@ planted faults were caught in 240 s. Only SIGNOFF PASS is signed off.
 | iq_error | at most 3 deg, 8 mismatch samples | worst 1.566 / 1.701 / 1.557 deg (sample 4 at each), the worse half of 80 to 100 ns of a run started at the drivers' settled loop state; the spacings of fast sample 4 at 3.00 GHz move by 0.058 deg between the halves, every other sample's by 0.012 deg at most | schematic | vco_iq |
 | iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 samples | schematic | vco_iq |
 | iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
-| restart_offset (own row) | at most 160 ps | 170.21 / 471.87 / 168.01 ps, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap; latency 1298.0 / 1459.2 / 1207.3 ps at 3.00 GHz and 1266.4 / 1457.7 / 1173.6 ps at 3.14 GHz | schematic | restart |
-| lock_cycles_count, lock_cycles_sign | 1 | pending: the cycles bench is written but not yet in sign-off, because it can't yet line the released divider up with the converted reference | | |
+| restart_offset (own row) | at most 160 ps | 170.20 / no figure / 167.98 ps, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap, with the tap, chain and restart cell on the bias block's currents; at slow a release at 3.14 GHz gives no first edge | schematic | restart |
+| lock_cycles_count, lock_cycles_sign | 1 | 1 / no figure / 1 and 1 / no figure / 1: every division of both start runs counted, every cycle beyond 10 ps corrected with its sign (7 and 6 / 8 and 7 judged); at slow the preset run's first division runs about 8 VCO periods long (pending) | schematic | cycles |
+| static_offset (own row) | -10 to 10 ps | +9.96 / no figure / +10.43 ps, unmet at fast (pending): zero of a line through 18 cycles of two runs, 0.227 / 0.254 fC/ps | schematic | cycles |
+| wake_count, wake_sign (own rows) | 1 | 1 and 1 at typ: ten divisions after a standby and a wake counted, 9 cycles judged, first error -121.3 ps | schematic | cycles (typ only) |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
 spur run and the spur bench is not built. Both are listed under their own keys in signoff/pending.
 
-The loop bench of that run found the presets at typ with the detector held in reset: band 8, vtune 0.5862 V (local KVCO 182 MHz/V) and a converter gain of 546 quarter steps (2.386 ps a step, 1346.5 ps at code 0). It closed the loop with a 47.3 ps step at N = 24.56 and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is 8.77 ps.
+The loop bench of that run found the presets at typ by register writes from CLOSE's both-on
+preset: band 8, C1 at 0.5843 V at the release (local KVCO 183 MHz/V), a converter gain of 549
+quarter steps (2.372 ps a step) and N = 24.554903 from the deck's own frequency there. It closed
+the loop with a 50.00 ps step and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py
+from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is
+8.43 ps, and the mean frequency of the last 20 cycles lies 9.99 ppm low, so the lock rule's
+frequency window is met with almost no room at 1.0 us. The phase there still creeps up towards
+the whole deck's static offset of about +10 ps (cycles bench).
 
 ## Ports
 
@@ -128,33 +137,30 @@ The block testbenches in bench/blocks/ are for design work: `make block BENCH=pf
 
 ## The lock run
 
-The loop bench (qpll/loopbench.py) runs the whole transistor deck, every block of spice/ with the
-logic in d_cosim, at the typical corner only, because one time point of the deck costs about 30 ms
-on this machine (about 540 PSP103 instances). It first finds the presets at its corner with the
-detector held in reset. Two open-loop runs of 48 ns at vtune 0.40 and 0.75 V, with the converter's
-code held at 0, check that the band holds the target, give a first vtune on the chord and give the
-divider's phase after its release by the restart cell against the converted reference. The
-restart cell releases the chain at a tap edge after a converted edge, so the bench reads the
-releasing edge from en_div and shifts only the reference edges after it. Two open-loop runs of 72 ns,
-5 mV apart around it, with the reference shifted so that the divider lands 600 ps after the
-converted edge at code 0, then set vtune by the secant and give the converter's delay at the codes that the
-accumulator applies, from which the gain follows by a straight-line fit.
+The loop bench (qpll/loopbench.py) runs the whole transistor deck, every block of spice/ with
+pll_core in d_cosim, at the typical corner only, because one time point of the deck costs about
+30 ms on this machine (about 540 PSP103 instances). The deck starts as the chip would, by register
+writes: stop, the ratio, band, gain, trims and waits, then a start with search and LMS skipped, so
+that the sequencer runs BIAS and CLOSE. CLOSE holds vtune at the both-on preset with the divider
+held, restarts the divider through the restart cell and turns the pump on one cycle later.
 
-Two closed-loop runs then start from those presets at N = 24.56, side by side. In the phase step
-the reference is moved at edges 1 and 2, while the oscillator is still building up, and by a small
-ramp before the pump is enabled, so that the first compared divider edge lies 50 ps late. It lasts
-1.0 us, which a linear model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at
-which the mean frequency of the last 20 cycles stays within 10 ppm. In the frequency step the
-filter is preset 1.5 MHz / KVCO above the found vtune and the divider is in phase at the first
-compared edge; it lasts 1.0 us, because over 0.5 us the fit could not tell the damping from the
-static offset building up. Both runs use trap with at most T_VCO / 50 a time step and the KLU
-solver. Every run of the project sets `xtrtol`, because ngspice would otherwise cut trtol to 1 for
-the whole deck once it holds XSPICE devices: 7, the default, in every bench but this one, and 10
-here. With 7 the time step of the closed deck is set by the truncation error of the fast edges
-(about 190 time points a ns, 3.7 Newton iterations each, 9% of the steps rejected), and with 10 by
-its cap (about 157 a ns, almost none rejected), which saves 15% of the time. In an 80 ns run of
-the closed deck the oscillator then ran 95 ppm slower, which the presets and the loop take up.
-Device evaluation takes 85% of the time.
+The bench first finds what it writes. The filter with both presets on gives the preset voltage
+(0.5872 V at typ, schematic, sign-off run of 44aed70), two anchor bands and three points of the chosen band give the band nearest
+3.07 GHz there, and the converter table gives the gain in quarter steps of a VCO period. One run of
+the deck up to its first compared edge then gives the oscillator's settled frequency, from which N
+follows, and the first phase error. The closed runs start from that run's filter voltage, because
+their first compared edge depends on it. Two short runs up to the first compared edge check the
+reference moves of the phase step (50 ps) and the frequency step (in phase, with N lowered by
+1.5 MHz / 125 MHz), and the bench takes out what they missed.
+
+The two closed runs then run side by side for 1.0 us from the first compared edge, which a linear
+model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at which the mean
+frequency of the last 20 cycles stays within 10 ppm; over 0.5 us the frequency step's fit could
+not tell the damping from the static offset building up. Both runs use trap with at most T_VCO / 50
+a time step and the KLU solver. Every run of the project sets `xtrtol`, because ngspice would
+otherwise cut trtol to 1 for the whole deck once it holds XSPICE devices: 7, the default, in every
+bench but this one, and 10 here, where the time step is then set by its cap rather than by the
+truncation error of the fast edges, which saves 15% of the time.
 
 The bench prints `locked = 1` when the last 20 reference cycles of the phase step all lie within
 20 ps of their mean phase error and the oscillator's mean frequency over them, from a straight line
@@ -166,9 +172,21 @@ cycles. It exits non-zero when a simulation fails. Because the bench sets the le
 run, every other ngspice run of the project's Python benches starts at niceness 10, and the bench
 raises its own priority where the user may.
 
-The bias and the QVCO are on in the operating point, because their enables come from active-low
-sleep outputs of the logic. The oscillator is started by a 3 mA, 130 ps current kick into each tank
-at 6 ns, because a noiseless run has nothing else to start it. The kick is the bench's, outside the IP.
+Reset is pulsed low after the operating point, because the cosimulation starts its inputs at 0
+without an event and pll_core's asynchronous reset would otherwise never act. The oscillator is
+started by a 3 mA, 130 ps current kick into each tank 30 ns after the sequencer wakes the bias
+and the oscillator, because a noiseless run has nothing else to start it. The kick is the
+bench's, outside the IP.
+
+The cycles bench (qpll/cyclesbench.py) starts the same deck the same way at every corner, with the
+reference moved from the first compared edge on so that the first divider edge meets a converted
+edge of the table's delay. It plans that move from the converted edges of the held cycles and the
+converter table rather than from the preset run's own first compared edge, whose code changes on
+the divider edge while the converter still ramps. Two runs write the gain 60 ps of first code high
+and low, every division of both is counted, each compared cycle's pump charge is set against its
+measured error, and a line through them gives the static offset. The first compared cycle is left
+out, because the presets let go in it. At typ it also puts the deck into standby, wakes it and
+counts the ten divisions after the wake's release.
 
 ## Open design issues
 
@@ -197,14 +215,17 @@ These were found in the benches and are not yet fixed:
   count on p until the next rising edge of ref, 0.4 to 1.8 ns before the first divider edge. The
   flow that would time that window is not built.
 - At slow the first divider cell, div23_cml, comes out of its hold at about 0.1 V of swing on the
-  bias block's 42 uA and the QVCO's tap swing, so the first division after a release runs up to 8
-  VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run) or gives
-  no edge (restart bench at 3.14 GHz). Every wake, restart of band search and start from CLOSE
+  bias block's 42 uA and the QVCO's tap swing (a rerun by hand of the cycles bench's preset deck
+  at slow with the chain's nodes saved, schematic), so the first division after a release runs up to 8
+  VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run at slow,
+  schematic, CI run of 0a95d1d) or gives no edge (restart bench at 3.14 GHz, schematic, sign-off
+  run of 44aed70). Every wake, restart of band search and start from CLOSE
   goes through that division, so the cycles, restart and lock rows at slow have no figure
   (doc/failures.md, Divider restart). Wider keep pairs in its toggle latches removed the stop but
   miscounted the running chain at slow, and were not kept.
-- The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench by
-  hand), against +3.8 and +7.5 ps from the detector driving the pump alone. About 0.29 uA leaves
+- The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench,
+  schematic, sign-off run of 44aed70), against +3.8 and +7.5 ps from the detector driving the
+  pump alone (detector_pump, same run). About 0.29 uA leaves
   the filter at zero error for a reason not yet traced.
 - The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
   the filter droops by 3 mV in only 3.0 us at fast, 8.8 us at typ and 10.5 us at slow. That sets
@@ -218,7 +239,8 @@ These were found in the benches and are not yet fixed:
   switch of cml_buffer settles in about 40 ns at slow.
 - The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
   the bias block, and the divider and restart benches drive the tap with a 0.3 V sine where the
-  QVCO gives 0.22 V at slow. The restart bench takes its currents from the bias block.
+  QVCO gives 0.22 V at slow (whole deck's preset run at slow, schematic, rerun by hand from the
+  CI run of 0a95d1d). The restart bench takes its currents from the bias block.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
   closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
   37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 16 to 22
