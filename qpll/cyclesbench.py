@@ -24,7 +24,7 @@ import numpy as np
 
 from qpll import registers, vcobench
 from qpll.edges import MeasureError, crossings
-from qpll.loopbench import (FIRST_EDGE, SHIFT_EARLIER, T_REF, T_VCO, Job, Schedule, find_presets,
+from qpll.loopbench import (FIRST_EDGE, T_REF, T_VCO, Job, Schedule, find_presets, in_lock_shift,
                             moved_from, simulate)
 from qpll.ngspice import SimulationError, run
 from qpll.raw import RawError, read_raw
@@ -55,10 +55,6 @@ LEFT_OUT = 1
 MIN_JUDGED = 3
 # The wake run is made at these corners only, for its simulation time
 WAKE_CORNERS = ("typ",)
-# The logic launches the second count on the rising edge of ref after the release. That edge may
-# move as early as the loop bench moves it, and must stay at least as far ahead of the first
-# divider edge as in the loop bench's unmoved runs (0.4 to 1.8 ns).
-LAUNCH_MARGIN = 0.4e-9
 
 SAVE = ["v(ref)", "v(xpll.dtc_out)", "v(xpll.div)", "v(xpll.ip)", "v(xpll.in)",
         "v(xpll.cp)", "v(xpll.vtune)", "v(xpll.xfilter.c1)", "v(xpll.en_cp)", "v(xpll.en_div)",
@@ -266,25 +262,6 @@ def offset_gains(gain, step, offset=OFFSET):
     return gain + change, gain - change
 
 
-def in_lock_shift(preset, delays, gain, first):
-    """Reference move from edge first on that would put the converted edge of the first compared
-    cycle on the preset run's first divider edge, at gain.
-
-    The preset run's own converted edge of that cycle is not used: the accumulator sets the next
-    code on the divider edge, which there came hundreds of ps ahead. The delay is taken instead
-    from the held cycles (code 0) and the converter table's move from code 0 to the first code.
-    """
-    delays = np.asarray(delays, dtype=float)
-    code = registers.converter_code(gain)
-    if delays.size <= code or not np.all(np.isfinite(delays)):
-        raise MeasureError("the converter table does not reach the first code")
-    converted = Schedule.edge(first) + preset.held_delay() + delays[code] - delays[0]
-    shift = preset.first_divider - converted
-    if shift < -SHIFT_EARLIER or Schedule.edge(first) + shift > \
-            preset.first_divider - LAUNCH_MARGIN:
-        raise MeasureError(f"a reference move of {shift * 1e12:.0f} ps is outside what the "
-                           "logic's launch of the second count allows")
-    return shift
 
 
 class Record:

@@ -55,6 +55,9 @@ FREQUENCY_TIME = LOOP_TIME
 # ahead of the first divider edge, so that edge may move much earlier but only a little later.
 SHIFT_EARLIER = 1.0e-9
 SHIFT_LATER = 0.3e-9
+# That launch must stay at least as far ahead of the first divider edge as in the unmoved runs
+# (0.4 to 1.8 ns).
+LAUNCH_MARGIN = 0.4e-9
 
 SUPPLIES = ["vco", "buf", "div", "loop", "bias", "dig"]
 BANDS = 16
@@ -120,6 +123,27 @@ def step_shift(total, first):
         raise MeasureError(f"a reference shift of {total * 1e12:.0f} ps lies outside "
                            f"{-SHIFT_EARLIER * 1e12:.0f} to {SHIFT_LATER * 1e12:.0f} ps")
     return moved_from(total, first)
+
+
+def in_lock_shift(preset, delays, gain, first):
+    """Reference move from edge first on that would put the converted edge of the first compared
+    cycle on the preset run's first divider edge, at gain.
+
+    The preset run's own converted edge of that cycle is not used: the accumulator sets the next
+    code on the divider edge, which there came hundreds of ps ahead. The delay is taken instead
+    from the held cycles (code 0) and the converter table's move from code 0 to the first code.
+    """
+    delays = np.asarray(delays, dtype=float)
+    code = registers.converter_code(gain)
+    if delays.size <= code or not np.all(np.isfinite(delays)):
+        raise MeasureError("the converter table does not reach the first code")
+    converted = Schedule.edge(first) + preset.held_delay() + delays[code] - delays[0]
+    shift = preset.first_divider - converted
+    if shift < -SHIFT_EARLIER or Schedule.edge(first) + shift > \
+            preset.first_divider - LAUNCH_MARGIN:
+        raise MeasureError(f"a reference move of {shift * 1e12:.0f} ps is outside what the "
+                           "logic's launch of the second count allows")
+    return shift
 
 
 def loop_deck(corner, schedule, vtune, shifts, stop, save, kicks=()):
@@ -490,28 +514,6 @@ def compare_model(parameters, phase, frequency, n):
     return result
 
 
-def trimmed_moves(corner, preset, band, gain, n, step_n, first):
-    """Reference moves that give the phase step and the frequency step their first errors
-    (PHASE_STEP and 0), from one short run of each up to the first compared edge.
-
-    The converted edge of that cycle does not move with the reference alone: its code changes on
-    the falling edge of ref before it, and in the preset run at typ it came 70 ps earlier than
-    the converter's table, while 366 and 416 ps earlier input edges gave the table's delay.
-    """
-    plans = ((n, PHASE_STEP), (step_n, 0.0))
-    stop = Schedule.edge(first) + 3e-9
-    jobs = [Job(name, ratio, band, gain, preset.start_vtune, step_shift(preset.error - planned,
-                                                                          first), stop,
-                PRESET_SAVE) for name, (ratio, planned) in zip(("trim_phase", "trim_step"), plans)]
-    moves = []
-    for job, (ratio, planned), vectors in zip(jobs, plans, simulate(corner, jobs)):
-        found = PresetRun(vectors, corner.vdd, job.schedule, preset.start_vtune)
-        move = preset.error - planned - (planned - found.error)
-        print(f"  {job.name}: first error {found.error * 1e12:.1f} ps against "
-              f"{planned * 1e12:.1f} ps, reference moved by {move * 1e12:.1f} ps", flush=True)
-        moves.append(move)
-    return moves
-
 
 def main():
     corner = vcobench.Corner("loop bench")
@@ -524,14 +526,18 @@ def main():
     except PermissionError:
         print("running at the default priority", flush=True)
     try:
-        band, n, gain, step, preset, points, found_blocks, _ = find_presets(corner)
+        band, n, gain, step, preset, points, found_blocks, delays = find_presets(corner)
         schedule = Schedule(len(registers.preset_writes(n, band, gain, BIAS_WAIT)))
         first = schedule.first_compare
 
-        # phase step and frequency step: the reference moved from the first compared edge on,
-        # by amounts that short runs of each check
+        # phase step and frequency step: the reference moved from the first compared edge on, so
+        # that the first divider edge comes PHASE_STEP and 0 after its converted edge; the lower
+        # ratio has the same first count and the same first code
         step_n = n - FREQUENCY_STEP / F_REF
-        moves = trimmed_moves(corner, preset, band, gain, n, step_n, first)
+        in_lock = in_lock_shift(preset, delays, gain, first)
+        moves = (in_lock - PHASE_STEP, in_lock)
+        print(f"  reference moved by {moves[0] * 1e12:.1f} ps (phase step) and "
+              f"{moves[1] * 1e12:.1f} ps (frequency step) from edge {first}", flush=True)
         shifts = step_shift(moves[0], first)
         stop = Schedule.edge(first) + LOOP_TIME
         phase_job = Job("closed", n, band, gain, preset.start_vtune, shifts, stop, LOOP_SAVE)

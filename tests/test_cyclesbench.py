@@ -7,12 +7,12 @@ import numpy as np
 import pytest
 
 from qpll import registers
-from qpll.cyclesbench import (LAUNCH_MARGIN, OFFSET, WAKE_WAIT, WakeSchedule, cycle_charges,
-                              division_check, follows_accumulator, in_lock_shift, judged_signs,
+from qpll.cyclesbench import (OFFSET, WAKE_WAIT, WakeSchedule, cycle_charges,
+                              division_check, follows_accumulator, judged_signs,
                               offset_gains, paired_errors, printed_values,
                               static_offset)
 from qpll.edges import MeasureError
-from qpll.loopbench import T_REF, T_VCO, Schedule
+from qpll.loopbench import LAUNCH_MARGIN, T_REF, T_VCO, Schedule, in_lock_shift
 
 CASES = Path(__file__).parent / "cases"
 FRAC = registers.fraction_words(24.56)[1]

@@ -178,32 +178,6 @@ def test_model_parameters_with_a_dead_pump_fail():
                                    2.2e-12, 24.5)
 
 
-def test_trimmed_moves_take_out_what_the_short_runs_missed(monkeypatch):
-    # short runs that land 68.6 ps early on the plan; the moves take it out in both runs
-    class Preset:
-        error = -366.2e-12
-        start_vtune = 0.587
-
-    class Found:
-        def __init__(self, vectors, vdd, schedule, start_vtune=None):
-            self.error = vectors
-
-    def fake(corner, jobs):
-        return [preset_error_shift(job) for job in jobs]
-
-    def preset_error_shift(job):
-        move = job.shifts(30)
-        return Preset.error - move - 68.6e-12
-
-    class Corner:
-        vdd = 1.2
-
-    monkeypatch.setattr(loopbench, "simulate", fake)
-    monkeypatch.setattr(loopbench, "PresetRun", Found)
-    moves = loopbench.trimmed_moves(Corner(), Preset(), 8, 549, 24.55, 24.54, 29)
-    assert moves[0] == pytest.approx(-366.2e-12 - 50e-12 - 68.6e-12)
-    assert moves[1] == pytest.approx(-366.2e-12 - 68.6e-12)
-
 
 def test_moved_from_holds_until_the_first_edge_and_step_shift_keeps_its_bounds():
     shifts = loopbench.moved_from(-0.43e-9, 29)

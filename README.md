@@ -149,9 +149,10 @@ The bench first finds what it writes. The filter with both presets on gives the 
 3.07 GHz there, and the converter table gives the gain in quarter steps of a VCO period. One run of
 the deck up to its first compared edge then gives the oscillator's settled frequency, from which N
 follows, and the first phase error. The closed runs start from that run's filter voltage, because
-their first compared edge depends on it. Two short runs up to the first compared edge check the
-reference moves of the phase step (50 ps) and the frequency step (in phase, with N lowered by
-1.5 MHz / 125 MHz), and the bench takes out what they missed.
+their first compared edge depends on it. The reference then moves from the first compared edge on,
+as in the cycles bench, so that the first divider edge comes 50 ps (phase step) or 0 ps (frequency
+step, with N lowered by 1.5 MHz / 125 MHz) after a converted edge planned from the held cycles'
+code-0 delay and the converter table's move to the first code (`loopbench.in_lock_shift`).
 
 The two closed runs then run side by side for 1.0 us from the first compared edge, which a linear
 model of the loop (`python3 -m qpll.settle`) puts 0.18 us past the time at which the mean
