@@ -306,8 +306,23 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   in div23_cml's toggle latches as wide as their data pairs removed the stop, but releases still
   came one period late at slow, the whole deck's first edge came 29.0 periods after the converted
   edge, and the divider bench missed 87 of 128 divisions at slow (attempt 11 of the restart offset
-  attempts), so they were not kept. Not fixed yet: the first cell must
-  start from its hold at full swing at the bias block's current and the QVCO's swing.
+  attempts), so they were not kept. Fixed in three steps (attempts 12 to 15 of the restart offset
+  attempts). While held, the toggle master's tail now runs through its keep pair instead of being
+  starved from vdd, so next stays low at full swing, and vref's reference tail is 2.5 units, which
+  puts vref in the middle of the swing at slow. A second master-slave pair at the tap follows the
+  restart cell's retime, so that a converted edge on the retime's decision point no longer reaches
+  div23_cml at any phase of its clock.
+
+- With that hold, every release at typ, 3.00 GHz, ratio 25 came one period earlier than ratio 24 at
+  the same phase (restart bench, schematic, signoff sim on 4e8ff16, offset 334.21 ps). en_div
+  reached div23_cml 0.87 T after a rising tap edge there, late in the toggle master's transparent
+  phase, and the master resolved from the swallow path instead of its held state. At slow en_div
+  came early in the hold phase, so no tap edge in the restart cell suits every corner. The steer
+  of the master's tail now lets go through a latch in div23_cml that is transparent only in the
+  master's hold phase, so a release that comes in the transparent phase waits for the next hold
+  phase. The restart bench then reads 170.10 / 169.76 / 167.99 ps at typ / slow / fast with every
+  release on the tap's staircase (signoff sim on 59ecd66), and the divider bench counts all 128
+  divisions at every corner.
 
 ## Phase detector and sampler
 

@@ -555,3 +555,39 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     at 245.778 ns, against 32.1 periods with the cells of attempt 8, and the next one 24.02 periods
     later. en_div rose at 246.855 ns, 283 ps later than before because of the second retime stage,
     and clk1 first rose 0.43 ns after it, against 3.03 ns before. The tap swung 0.76 V peak to peak.
+15. The steer of the toggle master's tail (attempt 13) now takes its gate from a CML latch inside
+    div23_cml instead of enable_n (commit 59ecd66). The latch is clocked like the master's keep
+    pair, so it is transparent only in the master's hold phase, and en and enable_n drive its
+    data pair at full CMOS swing. A release that reaches the cell in the transparent phase waits
+    for the next hold phase, and one that comes in the hold phase lets the steer go at once, while
+    the keep pair still holds next low. The restart cell keeps both retime stages of attempt 14.
+
+    Short decks (bench's deck function, 3.00 GHz, ratios 24 and 25 at phases 1 and 8 of 16, bias
+    block, 0.3 V, 59 to 65 s of CPU each, by hand) gave the first edge in periods past the first
+    count.
+
+    | Corner | en_div after a rising tap edge | Ratio 24 | Ratio 25 |
+    |---|---|---|---|
+    | typ | 295 and 296 ps | 5.36 and 4.92 | 5.36 and 4.92 |
+    | slow | 49 and 90 ps | 5.26 and 4.83 | 5.27 and 4.83 |
+    | fast | 239 ps | 3.25 and 3.82 | 3.26 and 3.82 |
+
+    Ratio 25 no longer comes a period early at typ. Through `signoff sim signoff/pll.toml restart
+    --corner C` on 59ecd66 (build/h_rst_typ, slow and fast, the three side by side) every release
+    at every corner lay on the staircase:
+
+    | Corner | Range end | Latency | Residual | Late | Early | Worst | Gap | offset_ps | Hold edge | Repeat |
+    |---|---|---|---|---|---|---|---|---|---|---|
+    | typ | 3.00 GHz | 1631.4 | 298.07 | 156.54 | -158.52 | 158.52 | 23.18 | 170.10 | 528 / 566 | 2.55 |
+    | typ | 3.14 GHz | 1565.0 | 291.09 | 149.85 | -149.32 | 149.85 | 22.26 | 160.98 | 549 / 522 | 2.53 |
+    | slow | 3.00 GHz | 1767.4 | 434.08 | 157.55 | -157.13 | 157.55 | 24.42 | 169.76 | 719 / 821 | 3.71 |
+    | slow | 3.14 GHz | 1722.2 | 448.34 | 150.65 | -151.11 | 151.11 | 23.51 | 162.87 | 832 / 773 | 3.66 |
+    | fast | 3.00 GHz | 1200.6 | -132.72 | 156.49 | -156.74 | 156.74 | 22.50 | 167.99 | 382 / 380 | 1.85 |
+    | fast | 3.14 GHz | 1166.7 | -107.20 | 149.50 | -150.91 | 150.91 | 21.59 | 161.70 | 382 / 399 | 1.84 |
+
+    The worst is 15/32 T plus 1 to 3 ps at every corner and range end, and the widened offset lies
+    2.0 to 3.4 ps above T/2, so the row is missed by T/2 itself at every corner (Analysis of the
+    continuous-phase bench). At typ the latency grew by 167 ps at 3.00 GHz, where the release now
+    waits for the hold phase. The residual of the first count of ratio less 4 is -0.40 to +1.41 T
+    over the corners and range ends (+1.41 T at slow, 3.14 GHz), and ratio less 5 would give -1.40
+    to +0.41 T, so the logic keeps 4 and the model carries the residual with the spread about it.
