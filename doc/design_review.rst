@@ -350,9 +350,11 @@ Review of the landed corners
        co-simulation gives the held chain's edge and no edge at the release. The released chain
        reads p of its first division up to 3.1 ns after the converted edge at slow, so the first
        count stays on p until the rising edge of ref after the release. At slow the first cell
-       comes out of the hold at about 0.1 V of swing on the bias block's current, so the first
-       division runs long or gives no edge. The restart bench now takes its currents from the
-       bias block and shows it; the cell is not mended yet (pending).
+       came out of the hold at about 0.1 V of swing on the bias block's current, so the first
+       division ran long or gave no edge. The restart bench takes its currents from the bias
+       block. The toggle master's tail now runs through its keep pair while held, a second
+       retime stage follows the restart cell's retime, and a latch in the first cell lets the
+       hold go only in the master's hold phase.
      - Restart bench hold from a running chain at both carry values and both range ends (an edge
        0.35 to 0.97 ns after the request falls, schematic, restart bench on 9904146); tb_div_clock,
        tb_pll_core (held edge ignored, p holds the first count through its last read) and the
