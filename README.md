@@ -208,22 +208,15 @@ These were found in the benches and are not yet fixed:
   crossings on 64584ba, doc/crossings.md).
 - At ss, -40 C, 1.14 V a release on the retime's decision point at 3.14 GHz gives an extra divider
   edge rather than one period of delay (make crossings on 64584ba).
-- At slow and 3.14 GHz a release within 10 ps of the retime's decision point comes one VCO period
-  late (restart bench), because en_div reaches the first divider cell at that cell's own decision
-  point. The model bench carries it into relock as the latest restart offset.
 - The released chain's last cell reads p of the first division up to 3.1 ns after the converted
   edge at slow, past the falling edge of ref that launches p in lock. pll_core keeps the first
   count on p until the next rising edge of ref, 0.4 to 1.8 ns before the first divider edge. The
   flow that would time that window is not built.
-- At slow the first divider cell, div23_cml, comes out of its hold at about 0.1 V of swing on the
-  bias block's 42 uA and the QVCO's tap swing (a rerun by hand of the cycles bench's preset deck
-  at slow with the chain's nodes saved, schematic), so the first division after a release runs up to 8
-  VCO periods long (32.1 periods for a first count of 20 in the cycles bench's preset run at slow,
-  schematic, CI run of 0a95d1d) or gives no edge (restart bench at 3.14 GHz, schematic, sign-off
-  run of 44aed70). Every wake, restart of band search and start from CLOSE
-  goes through that division, so the cycles, restart and lock rows at slow have no figure
-  (doc/failures.md, Divider restart). Wider keep pairs in its toggle latches removed the stop but
-  miscounted the running chain at slow, and were not kept.
+- The first count of ratio less 4 leaves the mean first divider edge after a release -0.40 to
+  +1.41 VCO periods from the converted edge plus the ratio over the corners and range ends (+1.41
+  at slow, 3.14 GHz, and -0.40 at fast, 3.00 GHz; restart bench, schematic, signoff sim on
+  59ecd66), so at slow it lies more than one period off. Ratio less 5 would move the worst to
+  fast. The model carries the remainder and the spread about it into relock.
 - The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench,
   schematic, sign-off run of 44aed70), against +3.8 and +7.5 ps from the detector driving the
   pump alone (detector_pump, same run). About 0.29 uA leaves
