@@ -133,3 +133,18 @@ These are schematic runs of `signoff sim signoff/pll.toml divider --corner X` (s
 typ and fast on 4e8ff16 side by side, build/signoff/pll.sim.divider and build/divfast). The slow
 run with the cell of 54757d8, which only dropped the starve device, also counted all 128 divisions
 (start edge 16.846 ns, 264 s of CPU).
+
+### With the steer's release latch
+
+Commit 59ecd66 takes the gate of the toggle master's steer from a latch inside div23_cml that is
+transparent only in the master's hold phase. While the chain runs, the latch holds the steer at
+its low level, 0.48 V below vdd.
+
+| Corner | miscounts_late | miscounts_early | miscounts | divisions | start_edge |
+|---|---|---|---|---|---|
+| typ | 0 | 0 | 0 | 128 | 16.803 ns |
+| slow | 0 | 0 | 0 | 128 | 16.841 ns |
+| fast | 0 | 0 | 0 | 128 | 16.779 ns |
+
+These are schematic runs of `signoff sim signoff/pll.toml divider --corner X` (slow on 59ecd66,
+typ and fast on 1bf7ee8, which changes no cell, in build/h_div_typ, slow and fast).

@@ -47,7 +47,9 @@ rather than off it, and the first compared cycle, in which the presets let go, i
 |---|---|---|---|---|---|---|
 | typ | by hand on a0b528d, 40 ps | -43.5 / +34.4 ps | +9.96 ps | 0.230 fC/ps | all counted | right, 6 and 5 judged |
 | fast | by hand on 6ba2e07 and in the sign-off run of 44aed70, 60 ps | -62.2 / +57.4 ps | +10.43 ps | 0.254 fC/ps | all counted | right, 8 and 7 judged |
-| slow | | | | | | stopped in the preset run |
+| slow | signoff sim on 1bf7ee8, 60 ps | -64.7 / +56.1 ps | +6.77 ps | 0.186 fC/ps | all counted | right, 7 and 7 judged |
+| typ | signoff sim on 1bf7ee8, 60 ps | -64.8 / +55.8 ps | +9.95 ps | 0.227 fC/ps | all counted | right, 7 and 6 judged |
+| fast | signoff sim on 1bf7ee8, 60 ps | -62.3 / +57.4 ps | +10.41 ps | 0.254 fC/ps | all counted | right, 8 and 7 judged |
 
 Figures are from the schematic. At typ the loop bench's final phase in lock was +8.43 ps in its
 run by hand on 62d7530, which agrees with the zero. The detector driving the pump alone gives
@@ -56,5 +58,7 @@ At zero error the filter loses 2.3 fC a cycle at typ, a mean current of 0.29 uA.
 gate current is smaller than that (38.4 nA at most, at 125 C and 0.35 V, in the model bench's
 standby leakage run at fast, schematic, sign-off run of 44aed70), and the pump's current when off and the mean current through R3 under the
 oscillator's ripple on vtune are not measured yet.
-At slow the preset run's first division counted about 8 VCO periods too many, so the bench stops
-there (failures, Cycles bench).
+At slow the preset run's first division counted about 8 VCO periods too many before the first
+divider cell was mended (failures, Divider restart), so the bench stopped there. With the cells of
+59ecd66 the slow preset run's first error was -179.2 ps, and the rows of 1bf7ee8 in the table
+above come from `signoff sim signoff/pll.toml cycles --corner X` (build/h_cyc_typ, slow and fast).
