@@ -154,15 +154,18 @@ runs by hand.
 | none (c1db069) | +3.8 / +0.7 / -2.2 ps | -3.8 / -7.5 / -4.8 ps | +7.5 / +6.2 / -1.1 ps | 90 / 122 / 61 ps | 0.237 / 0.204 / 0.249 fC/ps | |
 | MP5d 18 um, MP5u 3.4 um, MP6d 2.5 um, MP7d 2.2 um | +0.8 / +1.3 / -1.1 ps | -2.3 / -1.7 / +1.5 ps | +2.0 / +2.0 / -2.4 ps | 112 / 152 / 76 ps | 0.224 / 0.206 / 0.223 fC/ps | +7% / +7% / +6% |
 | MP5d 18 um, MP6d 2.55 um, MP7d 2.2 um, MP8d 14 um | +4.8 / +3.9 / +2.0 ps | +0.4 / -0.4 / +4.4 ps | +6.6 / +5.6 / +0.3 ps | 93 / 126 / 63 ps | 0.230 / 0.208 / 0.232 fC/ps | |
+| MP7u 1.6 um, MP6d 2.55 um, MN6d 1.2 um, MP7d 2.2 um, MP5d 18 um, MP8d 14 um | -0.8 / +0.3 / +2.0 ps | -7.5 / -4.4 / +3.1 ps | +1.8 / +1.6 / +1.0 ps | 90 / 123 / 62 ps | 0.217 / 0.199 / 0.217 fC/ps | |
 | MP6u 2.5 um, MP7u 1.45 um, MP6d 2.15 um, MN6d 1.35 um, MP7d 1.4 um, MP5d 10 um, MP8d 9 um | -1.0 / +0.9 / -1.3 ps | -5.1 / -2.1 / +1.3 ps | +0.5 / +1.0 / -2.1 ps | 88 / 118 / 59 ps | 0.201 / 0.187 / 0.206 fC/ps | +3% / +5% / +2% |
 
-The first change meets 3 ps at every point, but it lengthens the reset pulse by 22 / 31 / 16 ps
-and the switches' on-time by 6 to 7%, which raises the pump's noise, so it was not kept. Most of
-the longer pulse comes from MP5u, which moves up's rising half-supply crossing, and the rest from
-the heavier edge node on the dn side. Without MP5u the offset rose by 4 to 9 ps at every point (runs by hand).
-The second change lengthens the pulse by 3 to 4 ps and leaves +6.6 ps at fast. The third keeps the
-reset pulse and misses 3 ps only at slow and 0.40 V, but it lowers the detector's gain by 5 to 17%
-(0.218 against 0.246 fC/ps at typ and 0.60 V), which would narrow the loop by as much.
+The first change meets 3 ps at every point, but it lengthens the reset pulse by 22 / 31 / 16 ps and
+the switches' on-time by 6 to 7%, which raises the pump's noise, so it was not kept. Most of the
+longer pulse comes from MP5u, which moves up's rising half-supply crossing, and the rest from the
+heavier edge node on the dn side. Without MP5u the offset rose by 4 to 9 ps at every point (runs by
+hand). The second change lengthens the pulse by 3 to 4 ps and leaves +6.6 ps at fast. The third,
+the second with MP7u and MN6d widened to take the typical offset back, keeps the reset pulse and
+holds fast within 1.8 ps, but at slow the offset runs from -7.5 to +3.1 ps over vtune. The fourth
+keeps the reset pulse and misses 3 ps only at slow and 0.40 V, but it lowers the detector's gain by
+5 to 17% (0.218 against 0.246 fC/ps at typ and 0.60 V), which would narrow the loop by as much.
 
 The next attempt should let the dn switch turn off on an edge that tracks upb's weak PMOS rise,
 for example by passing dn's falling edge through a stage whose delay is set by a PMOS of the same
