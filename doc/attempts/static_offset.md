@@ -100,12 +100,12 @@ used a 2 ps cap on the time step.
 | fast | 9.5 ps | 2.8 ps | -6.7 ps | -1.31 fC |
 
 Most of the swing comes from the turn-off: from fast to slow the up switch turns off 9.1 ps later
-against the dn switch, and it turns on 5.1 ps earlier. It turns off when upb, pulled up weakly by MP8u, rises past the common node
-less a PMOS threshold, while the dn switch turns off when dn, pulled down weakly by MN5d, falls
-past its common node plus an NMOS threshold. The weak PMOS edge loses more against the weak NMOS
-edge at slow than at typ, and gains at fast. The half-supply crossings of the gate pairs miss this,
-because the switches steer near the rails. The crossings of up and upb and of dn and dnb give the up
-side 5 to 7 ps more than the dn side at every corner.
+against the dn switch, and it turns on 5.1 ps earlier. It turns off when upb, pulled up weakly by
+MP8u, rises past the common node less a PMOS threshold, while the dn switch turns off when dn,
+pulled down weakly by MN5d, falls past its common node plus an NMOS threshold. The weak PMOS edge
+loses more against the weak NMOS edge at slow than at typ, and gains at fast. The half-supply
+crossings of the gate pairs miss this, because the switches steer near the rails. The crossings of
+up and upb and of dn and dnb give the up side 5 to 7 ps more than the dn side at every corner.
 
 With the time step capped at 2 ps, the charge at zero offset moved by -0.11 fC at typ, +0.04 fC at
 slow and +0.31 fC at fast against the bench's 10 ps cap, which is about 1.2 ps of offset at fast.
