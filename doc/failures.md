@@ -326,6 +326,14 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 
 ## Phase detector and sampler
 
+- The converter's output stage drives the detector, the sampler's clock input (3/1.5 um) and the
+  restart cell's clock inverter, while div drives the detector and only the sampler's 0.6/0.3 um
+  inverter. The converted edge then rises in 39 ps against 32 ps for div (20 to 80%), which moves
+  the detector's zero by +3.3 to +4.7 ps at typ (copy of the detector and pump bench with the
+  deck's input stages and loads, schematic, c1db069, static offset attempts, attempt 3). Not fixed
+  yet: the sampler and the restart cell need their own buffer on the converter's output, or div an
+  equal load.
+
 - The first reset path (two NANDs and two inverters) gave a 293 ps reset pulse at typ. One OAI21 taken
   directly from the edge nodes replaced it.
 - With one series PMOS stack in the OAI, the reset delay depended on which input came last, which put
@@ -359,6 +367,12 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   and 19.3 ps at typ, slow and fast, with code 32 at +5.8, +6.3 and +1.3 ps.
 
 ## Charge pump
+
+- From slow to fast the detector and pump's offset swings by 15 ps (-7.5 to +7.5 ps at vtune
+  0.60 V), because upb's weak PMOS rise and dn's weak NMOS fall, which end the two switches'
+  conduction, do not track over the corners. Width balances of the drivers met 3 ps at every corner
+  only with a reset pulse 16 to 31 ps longer and 6 to 7% more on-time (static offset attempts,
+  attempt 3). Not fixed yet.
 
 - The ib port stood 0.4 V above the mirror gate at slow, because the 2 um enable switch had body effect.
   It was widened to 10 um.
