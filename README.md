@@ -23,22 +23,22 @@ transistor netlists in spice/ with junction areas and estimated wire loads; no b
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
 measured on the schematic blocks at the same corner, and "estimate" marks a noise figure built from
 simulated sensitivities and device noise. Unless a row says otherwise, the run is the sign-off run
-of .ci/run on a clean clone of commit 44aed70 (100 minutes on 8 cores, empty HOME, nothing beside
+of .ci/run on a clean clone of commit 0fda8c4 (94 minutes on 8 cores, empty HOME, nothing beside
 the clone), and the figures are given for typ / slow / fast. Rows marked "by bench" come from `signoff sim signoff/pll.toml
 BENCH --corner CORNER` on the commit named in the row. Rows that are not met or not built are
 listed in signoff/pending with their reasons, and CI prints that list. That run ended in SIGNOFF
-OPEN: 29 of 40 spec items passed, every failed item stands on signoff/pending, and the three
-planted faults were caught in 294 s. Its lock check read N/A, because nothing lay beside the clone. Only SIGNOFF PASS is signed off.
+OPEN: 33 of 40 spec items passed, every failed item stands on signoff/pending, and the three
+planted faults were caught in 244 s. Its lock check read N/A, because nothing lay beside the clone. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 3.22 ps of a final phase of 8.43 ps, mean frequency -9.99 ppm over them against the rule's 10 ppm, 1.0 us after a 50.00 ps step) | schematic | loop (typ only) |
-| power | at most 90 mW | 31.33 mW (QVCO 12.03, output drivers 7.33, divider with tap and dummy 10.49, loop 0.68, bias 0.80, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
-| model_phase_step_typical | at most 20% | 7.43% (run 2.94 MHz with a damping of 1.01; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
-| model_freq_step_typical | at most 20% | 9.95% (run 3.09 MHz with a damping of 1.09, 1.0 us step) | schematic and model | loop (typ only) |
-| lock_corners | locked = 1 | 1 / 1 / 1 (spread 1.6 / 2.9 / 1.6 ps about a final phase of -3.5 / -14.6 / +2.1 ps, mean frequency +0.9 / -6.6 / +3.7 ppm) | schematic, with the phase-domain oscillator and divider | settle |
-| model_phase_step | at most 20% | 7.16 / 4.44 / 7.17% (run 2.97 / 2.47 / 3.17 MHz with a damping of 0.97 / 0.93 / 0.90) | schematic and model | settle |
-| model_freq_step | at most 20% | 7.39 / 7.40 / 6.99% (run 3.08 / 2.36 / 3.30 MHz with a damping of 1.09 / 1.00 / 1.01, 1.0 us step) | schematic and model | settle |
+| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 1.16 ps of a final phase of 8.85 ps, mean frequency +1.32 ppm over them, 1.0 us after a step whose first error was 46.81 ps) | schematic | loop (typ only) |
+| power | at most 90 mW | 31.80 mW (QVCO 12.03, output drivers 7.33, divider with tap, dummy and restart cell 10.95, loop 0.68, bias 0.80, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
+| model_phase_step_typical | at most 20% | 7.19% (run 2.94 MHz with a damping of 1.05; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
+| model_freq_step_typical | at most 20% | 10.61% (run 3.10 MHz with a damping of 1.08, 1.0 us step) | schematic and model | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / 1 (spread 1.2 / 2.9 / 1.6 ps about a final phase of -3.8 / -14.6 / +2.2 ps, mean frequency -2.8 / -6.6 / +5.0 ppm) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step | at most 20% | 6.53 / 4.44 / 7.50% (run 2.98 / 2.47 / 3.13 MHz with a damping of 0.97 / 0.93 / 0.91) | schematic and model | settle |
+| model_freq_step | at most 20% | 9.73 / 6.88 / 6.25% (run 3.08 / 2.36 / 3.31 MHz with a damping of 1.09 / 1.00 / 1.00, 1.0 us step) | schematic and model | settle |
 | range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
@@ -46,8 +46,8 @@ planted faults were caught in 294 s. Its lock check read N/A, because nothing la
 | bandwidth | 2 to 4 MHz at both range ends | 2.88 / 2.61 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
 | phase_margin | at least 50 deg at both range ends | 63.9 / 65.8 / 61.7 deg at N = 24.00, 64.0 / 65.9 / 61.7 deg at N = 25.12 | model | model |
 | loop_gain_bandwidth, loop_gain_phase_margin (own rows) | 2 to 4 MHz, at least 50 deg | the model bench's figures at every corner (2.61 to 3.67 MHz, 61.7 to 65.9 deg) | model | loop_gain |
-| cold_lock | at most 20 us | 12.54 / not run / 12.33 us (at slow the restart runs stop on a release with no first edge, pending), worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 at the latest and earliest restart | model around pll_core in cocotb, with the converter table, reset pulse, sampler threshold, both-on preset voltage and restart latency and spread that the model bench measured at the corner | model |
-| relock | at most 2 us | 0.81 / not run / 0.72 us after 8.75 / - / 2.98 us of standby (3 mV of droop at 125 C), both carry values; at slow the restart runs stop on a release with no first edge (pending) | model around pll_core in cocotb | model |
+| cold_lock | at most 20 us | 12.54 / 12.80 / 12.33 us, worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 at the latest and earliest restart | model around pll_core in cocotb, with the converter table, reset pulse, sampler threshold, both-on preset voltage and restart latency and spread that the model bench measured at the corner | model |
+| relock | at most 2 us | 0.92 / 1.17 / 0.72 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values, at the restart's remainder of +297 / +438 / -124 ps and offsets of +-169 / 173 / 177 ps about it | model around pll_core in cocotb | model |
 | jitter | at most 1.5 ps at slow | 1.107 ps at N = 25 - 0.00005 (quantization 0.897, INL 0.530, pump 0.251, LMS 0.181, R1 and R3 0.123, QVCO 0.114, reference 0.110, converter thermal 0.048 ps) | model, estimate | model (slow only) |
 | dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps | schematic | dtc |
 | dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB | schematic | dtc |
@@ -61,10 +61,10 @@ planted faults were caught in 294 s. Its lock check read N/A, because nothing la
 | iq_error | at most 3 deg, 8 mismatch samples | worst 1.566 / 1.701 / 1.557 deg (sample 4 at each), the worse half of 80 to 100 ns of a run started at the drivers' settled loop state; the spacings of fast sample 4 at 3.00 GHz move by 0.058 deg between the halves, every other sample's by 0.012 deg at most | schematic | vco_iq |
 | iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 samples | schematic | vco_iq |
 | iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
-| restart_offset (own row) | at most 160 ps | 170.20 / no figure / 167.98 ps, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap, with the tap, chain and restart cell on the bias block's currents; at slow a release at 3.14 GHz gives no first edge | schematic | restart |
-| lock_cycles_count, lock_cycles_sign | 1 | 1 / no figure / 1 and 1 / no figure / 1: every division of both start runs counted, every cycle beyond 10 ps corrected with its sign (7 and 6 / 8 and 7 judged); at slow the preset run's first division runs about 8 VCO periods long (pending) | schematic | cycles |
-| static_offset (own row) | -10 to 10 ps | +9.96 / no figure / +10.43 ps, unmet at fast (pending): zero of a line through 18 cycles of two runs, 0.227 / 0.254 fC/ps | schematic | cycles |
-| wake_count, wake_sign (own rows) | 1 | 1 and 1 at typ: ten divisions after a standby and a wake counted, 9 cycles judged, first error -121.3 ps | schematic | cycles (typ only) |
+| restart_offset (own row) | at most 160 ps | 170.10 / 169.76 / 167.99 ps, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap, with the tap, chain and restart cell on the bias block's currents; every release lies on the tap's staircase, so the worst is T/2 | schematic | restart |
+| lock_cycles_count, lock_cycles_sign | 1 | 1 / 1 / 1 and 1 / 1 / 1: every division of both start runs counted, every cycle beyond 10 ps corrected with its sign (7 and 6 / 7 and 7 / 8 and 7 judged) | schematic | cycles |
+| static_offset (own row) | -10 to 10 ps | +9.95 / +6.77 / +10.41 ps, unmet at fast (pending): zero of a line through 18 cycles of two runs, 0.227 / 0.186 / 0.254 fC/ps | schematic | cycles |
+| wake_count, wake_sign (own rows) | 1 | 1 and 1 at typ: ten divisions after a standby and a wake counted, 9 cycles judged, first error -107.7 ps | schematic | cycles (typ only) |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
@@ -72,12 +72,12 @@ spur run and the spur bench is not built. Both are listed under their own keys i
 
 The loop bench of that run found the presets at typ by register writes from CLOSE's both-on
 preset: band 8, C1 at 0.5843 V at the release (local KVCO 183 MHz/V), a converter gain of 549
-quarter steps (2.372 ps a step) and N = 24.554903 from the deck's own frequency there. It closed
-the loop with a 50.00 ps step and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py
+quarter steps (2.372 ps a step) and N = 24.554864 from the deck's own frequency there. It moved the
+reference by -155.1 ps from the first compared edge for a planned step of 50 ps, closed the loop
+with a first error of 46.81 ps and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py
 from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is
-8.43 ps, and the mean frequency of the last 20 cycles lies 9.99 ppm low, so the lock rule's
-frequency window is met with almost no room at 1.0 us. The phase there still creeps up towards
-the whole deck's static offset of about +10 ps (cycles bench).
+8.85 ps, near the whole deck's static offset of +9.95 ps at typ (cycles bench), and the mean
+frequency of the last 20 cycles lies 1.32 ppm high.
 
 ## Ports
 
