@@ -262,8 +262,6 @@ def offset_gains(gain, step, offset=OFFSET):
     return gain + change, gain - change
 
 
-
-
 class Record:
     """Divisions, phase errors and charges after a release of the divider.
 

@@ -514,7 +514,6 @@ def compare_model(parameters, phase, frequency, n):
     return result
 
 
-
 def main():
     corner = vcobench.Corner("loop bench")
     print(f"loop bench at {corner.name}", flush=True)
