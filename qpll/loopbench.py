@@ -534,15 +534,14 @@ def main():
         # ratio has the same first count and the same first code
         step_n = n - FREQUENCY_STEP / F_REF
         in_lock = in_lock_shift(preset, delays, gain, first)
-        moves = (in_lock - PHASE_STEP, in_lock)
-        print(f"  reference moved by {moves[0] * 1e12:.1f} ps (phase step) and "
-              f"{moves[1] * 1e12:.1f} ps (frequency step) from edge {first}", flush=True)
-        shifts = step_shift(moves[0], first)
+        print(f"  reference moved by {(in_lock - PHASE_STEP) * 1e12:.1f} ps (phase step) and "
+              f"{in_lock * 1e12:.1f} ps (frequency step) from edge {first}", flush=True)
+        shifts = step_shift(in_lock - PHASE_STEP, first)
         stop = Schedule.edge(first) + LOOP_TIME
         phase_job = Job("closed", n, band, gain, preset.start_vtune, shifts, stop, LOOP_SAVE)
 
         # frequency step: the ratio lowered by FREQUENCY_STEP, in phase at the first edge
-        shifts = step_shift(moves[1], first)
+        shifts = step_shift(in_lock, first)
         stop = Schedule.edge(first) + FREQUENCY_TIME
         frequency_job = Job("frequency_step", step_n, band, gain, preset.start_vtune, shifts,
                             stop, LOOP_SAVE)

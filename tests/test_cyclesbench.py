@@ -12,7 +12,7 @@ from qpll.cyclesbench import (OFFSET, WAKE_WAIT, WakeSchedule, cycle_charges,
                               offset_gains, paired_errors, printed_values,
                               static_offset)
 from qpll.edges import MeasureError
-from qpll.loopbench import LAUNCH_MARGIN, T_REF, T_VCO, Schedule, in_lock_shift
+from qpll.loopbench import T_REF, T_VCO, Schedule
 
 CASES = Path(__file__).parent / "cases"
 FRAC = registers.fraction_words(24.56)[1]
@@ -165,41 +165,6 @@ def test_offset_gains_move_the_first_code_both_ways():
         offset_gains(1000, 2.372e-12)
     with pytest.raises(MeasureError):
         offset_gains(549, 0.0)
-
-
-class HeldPreset:
-    """A preset run's first divider edge and the converter's delay at code 0."""
-
-    def __init__(self, first_divider, held=1.372e-9):
-        self.first_divider = first_divider
-        self.held = held
-
-    def held_delay(self):
-        return self.held
-
-
-def test_in_lock_shift_of_the_typical_preset_run():
-    print("typ preset run: divider at 237.266 ns, 1372 ps at code 0, gain 549, 2.372 ps a step")
-    delays = 1.350e-9 + 2.372e-12 * np.arange(256)
-    shift = in_lock_shift(HeldPreset(237.266e-9), delays, 549, 29)
-    # code 137, 325.0 ps past code 0: the converted edge would come at 237.697 ns
-    assert shift == pytest.approx(-431.0e-12, abs=0.1e-12)
-    print("a later divider edge moves the reference later by as much")
-    later = in_lock_shift(HeldPreset(237.566e-9), delays, 549, 29)
-    assert later - shift == pytest.approx(300e-12, abs=0.01e-12)
-    print("a larger gain asks for an earlier reference")
-    assert in_lock_shift(HeldPreset(237.266e-9), delays, 600, 29) < shift
-
-
-def test_in_lock_shift_refuses_moves_past_the_launch():
-    delays = 1.350e-9 + 2.372e-12 * np.arange(256)
-    edge = Schedule.edge(29)
-    with pytest.raises(MeasureError):
-        in_lock_shift(HeldPreset(edge + 1.372e-9 + 325e-12 - 1.5e-9), delays, 549, 29)
-    with pytest.raises(MeasureError):
-        in_lock_shift(HeldPreset(edge + LAUNCH_MARGIN / 2, held=0.0), np.zeros(256), 549, 29)
-    with pytest.raises(MeasureError):
-        in_lock_shift(HeldPreset(237.266e-9), delays[:100], 549, 29)
 
 
 # charge from the filter nodes

@@ -6,9 +6,9 @@ import pytest
 from qpll import loopbench, registers
 from qpll.model import blocks
 from qpll.edges import MeasureError
-from qpll.loopbench import (F_MIDDLE, FIRST_EDGE, PRESET_CYCLES, T_REF, T_VCO, WRITE_CYCLE,
-                            PresetRun, Schedule, converter_gain, reference_source,
-                            settled_frequency, step_shift)
+from qpll.loopbench import (F_MIDDLE, FIRST_EDGE, LAUNCH_MARGIN, PRESET_CYCLES, T_REF, T_VCO,
+                            WRITE_CYCLE, PresetRun, Schedule, converter_gain, in_lock_shift,
+                            reference_source, settled_frequency, step_shift)
 
 F_TARGET = F_MIDDLE
 
@@ -185,3 +185,38 @@ def test_moved_from_holds_until_the_first_edge_and_step_shift_keeps_its_bounds()
     assert loopbench.step_shift(-0.43e-9, 29)(29) == -0.43e-9
     with pytest.raises(MeasureError):
         loopbench.step_shift(0.5e-9, 29)
+
+
+class HeldPreset:
+    """A preset run's first divider edge and the converter's delay at code 0."""
+
+    def __init__(self, first_divider, held=1.372e-9):
+        self.first_divider = first_divider
+        self.held = held
+
+    def held_delay(self):
+        return self.held
+
+
+def test_in_lock_shift_of_the_typical_preset_run():
+    print("typ preset run: divider at 237.266 ns, 1372 ps at code 0, gain 549, 2.372 ps a step")
+    delays = 1.350e-9 + 2.372e-12 * np.arange(256)
+    shift = in_lock_shift(HeldPreset(237.266e-9), delays, 549, 29)
+    # code 137, 325.0 ps past code 0: the converted edge would come at 237.697 ns
+    assert shift == pytest.approx(-431.0e-12, abs=0.1e-12)
+    print("a later divider edge moves the reference later by as much")
+    later = in_lock_shift(HeldPreset(237.566e-9), delays, 549, 29)
+    assert later - shift == pytest.approx(300e-12, abs=0.01e-12)
+    print("a larger gain asks for an earlier reference")
+    assert in_lock_shift(HeldPreset(237.266e-9), delays, 600, 29) < shift
+
+
+def test_in_lock_shift_refuses_moves_past_the_launch():
+    delays = 1.350e-9 + 2.372e-12 * np.arange(256)
+    edge = Schedule.edge(29)
+    with pytest.raises(MeasureError):
+        in_lock_shift(HeldPreset(edge + 1.372e-9 + 325e-12 - 1.5e-9), delays, 549, 29)
+    with pytest.raises(MeasureError):
+        in_lock_shift(HeldPreset(edge + LAUNCH_MARGIN / 2, held=0.0), np.zeros(256), 549, 29)
+    with pytest.raises(MeasureError):
+        in_lock_shift(HeldPreset(237.266e-9), delays[:100], 549, 29)
