@@ -12,7 +12,7 @@ from qpll.cyclesbench import (OFFSET, WAKE_WAIT, WakeSchedule, cycle_charges,
                               offset_gains, paired_errors, printed_values,
                               static_offset)
 from qpll.edges import MeasureError
-from qpll.loopbench import T_REF, T_VCO, Schedule
+from qpll.loopbench import T_VCO, Schedule
 
 CASES = Path(__file__).parent / "cases"
 FRAC = registers.fraction_words(24.56)[1]

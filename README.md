@@ -70,7 +70,7 @@ planted faults were caught in 244 s. Its lock check read N/A, because nothing la
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
 spur run and the spur bench is not built. Both are listed under their own keys in signoff/pending.
 
-The loop bench of that run found the presets at typ by register writes from CLOSE's both-on
+The loop bench of that run (schematic) found the presets at typ by register writes from CLOSE's both-on
 preset: band 8, C1 at 0.5843 V at the release (local KVCO 183 MHz/V), a converter gain of 549
 quarter steps (2.372 ps a step) and N = 24.554864 from the deck's own frequency there. It moved the
 reference by -155.1 ps from the first compared edge for a planned step of 50 ps, closed the loop

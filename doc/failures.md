@@ -321,8 +321,9 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   of the master's tail now lets go through a latch in div23_cml that is transparent only in the
   master's hold phase, so a release that comes in the transparent phase waits for the next hold
   phase. The restart bench then reads 170.10 / 169.76 / 167.99 ps at typ / slow / fast with every
-  release on the tap's staircase (signoff sim on 59ecd66), and the divider bench counts all 128
-  divisions at every corner.
+  release on the tap's staircase (schematic, signoff sim on 59ecd66), and the divider bench counts
+  all 128 divisions at every corner (schematic, signoff sim on 59ecd66 at slow and 1bf7ee8 at typ
+  and fast).
 
 ## Phase detector and sampler
 

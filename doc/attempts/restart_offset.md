@@ -563,7 +563,7 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     the keep pair still holds next low. The restart cell keeps both retime stages of attempt 14.
 
     Short decks (bench's deck function, 3.00 GHz, ratios 24 and 25 at phases 1 and 8 of 16, bias
-    block, 0.3 V, 59 to 65 s of CPU each, by hand) gave the first edge in periods past the first
+    block, 0.3 V, 59 to 65 s of CPU each, by hand on 59ecd66, schematic) gave the first edge in periods past the first
     count.
 
     | Corner | en_div after a rising tap edge | Ratio 24 | Ratio 25 |
@@ -573,7 +573,7 @@ with latencies of 1199.0 and 1165.3 ps against 1207.3 and 1173.6 ps (build/rst_f
     | fast | 239 ps | 3.25 and 3.82 | 3.26 and 3.82 |
 
     Ratio 25 no longer comes a period early at typ. Through `signoff sim signoff/pll.toml restart
-    --corner C` on 59ecd66 (build/h_rst_typ, slow and fast, the three side by side) every release
+    --corner C` on 59ecd66 (schematic, build/h_rst_typ, slow and fast, the three side by side) every release
     at every corner lay on the staircase:
 
     | Corner | Range end | Latency | Residual | Late | Early | Worst | Gap | offset_ps | Hold edge | Repeat |
