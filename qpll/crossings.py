@@ -25,8 +25,6 @@ CROSSINGS = {
                   "hbt": "wcs"},
     "fast_hot_low": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs",
                      "hbt": "bcs"},
-    "slow_bcs": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs",
-                 "hbt": "bcs"},
     "fast_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs",
                  "hbt": "wcs"},
 }

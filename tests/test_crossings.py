@@ -102,9 +102,9 @@ def test_crossing_headers():
     fast_hot = models_header("fast_hot_low", CROSSINGS["fast_hot_low"])
     assert "mos_ff" in fast_hot and "res_bcs" in fast_hot and "hbt_bcs" in fast_hot
     assert ".temp 125" in fast_hot and ".param vdd=1.14" in fast_hot
-    assert "mos_ss" in models_header("slow_bcs", CROSSINGS["slow_bcs"])
-    assert "cap_bcs" in models_header("slow_bcs", CROSSINGS["slow_bcs"])
-    assert "cap_wcs" in models_header("fast_wcs", CROSSINGS["fast_wcs"])
+    fast_wcs = models_header("fast_wcs", CROSSINGS["fast_wcs"])
+    assert "mos_ff" in fast_wcs and "res_wcs" in fast_wcs and "cap_wcs" in fast_wcs
+    assert ".temp -40" in fast_wcs and ".param vdd=1.26" in fast_wcs
 
 
 def test_ngspice_errors_void_a_run():
