@@ -39,7 +39,7 @@ planted faults were caught in 244 s. Its lock check read N/A, because nothing la
 | lock_corners | locked = 1 | 1 / 1 / 1 (spread 1.2 / 2.9 / 1.6 ps about a final phase of -3.8 / -14.6 / +2.2 ps, mean frequency -2.8 / -6.6 / +5.0 ppm) | schematic, with the phase-domain oscillator and divider | settle |
 | model_phase_step | at most 20% | 6.53 / 4.44 / 7.50% (run 2.98 / 2.47 / 3.13 MHz with a damping of 0.97 / 0.93 / 0.91) | schematic and model | settle |
 | model_freq_step | at most 20% | 9.73 / 6.88 / 6.25% (run 3.08 / 2.36 / 3.31 MHz with a damping of 1.09 / 1.00 / 1.00, 1.0 us step) | schematic and model | settle |
-| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz | schematic | vco |
+| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz, with the QVCO on the vco bench's 50 uA bench source. At slow on the bias block's current the lowest bands do not oscillate at the low end of the window (band 0 at vdd/3 does not start), so the slow figure is not an output frequency | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
 | drift_margin (own row) | at least 0 MHz | +1.28 / -7.33 / +8.83 MHz with the band kept and held at the measured both-on preset of 0.5872 / 0.5639 / 0.6232 V, unmet at slow (pending) | schematic | vco |
@@ -234,7 +234,9 @@ These were found in the benches and are not yet fixed:
 - The vco and divider benches feed the blocks' ib ports from 50 uA bench sources rather than from
   the bias block, and the divider and restart benches drive the tap with a 0.3 V sine where the
   QVCO gives 0.22 V at slow (whole deck's preset run at slow, schematic, rerun by hand from the
-  CI run of 0a95d1d). The restart bench takes its currents from the bias block.
+  CI run of 0a95d1d). The restart bench takes its currents from the bias block. At the slow corner
+  the QVCO's lowest bands do not start on the bias block's current (band 0 at vdd/3), although they
+  do on the bench's 50 uA.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
   closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
   37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 16 to 22
