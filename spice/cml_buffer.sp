@@ -21,8 +21,8 @@ XRload2 vdd midp vss rppd w=2u l=4.6u  ; 630 ohm, 0.5 V swing at 0.8 mA
 XMtail2 tail2 bias vss vss sg13_lv_nmos w=80u l=0.5u ng=20 as=14.96p ad=13.6p ps=95.48u pd=86.8u  ; 40 units, 2 mA
 XMout1 outn midp tail2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; switches 2 mA with 0.25 V input
 XMout2 outp midn tail2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; switches 2 mA with 0.25 V input
-XRload3 vdd outn vss rppd w=4u l=3.6u  ; 250 ohm, 0.5 V swing at 2 mA
-XRload4 vdd outp vss rppd w=4u l=3.6u  ; 250 ohm, 0.5 V swing at 2 mA
+XRload3 vdd outn vss rppd w=4u l=4.14u  ; 285 ohm, 0.5 V swing at 2 mA with bcs resistors (260 ohm)
+XRload4 vdd outp vss rppd w=4u l=4.14u  ; 285 ohm, 0.5 V swing at 2 mA with bcs resistors (260 ohm)
 
 * wire loads
 XCwmidn midn vss cparasitic c=4f

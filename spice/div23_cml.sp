@@ -20,7 +20,7 @@ XCbias ib vss cap_cmim w=10u l=10u  ; 150 fF holds the mirror gate against tail 
 * near the middle of the swing. With 3 units it sat 0.05 V low at slow, and after the divide by 3 at the start of a
 * division the toggle master evaluated 0 from its two low inputs only 0.05 V apart.
 XMreftail vref ib vss vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=0.85p ps=11.36u pd=5.68u  ; 2.5 units
-XRref vdd vref vss rppd w=1u l=6u  ; same as the latch loads
+XRref vdd vref vss rppd w=1u l=6.9u  ; same as the latch loads
 XCref vref vss cap_cmim w=10u l=10u  ; 150 fF absorbs clock kickback
 
 * modin inverter
@@ -34,6 +34,8 @@ XMmodin_p modin_n modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p
 XRp p p_slow vss rppd w=1u l=77u  ; 20 kOhm, p_slow within 0.12 V of its end value about 2 ns after p at slow
 
 * toggle master, next = not state or (eoc and p)
+* The latch loads are sized for the bcs resistors under a fixed reference. With 1.6 kOhm loads the toggle
+* ring settled at 0.17 V on next at slow_bcs, co_out stayed above 0.27 V and the first TSPC cell lost cycles.
 XMtmtail tm_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
 XMtmclock tm_data cin tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
 XMtmhold tm_hold cip tm_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  ; steers the tail with 0.2 V clock
@@ -43,8 +45,8 @@ XMtmp tm_swallow p_slow tm_data vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=
 XMtmref next vref tm_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; matches one data device
 XMtmkeep next_n next tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMtmkeep_n next next_n tm_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XRtmload next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
-XRtmload_n next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XRtmload next vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
+XRtmload_n next_n vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
 
 * reset into the state that follows an output edge
 * While en is low the latches hold state = 0, next = 0, eoc_next = 1 and eoc = 1, with co low and modout
@@ -90,8 +92,8 @@ XMtsdata state_n next ts_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.0
 XMtsdata_n state next_n ts_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
 XMtskeep state_n state ts_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMtskeep_n state state_n ts_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XRtsload state vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
-XRtsload_n state_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XRtsload state vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
+XRtsload_n state_n vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
 
 * end-of-cycle master, next = not state and modin
 XMemtail em_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
@@ -103,8 +105,8 @@ XMemgate em_gate modin em_data vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.
 XMemmodin eoc_next modin_n em_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; CMOS gate, takes the tail while modin is low
 XMemkeep eoc_next_n eoc_next em_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMemkeep_n eoc_next eoc_next_n em_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XRemload eoc_next vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
-XRemload_n eoc_next_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XRemload eoc_next vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
+XRemload_n eoc_next_n vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
 
 * end-of-cycle slave
 XMestail es_tail ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  ; 6 units, 300 uA
@@ -114,8 +116,8 @@ XMesdata eoc_n eoc_next es_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1
 XMesdata_n eoc eoc_next_n es_data vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  ; switches the tail with 0.48 V
 XMeskeep eoc_n eoc es_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
 XMeskeep_n eoc eoc_n es_hold vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; regeneration, weaker than the data pair
-XResload eoc vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
-XResload_n eoc_n vdd vss rppd w=1u l=6u  ; 1600 ohm, 0.48 V swing
+XResload eoc vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
+XResload_n eoc_n vdd vss rppd w=1u l=6.9u  ; 1.86 kOhm, 1.69 kOhm with bcs resistors
 
 * clock out to CMOS
 * Take co from the master latch, half an input period ahead of state, so that modin from the next cell
