@@ -148,3 +148,95 @@ its low level, 0.48 V below vdd.
 
 These are schematic runs of `signoff sim signoff/pll.toml divider --corner X` (slow on 59ecd66,
 typ and fast on 1bf7ee8, which changes no cell, in build/h_div_typ, slow and fast).
+
+## At the crossing slow_bcs
+
+The crossing slow_bcs keeps the slow corner's ss transistors, 1.14 V and 125 C, and swaps in the bcs
+resistors, MIM capacitors and HBTs (rppd at 234 against 286 ohm a square). The bench's 50 uA sources
+do not follow the resistors, so every swing in the tap buffer and div23_cml falls by about 17% from
+slow. On the chip the bias block forces 2 vdd/3 across an rppd, and the tap and chain outputs give
+51.6 uA at slow_bcs, 42.3 uA at slow and 50.4 uA at typ (operating point of spice/bias.sp with a
+mirror diode on each output, schematic, by hand on 5dad608). The chip's swings at slow and slow_bcs
+are therefore within 3% of each other and close to what the bench gives at slow_bcs, while the bench
+at slow gives about 18% more. The row divider_count is judged at slow_bcs with the bench unchanged.
+
+### Cause
+
+Short copies of the bench (30 ns, the first cell's nodes written, schematic, by hand on 5dad608,
+range over 20 to 30 ns) show where the swing is lost:
+
+| Node | slow | slow_bcs |
+|---|---|---|
+| tapp | 0.659 to 1.132 V | 0.734 to 1.127 V |
+| next | 0.758 to 1.068 V | 0.850 to 1.020 V |
+| next_n | 0.752 to 1.026 V | 0.862 to 1.013 V |
+| state | 0.697 to 1.121 V | 0.827 to 1.060 V |
+| eoc | 0.643 to 1.090 V | 0.727 to 0.955 V |
+| co_out | 0.063 to 1.069 V | 0.267 to 0.981 V |
+| div | -0.025 to 1.161 V | -0.012 to 0.609 V |
+
+The fault starts in the toggle ring, not in the end-of-cycle slave. The toggle master reads state_n
+single-ended against vref, so its data pair sees half the slave's swing. At slow_bcs the tap's low
+level sits 75 mV higher, and the master's clock device that should be off still has 0.49 V of gate
+over a tail at 0.25 V, so the tail is shared between the data and keep pairs in every phase. The
+ring then settles at 0.15 to 0.17 V on next, against 0.27 to 0.31 V at slow. co_out no longer falls
+below 0.27 V, clk1 gives runts of 0.46 to 0.56 V that the first TSPC cell misses, and eoc fires
+every 11 ns instead of every 7.6 ns with a pulse too short for the modout converter. div crossed
+0.57 V once (edge 0 at 22.07 ns) and never again.
+
+Each of the runs below changes one thing in the copy and shows that the loss comes from the
+resistors alone, in both the tap and the cell:
+
+| Copy at slow_bcs | next | state | eoc | div high |
+|---|---|---|---|---|
+| unchanged | 0.170 V | 0.233 V | 0.227 V | 0.61 V |
+| wcs resistors, bcs capacitors and HBTs | 0.313 V | 0.428 V | 0.448 V | 1.16 V |
+| slow with bcs resistors only | 0.169 V | 0.233 V | 0.216 V | 0.28 V |
+| tap resistors and the 200 ohm sources 286/234 longer | 0.223 V | 0.299 V | 0.329 V | 1.16 V |
+| div23_cml resistors 286/234 longer | 0.277 V | 0.392 V | 0.426 V | 1.16 V |
+| steer gate of the toggle master grounded | 0.163 V | 0.225 V | 0.200 V | 0.04 V |
+| 61 uA in both sources | 0.257 V | 0.353 V | 0.383 V | 1.16 V |
+| slow with 41.5 uA in both sources (the chip's current) | 0.242 V | 0.336 V | 0.366 V | 1.16 V |
+
+Swings are peak to peak over 20 to 30 ns. With 61 uA the copy's div toggles at full swing, so on
+5dad608 more current does restore the swing (the full sequence was not run with it). The steer
+device makes no difference.
+
+### Fix
+
+Every rppd that sets a swing in the path is 15% longer, so that the bcs resistors give the swing
+that the typical ones gave before:
+
+| Cell | Devices | Before | After |
+|---|---|---|---|
+| div23_cml | XRtmload, XRtsload, XRemload, XResload and their _n | w=1u l=6u, 1.63 kOhm | l=6.9u, 1.86 kOhm (1.69 kOhm bcs) |
+| div23_cml | XRref | w=1u l=6u | l=6.9u, tracks the latch loads so vref stays at mid swing |
+| cml_buffer | XRload3, XRload4 | w=4u l=3.6u, 250 ohm | l=4.14u, 285 ohm (260 ohm bcs) |
+
+No current changes. In the short copy of commit 33cac4c at slow_bcs next swings 0.278 V, state
+0.385 V and eoc 0.416 V, co_out reaches 0.084 V and tapp 0.685 V. At slow the toggle master's tail node
+dips to 0.183 V instead of 0.202 V.
+
+### Attempts
+
+| Attempt | Change | Runs | Figures | What it showed |
+|---|---|---|---|---|
+| 0 | none | slow_bcs on 5dad608 | miscounts 128 of 128 (64 late, 64 early), start_edge 22.074 ns, no edge after edge 0 | the fault as found |
+| 1 | latch loads, XRref and the tap's output loads 15% longer | slow_bcs, slow, typ and fast on 33cac4c | miscounts 0 of 128 at every corner, start_edge 16.827, 16.859, 16.818 and 16.793 ns | mended |
+
+All figures are schematic runs of `signoff sim signoff/pll.toml divider --corner C` on the commit
+named, each alone in its own folder (build/bcs_base, build/a1_slow_bcs, a1_slow, a1_typ and
+a1_fast). The runs took 247 s (attempt 0) and 277, 281, 289 and 340 s of wall time at slow_bcs,
+slow, typ and fast, on a single ngspice thread.
+
+The block testbench div23_cml_tb (`make block BENCH=div23_cml_tb CORNER=C`, schematic) gives:
+
+| Commit | Corner | chain_ok | ratio_fixed | tap_swing_v | idd_div_ma | idd_tap_ma | CPU |
+|---|---|---|---|---|---|---|---|
+| 5dad608 | typ | 1 | 24.9995 | 0.252 | 2.647 | 2.788 | 59 s |
+| 5dad608 | slow_bcs | 0 | | | | | 58 s |
+| 33cac4c | typ | 1 | 24.9996 | 0.281 | 2.584 | 2.781 | 63 s |
+| 33cac4c | slow_bcs | 1 | 24.9998 | 0.219 | 2.464 | 2.529 | 64 s |
+
+The cell draws 63 uA less at typ and the tap 7 uA less, because the tails run at a slightly lower
+drain voltage. The 5dad608 rows come from a copy of that commit's tree run the same way.
