@@ -578,9 +578,16 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 
 - At the crossings with bcs passives at 125 C and 1.14 V (make crossings on 64584ba, schematic),
   the first div23_cml cell's end-of-cycle output swung only 0.13 V (ss) or 0.30 V (ff), so div
-  stayed low or the ratios came out as 24 or 26 whatever was programmed. The tap buffer's swing
-  falls with the 10% lower resistors under the bench's fixed current, but more current did not mend
-  it. Not mended yet, listed as crossings_divider.
+  stayed low or the ratios came out as 24 or 26 whatever was programmed. On 5dad608 the divider
+  bench still miscounted all 128 divisions at slow_bcs. The loss starts in the toggle ring. The
+  bcs resistors are 18% below wcs under the bench's fixed 50 uA, the tap's low level rose from
+  0.66 to 0.73 V, the toggle master's off clock device kept conducting, and the master, which reads
+  state_n single-ended against vref, settled at 0.17 V on next (0.31 V at slow). co_out then stayed
+  above 0.27 V and the first TSPC cell lost cycles. The capacitors and the steer device play no
+  part (short copies of the bench, by hand on 5dad608). The latch loads and XRref of div23_cml and
+  the tap's output loads are now 15% longer, and the divider bench gives 0 miscounts in 128 at
+  slow_bcs, typ, slow and fast (signoff sim on 33cac4c, schematic) and at fast_hot_low (a copy of
+  that deck by hand). See doc/attempts/divider_count.md.
 - At ss, 1.14 V, -40 C with wcs passives, a release at 3.14 GHz on the retime's decision point
   (tap phase 10 of 16) gave an extra divider edge 6.89 VCO periods after the converted edge, ahead
   of the chain's own edge at 26.91 periods (restart bench, make crossings on 64584ba). At the

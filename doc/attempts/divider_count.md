@@ -240,3 +240,29 @@ The block testbench div23_cml_tb (`make block BENCH=div23_cml_tb CORNER=C`, sche
 
 The cell draws 63 uA less at typ and the tap 7 uA less, because the tails run at a slightly lower
 drain voltage. The 5dad608 rows come from a copy of that commit's tree run the same way.
+
+### Restart bench on the mended cell
+
+The restart bench takes the tap's and the chain's currents from the bias block, so at slow_bcs it
+runs the cell at 51.6 uA. Through `signoff sim signoff/pll.toml restart --corner C` on 33cac4c
+(schematic, build/a1_restart_slow_bcs and a1_restart_typ, one after the other) every release at both
+corners gave its first edge on the tap's staircase:
+
+| Corner | Range end | Latency | Residual | Worst | Gap | offset_ps | Hold edge | Repeat | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_bcs | 3.00 GHz | 1717.0 | 383.62 | 166.15 | 23.31 | 177.81 | 888 / 740 | 2.61 | 815 s |
+| slow_bcs | 3.14 GHz | 1678.4 | 404.53 | 150.24 | 22.40 | 161.44 | 789 / 923 | 2.64 | |
+| typ | 3.00 GHz | 1647.3 | 313.92 | 158.52 | 23.18 | 170.11 | 560 / 607 | 2.60 | 872 s |
+| typ | 3.14 GHz | 1580.9 | 306.98 | 149.84 | 22.26 | 160.97 | 589 / 570 | 2.59 | |
+
+Figures are in ps, hold edges for ratios 24 and 25, and CPU is that of the whole command. The row
+restart_offset stays missed by T/2 as at the locked corners. At typ the offset moves by 0.01 ps from
+59ecd66 and the latency grows by 16 ps at both range ends. At slow_bcs the worst release at
+3.00 GHz lies 166.15 ps from the mean, just under T/2 (166.7 ps), where the typical corner's lies at
+15/32 T plus 2 ps.
+
+### Other crossings
+
+Copies of the signoff deck of 33cac4c with the header of each crossing (schematic, by hand, 291 to
+292 s of CPU each) give 0 miscounts in 128 at fast_hot_low (ff, 1.14 V, 125 C, bcs, edge 0 at
+16.793 ns) and at slow_cold (ss, 1.14 V, -40 C, wcs, edge 0 at 16.855 ns).
