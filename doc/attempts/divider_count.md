@@ -204,8 +204,8 @@ device makes no difference.
 
 ### Fix
 
-Every rppd that sets a swing in the path is 15% longer, so that the bcs resistors give the swing
-that the typical ones gave before:
+The latch loads of div23_cml, its vref resistor and the tap's output loads are 15% longer, so that
+the bcs resistors give about the swing that the typical ones gave before:
 
 | Cell | Devices | Before | After |
 |---|---|---|---|
@@ -231,12 +231,14 @@ slow, typ and fast, on a single ngspice thread.
 
 The block testbench div23_cml_tb (`make block BENCH=div23_cml_tb CORNER=C`, schematic) gives:
 
-| Commit | Corner | chain_ok | ratio_fixed | tap_swing_v | idd_div_ma | idd_tap_ma | CPU |
+| Commit | Corner | chain_ok | ratio_fixed | tap_swing_v | idd_div_ma | idd_tap_ma | ngspice CPU |
 |---|---|---|---|---|---|---|---|
 | 5dad608 | typ | 1 | 24.9995 | 0.252 | 2.647 | 2.788 | 59 s |
 | 5dad608 | slow_bcs | 0 | | | | | 58 s |
 | 33cac4c | typ | 1 | 24.9996 | 0.281 | 2.584 | 2.781 | 63 s |
 | 33cac4c | slow_bcs | 1 | 24.9998 | 0.219 | 2.464 | 2.529 | 64 s |
+| 33cac4c | slow | 1 | 25 | 0.264 | 2.339 | 2.431 | 50 s |
+| 33cac4c | fast | 1 | 24.9991 | 0.269 | 2.733 | 2.940 | 55 s |
 
 The cell draws 63 uA less at typ and the tap 7 uA less, because the tails run at a slightly lower
 drain voltage. The 5dad608 rows come from a copy of that commit's tree run the same way.
@@ -250,9 +252,9 @@ corners gave its first edge on the tap's staircase:
 
 | Corner | Range end | Latency | Residual | Worst | Gap | offset_ps | Hold edge | Repeat | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_bcs | 3.00 GHz | 1717.0 | 383.62 | 166.15 | 23.31 | 177.81 | 888 / 740 | 2.61 | 815 s |
+| slow_bcs | 3.00 GHz | 1717.0 | 383.62 | 166.15 | 23.31 | 177.81 | 888 / 740 | 2.61 | 818 s |
 | slow_bcs | 3.14 GHz | 1678.4 | 404.53 | 150.24 | 22.40 | 161.44 | 789 / 923 | 2.64 | |
-| typ | 3.00 GHz | 1647.3 | 313.92 | 158.52 | 23.18 | 170.11 | 560 / 607 | 2.60 | 872 s |
+| typ | 3.00 GHz | 1647.3 | 313.92 | 158.52 | 23.18 | 170.11 | 560 / 607 | 2.60 | 876 s |
 | typ | 3.14 GHz | 1580.9 | 306.98 | 149.84 | 22.26 | 160.97 | 589 / 570 | 2.59 | |
 
 Figures are in ps, hold edges for ratios 24 and 25, and CPU is that of the whole command. The row
@@ -263,6 +265,7 @@ restart_offset stays missed by T/2 as at the locked corners. At typ the offset m
 
 ### Other crossings
 
-Copies of the signoff deck of 33cac4c with the header of each crossing (schematic, by hand, 291 to
-292 s of CPU each) give 0 miscounts in 128 at fast_hot_low (ff, 1.14 V, 125 C, bcs, edge 0 at
-16.793 ns) and at slow_cold (ss, 1.14 V, -40 C, wcs, edge 0 at 16.855 ns).
+Copies of the signoff deck of 33cac4c with the header of each crossing (schematic, by hand, 292 to
+297 s of CPU each) give 0 miscounts in 128 at fast_hot_low (ff, 1.14 V, 125 C, bcs, edge 0 at
+16.793 ns), at slow_cold (ss, 1.14 V, -40 C, wcs, edge 0 at 16.855 ns) and at fast_wcs (ff, 1.26 V,
+-40 C, wcs, edge 0 at 16.818 ns). The restart bench was not run at these crossings.
