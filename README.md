@@ -203,9 +203,6 @@ These were found in the benches and are not yet fixed:
   spans a whole VCO period about its mean, so its worst offset is T/2 (166.7 ps at 3.00 GHz) at
   every corner (row restart_offset). Retiming on either tap polarity, with the divider's first cell
   started on that polarity, would halve it and is not built yet.
-- At 125 C and 1.14 V with bcs passives the divider chain miscounts (ff) or stops (ss), because the
-  first cell's end-of-cycle latch no longer switches fully on the tap's smaller swing (make
-  crossings on 64584ba, doc/crossings.md).
 - At ss, -40 C, 1.14 V a release on the retime's decision point at 3.14 GHz gives an extra divider
   edge rather than one period of delay (make crossings on 64584ba).
 - The released chain's last cell reads p of the first division up to 3.1 ns after the converted
@@ -236,7 +233,10 @@ These were found in the benches and are not yet fixed:
   QVCO gives 0.22 V at slow (whole deck's preset run at slow, schematic, rerun by hand from the
   CI run of 0a95d1d). The restart bench takes its currents from the bias block. At the slow corner
   the QVCO's lowest bands do not start on the bias block's current (band 0 at vdd/3), although they
-  do on the bench's 50 uA.
+  do on the bench's 50 uA. The bias block's currents follow the rppd corner (42.3 / 50.4 / 51.6 uA
+  to the tap and chain at slow / typ / slow_bcs, operating point of spice/bias.sp by hand on
+  5dad608), so on the chip the divider's swings at slow match those of the divider bench at
+  slow_bcs, and the bench at slow gives about 18% more.
 - The settle bench's phase-domain divider places its edges to 0.5 ps with its 20 ps step cap, its
   closed-loop divider edges spread by 3.4 to 5.0 ps for a reason not yet found, and it costs 30 to
   37 ngspice CPU-minutes a corner against the 10 of the architecture. The vco bench costs 16 to 22
@@ -256,7 +256,7 @@ installs the Python packages of requirements.txt:
 | Command | What it does |
 |---|---|
 | `make lock` | runs the typical whole-transistor loop through signoff and draws doc/plots/lock_typ.png (phase error per reference cycle and vtune) |
-| `make crossings` | runs each block's shortest bench once, outside CI, at the four crossings of the specification's ranges (about 30 minutes, 80 to 90 CPU-minutes) and writes the results table of doc/crossings.md |
+| `make crossings` | runs each block's shortest bench once, outside CI, at the three crossings of the specification's ranges that sign-off leaves out (about 25 minutes, 60 to 70 CPU-minutes) and writes the results table of doc/crossings.md |
 | `make test` | runs the logic testbenches in Icarus and the Python tests of the measurements and the model |
 
 `make build` compiles the logic for ngspice's d_cosim. `bash .ci/run` is what CI runs: it installs the
