@@ -23,48 +23,49 @@ transistor netlists in spice/ with junction areas and estimated wire loads; no b
 extracted yet. "Model" means the Python loop model (qpll/model) with parameters that its bench
 measured on the schematic blocks at the same corner, and "estimate" marks a noise figure built from
 simulated sensitivities and device noise. Unless a row says otherwise, the run is the sign-off run
-of .ci/run on a clean clone of commit 0fda8c4 (94 minutes on 8 cores, empty HOME, nothing beside
-the clone), and the figures are given for typ / slow / fast. Rows marked "by bench" come from `signoff sim signoff/pll.toml
+of .ci/run on a clean clone of commit 81d5cf4 (94 minutes on 8 cores, empty HOME, nothing beside
+the clone), and the figures are given for typ / slow / fast. The block benches' rows are also judged
+at the crossing slow_bcs (ss, 1.14 V, 125 C, bcs passives), whose figures follow the others. Rows marked "by bench" come from `signoff sim signoff/pll.toml
 BENCH --corner CORNER` on the commit named in the row. Rows that are not met or not built are
 listed in signoff/pending with their reasons, and CI prints that list. That run ended in SIGNOFF
 OPEN: 33 of 40 spec items passed, every failed item stands on signoff/pending, and the three
-planted faults were caught in 244 s. Its lock check read N/A, because nothing lay beside the clone. Only SIGNOFF PASS is signed off.
+planted faults were caught in 349 s. Its lock check read N/A, because nothing lay beside the clone. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Value | Source | Bench |
 |---|---|---|---|---|
-| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 1.16 ps of a final phase of 8.85 ps, mean frequency +1.32 ppm over them, 1.0 us after a step whose first error was 46.81 ps) | schematic | loop (typ only) |
-| power | at most 90 mW | 31.80 mW (QVCO 12.03, output drivers 7.33, divider with tap, dummy and restart cell 10.95, loop 0.68, bias 0.80, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
-| model_phase_step_typical | at most 20% | 7.19% (run 2.94 MHz with a damping of 1.05; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
-| model_freq_step_typical | at most 20% | 10.61% (run 3.10 MHz with a damping of 1.08, 1.0 us step) | schematic and model | loop (typ only) |
-| lock_corners | locked = 1 | 1 / 1 / 1 (spread 1.2 / 2.9 / 1.6 ps about a final phase of -3.8 / -14.6 / +2.2 ps, mean frequency -2.8 / -6.6 / +5.0 ppm) | schematic, with the phase-domain oscillator and divider | settle |
-| model_phase_step | at most 20% | 6.53 / 4.44 / 7.50% (run 2.98 / 2.47 / 3.13 MHz with a damping of 0.97 / 0.93 / 0.91) | schematic and model | settle |
-| model_freq_step | at most 20% | 9.73 / 6.88 / 6.25% (run 3.08 / 2.36 / 3.31 MHz with a damping of 1.09 / 1.00 / 1.00, 1.0 us step) | schematic and model | settle |
-| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz, with the QVCO on the vco bench's 50 uA bench source. At slow on the bias block's current the lowest bands do not oscillate at the low end of the window (band 0 at vdd/3 does not start), so the slow figure is not an output frequency | schematic | vco |
-| range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz | schematic | vco |
-| band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz | schematic | vco |
-| drift_margin (own row) | at least 0 MHz | +1.28 / -7.33 / +8.83 MHz with the band kept and held at the measured both-on preset of 0.5872 / 0.5639 / 0.6232 V, unmet at slow (pending) | schematic | vco |
-| bandwidth | 2 to 4 MHz at both range ends | 2.88 / 2.61 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
+| lock_typical | locked = 1 | 1 (every phase error of the last 20 cycles within 2.29 ps of a final phase of 8.74 ps, mean frequency -8.97 ppm over them, 1.0 us after a step whose first error was 46.81 ps) | schematic | loop (typ only) |
+| power | at most 90 mW | 31.71 mW (QVCO 12.03, output drivers 7.33, divider with tap, dummy and restart cell 10.86, loop 0.68, bias 0.80, logic outputs 0.01) | schematic | loop (typ only), last 10 reference cycles |
+| model_phase_step_typical | at most 20% | 8.25% (run 2.92 MHz with a damping of 0.97; model from the loop's own presets, pump gain from the detector driving the pump) | schematic and model | loop (typ only) |
+| model_freq_step_typical | at most 20% | 8.05% (run 3.09 MHz with a damping of 1.08, 1.0 us step) | schematic and model | loop (typ only) |
+| lock_corners | locked = 1 | 1 / 1 / 1 (spread 2.2 / 2.6 / 1.9 ps about a final phase of -4.1 / -14.8 / +2.2 ps, mean frequency -5.7 / -6.5 / +0.6 ppm) | schematic, with the phase-domain oscillator and divider | settle |
+| model_phase_step | at most 20% | 5.45 / 5.10 / 7.61% (run 3.01 / 2.49 / 3.13 MHz with a damping of 0.91 / 0.91 / 0.90) | schematic and model | settle |
+| model_freq_step | at most 20% | 6.40 / 3.16 / 3.26% (run 3.06 / 2.37 / 3.38 MHz with a damping of 1.08 / 1.02 / 1.02, 1.0 us step) | schematic and model | settle |
+| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz and 2.977 GHz at slow_bcs, with the QVCO on the vco bench's 50 uA bench source. At slow on the bias block's current the lowest bands do not oscillate at the low end of the window (band 0 at vdd/3 does not start), so the slow figure is not an output frequency | schematic | vco |
+| range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz, 3.469 GHz at slow_bcs | schematic | vco |
+| band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz, 39.7 MHz at slow_bcs | schematic | vco |
+| drift_margin (own row) | at least 0 MHz | +1.30 / -7.35 / +8.80 MHz with the band kept and held at the measured both-on preset of 0.5872 / 0.5639 / 0.6232 V, and -4.67 MHz at slow_bcs (0.5636 V), unmet at slow and slow_bcs (pending) | schematic | vco |
+| bandwidth | 2 to 4 MHz at both range ends | 2.88 / 2.59 / 3.56 MHz at N = 24.00, 3.30 / 2.70 / 3.67 MHz at N = 25.12 | model, pump gain from the detector driving the pump | model |
 | phase_margin | at least 50 deg at both range ends | 63.9 / 65.8 / 61.7 deg at N = 24.00, 64.0 / 65.9 / 61.7 deg at N = 25.12 | model | model |
-| loop_gain_bandwidth, loop_gain_phase_margin (own rows) | 2 to 4 MHz, at least 50 deg | the model bench's figures at every corner (2.61 to 3.67 MHz, 61.7 to 65.9 deg) | model | loop_gain |
+| loop_gain_bandwidth, loop_gain_phase_margin (own rows) | 2 to 4 MHz, at least 50 deg | the model bench's figures at every corner (2.59 to 3.67 MHz, 61.7 to 65.9 deg) | model | loop_gain |
 | cold_lock | at most 20 us | 12.54 / 12.80 / 12.33 us, worst of N = 24.00, 24.002, 24.56, 24.995, 25.0025 and 25.12 at the latest and earliest restart | model around pll_core in cocotb, with the converter table, reset pulse, sampler threshold, both-on preset voltage and restart latency and spread that the model bench measured at the corner | model |
-| relock | at most 2 us | 0.92 / 1.17 / 0.72 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values, at the restart's remainder of +297 / +438 / -124 ps and offsets of +-169 / 173 / 177 ps about it | model around pll_core in cocotb | model |
+| relock | at most 2 us | 0.93 / 1.18 / 0.71 us after 8.75 / 10.53 / 2.98 us of standby (3 mV of droop at 125 C), both carry values, at the restart's remainder of +313 / +451 / -112 ps and offsets of +-169 / 171 / 177 ps about it | model around pll_core in cocotb | model |
 | jitter | at most 1.5 ps at slow | 1.107 ps at N = 25 - 0.00005 (quantization 0.897, INL 0.530, pump 0.251, LMS 0.181, R1 and R3 0.123, QVCO 0.114, reference 0.110, converter thermal 0.048 ps) | model, estimate | model (slow only) |
-| dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps | schematic | dtc |
-| dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB | schematic | dtc |
-| divider_count | 0 miscounts | 0 / 0 / 0 in 64 random ratios, each run with p moved 4.0 to 5.0 ns and 1.9 to 3.0 ns after the divider edge | schematic | divider |
-| pump_offset (own row) | -10 to 10 ps | +3.8 / -7.5 / +7.5 ps (reset pulse 90 / 122 / 61 ps) | schematic | detector_pump |
-| sampler_sign (own row) | 1 | 1 / 1 / 1 | schematic | sampler |
-| sampler_reach (own row) | at least 16 ps | 29.1 / 48.2 / 19.3 ps (code 32 at +5.8 / +6.3 / +1.3 ps) | schematic | sampler_trim |
+| dtc_range | at least 333.4 ps | 604.0 / 767.8 / 463.1 ps, 534.7 ps at slow_bcs | schematic | dtc |
+| dtc_error (own row) | endpoint INL at most 1 LSB | 0.56 / 0.54 / 0.54 LSB, 0.59 LSB at slow_bcs | schematic | dtc |
+| divider_count | 0 miscounts | 0 / 0 / 0 and 0 at slow_bcs in 64 random ratios, each run with p moved 4.0 to 5.0 ns and 1.9 to 3.0 ns after the divider edge | schematic | divider |
+| pump_offset (own row) | -10 to 10 ps | +3.8 / -7.5 / +7.5 ps (reset pulse 90 / 122 / 61 ps), -7.2 ps at slow_bcs (121 ps) | schematic | detector_pump |
+| sampler_sign (own row) | 1 | 1 / 1 / 1, 1 at slow_bcs | schematic | sampler |
+| sampler_reach (own row) | at least 16 ps | 29.1 / 48.2 / 19.3 ps (code 32 at +5.8 / +6.3 / +1.3 ps), 41.2 ps at slow_bcs (+3.0 ps) | schematic | sampler_trim |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic |
 | logic_bench | 0 failed cases | 1 of 14 fails (pending): the cold lock at N = 25.0025, started from the previous case's state, settles but raises no lock flag within 20 us; the hold from a running divider at both carry values, the wake with skip_search at band 5 and LMS at N = 24 + 1/3 pass; in that run | Icarus with cocotb, model at typ parameters and the restart cell's typical latency | logic |
 | cal_fail_band, cal_fail_lms | 1 | 1, 1 | Icarus with cocotb, model at typ parameters | logic |
-| iq_error | at most 3 deg, 8 mismatch samples | worst 1.566 / 1.701 / 1.557 deg (sample 4 at each), the worse half of 80 to 100 ns of a run started at the drivers' settled loop state; the spacings of fast sample 4 at 3.00 GHz move by 0.058 deg between the halves, every other sample's by 0.012 deg at most | schematic | vco_iq |
+| iq_error | at most 3 deg, 8 mismatch samples | worst 1.573 / 1.701 / 1.558 deg (typ sample 3, slow and fast sample 4), the worse half of 80 to 100 ns of a run started at the drivers' settled loop state | schematic | vco_iq |
 | iq_sequence | I leads Q in every start, 8 mismatch samples | 1 in all 24 samples | schematic | vco_iq |
 | iq_formula | measured over predicted I/Q error 0.5 to 2 | 0.520 (0.67 at the drawn coupling width, m = 0.88, and 0.52 at 0.75 of it, m = 0.98; tank Q 7.6) | schematic | iq_theory (typ only) |
-| restart_offset (own row) | at most 160 ps | 170.10 / 169.76 / 167.99 ps, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap, with the tap, chain and restart cell on the bias block's currents; every release lies on the tap's staircase, so the worst is T/2 | schematic | restart |
+| restart_offset (own row) | at most 160 ps | 170.11 / 169.21 / 168.07 ps and 177.81 ps at slow_bcs, unmet (pending): worst over 16 tap phases and first ratios 24 and 25 at 3.00 and 3.14 GHz, first count 4 less than the ratio, widened by half the phase gap, with the tap, chain and restart cell on the bias block's currents; every release lies on the tap's staircase, so the worst is T/2 | schematic | restart |
 | lock_cycles_count, lock_cycles_sign | 1 | 1 / 1 / 1 and 1 / 1 / 1: every division of both start runs counted, every cycle beyond 10 ps corrected with its sign (7 and 6 / 7 and 7 / 8 and 7 judged) | schematic | cycles |
-| static_offset (own row) | -10 to 10 ps | +9.95 / +6.77 / +10.41 ps, unmet at fast (pending): zero of a line through 18 cycles of two runs, 0.227 / 0.186 / 0.254 fC/ps | schematic | cycles |
-| wake_count, wake_sign (own rows) | 1 | 1 and 1 at typ: ten divisions after a standby and a wake counted, 9 cycles judged, first error -107.7 ps | schematic | cycles (typ only) |
+| static_offset (own row) | -10 to 10 ps | +10.19 / +7.53 / +10.37 ps, unmet at typ and fast (pending): zero of a line through the judged cycles of two runs, 0.227 / 0.186 / 0.254 fC/ps | schematic | cycles |
+| wake_count, wake_sign (own rows) | 1 | 1 and 1 at typ: ten divisions after a standby and a wake counted, 9 cycles judged, first error -107.4 ps | schematic | cycles (typ only) |
 | logic_setup, logic_hold, logic_route | no negative slack, no violation | pending: the flow script is not built | | |
 
 The stretch rows frac_spur (-40 dBc) and ref_spur (-45 dBc) are not measured yet: the model has no
@@ -72,12 +73,12 @@ spur run and the spur bench is not built. Both are listed under their own keys i
 
 The loop bench of that run (schematic) found the presets at typ by register writes from CLOSE's both-on
 preset: band 8, C1 at 0.5843 V at the release (local KVCO 183 MHz/V), a converter gain of 549
-quarter steps (2.372 ps a step) and N = 24.554864 from the deck's own frequency there. It moved the
+quarter steps (2.372 ps a step) and N = 24.555081 from the deck's own frequency there. It moved the
 reference by -155.1 ps from the first compared edge for a planned step of 50 ps, closed the loop
 with a first error of 46.81 ps and locked: doc/plots/lock_typ.png (generated by qpll/plot_lock.py
 from that run's lock.csv) shows the phase error per reference cycle and vtune. The final phase is
-8.85 ps, near the whole deck's static offset of +9.95 ps at typ (cycles bench), and the mean
-frequency of the last 20 cycles lies 1.32 ppm high.
+8.74 ps, near the whole deck's static offset of +10.19 ps at typ (cycles bench), and the mean
+frequency of the last 20 cycles lies 8.97 ppm low.
 
 ## Ports
 
@@ -214,8 +215,8 @@ These were found in the benches and are not yet fixed:
   at slow, 3.14 GHz, and -0.40 at fast, 3.00 GHz; restart bench, schematic, signoff sim on
   59ecd66), so at slow it lies more than one period off. Ratio less 5 would move the worst to
   fast. The model carries the remainder and the spread about it into relock.
-- The whole deck's static offset lies at +9.96 ps at typ and +10.43 ps at fast (cycles bench,
-  schematic, sign-off run of 44aed70), against +3.8 and +7.5 ps from the detector driving the
+- The whole deck's static offset lies at +10.19 ps at typ and +10.37 ps at fast (cycles bench,
+  schematic, sign-off run of 81d5cf4), against +3.8 and +7.5 ps from the detector driving the
   pump alone (detector_pump, same run). About 0.29 uA leaves
   the filter at zero error for a reason not yet traced.
 - The varactors' gate current leaks 13 to 38 nA from vtune at 125 C in standby (model bench), so
