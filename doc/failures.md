@@ -244,6 +244,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
 - With the first code moved by 40 ps the later cycles of the late run reached only 20.6 ps, 0.6 ps
   past the zero plus the bench's 10 ps bound, which would have refused the fit at a zero a little
   higher. The first code now moves by 60 ps.
+- With the tap buffer's and the first divider cell's loads 15% longer (33cac4c), the sign-off run
+  of 81d5cf4 read the static offset at +10.19 / +7.53 / +10.37 ps at typ / slow / fast, so typ
+  now misses the row by 0.19 ps as well. The detector driving the pump alone gave the same figures
+  as before in that run. Why the tap's swing moves the deck's zero by +0.2 to +0.8 ps has not been
+  traced. The row stays listed.
 
 ## Divider restart
 
