@@ -204,8 +204,9 @@ These were found in the benches and are not yet fixed:
   spans a whole VCO period about its mean, so its worst offset is T/2 (166.7 ps at 3.00 GHz) at
   every corner (row restart_offset). Retiming on either tap polarity, with the divider's first cell
   started on that polarity, would halve it and is not built yet.
-- At ss, -40 C, 1.14 V a release on the retime's decision point at 3.14 GHz gives an extra divider
-  edge rather than one period of delay (make crossings on 64584ba).
+- At ff, 1.14 V, 125 C with bcs passives the first divider edge after a release at 3.14 GHz lands
+  about one VCO period earlier at ratio 25 than at ratio 24, and one release comes two periods late
+  (restart bench, make crossings on 40c03bc, doc/crossings.md).
 - The released chain's last cell reads p of the first division up to 3.1 ns after the converted
   edge at slow, past the falling edge of ref that launches p in lock. pll_core keeps the first
   count on p until the next rising edge of ref, 0.4 to 1.8 ns before the first divider edge. The
@@ -257,7 +258,7 @@ installs the Python packages of requirements.txt:
 | Command | What it does |
 |---|---|
 | `make lock` | runs the typical whole-transistor loop through signoff and draws doc/plots/lock_typ.png (phase error per reference cycle and vtune) |
-| `make crossings` | runs each block's shortest bench once, outside CI, at the three crossings of the specification's ranges that sign-off leaves out (about 25 minutes, 60 to 70 CPU-minutes) and writes the results table of doc/crossings.md |
+| `make crossings` | runs each block's shortest bench once, outside CI, at the three crossings of the specification's ranges that sign-off leaves out (33 minutes and 92 CPU-minutes on 40c03bc) and writes the results table of doc/crossings.md |
 | `make test` | runs the logic testbenches in Icarus and the Python tests of the measurements and the model |
 
 `make build` compiles the logic for ngspice's d_cosim. `bash .ci/run` is what CI runs: it installs the

@@ -595,9 +595,11 @@ The figures come from the block testbenches under bench/blocks/ (schematic) unle
   that deck by hand). See doc/attempts/divider_count.md.
 - At ss, 1.14 V, -40 C with wcs passives, a release at 3.14 GHz on the retime's decision point
   (tap phase 10 of 16) gave an extra divider edge 6.89 VCO periods after the converted edge, ahead
-  of the chain's own edge at 26.91 periods (restart bench, make crossings on 64584ba). At the
-  locked slow corner such a release comes one period late instead. Not mended yet, listed as
-  crossings_restart.
+  of the chain's own edge at 26.91 periods (restart bench, make crossings on 64584ba). With the
+  longer loads of the tap and the first divider cell (make crossings on 40c03bc) every release there
+  lies on the staircase. At ff, 1.14 V, 125 C with bcs passives the same run found the first count
+  landing one period earlier at ratio 25 than at ratio 24 at 3.14 GHz, and one release two periods
+  late. Not traced or mended yet, listed as crossings_restart.
 
 ## Loop bench on pll_core
 
