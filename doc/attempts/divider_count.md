@@ -159,6 +159,9 @@ slow. On the chip the bias block forces 2 vdd/3 across an rppd, and the tap and 
 mirror diode on each output, schematic, by hand on 5dad608). The chip's swings at slow and slow_bcs
 are therefore within 3% of each other and close to what the bench gives at slow_bcs, while the bench
 at slow gives about 18% more. The row divider_count is judged at slow_bcs with the bench unchanged.
+The fault is not only the bench's: on the bias block's currents the restart bench at slow_bcs gave
+no divider edge after the release of first ratio 25 at tap phase 11 (signoff sim on 781dac0,
+schematic, the same cells as 5dad608).
 
 ### Cause
 
@@ -268,4 +271,8 @@ restart_offset stays missed by T/2 as at the locked corners. At typ the offset m
 Copies of the signoff deck of 33cac4c with the header of each crossing (schematic, by hand, 292 to
 297 s of CPU each) give 0 miscounts in 128 at fast_hot_low (ff, 1.14 V, 125 C, bcs, edge 0 at
 16.793 ns), at slow_cold (ss, 1.14 V, -40 C, wcs, edge 0 at 16.855 ns) and at fast_wcs (ff, 1.26 V,
--40 C, wcs, edge 0 at 16.818 ns). The restart bench was not run at these crossings.
+-40 C, wcs, edge 0 at 16.818 ns). `make crossings` on 40c03bc, with the same cells, gave 0 of 128 at
+the three crossings as well, and its restart runs are in doc/crossings.md.
+
+The sign-off run of .ci/run on a clean clone of 81d5cf4 (schematic) gave 0 miscounts in 128 at typ,
+slow, fast and slow_bcs.
