@@ -406,7 +406,7 @@ Review of the landed corners
      - Not run yet.
    * - DR38
      - At slow on the bias block's current, band 0 at vdd/3 does not start and bands 0 to 7 swing
-       under 0.1 V at a window end. The vco bench's 50 uA hid it.
+       under 0.1 V at a window end (schematic, as in spice/pll.sp, b0047f5). The vco bench's 50 uA hid it.
      - medium
      - README marks slow range_low as no output frequency.
      - No bench yet.

@@ -18,8 +18,8 @@ from qpll import restartbench, vcobench
 from qpll.blockbench import models_header
 from qpll.ngspice import BACKGROUND, KIT, OSDI, ROOT
 
-# Process, supply and temperature that the sign-off corners leave out. The passive crossings keep
-# the supply and temperature of the locked corner of the same process and swap its passives.
+# Process, supply and temperature that the sign-off corners leave out. The passive crossing fast_wcs
+# keeps the supply and temperature of the locked fast corner and swaps its passives.
 CROSSINGS = {
     "slow_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs",
                   "hbt": "wcs"},

@@ -40,7 +40,7 @@ planted faults were caught in 349 s. Its lock check read N/A, because nothing la
 | lock_corners | locked = 1 | 1 / 1 / 1 (spread 2.2 / 2.6 / 1.9 ps about a final phase of -4.1 / -14.8 / +2.2 ps, mean frequency -5.7 / -6.5 / +0.6 ppm) | schematic, with the phase-domain oscillator and divider | settle |
 | model_phase_step | at most 20% | 5.45 / 5.10 / 7.61% (run 3.01 / 2.49 / 3.13 MHz with a damping of 0.91 / 0.91 / 0.90) | schematic and model | settle |
 | model_freq_step | at most 20% | 6.40 / 3.16 / 3.26% (run 3.06 / 2.37 / 3.38 MHz with a damping of 1.08 / 1.02 / 1.02, 1.0 us step) | schematic and model | settle |
-| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz and 2.977 GHz at slow_bcs, with the QVCO on the vco bench's 50 uA bench source. At slow on the bias block's current the lowest bands do not oscillate at the low end of the window (band 0 at vdd/3 does not start), so the slow figure is not an output frequency | schematic | vco |
+| range_low | at most 3.00 GHz | 2.838 / 2.726 / 2.948 GHz and 2.977 GHz at slow_bcs, with the QVCO on the vco bench's 50 uA bench source. At slow on the bias block's current the lowest bands do not oscillate at the low end of the window (band 0 at vdd/3 does not start; a schematic run with ib0 from the bias block, wired and loaded as in spice/pll.sp at 1.14 V on the cells of b0047f5, made outside the project's benches and not rerun), so the slow figure is not an output frequency | schematic | vco |
 | range_high | at least 3.14 GHz | 3.323 / 3.203 / 3.437 GHz, 3.469 GHz at slow_bcs | schematic | vco |
 | band_overlap | at least 5 MHz | 32.2 / 26.8 / 43.7 MHz, 39.7 MHz at slow_bcs | schematic | vco |
 | drift_margin (own row) | at least 0 MHz | +1.30 / -7.35 / +8.80 MHz with the band kept and held at the measured both-on preset of 0.5872 / 0.5639 / 0.6232 V, and -4.67 MHz at slow_bcs (0.5636 V), unmet at slow and slow_bcs (pending) | schematic | vco |
@@ -235,7 +235,7 @@ These were found in the benches and are not yet fixed:
   QVCO gives 0.22 V at slow (whole deck's preset run at slow, schematic, rerun by hand from the
   CI run of 0a95d1d). The restart bench takes its currents from the bias block. At the slow corner
   the QVCO's lowest bands do not start on the bias block's current (band 0 at vdd/3), although they
-  do on the bench's 50 uA. The bias block's currents follow the rppd corner (42.3 / 50.4 / 51.6 uA
+  do on the bench's 50 uA (a schematic run with ib0 from the bias block, wired and loaded as in spice/pll.sp at 1.14 V on the cells of b0047f5, made outside the project's benches and not rerun). The bias block's currents follow the rppd corner (42.3 / 50.4 / 51.6 uA
   to the tap and chain at slow / typ / slow_bcs, operating point of spice/bias.sp by hand on
   5dad608), so on the chip the divider's swings at slow match those of the divider bench at
   slow_bcs, and the bench at slow gives about 18% more.
